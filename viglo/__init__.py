@@ -1,0 +1,1 @@
+"""VIGLO clock generator: bench helpers, measurements and the phase-domain model."""

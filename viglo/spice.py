@@ -1,0 +1,108 @@
+"""Running ngspice decks for the benches, at the corner that signoff sets."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+
+def corner_from_env():
+    """The corner, model header, cell netlist and run folder that signoff gives a command bench."""
+    try:
+        return Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            workdir=Path(os.environ["SIGNOFF_DIR"]),
+        )
+    except KeyError as missing:
+        raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+
+def preamble(corner, *includes):
+    """Model header, cells and extra includes, as the first lines of a deck."""
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {Path(name).resolve()}" for name in includes]
+    lines.append(f".param vdd={corner.vdd}")
+    return "\n".join(lines) + "\n"
+
+
+ERROR_PATTERN = re.compile(
+    r"^(error|.*fatal|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
+    r"|.*could not find a valid modelname|.*unknown subckt|.*measure .* failed)",
+    re.IGNORECASE,
+)
+
+
+def run(deck, name, workdir, timeout=1800):
+    """Write DECK as NAME.sp in WORKDIR, run ngspice in batch mode on one thread, return its log.
+
+    Any error line, a failed measure or a non-zero exit raises SimulationError, so a bench never
+    reads a stale or missing value.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck_path.name],
+            cwd=workdir, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s") from None
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    bad = [line for line in log.splitlines() if ERROR_PATTERN.match(line.strip())]
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (log in {log_path})")
+    return log
+
+
+def measures(log, *names):
+    """Values printed by ngspice as 'name = value' for each of NAMES; a missing one raises."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise SimulationError(f"measure {name} is missing from the log")
+        values[name] = float(found[-1])
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice 'wrdata' file: a time column before each vector, as NAMES lists them."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path} has {table.shape[1]} columns, {2 * len(names)} expected")
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
