@@ -17,7 +17,9 @@ vco mash cp reg pfd div:
 	signoff sim $(CONFIG) $@ --corner tt
 
 loop-behavioural:
-	cd benches && ngspice -b loop_behavioural.sp
+	mkdir -p build/loop_behavioural
+	cp benches/loop_behavioural.sp build/loop_behavioural/
+	cd build/loop_behavioural && ngspice -b loop_behavioural.sp
 
 plots:
 	python3 benches/plot_vco.py doc/plots/vco_tuning.png

@@ -102,7 +102,9 @@ def read_wrdata(path, names):
     table = np.loadtxt(path, ndmin=2)
     if table.shape[1] != 2 * len(names):
         raise SimulationError(f"{path} has {table.shape[1]} columns, {2 * len(names)} expected")
-    data = {"time": table[:, 0]}
+    # ngspice repeats a time point at breakpoints and digital events; keep the last sample of each.
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    data = {"time": table[keep, 0]}
     for index, name in enumerate(names):
-        data[name] = table[:, 2 * index + 1]
+        data[name] = table[keep, 2 * index + 1]
     return data
