@@ -1,0 +1,91 @@
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from viglo import cosim, mash
+
+FB_DELAY = 1e-9        # FB rising edge after the REF edge
+REF_FIRST = 5e-9
+PERIOD = 10e-9
+STOP = 600e-9
+
+
+@pytest.fixture(scope="module", autouse=True)
+def tools():
+    for tool in ("iverilog", "vvp", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+
+
+def simulate(workdir, n, f):
+    image = cosim.build(workdir, n, f)
+    lines = cosim.deck_lines(image, "ref", "fb", "en", ["p0", "p1", "p2", "p3"], vdd="vdd")
+    deck = "\n".join([
+        "ratio register in d_cosim",
+        ".param vdd=1.8",
+        f"vref ref 0 pulse(0 {{vdd}} {REF_FIRST} 50p 50p 4.95n {PERIOD})",
+        f"vfb fb 0 pulse(0 {{vdd}} {REF_FIRST + FB_DELAY} 50p 50p 3n {PERIOD})",
+        "ven en 0 pwl(0 0 50n 0 50.05n {vdd})",
+        *lines,
+        *[f"cload{bit} p{bit} 0 2f" for bit in range(4)],
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {STOP}",
+        "wrdata p.txt v(p0) v(p1) v(p2) v(p3)",
+        ".endc",
+        ".end",
+    ])
+    (workdir / "deck.sp").write_text(deck + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = np.loadtxt(workdir / "p.txt")
+    time = table[:, 0]
+    bits = [table[:, 2 * bit + 1] > 0.9 for bit in range(4)]
+    code = sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+    # codes at every rising FB edge (50 ps rise, 50% point) and their distance to a change of P
+    edges = REF_FIRST + FB_DELAY + 25e-12 + PERIOD * np.arange(int((STOP - REF_FIRST - FB_DELAY) / PERIOD))
+    changes = time[1:][np.diff(code) != 0]
+    latched = code[np.searchsorted(time, edges)]
+    margin = np.array([np.min(np.abs(changes - edge)) if changes.size else np.inf for edge in edges])
+    return latched, margin, changes
+
+
+def test_integer_settles_to_n(tmp_path):
+    latched, margin, changes = simulate(tmp_path, 10, 0)
+    assert np.all(latched[1:] == 10)
+    assert changes.size == 1 and changes[0] < REF_FIRST + PERIOD
+
+
+def test_fraction_follows_the_modulator(tmp_path):
+    latched, margin, changes = simulate(tmp_path, 9, 13107)
+    expected = 9 + mash.mash(13107, latched.size)
+    assert np.all(margin[2:] > 1e-9)
+    # After the first REF edge each FB edge reads the ratio of the edge before, in order.
+    start = 10
+    offset = [shift for shift in range(-3, 4)
+              if np.array_equal(latched[start:], expected[start + shift: start + shift + latched.size - start])]
+    assert offset, "P at the FB edges is not the modulator sequence"
+    assert np.ptp(latched) >= 5
+
+
+def test_build_refuses_bad_codes(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.build(tmp_path, 11, 0)
+    with pytest.raises(cosim.CosimError):
+        cosim.build(tmp_path, 9, 1 << 20)
+    with pytest.raises(cosim.CosimError):
+        cosim.build(tmp_path, 9.0, 5)
+
+
+def test_deck_lines_refuse_missing_nodes(tmp_path):
+    image = cosim.build(tmp_path, 9, 0)
+    with pytest.raises(cosim.CosimError):
+        cosim.deck_lines(image, "ref", "fb", "en", ["p0", "p1", "p2"])
+    with pytest.raises(cosim.CosimError):
+        cosim.deck_lines(image, "ref", "", "en", ["p0", "p1", "p2", "p3"])
+    with pytest.raises(cosim.CosimError):
+        cosim.deck_lines(tmp_path / "missing.vvp", "ref", "fb", "en", ["p0", "p1", "p2", "p3"])

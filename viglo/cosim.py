@@ -1,0 +1,79 @@
+"""The modulator and ratio register as an Icarus model inside ngspice (XSPICE d_cosim)."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl/viglo_mash.sv", ROOT / "rtl/viglo_ratio.sv", ROOT / "rtl/viglo_cosim.sv"]
+
+BRIDGE_DELAY = "20p"   # adc_bridge rise and fall delay
+EDGE_TIME = "30p"      # dac_bridge output edges
+LOGIC_DELAY = "50p"    # d_cosim output delay, 1 ns unless set
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def build(workdir, n, f):
+    """Compile viglo_cosim for integer part N and 20-bit fraction F; return the vvp image."""
+    if isinstance(n, bool) or not isinstance(n, int) or not 7 <= n <= 10:
+        raise CosimError(f"N must be an integer from 7 to 10, not {n!r}")
+    if isinstance(f, bool) or not isinstance(f, int) or not 0 <= f < 1 << 20:
+        raise CosimError(f"F must be a 20-bit code, not {f!r}")
+    if shutil.which("iverilog") is None:
+        raise CosimError("iverilog is not on PATH")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / f"viglo_cosim_n{n}_f{f}.vvp"
+    command = ["iverilog", "-g2012", "-s", "viglo_cosim", f"-Pviglo_cosim.N={n}",
+               f"-Pviglo_cosim.FRACTION={f}", "-o", str(image), *map(str, SOURCES)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise CosimError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def _level(vdd, scale=1.0):
+    if isinstance(vdd, str):
+        return f"{{{vdd}*{scale:g}}}" if scale != 1.0 else f"{{{vdd}}}"
+    return f"{float(vdd) * scale:g}"
+
+
+def deck_lines(image, ref, fb, en, p, reset=None, vdd="vdd", name="cosim", reset_time=2e-9):
+    """XSPICE lines that put the compiled model between analog nodes.
+
+    REF, FB, EN and RESET (active low) are the analog input nodes, P the four output nodes in the
+    order P0 P1 P2 P3. VDD is a number or the name of a .param. With RESET None a source holds
+    the logic in reset until RESET_TIME (s). Returns a list of deck lines.
+    """
+    image = Path(image)
+    if not image.is_file():
+        raise CosimError(f"{image} does not exist; build it first")
+    if len(p) != 4 or len(set(p)) != 4:
+        raise CosimError("P needs four distinct node names, P0 first")
+    nodes = [ref, fb, en, *p] + ([reset] if reset is not None else [])
+    if any(not isinstance(node, str) or not node or any(c.isspace() for c in node) for node in nodes):
+        raise CosimError("node names must be non-empty words")
+
+    high = _level(vdd)
+    lines = [f"* {name}: modulator and ratio register, Icarus in d_cosim"]
+    if reset is None:
+        reset = f"{name}_reset"
+        lines.append(f"v{name}_reset {reset} 0 pwl(0 0 {reset_time:g} 0 {reset_time + 50e-12:g} {high})")
+    digital = [f"{name}_d_{label}" for label in ("ref", "fb", "en", "rst")]
+    outputs = [f"{name}_d_p{bit}" for bit in (3, 2, 1, 0)]
+
+    lines += [
+        f"a{name}_in [{ref} {fb} {en} {reset}] [{' '.join(digital)}] {name}_adc",
+        f".model {name}_adc adc_bridge(in_low={_level(vdd, 0.5)} in_high={_level(vdd, 0.5)}"
+        f" rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
+        f"a{name} [{' '.join(digital)}] [{' '.join(outputs)}] {name}_logic",
+        f".model {name}_logic d_cosim simulation=\"ivlng\" delay={LOGIC_DELAY}"
+        f" sim_args=[\"{image.resolve()}\"]",
+        f"a{name}_out [{' '.join(outputs)}] [{p[3]} {p[2]} {p[1]} {p[0]}] {name}_dac",
+        f".model {name}_dac dac_bridge(out_low=0 out_high={high} out_undef={_level(vdd, 0.5)}"
+        f" t_rise={EDGE_TIME} t_fall={EDGE_TIME})",
+    ]
+    return lines
