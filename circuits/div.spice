@@ -1,0 +1,181 @@
+.subckt div DIVCK P0 P1 P2 P3 FB VDD VSS
+
+* FIRST CELL, DIVCK
+* Every flop is TSPC on the rising edge of its clock, with its logic in the first
+* stage. The clocked PMOS sits next to the first-stage node and the switching
+* input at the foot of each pull-down stack, so no inner node can share charge
+* into that node while the clock is high. Each cell is a toggle flop (out) and a
+* modulus flop (mod): mod is one input period long, the first after out falls
+* while the next cell asserts its own mod, and with mod and the ratio bit high
+* out stays low one more input period. This cell sets the speed of the chain,
+* so its NMOS are LVT.
+XT0P1A toggle0_first DIVCK toggle0_stack1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked, rises in the 280 ps half period at 1.8 GHz
+XT0P1B toggle0_stack2 out0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; toggle input, in series
+XT0P1C toggle0_stack1 mod0 toggle0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; swallow inputs, in parallel
+XT0P1D toggle0_stack1 bit0 toggle0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; swallow inputs, in parallel
+XT0P1E toggle0_stack1 swallow_enable toggle0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; swallow inputs, in parallel
+XT0N1A toggle0_first out0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; toggle path
+XT0N1B toggle0_first bit0 toggle0_stack3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three in series, static inputs on top
+XT0N1C toggle0_stack3 swallow_enable toggle0_stack4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three in series, static inputs on top
+XT0N1D toggle0_stack4 mod0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three in series, switching input at the bottom
+XT0P2 toggle0_second DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XT0N2A toggle0_second toggle0_first toggle0_foot2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XT0N2B toggle0_foot2 DIVCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XT0P3 out0 toggle0_second VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the second cell clock, 15 fF
+XT0N3A out0 DIVCK toggle0_foot3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the second cell clock, 15 fF
+XT0N3B toggle0_foot3 toggle0_second VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the second cell clock, 15 fF
+XI0P out0_b out0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; local load only
+XI0N out0_b out0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; local load only
+Cout0 out0 VSS 3f ; wire
+Cout0_b out0_b VSS 1f ; wire
+* Modulus flop: mod0 is one DIVCK period, the first after out0 falls inside mod1.
+XM0P1A modulus0_first DIVCK modulus0_stack1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked
+XM0P1B modulus0_stack2 mod1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NOR pull-up, three in series with the clock
+XM0P1C modulus0_stack1 out0_b modulus0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NOR pull-up, three in series with the clock
+XM0N1A modulus0_first mod1_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; parallel pull-down
+XM0N1B modulus0_first out0_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; parallel pull-down
+XM0P2 modulus0_second DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM0N2A modulus0_second modulus0_first modulus0_foot2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM0N2B modulus0_foot2 DIVCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM0P3 mod0 modulus0_second VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; local load only
+XM0N3A mod0 DIVCK modulus0_foot3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
+XM0N3B modulus0_foot3 modulus0_second VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
+Cmod0 mod0 VSS 1f ; wire
+
+* SECOND CELL, out0
+XT1P1A toggle1_first out0 toggle1_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clocked, 0.9 GHz
+XT1P1B toggle1_stack2 out1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; toggle input, in series
+XT1P1C toggle1_stack1 mod1 toggle1_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swallow inputs, in parallel
+XT1P1D toggle1_stack1 bit1 toggle1_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swallow inputs, in parallel
+XT1P1E toggle1_stack1 swallow_enable toggle1_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swallow inputs, in parallel
+XT1N1A toggle1_first out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; toggle path
+XT1N1B toggle1_first bit1 toggle1_stack3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series, static inputs on top
+XT1N1C toggle1_stack3 swallow_enable toggle1_stack4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series, static inputs on top
+XT1N1D toggle1_stack4 mod1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series, switching input at the bottom
+XT1P2 toggle1_second out0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XT1N2A toggle1_second toggle1_first toggle1_foot2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XT1N2B toggle1_foot2 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XT1P3 out1 toggle1_second VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the third cell clock, 10 fF
+XT1N3A out1 out0 toggle1_foot3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the third cell clock, 10 fF
+XT1N3B toggle1_foot3 toggle1_second VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the third cell clock, 10 fF
+Cout1 out1 VSS 3f ; wire
+XM1P1A modulus1_first out0 modulus1_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clocked
+XM1P1B modulus1_stack1 mod2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up
+XM1P1C modulus1_stack1 out1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up
+XM1N1A modulus1_first mod2 modulus1_stack3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XM1N1B modulus1_stack3 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XM1P2 modulus1_second out0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM1N2A modulus1_second modulus1_first modulus1_foot2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM1N2B modulus1_foot2 out0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM1P3 mod1_b modulus1_second VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; four gate loads
+XM1N3A mod1_b out0 modulus1_foot3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; four gate loads
+XM1N3B modulus1_foot3 modulus1_second VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; four gate loads
+XI1P mod1 mod1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; retime and cell loads
+XI1N mod1 mod1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; retime and cell loads
+Cmod1_b mod1_b VSS 2f ; wire
+Cmod1 mod1 VSS 2f ; wire
+
+* THIRD CELL, out1
+* Its own modulus input is high. With bit3 low the cell is held at out2 low and
+* mod2 high, the state it has at every load in the long range, so the chain runs
+* as two cells (4 to 7) and moves between ranges at a load with no wrong period.
+XT2P1A toggle2_first out1 toggle2_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clocked, 0.45 GHz
+XT2P1B toggle2_stack2 out2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; toggle input, in series
+XT2P1C toggle2_stack5 bit3_b toggle2_stack2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; in series, off in the short range
+XT2P1D toggle2_stack1 mod2 toggle2_stack5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; swallow inputs, in parallel
+XT2P1E toggle2_stack1 bit2 toggle2_stack5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; swallow inputs, in parallel
+XT2N1A toggle2_first out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parallel pull-down
+XT2N1B toggle2_first bit3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parallel pull-down
+XT2N1C toggle2_first bit2 toggle2_stack3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series, static input on top
+XT2N1D toggle2_stack3 mod2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series
+XT2P2 toggle2_second out1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge stage
+XT2N2A toggle2_second toggle2_first toggle2_foot2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge stage
+XT2N2B toggle2_foot2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge stage
+XT2P3 out2 toggle2_second VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
+XT2N3A out2 out1 toggle2_foot3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; local load only
+XT2N3B toggle2_foot3 toggle2_second VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; local load only
+XI2P out2_b out2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
+XI2N out2_b out2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; local load only
+Cout2 out2 VSS 1f ; wire
+Cout2_b out2_b VSS 1f ; wire
+XM2P1A modulus2_first out1 modulus2_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clocked
+XM2P1B modulus2_stack1 out2_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up
+XM2P1C modulus2_stack1 bit3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up
+XM2N1A modulus2_first bit3 modulus2_stack3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series, static input on top
+XM2N1B modulus2_stack3 out2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series
+XM2P2 modulus2_second out1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge stage
+XM2N2A modulus2_second modulus2_first modulus2_foot2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge stage
+XM2N2B modulus2_foot2 out1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; precharge stage
+XM2P3 mod2 modulus2_second VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two gate loads
+XM2N3A mod2 out1 modulus2_foot3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two gate loads
+XM2N3B modulus2_foot3 modulus2_second VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two gate loads
+Cmod2 mod2 VSS 2f ; wire
+
+* RETIME
+* FB is mod1 taken again by DIVCK, so its rising edge is one flop from DIVCK.
+* It stays high for one period of out0, two or three DIVCK periods.
+XRP1A retime_first DIVCK retime_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clocked
+XRP1B retime_stack1 mod1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverting input
+XRN1A retime_first mod1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverting input
+XRP2 retime_second DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XRN2A retime_second retime_first retime_foot2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XRN2B retime_foot2 DIVCK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XRP3 retime_b retime_second VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the output inverter
+XRN3A retime_b DIVCK retime_foot3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
+XRN3B retime_foot3 retime_second VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
+XIFP FB retime_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 15 fF of pfd, sampler and wire
+XIFN FB retime_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 15 fF of pfd, sampler and wire
+Cretime_b retime_b VSS 1f ; wire
+CFB FB VSS 2f ; wire
+
+* RATIO LATCHES
+* load is high from the rising edge of mod1 to the rising edge of FB. The latches
+* are static, so P may change at any time outside that window.
+XLDP1 load_stack mod1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR pull-up, two in series
+XLDP2 load FB load_stack VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NOR pull-up, two in series
+XLDN1 load mod1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parallel pull-down
+XLDN2 load FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parallel pull-down
+XLDIP load_b load VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four pass gates, 5 fF
+XLDIN load_b load VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; four pass gates, 5 fF
+Cload load VSS 4f ; wire
+Cload_b load_b VSS 4f ; wire
+XL0SN bit0 load P0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL0SP bit0 load_b P0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL0P bit0_b bit0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives cell inputs, 4 fF
+XL0N bit0_b bit0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives cell inputs, 4 fF
+XL0KP bit0 bit0_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+XL0KN bit0 bit0_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+Cbit0 bit0 VSS 3f ; wire
+Cbit0_b bit0_b VSS 1f ; wire
+XL1SN bit1 load P1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL1SP bit1 load_b P1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL1P bit1_b bit1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives cell inputs, 4 fF
+XL1N bit1_b bit1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives cell inputs, 4 fF
+XL1KP bit1 bit1_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+XL1KN bit1 bit1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+Cbit1 bit1 VSS 3f ; wire
+Cbit1_b bit1_b VSS 1f ; wire
+XL2SN bit2 load P2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL2SP bit2 load_b P2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL2P bit2_b bit2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives cell inputs, 4 fF
+XL2N bit2_b bit2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives cell inputs, 4 fF
+XL2KP bit2 bit2_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+XL2KN bit2 bit2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+Cbit2 bit2 VSS 3f ; wire
+Cbit2_b bit2_b VSS 1f ; wire
+XL3SN bit3 load P3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL3SP bit3 load_b P3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pass gate, beats the keeper
+XL3P bit3_b bit3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives cell inputs, 4 fF
+XL3N bit3_b bit3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives cell inputs, 4 fF
+XL3KP bit3 bit3_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+XL3KN bit3 bit3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
+Cbit3 bit3 VSS 3f ; wire
+Cbit3_b bit3_b VSS 1f ; wire
+* Codes 0 to 3 turn off every swallow and so divide by 4.
+XSEP1 swallow_enable bit2_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up
+XSEP2 swallow_enable bit3_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; parallel pull-up
+XSEN1 swallow_enable bit2_b enable_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+XSEN2 enable_stack bit3_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series
+Cswallow_enable swallow_enable VSS 3f ; wire
+CDIVCK DIVCK VSS 2f ; wire
+.ends div
