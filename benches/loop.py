@@ -99,15 +99,14 @@ LOOP_DECK = """\
 vsup vdd 0 {vdd}
 vlogic vddl 0 {vdd}
 
-* REFERENCE through the clock tree's last buffer
+* REFERENCE from the clock tree, 100 ps edges through 200 ohm and its wire
 vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {ref_high} {t_ref})
-rref refsrc refin 200
-xrefbuf refin 0 0 vddl vddl ref sky130_fd_sc_hd__clkbuf_4
-cref ref 0 5f
+rref refsrc ref 200
+cref ref 0 20f
 
 * PUMP ENABLE from the sequencer's register
 vensrc ensrc 0 pwl(0 0 {t_release} 0 {t_release_end} {vdd})
-xenbuf ensrc 0 0 vddl vddl en sky130_fd_sc_hd__buf_2
+xenbuf ensrc 0 0 vddl vddl en sky130_fd_sc_hd__buf_1
 
 * STATIC CODES through the register outputs' resistance
 {static_codes}
@@ -148,7 +147,7 @@ def static_codes(corner, band, code):
 
 def ratio_buffers():
     return "\n".join(
-        f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_2" for bit in range(4))
+        f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
 
 
 def loop_deck(corner, vvp, band, code, vctrl_preset, ref_delay, t_release, t_stop, data, kick, lf_node):
