@@ -36,7 +36,8 @@ First review
      - serious
      - Kv bounded to 1.2 GHz/V by the band design. VREG ripple under 0.56 mV at 20 MHz.
      - ``vco_supply`` at the slow corner on the band with the largest Kv/f0: not built yet
-       (pending). The regulator bench prints its supply rejection at 20 MHz.
+       (pending). The regulator bench prints its supply rejection at 20 MHz. The present ring
+       does not hold the Kv bound (2 to 5 GHz/V on the vco bench, schematic), so this case is open.
    * - R3
      - A step inside a band kept the pump code trimmed at calibration, so bandwidth moved from
        1.89 to 3.26 MHz across the band.
@@ -56,7 +57,9 @@ First review
      - serious
      - The detector gives PHOK; lock after 64 REF cycles with no pulse over 3.5 ns.
      - The detector's bench prints PHOK for 2 ns and 5 ns errors. The lock detector and its logic
-       bench case are not built yet (pending ``logic``).
+       bench case are not built yet (pending ``logic``). Note that a static 2 ns error keeps PHOK
+       high with a 3.5 ns threshold, so the planned case (a 2 ns error must not flag lock) needs
+       a tighter threshold or a second condition in the lock detector.
    * - R6
      - The Kv count started while VCTRL still settled through the ladder, switch and R (1.1 us), so
        the code came out 23% high.
@@ -115,8 +118,10 @@ Second review
      - The regulator has no Miller capacitor. VREG is the dominant pole, with decoupling on VREG,
        and the OTA drives the pass gate from a low enough resistance to keep that pole well above
        crossover.
-     - Regulator bench (supply rejection at 20 MHz, schematic). ``vco_supply``: not built yet
-       (pending).
+     - Regulator bench, schematic at tt with a 1 kohm load: -43.0 dB at 20 MHz without the
+       capacitor, against -8.4 dB for a scratch copy with 7.9 pF of Miller capacitance and the
+       same 47 MHz crossover. At 3 mA the slow corner gives -28.8 dB, still short of -31 dB.
+       ``vco_supply``: not built yet (pending).
    * - S3
      - The window monitor's thresholds come from a ladder on VDD, so they move with VDD, while
        benches used a fixed 0.80 to 1.30 V window. A band that reaches 1.00 GHz at 1.28 V passes the

@@ -21,3 +21,5 @@ What was tried, with band 0 at tt and VREG from an ideal source:
 This is not fixed at block level. The pump range, the reference spur and the supply jitter budget all assume Kv of at most 1.2 GHz/V, so the loop design has to take the measured Kv, or the window or the device rules have to change.
 
 Shown by scratch transients at tt, ss and ff with VREG from an ideal source, and by the vco bench runs above, schematic.
+
+A second ring, with AC-coupled pull-up gates and a fixed pull-down sink, brought Kv at 900 MHz at tt to about 1.55 GHz/V, but starts and settles in tens of nanoseconds and puts a pole and zero near 8 MHz into the path from VREG to frequency (see the note on the coupled-gate ring). The loop keeps the first ring and takes its measured Kv: the loop bench's two-point calibration sets the pump code to about 16 at tt (5 uA), below the planned 10 to 40 uA, and the 50 mV preset error becomes a 200 MHz frequency error, which lengthens the lock.
