@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 
-import sys
 
 import numpy as np
 
-from viglo.spice import SimulationError, corner_from_env, measures, preamble, read_wrdata, run
+from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, read_wrdata, run
 
 WINDOW = (0.444, 0.722)  # fractions of VDD
 POINTS = 29  # odd, so the middle point is the window centre
@@ -97,8 +96,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        print(f"cp bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "cp")

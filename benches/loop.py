@@ -1,12 +1,11 @@
 """Closed loop on transistors, integer mode at 900 MHz, from preset codes with a phase error."""
 
 import os
-import sys
 
 import numpy as np
 
 from viglo import cosim, measure, sequencer
-from viglo.spice import ROOT, SimulationError, corner_from_env, measures, preamble, read_wrdata, run
+from viglo.spice import ROOT, bench_main, corner_from_env, measures, preamble, read_wrdata, run
 
 N, F = 9, 0
 F_TARGET = 900e6
@@ -220,8 +219,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "loop")

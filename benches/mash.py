@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from viglo import mash  # noqa: E402
+from viglo.spice import bench_main  # noqa: E402
 
 FRACTION = 13107         # 901.25 MHz with N = 9
 SPECTRUM_CYCLES = 1 << 18
@@ -79,9 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as failure:  # any failure to run or parse ends the bench non-zero
-        message = str(failure).replace(" = ", "=")
-        print(f"mash bench failed: {message}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "mash")

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from viglo.spice import SimulationError, corner_from_env, preamble, read_wrdata, run  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run  # noqa: E402
 
 WINDOW = (0.444, 0.722)  # control window, fractions of VDD
 TARGET_GHZ = 0.9
@@ -141,8 +141,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SimulationError as error:
-        print(f"vco bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "vco")

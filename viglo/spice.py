@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,3 +109,13 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         data[name] = table[keep, 2 * index + 1]
     return data
+
+
+def bench_main(main, name):
+    """Run a command bench's MAIN; any failure ends it non-zero, so signoff never takes a stale figure."""
+    try:
+        main()
+    except Exception as failure:
+        message = str(failure).replace(" = ", "=")
+        print(f"{name} bench failed: {message}", file=sys.stderr)
+        sys.exit(1)
