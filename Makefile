@@ -22,7 +22,7 @@ loop-behavioural:
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp
 
 plots:
-	python3 benches/plot_vco.py doc/plots/vco_tuning.png
+	signoff sim $(CONFIG) vco_plot --corner tt
 
 # TESTS: unit tests, then the whole sign-off run
 test:
