@@ -172,7 +172,7 @@ def release_timing(corner, vvp, band, code, vctrl_preset, kick, lf_node):
     return ref_edge % T_REF, ref_edge - 3e-9
 
 
-def plot(data, release, lock_us, path):
+def plot(data, release, lock_us, corner, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -181,7 +181,7 @@ def plot(data, release, lock_us, path):
     axis.axvline(lock_us, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time from release (us)")
     axis.set_ylabel("VCTRL (V)")
-    axis.set_title("Closed loop on transistors, 900 MHz, typical corner")
+    axis.set_title(f"Closed loop on transistors (schematic), 900 MHz, {corner.name}")
     figure.tight_layout()
     figure.savefig(path)
 
@@ -208,7 +208,7 @@ def main():
     spur = measure.spur_dbc(clk_edges, reference=F_REF, cycles=40)
     supply = np.full_like(data["time"], corner.vdd)
     power = measure.supply_power_mw(data["time"], supply, data["isup"], reference=F_REF, cycles=20)
-    plot(data, t_release, lock_us, corner.workdir / "lock_transient.png")
+    plot(data, t_release, lock_us, corner, corner.workdir / "lock_transient.png")
 
     print(f"band = {band}")
     print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
