@@ -3,9 +3,9 @@
 
 import numpy as np
 
+from viglo import sequencer
 from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, read_wrdata, run
 
-WINDOW = (0.444, 0.722)  # fractions of VDD
 POINTS = 29  # odd, so the middle point is the window centre
 CODES = {"min": 32, "max": 127}
 
@@ -26,7 +26,7 @@ def state(up, vdd):
 
 def deck(corner):
     vdd = corner.vdd
-    low, high = (fraction * vdd for fraction in WINDOW)
+    low, high = sequencer.window(vdd)
     step = (high - low) / (POINTS - 1)
     middle = (low + high) / 2
     lines = [

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from viglo import measure, sequencer  # noqa: E402
 from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run  # noqa: E402
 
-WINDOW = (0.444, 0.722)  # control window, fractions of VDD
 TARGET_GHZ = 0.9
 BANDS = range(16)
 STEPS_PER_CYCLE = 50
@@ -52,23 +52,17 @@ def deck(corner, points):
     return (
         "* oscillator bands at the control window ends\n"
         + preamble(corner)
-        + CIRCUIT.format(vdd=corner.vdd, vlow=WINDOW[0] * corner.vdd)
+        + CIRCUIT.format(vdd=corner.vdd, vlow=sequencer.window(corner.vdd)[0])
         + ".control\nset num_threads=1\n"
         + body
         + ".endc\n.end\n"
     )
 
 
-def rising_edges(time, wave, level):
-    below = np.nonzero((wave[:-1] < level) & (wave[1:] >= level))[0]
-    fraction = (level - wave[below]) / (wave[below + 1] - wave[below])
-    return time[below] + fraction * (time[below + 1] - time[below])
-
-
 def frequency(workdir, name, skip, need, vdd=None, start=0.0):
     data = read_wrdata(Path(workdir) / f"{name}.txt", ["ring", "vreg", "clk"])
     half = 0.5 * float(np.mean(data["vreg"]))
-    edges = rising_edges(data["time"], data["ring"], half)
+    edges = measure.edge_times(data["time"], data["ring"], half, minimum=0)
     edges = edges[edges >= start][skip:]
     if len(edges) < need + 1:
         raise SimulationError(f"{name}: {len(edges)} ring edges after start-up, {need + 1} needed")
@@ -76,7 +70,7 @@ def frequency(workdir, name, skip, need, vdd=None, start=0.0):
 
     # The buffer is AC-coupled, so CLK is checked only where the loop can run.
     if vdd is not None:
-        clock = rising_edges(data["time"], data["clk"], 0.5 * vdd)
+        clock = measure.edge_times(data["time"], data["clk"], 0.5 * vdd, minimum=0)
         count = np.count_nonzero((clock > edges[0]) & (clock <= edges[-1]))
         if abs(count - (len(edges) - 1)) > 1:
             raise SimulationError(f"{name}: {count} CLK edges for {len(edges) - 1} ring periods")
@@ -86,7 +80,8 @@ def frequency(workdir, name, skip, need, vdd=None, start=0.0):
 def main():
     corner = corner_from_env()
     vdd = corner.vdd
-    ends = {"low": WINDOW[0] * vdd, "mid": 0.5 * sum(WINDOW) * vdd, "high": WINDOW[1] * vdd}
+    low, high = sequencer.window(vdd)
+    ends = {"low": low, "mid": 0.5 * (low + high), "high": high}
 
     # COARSE SEARCH, BANDS 0 AND 15
     search = []
