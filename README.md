@@ -25,7 +25,7 @@ width, and a 7-bit pump code set from the measured oscillator gain holds the loo
 
 ## Results
 
-Figures from the CI run of commit 79b372f (`bash .ci/run` on a clean clone, which ran
+Figures from the CI run of commit a3a8fca (`bash .ci/run` on a clean clone, which ran
 `signoff run signoff/viglo.toml`), at the typical corner (tt, 1.8 V, 27 C) unless a column says
 otherwise. Every analog figure comes from the schematic; nothing is extracted yet. The verdict of
 that run was SIGNOFF OPEN: every failing row is on the pending list.
@@ -44,7 +44,7 @@ that run was SIGNOFF OPEN: every failing row is on the pending list.
 | Modulator spectrum against the model term, 1 to 40 MHz (mash.psd_error_db) | at most 2 dB | 0.69 dB | | bit-true model | met |
 
 The loop bench chose band 0 and pump code 16 at tt by the sequencer's rule (band search at Vmid,
-two-point Kv), and band 5 with code 13 at ff. The whole CI run took 42 minutes on 8 cores, most of
+two-point Kv), and band 5 with code 13 at ff. The whole CI run took 41 minutes on 8 cores, most of
 it the closed loop, which costs about 35 minutes of CPU per corner (doc/failures/loop-cpu-cost.md).
 The lock transient is doc/plots/lock_transient.png and the tuning curves doc/plots/vco_tuning.png.
 

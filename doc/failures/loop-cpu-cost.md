@@ -11,6 +11,6 @@ costs 170 to 230 s per simulated microsecond at 50 points a cycle.
 
 Fix so far: `reltol=3e-3` in the loop deck cut iterations by a third (same profile, 120 ns: 40.4k
 iterations to 29.0k). The run length after release is 4.5 us rather than 6 us, which is enough for
-a lock near 3.6 us plus the 50-cycle window. The loop bench still takes about 35 minutes of CPU per corner (CI run of commit 79b372f),
+a lock near 3.6 us plus the 50-cycle window. The loop bench still takes about 35 minutes of CPU per corner (CI run of commit a3a8fca),
 so the corners run in parallel in CI. A smaller divider and a lower oscillator gain, which shortens
 the lock, are the next steps.
