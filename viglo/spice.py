@@ -64,7 +64,7 @@ def run(deck, name, workdir, timeout=1800):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
