@@ -4,10 +4,15 @@ import pytest
 from viglo.measure import (
     edge_offsets,
     edge_times,
+    edges_per_cycle,
+    first_offset,
+    lock,
     lock_time_us,
     sidebands_dbc,
     spur_dbc,
+    step_across,
     supply_power_mw,
+    tone_amplitude,
     waveform_spur_dbc,
 )
 
@@ -120,11 +125,63 @@ def test_lock_window_restarts_after_an_excursion():
     assert lock_time_us(reference, feedback, release=0.5e-9) == pytest.approx(0.8105, abs=1e-9)
 
 
-def test_short_excursion_after_fifty_cycles_keeps_the_lock():
+def test_late_excursion_moves_the_lock_past_it():
     offsets = decaying()
-    offsets[100] += 20e-12
+    offsets[200] += 20e-12
     reference, feedback = lock_edges(offsets)
-    assert lock_time_us(reference, feedback, release=0.5e-9) == pytest.approx(0.4705, abs=1e-9)
+    assert lock_time_us(reference, feedback, release=0.5e-9) == pytest.approx(2.0105, abs=1e-9)
+
+
+def test_slip_after_a_first_lock_is_not_reported_as_the_lock():
+    # in band from cycle 47, a slip of one oscillator period at cycle 120, in band again from cycle 161
+    cycles = np.arange(400)
+    offsets = decaying(400)
+    slipped = cycles >= 120
+    offsets[slipped] = 40e-12 + 1.11e-9 * 0.9 ** (cycles[slipped] - 120)
+    reference, feedback = lock_edges(offsets)
+    result = lock(reference, feedback, release=0.5e-9)
+    assert result.time_us == pytest.approx(1.6105, abs=1e-9)
+    assert result.offset == pytest.approx(40e-12, abs=1e-15)
+
+
+def test_feedback_stopping_for_250_cycles_raises():
+    offsets = decaying(500)
+    reference, feedback = lock_edges(offsets)
+    feedback = np.delete(feedback, np.arange(100, 350))
+    with pytest.raises(ValueError, match="no FB edge"):
+        lock_time_us(reference, feedback, release=0.5e-9)
+
+
+def test_feedback_stopping_before_the_end_raises():
+    reference, feedback = lock_edges(decaying(300))
+    with pytest.raises(ValueError, match="no FB edge"):
+        lock_time_us(reference, feedback[:-5], release=0.5e-9)
+
+
+def test_feedback_starting_late_raises():
+    reference, feedback = lock_edges(decaying(300))
+    with pytest.raises(ValueError, match="no FB edge"):
+        lock_time_us(reference, feedback[5:], release=0.5e-9)
+
+
+def test_offset_drifting_25_ps_per_100_cycles_is_not_reported_as_the_early_lock():
+    # settled at cycle 47, then a drift of 0.25 ps a cycle over the last 300 cycles: the final value
+    # is 2.4 ps below the end, so only the last 70 cycles lie within 15 ps of it
+    cycles = np.arange(600)
+    offsets = decaying(600) - 0.25e-12 * np.clip(cycles - 300, 0, None)
+    reference, feedback = lock_edges(offsets)
+    result = lock(reference, feedback, release=0.5e-9)
+    assert result.time_us > 5.0
+    assert result.cycles == 70
+    assert result.drift == pytest.approx(-12.5e-12, rel=1e-6)
+
+
+def test_offset_drifting_faster_does_not_lock():
+    cycles = np.arange(600)
+    offsets = decaying(600) - 0.35e-12 * np.clip(cycles - 300, 0, None)
+    reference, feedback = lock_edges(offsets)
+    with pytest.raises(ValueError, match="drifts"):
+        lock_time_us(reference, feedback, release=0.5e-9)
 
 
 def test_offset_settling_far_from_zero_does_not_lock():
@@ -148,10 +205,82 @@ def test_offset_disturbed_at_the_end_does_not_lock():
         lock_time_us(reference, feedback, release=0.5e-9)
 
 
+def test_stretch_shorter_than_fifty_cycles_does_not_lock():
+    offsets = decaying()
+    offsets[-45] += 20e-12
+    reference, feedback = lock_edges(offsets)
+    with pytest.raises(ValueError, match="no lock"):
+        lock_time_us(reference, feedback, release=0.5e-9)
+
+
 def test_run_too_short_raises():
     reference, feedback = lock_edges(np.full(40, 10e-12))
     with pytest.raises(ValueError):
         lock_time_us(reference, feedback, release=0.5e-9)
+
+
+def test_cycles_before_release_do_not_count():
+    reference, feedback = lock_edges(decaying())
+    assert lock_time_us(reference, feedback, release=1.0e-6) == pytest.approx(0.001, abs=1e-9)
+
+
+# FIRST OFFSET
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_offset_after_release(sign):
+    offsets = sign * np.array([3e-9, 2.5e-9, 2e-9, 1.5e-9, 1e-9])
+    reference, feedback = lock_edges(offsets)
+    assert first_offset(reference, feedback, release=15e-9) == pytest.approx(sign * 2e-9, abs=1e-15)
+
+
+def test_first_offset_without_feedback_raises():
+    reference, feedback = lock_edges(np.full(10, 2e-9))
+    with pytest.raises(ValueError):
+        first_offset(reference, feedback[5:], release=5e-9)
+
+
+# CLOCK COUNT
+
+@pytest.mark.parametrize("frequency, count", [(900e6, 9), (800e6, 8), (1000e6, 10)])
+def test_clock_edges_per_reference_cycle(frequency, count):
+    reference = 3e-9 + np.arange(12) * 10e-9
+    clock = 0.4e-9 + np.arange(int(130e-9 * frequency)) / frequency
+    assert list(edges_per_cycle(reference, clock, 8)) == [count] * 8
+
+
+def test_clock_count_sees_a_missing_edge():
+    reference = 3e-9 + np.arange(12) * 10e-9
+    clock = np.delete(0.4e-9 + np.arange(117) / 900e6, 90)
+    counts = edges_per_cycle(reference, clock, 8)
+    assert sorted(counts) == [8] + [9] * 7
+
+
+def test_clock_count_needs_the_whole_window():
+    reference = 3e-9 + np.arange(12) * 10e-9
+    clock = 0.4e-9 + np.arange(117) / 900e6
+    with pytest.raises(ValueError):
+        edges_per_cycle(reference, clock[40:], 8)
+    with pytest.raises(ValueError):
+        edges_per_cycle(reference[:5], clock, 8)
+    with pytest.raises(ValueError):
+        edges_per_cycle(reference, clock[::-1], 8)
+
+
+# CONTROL STEP
+
+def test_step_across_a_ramp():
+    time = np.linspace(0, 10e-9, 101)
+    value = 1.0 + 1e6 * time
+    assert step_across(time, value, 2e-9, 7e-9) == pytest.approx(5e-3, rel=1e-9)
+    assert step_across(time, -value, 2e-9, 7e-9) == pytest.approx(-5e-3, rel=1e-9)
+
+
+def test_step_across_raises_outside_the_data():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError):
+        step_across(time, time, 7e-9, 2e-9)
+    with pytest.raises(ValueError):
+        step_across(time, time, 2e-9, 11e-9)
 
 
 # REFERENCE SPUR
@@ -160,14 +289,14 @@ def test_run_too_short_raises():
 def test_spur_from_edges_of_a_modulated_clock(beta, expected):
     time = uneven_time(600e-9, 1 / CARRIER / 60)
     edges = edge_times(time, modulated_clock(time, beta), 0.9)
-    assert spur_dbc(edges) == pytest.approx(expected, abs=0.2)
+    assert spur_dbc(edges, cycles=40) == pytest.approx(expected, abs=0.2)
 
 
 @pytest.mark.parametrize("phase", [0.0, 1.0, 2.5])
 def test_spur_does_not_depend_on_the_modulation_phase(phase):
     time = uneven_time(600e-9, 1 / CARRIER / 60)
     edges = edge_times(time, modulated_clock(time, 0.02, phase=phase), 0.9)
-    assert spur_dbc(edges) == pytest.approx(-40.0, abs=0.1)
+    assert spur_dbc(edges, cycles=40) == pytest.approx(-40.0, abs=0.1)
 
 
 def test_spur_uses_the_last_forty_cycles():
@@ -184,9 +313,41 @@ def test_spur_window_must_be_whole_cycles_and_inside_the_run():
     with pytest.raises(ValueError):
         spur_dbc(edges, cycles=40.5)
     with pytest.raises(ValueError):
-        spur_dbc(edges[edges > 300e-9])
+        spur_dbc(edges[edges > 300e-9], cycles=40)
     with pytest.raises(ValueError):
         spur_dbc(edges[::5])
+    with pytest.raises(ValueError):
+        spur_dbc(edges[::-1])
+
+
+def modulated_edges(beta, count=200, chirp=0.0, phase=0.3):
+    """Exact edge times of a clock at CARRIER whose phase is modulated by BETA at 100 MHz.
+
+    CHIRP (Hz/s) adds a steady frequency drift, as while the loop corrects a phase error.
+    """
+    cycles = np.arange(count, dtype=float)
+    time = cycles / CARRIER
+    for _ in range(50):
+        modulation = 2 * np.pi * REFERENCE * time + phase
+        total = 2 * np.pi * (CARRIER * time + 0.5 * chirp * time**2) + beta * np.sin(modulation)
+        slope = 2 * np.pi * (CARRIER + chirp * time) + beta * 2 * np.pi * REFERENCE * np.cos(modulation)
+        time -= (total - 2 * np.pi * cycles) / slope
+    return time
+
+
+@pytest.mark.parametrize("beta, expected", [(0.02, -40.0), (0.002, -60.0), (0.0002, -80.0)])
+def test_spur_over_the_last_eight_cycles(beta, expected):
+    assert spur_dbc(modulated_edges(beta)) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_ignores_a_steady_frequency_drift():
+    # 1 MHz of drift over the 80 ns window, about what the loop makes from a 0.25 ns error
+    edges = modulated_edges(0.002, chirp=1e6 / 80e-9)
+    assert spur_dbc(edges) == pytest.approx(-60.0, abs=0.3)
+
+
+def test_spur_of_a_clean_clock_is_far_down():
+    assert spur_dbc(np.arange(200) / 900e6) < -150
 
 
 def test_sidebands_of_a_phase_modulated_square_clock():
@@ -214,6 +375,34 @@ def test_sidebands_raise_on_too_short_a_run():
         sidebands_dbc(time, modulated_clock(time, 0.02))
 
 
+# SUPPLY TONE
+
+def regulated(time, ripple, phase=0.7):
+    """1.1 V settling by 5 mV with RIPPLE (V peak) at 100 MHz and 20 mV of ring current at 900 MHz."""
+    return (1.1 + 5e-3 * np.exp(-time / 60e-9) + ripple * np.sin(2 * np.pi * REFERENCE * time + phase)
+            + 20e-3 * np.sin(2 * np.pi * 900e6 * time))
+
+
+@pytest.mark.parametrize("ripple", [1.8e-3, 0.9e-3, 0.2e-3])
+def test_tone_amplitude_of_a_settling_supply(ripple):
+    time = uneven_time(120e-9, 5e-12)
+    assert tone_amplitude(time, regulated(time, ripple)) == pytest.approx(ripple, rel=0.02)
+
+
+def test_tone_amplitude_over_the_last_cycles_only():
+    time = uneven_time(120e-9, 5e-12)
+    value = np.where(time < 35e-9, regulated(time, 10e-3), regulated(time, 1e-3))
+    assert tone_amplitude(time, value, cycles=8) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_tone_amplitude_raises_outside_the_run():
+    time = uneven_time(60e-9, 5e-12)
+    with pytest.raises(ValueError):
+        tone_amplitude(time, regulated(time, 1e-3))
+    with pytest.raises(ValueError):
+        tone_amplitude(time[::-1], regulated(time, 1e-3), cycles=2)
+
+
 # SUPPLY POWER
 
 def supply(time, step=150e-9):
@@ -223,7 +412,7 @@ def supply(time, step=150e-9):
     return voltage, current
 
 
-def test_power_over_the_last_twenty_cycles():
+def test_power_over_the_last_eight_cycles():
     # 1.8 V * 5 mA, plus 10 mV * 2 mA / 2 of ripple in phase
     time = uneven_time(400e-9, 10e-12)
     assert supply_power_mw(time, *supply(time)) == pytest.approx(9.01, abs=1e-3)

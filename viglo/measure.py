@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.integrate import trapezoid
 from scipy.signal.windows import hann
@@ -90,50 +92,131 @@ def edge_offsets(reference_edges, feedback_edges):
     return reference, np.where(np.abs(later) < np.abs(earlier), later, earlier)
 
 
-def lock_time_us(reference_edges, feedback_edges, release, cycles=50, tolerance=15e-12, limit=100e-12, final_count=20):
-    """Lock time (us after RELEASE) from REF and FB rising edge times (s); RELEASE in s.
+def offsets_after(reference_edges, feedback_edges, release):
+    """REF edge times at or after RELEASE (s) and their offsets to the nearest FB edge (s).
 
-    The offset of each REF cycle is the nearest FB edge less the REF edge (edge_offsets). Its final
-    value is the mean of the last FINAL_COUNT offsets of the run, and those must lie within TOLERANCE
-    of their mean, or the run has not settled. A cycle is in band when its offset lies within
-    TOLERANCE of the final value and within LIMIT of zero. The lock time is the REF edge that opens
-    the first CYCLES consecutive cycles in band, less RELEASE. Only REF edges at or after RELEASE
-    count. A run that never locks raises ValueError, and the caller decides what to report.
+    Every such REF edge must have an FB edge within one REF period, or FB has stopped and the
+    offsets mean nothing, so ValueError is raised. Only the last REF edge may go without, as a run
+    can end between it and its FB edge, and it is then dropped.
     """
-    times, offsets = edge_offsets(reference_edges, feedback_edges)
-    after = times >= release
-    times, offsets = times[after], offsets[after]
-    if offsets.size < max(cycles, final_count):
-        raise ValueError(f"{offsets.size} REF cycles after release, at least {max(cycles, final_count)} needed")
+    reference = _edges(reference_edges)
+    feedback = _edges(feedback_edges, minimum=1)
+    period = np.median(np.diff(reference))
+    reference = reference[reference >= release]
+    if reference.size and reference[-1] > feedback[-1] + period / 2:
+        reference = reference[:-1]
+    if reference.size == 0:
+        raise ValueError(f"no REF edge after the release at {release * 1e9:.3f} ns")
 
+    following = np.clip(np.searchsorted(feedback, reference), 0, feedback.size - 1)
+    preceding = np.clip(following - 1, 0, feedback.size - 1)
+    later, earlier = feedback[following] - reference, feedback[preceding] - reference
+    offsets = np.where(np.abs(later) < np.abs(earlier), later, earlier)
+    lost = np.flatnonzero(np.abs(offsets) > period)
+    if lost.size:
+        raise ValueError(
+            f"{lost.size} REF edges after release have no FB edge within a REF period, "
+            f"the first at {reference[lost[0]] * 1e9:.3f} ns")
+    return reference, offsets
+
+
+def first_offset(reference_edges, feedback_edges, release):
+    """Offset (s) of the first REF edge at or after RELEASE to its nearest FB edge, FB less REF."""
+    _, offsets = offsets_after(reference_edges, feedback_edges, release)
+    return offsets[0]
+
+
+@dataclass(frozen=True)
+class Lock:
+    time_us: float           # lock time after release
+    offset: float            # s, final FB less REF offset
+    drift: float             # s, fitted change of the offset over the drift window
+    cycles: int              # REF cycles in the last in-band stretch
+
+
+def lock(reference_edges, feedback_edges, release, cycles=50, tolerance=15e-12, limit=100e-12,
+         final_count=20, drift_cycles=50):
+    """Lock time and static offset from REF and FB rising edge times (s); RELEASE in s.
+
+    The offset of each REF cycle after release is its nearest FB edge less the REF edge
+    (offsets_after). The final value is the mean of the last FINAL_COUNT offsets, which must lie
+    within TOLERANCE of it, and a line fitted to the last DRIFT_CYCLES offsets must change by less
+    than TOLERANCE over them. A cycle is in band when its offset lies within TOLERANCE of the final
+    value and within LIMIT of zero. The lock time is the REF edge that opens the last unbroken
+    stretch of in-band cycles that reaches the end of the run, less RELEASE, and that stretch must
+    hold at least CYCLES cycles. A run that has not locked raises ValueError.
+    """
+    times, offsets = offsets_after(reference_edges, feedback_edges, release)
+    needed = max(cycles, final_count, drift_cycles)
+    if offsets.size < needed:
+        raise ValueError(f"{offsets.size} REF cycles after release, at least {needed} needed")
+
+    # final value and its drift
     tail = offsets[-final_count:]
     final = tail.mean()
     if np.max(np.abs(tail - final)) > tolerance:
         raise ValueError(
             f"no lock: the last {final_count} offsets spread {np.ptp(tail) * 1e12:.1f} ps "
             f"about {final * 1e12:.1f} ps")
-    inside = (np.abs(offsets - final) <= tolerance) & (np.abs(offsets) <= limit)
-
-    # count of in-band cycles in each window of CYCLES
-    count = np.convolve(inside.astype(int), np.ones(cycles, dtype=int), mode="valid")
-    full = np.flatnonzero(count == cycles)
-    if full.size == 0:
+    slope = np.polyfit(np.arange(drift_cycles), offsets[-drift_cycles:], 1)[0]
+    drift = slope * drift_cycles
+    if abs(drift) >= tolerance:
         raise ValueError(
-            f"no lock: never {cycles} REF cycles in band, final offset {final * 1e12:.1f} ps")
-    return (times[full[0]] - release) * 1e6
+            f"no lock: the offset still drifts {drift * 1e12:.1f} ps over the last {drift_cycles} cycles")
+
+    # last in-band stretch
+    inside = (np.abs(offsets - final) <= tolerance) & (np.abs(offsets) <= limit)
+    outside = np.flatnonzero(~inside)
+    first = outside[-1] + 1 if outside.size else 0
+    stretch = offsets.size - first
+    if stretch < cycles:
+        raise ValueError(
+            f"no lock: the last {stretch} REF cycles are in band, {cycles} needed, "
+            f"final offset {final * 1e12:.1f} ps")
+    return Lock(time_us=(times[first] - release) * 1e6, offset=final, drift=drift, cycles=int(stretch))
+
+
+def lock_time_us(reference_edges, feedback_edges, release, **limits):
+    """Lock time (us after RELEASE) by lock(); a run that has not locked raises ValueError."""
+    return lock(reference_edges, feedback_edges, release, **limits).time_us
+
+
+# CLOCK COUNT
+
+def edges_per_cycle(reference_edges, clock_edges, cycles):
+    """CLK rising edges in each of the last CYCLES REF periods, from one REF edge to the next."""
+    reference = _edges(reference_edges, minimum=cycles + 1)
+    clock = _edges(clock_edges, minimum=1)
+    bounds = reference[-cycles - 1:]
+    if clock[0] > bounds[0] or clock[-1] < bounds[-1] - np.median(np.diff(bounds)) / 2:
+        raise ValueError(
+            f"CLK edges from {clock[0] * 1e9:.3f} to {clock[-1] * 1e9:.3f} ns do not span the REF "
+            f"window {bounds[0] * 1e9:.3f} to {bounds[-1] * 1e9:.3f} ns")
+    return np.diff(np.searchsorted(clock, bounds))
+
+
+# CONTROL STEP
+
+def step_across(time, value, before, after):
+    """Change of VALUE from time BEFORE to time AFTER (s), interpolated linearly."""
+    time, value = _waveform(time, value)
+    if not time[0] <= before < after <= time[-1]:
+        raise ValueError(f"times {before} and {after} s must be in order inside the data")
+    return float(np.interp(after, time, value) - np.interp(before, time, value))
 
 
 # REFERENCE SPUR
 
-def spur_dbc(edges, reference=REFERENCE, cycles=40):
+def spur_dbc(edges, reference=REFERENCE, cycles=8):
     """First reference sideband (dBc) of a clock from its rising edge times (s).
 
-    Over the last CYCLES REF cycles, the time interval error is the edge times less their
-    least-squares line against edge count, and its Fourier coefficient at the reference frequency,
-    times 2 pi f0, is the modulation index beta. Each sideband is beta/2 of the carrier. The line and
-    the coefficient are fitted together, which keeps the coefficient exact on unevenly spaced edges
-    and a window that does not hold a whole number of clock cycles. Phase alone makes equal
-    sidebands: sidebands_dbc() separates them from a waveform.
+    Over the last CYCLES REF cycles, the time interval error is the edge times less a quadratic in
+    edge count, which takes out the mean period and a steady drift of frequency while the loop
+    corrects. Its Fourier coefficient at the reference frequency, times 2 pi f0, is the modulation
+    index beta, and each sideband is beta/2 of the carrier. The trend and the coefficient are
+    fitted together, which keeps the coefficient exact on unevenly spaced edges and a window that
+    does not hold a whole number of clock cycles. Phase alone makes equal sidebands:
+    sidebands_dbc() separates them from a waveform.
     """
     edges = _edges(edges)
     start, _ = _window(edges, None, cycles, reference)
@@ -141,11 +224,41 @@ def spur_dbc(edges, reference=REFERENCE, cycles=40):
     if window.size < 2 * cycles + 2:
         raise ValueError(f"{window.size} edges in {cycles} REF cycles: the clock must run above twice the reference")
 
+    count = np.arange(window.size) / window.size
     angle = 2 * np.pi * reference * window
-    basis = np.column_stack([np.ones(window.size), np.arange(window.size), np.cos(angle), np.sin(angle)])
-    (_, period, cosine, sine), *_ = np.linalg.lstsq(basis, window - window[0], rcond=None)
+    basis = np.column_stack([np.ones(window.size), count, count**2, np.cos(angle), np.sin(angle)])
+    (_, span, _, cosine, sine), *_ = np.linalg.lstsq(basis, window - window[0], rcond=None)
+    period = span / window.size
     beta = 2 * np.pi / period * np.hypot(cosine, sine)
     return 20 * np.log10(beta / 2)
+
+
+def tone_amplitude(time, value, frequency=REFERENCE, cycles=8, stop=None, harmonics=40):
+    """Peak amplitude of the tone at FREQUENCY (Hz) in a sampled waveform (s, V), in its unit.
+
+    The last CYCLES periods of FREQUENCY before STOP (s, default the last sample) are resampled at
+    four times the median step of the data, at least 256 points a period. A quadratic trend, so a
+    slow settling does not leak into the tone, is fitted together with the tone and its HARMONICS.
+    The harmonics (the ring's supply current at 9 times the reference among them) have to be in
+    the fit because the trend is not orthogonal to them.
+    """
+    time, value = _waveform(time, value)
+    start, stop = _window(time, stop, cycles, frequency)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than two samples in {cycles} periods")
+    step = np.median(np.diff(time[inside]))
+    points = int(np.clip(4 * (stop - start) / step, 256 * cycles, 200_000))
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+
+    scaled = (grid - start) / (stop - start)
+    angle = 2 * np.pi * frequency * (grid - start)
+    columns = [np.cos(angle), np.sin(angle), np.ones(points), scaled, scaled**2]
+    for order in range(2, harmonics + 1):
+        columns += [np.cos(order * angle), np.sin(order * angle)]
+    (cosine, sine, *_), *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return float(np.hypot(cosine, sine))
 
 
 def sidebands_dbc(time, value, reference=REFERENCE, cycles=40, stop=None):
@@ -185,7 +298,7 @@ def waveform_spur_dbc(time, value, reference=REFERENCE, cycles=40, stop=None):
 
 # SUPPLY POWER
 
-def supply_power_mw(time, voltage, current, reference=REFERENCE, cycles=20, stop=None):
+def supply_power_mw(time, voltage, current, reference=REFERENCE, cycles=8, stop=None):
     """Mean power (mW) delivered by a supply over the last CYCLES REF cycles before STOP (s).
 
     VOLTAGE (V) is across the supply source and CURRENT (A) is its ngspice branch current, which
