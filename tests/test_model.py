@@ -161,12 +161,14 @@ def test_resistor_noise_outside_the_loop_is_kt_r_through_kv():
 
 def test_ring_known_answer_and_flicker_weight():
     phases = np.linspace(0, 2 * np.pi, 40, endpoint=False)
-    flat = model.Ring(isf=np.ones(40), q_max=100e-15, white=np.full(40, 1e-22), flicker=np.zeros(40))
+    flat = model.Ring(sensitivity=np.full(40, 1 / 100e-15), white=np.full(40, 1e-22), flicker=np.zeros(40))
     expected = 3 * 1e-22 / (2 * (100e-15) ** 2 * (2 * np.pi * 1e6) ** 2)
     assert flat.phase_noise(1e6) == pytest.approx(expected, rel=1e-9)
-    sine = model.Ring(isf=np.sin(phases), q_max=100e-15, white=np.full(40, 1e-22), flicker=np.full(40, 1e-15))
-    assert sine.white_weight() == pytest.approx(0.5e-22)
-    assert sine.flicker_weight() == pytest.approx(0, abs=1e-40)
+    sine = model.Ring(sensitivity=np.sin(phases) / 100e-15, white=np.full(40, 1e-22), flicker=np.full(40, 1e-15))
+    assert sine.white_weight() == pytest.approx(0.5e-22 / (100e-15) ** 2)
+    offset = model.Ring(sensitivity=(0.5 + np.sin(phases)) / 100e-15, white=np.zeros(40), flicker=np.full(40, 1e-15))
+    assert offset.flicker_weight() == pytest.approx(0.25e-15 / (100e-15) ** 2)
+    assert sine.flicker_weight() < 1e-12 * offset.flicker_weight()
 
 
 def test_jitter_total_holds_every_source():
@@ -204,7 +206,7 @@ def test_garbled_spectrum_and_ring_raise():
     with pytest.raises(ValueError):
         model.Spectrum([1e3, 1e6], [1e-20, 1e-20])(1e7)
     with pytest.raises(ValueError):
-        model.Ring(isf=np.ones(8), q_max=1e-13, white=np.ones(7), flicker=np.ones(8))
+        model.Ring(sensitivity=np.ones(8), white=np.ones(7), flicker=np.ones(8))
 
 
 def test_flat_step_raises():

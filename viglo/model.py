@@ -304,43 +304,42 @@ class Spectrum:
 class Ring:
     """Free-running ring phase noise from its impulse sensitivity and device noise.
 
-    isf holds Gamma at equally spaced phases of one node (rad of output phase per unit of
-    injected charge over q_max); white and flicker hold the noise current density into that node
-    at the same phases (A^2/Hz, and A^2 for the flicker coefficient K in K/f). Every node of the
-    ring is taken to be alike.
+    sensitivity holds the output phase shift per injected charge (rad/C, Gamma / q_max) at equally
+    spaced phases of one node's cycle; white and flicker hold the noise current density into that
+    node at the same phases (A^2/Hz, and the coefficient K of K/f in A^2). Every node of the ring
+    is taken to be alike.
     """
 
-    isf: np.ndarray
-    q_max: float
+    sensitivity: np.ndarray
     white: np.ndarray
     flicker: np.ndarray
     nodes: int = 3
 
     def __post_init__(self):
-        self.isf = np.asarray(self.isf, dtype=float)
+        self.sensitivity = np.asarray(self.sensitivity, dtype=float)
         self.white = np.asarray(self.white, dtype=float)
         self.flicker = np.asarray(self.flicker, dtype=float)
-        if self.isf.ndim != 1 or self.isf.size < 4 or self.white.shape != self.isf.shape \
-                or self.flicker.shape != self.isf.shape:
-            raise ValueError("ISF and noise samples must be 1-D, of one length, at least four")
-        if not all(np.all(np.isfinite(array)) for array in (self.isf, self.white, self.flicker)):
-            raise ValueError("ISF or noise samples hold NaN or infinity")
-        if np.any(self.white < 0) or np.any(self.flicker < 0) or not self.q_max > 0:
-            raise ValueError("noise densities must not be negative and q_max must be positive")
+        if self.sensitivity.ndim != 1 or self.sensitivity.size < 4 \
+                or self.white.shape != self.sensitivity.shape or self.flicker.shape != self.sensitivity.shape:
+            raise ValueError("sensitivity and noise samples must be 1-D, of one length, at least four")
+        if not all(np.all(np.isfinite(array)) for array in (self.sensitivity, self.white, self.flicker)):
+            raise ValueError("sensitivity or noise samples hold NaN or infinity")
+        if np.any(self.white < 0) or np.any(self.flicker < 0) or self.nodes < 1:
+            raise ValueError("noise densities must not be negative and the ring needs a node")
 
     def white_weight(self):
-        """Mean of Gamma^2 i^2 over the cycle (A^2/Hz): the noise that folds from every harmonic."""
-        return float(np.mean(self.isf ** 2 * self.white))
+        """Mean of (Gamma/q_max)^2 i^2 over the cycle: white noise folds in from every harmonic."""
+        return float(np.mean(self.sensitivity ** 2 * self.white))
 
     def flicker_weight(self):
-        """(Mean of Gamma i)^2 for the flicker coefficient (A^2): only Gamma's mean upconverts slow noise."""
-        return float(np.mean(self.isf * np.sqrt(self.flicker)) ** 2)
+        """(Mean of Gamma i / q_max)^2 for the flicker coefficient: only the mean upconverts slow noise."""
+        return float(np.mean(self.sensitivity * np.sqrt(self.flicker)) ** 2)
 
     def phase_noise(self, frequency):
-        """L(f) of the free-running ring in rad^2/Hz, L = nodes (w + k/f) / (2 q_max^2 (2 pi f)^2)."""
+        """L(f) in rad^2/Hz, nodes (white + flicker / f) / (2 (2 pi f)^2)."""
         frequency = np.asarray(frequency, dtype=float)
         current = self.white_weight() + self.flicker_weight() / frequency
-        return self.nodes * current / (2 * self.q_max ** 2 * (2 * np.pi * frequency) ** 2)
+        return self.nodes * current / (2 * (2 * np.pi * frequency) ** 2)
 
 
 @dataclass
