@@ -1,23 +1,38 @@
-.subckt pll REF EN REGEN P0 P1 P2 P3 B0 B1 B2 B3 I0 I1 I2 I3 I4 I5 I6 CLK FB PHOK VCTRL VREG VDD VSS
+.subckt pll_core REF FB EN REGEN PRE S0 S1 I0 I1 I2 I3 I4 I5 I6 PHOK WHI WLO VCTRL VREG VDD VSS
 
 * DETECTOR AND PUMP
+* The pump's bias starts with the regulator on REGEN, so both have settled
+* when EN enables the detector and so releases the loop.
 xpfd REF FB EN UP UPB DN DNB PHOK VDD VSS pfd
-xcp UP UPB DN DNB VCTRL EN I0 I1 I2 I3 I4 I5 I6 VDD VSS cp
+xcp UP UPB DN DNB VCTRL REGEN I0 I1 I2 I3 I4 I5 I6 VDD VSS cp
 xlf VCTRL VSS lf
 
-* REGULATOR AND OSCILLATOR
-xreg VCTRL VREG REGEN VDD VSS reg
-xvco VREG B0 B1 B2 B3 CLK DIVCK VDD VSS vco
+* WINDOW MONITOR AND PRESET
+xvmon VCTRL PRE S0 S1 WHI WLO VDD VSS vmon
 
-* DIVIDER
-xdiv DIVCK P0 P1 P2 P3 FB VDD VSS div
+* REGULATOR
+xreg VCTRL VREG REGEN VDD VSS reg
 
 * WIRE LOADS
 cup UP VSS 3f ; wire, 30 um pfd to pump
 cupb UPB VSS 3f ; wire, 30 um pfd to pump
 cdn DN VSS 3f ; wire, 30 um pfd to pump
 cdnb DNB VSS 3f ; wire, 30 um pfd to pump
-cvctrl VCTRL VSS 10f ; wire, 100 um pump to filter and regulator
+cvctrl VCTRL VSS 12f ; wire, 120 um pump to filter, regulator and monitor
+.ends pll_core
+
+.subckt pll REF EN REGEN PRE S0 S1 P0 P1 P2 P3 B0 B1 B2 B3 I0 I1 I2 I3 I4 I5 I6 CLK FB PHOK WHI WLO VCTRL VREG VDD VSS
+
+* LOOP CORE
+xcore REF FB EN REGEN PRE S0 S1 I0 I1 I2 I3 I4 I5 I6 PHOK WHI WLO VCTRL VREG VDD VSS pll_core
+
+* OSCILLATOR
+xvco VREG B0 B1 B2 B3 CLK DIVCK VDD VSS vco
+
+* DIVIDER
+xdiv DIVCK P0 P1 P2 P3 FB VDD VSS div
+
+* WIRE LOADS
 cvreg VREG VSS 8f ; wire, 80 um regulator to ring
 cdivck DIVCK VSS 5f ; wire, 50 um buffer tap to divider
 cfb FB VSS 5f ; wire, 50 um divider to pfd and logic
