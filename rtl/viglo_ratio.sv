@@ -102,8 +102,10 @@ module viglo_ratio (
   // to +1. Each FB edge should advance the frame by two quarters, so any other advance is a
   // phase move. Leaving the range is a cycle slip, after which the FB edge belongs to the next
   // or previous REF edge. With the pump off the tracker takes the nearest REF edge instead, and
-  // it does so again after 63 readings in a row on the far side, because a locked loop never
+  // it does so again after 15 readings in a row on the far side, because a locked loop never
   // holds FB that far from its REF edge and a tracker one period off would otherwise stay so.
+  // That happens after a release with FB in the first half after a REF edge, where the PFD pairs
+  // FB with the next REF edge, and p can move near the FB edge until the tracker follows.
   logic [1:0]        quarter, quarter_prev;
   logic [1:0]        advance;
   logic signed [2:0] offset, offset_moved, offset_next;
@@ -124,7 +126,7 @@ module viglo_ratio (
   assign sync_ready    = primed[1];
   assign quarter  = {phase_sync[1], ~(phase_sync[1] ^ phase_sync[0])};
   assign advance  = quarter - quarter_prev - 2'd2;
-  assign tracking = en_fb && primed[2] && (far_count != 6'd63);
+  assign tracking = en_fb && primed[2] && (far_count != 6'd15);
 
   always_comb begin
     case (advance)

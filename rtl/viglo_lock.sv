@@ -1,0 +1,184 @@
+// Lock and loss-of-lock detector, with the FB edge counter that the sequencer also reads.
+`timescale 1ns / 1ps
+
+module viglo_lock #(
+    parameter int TRUST_DELAY = 4   // REF cycles from the accumulated phase to its PHOK sample
+) (
+    input  logic              ref_clk,
+    input  logic              rst_n,
+    input  logic              fb,
+    input  logic              enable,        // PFD released
+    input  logic              aligned,       // ratio select, REF domain
+    input  logic              phok,          // asynchronous, from the PFD
+    input  logic              whi,           // asynchronous, from vmon
+    input  logic              wlo,
+    input  logic signed [3:0] y,             // MASH output
+    input  logic       [19:0] fraction,      // as presented to the MASH
+    output logic       [11:0] fb_count,      // REF domain, wraps
+    output logic              locked,
+    output logic              window_fault,  // WHI or WLO for four cycles
+    output logic              count_fault,   // one-cycle pulse
+    output logic              whi_sync,
+    output logic              wlo_sync
+);
+
+  localparam int LOCK_CYCLES = 64;
+  localparam int WINDOW_CYCLES = 4;
+  localparam int COUNT_CYCLES = 256;
+  localparam logic signed [24:0] TRUST = 25'sd419430;   // 0.4 of an oscillator period, 2^-20 units
+
+  // FB DOMAIN COUNTER
+  logic [1:0]  fb_reset_sync;
+  logic        rst_fb_n;
+  logic [11:0] fb_binary, fb_binary_next;
+  logic [11:0] fb_gray;
+
+  always_ff @(posedge fb or negedge rst_n) begin
+    if (!rst_n) fb_reset_sync <= '0;
+    else        fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+  end
+  assign rst_fb_n = fb_reset_sync[1];
+
+  assign fb_binary_next = fb_binary + 12'd1;
+
+  always_ff @(posedge fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      fb_binary <= '0;
+      fb_gray   <= '0;
+    end else begin
+      fb_binary <= fb_binary_next;
+      fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
+    end
+  end
+
+  // GRAY CROSSING TO REF
+  logic [11:0] gray_meta, gray_sync;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+    end else begin
+      gray_meta <= fb_gray;
+      gray_sync <= gray_meta;
+    end
+  end
+
+  for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
+    assign fb_count[bit_index] = ^gray_sync[11:bit_index];
+  end
+
+  // STATUS INPUTS
+  logic [1:0] phok_meta_sync, whi_meta_sync, wlo_meta_sync;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phok_meta_sync <= '0;
+      whi_meta_sync  <= '0;
+      wlo_meta_sync  <= '0;
+    end else begin
+      phok_meta_sync <= {phok_meta_sync[0], phok};
+      whi_meta_sync  <= {whi_meta_sync[0], whi};
+      wlo_meta_sync  <= {wlo_meta_sync[0], wlo};
+    end
+  end
+  assign whi_sync = whi_meta_sync[1];
+  assign wlo_sync = wlo_meta_sync[1];
+
+  // ACCUMULATED MASH PHASE
+  // The sum of y less F, in oscillator periods, is the divider's phase step that the loop
+  // cannot follow. The MASH output lags its input by four REF edges, so F is delayed to match
+  // and the sum keeps a zero mean. F = 0 clears the MASH and the sum on the same edge.
+  logic        [19:0] fraction_delay [4];
+  logic signed [24:0] phase_sum;
+  logic signed [24:0] phase_next;
+  logic               trusted_now;
+  logic [TRUST_DELAY-1:0] trusted_delay;
+
+  assign phase_next  = phase_sum + ($signed({{21{y[3]}}, y}) <<< 20)
+                     - $signed({5'b0, fraction_delay[3]});
+  assign trusted_now = (phase_sum < TRUST) && (phase_sum > -TRUST);
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int index = 0; index < 4; index++) fraction_delay[index] <= '0;
+      phase_sum     <= '0;
+      trusted_delay <= '0;
+    end else begin
+      if (fraction == 20'd0) begin
+        for (int index = 0; index < 4; index++) fraction_delay[index] <= '0;
+        phase_sum <= '0;
+      end else begin
+        fraction_delay[0] <= fraction;
+        for (int index = 1; index < 4; index++) fraction_delay[index] <= fraction_delay[index - 1];
+        phase_sum <= phase_next;
+      end
+      trusted_delay <= {trusted_delay, trusted_now};
+    end
+  end
+
+  // COUNT CHECK
+  logic [7:0]  count_timer;
+  logic [11:0] count_start;
+  logic [11:0] count_edges;
+
+  assign count_edges = fb_count - count_start;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count_timer <= '0;
+      count_start <= '0;
+      count_fault <= 1'b0;
+    end else begin
+      count_fault <= 1'b0;
+      if (!enable) begin
+        count_timer <= '0;
+        count_start <= fb_count;
+      end else begin
+        count_timer <= count_timer + 8'd1;
+        if (count_timer == 8'(COUNT_CYCLES - 1)) begin
+          count_start <= fb_count;
+          count_fault <= (count_edges > 12'(COUNT_CYCLES + 1)) || (count_edges < 12'(COUNT_CYCLES - 1));
+        end
+      end
+    end
+  end
+
+  // WINDOW CHECK
+  logic [2:0] window_cycles;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) window_cycles <= '0;
+    else if (!(whi_sync || wlo_sync)) window_cycles <= '0;
+    else if (window_cycles != 3'(WINDOW_CYCLES)) window_cycles <= window_cycles + 3'd1;
+  end
+  assign window_fault = (window_cycles == 3'(WINDOW_CYCLES));
+
+  // LOCK COUNT
+  // A trusted cycle with PHOK low starts the count again, and an untrusted one is skipped.
+  logic [6:0] good_cycles;
+  logic       locked_state;
+  logic       trusted;
+
+  assign trusted = trusted_delay[TRUST_DELAY-1];
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      good_cycles  <= '0;
+      locked_state <= 1'b0;
+    end else if (!enable || !aligned || count_fault || window_fault) begin
+      good_cycles  <= '0;
+      locked_state <= 1'b0;
+    end else if (trusted) begin
+      if (!phok_meta_sync[1]) begin
+        good_cycles <= '0;
+      end else if (good_cycles != 7'(LOCK_CYCLES)) begin
+        good_cycles <= good_cycles + 7'd1;
+        if (good_cycles == 7'(LOCK_CYCLES - 1)) locked_state <= 1'b1;
+      end
+    end
+  end
+
+  assign locked = locked_state && aligned;
+
+endmodule

@@ -1,0 +1,148 @@
+// Clock generator logic: modulator, ratio register, sequencer, lock detector and registers.
+`timescale 1ns / 1ps
+
+module viglo_top (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        fb,
+    input  logic        phok,
+    input  logic        whi,
+    input  logic        wlo,
+    input  logic  [3:0] address,
+    input  logic [31:0] write_data,
+    input  logic        write_enable,
+    output logic [31:0] read_data,
+    output logic  [3:0] p,              // divider ratio, FB domain
+    output logic        regen,
+    output logic        en,
+    output logic        pre,
+    output logic  [1:0] tap,            // S1 S0
+    output logic  [3:0] band,
+    output logic  [6:0] code,
+    output logic        locked,
+    output logic        cal_fail
+);
+
+  logic              run, restart_request, step_request;
+  logic       [23:0] target, step_target, active_ratio;
+  logic        [7:0] accept_width;
+  logic       [11:0] kv_floor, kv_count, band_count, fb_count;
+  logic              band_override_enable, code_override_enable;
+  logic        [3:0] band_override;
+  logic        [6:0] code_override;
+  logic        [3:0] ratio_n, state;
+  logic       [19:0] ratio_fraction;
+  logic        [1:0] fail_cause;
+  logic              step_accepted, step_refused_size, step_refused_range;
+  logic signed [3:0] y;
+  logic              aligned, window_fault, count_fault, whi_sync, wlo_sync;
+
+  viglo_regs registers (
+      .ref_clk             (ref_clk),
+      .rst_n               (rst_n),
+      .address             (address),
+      .write_data          (write_data),
+      .write_enable        (write_enable),
+      .read_data           (read_data),
+      .run                 (run),
+      .target              (target),
+      .restart_request     (restart_request),
+      .step_request        (step_request),
+      .step_target         (step_target),
+      .accept_width        (accept_width),
+      .kv_floor            (kv_floor),
+      .band_override_enable(band_override_enable),
+      .band_override       (band_override),
+      .code_override_enable(code_override_enable),
+      .code_override       (code_override),
+      .state               (state),
+      .locked              (locked),
+      .cal_fail            (cal_fail),
+      .fail_cause          (fail_cause),
+      .whi                 (whi_sync),
+      .wlo                 (wlo_sync),
+      .aligned             (aligned),
+      .en                  (en),
+      .band                (band),
+      .code                (code),
+      .kv_count            (kv_count),
+      .band_count          (band_count),
+      .active_ratio        (active_ratio),
+      .step_accepted       (step_accepted),
+      .step_refused_size   (step_refused_size),
+      .step_refused_range  (step_refused_range)
+  );
+
+  viglo_seq sequencer (
+      .ref_clk             (ref_clk),
+      .rst_n               (rst_n),
+      .run                 (run),
+      .target              (target),
+      .restart_request     (restart_request),
+      .step_request        (step_request),
+      .step_target         (step_target),
+      .accept_width        (accept_width),
+      .kv_floor            (kv_floor),
+      .band_override_enable(band_override_enable),
+      .band_override       (band_override),
+      .code_override_enable(code_override_enable),
+      .code_override       (code_override),
+      .fb_count            (fb_count),
+      .window_fault        (window_fault),
+      .regen               (regen),
+      .en                  (en),
+      .pre                 (pre),
+      .tap                 (tap),
+      .band                (band),
+      .code                (code),
+      .ratio_n             (ratio_n),
+      .ratio_fraction      (ratio_fraction),
+      .active_ratio        (active_ratio),
+      .state               (state),
+      .cal_fail            (cal_fail),
+      .fail_cause          (fail_cause),
+      .kv_count            (kv_count),
+      .band_count          (band_count),
+      .step_accepted       (step_accepted),
+      .step_refused_size   (step_refused_size),
+      .step_refused_range  (step_refused_range)
+  );
+
+  viglo_mash mash (
+      .ref_clk (ref_clk),
+      .rst_n   (rst_n),
+      .fraction(ratio_fraction),
+      .y       (y)
+  );
+
+  viglo_ratio ratio (
+      .ref_clk(ref_clk),
+      .fb     (fb),
+      .rst_n  (rst_n),
+      .en     (en),
+      .n      (ratio_n),
+      .y      (y),
+      .p      (p),
+      .aligned(aligned)
+  );
+
+  viglo_lock lock_detector (
+      .ref_clk     (ref_clk),
+      .rst_n       (rst_n),
+      .fb          (fb),
+      .enable      (en),
+      .aligned     (aligned),
+      .phok        (phok),
+      .whi         (whi),
+      .wlo         (wlo),
+      .y           (y),
+      .fraction    (ratio_fraction),
+      .fb_count    (fb_count),
+      .locked      (locked),
+      .window_fault(window_fault),
+      .count_fault (count_fault),
+      .whi_sync    (whi_sync),
+      .wlo_sync    (wlo_sync)
+  );
+
+endmodule

@@ -1,0 +1,873 @@
+// Self-checking testbench of viglo_top around a behavioural model of the analog loop.
+`timescale 1ns / 1ps
+
+module viglo_logic_tb;
+
+  // MODEL PARAMETER SETS
+  // Kv/f0 in per volt at VREG = 1.00, 1.125 and 1.25 V is the plan's probe ring (nfet_01v8_lvt
+  // 0.15 um, pfet_01v8_lvt 0.35 um, 60 fF a node, ideal VREG), from the architecture's table.
+  // The band frequencies at Vmid are placeholders that spread 2 to 1 in 6.7% steps as the plan's
+  // bank does, and the PFD reset pulse is the plan's 150 ps, longer where the corner is slow.
+  // Block runs of this project replace these rows.
+  string corner_name = "tt";
+  real   vdd, gain_low, gain_middle, gain_high;   // Kv/f0 at 1.00, 1.125 and 1.25 V
+  real   gain_scale;
+  real   band0_at_middle;                          // Hz
+  real   reset_pulse;                              // ns
+
+  task automatic set_corner(input string name);
+    corner_name = name;
+      //                 VDD   Kv/f0 at 1.00, 1.125, 1.25 V  scale  band 0   reset pulse
+      if (name == "tt") begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+      // The plan gives Kv/f0 up to 3.7 at the locking point here, 15% above the table.
+      else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.20; end
+      else if (name == "ss_hot") begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.20; end
+      else if (name == "ff") begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.12; end
+      // A ring 40% slow, for a target that no band reaches.
+      else if (name == "slow") begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.15; end
+      else begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+    build_gain_table();
+  endtask
+
+  // LOOP CONSTANTS
+  localparam real REF_PERIOD = 10.0;        // ns
+  localparam int  STEPS = 25;               // model steps a REF period
+  localparam real STEP = REF_PERIOD / STEPS;
+  localparam real BAND_STEP = 0.0667;       // bank, relative
+  localparam real FILTER_R = 4.6e3;
+  localparam real FILTER_C1 = 96e-12;
+  localparam real FILTER_C2 = 5.4e-12;
+  localparam real PRESET_R = 6.9e3;         // ladder and switch, about 1.1 us with R and C1
+  localparam real PUMP_UNIT = 0.3125e-6;    // A at 1.8 V
+  localparam real FB_HIGH = 2.0;            // oscillator periods
+  localparam real P_WINDOW = 1.0;           // ns of setup and hold asked of p
+  localparam real WANDER = 9.0;             // ns of FB wander that the two slots allow
+  localparam int  MODULUS = 1 << 20;
+  localparam real MODULUS_REAL = 1048576.0;
+
+  // DUT
+  logic        ref_clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        fb = 1'b0;
+  logic        phok = 1'b1;
+  logic        whi = 1'b0;
+  logic        wlo = 1'b0;
+  logic  [3:0] address = '0;
+  logic [31:0] write_data = '0;
+  logic        write_enable = 1'b0;
+  logic [31:0] read_data;
+  logic  [3:0] p;
+  logic        regen, en, pre;
+  logic  [1:0] tap;
+  logic  [3:0] band;
+  logic  [6:0] code;
+  logic        locked, cal_fail;
+
+  viglo_top dut (
+      .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .phok(phok), .whi(whi), .wlo(wlo),
+      .address(address), .write_data(write_data), .write_enable(write_enable), .read_data(read_data),
+      .p(p), .regen(regen), .en(en), .pre(pre), .tap(tap), .band(band), .code(code), .locked(locked),
+      .cal_fail(cal_fail));
+
+  // RUN STATE
+  string   case_name = "none";
+  int      failures = 0;
+  int      checks = 0;
+  longint  ref_cycle = 0;
+  real     phok_threshold = 1.45;   // ns
+  real     leakage = 0.0;           // A drawn from VCTRL
+  real     drift = 1.0;             // frequency factor standing in for temperature
+  real     vctrl, vc1;
+  real     gain_table[0:2000];      // ln f / f(Vmid) against V, 1 mV steps
+
+  function automatic real magnitude(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  task automatic check(input bit condition, input string text);
+    checks++;
+    if (condition) begin
+      $display("CHECK %s PASS %s", case_name, text);
+    end else begin
+      failures++;
+      $display("CHECK %s FAIL %s", case_name, text);
+    end
+  endtask
+
+  // OSCILLATOR
+  function automatic real gain_at(input real v);
+    real gain;
+    if (v < 1.125) gain = gain_middle + (gain_middle - gain_low) * (v - 1.125) / 0.125;
+    else           gain = gain_middle + (gain_high - gain_middle) * (v - 1.125) / 0.125;
+    if (gain < 0.3) gain = 0.3;
+    if (gain > 6.0) gain = 6.0;
+    return gain * gain_scale;
+  endfunction
+
+  function automatic real middle();
+    return 0.64 * vdd;
+  endfunction
+
+  function automatic real tap_voltage(input logic [1:0] select);
+    real step_v;
+    step_v = 0.1 * vdd / 1.8;
+    case (select)
+      2'b01:   return middle() - step_v;
+      2'b10:   return middle() + step_v;
+      default: return middle();
+    endcase
+  endfunction
+
+  task automatic build_gain_table();
+    int start;
+    start = $rtoi(middle() * 1000.0 + 0.5);
+    gain_table[start] = 0.0;
+    for (int index = start + 1; index <= 2000; index++)
+      gain_table[index] = gain_table[index - 1] + 0.001 * gain_at((index - 0.5) / 1000.0);
+    for (int index = start - 1; index >= 0; index--)
+      gain_table[index] = gain_table[index + 1] - 0.001 * gain_at((index + 0.5) / 1000.0);
+  endtask
+
+  function automatic real frequency(input int band_code, input real v);
+    real position, fraction_part;
+    int  index;
+    position = v * 1000.0;
+    if (position < 0.0) position = 0.0;
+    if (position > 1999.0) position = 1999.0;
+    index = $rtoi(position);
+    fraction_part = position - index;
+    return band0_at_middle / (1.0 + BAND_STEP * band_code)
+         * $exp(gain_table[index] + fraction_part * (gain_table[index + 1] - gain_table[index]));
+  endfunction
+
+  // Count that the sequencer reads over CYCLES with the divider at 8.
+  function automatic real model_count(input int band_code, input real v, input int cycles);
+    return frequency(band_code, v) * cycles * REF_PERIOD * 1e-9 / 8.0;
+  endfunction
+
+  // The sequencer's rule on model counts.
+  function automatic int model_band(input real ratio);
+    int  chosen, trial;
+    real above, below, target_count;
+    target_count = 32.0 * ratio;
+    chosen = 0;
+    for (int bit_value = 8; bit_value >= 1; bit_value = bit_value / 2) begin
+      trial = chosen | bit_value;
+      if ($floor(model_count(trial, middle(), 256)) >= target_count) chosen = trial;
+    end
+    if (chosen == 15) return chosen;
+    above = $floor(model_count(chosen, middle(), 256));
+    below = $floor(model_count(chosen + 1, middle(), 256));
+    if (above < target_count) return chosen;
+    return (target_count - below < above - target_count) ? chosen + 1 : chosen;
+  endfunction
+
+  function automatic real model_kv_difference(input int band_code);
+    return model_count(band_code, tap_voltage(2'b10), 512) - model_count(band_code, tap_voltage(2'b01), 512);
+  endfunction
+
+  // PFD STATE
+  real     up_start = -1.0, dn_start = -1.0, reset_at = -1.0;
+  bit      up_high = 0, dn_high = 0;
+  real     widest = 0.0;             // longest pulse since the last PHOK update
+  real     pair_error = 0.0;         // FB less REF of the last pair, ns
+  longint  pairs = 0;
+  longint  slips = 0;
+  longint  slip_fb_edge = -100;
+
+  longint release_cycle = -1;
+
+  // DIVIDER STATE
+  real     osc_phase = 0.0;          // oscillator periods
+  real     next_rise = 8.0;
+  real     next_fall = 2.0;
+  bit      rise_pending = 0;
+  int      latched_p = 8;
+  longint  fb_edges = 0;
+  realtime last_fb_rise = -100.0;
+  realtime last_p_change = -100.0;
+  longint  p_violations = 0;
+  bit      p_watch = 0;              // from the first LOCKED after a release              // from the first aligned cycle after release
+
+  // MODEL LOOP
+  initial begin : model
+    longint step_index;
+    real    t, f, advance, crossing, up_overlap, dn_overlap, up_end, dn_end, current;
+    real    preset_current, icp, width;
+
+    vctrl = 0.0;
+    vc1 = 0.0;
+    step_index = 0;
+    forever begin
+      t = step_index * STEP;
+
+      // REF edges on the step grid
+      if (step_index % STEPS == 0) begin
+        ref_clk = 1'b1;
+        ref_cycle++;
+        if (en) begin
+          if (up_high && !dn_high) begin
+            slips++;
+            slip_fb_edge = fb_edges;
+          end
+          if (!up_high) begin
+            up_high = 1;
+            up_start = t;
+            if (dn_high) reset_at = t + reset_pulse;
+          end
+        end
+      end else if (step_index % STEPS == STEPS / 2) begin
+        ref_clk = 1'b0;
+        // PHOK for the cycle, with a pulse still open counted at its present width
+        if (up_high && t - up_start > widest) widest = t - up_start;
+        if (dn_high && t - dn_start > widest) widest = t - dn_start;
+        phok <= (widest < phok_threshold);
+        widest = 0.0;
+      end
+      if (!en) begin
+        up_high = 0;
+        dn_high = 0;
+      end
+
+      // oscillator and divider
+      if (rise_pending) begin
+        next_rise = next_rise + latched_p;
+        rise_pending = 0;
+      end
+      f = regen ? frequency(band, vctrl) * drift : 0.0;
+      advance = f * STEP * 1e-9;
+      if (advance > 0.0 && osc_phase + advance >= next_fall && next_fall < next_rise) begin
+        crossing = (next_fall - osc_phase) / advance * STEP;
+        fb <= #(crossing) 1'b0;
+        next_fall = next_rise + FB_HIGH;
+      end
+      if (advance > 0.0 && osc_phase + advance >= next_rise) begin
+        crossing = (next_rise - osc_phase) / advance * STEP;
+        fb <= #(crossing) 1'b1;
+        rise_pending = 1;
+        if (en) begin
+          if (dn_high && !up_high) begin
+            slips++;
+            slip_fb_edge = fb_edges;
+          end
+          if (!dn_high) begin
+            dn_high = 1;
+            dn_start = t + crossing;
+            if (up_high) reset_at = dn_start + reset_pulse;
+          end
+        end
+      end
+      osc_phase = osc_phase + advance;
+
+      // pump charge over the step
+      up_overlap = 0.0;
+      dn_overlap = 0.0;
+      up_end = (up_high && dn_high) ? reset_at : t + STEP;
+      dn_end = up_end;
+      if (up_high && up_end > t) up_overlap = ((up_end < t + STEP) ? up_end : t + STEP) - ((up_start > t) ? up_start : t);
+      if (dn_high && dn_end > t) dn_overlap = ((dn_end < t + STEP) ? dn_end : t + STEP) - ((dn_start > t) ? dn_start : t);
+      if (up_overlap < 0.0) up_overlap = 0.0;
+      if (dn_overlap < 0.0) dn_overlap = 0.0;
+      if (up_high && dn_high && reset_at <= t + STEP) begin
+        width = reset_at - up_start;
+        if (width > widest) widest = width;
+        width = reset_at - dn_start;
+        if (width > widest) widest = width;
+        pair_error = dn_start - up_start;
+        pairs++;
+        up_high = 0;
+        dn_high = 0;
+      end
+
+      // filter
+      icp = regen ? code * PUMP_UNIT * vdd / 1.8 : 0.0;
+      preset_current = pre ? (tap_voltage(tap) - vctrl) / PRESET_R : 0.0;
+      current = icp * (up_overlap - dn_overlap) / STEP + preset_current - leakage;
+      vctrl = vctrl + STEP * 1e-9 * (current - (vctrl - vc1) / FILTER_R) / FILTER_C2;
+      vc1 = vc1 + STEP * 1e-9 * (vctrl - vc1) / (FILTER_R * FILTER_C1);
+
+      // window monitor
+      if (whi != (vctrl > 0.78 * vdd)) whi <= (vctrl > 0.78 * vdd);
+      if (wlo != (vctrl < 0.50 * vdd)) wlo <= (vctrl < 0.50 * vdd);
+
+      step_index++;
+      #(STEP);
+    end
+  end
+
+  // P STABILITY AROUND RISING FB
+  // A realignment of the ratio select (a skipped toggle) excuses the three FB edges before it and
+  // after it, which the synchronizer of the phase samples cannot see in time.
+  localparam int VIOLATION_SLOTS = 256;
+  longint  violation_edges[0:VIOLATION_SLOTS-1];
+  longint  fix_fb_edge = -100;
+
+  task automatic note_violation(input string text);
+    if (fb_edges - slip_fb_edge <= 3 || fb_edges - fix_fb_edge <= 3) return;
+    if (p_violations < VIOLATION_SLOTS) violation_edges[p_violations] = fb_edges;
+    p_violations++;
+    $display("INFO %s %s", case_name, text);
+  endtask
+
+  function automatic longint standing_violations();
+    longint count = 0;
+    for (int index = 0; index < VIOLATION_SLOTS && index < p_violations; index++)
+      if (violation_edges[index] >= 0) count++;
+    return count + ((p_violations > VIOLATION_SLOTS) ? p_violations - VIOLATION_SLOTS : 0);
+  endfunction
+
+  always @(posedge fb) begin
+    latched_p = (p < 4) ? 4 : p;
+    fb_edges++;
+    if (p_watch && $realtime - last_p_change < P_WINDOW && pair_error > -WANDER && pair_error < WANDER)
+      note_violation($sformatf("p moved %.3f ns before FB edge %0d, phase %.3f ns", $realtime - last_p_change,
+                               fb_edges, pair_error));
+    last_fb_rise = $realtime;
+  end
+
+  always @(p) begin
+    if (p_watch && $realtime - last_fb_rise < P_WINDOW && pair_error > -WANDER && pair_error < WANDER)
+      note_violation($sformatf("p moved %.3f ns after FB edge %0d, phase %.3f ns", $realtime - last_fb_rise,
+                               fb_edges, pair_error));
+    last_p_change = $realtime;
+  end
+
+  always @(posedge dut.ratio.fix) begin
+    fix_fb_edge = fb_edges;
+    for (int index = 0; index < VIOLATION_SLOTS && index < p_violations; index++)
+      if (violation_edges[index] >= fb_edges - 3) violation_edges[index] = -1;
+  end
+
+  // SEQUENCE MONITORS
+  longint last_preset_change = 0;
+  longint count_starts = 0;
+  longint early_counts = 0;
+  longint release_faults = 0;
+  longint releases = 0;
+  longint unaligned_locks = 0;
+  longint code_change_cycle = -1;
+  longint ratio_change_cycle = -1;
+  longint step_faults = 0;
+  longint steps_applied = 0;
+  longint y_after_clear = 0;
+  longint integer_cycles = 0;
+  real    worst_tap_error = 0.0;
+  logic        pre_before = 1'b1;
+  logic  [1:0] tap_before = '0;
+  logic        en_before = 1'b0;
+  logic        counting_before = 1'b0;
+  logic  [6:0] code_before = '0;
+  logic [23:0] ratio_before = '0;
+  logic        aligned_seen = 1'b0;
+  logic        locked_before = 1'b0;
+  logic [19:0] fraction_before = '0;
+
+  always @(posedge ref_clk) begin
+    #0.1;
+
+    // counts open only on a settled preset
+    if (dut.sequencer.counting && !counting_before) begin
+      count_starts++;
+      if (dut.sequencer.state == 4'd5 || dut.sequencer.state == 4'd6) begin
+        if (ref_cycle - last_preset_change < 512) early_counts++;
+        if (magnitude(vctrl - tap_voltage(tap)) > worst_tap_error) worst_tap_error = magnitude(vctrl - tap_voltage(tap));
+      end else if (ref_cycle - last_preset_change < 512) begin
+        early_counts++;
+      end
+    end
+
+    // release on one edge: preset open, EN up, select aligning, code held for 512 cycles
+    if (en && !en_before) begin
+      releases++;
+      release_cycle = ref_cycle;
+      if (pre || pre_before !== 1'b1 || tap != 2'b00) release_faults++;
+      if (ref_cycle - last_preset_change < 512) release_faults++;
+      if (code_change_cycle > ref_cycle - 512) release_faults++;
+      if (dut.ratio.en !== 1'b1) release_faults++;
+      aligned_seen = 1'b0;
+      p_watch = 1'b0;
+    end
+    if (!en) p_watch = 1'b0;
+    if (en && locked && !aligned_seen) begin
+      aligned_seen = 1'b1;
+      p_watch = 1'b1;
+    end
+    if (locked_before && !locked)
+      $display("INFO %s LOCKED lost at cycle %0d: count fault %b, window fault %b, aligned %b, en %b", case_name,
+               ref_cycle, dut.lock_detector.count_fault, dut.window_fault, dut.aligned, en);
+    locked_before = locked;
+
+    if (locked && !dut.aligned) unaligned_locks++;
+    if (pre != pre_before || (pre && tap != tap_before)) last_preset_change = ref_cycle;
+
+    // pump code and ratio together
+    if (code != code_before) code_change_cycle = ref_cycle;
+    if (dut.active_ratio != ratio_before) ratio_change_cycle = ref_cycle;
+    if (en && en_before && dut.active_ratio != ratio_before) begin
+      steps_applied++;
+      if (code != expected_code(dut.active_ratio, dut.kv_count)) step_faults++;
+    end
+    if (en && en_before && code != code_before && dut.active_ratio == ratio_before) step_faults++;
+
+    // integer mode holds y at zero
+    if (dut.ratio_fraction == 20'd0 && fraction_before == 20'd0 && dut.sequencer.ratio_live) begin
+      integer_cycles++;
+      if (dut.y != 0) y_after_clear++;
+    end
+    fraction_before = dut.ratio_fraction;
+
+    pre_before = pre;
+    tap_before = tap;
+    en_before = en;
+    counting_before = dut.sequencer.counting;
+    code_before = code;
+    ratio_before = dut.active_ratio;
+  end
+
+  function automatic int expected_code(input logic [23:0] ratio, input logic [11:0] difference);
+    real value;
+    if (difference == 0) return -1;
+    value = 8192.0 / 9.0 * (ratio / MODULUS_REAL) / difference;
+    return $rtoi($floor(value + 0.5));
+  endfunction
+
+  // REGISTER PORT
+  task automatic write_register(input logic [3:0] where, input logic [31:0] value);
+    @(negedge ref_clk);
+    address = where;
+    write_data = value;
+    write_enable = 1'b1;
+    @(negedge ref_clk);
+    write_enable = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] where, output logic [31:0] value);
+    @(negedge ref_clk);
+    address = where;
+    @(negedge ref_clk);
+    value = read_data;
+  endtask
+
+  function automatic logic [23:0] ratio_code(input int n, input int fraction);
+    return {n[3:0], fraction[19:0]};
+  endfunction
+
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(posedge ref_clk);
+  endtask
+
+  // Returns the REF cycles waited, or -1 on a time-out.
+  task automatic wait_release(input int limit, output int waited);
+    waited = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (en) begin
+        waited = cycle;
+        return;
+      end
+      if (cal_fail) return;
+    end
+  endtask
+
+  task automatic wait_locked(input int limit, output int waited);
+    waited = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (locked) begin
+        waited = cycle;
+        return;
+      end
+    end
+  endtask
+
+  // Cycles within LIMIT in which LOCKED was low.
+  task automatic hold_locked(input int cycles, output int dropped);
+    dropped = 0;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (!locked) dropped++;
+    end
+  endtask
+
+  task automatic start(input string which, input logic [23:0] ratio);
+    set_corner(which);
+    check(corner_name != "none", "corner known");
+    rst_n = 1'b0;
+    wait_cycles(4);
+    @(negedge ref_clk) rst_n = 1'b1;
+    write_register(4'h1, {8'd0, ratio});
+    write_register(4'h0, 32'd1);
+  endtask
+
+  task automatic cold_start(input string which, input logic [23:0] ratio, output int lock_cycles);
+    int waited;
+    start(which, ratio);
+    wait_release(8000, waited);
+    check(waited >= 0, $sformatf("released after %0d REF cycles", waited));
+    lock_cycles = -1;
+    if (waited < 0) return;
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, $sformatf("LOCKED %0d REF cycles after release", lock_cycles));
+  endtask
+
+  task automatic common_checks();
+    check(early_counts == 0, $sformatf("%0d of %0d counts opened less than 512 cycles after a preset change",
+                                       early_counts, count_starts));
+    check(release_faults == 0, $sformatf("%0d release order faults in %0d releases", release_faults, releases));
+    check(unaligned_locks == 0, $sformatf("LOCKED while the select was not aligned in %0d cycles", unaligned_locks));
+    check(standing_violations() == 0, $sformatf("%0d FB edges with p moving within %.1f ns", standing_violations(),
+                                                P_WINDOW));
+    check(step_faults == 0, $sformatf("%0d ratio changes without their pump code on the same edge", step_faults));
+  endtask
+
+  task automatic calibration_checks(input logic [23:0] ratio);
+    int  expected_band, ideal;
+    real value;
+    value = ratio / MODULUS_REAL;
+    expected_band = model_band(value);
+    check(band == expected_band, $sformatf("band %0d, the rule gives %0d on the model", band, expected_band));
+    ideal = $rtoi($floor(8192.0 / 9.0 * value / model_kv_difference(band) + 0.5));
+    check(code >= ideal - 1 && code <= ideal + 1,
+          $sformatf("pump code %0d, %0d from the model's settled taps (Kv count %0d, model %.1f)",
+                    code, ideal, dut.kv_count, model_kv_difference(band)));
+    check(worst_tap_error < 0.002, $sformatf("VCTRL within %.2f mV of its tap at every Kv count", worst_tap_error * 1e3));
+  endtask
+
+  // Phase errors of the pairs over CYCLES, mean and largest magnitude in ns.
+  task automatic phase_statistics(input int cycles, output real mean, output real largest);
+    longint first;
+    mean = 0.0;
+    largest = 0.0;
+    first = pairs;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      #0.2;
+      mean += pair_error;
+      if (magnitude(pair_error) > largest) largest = magnitude(pair_error);
+    end
+    mean = mean / cycles;
+  endtask
+
+  task automatic count_fb_edges(input int cycles, output longint edges);
+    longint first;
+    first = fb_edges;
+    wait_cycles(cycles);
+    edges = fb_edges - first;
+  endtask
+
+  task automatic report_state();
+    $display("INFO %s band %0d code %0d kv_count %0d band_count %0d vctrl %.4f state %0d",
+             case_name, band, code, dut.kv_count, dut.band_count, vctrl, dut.state);
+  endtask
+
+  // CASES
+  task automatic case_reset();
+    int unknown = 0;
+    logic [31:0] value;
+    set_corner("tt");
+    rst_n = 1'b0;
+    wait_cycles(3);
+    unknown += count_unknown();
+    @(negedge ref_clk) rst_n = 1'b1;
+    wait_cycles(2);
+    unknown += count_unknown();
+    for (int where = 0; where < 16; where++) begin
+      read_register(where[3:0], value);
+      unknown += count_unknown();
+    end
+    write_register(4'h0, 32'd1);
+    wait_cycles(700);
+    unknown += count_unknown();
+    $display("UNKNOWN %0d", unknown);
+    check(unknown == 0, $sformatf("%0d unknown output bits after reset", unknown));
+  endtask
+
+  function automatic int count_unknown();
+    logic [61:0] outputs;
+    int count = 0;
+    outputs = {read_data, p, regen, en, pre, tap, band, code, locked, cal_fail, dut.y};
+    for (int index = 0; index < $bits(outputs); index++)
+      if ($isunknown(outputs[index])) count++;
+    return count;
+  endfunction
+
+  task automatic case_integer_900();
+    int lock_cycles;
+    longint edges;
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+    calibration_checks(ratio_code(9, 0));
+    wait_cycles(600);
+    check(locked, "LOCKED held 600 cycles on");
+    count_fb_edges(256, edges);
+    check(edges == 256, $sformatf("%0d FB edges in 256 REF cycles", edges));
+    common_checks();
+  endtask
+
+  task automatic case_fractional_slip();
+    int lock_cycles, dropped, relock;
+    longint slips_before, edges_before;
+    cold_start("tt", ratio_code(8, 629146), lock_cycles);
+    report_state();
+    wait_cycles(300);
+    slips_before = slips;
+    // The oscillator loses 1.2 ns of phase in each of 16 REF cycles, so FB falls a REF period behind.
+    repeat (16) begin
+      @(negedge ref_clk);
+      osc_phase = osc_phase - 1.2e-9 * frequency(band, vctrl);
+    end
+    wait_cycles(200);
+    check(slips - slips_before >= 1, $sformatf("%0d cycle slips seen by the PFD model", slips - slips_before));
+    wait_locked(3000, relock);
+    check(relock >= 0, $sformatf("LOCKED again %0d REF cycles after the slip window", relock));
+    hold_locked(1000, dropped);
+    check(dropped == 0, $sformatf("LOCKED low in %0d of 1000 cycles after relock", dropped));
+    common_checks();
+  endtask
+
+  task automatic case_static_error();
+    int lock_cycles, waited, ever_locked;
+    longint edges;
+    real mean, largest;
+    phok_threshold = 1.9;
+    start("tt", ratio_code(9, 0));
+    wait_release(8000, waited);
+    check(waited >= 0, "released");
+    // A leak that the loop cancels with a 2 ns static lead of REF.
+    leakage = code * PUMP_UNIT * vdd / 1.8 * 2.0 / REF_PERIOD;
+    ever_locked = 0;
+    repeat (2500) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (locked) ever_locked++;
+    end
+    phase_statistics(200, mean, largest);
+    check(mean > 1.9 && mean < 2.1, $sformatf("static error %.3f ns (FB after REF)", mean));
+    count_fb_edges(256, edges);
+    check(edges == 256, $sformatf("frequency exact, %0d FB edges in 256 REF cycles", edges));
+    check(ever_locked == 0, $sformatf("LOCKED in %0d cycles at a %.2f ns PHOK threshold", ever_locked, phok_threshold));
+    common_checks();
+  endtask
+
+  task automatic case_fractional_700(input string which);
+    int lock_cycles, dropped;
+    phok_threshold = 1.0;
+    cold_start(which, ratio_code(7, 13107), lock_cycles);
+    report_state();
+    hold_locked(2000, dropped);
+    check(dropped == 0, $sformatf("LOCKED low in %0d of 2000 cycles at a %.2f ns PHOK threshold", dropped,
+                                  phok_threshold));
+    common_checks();
+  endtask
+
+  task automatic step_and_lock(input logic [23:0] ratio, input string text);
+    int relock, dropped;
+    logic [31:0] status;
+    write_register(4'h2, {8'd0, ratio});
+    wait_cycles(20);
+    check(dut.active_ratio == ratio, $sformatf("%s: ratio in the loop", text));
+    check(code == expected_code(ratio, dut.kv_count), $sformatf("%s: pump code %0d for the new ratio", text, code));
+    read_register(4'h8, status);
+    check(status[10:8] == 3'b000, $sformatf("%s: no error flag", text));
+    wait_locked(3000, relock);
+    check(relock >= 0, $sformatf("%s: LOCKED %0d cycles after the step", text, relock));
+    hold_locked(300, dropped);
+    check(dropped == 0, $sformatf("%s: LOCKED held", text));
+  endtask
+
+  task automatic case_steps();
+    int lock_cycles;
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+    step_and_lock(ratio_code(8, 629146), "900 to 860 MHz");
+    step_and_lock(ratio_code(8, 838861), "860 to 880 MHz");
+    check(steps_applied == 2, $sformatf("%0d ratio changes in the loop", steps_applied));
+    common_checks();
+  endtask
+
+  // Predicted VCTRL offset from Vmid over VDD for a target, from the registers' counts.
+  function automatic real predicted_offset(input logic [23:0] ratio);
+    return 2.0 * (32.0 * ratio / MODULUS_REAL - dut.band_count) / (9.0 * dut.kv_count);
+  endfunction
+
+  task automatic case_guard();
+    int lock_cycles;
+    logic [31:0] status;
+    logic [23:0] targets[5];
+    logic [23:0] before_ratio;
+    logic  [6:0] before_code;
+    logic  [3:0] before_band;
+    targets[0] = ratio_code(8, 629146);
+    targets[1] = ratio_code(8, 209715);
+    targets[2] = ratio_code(7, 838861);
+    targets[3] = ratio_code(7, 419430);
+    targets[4] = ratio_code(7, 0);
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+    for (int index = 0; index < 5; index++) begin
+      $display("INFO %s target %.3f predicted offset %.4f VDD", case_name, targets[index] / MODULUS_REAL,
+               predicted_offset(targets[index]));
+      if (magnitude(predicted_offset(targets[index])) <= 47.0 / 1024.0) begin
+        step_and_lock(targets[index], $sformatf("in-band step to %.2f", targets[index] / MODULUS_REAL));
+      end else begin
+        before_ratio = dut.active_ratio;
+        before_code = code;
+        before_band = band;
+        write_register(4'h2, {8'd0, targets[index]});
+        wait_cycles(100);
+        read_register(4'h8, status);
+        check(status[10] && !status[9], $sformatf("step to %.2f into the guard refused (flags %03b)",
+                                                   targets[index] / MODULUS_REAL, status[10:8]));
+        check(dut.active_ratio == before_ratio && code == before_code && band == before_band && en && !pre,
+              "loop untouched");
+        check(locked, "LOCKED held");
+        check(index == 4, $sformatf("first refused target is %.2f", targets[index] / MODULUS_REAL));
+        break;
+      end
+    end
+    common_checks();
+  endtask
+
+  task automatic case_kv_settling();
+    int lock_cycles;
+    cold_start("ss_hot", ratio_code(9, 0), lock_cycles);
+    report_state();
+    calibration_checks(ratio_code(9, 0));
+    check(count_starts >= 6, $sformatf("%0d counts", count_starts));
+    common_checks();
+  endtask
+
+  task automatic case_code_floor();
+    int lock_cycles;
+    logic [31:0] calibration;
+    cold_start("ss_cold", ratio_code(9, 0), lock_cycles);
+    report_state();
+    read_register(4'h9, calibration);
+    check(!cal_fail && calibration[10:4] >= 16, $sformatf("pump code %0d at Kv count %0d", calibration[10:4],
+                                                          calibration[23:12]));
+    calibration_checks(ratio_code(9, 0));
+    common_checks();
+  endtask
+
+  task automatic case_fractional_to_integer();
+    int lock_cycles;
+    longint cleared_before;
+    cold_start("tt", ratio_code(8, 629146), lock_cycles);
+    report_state();
+    check(dut.y != 0 || dut.mash.residue1 != 0, "MASH running in fractional lock");
+    y_after_clear = 0;
+    integer_cycles = 0;
+    step_and_lock(ratio_code(9, 0), "860 to 900 MHz, integer");
+    check(integer_cycles > 300 && y_after_clear == 0,
+          $sformatf("y nonzero in %0d of %0d integer cycles", y_after_clear, integer_cycles));
+    check(dut.mash.residue1 == 0 && dut.mash.residue2 == 0 && dut.mash.residue3 == 0, "accumulators clear");
+    common_checks();
+  endtask
+
+  task automatic case_window_restart();
+    int lock_cycles, waited, dropped;
+    logic [3:0] before_band;
+    longint releases_before;
+    cold_start("tt", ratio_code(8, 0), lock_cycles);
+    report_state();
+    before_band = band;
+    releases_before = releases;
+    // A drop of the ring frequency that VCTRL cannot follow inside the window.
+    drift = 0.65;
+    waited = -1;
+    for (int cycle = 0; cycle < 2000; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (!en) begin
+        waited = cycle;
+        break;
+      end
+    end
+    check(waited >= 0, $sformatf("loop opened %0d cycles after the drop", waited));
+    check(whi || dut.whi_sync, "WHI set when the loop opened");
+    wait_release(8000, waited);
+    check(waited >= 0 && releases == releases_before + 1, "released again after a new band search");
+    report_state();
+    check(band < before_band, $sformatf("faster band %0d after band %0d", band, before_band));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, "LOCKED again");
+    hold_locked(300, dropped);
+    check(dropped == 0, "LOCKED held");
+    common_checks();
+  endtask
+
+  task automatic case_out_of_band();
+    int waited;
+    logic [31:0] status;
+    start("slow", ratio_code(10, 0));
+    wait_release(8000, waited);
+    check(waited < 0 && cal_fail, "CAL_FAIL without release");
+    read_register(4'h8, status);
+    check(status[5] && status[7:6] == 2'd1, $sformatf("status CAL_FAIL with cause %0d (target range)", status[7:6]));
+    wait_cycles(600);
+    check(pre && !en && tap == 2'b00 && releases == 0, "preset held at Vmid, PFD never enabled");
+    report_state();
+  endtask
+
+  task automatic refused_write(input logic [3:0] where, input logic [23:0] ratio, input logic [2:0] flags,
+                               input string text);
+    logic [31:0] status;
+    logic [23:0] before_ratio;
+    logic  [6:0] before_code;
+    logic  [3:0] before_band;
+    int dropped;
+    before_ratio = dut.active_ratio;
+    before_code = code;
+    before_band = band;
+    write_register(where, {8'd0, ratio});
+    hold_locked(200, dropped);
+    read_register(4'h8, status);
+    check(status[10:8] == flags, $sformatf("%s: flags %03b, expected %03b", text, status[10:8], flags));
+    check(dut.active_ratio == before_ratio && code == before_code && band == before_band && en && !pre,
+          $sformatf("%s: loop untouched", text));
+    check(dropped == 0, $sformatf("%s: LOCKED held", text));
+    write_register(4'h0, 32'd3);
+    read_register(4'h8, status);
+    check(status[10:8] == 3'b000, $sformatf("%s: flags cleared", text));
+  endtask
+
+  task automatic case_bad_writes();
+    int lock_cycles;
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+    refused_write(4'h1, ratio_code(6, 0), 3'b001, "ratio N = 6");
+    refused_write(4'h2, ratio_code(11, 0), 3'b001, "step to N = 11");
+    refused_write(4'h2, ratio_code(10, 1), 3'b001, "step to N = 10 with a fraction");
+    refused_write(4'h2, ratio_code(9, 524288), 3'b010, "step of 50 MHz");
+    refused_write(4'h2, ratio_code(7, 0), 3'b110, "step across bands to 700 MHz");
+    common_checks();
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) case_name = "none";
+    $display("CASE %s", case_name);
+      if (case_name == "reset") case_reset();
+      else if (case_name == "integer_900") case_integer_900();
+      else if (case_name == "fractional_slip") case_fractional_slip();
+      else if (case_name == "static_error") case_static_error();
+      else if (case_name == "fractional_700_tt") case_fractional_700("tt");
+      else if (case_name == "fractional_700_ss_cold") case_fractional_700("ss_cold");
+      else if (case_name == "fractional_700_ss_hot") case_fractional_700("ss_hot");
+      else if (case_name == "fractional_700_ff") case_fractional_700("ff");
+      else if (case_name == "steps") case_steps();
+      else if (case_name == "guard") case_guard();
+      else if (case_name == "kv_settling") case_kv_settling();
+      else if (case_name == "code_floor") case_code_floor();
+      else if (case_name == "fractional_to_integer") case_fractional_to_integer();
+      else if (case_name == "window_restart") case_window_restart();
+      else if (case_name == "out_of_band") case_out_of_band();
+      else if (case_name == "bad_writes") case_bad_writes();
+      else check(1'b0, "unknown case");
+    $display("END %s checks %0d failures %0d", case_name, checks, failures);
+    $finish(0);
+  end
+
+endmodule
