@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from viglo import measure, model, oscillator, sequencer  # noqa: E402
+from viglo import measure, model, oscillator, sequencer, settling  # noqa: E402
 from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, read_wrdata, run  # noqa: E402
 
 F_REF = sequencer.F_REF
@@ -24,6 +24,10 @@ KICK_CHARGE = 3e-15           # C, a few percent of a ring node's charge swing
 KICK_WIDTH = 10e-12
 KICK_SPACING = 3              # ring periods between kicks
 STEPS_PER_CYCLE = 200
+STEP_START = (8, 838861)      # 880.000 MHz, 8 + 838861/2^20
+STEP_PHASE = 0.2e-9           # s, REF ahead of FB at release, small so the loop locks early
+LOCK_BEFORE_STEP = 4.5e-6     # s from release to the step
+AFTER_STEP = 3e-6             # s of run after the step
 
 
 class Operating:
@@ -411,10 +415,81 @@ def ring_noise(corner, band, vctrl, period):
 
 # MODEL
 
+def plot(loop, sources, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    frequency = np.logspace(3, np.log10(F_REF / 2), 400)
+    noise = model.noise_by_source(loop, sources, frequency)
+    figure, axis = plt.subplots(figsize=(6.4, 4), dpi=100)
+    for name in model.SOURCE_NAMES:
+        if np.any(noise[name] > 0):
+            axis.semilogx(frequency, 10 * np.log10(noise[name]), linewidth=0.9, label=name)
+    axis.semilogx(frequency, 10 * np.log10(sum(noise.values())), color="black", linewidth=1.4, label="total")
+    axis.axvspan(1e3, model.JITTER_BAND[0], color="0.9")
+    axis.set_ylim(-170, -70)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, model estimate, {loop.n * loop.f_ref / 1e6:.2f} MHz fractional, "
+                   f"{corner.name}\n(model bench, parameters from schematic block runs)", fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def loop_at(point, icp, filter_rc, gain, pole, f_ref=F_REF):
     r, c1, c2 = filter_rc
     return model.Loop(icp=icp, r=r, c1=c1, c2=c2, kv=point.kv, n=point.frequency / f_ref,
                       regulator_pole=pole, f_ref=f_ref)
+
+
+# AGREEMENT
+
+def agreement(corner, calibration, loop):
+    """The settling run stepped from 880 to 900 MHz, against the model's step with LOOP.
+
+    Both VCTRL responses are averaged over each REF cycle and timed from the FB edge where the
+    divider first counts the new ratio.
+    """
+    vdd = corner.vdd
+    start_ratio = STEP_START[0] + STEP_START[1] / 2 ** 20
+    start_code = sequencer.pump_code(calibration.kv, start_ratio, vdd)
+    fit = settling.fit_oscillator(corner, calibration.band, ratio=9, name="agreement_fit")
+    setup = settling.place_reference(
+        corner, fit, settling.Setup(n=STEP_START[0], fraction=STEP_START[1], code=start_code),
+        STEP_PHASE, "agreement_prerun")
+    edge = np.ceil((setup.release + LOCK_BEFORE_STEP - setup.ref_delay) / settling.T_REF)
+    step = setup.ref_delay + edge * settling.T_REF
+    setup = settling.Setup(**{**setup.__dict__, "step": step, "n_after": 9, "fraction_after": 0,
+                              "code_after": calibration.code, "stop": step + AFTER_STEP})
+    data = settling.simulate(corner, fit, setup, "agreement", timeout=3000)
+
+    # TRANSISTOR RESPONSE
+    half = vdd / 2
+    ref = measure.edge_times(data["time"], data["ref"], half)
+    fb = measure.edge_times(data["time"], data["fb"], half)
+    after = fb[fb > step - 4 * settling.T_REF]
+    start = model.ratio_change(after, fit.frequency_at(float(np.interp(step, data["time"], data["vreg"]))), 9)
+    ref_start = ref[np.argmin(np.abs(ref - start))]
+    before = (data["time"] > ref_start - 30 * settling.T_REF) & (data["time"] <= ref_start)
+    if data["time"][before][0] - (ref_start - 30 * settling.T_REF) > settling.T_REF:
+        raise SimulationError("the run holds fewer than 30 REF cycles before the step")
+    ends, means = model.cycle_average(data["time"], data["vctrl"], ref_start - 30 * settling.T_REF, settling.T_REF)
+    initial = float(np.mean(means[:30]))
+    circuit = model.step_times(ends, means, ref_start, initial=initial)
+
+    # MODEL RESPONSE
+    time, vctrl = model.vctrl_step(loop, STEP, duration=AFTER_STEP)
+    model_ends, model_means = model.cycle_average(time, vctrl, 0, settling.T_REF)
+    predicted = model.step_times(model_ends, model_means, 0, initial=0)
+
+    print(f"step from {start_ratio * F_REF / 1e6:.3f} to 900 MHz in band {calibration.band}, codes {start_code} "
+          f"then {calibration.code}, VCTRL {initial:.4f} to {float(np.mean(means[-10:])):.4f} V")
+    print(f"rise 10-90%: model {predicted[0] * 1e9:.1f} ns, transistors {circuit[0] * 1e9:.1f} ns")
+    print(f"settling 5%: model {predicted[1] * 1e9:.1f} ns, transistors {circuit[1] * 1e9:.1f} ns")
+    print(f"step_error_pct = {model.step_error_pct(predicted, circuit):.3f}")
 
 
 def main():
@@ -485,6 +560,7 @@ def main():
     print("source      fractional/ps  integer/ps")
     for name in model.SOURCE_NAMES + ["total"]:
         print(f"{name:10s}  {fractional_jitter[name]:13.3f}  {integer_jitter[name]:10.3f}")
+    plot(fractional_loop, sources["fractional"], corner, corner.workdir / "phase_noise.png")
     ring_1mhz = 10 * np.log10(ring_model.phase_noise(1e6))
     print(f"free-running ring L(1 MHz) estimate {ring_1mhz:.1f} dBc/Hz at {bias.frequency / 1e6:.1f} MHz")
     print(f"settle_us = {settle * 1e6:.4f}")
@@ -492,7 +568,7 @@ def main():
     print(f"rj_int_ps = {integer_jitter['total']:.4f}")
 
     if arguments.agreement:
-        raise SimulationError("the settling run's step interface is not available yet")
+        agreement(corner, nine, integer_loop)
 
 
 if __name__ == "__main__":

@@ -124,6 +124,17 @@ def test_step_error_takes_the_larger_difference_in_either_order():
     assert model.step_error_pct([1.0, 1.5], [1.0, 2.0]) == pytest.approx(25)
 
 
+def test_ratio_change_finds_the_first_fb_edge_of_the_new_ratio():
+    frequency = 900e6
+    counts = [9, 8, 10, 9, 7, 9, 9, 9, 9, 9, 9]
+    edges = np.cumsum([0] + [count / frequency for count in counts]) + 1e-6
+    assert model.ratio_change(edges, frequency * 1.02, 9) == pytest.approx(edges[5])
+    with pytest.raises(ValueError):
+        model.ratio_change(edges[:6], frequency, 9)
+    with pytest.raises(ValueError):
+        model.ratio_change(np.cumsum(np.full(12, 9 / frequency)), frequency, 9)
+
+
 # NOISE
 
 def test_mash_term_at_two_frequencies():

@@ -261,6 +261,27 @@ def step_times(time, value, start, initial=None, settle_fraction=0.05, final_poi
     return float(rise), float(settle)
 
 
+def ratio_change(feedback_edges, frequency, ratio):
+    """Time (s) of the FB edge that starts the final run of periods of RATIO oscillator cycles.
+
+    FEEDBACK_EDGES are FB rising edges (s) and FREQUENCY the oscillator's (Hz), near enough to
+    round each FB period to its whole count of cycles. The divider takes a new ratio at an FB
+    edge, so this is where a step to an integer ratio reaches the loop.
+    """
+    edges = np.asarray(feedback_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("FB edges must be finite, increasing, three or more")
+    if not (frequency > 0 and ratio >= 1):
+        raise ValueError("frequency and ratio must be positive")
+    counts = np.rint(np.diff(edges) * frequency).astype(int)
+    other = np.flatnonzero(counts != ratio)
+    if other.size == 0:
+        raise ValueError(f"every FB period holds {ratio} cycles, so the step is not in the data")
+    if other[-1] >= counts.size - 3:
+        raise ValueError(f"FB periods still differ from {ratio} cycles at the end of the data")
+    return float(edges[other[-1] + 1])
+
+
 def step_error_pct(model_times, circuit_times):
     """Larger relative difference (%) of the model's (rise, settle) times against the circuit's."""
     model_times = np.asarray(model_times, dtype=float)
