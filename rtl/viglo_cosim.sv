@@ -34,3 +34,77 @@ module viglo_cosim #(
   );
 
 endmodule
+
+// Modulator, ratio register and a counting divider for the settling run, where the oscillator is
+// an event-driven model and the divider lives in logic. The ratio steps from N0 + F0 to N1 + F1
+// at the first rising REF edge that sees STEP high.
+module viglo_cosim_loop #(
+    parameter int N0 = 9,
+    parameter int FRACTION0 = 0,
+    parameter int N1 = 9,
+    parameter int FRACTION1 = 0
+) (
+    input  logic [4:0] controls,  // {REF, OSC, EN, rst_n, STEP}
+    output logic [0:0] fb
+);
+
+  logic              ref_clk, osc, en, rst_n, step;
+  logic              stepped;
+  logic        [3:0] n;
+  logic       [19:0] fraction;
+  logic signed [3:0] y;
+  logic        [3:0] p;
+  logic              aligned;
+
+  assign {ref_clk, osc, en, rst_n, step} = controls;
+
+  // RATIO STEP
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) stepped <= 1'b0;
+    else if (step) stepped <= 1'b1;
+  end
+
+  assign n        = stepped ? N1[3:0] : N0[3:0];
+  assign fraction = stepped ? FRACTION1[19:0] : FRACTION0[19:0];
+
+  viglo_mash mash (
+      .ref_clk (ref_clk),
+      .rst_n   (rst_n),
+      .fraction(fraction),
+      .y       (y)
+  );
+
+  viglo_ratio ratio (
+      .ref_clk(ref_clk),
+      .fb     (fb[0]),
+      .rst_n  (rst_n),
+      .en     (en),
+      .n      (n),
+      .y      (y),
+      .p      (p),
+      .aligned(aligned)
+  );
+
+  // DIVIDER
+  // FB rises on the oscillator edge that completes a count of the ratio latched at the previous
+  // FB edge, and falls halfway through the count. The slots read zero until the first REF edges
+  // write them, and the model counts N0 then rather than 4, so the oscillator's phase before
+  // release does not depend on where REF was placed. The ratio never falls under 4 in use.
+  logic [3:0] count, ratio_latched;
+
+  always_ff @(posedge osc or negedge rst_n) begin
+    if (!rst_n) begin
+      count         <= 4'd1;
+      ratio_latched <= N0[3:0];
+      fb            <= 1'b0;
+    end else if (count >= ratio_latched) begin
+      count         <= 4'd1;
+      ratio_latched <= (p < 4'd4) ? N0[3:0] : p;
+      fb            <= 1'b1;
+    end else begin
+      count <= count + 4'd1;
+      if (count == ratio_latched >> 1) fb <= 1'b0;
+    end
+  end
+
+endmodule

@@ -16,23 +16,33 @@ class CosimError(RuntimeError):
     pass
 
 
-def build(workdir, n, f):
-    """Compile viglo_cosim for integer part N and 20-bit fraction F; return the vvp image."""
+def check_ratio(n, f):
+    """Refuse an integer part outside 7 to 10 or a fraction that is not a 20-bit code."""
     if isinstance(n, bool) or not isinstance(n, int) or not 7 <= n <= 10:
         raise CosimError(f"N must be an integer from 7 to 10, not {n!r}")
     if isinstance(f, bool) or not isinstance(f, int) or not 0 <= f < 1 << 20:
         raise CosimError(f"F must be a 20-bit code, not {f!r}")
+
+
+def build_module(workdir, top, parameters, name):
+    """Compile TOP of the co-simulation sources with PARAMETERS into WORKDIR/NAME; return the image."""
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on PATH")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / f"viglo_cosim_n{n}_f{f}.vvp"
-    command = ["iverilog", "-g2012", "-s", "viglo_cosim", f"-Pviglo_cosim.N={n}",
-               f"-Pviglo_cosim.FRACTION={f}", "-o", str(image), *map(str, SOURCES)]
+    image = workdir / name
+    command = ["iverilog", "-g2012", "-s", top, *[f"-P{top}.{key}={value}" for key, value in parameters.items()],
+               "-o", str(image), *map(str, SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.is_file():
         raise CosimError(f"iverilog failed: {result.stderr.strip()}")
     return image
+
+
+def build(workdir, n, f):
+    """Compile viglo_cosim for integer part N and 20-bit fraction F; return the vvp image."""
+    check_ratio(n, f)
+    return build_module(workdir, "viglo_cosim", {"N": n, "FRACTION": f}, f"viglo_cosim_n{n}_f{f}.vvp")
 
 
 def _level(vdd, scale=1.0):
