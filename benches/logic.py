@@ -26,6 +26,7 @@ CASES = [
     "fractional_700_ss_hot",
     "fractional_700_ff",
     "steps",
+    "steps_700",
     "guard",
     "kv_settling",
     "code_floor",

@@ -688,6 +688,15 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  task automatic case_steps_700();
+    int lock_cycles;
+    cold_start("tt", ratio_code(7, 419430), lock_cycles);
+    report_state();
+    step_and_lock(ratio_code(7, 0), "740 to 700 MHz, integer");
+    check(steps_applied == 1, $sformatf("%0d ratio changes in the loop", steps_applied));
+    common_checks();
+  endtask
+
   // Predicted VCTRL offset from Vmid over VDD for a target, from the registers' counts.
   function automatic real predicted_offset(input logic [23:0] ratio);
     return 2.0 * (32.0 * ratio / MODULUS_REAL - dut.band_count) / (9.0 * dut.kv_count);
@@ -858,6 +867,7 @@ module viglo_logic_tb;
       else if (case_name == "fractional_700_ss_hot") case_fractional_700("ss_hot");
       else if (case_name == "fractional_700_ff") case_fractional_700("ff");
       else if (case_name == "steps") case_steps();
+      else if (case_name == "steps_700") case_steps_700();
       else if (case_name == "guard") case_guard();
       else if (case_name == "kv_settling") case_kv_settling();
       else if (case_name == "code_floor") case_code_floor();
