@@ -20,6 +20,7 @@ CASES = [
     "reset",
     "integer_900",
     "fractional_slip",
+    "fractional_fast_slip",
     "static_error",
     "fractional_700_tt",
     "fractional_700_ss_cold",

@@ -121,6 +121,23 @@ module viglo_ratio (
   logic              half_sample;
   logic              sync_ready;
 
+  // RATIO HISTORY
+  // The phase samples are two FB edges old, so the period between them was timed by the P
+  // latched three edges back. n is quasi-static here, as it changes only between steps.
+  logic [3:0] ratio_delay [3];
+  logic [3:0] ratio_timed;
+
+  always_ff @(posedge fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      for (int index = 0; index < 3; index++) ratio_delay[index] <= '0;
+    end else begin
+      ratio_delay[0] <= p;
+      ratio_delay[1] <= ratio_delay[0];
+      ratio_delay[2] <= ratio_delay[1];
+    end
+  end
+  assign ratio_timed = ratio_delay[2];
+
   assign nearest_early = quarter[0];
   assign half_sample   = phase_sync[0];
   assign sync_ready    = primed[1];
@@ -133,8 +150,12 @@ module viglo_ratio (
       2'd0:    offset_moved = offset;
       2'd1:    offset_moved = offset + 3'sd1;
       2'd3:    offset_moved = offset - 3'sd1;
-      // Two quarters in one FB period is ambiguous; take the reading without a slip.
-      default: offset_moved = (offset >= 0) ? offset - 3'sd2 : offset + 3'sd2;
+      // Two quarters in one FB period is ambiguous. The ratio that timed the period says which
+      // way FB went, and with P = N the reading without a slip is taken.
+      default:
+        if (ratio_timed > n)      offset_moved = offset + 3'sd2;
+        else if (ratio_timed < n) offset_moved = offset - 3'sd2;
+        else                      offset_moved = (offset >= 0) ? offset - 3'sd2 : offset + 3'sd2;
     endcase
 
     slip = 1'b0;

@@ -607,17 +607,17 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
-  task automatic case_fractional_slip();
+  task automatic case_fractional_slip(input real loss_per_cycle, input int loss_cycles);
     int lock_cycles, dropped, relock;
-    longint slips_before, edges_before;
+    longint slips_before;
     cold_start("tt", ratio_code(8, 629146), lock_cycles);
     report_state();
     wait_cycles(300);
     slips_before = slips;
-    // The oscillator loses 1.2 ns of phase in each of 16 REF cycles, so FB falls a REF period behind.
-    repeat (16) begin
+    // The oscillator loses phase over a few REF cycles, so FB falls a REF period behind.
+    repeat (loss_cycles) begin
       @(negedge ref_clk);
-      osc_phase = osc_phase - 1.2e-9 * frequency(band, vctrl);
+      osc_phase = osc_phase - loss_per_cycle * 1e-9 * frequency(band, vctrl);
     end
     wait_cycles(200);
     check(slips - slips_before >= 1, $sformatf("%0d cycle slips seen by the PFD model", slips - slips_before));
@@ -860,7 +860,8 @@ module viglo_logic_tb;
     $display("CASE %s", case_name);
       if (case_name == "reset") case_reset();
       else if (case_name == "integer_900") case_integer_900();
-      else if (case_name == "fractional_slip") case_fractional_slip();
+      else if (case_name == "fractional_slip") case_fractional_slip(1.2, 16);
+      else if (case_name == "fractional_fast_slip") case_fractional_slip(2.0, 10);
       else if (case_name == "static_error") case_static_error();
       else if (case_name == "fractional_700_tt") case_fractional_700("tt");
       else if (case_name == "fractional_700_ss_cold") case_fractional_700("ss_cold");
