@@ -2,9 +2,8 @@
 
 viglo_lock trusts PHOK only on REF cycles whose accumulated MASH phase is under 0.4 of an
 oscillator period. The first cut delayed the trust by three REF cycles after the accumulated
-phase. In the
-logic bench at 701.25 MHz (N = 7, F = 13107, tt, PHOK threshold 1.0 ns) LOCKED never rose: 395
-of the 953 trusted cycles of the last 2500 had PHOK low.
+phase. In the logic bench at 701.25 MHz (N = 7, F = 13107, tt, PHOK threshold 1.0 ns) LOCKED
+never rose: 395 of the 953 trusted cycles of the last 2500 had PHOK low.
 
 The cause is the latency of the two paths. The FB edge paired with REF edge k carries the
 accumulated phase after REF edge k-2, and PHOK for that pair is set at the falling edge after k
