@@ -5,134 +5,76 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from viglo import measure, sequencer  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run  # noqa: E402
+from viglo import oscillator, sequencer  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env  # noqa: E402
 
-TARGET_GHZ = 0.9
-BANDS = range(16)
-STEPS_PER_CYCLE = 50
-SKIP_CYCLES = 3
-SETTLE = 8e-9  # the regulator recovers from the start-up current within this time
-CYCLES = 12
-MIN_CYCLES = 6
+TARGETS = (0.7e9, 0.9e9, 1.0e9)
+LOCAL_STEP = 0.025           # V either side of the lock point for the local Kv
+BANDS = range(sequencer.BANDS)
+ENDS = ("low", "middle", "high")
+SPREAD = 1.35                # bounds about each estimate, either way
 
-# Coarse search settings: the low end runs near threshold and can be as slow as 20 MHz.
-SEARCH = {"low": (400e-9, 200e-12), "mid": (40e-9, 20e-12), "high": (12e-9, 8e-12)}
-
-CIRCUIT = """
-VSUPPLY vdd 0 {vdd}
-VSOURCE source 0 {vlow}
-RSOURCE source vctrl 1k
-CFILTER vctrl 0 5.4p
-RENABLE vdd en 10k
-VB0 b0 0 0
-VB1 b1 0 0
-VB2 b2 0 0
-VB3 b3 0 0
-XREG vctrl vreg en vdd 0 reg
-XVCO vreg b0 b1 b2 b3 clk divck vdd 0 vco
-CCLK clk 0 200f
-CDIVCK divck 0 8f
-.ic v(xvco.ring1)=0
-.options method=trap
-"""
+# Bounds (Hz) of bands 0 and 15 at the window's low and high ends, for the first estimate.
+EXTREMES = [(0.3e9, 2.0e9), (0.12e9, 1.2e9), (0.5e9, 3.2e9), (0.25e9, 2.0e9)]
 
 
-def point(name, band, vctrl, vdd, tstop, tmax):
-    lines = ["reset"]
-    lines += [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
-    lines.append(f"alter vsource dc={vctrl:.5f}")
-    lines.append(f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}")
-    lines.append(f"wrdata {name}.txt v(xvco.ring1) v(vreg) v(clk)")
-    return "\n".join(lines) + "\n"
-
-
-def deck(corner, points):
-    body = "".join(point(*item) for item in points)
-    return (
-        "* oscillator bands at the control window ends\n"
-        + preamble(corner)
-        + CIRCUIT.format(vdd=corner.vdd, vlow=sequencer.window(corner.vdd)[0])
-        + ".control\nset num_threads=1\n"
-        + body
-        + ".endc\n.end\n"
-    )
-
-
-def frequency(workdir, name, skip, need, vdd=None, start=0.0):
-    data = read_wrdata(Path(workdir) / f"{name}.txt", ["ring", "vreg", "clk"])
-    half = 0.5 * float(np.mean(data["vreg"]))
-    edges = measure.edge_times(data["time"], data["ring"], half, minimum=0)
-    edges = edges[edges >= start][skip:]
-    if len(edges) < need + 1:
-        raise SimulationError(f"{name}: {len(edges)} ring edges after start-up, {need + 1} needed")
-    ring = (len(edges) - 1) / (edges[-1] - edges[0])
-
-    # The buffer is AC-coupled, so CLK is checked only where the loop can run.
-    if vdd is not None:
-        clock = measure.edge_times(data["time"], data["clk"], 0.5 * vdd, minimum=0)
-        count = np.count_nonzero((clock > edges[0]) & (clock <= edges[-1]))
-        if abs(count - (len(edges) - 1)) > 1:
-            raise SimulationError(f"{name}: {count} CLK edges for {len(edges) - 1} ring periods")
-    return ring
+def window_points(corner):
+    low, high = sequencer.window(corner.vdd)
+    middle = sequencer.preset_taps(corner.vdd)[0]
+    return {"low": low, "middle": middle, "high": high}
 
 
 def main():
     corner = corner_from_env()
-    vdd = corner.vdd
-    low, high = sequencer.window(vdd)
-    ends = {"low": low, "mid": 0.5 * (low + high), "high": high}
+    ends = window_points(corner)
 
-    # COARSE SEARCH, BANDS 0 AND 15
-    search = []
-    for band in (0, 15):
-        for end, (tstop, tmax) in SEARCH.items():
-            search.append((f"search_{band}_{end}", band, ends[end], vdd, tstop, tmax))
-    run(deck(corner, search), "vco_search", corner.workdir)
-    coarse = {(item[1], item[0].split("_")[2]): frequency(corner.workdir, item[0], 2, 3) for item in search}
+    # BANDS 0 AND 15 AT THE WINDOW ENDS
+    estimate = oscillator.Estimator(corner, [ends["low"], ends["high"]], "vco_extremes", EXTREMES)
 
-    # Period grows linearly with the switched capacitance, so it is interpolated over the code.
-    def period_estimate(band, end):
-        fast, slow = 1 / coarse[(0, end)], 1 / coarse[(15, end)]
-        return fast + (slow - fast) * band / 15
+    # EVERY BAND AT BOTH WINDOW ENDS AND VMID
+    keys = [(band, end) for end in ENDS for band in BANDS]
+    points = [(band, ends[end]) for band, end in keys]
+    measured = oscillator.measure(corner, points, "vco_bands", estimate.bounds(points, SPREAD))
+    table = dict(zip(keys, measured))
+    frequency = {key: point.frequency for key, point in table.items()}
 
-    # ALL BANDS AT BOTH ENDS
-    points = []
-    for band in BANDS:
-        for end in ("low", "high"):
-            period = period_estimate(band, end)
-            tmax = period / STEPS_PER_CYCLE
-            tstop = SETTLE + period * (SKIP_CYCLES + CYCLES)
-            points.append((f"band_{band}_{end}", band, ends[end], vdd, tstop, tmax))
-    run(deck(corner, points), "vco_bands", corner.workdir)
-    measured = {}
-    for name, band, *_ in points:
-        end = name.split("_")[2]
-        clock_check = vdd if end == "high" else None
-        measured[(band, end)] = frequency(corner.workdir, name, SKIP_CYCLES, MIN_CYCLES, clock_check, SETTLE) / 1e9
+    # LOCAL GAIN AT THE PICKED BANDS
+    picked = []
+    for target in TARGETS:
+        band = sequencer.band_search(lambda code: frequency[(code, "middle")], target)
+        curve = [frequency[(band, end)] for end in ENDS]
+        vctrl = float(np.interp(target, curve, [ends[end] for end in ENDS]))
+        if not ends["low"] + LOCAL_STEP <= vctrl <= ends["high"] - LOCAL_STEP:
+            raise SimulationError(f"{target / 1e9:g} GHz needs {vctrl:.3f} V in band {band}, at the window's edge")
+        picked.append((target, band, vctrl))
+    local_points = [(band, vctrl + sign * LOCAL_STEP) for _, band, vctrl in picked for sign in (-1, 1)]
+    local = oscillator.frequencies(corner, local_points, "vco_local", estimate.bounds(local_points, SPREAD))
 
     # FIGURES
-    span = ends["high"] - ends["low"]
-    kv = {band: (measured[(band, "high")] - measured[(band, "low")]) / span for band in BANDS}
     overlap = min(
-        (measured[(band + 1, "high")] - measured[(band, "low")]) / measured[(band, "low")] * 100
-        for band in BANDS if band < 15
-    )
-    middle = {band: 1e-9 / period_estimate(band, "mid") for band in BANDS}
-    chosen = min(BANDS, key=lambda band: abs(middle[band] - TARGET_GHZ))
-
-    print(f"corner {corner.name}, VDD {vdd:g} V, window {ends['low']:.3f} to {ends['high']:.3f} V")
-    print("band  f_low/GHz  f_high/GHz  Kv/(GHz/V)  f_mid_estimate/GHz")
+        (frequency[(band + 1, "high")] - frequency[(band, "low")]) / frequency[(band, "low")] * 100
+        for band in BANDS if band < sequencer.BANDS - 1)
+    print(f"corner {corner.name}, VDD {corner.vdd:g} V, window {ends['low']:.3f} to {ends['high']:.3f} V")
+    print("band  f_low/GHz  f_mid/GHz  f_high/GHz  I_high/mA  step_mid/%")
     for band in BANDS:
-        print(f"{band:4d}  {measured[(band, 'low')]:9.4f}  {measured[(band, 'high')]:10.4f}  "
-              f"{kv[band]:10.3f}  {middle[band]:8.3f}")
-    print(f"band nearest {TARGET_GHZ} GHz at mid window: {chosen}")
-    print(f"f_low_ghz = {measured[(15, 'low')]:.4f}")
-    print(f"f_high_ghz = {measured[(0, 'high')]:.4f}")
+        step = ""
+        if band < sequencer.BANDS - 1:
+            step = f"{(1 - frequency[(band + 1, 'middle')] / frequency[(band, 'middle')]) * 100:9.2f}"
+        print(f"{band:4d}  {frequency[(band, 'low')] / 1e9:9.4f}  {frequency[(band, 'middle')] / 1e9:9.4f}  "
+              f"{frequency[(band, 'high')] / 1e9:10.4f}  {table[(band, 'high')].ring_current * 1e3:9.3f}  {step}")
+    for index, (target, band, vctrl) in enumerate(picked):
+        below, above = local[2 * index], local[2 * index + 1]
+        kv = (above - below) / (2 * LOCAL_STEP)
+        name = f"{round(target / 1e8):02d}"
+        print(f"band_{name} = {band}")
+        print(f"vctrl_{name} = {vctrl:.4f}")
+        print(f"kv_ghz_per_v_{name} = {kv / 1e9:.4f}")
+        print(f"kv_over_f0_per_v_{name} = {kv / (0.5 * (below + above)):.4f}")
+    print(f"ring_current_max_ma = {max(point.ring_current for point in measured) * 1e3:.4f}")
+    print(f"f_fastest_ghz = {frequency[(0, 'high')] / 1e9:.4f}")
+    print(f"f_low_ghz = {frequency[(sequencer.BANDS - 1, 'low')] / 1e9:.4f}")
+    print(f"f_high_ghz = {frequency[(0, 'high')] / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
-    print(f"kv_ghz_per_v = {kv[chosen]:.4f}")
-    print(f"kv_min_ghz_per_v = {min(kv.values()):.4f}")
-    print(f"kv_max_ghz_per_v = {max(kv.values()):.4f}")
 
 
 if __name__ == "__main__":

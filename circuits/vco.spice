@@ -1,46 +1,73 @@
 .subckt vco VREG B0 B1 B2 B3 CLK DIVCK VDD VSS
 
-* RING
-XRINGP1 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=8.410 as=8.410 pd=58.580 ps=58.580 ; 0.15 um, |Vtp| is 0.8 V at 0.30 um
-XRINGN1 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.770 as=3.770 pd=26.580 ps=26.580 ; band 0 near 1.5 GHz at ss high end
-XRINGP2 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=8.410 as=8.410 pd=58.580 ps=58.580 ; 0.15 um, |Vtp| is 0.8 V at 0.30 um
-XRINGN2 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.770 as=3.770 pd=26.580 ps=26.580 ; band 0 near 1.5 GHz at ss high end
-XRINGP3 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=8.410 as=8.410 pd=58.580 ps=58.580 ; 0.15 um, |Vtp| is 0.8 V at 0.30 um
-XRINGN3 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.770 as=3.770 pd=26.580 ps=26.580 ; band 0 near 1.5 GHz at ss high end
-CRING1 RING1 VSS 4f ; wire
-CRING2 RING2 VSS 4f ; wire
-CRING3 RING3 VSS 4f ; wire
+* SUPPLY AT THE RING
+RVREG VREG VRING 0.5 ; wire, 40 um of VREG strap from the cell pin
+XDECAP VSS VRING VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=270 mult=270 ; 40 pF at the ring, the rest of the decoupling is in the regulator
+CVRING VRING VSS 10f ; wire
 
-* RING LOAD
-XTRACK1 VREG RING1 VREG VREG sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.320 as=2.320 pd=16.580 ps=16.580 ; ring load, its charge grows with VREG
-XTRACK2 VREG RING2 VREG VREG sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.320 as=2.320 pd=16.580 ps=16.580 ; ring load, its charge grows with VREG
-XTRACK3 VREG RING3 VREG VREG sky130_fd_pr__pfet_01v8 w=8 l=1.5 ad=2.320 as=2.320 pd=16.580 ps=16.580 ; ring load, its charge grows with VREG
+* RING
+XRINGP1 RING1 RING3 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=1.174 as=2.349 pd=0.58 ps=9.26 ; low threshold, the ring is the stage that needs speed, 4 um fingers with a shared drain
+XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.3 nf=2 ad=0.870 as=1.740 pd=0.58 ps=7.16 ; low threshold, twice minimum length for flicker, 3 um fingers with a shared drain
+XRINGP2 RING2 RING1 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=1.174 as=2.349 pd=0.58 ps=9.26 ; low threshold, the ring is the stage that needs speed, 4 um fingers with a shared drain
+XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.3 nf=2 ad=0.870 as=1.740 pd=0.58 ps=7.16 ; low threshold, twice minimum length for flicker, 3 um fingers with a shared drain
+XRINGP3 RING3 RING2 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=1.174 as=2.349 pd=0.58 ps=9.26 ; low threshold, the ring is the stage that needs speed, 4 um fingers with a shared drain
+XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.3 nf=2 ad=0.870 as=1.740 pd=0.58 ps=7.16 ; low threshold, twice minimum length for flicker, 3 um fingers with a shared drain
+CRING1 RING1 VSS 6f ; wire
+CRING2 RING2 VSS 6f ; wire
+CRING3 RING3 VSS 6f ; wire
 
 * BAND BANK
-XBANK10 RING1 RING1_BIT0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; weight 1
-XSWITCH10 RING1_BIT0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.580 ps=3.580 ; RC under a tenth of a stage delay
-XBANK11 RING1 RING1_BIT1 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 ; weight 2
-XSWITCH11 RING1_BIT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.580 ps=6.580 ; RC under a tenth of a stage delay
-XBANK12 RING1 RING1_BIT2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; weight 4
-XSWITCH12 RING1_BIT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.580 ps=12.580 ; RC under a tenth of a stage delay
-XBANK13 RING1 RING1_BIT3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; weight 8
-XSWITCH13 RING1_BIT3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.480 as=3.480 pd=24.580 ps=24.580 ; RC under a tenth of a stage delay
-XBANK20 RING2 RING2_BIT0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; weight 1
-XSWITCH20 RING2_BIT0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.580 ps=3.580 ; RC under a tenth of a stage delay
-XBANK21 RING2 RING2_BIT1 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 ; weight 2
-XSWITCH21 RING2_BIT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.580 ps=6.580 ; RC under a tenth of a stage delay
-XBANK22 RING2 RING2_BIT2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; weight 4
-XSWITCH22 RING2_BIT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.580 ps=12.580 ; RC under a tenth of a stage delay
-XBANK23 RING2 RING2_BIT3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; weight 8
-XSWITCH23 RING2_BIT3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.480 as=3.480 pd=24.580 ps=24.580 ; RC under a tenth of a stage delay
-XBANK30 RING3 RING3_BIT0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; weight 1
-XSWITCH30 RING3_BIT0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.580 ps=3.580 ; RC under a tenth of a stage delay
-XBANK31 RING3 RING3_BIT1 sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9 ; weight 2
-XSWITCH31 RING3_BIT1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.870 as=0.870 pd=6.580 ps=6.580 ; RC under a tenth of a stage delay
-XBANK32 RING3 RING3_BIT2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; weight 4
-XSWITCH32 RING3_BIT2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.740 as=1.740 pd=12.580 ps=12.580 ; RC under a tenth of a stage delay
-XBANK33 RING3 RING3_BIT3 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; weight 8
-XSWITCH33 RING3_BIT3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.480 as=3.480 pd=24.580 ps=24.580 ; RC under a tenth of a stage delay
+* An off plate follows its ring node about VREG, so it never swings below VSS.
+* The hold device conducts harder above VREG than below it, and the plate
+* settles some 0.3 V lower, which takes about 10 ns after a band change.
+XBANK10 PLATE10 RING1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1 mult=1 ; weight 1, 7.6 fF units
+XSWITCH10 PLATE10 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD10 PLATE10 B0 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE10 PLATE10 VSS 0.8f ; wire and bottom plate
+XBANK11 PLATE11 RING1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2 mult=2 ; weight 2, 7.6 fF units
+XSWITCH11 PLATE11 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD11 PLATE11 B1 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE11 PLATE11 VSS 1.1f ; wire and bottom plate
+XBANK12 PLATE12 RING1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4 mult=4 ; weight 4, 7.6 fF units
+XSWITCH12 PLATE12 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD12 PLATE12 B2 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE12 PLATE12 VSS 1.7f ; wire and bottom plate
+XBANK13 PLATE13 RING1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8 mult=8 ; weight 8, 7.6 fF units
+XSWITCH13 PLATE13 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.160 as=2.320 pd=0.58 ps=9.16 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD13 PLATE13 B3 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE13 PLATE13 VSS 2.9f ; wire and bottom plate
+XBANK20 PLATE20 RING2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1 mult=1 ; weight 1, 7.6 fF units
+XSWITCH20 PLATE20 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD20 PLATE20 B0 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE20 PLATE20 VSS 0.8f ; wire and bottom plate
+XBANK21 PLATE21 RING2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2 mult=2 ; weight 2, 7.6 fF units
+XSWITCH21 PLATE21 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD21 PLATE21 B1 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE21 PLATE21 VSS 1.1f ; wire and bottom plate
+XBANK22 PLATE22 RING2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4 mult=4 ; weight 4, 7.6 fF units
+XSWITCH22 PLATE22 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD22 PLATE22 B2 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE22 PLATE22 VSS 1.7f ; wire and bottom plate
+XBANK23 PLATE23 RING2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8 mult=8 ; weight 8, 7.6 fF units
+XSWITCH23 PLATE23 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.160 as=2.320 pd=0.58 ps=9.16 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD23 PLATE23 B3 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE23 PLATE23 VSS 2.9f ; wire and bottom plate
+XBANK30 PLATE30 RING3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1 mult=1 ; weight 1, 7.6 fF units
+XSWITCH30 PLATE30 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD30 PLATE30 B0 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE30 PLATE30 VSS 0.8f ; wire and bottom plate
+XBANK31 PLATE31 RING3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2 mult=2 ; weight 2, 7.6 fF units
+XSWITCH31 PLATE31 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD31 PLATE31 B1 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE31 PLATE31 VSS 1.1f ; wire and bottom plate
+XBANK32 PLATE32 RING3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4 mult=4 ; weight 4, 7.6 fF units
+XSWITCH32 PLATE32 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD32 PLATE32 B2 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE32 PLATE32 VSS 1.7f ; wire and bottom plate
+XBANK33 PLATE33 RING3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8 mult=8 ; weight 8, 7.6 fF units
+XSWITCH33 PLATE33 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.160 as=2.320 pd=0.58 ps=9.16 ; 1 um a unit, under 5 ps with its capacitor
+XHOLD33 PLATE33 B3 VRING VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
+CPLATE33 PLATE33 VSS 2.9f ; wire and bottom plate
 
 * BUFFER
 XCOUPLE RING1 BUFIN sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, nine times the gate load

@@ -1,0 +1,230 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from viglo.measure import edge_times
+from viglo import sequencer
+from viglo.spice import SimulationError, preamble, read_wrdata, run
+
+SETTLE = 12e-9               # s, regulator, buffer bias and off bank plates after the kick
+MIN_PERIODS = 8
+SLOWEST = 0.15e9             # Hz, default bounds of a point with no estimate
+FASTEST = 3.0e9
+STEPS_PER_CYCLE = 50
+SPREAD = 1.5                 # bounds of an estimated point, either way
+KV_GUESS = 2.0               # Kv/f0 per volt, for estimates away from a measured VCTRL
+CLK_LOAD = 200e-15           # F, the tile's clock load
+DIVIDER_LOAD = 20e-15        # F, divider clock input and its 50 um wire
+WIRE_RESISTANCE = 0.4        # ohm, 80 um of 10 um wide met3 from regulator to ring
+SIGNALS = ["clk", "vreg", "vring"]
+
+
+@dataclass(frozen=True)
+class Point:
+    band: int
+    vctrl: float             # V, the reference source
+    vreg: float              # V, mean regulator output over the count
+    frequency: float         # Hz, counted on CLK
+    ring_current: float      # A, mean current of the vco cell from VREG
+
+
+CIRCUIT = """\
+* SUPPLY AND ENABLE
+vsupply vdd 0 {vdd}
+renable vdd en 10k
+
+* CONTROL VOLTAGE through the filter's impedance
+vcontrol source 0 {vctrl}
+rcontrol source vctrl 1k
+ccontrol vctrl 0 5.4p
+
+* BAND CODE from register outputs
+{band_sources}
+
+* REGULATOR AND OSCILLATOR
+xreg vctrl vreg en vdd 0 reg
+rwire vreg vring {wire}
+cwire vring 0 8f
+xvco vring bit0 bit1 bit2 bit3 clk divck vdd 0 vco
+
+* LOADS
+cclk clk 0 {clk_load}
+cdivck divck 0 {divider_load}
+
+.ic v(xvco.ring1)=0
+.options method=trap
+"""
+
+
+def _band_sources():
+    lines = []
+    for bit in range(4):
+        lines.append(f"vbit{bit} source{bit} 0 0")
+        lines.append(f"rbit{bit} source{bit} bit{bit} 1k")
+    return "\n".join(lines)
+
+
+def _bit_levels(band, vdd):
+    if not 0 <= band < sequencer.BANDS or int(band) != band:
+        raise ValueError(f"band {band} is not a code from 0 to {sequencer.BANDS - 1}")
+    return [vdd if int(band) >> bit & 1 else 0.0 for bit in range(4)]
+
+
+def _bounds(points, bounds):
+    if bounds is None:
+        return [(SLOWEST, FASTEST)] * len(points)
+    bounds = [(float(slowest), float(fastest)) for slowest, fastest in bounds]
+    if len(bounds) != len(points):
+        raise ValueError(f"{len(bounds)} frequency bounds for {len(points)} points")
+    for slowest, fastest in bounds:
+        if not 0 < slowest < fastest:
+            raise ValueError(f"frequency bounds {slowest} and {fastest} Hz are out of order")
+    return bounds
+
+
+def around(estimates, spread=SPREAD):
+    """Frequency bounds (Hz) for points whose frequencies are known within SPREAD either way."""
+    return [(estimate / spread, estimate * spread) for estimate in estimates]
+
+
+def deck(corner, points, name, bounds=None):
+    """One ngspice deck that runs every (band, vctrl) point in turn and writes NAME_K.txt for point K.
+
+    A point with bounds (slowest, fastest) in Hz runs MIN_PERIODS + 2 periods of the slowest after
+    SETTLE, in steps of a fiftieth of the fastest period.
+    """
+    if not points:
+        raise ValueError("no oscillator point to run")
+    body = []
+    for index, ((band, vctrl), (slowest, fastest)) in enumerate(zip(points, _bounds(points, bounds))):
+        stop = SETTLE + (MIN_PERIODS + 2) / slowest
+        step = 1 / (STEPS_PER_CYCLE * fastest)
+        # reset restores the netlist values, so it has to come before the alters.
+        body.append("reset")
+        body += [f"alter vbit{bit} dc={level}" for bit, level in enumerate(_bit_levels(band, corner.vdd))]
+        body.append(f"alter vcontrol dc={float(vctrl):.5f}")
+        body.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
+        body.append(f"wrdata {name}_{index}.txt v(clk) v(vreg) v(vring)")
+        body.append("destroy all")
+    circuit = CIRCUIT.format(
+        vdd=corner.vdd, vctrl=float(points[0][1]), band_sources=_band_sources(), wire=WIRE_RESISTANCE,
+        clk_load=CLK_LOAD, divider_load=DIVIDER_LOAD)
+    return (
+        "* oscillator points on the regulator and ring\n"
+        + preamble(corner)
+        + circuit
+        + ".control\nset num_threads=1\n"
+        + "\n".join(body)
+        + "\nquit\n.endc\n.end\n"
+    )
+
+
+def count_clock(time, clk, vdd, start=SETTLE, min_periods=MIN_PERIODS):
+    """First and last rising CLK edges after START (s) and the frequency between them (Hz).
+
+    Raises SimulationError when CLK does not cross VDD/2 or gives fewer than MIN_PERIODS periods.
+    """
+    try:
+        rising = edge_times(time, clk, 0.5 * vdd, minimum=0)
+    except ValueError as garbled:
+        raise SimulationError(f"CLK waveform: {garbled}") from None
+    rising = rising[rising >= start]
+    if rising.size < min_periods + 1:
+        raise SimulationError(
+            f"{rising.size} rising CLK edges after {start * 1e9:.1f} ns, {min_periods + 1} needed")
+    low, high = np.min(clk[time >= start]), np.max(clk[time >= start])
+    if low > 0.1 * vdd or high < 0.9 * vdd:
+        raise SimulationError(f"CLK swings {low:.3f} to {high:.3f} V, not rail to rail at {vdd} V")
+    return float(rising[0]), float(rising[-1]), float((rising.size - 1) / (rising[-1] - rising[0]))
+
+
+def window_mean(time, value, first, last):
+    """Mean of VALUE from FIRST to LAST (s), by trapezoids cut at both ends."""
+    if not time[0] <= first < last <= time[-1]:
+        raise SimulationError(f"window {first} to {last} s lies outside the data")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    return float(trapezoid(np.interp(grid, time, value), grid) / (last - first))
+
+
+def evaluate(data, band, vctrl, vdd, fastest=FASTEST):
+    """A Point from one run's waveforms (time, clk, vreg, vring)."""
+    first, last, frequency = count_clock(data["time"], data["clk"], vdd)
+    if frequency > fastest:
+        raise SimulationError(f"CLK at {frequency / 1e9:.3f} GHz, above the {fastest / 1e9:g} GHz the step resolves")
+    current = window_mean(data["time"], (data["vreg"] - data["vring"]) / WIRE_RESISTANCE, first, last)
+    if not current > 0:
+        raise SimulationError(f"ring current {current} A is not positive")
+    return Point(
+        band=int(band), vctrl=float(vctrl), vreg=window_mean(data["time"], data["vreg"], first, last),
+        frequency=frequency, ring_current=current)
+
+
+def measure(corner, points, name="oscillator", bounds=None):
+    """A Point for each (band, vctrl) point, from one batched run of reg and vco on transistors.
+
+    BOUNDS gives each point's (slowest, fastest) frequency in Hz, SLOWEST to FASTEST by default. A
+    point slower than its bounds gives a short count and a faster one too few steps a cycle, and
+    either fails.
+    """
+    points = [(band, float(vctrl)) for band, vctrl in points]
+    bounds = _bounds(points, bounds)
+    run(deck(corner, points, name, bounds), name, corner.workdir)
+    results = []
+    for index, ((band, vctrl), (_, fastest)) in enumerate(zip(points, bounds)):
+        data = read_wrdata(Path(corner.workdir) / f"{name}_{index}.txt", SIGNALS)
+        try:
+            results.append(evaluate(data, band, vctrl, corner.vdd, fastest))
+        except SimulationError as failure:
+            raise SimulationError(f"{name} point {index} (band {band}, {vctrl:.3f} V): {failure}") from None
+    return results
+
+
+def frequencies(corner, points, name="oscillator", bounds=None):
+    """CLK frequency (Hz) at each (band, vctrl) point."""
+    return [point.frequency for point in measure(corner, points, name, bounds)]
+
+
+def interpolate(band, fastest, slowest):
+    """Frequency (Hz) of BAND from bands 0 and 15 at the same VCTRL; the period is close to linear in the code."""
+    last = sequencer.BANDS - 1
+    return 1 / (1 / fastest + (1 / slowest - 1 / fastest) * band / last)
+
+
+class Estimator:
+    """Bands 0 and 15 measured at a few VCTRL values, and estimates of any (band, vctrl) from them."""
+
+    def __init__(self, corner, vctrls, name, bounds=None):
+        """BOUNDS, if given, holds (slowest, fastest) in Hz for band 0 and band 15 at each VCTRL in turn."""
+        vctrls = sorted({float(vctrl) for vctrl in vctrls})
+        last = sequencer.BANDS - 1
+        points = [(band, vctrl) for vctrl in vctrls for band in (0, last)]
+        measured = frequencies(corner, points, name, bounds)
+        self.vctrls = np.array(vctrls)
+        self.fastest = np.array(measured[0::2])
+        self.slowest = np.array(measured[1::2])
+
+    def __call__(self, band, vctrl):
+        if len(self.vctrls) == 1:
+            scale = 1 + KV_GUESS * (vctrl - self.vctrls[0])
+            return interpolate(band, self.fastest[0], self.slowest[0]) * max(scale, 0.2)
+        fastest = np.exp(np.interp(vctrl, self.vctrls, np.log(self.fastest)))
+        slowest = np.exp(np.interp(vctrl, self.vctrls, np.log(self.slowest)))
+        return interpolate(band, fastest, slowest)
+
+    def bounds(self, points, spread=SPREAD):
+        return around([self(band, vctrl) for band, vctrl in points], spread)
+
+
+def calibrate(corner, target, ratio, drift=sequencer.DRIFT):
+    """Band, Kv, pump code and lock point by the sequencer's rule, on this corner's short runs."""
+    middle = sequencer.preset_taps(corner.vdd)[0]
+    estimate = Estimator(corner, [middle], "calibration_ends")
+    runs = iter(("calibration_middle", "calibration_taps"))
+
+    def frequency_at(points):
+        return frequencies(corner, points, next(runs), estimate.bounds(points))
+
+    return sequencer.calibrate(frequency_at, target, ratio, corner.vdd, drift)
