@@ -113,7 +113,7 @@ module viglo_lock #(
         for (int index = 1; index < 4; index++) fraction_delay[index] <= fraction_delay[index - 1];
         phase_sum <= phase_next;
       end
-      trusted_delay <= {trusted_delay, trusted_now};
+      trusted_delay <= {trusted_delay[TRUST_DELAY-2:0], trusted_now};
     end
   end
 

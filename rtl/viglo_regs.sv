@@ -29,6 +29,8 @@ module viglo_regs (
     input  logic        wlo,
     input  logic        aligned,
     input  logic        en,
+    input  logic        counting,
+    input  logic        count_fault,
     input  logic  [3:0] band,
     input  logic  [6:0] code,
     input  logic [11:0] kv_count,
@@ -53,7 +55,7 @@ module viglo_regs (
   endfunction
 
   // WRITES
-  logic error_ratio, error_step, error_range, lock_lost;
+  logic error_ratio, error_step, error_range, lock_lost, count_error;
   logic locked_before;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -73,6 +75,7 @@ module viglo_regs (
       error_step           <= 1'b0;
       error_range          <= 1'b0;
       lock_lost            <= 1'b0;
+      count_error          <= 1'b0;
       locked_before        <= 1'b0;
     end else begin
       restart_request <= 1'b0;
@@ -84,6 +87,7 @@ module viglo_regs (
       if (step_refused_range) error_range <= 1'b1;
       if (step_accepted) target <= step_target;
       if (locked_before && !locked && en) lock_lost <= 1'b1;
+      if (count_fault) count_error <= 1'b1;
 
       if (write_enable) begin
         case (address)
@@ -94,6 +98,7 @@ module viglo_regs (
               error_step  <= 1'b0;
               error_range <= 1'b0;
               lock_lost   <= 1'b0;
+              count_error <= 1'b0;
             end
           end
           RATIO: begin
@@ -140,7 +145,7 @@ module viglo_regs (
         LIMITS:      read_data <= {12'd0, kv_floor, accept_width};
         OVERRIDE:    read_data <= {19'd0, code_override, code_override_enable, band_override,
                                    band_override_enable};
-        STATUS:      read_data <= {16'd0, en, aligned, wlo, whi, lock_lost, error_range, error_step,
+        STATUS:      read_data <= {14'd0, count_error, counting, en, aligned, wlo, whi, lock_lost, error_range, error_step,
                                    error_ratio, fail_cause, cal_fail, locked, state};
         CALIBRATION: read_data <= {8'd0, kv_count, 1'b0, code, band};
         BAND_COUNT:  read_data <= {20'd0, band_count};

@@ -33,7 +33,8 @@ module viglo_seq (
     output logic [11:0] band_count,
     output logic        step_accepted,
     output logic        step_refused_size,
-    output logic        step_refused_range
+    output logic        step_refused_range,
+    output logic        counting               // a count window is open
 );
 
   localparam logic [3:0] IDLE = 4'd0, REG_UP = 4'd1, SETTLE = 4'd2, SEARCH = 4'd3,
@@ -56,7 +57,6 @@ module viglo_seq (
   logic [10:0] timer;
   logic [11:0] count_start;
   logic [11:0] count_edges;
-  logic        counting;                     // a count window is open
 
   assign state = state_reg;
   assign count_edges = fb_count - count_start;
@@ -75,10 +75,11 @@ module viglo_seq (
   // BAND SEARCH STATE
   logic [3:0]  trial_bit;                    // one-hot, 0 when the four steps are done
   logic        kept_any;
-  logic [11:0] count_above, count_below;     // chosen band and the next slower one
+  logic [11:0] count_above;                  // slowest band reaching the target, or band 0
   logic        neighbour_second;             // counting band + 1 after band 0
   logic [11:0] kv_low_count;
   logic [12:0] kv_difference;                // signed
+  logic [3:0]  band_kept;                    // trial bit kept while the count reaches the target
 
   // Count at or above the target: count 2^15 >= N 2^20 + F.
   function automatic logic reaches(input logic [11:0] count, input logic [23:0] ratio);
@@ -95,6 +96,8 @@ module viglo_seq (
     limit  = 28'(difference) * 28'(width) * 28'd144;
     return offset <= limit;
   endfunction
+
+  assign band_kept = reaches(count_edges, ratio_active) ? band : (band & ~trial_bit);
 
   // CODE DIVIDER
   // code = round(R / (1152 D)) with R = (N + F) 2^20, by restoring division of 2R + 576 D 2
@@ -133,7 +136,6 @@ module viglo_seq (
       trial_bit          <= '0;
       kept_any           <= 1'b0;
       count_above        <= '0;
-      count_below        <= '0;
       neighbour_second   <= 1'b0;
       kv_low_count       <= '0;
       kv_difference      <= '0;
@@ -220,16 +222,14 @@ module viglo_seq (
                 if (reaches(count_edges, ratio_active)) begin
                   kept_any    <= 1'b1;
                   count_above <= count_edges;
-                end else begin
-                  band        <= band & ~trial_bit;
                 end
                 if (trial_bit == 4'b0001) begin
+                  band      <= band_kept;
                   trial_bit <= '0;
                   state_reg <= NEIGHBOUR;
                 end else begin
+                  band      <= band_kept | (trial_bit >> 1);
                   trial_bit <= trial_bit >> 1;
-                  band      <= (reaches(count_edges, ratio_active) ? band : band & ~trial_bit)
-                             | (trial_bit >> 1);
                 end
               end
             end
@@ -242,6 +242,7 @@ module viglo_seq (
                 band_count <= count_above;
                 state_reg  <= KV_LOW;
                 tap        <= TAP_LOW;
+                timer      <= '0;
               end else if (kept_any) begin
                 band             <= band + 4'd1;
                 neighbour_second <= 1'b1;
@@ -258,12 +259,11 @@ module viglo_seq (
                 count_above <= count_edges;
                 kept_any    <= 1'b1;
               end else begin
-                count_below <= count_edges;
                 state_reg   <= KV_LOW;
                 tap         <= TAP_LOW;
                 // Band 0 short of the target stays, and fails the range check later.
                 if (reaches(count_above, ratio_active)
-                    && ({1'b0, ratio_active} << 1) < {({1'b0, count_above} + {1'b0, count_edges}), 15'd0}) begin
+                    && {3'd0, ratio_active, 1'b0} < {({1'b0, count_above} + {1'b0, count_edges}), 15'd0}) begin
                   band_count <= count_edges;
                 end else begin
                   band       <= band - 4'd1;
@@ -319,7 +319,7 @@ module viglo_seq (
                 divide_overflow <= 1'b1;
               if (divide_remainder >= shifted_denominator) begin
                 divide_remainder <= divide_remainder - shifted_denominator;
-                divide_quotient[divide_bit - 4'd1] <= 1'b1;
+                divide_quotient[3'(divide_bit - 4'd1)] <= 1'b1;
               end
               divide_bit <= divide_bit - 4'd1;
             end else if (divide_for_step) begin

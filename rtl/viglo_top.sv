@@ -35,7 +35,7 @@ module viglo_top (
   logic        [1:0] fail_cause;
   logic              step_accepted, step_refused_size, step_refused_range;
   logic signed [3:0] y;
-  logic              aligned, window_fault, count_fault, whi_sync, wlo_sync;
+  logic              aligned, window_fault, count_fault, whi_sync, wlo_sync, counting;
 
   viglo_regs registers (
       .ref_clk             (ref_clk),
@@ -63,6 +63,8 @@ module viglo_top (
       .wlo                 (wlo_sync),
       .aligned             (aligned),
       .en                  (en),
+      .counting            (counting),
+      .count_fault         (count_fault),
       .band                (band),
       .code                (code),
       .kv_count            (kv_count),
@@ -105,7 +107,8 @@ module viglo_top (
       .band_count          (band_count),
       .step_accepted       (step_accepted),
       .step_refused_size   (step_refused_size),
-      .step_refused_range  (step_refused_range)
+      .step_refused_range  (step_refused_range),
+      .counting            (counting)
   );
 
   viglo_mash mash (

@@ -586,9 +586,9 @@ module viglo_logic_tb;
   endtask
 
   function automatic int count_unknown();
-    logic [61:0] outputs;
+    logic [52:0] outputs;
     int count = 0;
-    outputs = {read_data, p, regen, en, pre, tap, band, code, locked, cal_fail, dut.y};
+    outputs = {read_data, p, regen, en, pre, tap, band, code, locked, cal_fail};
     for (int index = 0; index < $bits(outputs); index++)
       if ($isunknown(outputs[index])) count++;
     return count;

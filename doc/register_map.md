@@ -34,7 +34,7 @@ Every register is 32 bits wide, and unused bits read 0. A ratio is written as {N
 | Address | Name | Bits | Field | Reset | Access | Meaning |
 |---|---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | RUN | 0 | RW | 1 starts the sequence, 0 stops the loop and returns to idle |
-| | | 1 | CLEAR | 0 | W | writing 1 clears ERR_RATIO, ERR_STEP, ERR_RANGE and LOCK_LOST, reads 0 |
+| | | 1 | CLEAR | 0 | W | writing 1 clears ERR_RATIO, ERR_STEP, ERR_RANGE, LOCK_LOST and COUNT_ERROR, reads 0 |
 | 0x1 | RATIO | 23:0 | N, F | 0x900000 | RW | target of the band search; a write while the sequence runs restarts the search with the loop open |
 | 0x2 | STEP | 23:0 | N, F | 0x900000 | RW | a write asks for an in-loop frequency step to this ratio |
 | 0x3 | LIMITS | 7:0 | ACCEPT | 47 | RW | accepted VCTRL offset from Vmid, in VDD/1024 |
@@ -55,6 +55,8 @@ Every register is 32 bits wide, and unused bits read 0. A ratio is written as {N
 | | | 13 | WLO | 0 | R | |
 | | | 14 | ALIGNED | 0 | R | ratio select aligned |
 | | | 15 | EN | 0 | R | loop released |
+| | | 16 | COUNTING | 0 | R | a band or Kv count window is open |
+| | | 17 | COUNT_ERROR | 0 | R | an FB count over 256 REF cycles in the loop was off 256 by 2 or more |
 | 0x9 | CALIBRATION | 3:0 | BAND | 0 | R | |
 | | | 10:4 | CODE | 64 | R | pump code in use |
 | | | 23:12 | KV_COUNT | 0 | R | D, the high tap count less the low tap count over 512 REF cycles |
