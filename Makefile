@@ -1,20 +1,34 @@
 # VIGLO fractional-N clock generator
 
 CONFIG := signoff/viglo.toml
-SIM := build/signoff/viglo.sim
+OUT := build/signoff
+CORNER ?= ss
+PIP := python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore --disable-pip-version-check
 
-.PHONY: all loop vco mash cp reg pfd div loop-behavioural plots test signoff check clean
+BENCHES := vco vco_temp vco_supply mash cp reg pfd div vmon model agreement logic
+
+.PHONY: all setup loop loop-full $(BENCHES) loop-behavioural plots test signoff check clean
 
 all: check
 
-# MAIN JOB: closed loop on transistors at 900 MHz, typical corner
-loop:
-	signoff sim $(CONFIG) loop --corner tt
-	cp $(SIM).loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+# PYTHON PACKAGES
+# pip needs a writable HOME, and a fresh machine may have none.
+setup:
+	@if [ -z "$$HOME" ] || [ ! -w "$$HOME" ]; then export HOME=$$(mktemp -d); fi; \
+	$(PIP) numpy scipy control matplotlib pytest && $(PIP) -e .
 
-# BLOCK BENCHES AT THE TYPICAL CORNER
-vco mash cp reg pfd div:
-	signoff sim $(CONFIG) $@ --corner tt
+# MAIN JOB: settling run and ten REF cycles of the whole transistor loop, typical corner
+loop: setup
+	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop
+	cp $(OUT)/loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# WHOLE LOOP ON TRANSISTORS FROM RELEASE TO LOCK, outside CI (about 45 CPU minutes)
+loop-full: setup
+	VIGLO_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/loop-full-$(CORNER)
+
+# BENCHES AT THE TYPICAL CORNER
+$(BENCHES): setup
+	signoff sim $(CONFIG) $@ --corner tt --out $(OUT)/$@
 
 loop-behavioural:
 	mkdir -p build/loop_behavioural
