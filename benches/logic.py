@@ -35,6 +35,8 @@ CASES = [
     "window_restart",
     "out_of_band",
     "bad_writes",
+    "ratio_restart",
+    "overrides",
 ]
 CASE_SECONDS = 300
 PARALLEL = 2

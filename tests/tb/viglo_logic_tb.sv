@@ -855,6 +855,47 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  task automatic case_ratio_restart();
+    int lock_cycles, waited, dropped;
+    longint releases_before;
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+    releases_before = releases;
+    write_register(4'h1, {8'd0, ratio_code(8, 0)});
+    wait_cycles(2);
+    check(!en && pre && tap == 2'b00, "new target opens the loop and presets Vmid");
+    wait_release(8000, waited);
+    check(waited >= 0 && releases == releases_before + 1, "released again after a new band search");
+    report_state();
+    calibration_checks(ratio_code(8, 0));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, $sformatf("LOCKED at 800 MHz %0d cycles after release", lock_cycles));
+    hold_locked(300, dropped);
+    check(dropped == 0, "LOCKED held");
+    common_checks();
+  endtask
+
+  task automatic case_overrides();
+    int lock_cycles;
+    logic [31:0] value;
+    set_corner("tt");
+    rst_n = 1'b0;
+    wait_cycles(4);
+    @(negedge ref_clk) rst_n = 1'b1;
+    // band 6 and code 40 in place of the search and the divider
+    write_register(4'h4, (32'd40 << 6) | 32'h20 | (32'd6 << 1) | 32'h1);
+    read_register(4'h4, value);
+    check(value == ((32'd40 << 6) | 32'h20 | (32'd6 << 1) | 32'h1), $sformatf("OVERRIDE reads %h", value));
+    write_register(4'h1, {8'd0, ratio_code(9, 0)});
+    write_register(4'h0, 32'd1);
+    wait_release(8000, lock_cycles);
+    check(lock_cycles >= 0 && band == 6 && code == 40, $sformatf("released on band %0d, code %0d", band, code));
+    check(count_starts == 3, $sformatf("%0d counts: the band once and the two Kv taps", count_starts));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, "LOCKED");
+    common_checks();
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
     $display("CASE %s", case_name);
@@ -876,6 +917,8 @@ module viglo_logic_tb;
       else if (case_name == "window_restart") case_window_restart();
       else if (case_name == "out_of_band") case_out_of_band();
       else if (case_name == "bad_writes") case_bad_writes();
+      else if (case_name == "ratio_restart") case_ratio_restart();
+      else if (case_name == "overrides") case_overrides();
       else check(1'b0, "unknown case");
     $display("END %s checks %0d failures %0d", case_name, checks, failures);
     $finish(0);

@@ -105,7 +105,7 @@ A full start takes about 4450 REF cycles (44.5 us) to the release.
 
 ## Verification
 
-The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 18 cases, 0 failed checks and 0 unknown output bits after reset.
+The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 20 cases, 0 failed checks and 0 unknown output bits after reset, in 1.7 CPU minutes.
 
 | Case | Review item | What it asserts |
 |---|---|---|
@@ -122,3 +122,5 @@ The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv
 | window_restart | D9 | a ring 35% slow drives VCTRL past 0.78 VDD, WHI opens the loop, the search picks a faster band and the loop locks again |
 | out_of_band | D10 | a 1 GHz target on a ring 40% slow ends in CAL_FAIL with the preset held |
 | bad_writes | R4, D10 | N = 6, N = 11, N = 10 with a fraction, a 50 MHz step and a step across bands each set their flag and leave the loop untouched |
+| ratio_restart | | a RATIO write in lock (900 to 800 MHz) opens the loop, repeats the search and locks again |
+| overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
