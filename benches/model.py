@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -569,6 +570,8 @@ def main():
 
     if arguments.agreement:
         agreement(corner, nine, integer_loop)
+    seconds = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"CPU time {seconds:.0f} s")
 
 
 if __name__ == "__main__":

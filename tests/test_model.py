@@ -192,6 +192,15 @@ def test_jitter_total_holds_every_source():
     assert jitter["total"] == pytest.approx(np.sqrt(squares), rel=0.02)
 
 
+def test_gated_pump_noise_keeps_white_times_duty_and_flicker_times_duty_squared():
+    frequency = np.array([1e3, 1e5, 1e9])
+    white = 1e-23
+    spectrum = model.Spectrum(frequency, white * (1 + 1e6 / frequency))
+    gated = model.gated(spectrum, 0.1, frequency)
+    assert gated[-1] == pytest.approx(0.1 * white * (1 + 1e-3), rel=1e-3)
+    assert gated[0] == pytest.approx(0.01 * white * 1e3 + 0.1 * white, rel=1e-2)
+
+
 def test_pump_duty():
     assert model.pump_duty(250e-12, 100e6) == pytest.approx(0.025)
     fractional = model.pump_duty(250e-12, 100e6, carrier=901.25e6, fraction=13107)

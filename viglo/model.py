@@ -382,6 +382,17 @@ class Sources:
 SOURCE_NAMES = ["reference", "detector", "pump", "resistor", "regulator", "mash", "ring"]
 
 
+def gated(spectrum, duty, frequency):
+    """Density of a noise current that flows a fraction DUTY of each REF cycle.
+
+    The gate's mean passes slow noise as duty^2, while white noise folds in from every harmonic of
+    the gate and keeps duty times its level. The white level is the spectrum's highest point.
+    """
+    density = spectrum(frequency)
+    white = spectrum.density[-1]
+    return duty ** 2 * np.clip(density - white, 0, None) + duty * white
+
+
 def noise_by_source(loop, sources, frequency):
     """L(f) at the output (rad^2/Hz) of every source, a dict by name, at FREQUENCY (Hz)."""
     frequency = np.asarray(frequency, dtype=float)
@@ -403,7 +414,7 @@ def noise_by_source(loop, sources, frequency):
 
     # PUMP, gated by the fraction of the cycle its sources conduct
     if sources.pump is not None:
-        input_phase = sources.pump(frequency) * sources.pump_duty * (2 * np.pi / loop.icp) ** 2 / 2
+        input_phase = gated(sources.pump, sources.pump_duty, frequency) * (2 * np.pi / loop.icp) ** 2 / 2
         noise["pump"] = input_phase * to_output
     else:
         noise["pump"] = np.zeros_like(frequency)
