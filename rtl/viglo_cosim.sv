@@ -1,5 +1,6 @@
 // Modulator and ratio register in one vector-port wrapper for co-simulation in ngspice.
-`timescale 1ns / 1ps
+// The femtosecond precision sets the co-simulation's time step, so FB edges are not rounded to 1 ps.
+`timescale 1ns / 1fs
 
 module viglo_cosim #(
     parameter int N = 9,          // 7 to 10

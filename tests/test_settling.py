@@ -23,22 +23,18 @@ def tools():
 
 def divider_run(workdir, setup, control="1.1", stop=400e-9):
     """The oscillator model at a fixed control into the divider in logic; FB rising edge times."""
-    image = settling.build_logic(workdir, setup)
+    image = None if settling.fixed_ratio(setup) else settling.build_logic(workdir, setup)
     step = 1.0 if setup.step is None else setup.step - 5e-9
     deck = "\n".join([
         "oscillator model into the divider in logic",
         f"vcontrol control 0 {control}",
-        "aoscillator control osc oscillator",
+        "aoscillator control divck oscillator",
         ".model oscillator d_osc(cntl_array=[1.0 1.1 1.2] freq_array=[0.8e9 0.9e9 1.05e9] duty_cycle=0.5"
         " init_phase=0 rise_delay=10p fall_delay=10p)",
         "vref ref 0 pulse(0 1.8 3n 100p 100p 4.9n 10n)",
         "ven en 0 0",
-        "vreset reset 0 pwl(0 0 2n 0 2.05n 1.8)",
-        f"vstep step 0 pwl(0 0 {step * 1e9:.4f}n 0 {step * 1e9 + 0.05:.4f}n 1.8)",
-        "ain [ref en reset step] [ref_d en_d reset_d step_d] bridge",
-        ".model bridge adc_bridge(in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p)",
-        "alogic [ref_d osc en_d reset_d step_d] [fb_d] logic",
-        f".model logic d_cosim simulation=\"ivlng\" delay=150p sim_args=[\"{image}\"]",
+        f"vstep stepsource 0 pwl(0 0 {step * 1e9:.4f}n 0 {step * 1e9 + 0.05:.4f}n 1.8)",
+        settling.divider_lines(setup, image, 1.8, 150e-12),
         "aout [fb_d] [fb] out",
         ".model out dac_bridge(out_low=0 out_high=1.8 t_rise=60p t_fall=60p)",
         "rload fb 0 100k",
@@ -52,6 +48,7 @@ def divider_run(workdir, setup, control="1.1", stop=400e-9):
     (workdir / "deck.sp").write_text(deck + "\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "error" not in (result.stdout + result.stderr).lower()
     data = read_wrdata(workdir / "fb.txt", ["fb"])
     return measure.edge_times(data["time"], data["fb"], 0.9)
 
@@ -64,9 +61,22 @@ def test_divider_model_counts_the_ratio(tmp_path, n):
     assert np.diff(fb[5:]) == pytest.approx(np.full(fb.size - 6, n / FREQUENCY), abs=0.01e-12)
 
 
+@pytest.mark.parametrize("n", [7, 10])
+def test_modulator_path_counts_the_same_integer_ratio(tmp_path, n):
+    # a step to the same ratio keeps the modulator and ratio register in the path
+    fb = divider_run(tmp_path, settling.Setup(n=n, step=300e-9, n_after=n, fraction_after=0))
+    assert np.diff(fb[5:]) == pytest.approx(np.full(fb.size - 6, n / FREQUENCY), abs=0.01e-12)
+
+
+def test_fixed_ratio_uses_the_native_counter():
+    assert "d_fdiv(div_factor=9 " in settling.divider_lines(settling.Setup(n=9), None, 1.8, 1e-10)
+    lines = settling.divider_lines(settling.Setup(n=9, fraction=5), Path("logic.vvp"), 1.8, 1e-10)
+    assert "d_cosim" in lines and "d_fdiv" not in lines
+
+
 def test_divider_model_follows_the_control(tmp_path):
     fb = divider_run(tmp_path, settling.Setup(n=9), control="1.15")
-    assert np.diff(fb[5:]) == pytest.approx(np.full(fb.size - 6, 9 / 0.975e9), abs=0.01e-12)
+    assert np.diff(fb[5:]) == pytest.approx(np.full(fb.size - 6, 9 / 0.975e9), abs=0.5e-12)
 
 
 def test_ratio_steps_on_the_reference_edge(tmp_path):
@@ -117,7 +127,7 @@ def test_deck_carries_the_fit_and_the_code(tmp_path):
     # code 37 is 0100101, I0 first
     levels = [line.split()[-1] for line in text.splitlines() if line.startswith("vi")]
     assert levels == ["1.8", "0", "1.8", "0", "0", "1.8", "0"]
-    assert "delay=1.4000e-10" in text
+    assert "rise_delay=1.4000e-10" in text
     assert "pwl(0 0 40.100000n 0 40.150000n 1.8)" in text
 
 

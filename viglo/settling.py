@@ -202,12 +202,7 @@ aoscillator vreg divck oscillator
 bring vreg 0 i=pwl(v(vreg), {current})
 cvreg vreg 0 8f ; wire
 
-* MODULATOR, RATIO REGISTER AND DIVIDER in logic
-vreset resetsource 0 pwl(0 0 2n 0 2.05n {vdd})
-alogicin [ref en resetsource stepsource] [ref_d en_d reset_d step_d] logic_in
-.model logic_in adc_bridge(in_low={half} in_high={half} rise_delay={bridge_delay} fall_delay={bridge_delay})
-alogic [ref_d divck en_d reset_d step_d] [fb_d] logic
-.model logic d_cosim simulation="ivlng" delay={divider_delay} sim_args=["{image}"]
+{divider}
 alogicout [fb_d] [fbsource] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise={fb_edge} t_fall={fb_edge})
 rfb fbsource fb {fb_resistance}
@@ -223,6 +218,37 @@ quit
 .endc
 .end
 """
+
+
+def fixed_ratio(setup):
+    return setup.fraction == 0 and setup.step is None
+
+
+def divider_lines(setup, image, vdd, delay):
+    """The divider in logic, DIVCK events in and FB_D out, with DELAY (s) to the rising FB edge.
+
+    An integer ratio without a step uses XSPICE's own counter. Anything else needs the modulator
+    and ratio register in d_cosim, which cannot take back an oscillator edge when ngspice rejects a
+    time step and prints a time reversal, which fails the run.
+    """
+    if fixed_ratio(setup):
+        cosim.check_ratio(setup.n, setup.fraction)
+        return "\n".join([
+            "* DIVIDER in logic, fixed ratio",
+            "alogic divck fb_d logic",
+            f".model logic d_fdiv(div_factor={setup.n} high_cycles={setup.n // 2} i_count=0"
+            f" rise_delay={delay:.4e} fall_delay={delay:.4e})",
+        ])
+    half = vdd / 2
+    return "\n".join([
+        "* MODULATOR, RATIO REGISTER AND DIVIDER in logic",
+        f"vreset resetsource 0 pwl(0 0 2n 0 2.05n {vdd})",
+        "alogicin [ref en resetsource stepsource] [ref_d en_d reset_d step_d] logic_in",
+        f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay={cosim.BRIDGE_DELAY}"
+        f" fall_delay={cosim.BRIDGE_DELAY})",
+        "alogic [ref_d divck en_d reset_d step_d] [fb_d] logic",
+        f".model logic d_cosim simulation=\"ivlng\" delay={delay:.4e} sim_args=[\"{Path(image).resolve()}\"]",
+    ])
 
 
 def build_logic(workdir, setup):
@@ -273,15 +299,15 @@ def deck(corner, fit, setup, image, data):
         step_start=seconds(step_edge), step_end=seconds(step_edge + 50e-12),
         static=static, code=code_sources(setup, corner.vdd), band=fit.band,
         vreg=" ".join(f"{v:.5f}" for v in fit.vreg), frequency=" ".join(f"{f:.6e}" for f in fit.frequency),
-        current=current, oscillator_edge=f"{OSCILLATOR_EDGE:g}", bridge_delay=cosim.BRIDGE_DELAY,
-        divider_delay=f"{max(fit.divider_delay - OSCILLATOR_EDGE, 1e-12):.4e}", image=Path(image).resolve(),
+        current=current, oscillator_edge=f"{OSCILLATOR_EDGE:g}",
+        divider=divider_lines(setup, image, corner.vdd, max(fit.divider_delay - OSCILLATOR_EDGE, 1e-12)),
         fb_edge=f"{fit.fb_edge / 0.8:.4e}", fb_resistance=FB_RESISTANCE, fb_wire=f"{FB_WIRE:g}",
         max_step=f"{MAX_STEP:g}", stop=seconds(setup.stop), data=data)
 
 
 def simulate(corner, fit, setup, name="settling", timeout=1800):
     """Run the settling deck for SETUP; return its waveforms (time, ref, fb, vctrl, vreg, en)."""
-    image = build_logic(corner.workdir, setup)
+    image = None if fixed_ratio(setup) else build_logic(corner.workdir, setup)
     run(deck(corner, fit, setup, image, f"{name}.txt"), name, corner.workdir, timeout=timeout)
     return read_wrdata(Path(corner.workdir) / f"{name}.txt", SIGNALS)
 
