@@ -17,15 +17,15 @@ module viglo_logic_tb;
 
   task automatic set_corner(input string name);
     corner_name = name;
-      //                 VDD   Kv/f0 at 1.00, 1.125, 1.25 V  scale  band 0   reset pulse
-      if (name == "tt") begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
-      // The plan gives Kv/f0 up to 3.7 at the locking point here, 15% above the table.
-      else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.20; end
-      else if (name == "ss_hot") begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.20; end
-      else if (name == "ff") begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.12; end
-      // A ring 40% slow, for a target that no band reaches.
-      else if (name == "slow") begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.15; end
-      else begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+    // tt 27 C 1.8 V, ss -40 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.89 V
+    if (name == "tt")           begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+    // The plan gives Kv/f0 up to 3.7 at the locking point here, 15% above the table.
+    else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.20; end
+    else if (name == "ss_hot")  begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.20; end
+    else if (name == "ff")      begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.12; end
+    // A ring 40% slow at tt, for a target that no band reaches.
+    else if (name == "slow")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.15; end
+    else                        begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
     build_gain_table();
   endtask
 
@@ -482,7 +482,7 @@ module viglo_logic_tb;
     end
   endtask
 
-  // Cycles within LIMIT in which LOCKED was low.
+  // Cycles out of CYCLES in which LOCKED was low.
   task automatic hold_locked(input int cycles, output int dropped);
     dropped = 0;
     repeat (cycles) begin
@@ -538,10 +538,8 @@ module viglo_logic_tb;
 
   // Phase errors of the pairs over CYCLES, mean and largest magnitude in ns.
   task automatic phase_statistics(input int cycles, output real mean, output real largest);
-    longint first;
     mean = 0.0;
     largest = 0.0;
-    first = pairs;
     repeat (cycles) begin
       @(posedge ref_clk);
       #0.2;
