@@ -12,6 +12,8 @@ module viglo_cosim #(
 
   logic              ref_clk, fb, en, rst_n;
   logic signed [3:0] y;
+  logic        [3:0] p_register;
+  logic        [1:0] written;
   logic              aligned;   // left to the lock detector in the chip
 
   assign {ref_clk, fb, en, rst_n} = controls;
@@ -30,9 +32,19 @@ module viglo_cosim #(
       .en     (en),
       .n      (N[3:0]),
       .y      (y),
-      .p      (p),
+      .p      (p_register),
       .aligned(aligned)
   );
+
+  // N until the first two REF edges have written both slots, which read zero from reset. The
+  // divider then starts at its ratio wherever a bench places REF, so a short run without REF
+  // edges in the same places still predicts the FB edges.
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) written <= '0;
+    else        written <= {written[0], 1'b1};
+  end
+
+  assign p = written[1] ? p_register : N[3:0];
 
 endmodule
 

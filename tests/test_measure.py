@@ -248,6 +248,15 @@ def test_clock_edges_per_reference_cycle(frequency, count):
     assert list(edges_per_cycle(reference, clock, 8)) == [count] * 8
 
 
+@pytest.mark.parametrize("lead", [1e-12, 0.5e-9, 1.1e-9])
+def test_clock_count_with_an_edge_at_every_reference_edge(lead):
+    # a CLK edge LEAD ahead of each REF edge, moving by 2 ps either way from cycle to cycle
+    reference = 3e-9 + np.arange(12) * 10e-9
+    wobble = 2e-12 * np.sin(np.arange(12 * 9 + 9))
+    clock = 3e-9 - lead + np.arange(-9, 12 * 9) / 900e6 + wobble
+    assert list(edges_per_cycle(reference, clock, 8)) == [9] * 8
+
+
 def test_clock_count_sees_a_missing_edge():
     reference = 3e-9 + np.arange(12) * 10e-9
     clock = np.delete(0.4e-9 + np.arange(117) / 900e6, 90)

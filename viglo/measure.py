@@ -184,14 +184,29 @@ def lock_time_us(reference_edges, feedback_edges, release, **limits):
 # CLOCK COUNT
 
 def edges_per_cycle(reference_edges, clock_edges, cycles):
-    """CLK rising edges in each of the last CYCLES REF periods, from one REF edge to the next."""
+    """CLK rising edges in each of the last CYCLES REF periods.
+
+    In lock a CLK edge sits a divider delay ahead of every REF edge, and a picosecond of phase
+    movement would carry it from one cycle into the next. The window of every cycle is therefore
+    moved, by the same amount and by less than a CLK period, so that its ends fall midway between
+    CLK edges. A clock at another ratio still gives another count in some cycle.
+    """
     reference = _edges(reference_edges, minimum=cycles + 1)
-    clock = _edges(clock_edges, minimum=1)
+    clock = _edges(clock_edges, minimum=2)
     bounds = reference[-cycles - 1:]
-    if clock[0] > bounds[0] or clock[-1] < bounds[-1] - np.median(np.diff(bounds)) / 2:
+    if clock[0] > bounds[0] or clock[-1] < bounds[-1]:
         raise ValueError(
             f"CLK edges from {clock[0] * 1e9:.3f} to {clock[-1] * 1e9:.3f} ns do not span the REF "
             f"window {bounds[0] * 1e9:.3f} to {bounds[-1] * 1e9:.3f} ns")
+    inside = clock[(clock >= bounds[0]) & (clock <= bounds[-1])]
+    if inside.size < 2:
+        raise ValueError("fewer than two CLK edges in the REF window")
+    period = np.median(np.diff(inside))
+    since = bounds - clock[np.searchsorted(clock, bounds, side="right") - 1]
+    shift = period / 2 - np.median(since)
+    bounds = bounds + shift
+    if clock[-1] < bounds[-1] - period:
+        raise ValueError("CLK stops before the end of the REF window")
     return np.diff(np.searchsorted(clock, bounds))
 
 
