@@ -35,6 +35,7 @@ CASES = [
     "window_restart",
     "out_of_band",
     "bad_writes",
+    "count_loss",
     "ratio_restart",
     "overrides",
 ]

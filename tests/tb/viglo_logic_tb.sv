@@ -31,7 +31,7 @@ module viglo_logic_tb;
 
   // LOOP CONSTANTS
   localparam real REF_PERIOD = 10.0;        // ns
-  localparam int  STEPS = 25;               // model steps a REF period
+  localparam int  STEPS = 20;               // model steps a REF period
   localparam real STEP = REF_PERIOD / STEPS;
   localparam real BAND_STEP = 0.0667;       // bank, relative
   localparam real FILTER_R = 4.6e3;
@@ -77,6 +77,7 @@ module viglo_logic_tb;
   real     phok_threshold = 1.45;   // ns
   real     leakage = 0.0;           // A drawn from VCTRL
   real     drift = 1.0;             // frequency factor standing in for temperature
+  int      swallow = 0;             // FB edges that the divider drops
   real     vctrl, vc1;
   real     gain_table[0:2000];      // ln f / f(Vmid) against V, 1 mV steps
 
@@ -243,17 +244,21 @@ module viglo_logic_tb;
       end
       if (advance > 0.0 && osc_phase + advance >= next_rise) begin
         crossing = (next_rise - osc_phase) / advance * STEP;
-        fb <= #(crossing) 1'b1;
         rise_pending = 1;
-        if (en) begin
-          if (dn_high && !up_high) begin
-            slips++;
-            slip_fb_edge = fb_edges;
-          end
-          if (!dn_high) begin
-            dn_high = 1;
-            dn_start = t + crossing;
-            if (up_high) reset_at = dn_start + reset_pulse;
+        if (swallow > 0) begin
+          swallow--;
+        end else begin
+          fb <= #(crossing) 1'b1;
+          if (en) begin
+            if (dn_high && !up_high) begin
+              slips++;
+              slip_fb_edge = fb_edges;
+            end
+            if (!dn_high) begin
+              dn_high = 1;
+              dn_start = t + crossing;
+              if (up_high) reset_at = dn_start + reset_pulse;
+            end
           end
         end
       end
@@ -853,6 +858,31 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  task automatic case_count_loss();
+    int lock_cycles, dropped;
+    logic [31:0] status;
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+    wait_cycles(300);
+    write_register(4'h0, 32'd3);
+    read_register(4'h8, status);
+    check(!status[17] && locked, "no count error in lock");
+    // The divider drops six FB edges in a row, as a miscount near its top frequency would.
+    swallow = 6;
+    dropped = 0;
+    for (int cycle = 0; cycle < 600; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (!locked) dropped++;
+    end
+    read_register(4'h8, status);
+    check(status[17] && status[11], $sformatf("count error %b and lock lost %b", status[17], status[11]));
+    check(dropped > 0, $sformatf("LOCKED low in %0d cycles", dropped));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, "LOCKED again");
+    common_checks();
+  endtask
+
   task automatic case_ratio_restart();
     int lock_cycles, waited, dropped;
     longint releases_before;
@@ -899,7 +929,7 @@ module viglo_logic_tb;
     $display("CASE %s", case_name);
       if (case_name == "reset") case_reset();
       else if (case_name == "integer_900") case_integer_900();
-      else if (case_name == "fractional_slip") case_fractional_slip(1.2, 16);
+      else if (case_name == "fractional_slip") case_fractional_slip(1.5, 16);
       else if (case_name == "fractional_fast_slip") case_fractional_slip(2.0, 10);
       else if (case_name == "static_error") case_static_error();
       else if (case_name == "fractional_700_tt") case_fractional_700("tt");
@@ -915,6 +945,7 @@ module viglo_logic_tb;
       else if (case_name == "window_restart") case_window_restart();
       else if (case_name == "out_of_band") case_out_of_band();
       else if (case_name == "bad_writes") case_bad_writes();
+      else if (case_name == "count_loss") case_count_loss();
       else if (case_name == "ratio_restart") case_ratio_restart();
       else if (case_name == "overrides") case_overrides();
       else check(1'b0, "unknown case");

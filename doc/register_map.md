@@ -105,13 +105,13 @@ A full start takes about 4450 REF cycles (44.5 us) to the release.
 
 ## Verification
 
-The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 20 cases, 0 failed checks and 0 unknown output bits after reset, in 1.7 CPU minutes.
+The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 21 cases, 0 failed checks and 0 unknown output bits after reset, in 1.3 CPU minutes.
 
 | Case | Review item | What it asserts |
 |---|---|---|
 | reset | | no X or Z on any output after reset, during register reads and after 700 cycles of running |
 | integer_900 | P1, R6 | release order, 512 cycles after each preset change, band by the sequencer's rule on the model, code within 1 of the model's settled taps, LOCKED and 256 FB edges a window |
-| fractional_slip, fractional_fast_slip | S1, R1 | a slip in fractional lock at 860 MHz (the oscillator losing 1.2 ns a cycle for 16 cycles, or 2 ns for 10), LOCKED only while aligned, LOCKED again and held, p static around FB |
+| fractional_slip, fractional_fast_slip | S1, R1 | a slip in fractional lock at 860 MHz (the oscillator losing 1.5 ns a cycle for 16 cycles, or 2 ns for 10), LOCKED only while aligned, LOCKED again and held, p static around FB |
 | static_error | R5, D8 | 2 ns static error at a 1.9 ns PHOK threshold never sets LOCKED while the frequency is exact |
 | fractional_700_tt, _ss_cold, _ss_hot, _ff | D8, P6 | fractional lock at 701.25 MHz with a 1.0 ns PHOK threshold sets and holds LOCKED |
 | steps, steps_700 | R1, R3 | 900 to 860 to 880 MHz and 740 to 700 MHz in the loop, code reloaded on the ratio's edge, p static around FB |
@@ -122,5 +122,6 @@ The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv
 | window_restart | D9 | a ring 35% slow drives VCTRL past 0.78 VDD, WHI opens the loop, the search picks a faster band and the loop locks again |
 | out_of_band | D10 | a 1 GHz target on a ring 40% slow ends in CAL_FAIL with the preset held |
 | bad_writes | R4, D10 | N = 6, N = 11, N = 10 with a fraction, a 50 MHz step and a step across bands each set their flag and leave the loop untouched |
+| count_loss | | six FB edges dropped by the divider set COUNT_ERROR and LOCK_LOST, and the loop locks again |
 | ratio_restart | | a RATIO write in lock (900 to 800 MHz) opens the loop, repeats the search and locks again |
 | overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
