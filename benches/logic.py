@@ -34,6 +34,7 @@ CASES = [
     "fractional_to_integer",
     "window_restart",
     "out_of_band",
+    "calibration_causes",
     "bad_writes",
     "count_loss",
     "ratio_restart",

@@ -23,6 +23,8 @@ module viglo_logic_tb;
     else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.20; end
     else if (name == "ss_hot")  begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.20; end
     else if (name == "ff")      begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.12; end
+    // A ring with a quarter of the tt gain, for a Kv count under its floor.
+    else if (name == "flat")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 0.25; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
     // A ring 40% slow at tt, for a target that no band reaches.
     else if (name == "slow")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.15; end
     else                        begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
@@ -824,6 +826,26 @@ module viglo_logic_tb;
     report_state();
   endtask
 
+  task automatic case_calibration_causes();
+    int waited;
+    logic [31:0] status, calibration;
+    start("flat", ratio_code(9, 0));
+    wait_release(8000, waited);
+    read_register(4'h8, status);
+    read_register(4'h9, calibration);
+    check(waited < 0 && status[5] && status[7:6] == 2'd2,
+          $sformatf("CAL_FAIL cause %0d at Kv count %0d under the floor of 64", status[7:6], calibration[23:12]));
+    // A lower floor lets the count through, and the code it gives is over 127.
+    write_register(4'h3, (32'd16 << 8) | 32'd47);
+    write_register(4'h1, {8'd0, ratio_code(9, 0)});
+    wait_release(8000, waited);
+    read_register(4'h8, status);
+    check(waited < 0 && status[5] && status[7:6] == 2'd3,
+          $sformatf("CAL_FAIL cause %0d with the floor at 16 (code %.1f from the count)", status[7:6],
+                    8192.0 / 9.0 * 9.0 / dut.kv_count));
+    check(pre && !en && releases == 0, "preset held, PFD never enabled");
+  endtask
+
   task automatic refused_write(input logic [3:0] where, input logic [23:0] ratio, input logic [2:0] flags,
                                input string text);
     logic [31:0] status;
@@ -944,6 +966,7 @@ module viglo_logic_tb;
       else if (case_name == "fractional_to_integer") case_fractional_to_integer();
       else if (case_name == "window_restart") case_window_restart();
       else if (case_name == "out_of_band") case_out_of_band();
+      else if (case_name == "calibration_causes") case_calibration_causes();
       else if (case_name == "bad_writes") case_bad_writes();
       else if (case_name == "count_loss") case_count_loss();
       else if (case_name == "ratio_restart") case_ratio_restart();

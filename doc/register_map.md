@@ -105,7 +105,7 @@ A full start takes about 4450 REF cycles (44.5 us) to the release.
 
 ## Verification
 
-The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 21 cases, 0 failed checks and 0 unknown output bits after reset, in 1.3 CPU minutes.
+The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 22 cases, 0 failed checks and 0 unknown output bits after reset, in 1.3 to 1.7 CPU minutes.
 
 | Case | Review item | What it asserts |
 |---|---|---|
@@ -117,10 +117,11 @@ The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv
 | steps, steps_700 | R1, R3 | 900 to 860 to 880 MHz and 740 to 700 MHz in the loop, code reloaded on the ratio's edge, p static around FB |
 | guard | R4 | steps of 40 MHz from 900 MHz down to 740 MHz are taken and the next one, into the guard, is refused |
 | kv_settling | R6 | at ss 125 C, VCTRL within 2 mV of its tap at every Kv count and the code within 1 of the model's |
-| code_floor | P4 | at ss -40 C and 1.71 V with Kv/f0 of 3.7 at Vmid, code 20 and lock |
+| code_floor | P4 | at ss -40 C and 1.71 V with Kv/f0 of 3.7 at Vmid, code 21 (floor 16) and lock |
 | fractional_to_integer | R8 | 860 to 900 MHz clears the MASH and y stays 0 |
 | window_restart | D9 | a ring 35% slow drives VCTRL past 0.78 VDD, WHI opens the loop, the search picks a faster band and the loop locks again |
 | out_of_band | D10 | a 1 GHz target on a ring 40% slow ends in CAL_FAIL with the preset held |
+| calibration_causes | D6, D10 | a ring with a quarter of the gain ends in CAL_FAIL by the Kv floor (count 59), and with the floor at 16 by the code (139) |
 | bad_writes | R4, D10 | N = 6, N = 11, N = 10 with a fraction, a 50 MHz step and a step across bands each set their flag and leave the loop untouched |
 | count_loss | | six FB edges dropped by the divider set COUNT_ERROR and LOCK_LOST, and the loop locks again |
 | ratio_restart | | a RATIO write in lock (900 to 800 MHz) opens the loop, repeats the search and locks again |
