@@ -86,7 +86,8 @@ module viglo_seq (
     return {count, 15'd0} >= {3'd0, ratio};
   endfunction
 
-  // Predicted VCTRL offset 2 span (T - C) / D within the accepted width, in 2^-20 units.
+  // Predicted VCTRL offset 2 span (T - C) / D, with span = VDD/9, within ACCEPT x VDD/1024.
+  // In ratio units that is |R - C 2^15| <= 144 D ACCEPT.
   function automatic logic in_range(input logic [23:0] ratio, input logic [11:0] count,
                                     input logic [11:0] difference, input logic [7:0] width);
     logic [27:0] centre, offset;
@@ -100,8 +101,8 @@ module viglo_seq (
   assign band_kept = reaches(count_edges, ratio_active) ? band : (band & ~trial_bit);
 
   // CODE DIVIDER
-  // code = round(R / (1152 D)) with R = (N + F) 2^20, by restoring division of 2R + 576 D 2
-  // over 2304 D, one quotient bit a cycle.
+  // code = round(R / (1152 D)) with R = (N + F) 2^20, by restoring division of 2R + 1152 D by
+  // 2304 D, one quotient bit a cycle.
   logic [33:0] divide_remainder;
   logic [33:0] divide_denominator;
   logic [7:0]  divide_quotient;
