@@ -156,6 +156,8 @@ module viglo_lock #(
 
   // LOCK COUNT
   // A trusted cycle with PHOK low starts the count again, and an untrusted one is skipped.
+  // The FB edge paired with REF edge k carries the phase summed at edge k-2, and its PHOK,
+  // valid at edge k+1, reaches the count at edge k+3, hence the four-cycle trust delay.
   logic [6:0] good_cycles;
   logic       locked_state;
   logic       trusted;
