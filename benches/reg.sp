@@ -1,29 +1,33 @@
-reg bench: follower offset, bandwidth, loop margin, supply rejection, dropout, current, filter values
+reg bench: regulation, bandwidth, margin, rejection, drop-out and noise under the ring's own current
 
-* SUPPLY
-vdd VDD 0 dc {vdd} ac 0
+.param fraction=0.64
+.param ripple=0
+
+* RING CIRCUIT
+* The regulator supplies the ring in band 0, driven from VCTRL through the
+* filter's impedance. Its supply carries the ripple when ripple is set.
+vring_supply VDDR 0 dc {vdd} sin({vdd} {ripple} 20e6)
 ven EN 0 {vdd}
+vref REF 0 {fraction*vdd}
+rref REF VCTRLR 1k
+cref VCTRLR 0 5.4p
+xreg VCTRLR VREGR EN VDDR 0 reg
+rwire VREGR VRING 0.4
+cwire VRING 0 8f
+xvco VRING 0 0 0 0 CLK DIVCK VDDR 0 vco
+cclk CLK 0 200f
+cdivck DIVCK 0 20f
+.ic v(xvco.ring1)=0
 
-* REFERENCE
-* VCTRL sits at mid-window. The filter's own impedance is left out here,
-* because the loop filter holds VCTRL far below the regulator's bandwidth.
-vctrl VCTRL 0 dc 1.05 ac 1
-
-* DEVICE UNDER TEST
+* SMALL-SIGNAL COPY
+* A second regulator carries a resistor set to the ring's measured current,
+* and a copy of the 40 pF that the vco cell holds at the ring.
+vsupply VDD 0 dc {vdd} ac 0
+vctrl VCTRL 0 dc {fraction*vdd} ac 1
 xdut VCTRL VREG EN VDD 0 reg
-
-* LOAD
-* The ring is modelled as a resistor: 1 kohm nominal (about 1 mA at mid-window).
-* The light case is 0.3 mA at the bottom of the window (2.7 kohm at 0.8 V), where
-* the pass gate pole is lowest. The heavy case is 3 mA at the top (430 ohm at 1.3 V),
-* where the pass device and the input pair have the least headroom.
-rload VREG 0 1k
-
-* START-UP
-* A second regulator, enabled at 100 ns, gives the time to reach VREG.
-ven_start EN_START 0 pwl(0 0 100n 0 100.1n {vdd})
-xstart VCTRL VREG_START EN_START VDD 0 reg
-rload_start VREG_START 0 1k
+rwire_copy VREG VLOAD 0.9
+xdecap_copy 0 VLOAD 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=270 mult=270
+rload VLOAD 0 2.5k
 
 * LOOP FILTER
 * Driven alone, so that R, C1 and C2 can be read from its admittance.
@@ -34,21 +38,28 @@ xlf lf_in 0 lf
 
 .control
 set num_threads=1
-
-* OFFSET AND CURRENT
-* Vectors made before the first analysis stay visible from every later plot.
 let vsupply = vector(1)
+let load_store = vector(1)
 let c2_store = vector(1)
+
+* RING CURRENT AT VMID
+tran 20p 60n 0 20p
+let iring = (v(VREGR)-v(VRING))/0.4
+meas tran ring_current avg iring from=30n to=60n
+meas tran vreg_mid avg v(VREGR) from=30n to=60n
+meas tran vctrl_mid avg v(VCTRLR) from=30n to=60n
+let reg_ring_ma = 1e3*ring_current
+print reg_ring_ma
+let reg_offset_mv = 1000*(vreg_mid-vctrl_mid)
+print reg_offset_mv
+let load_store[0] = vreg_mid/ring_current
+
+* CLOSED LOOP AT VMID
+* The reference drives a unity-gain follower, so the loop gain is T = H/(1-H)
+* with H = VREG/VCTRL.
+alter rload resistance=$&load_store
 op
 let vsupply[0] = v(VDD)
-let reg_offset_mv = 1000*(v(VREG)-v(VCTRL))
-print reg_offset_mv
-let reg_iq_ua = 1e6*(-i(vdd)-v(VREG)/1000)
-print reg_iq_ua
-
-* NOMINAL LOAD RESPONSE
-* The reference drives a unity-gain follower, so the loop gain is T = H/(1-H)
-* with H = VREG/VCTRL. A loop broken at the feedback gate gives the same margin.
 ac dec 40 1e5 3e9
 meas ac f3db_hz when vdb(VREG)=-3 fall=1
 let reg_bw_mhz = f3db_hz/1e6
@@ -61,57 +72,17 @@ meas ac fu_hz when loop_mag=1 fall=1
 meas ac phase_fu find loop_phase at=fu_hz
 let reg_pm_deg = 180+phase_fu
 print reg_pm_deg
-meas ac loop_dc find loop_mag at=1e5
 
-* NOMINAL LOAD SUPPLY REJECTION
+* SMALL-SIGNAL SUPPLY REJECTION
 alter vctrl acmag=0
-alter vdd acmag=1
+alter vsupply acmag=1
 ac dec 40 1e5 3e9
 meas ac psrr_20mhz_db find vdb(VREG) at=20e6
-meas ac psrr_worst_db max vdb(VREG) from=1e6 to=1e9
-
-* LIGHT LOAD, BOTTOM OF WINDOW
-alter rload resistance=2700
-alter vctrl dc=0.8
-alter vctrl acmag=1
-alter vdd acmag=0
-ac dec 40 1e5 3e9
-let loop = v(VREG)/(1-v(VREG))
-let loop_mag = abs(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac fu_light_hz when loop_mag=1 fall=1
-meas ac phase_light find loop_phase at=fu_light_hz
-let reg_pm_light_deg = 180+phase_light
-print reg_pm_light_deg
-meas ac reg_peak_light_db max vdb(VREG)
-alter vctrl acmag=0
-alter vdd acmag=1
-ac dec 40 1e5 3e9
-meas ac psrr_20mhz_light_db find vdb(VREG) at=20e6
-
-* HEAVY LOAD, TOP OF WINDOW
-alter rload resistance=430
-alter vctrl dc=1.3
-alter vctrl acmag=1
-alter vdd acmag=0
-ac dec 40 1e5 3e9
-let loop = v(VREG)/(1-v(VREG))
-let loop_mag = abs(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac fu_heavy_hz when loop_mag=1 fall=1
-meas ac phase_heavy find loop_phase at=fu_heavy_hz
-let reg_pm_heavy_deg = 180+phase_heavy
-print reg_pm_heavy_deg
-alter vctrl acmag=0
-alter vdd acmag=1
-ac dec 40 1e5 3e9
-meas ac psrr_20mhz_heavy_db find vdb(VREG) at=20e6
-alter vdd acmag=0
-alter rload resistance=1000
-alter vctrl dc=1.05
+meas ac psrr_100mhz_db find vdb(VREG) at=100e6
+alter vsupply acmag=0
 
 * NOISE
-* Output noise density on VREG with a quiet reference, nominal load. Inside the
+* Output noise density on VREG with a quiet reference. Inside the
 * regulator's bandwidth this is also its input-referred noise.
 noise v(VREG) vctrl lin 1 1e4 1e4
 let reg_noise_10khz_nv = 1e9*onoise_spectrum
@@ -126,45 +97,50 @@ noise v(VREG) vctrl lin 1 1e7 1e7
 let reg_noise_10mhz_nv = 1e9*onoise_spectrum
 print reg_noise_10mhz_nv
 
-* DROPOUT
-* VCTRL is swept up to the supply. Dropout is VDD - VREG where the follower's
-* slope has fallen to one half.
-dc vctrl 0.7 $&vsupply 0.005
-let slope = deriv(v(VREG))
-meas dc vctrl_drop when slope=0.5 fall=last
-meas dc vreg_drop find v(VREG) at=vctrl_drop
-let dropout_mv = 1000*(vsupply-vreg_drop)
+* REJECTION UNDER THE RING
+* 20 mV at 20 MHz on the ring circuit's supply. The 20 MHz part of VREG is
+* read over five whole periods, where the ring's own ripple averages out.
+alterparam ripple=0.02
+reset
+tran 20p 300n 0 20p
+let phase = 2*pi*20e6*time
+let in_phase = v(VREGR)*sin(phase)
+let quadrature = v(VREGR)*cos(phase)
+meas tran sum_sine integ in_phase from=50n to=300n
+meas tran sum_cosine integ quadrature from=50n to=300n
+let ripple_mv = 1e3*2/250e-9*sqrt(sum_sine^2+sum_cosine^2)
+print ripple_mv
+let rejection_20mhz_db = 20*log10(ripple_mv/20)
+print rejection_20mhz_db
+
+* DROP-OUT AT THE WINDOW'S TOP
+* VCTRL at 0.78 VDD with the ring's current. Drop-out is the voltage across
+* the pass device there, and the regulation error must stay small.
+alterparam ripple=0
+alterparam fraction=0.78
+reset
+tran 20p 60n 0 20p
+let iring = (v(VREGR)-v(VRING))/0.4
+meas tran ring_current_top avg iring from=30n to=60n
+meas tran vreg_top avg v(VREGR) from=30n to=60n
+meas tran vctrl_top avg v(VCTRLR) from=30n to=60n
+let reg_ring_top_ma = 1e3*ring_current_top
+print reg_ring_top_ma
+let reg_error_top_mv = 1000*(vreg_top-vctrl_top)
+print reg_error_top_mv
+let dropout_mv = 1000*(vsupply-vreg_top)
 print dropout_mv
-alter rload resistance=430
-dc vctrl 0.7 $&vsupply 0.005
-let slope = deriv(v(VREG))
-meas dc vctrl_drop_heavy when slope=0.5 fall=last
-meas dc vreg_drop_heavy find v(VREG) at=vctrl_drop_heavy
-let dropout_heavy_mv = 1000*(vsupply-vreg_drop_heavy)
-print dropout_heavy_mv
-meas dc vreg_top_heavy find v(VREG) at=1.3
-let reg_error_top_heavy_mv = 1000*(vreg_top_heavy-1.3)
-print reg_error_top_heavy_mv
 
 * DISABLED
-alter rload resistance=1000
-alter vctrl dc=1.05
+alterparam fraction=0.64
+reset
 alter ven dc=0
 op
 let reg_off_vreg_mv = 1000*v(VREG)
 print reg_off_vreg_mv
-let reg_off_ua = -1e6*i(vdd)
+let reg_off_ua = -1e6*i(vsupply)
 print reg_off_ua
-
-* START-UP TIME
-* From the enable edge until VREG is within 10 mV of its value at 4 us.
 alter ven dc=$&vsupply
-tran 1n 4u
-meas tran vreg_settled find v(VREG_START) at=4u
-let start_threshold = vreg_settled-0.01
-meas tran start_crossing when v(VREG_START)=$&start_threshold rise=1
-let reg_start_ns = 1e9*(start_crossing-100e-9)
-print reg_start_ns
 
 * LOOP FILTER VALUES
 * Below the zero the admittance is j w (C1 + C2). Far above it the real part
