@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from viglo import oscillator, sequencer  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env  # noqa: E402
+
+TARGETS = (0.70e9, 0.85e9, 1.00e9)
+CHOICE_TEMP = 27.0
+EDGE = 0.03                  # V inside the window ends, the outer points of each curve
+SPREAD = 1.6                 # bounds about each estimate, either way
+
+
+def header_at(corner, temp):
+    """A copy of the corner's model header at another temperature, in the run folder."""
+    text = Path(corner.header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise SimulationError(f"{corner.header} holds {count} .temp lines, one expected")
+    path = Path(corner.workdir) / f"header_{temp:g}.spice"
+    path.write_text(text)
+    return dataclasses.replace(corner, header=path, temp=temp)
+
+
+def control_for(target, vctrls, frequencies):
+    """VCTRL (V) at which a band's curve reaches TARGET (Hz), extrapolated linearly past its ends."""
+    vctrls, frequencies = np.asarray(vctrls), np.asarray(frequencies)
+    if np.any(np.diff(frequencies) <= 0):
+        raise SimulationError("frequency does not rise with VCTRL along the curve")
+    if target < frequencies[0]:
+        slope = (vctrls[1] - vctrls[0]) / (frequencies[1] - frequencies[0])
+        return float(vctrls[0] + (target - frequencies[0]) * slope)
+    if target > frequencies[-1]:
+        slope = (vctrls[-1] - vctrls[-2]) / (frequencies[-1] - frequencies[-2])
+        return float(vctrls[-1] + (target - frequencies[-1]) * slope)
+    return float(PchipInterpolator(frequencies, vctrls)(target))
+
+
+def curves(corner, bands, grid, name, estimate):
+    points = [(band, vctrl) for band in bands for vctrl in grid]
+    measured = oscillator.frequencies(corner, points, name, oscillator.around(
+        [estimate(band, vctrl) for band, vctrl in points], SPREAD))
+    return {band: measured[index * len(grid):(index + 1) * len(grid)] for index, band in enumerate(bands)}
+
+
+def main():
+    corner = corner_from_env()
+    vdd = corner.vdd
+    low, high = sequencer.window(vdd)
+    middle = sequencer.preset_taps(vdd)[0]
+    accepted = sequencer.accepted_range(vdd)
+    grid = [low + EDGE, accepted[0], middle, accepted[1], high - EDGE]
+    choice = header_at(corner, CHOICE_TEMP)
+
+    # BAND SEARCH AT 27 C
+    estimate = oscillator.Estimator(choice, [middle], "choice_ends", oscillator.MIDDLE_BOUNDS)
+    points = [(band, middle) for band in range(sequencer.BANDS)]
+    at_middle = oscillator.frequencies(choice, points, "choice_middle", estimate.bounds(points))
+
+    def search(target):
+        return sequencer.band_search(lambda code: at_middle[code], target)
+
+    # TARGETS AT 27 C, WITH THE ENDS OF THE ACCEPTED RANGE
+    central = search(0.85e9)
+    ends = oscillator.frequencies(choice, [(central, vctrl) for vctrl in accepted], "choice_range",
+                                  estimate.bounds([(central, vctrl) for vctrl in accepted], SPREAD))
+    targets = list(TARGETS) + ends
+    chosen = [search(target) for target in targets]
+    bands = sorted(set(chosen))
+
+    # CURVES AT 27 C AND AT THE CORNER
+    before = curves(choice, bands, grid, "choice_curves", estimate)
+    after = curves(corner, bands, grid, "corner_curves",
+                   lambda band, vctrl: before[band][grid.index(vctrl)])
+
+    # HEADROOM
+    print(f"corner {corner.name}, VDD {vdd:g} V, {corner.temp:g} C, window {low:.3f} to {high:.3f} V, "
+          f"accepted {accepted[0]:.3f} to {accepted[1]:.3f} V")
+    print("target/GHz  band  vctrl_27C/V  vctrl/V  drift/mV  headroom/mV")
+    headrooms, drifts = [], []
+    for target, band in zip(targets, chosen):
+        at_choice = control_for(target, grid, before[band])
+        at_corner = control_for(target, grid, after[band])
+        headroom = min(at_corner - low, high - at_corner)
+        headrooms.append(headroom)
+        drifts.append(at_corner - at_choice)
+        print(f"{target / 1e9:10.4f}  {band:4d}  {at_choice:11.4f}  {at_corner:7.4f}  "
+              f"{(at_corner - at_choice) * 1e3:8.1f}  {headroom * 1e3:11.1f}")
+    for index, drift in enumerate(drifts):
+        print(f"drift_mv_{index} = {drift * 1e3:.2f}")
+    print(f"drift_max_mv = {max(abs(drift) for drift in drifts) * 1e3:.2f}")
+    print(f"headroom_mv = {min(headrooms) * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    bench_main(main, "vco_temp")
