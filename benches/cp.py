@@ -3,15 +3,28 @@
 
 import numpy as np
 
-from viglo import sequencer
-from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, read_wrdata, run
+from viglo import oscillator, sequencer
+from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run
 
-POINTS = 29  # odd, so the middle point is the window centre
-CODES = {"min": 32, "max": 127}
+POINTS = 29                  # odd, so the middle point is the window centre
+FLOOR, TOP = sequencer.CODE_MIN, sequencer.CODE_MAX
+TARGETS = {"0g7": (0.7e9, 7), "0g9": (0.9e9, 9), "1g0": (1.0e9, 10)}   # label: (Hz, N)
+
+START_CODES = (FLOOR, TOP)
+START_STOP = 12e-6           # s
+START_FINAL = 1e-6           # s, the last stretch that gives the final current
+START_TOLERANCE = 0.01
+RELEASE = 0.2e-6             # s, EN rises here
+EDGE = 100e-12               # s
+REGISTER_RESISTANCE = 1e3    # ohm, the sequencer's register outputs
 
 
 def code_sources(code, vdd):
-    return "\n".join(f"vcode{bit} i{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7))
+    lines = []
+    for bit in range(7):
+        lines.append(f"vcode{bit} code_source{bit} 0 {vdd if code >> bit & 1 else 0}")
+        lines.append(f"rcode{bit} code_source{bit} i{bit} {REGISTER_RESISTANCE}")
+    return "\n".join(lines)
 
 
 def code_alters(code, vdd):
@@ -24,75 +37,156 @@ def state(up, vdd):
     return "\n".join(f"alter {name} {level}" for name, level in zip(("vup", "vupb", "vdn", "vdnb"), levels))
 
 
-def deck(corner):
+def steering(up, vdd):
+    levels = (vdd, 0, 0, vdd) if up else (0, vdd, vdd, 0)
+    return "\n".join(f"{name} {node} 0 {level}" for name, node, level in
+                     zip(("vup", "vupb", "vdn", "vdnb"), ("up", "upb", "dn", "dnb"), levels))
+
+
+def calibrated_codes(corner):
+    """Pump code that the sequencer's rule picks at each target, on this corner's oscillator runs,
+    and a message for each target where it ends in CAL_FAIL.
+
+    The three calibrations share their Vmid runs, so each (band, vctrl) point is run once.
+    """
+    measured = {}
+    runs = iter(range(100))
+
+    def frequency_at(points):
+        missing = [point for point in points if point not in measured]
+        if missing:
+            found = oscillator.frequencies(corner, missing, f"calibration_{next(runs)}")
+            measured.update(zip(missing, found))
+        return [measured[point] for point in points]
+
+    codes, failures = {}, []
+    for label, (target, ratio) in TARGETS.items():
+        try:
+            codes[label] = sequencer.calibrate(frequency_at, target, ratio, corner.vdd).code
+        except sequencer.CalibrationError as failure:
+            failures.append(f"calibration at {target / 1e9:g} GHz ends in CAL_FAIL: {failure}")
+    return codes, failures
+
+
+def sweep_deck(corner, codes):
     vdd = corner.vdd
     low, high = sequencer.window(vdd)
     step = (high - low) / (POINTS - 1)
-    middle = (low + high) / 2
     lines = [
-        "cp bench",
+        "cp bench: window sweeps",
         preamble(corner),
         "xpump up upb dn dnb vctrl en i0 i1 i2 i3 i4 i5 i6 vdd 0 cp",
         f"vsupply vdd 0 {vdd}",
         f"venable en 0 {vdd}",
-        f"vup up 0 {vdd}",
-        "vupb upb 0 0",
-        "vdn dn 0 0",
-        f"vdnb dnb 0 {vdd}",
-        f"vcontrol vctrl 0 {middle}",
-        code_sources(64, vdd),
+        steering(True, vdd),
+        f"vcontrol vctrl 0 {(low + high) / 2}",
+        code_sources(FLOOR, vdd),
         ".control",
         "option numdgt=7",
-        "",
-        "* WINDOW SWEEP AT CODE 64",
-        state(True, vdd),
-        f"dc vcontrol {low} {high + step / 2} {step}",
-        "let current = i(vcontrol)",
-        "wrdata up.txt current",
-        state(False, vdd),
-        f"dc vcontrol {low} {high + step / 2} {step}",
-        "let current = -i(vcontrol)",
-        "wrdata down.txt current",
-        "",
-        "* CODE RANGE AT THE WINDOW CENTRE",
     ]
-    for label, code in CODES.items():
+    for label, code in codes.items():
         lines += [
+            "",
+            f"* CODE {code}",
             code_alters(code, vdd),
             state(True, vdd),
-            "op",
-            f"let up_{label} = i(vcontrol)",
-            f"print up_{label}",
+            f"dc vcontrol {low} {high + step / 2} {step}",
+            "let current = i(vcontrol)",
+            f"wrdata up_{label}.txt current",
             state(False, vdd),
-            "op",
-            f"let down_{label} = -i(vcontrol)",
-            f"print down_{label}",
+            f"dc vcontrol {low} {high + step / 2} {step}",
+            "let current = -i(vcontrol)",
+            f"wrdata down_{label}.txt current",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def main():
-    corner = corner_from_env()
-    log = run(deck(corner), "cp", corner.workdir)
+def start_deck(corner, code, up):
+    vdd = corner.vdd
+    low, high = sequencer.window(vdd)
+    direction = "up" if up else "down"
+    sign = "" if up else "-"
+    return "\n".join([
+        f"cp bench: bias start, code {code}, {direction}",
+        preamble(corner),
+        "xpump up upb dn dnb vctrl en i0 i1 i2 i3 i4 i5 i6 vdd 0 cp",
+        f"vsupply vdd 0 {vdd}",
+        f"venable enable_source 0 pwl(0 0 {RELEASE} 0 {RELEASE + EDGE} {vdd})",
+        f"renable enable_source en {REGISTER_RESISTANCE}",
+        steering(up, vdd),
+        f"vcontrol vctrl 0 {(low + high) / 2}",
+        code_sources(code, vdd),
+        # Trap rings from step to step on the current of the source that holds VCTRL.
+        ".options method=gear",
+        ".control",
+        "option numdgt=7",
+        f"tran 2n {START_STOP} 0 10n",
+        f"let current = {sign}i(vcontrol)",
+        f"wrdata start_{direction}_{code}.txt current",
+        ".endc",
+        ".end",
+        "",
+    ])
 
-    up = read_wrdata(corner.workdir / "up.txt", ["current"])
-    down = read_wrdata(corner.workdir / "down.txt", ["current"])
-    if len(up["current"]) != POINTS or len(down["current"]) != POINTS:
+
+def window_mismatch(up, down):
+    """Largest |up - down| over the window, in percent of the mean of the two at that point."""
+    if len(up) != POINTS or len(down) != POINTS:
         raise SimulationError("the window sweep did not give every point")
-    if not np.allclose(up["time"], down["time"]):
-        raise SimulationError("the up and down sweeps do not share their points")
-    mean = (up["current"] + down["current"]) / 2
+    mean = (up + down) / 2
     if np.any(mean <= 0):
         raise SimulationError("the pump gives no current somewhere in the window")
-    mismatch = np.abs(up["current"] - down["current"]) / mean * 100
-    centre = mean[POINTS // 2]
+    return float(np.max(np.abs(up - down) / mean) * 100), float(mean[POINTS // 2])
 
-    ranges = measures(log, *(f"{direction}_{label}" for label in CODES for direction in ("up", "down")))
-    print(f"mismatch_pct = {mismatch.max():.4f}")
-    print(f"icp_ua = {centre * 1e6:.4f}")
-    for label in CODES:
-        print(f"icp_{label}_ua = {(ranges[f'up_{label}'] + ranges[f'down_{label}']) / 2 * 1e6:.4f}")
+
+def start_time(time, current):
+    """Time after RELEASE at which the current last lies outside 1% of its final value."""
+    final = np.mean(current[time >= time[-1] - START_FINAL])
+    if not final > 0:
+        raise SimulationError(f"final pump current {final} A is not positive")
+    outside = np.flatnonzero(np.abs(current - final) > START_TOLERANCE * final)
+    if outside.size == 0 or time[outside[-1]] < RELEASE:
+        raise SimulationError("the pump current never left its final value after EN")
+    if time[outside[-1]] > time[-1] - START_FINAL:
+        raise SimulationError("the pump current has not settled by the end of the run")
+    return float(time[outside[-1]] - RELEASE)
+
+
+def main():
+    corner = corner_from_env()
+    calibrated, failures = calibrated_codes(corner)
+    codes = {"floor": FLOOR, **calibrated, "top": TOP}
+
+    run(sweep_deck(corner, codes), "cp_sweep", corner.workdir)
+    mismatch, centre = {}, {}
+    for label in codes:
+        up = read_wrdata(corner.workdir / f"up_{label}.txt", ["current"])
+        down = read_wrdata(corner.workdir / f"down_{label}.txt", ["current"])
+        if not np.allclose(up["time"], down["time"]):
+            raise SimulationError(f"code {codes[label]}: the up and down sweeps do not share their points")
+        mismatch[label], centre[label] = window_mismatch(up["current"], down["current"])
+
+    start = {}
+    for code in START_CODES:
+        for up in (True, False):
+            direction = "up" if up else "down"
+            run(start_deck(corner, code, up), f"cp_start_{direction}_{code}", corner.workdir)
+            data = read_wrdata(corner.workdir / f"start_{direction}_{code}.txt", ["current"])
+            start[code, direction] = start_time(data["time"], data["current"])
+
+    print(f"mismatch_pct = {max(mismatch.values()):.4f}")
+    for label, code in codes.items():
+        print(f"code_{label} = {code}")
+        print(f"mismatch_{label}_pct = {mismatch[label]:.4f}")
+        print(f"icp_{label}_ua = {centre[label] * 1e6:.4f}")
+    for (code, direction), value in start.items():
+        print(f"start_{direction}_{code}_us = {value * 1e6:.4f}")
+    print(f"bias_start_us = {max(start.values()) * 1e6:.4f}")
+
+    # The other codes are still measured and printed, but a target without a code fails the bench.
+    if failures:
+        raise SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

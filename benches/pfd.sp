@@ -1,6 +1,7 @@
 pfd bench: pulse widths, transfer near zero, phase monitor, output edges
 
 .param offset=0
+.param drift=0
 
 * SUPPLY
 vdd VDD 0 {vdd}
@@ -8,11 +9,12 @@ vss VSS 0 0
 
 * CLOCKS
 * REF and FB come from ideal pulses through the output resistance of a small
-* buffer and a wire. FB is REF moved by offset (positive: FB lags, UP pulses).
+* buffer and a wire. FB is REF moved by offset (positive: FB lags, UP pulses),
+* and its period is longer by drift, so the offset can sweep in one run.
 vref ref_source 0 pulse(0 {vdd} 6n 100p 100p 4.9n 10n)
 rref ref_source REF 500
 cref REF 0 5f
-vfb fb_source 0 pulse(0 {vdd} {6n+offset} 100p 100p 4.9n 10n)
+vfb fb_source 0 pulse(0 {vdd} {6n+offset} 100p 100p 4.9n {10n+drift})
 rfb fb_source FB 500
 cfb FB 0 5f
 
@@ -52,11 +54,14 @@ let offsets[8] = 50e-12
 let up_width = vector(9)
 let dn_width = vector(9)
 let edges = vector(13)
-let phok_offsets = vector(3)
-let phok_offsets[0] = 2e-9
-let phok_offsets[1] = 5e-9
-let phok_offsets[2] = -5e-9
-let phok_mean = vector(3)
+let sweep_offsets = vector(2)
+let sweep_offsets[0] = 0.3e-9
+let sweep_offsets[1] = -0.3e-9
+let sweep_drifts = vector(2)
+let sweep_drifts[0] = 20e-12
+let sweep_drifts[1] = -20e-12
+let thresholds = vector(2)
+let phok_settled = vector(2)
 
 * PULSE WIDTHS
 * Widths are taken in the second cycle, from the REF edge at 16 ns.
@@ -110,21 +115,31 @@ while index < 9
 end
 
 * PHASE MONITOR
-* PHOK changes only while REF is low, so it is read at four rising REF edges from
-* the third cycle on, as the logic samples it, and averaged as a fraction of VDD
-* (1 high at every edge, 0 low at every edge).
+* Each run sweeps the offset by 20 ps a REF cycle, from 0.3 ns to 2.3 ns of lag
+* for UP pulses and of lead for DN pulses. The threshold is the width of the
+* pulse whose cycle first pulls PHOK low after 60 ns, where PHOK must still be high.
 let index = 0
-while index < 3
-  let current = phok_offsets[index]
+while index < 2
+  let current = sweep_offsets[index]
   alterparam offset = $&current
+  let current = sweep_drifts[index]
+  alterparam drift = $&current
   reset
-  tran 10p 60n
+  tran 10p 1.05u 0 50p
   let supply = v(VDD)[10]
-  meas tran phok_a find v(PHOK) at=26.05n
-  meas tran phok_b find v(PHOK) at=36.05n
-  meas tran phok_c find v(PHOK) at=46.05n
-  meas tran phok_d find v(PHOK) at=56.05n
-  let phok_mean[index] = (phok_a + phok_b + phok_c + phok_d)/(4*supply)
+  let half = supply/2
+  meas tran phok_start find v(PHOK) at=60n
+  meas tran flip when v(PHOK)=$&half fall=1 from=60n
+  let window_start = flip - 10e-9
+  if index = 0
+    meas tran pulse_start when v(UP)=$&half rise=last from=$&window_start to=$&flip
+    meas tran pulse_end when v(UP)=$&half fall=last from=$&window_start to=$&flip
+  else
+    meas tran pulse_start when v(DN)=$&half rise=last from=$&window_start to=$&flip
+    meas tran pulse_end when v(DN)=$&half fall=last from=$&window_start to=$&flip
+  end
+  let thresholds[index] = (pulse_end - pulse_start)*1e9
+  let phok_settled[index] = phok_start/supply
   let index = index + 1
 end
 
@@ -159,16 +174,17 @@ let upb_low_v = edges[9]
 let power_uw = edges[10]
 let up_overshoot_v = edges[11]
 let upb_undershoot_v = edges[12]
-let phok_2ns = phok_mean[0]
-let phok_5ns = phok_mean[1]
-let phok_lead5ns = phok_mean[2]
+let phok_up_threshold_ns = thresholds[0]
+let phok_dn_threshold_ns = thresholds[1]
+let phok_high_before_up = phok_settled[0]
+let phok_high_before_dn = phok_settled[1]
 print up_lag2ns_ps dn_lag2ns_ps up_lead2ns_ps dn_lead2ns_ps
 print up_lag100ps_ps dn_lag100ps_ps up_lead100ps_ps dn_lead100ps_ps
 print reset_up_ps reset_dn_ps
 print net_m50_ps net_m20_ps net_0_ps net_p20_ps net_p50_ps gain_ps_per_ps monotonic
 print up_delay_ps skew_up_ps skew_dn_ps up_rise_ps up_fall_ps upb_rise_ps upb_fall_ps
 print up_high_v up_low_v upb_low_v up_overshoot_v upb_undershoot_v power_uw
-print phok_2ns phok_5ns phok_lead5ns
+print phok_up_threshold_ns phok_dn_threshold_ns phok_high_before_up phok_high_before_dn
 .endc
 
 .end

@@ -60,26 +60,78 @@ XNSD reset hold_dn reset_foot VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 XNSE reset_foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; quick release
 Creset reset VSS 3f ; wire, both flip-flops
 
+* TIMER REFERENCE
+* A ramp capacitor charges from a mirrored current over each whole REF period and
+* is emptied just after the rising edge, once the hold capacitor has let go of it.
+* The hold capacitor follows the ramp while REF is low, so it holds Iramp x 10 ns /
+* Cramp through the high half, the time at which the flag is decided. The timer
+* charges from an equal current, so it passes the held level after Ctimer/Cramp of
+* a REF period, a ratio of like capacitors whatever the corner or the REF duty.
+XRB bias VSS VSS sky130_fd_pr__res_high_po w=0.35 l=170 ; about 170 kohm, 5 uA
+XPB bias bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror master, 5 uA
+XPRS ramp_source VSS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; always on, matches the timer's switch
+XPRM ramp bias ramp_source VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 9 uA, as the timer's source
+XCR ramp VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; Cramp, about 250 fF, peak near 0.35 V
+XNRR ramp ref_late ramp_clear VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties the ramp in 0.3 ns
+XNRS ramp_clear ramp_stop VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; empties the ramp in 0.3 ns
+XNSH held ref_bar ramp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follows the ramp while REF is low
+XCH held VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 55 fF, small step on opening
+Cramp ramp VSS 2f ; wire
+Cramp_clear ramp_clear VSS 1f ; wire
+Cheld held VSS 2f ; wire
+Cbias bias VSS 2f ; wire
+Cramp_source ramp_source VSS 1f ; wire
+
+* RAMP CLEAR PULSE
+* ref_late rises two gates after REF, once the hold switch is open, and the
+* slow chain ends the clear about 0.3 ns later.
+XPL1 ref_late ref_bar VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; light load on ref_bar
+XNL1 ref_late ref_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light load on ref_bar
+XPL2 stop_1 ref_late VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow, sets the clear pulse
+XNL2 stop_1 ref_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow, sets the clear pulse
+XPL3 stop_2 stop_1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow, sets the clear pulse
+XNL3 stop_2 stop_1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow, sets the clear pulse
+XPL4 ramp_stop stop_2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; slow, sets the clear pulse
+XNL4 ramp_stop stop_2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow, sets the clear pulse
+Cref_late ref_late VSS 1f ; wire
+Cstop_1 stop_1 VSS 1f ; wire
+Cstop_2 stop_2 VSS 1f ; wire
+Cramp_stop ramp_stop VSS 1f ; wire
+
 * PHASE MONITOR
-* timer is recharged while REF is low and no pulse is on, and discharged through
-* the resistor while UP or DN is high, so it crosses the sense trip about 3.3 ns
-* into a pulse at tt. The point moves with the kit's resistor and capacitor corners.
-* The flag is sampled at the falling REF edge, which sees an UP pulse that started
-* at the last rising edge and a DN pulse that ended there, and PHOK then holds it
-* until the next falling edge. A timer that runs out only after the falling edge
-* (a long UP pulse at ss) is not recharged until the next sample has seen it.
-XPTR timer_ref REF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within the low half of REF
-XPTU timer_up UP timer_ref VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within the low half of REF
-XPTD timer_hold DN timer_up VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within the low half of REF
-XPTL timer late timer_hold VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within the low half of REF
-XPTM timer master timer_hold VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within the low half of REF
-XNTU timer UP timer_bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small against the resistor
-XNTD timer DN timer_bottom VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small against the resistor
-XRT timer_bottom VSS VSS sky130_fd_pr__res_high_po w=0.35 l=27 ; about 28 kohm, sets the 3.3 ns
-XCT timer VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 ; 80 fF, sets the 3.3 ns
-XPTS late timer VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; decides before the falling REF edge
-XNTS late timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; trip near 0.47 VDD
-Ctimer_bottom timer_bottom VSS 1f ; wire
+* timer charges while UP or DN is high and is cleared while REF is low and no
+* pulse is on. The switches sit on the source side, so the timer sees only the
+* mirror's fixed drain junction. The flag is sampled at the falling REF edge,
+* which sees an UP pulse that started at the last rising edge and a DN pulse that
+* ended there, and PHOK then holds it until the next falling edge. A timer that
+* passes the held level only after the falling edge is not cleared until the next
+* sample has seen it.
+XPCU charge_source UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; starts the charge with UP
+XPCD charge_source DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; starts the charge with DN
+XPCM timer bias charge_source VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; about 9 uA, as the ramp's source
+XCT timer VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 ; Ctimer with the junctions and the comparator gate, sets 1.4 ns
+XNCR timer ref_bar clear_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears in the low half of REF
+XNCU clear_ref UPB clear_up VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears in the low half of REF
+XNCD clear_up DNB clear_hold VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears in the low half of REF
+XNCS clear_hold sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears in the low half of REF
+XNCV clear_hold slave VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears in the low half of REF
+Ccharge_source charge_source VSS 1f ; wire
+Ctimer timer VSS 1f ; wire
+Cclear clear_hold VSS 1f ; wire
+
+* LEVEL COMPARATOR
+* PMOS pair for the low levels of both inputs. sense is low while the timer is
+* above the held level.
+XPKT comparator_tail bias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 uA tail
+XPKH comparator_mirror held comparator_tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on the timer
+XPKI sense timer comparator_tail VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on the timer
+XNKD comparator_mirror comparator_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
+XNKO sense comparator_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror load
+XPTL late sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; decides before the falling REF edge
+XNTL late sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; decides before the falling REF edge
+Ccomparator_tail comparator_tail VSS 1f ; wire
+Ccomparator_mirror comparator_mirror VSS 1f ; wire
+Csense sense VSS 1f ; wire
 Clate late VSS 1f ; wire
 
 * PHASE FLAG
