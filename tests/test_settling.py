@@ -11,7 +11,7 @@ from viglo.spice import Corner, read_wrdata
 FREQUENCY = 0.9e9            # Hz at 1.1 V in the test tables
 FIT = settling.OscillatorFit(
     band=7, vreg=(1.0, 1.1, 1.2), frequency=(0.8e9, 0.9e9, 1.05e9), current=(1e-3, 1.2e-3, 1.5e-3),
-    divider_delay=150e-12, fb_edge=60e-12)
+    divider_delay=150e-12, fb_edge=60e-12, capacitance=40e-12)
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -128,6 +128,7 @@ def test_deck_carries_the_fit_and_the_code(tmp_path):
     levels = [line.split()[-1] for line in text.splitlines() if line.startswith("vi")]
     assert levels == ["1.8", "0", "1.8", "0", "0", "1.8", "0"]
     assert "rise_delay=1.4000e-10" in text
+    assert "cring vreg 0 4.0000e-11" in text
     assert "pwl(0 0 40.100000n 0 40.150000n 1.8)" in text
 
 

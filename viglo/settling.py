@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from viglo import cosim, measure, oscillator, sequencer
-from viglo.spice import ROOT, SimulationError, preamble, read_wrdata, run
+from viglo.spice import ROOT, SimulationError, measures, preamble, read_wrdata, run
 
 F_REF = sequencer.F_REF
 T_REF = 1 / F_REF
@@ -22,7 +22,8 @@ REGISTER_RESISTANCE = 1e3    # ohm, static register outputs
 FB_RESISTANCE = 200          # ohm, divider output stage
 FB_WIRE = 5e-15              # F, 50 um divider to detector
 OSCILLATOR_EDGE = 10e-12     # s, event delay of the oscillator model
-MAX_STEP = 100e-12           # s, the analog step; the oscillator's edges are events
+MAX_STEP = 1e-9              # s, the oscillator's edges are events and set the step near them
+OPTIONS = "method=trap"
 
 PHASE_ERROR = 2e-9           # s, first REF edge after release ahead of its FB edge
 PHASE_TOLERANCE = 50e-12     # s
@@ -53,6 +54,7 @@ class OscillatorFit:
     current: tuple           # A drawn from VREG by the vco cell at each VREG
     divider_delay: float     # s, rising DIVCK edge to rising FB edge
     fb_edge: float           # s, FB 10 to 90% rise time
+    capacitance: float = 0.0  # F, the vco cell's own load on VREG, its decoupling among it
 
     def frequency_at(self, vreg):
         """Frequency (Hz) of the model at VREG (V), extrapolated linearly as d_osc does."""
@@ -79,10 +81,48 @@ def fit_oscillator(corner, band, ratio=9, name="fit"):
         raise SettlingError(
             f"band {band}: frequency must rise with VREG, got {np.round(frequency / 1e6, 1)} MHz "
             f"at {np.round(vreg, 4)} V")
-    delay, edge = divider_timing(corner, band, points[len(points) // 2].vctrl, ratio, f"{name}_divider")
+    middle = points[len(points) // 2]
+    delay, edge = divider_timing(corner, band, middle.vctrl, ratio, f"{name}_divider")
+    capacitance = supply_capacitance(corner, band, middle.vreg, f"{name}_capacitance")
     return OscillatorFit(
         band=band, vreg=tuple(map(float, vreg)), frequency=tuple(map(float, frequency)),
-        current=tuple(float(point.ring_current) for point in points), divider_delay=delay, fb_edge=edge)
+        current=tuple(float(point.ring_current) for point in points), divider_delay=delay, fb_edge=edge,
+        capacitance=capacitance)
+
+
+CAPACITANCE_DECK = """\
+* vco cell's capacitance on VREG, ring held at its bias point
+{preamble}
+vsupply vdd 0 {vdd}
+vregulator vreg 0 dc {vreg} ac 1
+{band}
+xvco vreg bit0 bit1 bit2 bit3 clk divck vdd 0 vco
+cclk clk 0 200f
+cdivck divck 0 20f
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let capacitance = imag(-i(vregulator)) / (2 * pi * {frequency})
+print capacitance
+quit
+.endc
+.end
+"""
+
+
+def supply_capacitance(corner, band, vreg, name, frequency=10e6):
+    """Capacitance (F) that the vco cell puts on VREG at FREQUENCY, from a small-signal run.
+
+    The ring stands at its DC bias point, so its devices' share is approximate, but the cell's
+    decoupling, which is most of it, is exact.
+    """
+    deck = CAPACITANCE_DECK.format(
+        preamble=preamble(corner), vdd=corner.vdd, vreg=f"{vreg:.5f}", band=static_bits("bit", band, 4, corner.vdd),
+        frequency=f"{frequency:g}")
+    capacitance = measures(run(deck, name, corner.workdir), "capacitance")["capacitance"]
+    if not 0 < capacitance < 1e-9:
+        raise SettlingError(f"vco cell capacitance on VREG {capacitance} F is not plausible")
+    return capacitance
 
 
 DIVIDER_DECK = """\
@@ -200,6 +240,7 @@ aoscillator vreg divck oscillator
 .model oscillator d_osc(cntl_array=[{vreg}] freq_array=[{frequency}] duty_cycle=0.5 init_phase=0
 + rise_delay={oscillator_edge} fall_delay={oscillator_edge})
 bring vreg 0 i=pwl(v(vreg), {current})
+cring vreg 0 {capacitance}
 cvreg vreg 0 8f ; wire
 
 {divider}
@@ -208,7 +249,7 @@ alogicout [fb_d] [fbsource] logic_out
 rfb fbsource fb {fb_resistance}
 cfb fb 0 {fb_wire} ; wire
 
-.options method=trap
+.options {options}
 .save v(ref) v(fb) v(vctrl) v(vreg) v(en)
 .control
 set num_threads=1
@@ -299,10 +340,10 @@ def deck(corner, fit, setup, image, data):
         step_start=seconds(step_edge), step_end=seconds(step_edge + 50e-12),
         static=static, code=code_sources(setup, corner.vdd), band=fit.band,
         vreg=" ".join(f"{v:.5f}" for v in fit.vreg), frequency=" ".join(f"{f:.6e}" for f in fit.frequency),
-        current=current, oscillator_edge=f"{OSCILLATOR_EDGE:g}",
+        current=current, capacitance=f"{fit.capacitance:.4e}", oscillator_edge=f"{OSCILLATOR_EDGE:g}",
         divider=divider_lines(setup, image, corner.vdd, max(fit.divider_delay - OSCILLATOR_EDGE, 1e-12)),
         fb_edge=f"{fit.fb_edge / 0.8:.4e}", fb_resistance=FB_RESISTANCE, fb_wire=f"{FB_WIRE:g}",
-        max_step=f"{MAX_STEP:g}", stop=seconds(setup.stop), data=data)
+        max_step=f"{MAX_STEP:g}", options=OPTIONS, stop=seconds(setup.stop), data=data)
 
 
 def simulate(corner, fit, setup, name="settling", timeout=1800):
