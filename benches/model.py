@@ -13,7 +13,6 @@ from viglo.spice import SimulationError, bench_main, corner_from_env, measures, 
 
 F_REF = sequencer.F_REF
 RATIOS = (7, 8, 9, 10)
-KV_PROBE = 0.025              # V each side of an operating point for its local Kv
 STEP = 20e6                   # Hz, in-band step ending at 900 MHz
 OUTPUT = (0.7e9, 1.0e9)       # Hz, the specified output range
 INTEGER = (9, 0)
@@ -62,12 +61,23 @@ class Oscillator:
         return [point.frequency for point in self.measure(points)]
 
     def local(self, band, vctrl):
-        """Frequency at VCTRL and its slope (Hz/V), from two points KV_PROBE either side."""
-        below, above = self.measure([(band, vctrl - KV_PROBE), (band, vctrl + KV_PROBE)])
-        kv = (above.frequency - below.frequency) / (2 * KV_PROBE)
+        """Frequency at VCTRL and its slope (Hz/V), from the parabola through the band's counts at
+        the two Kv taps and Vmid, which the sequencer has already run and which span the accepted
+        range."""
+        taps = sorted(sequencer.preset_taps(self.corner.vdd))
+        if not taps[0] <= vctrl <= taps[-1]:
+            raise SimulationError(f"{vctrl:.3f} V lies outside the taps {taps[0]:.3f} to {taps[-1]:.3f} V")
+        frequency = self.frequencies([(band, tap) for tap in taps])
+        curve = np.poly1d(np.polyfit(taps, frequency, 2))
+        kv = float(curve.deriv()(vctrl))
         if not kv > 0:
             raise SimulationError(f"band {band} at {vctrl:.3f} V: local Kv {kv:.3g} Hz/V is not positive")
-        return (above.frequency + below.frequency) / 2, kv
+        return float(curve(vctrl)), kv
+
+    def nearest(self, band, vctrl):
+        """The measured point of BAND nearest VCTRL."""
+        measured = [point for key, point in self.points.items() if key[0] == band]
+        return min(measured, key=lambda point: abs(point.vctrl - vctrl))
 
 
 def operating_points(corner, ring):
@@ -87,7 +97,6 @@ def operating_points(corner, ring):
         for limit, output in ((low, OUTPUT[0]), (high, OUTPUT[1])):
             predicted = middle + (output - calibration.f_middle) / calibration.kv
             ends.append(max(limit, predicted) if limit == low else min(limit, predicted))
-        ring.measure([(calibration.band, vctrl + sign * KV_PROBE) for vctrl in ends for sign in (-1, 1)])
         for vctrl in ends:
             frequency, kv = ring.local(calibration.band, vctrl)
             code = sequencer.pump_code(calibration.kv, frequency / F_REF, corner.vdd)
@@ -513,7 +522,7 @@ def main():
     low, high = sequencer.accepted_range(vdd)
     if not low <= before_step <= high:
         print(f"note: 880 MHz needs VCTRL {before_step:.3f} V in band {nine.band}, outside {low:.3f} to {high:.3f} V")
-    bias = ring.measure([(nine.band, nine.vctrl)])[0]
+    bias = ring.nearest(nine.band, nine.vctrl)
 
     # BLOCKS
     filter_rc = filter_values(corner)
@@ -522,12 +531,13 @@ def main():
                                 integer_point.code, integer_point.vctrl)
     gain, pole, regulator_noise = regulator(corner, nine.vctrl, bias)
     reset_pulse, detector_jitter = detector(corner, integer_point.code, integer_point.vctrl)
-    ring_model, _ = ring_noise(corner, nine.band, nine.vctrl, 1 / bias.frequency)
+    ring_model, _ = ring_noise(corner, nine.band, nine.vctrl, 1 / lock_frequency)
 
     # OPERATING POINTS
     print(f"corner {corner.name}, VDD {vdd:g} V, {corner.temp:g} C, accepted range {low:.3f} to {high:.3f} V")
     print(f"filter R {filter_rc[0] / 1e3:.3f} kohm, C1 {filter_rc[1] * 1e12:.2f} pF, C2 {filter_rc[2] * 1e12:.3f} pF")
-    print(f"regulator gain {gain:.4f}, pole {pole / 1e6:.2f} MHz, ring load {bias.ring_current * 1e3:.3f} mA at {bias.vreg:.3f} V")
+    print(f"regulator gain {gain:.4f}, pole {pole / 1e6:.2f} MHz, "
+          f"ring load {bias.ring_current * 1e3:.3f} mA at {bias.vreg:.3f} V (band {bias.band} at {bias.vctrl:.3f} V)")
     print(f"detector reset pulse {reset_pulse * 1e12:.1f} ps, edge jitter estimate {detector_jitter * 1e15:.1f} fs")
     print("band  vctrl/V  f/MHz    Kv/(GHz/V)  stored Kv  code  Icp/uA  fc/MHz  bw/MHz  pm/deg")
     for point, icp in zip(points, currents):
@@ -563,7 +573,7 @@ def main():
         print(f"{name:10s}  {fractional_jitter[name]:13.3f}  {integer_jitter[name]:10.3f}")
     plot(fractional_loop, sources["fractional"], corner, corner.workdir / "phase_noise.png")
     ring_1mhz = 10 * np.log10(ring_model.phase_noise(1e6))
-    print(f"free-running ring L(1 MHz) estimate {ring_1mhz:.1f} dBc/Hz at {bias.frequency / 1e6:.1f} MHz")
+    print(f"free-running ring L(1 MHz) estimate {ring_1mhz:.1f} dBc/Hz at {lock_frequency / 1e6:.1f} MHz")
     print(f"settle_us = {settle * 1e6:.4f}")
     print(f"rj_frac_ps = {fractional_jitter['total']:.4f}")
     print(f"rj_int_ps = {integer_jitter['total']:.4f}")
