@@ -7,8 +7,10 @@ module viglo_logic_tb;
   // Kv/f0 in per volt at VREG = 1.00, 1.125 and 1.25 V is the plan's probe ring (nfet_01v8_lvt
   // 0.15 um, pfet_01v8_lvt 0.35 um, 60 fF a node, ideal VREG), from the architecture's table.
   // The band frequencies at Vmid are placeholders that spread 2 to 1 in 6.7% steps as the plan's
-  // bank does, and the PFD reset pulse is the plan's 150 ps, longer where the corner is slow.
-  // Block runs of this project replace these rows.
+  // bank does. The PFD reset pulse is reset_up_ps of the pfd bench on the schematic (tt, ss, ff
+  // and the crossing ss_cold), with its ss figure taken for ss 125 C. That bench measured PHOK
+  // thresholds of 1.19 to 1.48 ns, inside the 1.0 and 1.9 ns that the cases use as bounds.
+  // Block runs of this project replace the other figures.
   string corner_name = "tt";
   real   vdd, gain_low, gain_middle, gain_high;   // Kv/f0 at 1.00, 1.125 and 1.25 V
   real   gain_scale;
@@ -18,16 +20,16 @@ module viglo_logic_tb;
   task automatic set_corner(input string name);
     corner_name = name;
     // tt 27 C 1.8 V, ss -40 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.89 V
-    if (name == "tt")           begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+    if (name == "tt")           begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.237; end
     // The plan gives Kv/f0 up to 3.7 at the locking point here, 15% above the table.
-    else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.20; end
-    else if (name == "ss_hot")  begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.20; end
-    else if (name == "ff")      begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.12; end
+    else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.330; end
+    else if (name == "ss_hot")  begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.302; end
+    else if (name == "ff")      begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.186; end
     // A ring with a quarter of the tt gain, for a Kv count under its floor.
-    else if (name == "flat")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 0.25; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+    else if (name == "flat")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 0.25; band0_at_middle = 1.30e9; reset_pulse = 0.237; end
     // A ring 40% slow at tt, for a target that no band reaches.
-    else if (name == "slow")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.15; end
-    else                        begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.15; end
+    else if (name == "slow")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.237; end
+    else                        begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.237; end
     build_gain_table();
   endtask
 

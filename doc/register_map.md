@@ -105,7 +105,7 @@ A full start takes about 4450 REF cycles (44.5 us) to the release.
 
 ## Verification
 
-The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, and the filter and pump of the plan. They are not block runs of this project yet. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 22 cases, 0 failed checks and 0 unknown output bits after reset, in 1.3 to 1.7 CPU minutes.
+The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, the PFD reset pulse from the pfd bench (schematic), and the filter and pump of the plan. The oscillator figures are not block runs of this project yet. The PHOK threshold is set by each case at the bounds of 1.0 ns (fractional lock) and 1.9 ns (static error), outside the 1.19 to 1.48 ns that the pfd bench measured on the schematic. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 22 cases, 0 failed checks and 0 unknown output bits after reset, in 1.3 to 1.7 CPU minutes.
 
 | Case | Review item | What it asserts |
 |---|---|---|
