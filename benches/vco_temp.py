@@ -70,8 +70,9 @@ def main():
     central = search(0.85e9)
     ends = oscillator.frequencies(choice, [(central, vctrl) for vctrl in accepted], "choice_range",
                                   estimate.bounds([(central, vctrl) for vctrl in accepted], SPREAD))
+    # The range ends stand for an in-band step, so they stay in the band chosen for 0.85 GHz.
     targets = list(TARGETS) + ends
-    chosen = [search(target) for target in targets]
+    chosen = [search(target) for target in TARGETS] + [central, central]
     bands = sorted(set(chosen))
 
     # CURVES AT 27 C AND AT THE CORNER

@@ -6,12 +6,19 @@ XDECAP VSS VRING VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58
 CVRING VRING VSS 10f ; wire
 
 * RING
-XRINGP1 RING1 RING3 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=1.174 as=2.349 pd=0.58 ps=9.26 ; low threshold, the ring is the stage that needs speed, 4 um fingers with a shared drain
-XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.3 nf=2 ad=0.870 as=1.740 pd=0.58 ps=7.16 ; low threshold, twice minimum length for flicker, 3 um fingers with a shared drain
-XRINGP2 RING2 RING1 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=1.174 as=2.349 pd=0.58 ps=9.26 ; low threshold, the ring is the stage that needs speed, 4 um fingers with a shared drain
-XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.3 nf=2 ad=0.870 as=1.740 pd=0.58 ps=7.16 ; low threshold, twice minimum length for flicker, 3 um fingers with a shared drain
-XRINGP3 RING3 RING2 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=8.1 l=0.35 nf=2 ad=1.174 as=2.349 pd=0.58 ps=9.26 ; low threshold, the ring is the stage that needs speed, 4 um fingers with a shared drain
-XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.3 nf=2 ad=0.870 as=1.740 pd=0.58 ps=7.16 ; low threshold, twice minimum length for flicker, 3 um fingers with a shared drain
+* A pull-up of low-threshold devices alone slows by 10% from 27 to 125 C at
+* the top of the accepted range at ff, 1.89 V. A third of it in standard
+* devices, which run faster when hot at this overdrive, holds the VCTRL
+* drift within 45 mV at every corner.
+XRINGP1 RING1 RING3 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=2 ad=0.827 as=1.653 pd=0.58 ps=6.86 ; low threshold, the ring is the stage that needs speed, 2.9 um fingers with a shared drain
+XRINGS1 RING1 RING3 VRING VRING sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; standard threshold, a third of the pull-up, sets the temperature coefficient
+XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 ; low threshold, twice minimum length for flicker, 3.2 um fingers with a shared drain
+XRINGP2 RING2 RING1 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=2 ad=0.827 as=1.653 pd=0.58 ps=6.86 ; low threshold, the ring is the stage that needs speed, 2.9 um fingers with a shared drain
+XRINGS2 RING2 RING1 VRING VRING sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; standard threshold, a third of the pull-up, sets the temperature coefficient
+XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 ; low threshold, twice minimum length for flicker, 3.2 um fingers with a shared drain
+XRINGP3 RING3 RING2 VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=2 ad=0.827 as=1.653 pd=0.58 ps=6.86 ; low threshold, the ring is the stage that needs speed, 2.9 um fingers with a shared drain
+XRINGS3 RING3 RING2 VRING VRING sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; standard threshold, a third of the pull-up, sets the temperature coefficient
+XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 ; low threshold, twice minimum length for flicker, 3.2 um fingers with a shared drain
 CRING1 RING1 VSS 6f ; wire
 CRING2 RING2 VSS 6f ; wire
 CRING3 RING3 VSS 6f ; wire
