@@ -23,3 +23,5 @@ This is not fixed at block level. The pump range, the reference spur and the sup
 Shown by scratch transients at tt, ss and ff with VREG from an ideal source, and by the vco bench runs above, schematic.
 
 A second ring, with AC-coupled pull-up gates and a fixed pull-down sink, brought Kv at 900 MHz at tt to about 1.55 GHz/V, but starts and settles in tens of nanoseconds and puts a pole and zero near 8 MHz into the path from VREG to frequency (see the note on the coupled-gate ring). The loop keeps the first ring and takes its measured Kv: the loop bench's two-point calibration sets the pump code to about 16 at tt (5 uA), below the planned 10 to 40 uA, and the 50 mV preset error becomes a 200 MHz frequency error, which lengthens the lock.
+
+Fixed by the ring of low-threshold devices (see the notes on its temperature coefficient and on the bank's hold device) and the window at 0.50 to 0.78 of VDD. The vco bench reads a local Kv/f0 of 2.01 to 2.08 per volt at tt for the bands that the search picks for 0.7, 0.9 and 1.0 GHz, with Kv of 1.46 to 2.01 GHz/V (`signoff sim signoff/viglo.toml vco --corner tt`, figures `kv_over_f0_per_v_07` to `_10`, schematic).

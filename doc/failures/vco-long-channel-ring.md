@@ -7,3 +7,5 @@ The cause is the threshold of pfet_01v8 at that length. A DC sweep at tt (27 C) 
 Every ring device now has the minimum length of 0.15 um. The flicker noise of the ring is therefore higher than planned and has to be checked in the phase noise estimate.
 
 Shown by scratch transients and DC sweeps at tt with VREG from an ideal source, schematic.
+
+This applied to the ring of standard devices. In the ring of low-threshold devices the NMOS runs at 0.3 um, twice the minimum. The low-threshold PMOS is at its minimum of 0.35 um, and the standard third of the pull-up at 0.15 um.

@@ -12,4 +12,4 @@ Band 0 at tt process with VREG from an ideal source (scratch transients, schemat
 
 Holding 900 MHz therefore needs VREG near 1.14 V at -40 C, 1.04 V at 27 C and 0.93 V at 125 C, a drift of about 0.2 V. With 100 mV of headroom at both temperature ends, the band chosen at 27 C must place VCTRL between about 1.01 and 1.10 V at tt. One band step moves VCTRL by about 12 mV there, so the search can meet this, but it has to aim at that range rather than at a zero-coefficient point.
 
-Not fixed. The vco_temp bench was not run.
+This applied to the ring of standard devices. The ring of low-threshold devices, with a third of its pull-up in standard devices, holds the drift within about 45 mV at every corner (see the note on its temperature coefficient).
