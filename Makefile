@@ -22,9 +22,11 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop
 	cp $(OUT)/loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
-# WHOLE LOOP ON TRANSISTORS FROM RELEASE TO LOCK, outside CI (about 45 CPU minutes)
+# WHOLE LOOP ON TRANSISTORS FROM RELEASE TO LOCK, outside CI (about 100 CPU minutes)
+# AFTER_US shortens the run after release from its 5.7 us.
 loop-full: setup
-	VIGLO_LOOP_RUN=full signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/loop-full-$(CORNER)
+	VIGLO_LOOP_RUN=full $(if $(AFTER_US),VIGLO_LOOP_AFTER_US=$(AFTER_US)) \
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/loop-full-$(CORNER)
 
 # BENCHES AT THE TYPICAL CORNER
 $(BENCHES): setup

@@ -1,222 +1,313 @@
-"""Closed loop on transistors, integer mode at 900 MHz, from preset codes with a phase error."""
+"""Closed loop in integer mode at 900 MHz: the settling run, then ten REF cycles of the whole loop on transistors."""
 
+import argparse
 import os
+import resource
+import sys
 
 import numpy as np
 
-from viglo import cosim, measure, sequencer
-from viglo.spice import ROOT, bench_main, corner_from_env, measures, preamble, read_wrdata, run
+from viglo import cosim, measure, oscillator, sequencer, settling
+from viglo.spice import ROOT, SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run
 
 N, F = 9, 0
-F_TARGET = 900e6
-F_REF = sequencer.F_REF
-T_REF = 1 / F_REF
-PRESET_OFFSET = 0.05         # V above the VCTRL that the calibration predicts
-PHASE_ERROR = 2e-9           # REF edge ahead of the FB edge at release
-SETTLE_BEFORE_RELEASE = 60e-9
-RUN_AFTER_RELEASE = 4.5e-6
-STD_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+TARGET = 900e6
+RATIO = N + F / 2**20
+T_REF = settling.T_REF
 CLK_LOAD = "200f"
+STEP = 20e-12                # s, 50 points a cycle at 1 GHz
+KICK = "xpll.xvco.ring1"
+FILTER_NODE = "xpll.xcore.xlf.zero"
 
-# OSCILLATOR RUNS FOR CALIBRATION
-
-OSCILLATOR_DECK = """\
-* short oscillator runs at VCTRL taps, as the sequencer's counts would see them
-{preamble}
-vsup vdd 0 {vdd}
-vctrl ctrl 0 {vmid}
-rctrl ctrl vctrl 1k
-cctrl vctrl 0 5.4p
-ven en 0 {vdd}
-xreg vctrl vreg en vdd 0 reg
-xvco vreg b0 b1 b2 b3 clk divck vdd 0 vco
-cload clk 0 {clk_load}
-cdiv divck 0 15f
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-.ic v(xvco.{kick})=0
-.options method=trap
-.control
-set num_threads=1
-{runs}
-quit
-.endc
-.end
-"""
-
-RUN_TEMPLATE = """\
-alter vb0 dc={b0}
-alter vb1 dc={b1}
-alter vb2 dc={b2}
-alter vb3 dc={b3}
-alter vctrl dc={vctrl}
-tran 20p 50n 0 20p
-meas tran t_start_{tag} when v(clk)={half} rise=6
-meas tran t_stop_{tag} when v(clk)={half} rise=21
-let f_{tag} = 15/(t_stop_{tag}-t_start_{tag})
-print f_{tag}
-destroy all
-"""
+IN_LOCK_ERROR = 200e-12      # s, REF ahead of its FB edge by this much more than in lock
+IN_LOCK_START = 25e-9        # s, earliest first REF edge of the transistor run
+IN_LOCK_CYCLES = 10
+WINDOW_CYCLES = 8            # the last REF cycles for count, spur, power and ripple
+SIGNALS = ["ref", "fb", "clk", "vctrl", "vreg", "en", "isupply"]
 
 
-def oscillator_frequencies(corner, points, kick):
-    """CLK frequency for each (band, vctrl) point, from reg and vco with their real loads."""
-    runs = []
-    for index, (band, vctrl) in enumerate(points):
-        bits = [corner.vdd if band >> bit & 1 else 0 for bit in range(4)]
-        runs.append(RUN_TEMPLATE.format(
-            b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], vctrl=f"{vctrl:.5f}",
-            tag=index, half=corner.vdd / 2))
-    deck = OSCILLATOR_DECK.format(
-        preamble=preamble(corner), vdd=corner.vdd, vmid=points[0][1], clk_load=CLK_LOAD,
-        kick=kick, runs="".join(runs))
-    log = run(deck, "oscillator", corner.workdir)
-    values = measures(log, *[f"f_{index}" for index in range(len(points))])
-    return [values[f"f_{index}"] for index in range(len(points))]
+class LoopError(SimulationError):
+    pass
 
 
-def calibrate(corner, kick):
-    """Band by binary search at Vmid, then the two-point Kv and the pump code, as the sequencer does."""
-    middle, low_tap, high_tap = sequencer.preset_taps(corner.vdd)
-    at_middle = oscillator_frequencies(corner, [(band, middle) for band in range(sequencer.BANDS)], kick)
-    band = sequencer.band_search(lambda code: at_middle[code], F_TARGET)
-    f_low, f_high = oscillator_frequencies(corner, [(band, low_tap), (band, high_tap)], kick)
-    kv = sequencer.kv_two_point(f_low, f_high, low_tap, high_tap)
-    code = sequencer.pump_code(kv, N + F / 2**20)
-    vctrl_lock = middle + (F_TARGET - at_middle[band]) / kv
-    return band, kv, code, vctrl_lock
+def child_cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-# CLOSED LOOP
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
 
-LOOP_DECK = """\
-* closed loop, integer mode, N = {n}
+
+# WHOLE LOOP ON TRANSISTORS
+
+DECK = """\
+* whole loop on transistors, integer mode N = {n}
 {preamble}
 .include {std_cells}
-vsup vdd 0 {vdd}
+vsupply vdd 0 {vdd}
 vlogic vddl 0 {vdd}
 
-* REFERENCE from the clock tree, 100 ps edges through 200 ohm and its wire
-vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {ref_high} {t_ref})
-rref refsrc ref 200
-cref ref 0 20f
+* REFERENCE from the clock tree
+vref refsource 0 pulse(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {ref_high} {t_ref})
+rref refsource ref {ref_resistance}
+cref ref 0 {ref_wire}
 
-* PUMP ENABLE from the sequencer's register
-vensrc ensrc 0 pwl(0 0 {t_release} 0 {t_release_end} {vdd})
-xenbuf ensrc 0 0 vddl vddl en sky130_fd_sc_hd__buf_1
+* SEQUENCER OUTPUTS through kit buffers
+vregen regensource 0 {vdd}
+xregen regensource 0 0 vddl vddl regen sky130_fd_sc_hd__buf_1
+venable enablesource 0 pwl(0 0 {release_start} 0 {release_end} {vdd})
+xenable enablesource 0 0 vddl vddl en sky130_fd_sc_hd__buf_1
+vpreset presetsource 0 pwl(0 {preset} {release_start} {preset} {release_end} 0)
+xpreset presetsource 0 0 vddl vddl pre sky130_fd_sc_hd__buf_1
+{static}
 
-* STATIC CODES through the register outputs' resistance
-{static_codes}
-
-* RATIO FROM THE MODULATOR AND RATIO REGISTER, through kit buffers
+* RATIO from the modulator and ratio register, through kit buffers
 {cosim}
 {ratio_buffers}
 
-xpll ref en vddl p0 p1 p2 p3 b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 i6 clk fb phok vctrl vreg vdd 0 pll
+* LOOP
+xpll ref en regen pre s0 s1 p0 p1 p2 p3 b0 b1 b2 b3 i0 i1 i2 i3 i4 i5 i6 clk fb phok whi wlo vctrl vreg vdd 0 pll
 cload clk 0 {clk_load}
 
-.ic v(vctrl)={vctrl_preset} v(xpll.xlf.{lf_node})={vctrl_preset} v(xpll.xvco.{kick})=0
+.ic {initial}
 * reltol of 3e-3 cuts Newton iterations by a third; edge times still resolve to about 1 ps.
 .options method=trap reltol=3e-3
-.save v(ref) v(fb) v(clk) v(vctrl) v(en) i(vsup)
+.save v(ref) v(fb) v(clk) v(vctrl) v(vreg) v(en) i(vsupply)
 .control
 set num_threads=1
-tran 20p {t_stop} 0 20p
-wrdata {data} v(ref) v(fb) v(clk) v(vctrl) v(en) i(vsup)
+tran {step} {stop} 0 {step}
+wrdata {data} v(ref) v(fb) v(clk) v(vctrl) v(vreg) v(en) i(vsupply)
 quit
 .endc
 .end
 """
 
-SIGNALS = ["ref", "fb", "clk", "vctrl", "en", "isup"]
 
-
-def static_codes(corner, band, code):
-    lines = []
-    for bit in range(4):
-        level = corner.vdd if band >> bit & 1 else 0
-        lines.append(f"vb{bit} b{bit}src 0 {level}\nrb{bit} b{bit}src b{bit} 1k")
-    for bit in range(7):
-        level = corner.vdd if code >> bit & 1 else 0
-        lines.append(f"vi{bit} i{bit}src 0 {level}\nri{bit} i{bit}src i{bit} 1k")
+def static_sources(corner, band, code):
+    lines = [settling.static_bits("s", 0, 2, corner.vdd)]
+    lines.append(settling.static_bits("b", band, 4, corner.vdd))
+    lines.append(settling.static_bits("i", code, 7, corner.vdd))
     return "\n".join(lines)
 
 
-def ratio_buffers():
-    return "\n".join(
-        f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
+def whole_deck(corner, calibration, image, ref_delay, release, preset, initial, stop, data):
+    """The pll on transistors; PRESET holds VCTRL at Vmid through vmon until the release."""
+    release_start = release + settling.CLOCK_TO_OUTPUT
+    lines = cosim.deck_lines(image, ref="ref", fb="fb", en="en", p=[f"pd{bit}" for bit in range(4)], vdd=corner.vdd)
+    buffers = "\n".join(f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
+    return DECK.format(
+        n=N, preamble=preamble(corner, settling.TOP), std_cells=settling.STD_CELLS, vdd=corner.vdd,
+        ref_delay=settling.seconds(ref_delay), ref_edge=f"{settling.REF_EDGE:g}",
+        ref_high=settling.seconds(T_REF / 2 - settling.REF_EDGE), t_ref=settling.seconds(T_REF),
+        ref_resistance=settling.REF_RESISTANCE, ref_wire=f"{settling.REF_WIRE:g}",
+        release_start=settling.seconds(release_start), release_end=settling.seconds(release_start + 50e-12),
+        preset=corner.vdd if preset else 0, static=static_sources(corner, calibration.band, calibration.code),
+        cosim="\n".join(lines), ratio_buffers=buffers, clk_load=CLK_LOAD,
+        initial=" ".join(f"v({node})={value:.5f}" for node, value in initial.items()),
+        step=f"{STEP:g}", stop=settling.seconds(stop), data=data)
 
 
-def loop_deck(corner, vvp, band, code, vctrl_preset, ref_delay, t_release, t_stop, data, kick, lf_node):
-    return LOOP_DECK.format(
-        n=N, preamble=preamble(corner, ROOT / "circuits/pll.spice"), std_cells=STD_CELLS,
-        vdd=corner.vdd, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 100e-12:.4e}",
-        t_ref=f"{T_REF:.4e}", t_release=f"{t_release:.4e}", t_release_end=f"{t_release + 100e-12:.4e}",
-        static_codes=static_codes(corner, band, code),
-        cosim="\n".join(cosim.deck_lines(vvp, ref="ref", fb="fb", en="en", p=[f"pd{bit}" for bit in range(4)], vdd=corner.vdd)),
-        ratio_buffers=ratio_buffers(), clk_load=CLK_LOAD, vctrl_preset=f"{vctrl_preset:.5f}",
-        kick=kick, lf_node=lf_node, t_stop=f"{t_stop:.4e}", data=data)
+def simulate(corner, calibration, image, ref_delay, release, preset, initial, stop, name, timeout):
+    deck = whole_deck(corner, calibration, image, ref_delay, release, preset, initial, stop, f"{name}.txt")
+    run(deck, name, corner.workdir, timeout=timeout)
+    return read_wrdata(corner.workdir / f"{name}.txt", SIGNALS)
 
 
-def release_timing(corner, vvp, band, code, vctrl_preset, kick, lf_node):
-    """A short run with the pump off gives the FB edges; REF is then placed PHASE_ERROR ahead of one."""
-    t_stop = SETTLE_BEFORE_RELEASE + 30e-9
-    deck = loop_deck(corner, vvp, band, code, vctrl_preset, 0, 1.0, t_stop, "prerun.txt", kick, lf_node)
-    run(deck, "prerun", corner.workdir)
-    data = read_wrdata(corner.workdir / "prerun.txt", SIGNALS)
-    fb_edges = measure.edge_times(data["time"], data["fb"], corner.vdd / 2)
-    fb_edge = fb_edges[fb_edges > SETTLE_BEFORE_RELEASE][0]
-    ref_edge = fb_edge - PHASE_ERROR
-    return ref_edge % T_REF, ref_edge - 3e-9
+def place_reference(corner, calibration, image, preset, initial, offset, earliest, name):
+    """REF delay and release so that the first REF edge after release leads its FB edge by OFFSET.
+
+    A run with the detector off gives the FB edges. The release is the falling REF edge half a
+    period before, as in the settling run.
+    """
+    stop = earliest + offset + 2 * T_REF
+    data = simulate(corner, calibration, image, 0.0, 1.0, preset, initial, stop, name, timeout=1800)
+    half = corner.vdd / 2
+    ref = measure.edge_times(data["time"], data["ref"], half)
+    fb = measure.edge_times(data["time"], data["fb"], half)
+    lag = float(np.median(ref - np.arange(ref.size) * T_REF))
+    later = fb[fb > earliest + offset]
+    if later.size == 0:
+        raise LoopError(f"no FB edge after {earliest * 1e9:g} ns in the placement run {name}")
+    first = later[0] - offset
+    return (first - lag) % T_REF, first - lag - T_REF / 2
 
 
-def plot(data, release, lock_us, corner, path):
+def window_figures(data, ref, clk, vdd):
+    """Count, spur, power and VREG ripple over the last WINDOW_CYCLES REF cycles of a whole-loop run."""
+    stop = ref[-1]
+    counts = measure.edges_per_cycle(ref, clk[clk <= stop + T_REF / 4], WINDOW_CYCLES)
+    spur = measure.spur_dbc(clk[clk <= stop], reference=settling.F_REF, cycles=WINDOW_CYCLES)
+    supply = np.full_like(data["time"], vdd)
+    power = measure.supply_power_mw(data["time"], supply, data["isupply"], settling.F_REF, WINDOW_CYCLES, stop)
+    ripple = measure.tone_amplitude(data["time"], data["vreg"], settling.F_REF, WINDOW_CYCLES, stop)
+    return counts, spur, power, ripple
+
+
+def in_lock_run(corner, calibration, image, settled):
+    """Ten REF cycles of the whole loop from the settling run's final state, REF a little early."""
+    initial = {"vctrl": settled.vctrl, FILTER_NODE: settled.vctrl, "vreg": settled.vreg, KICK: 0.0}
+    offset = settled.lock.offset + IN_LOCK_ERROR if settled.lock else IN_LOCK_ERROR
+    ref_delay, release = place_reference(
+        corner, calibration, image, False, initial, offset, IN_LOCK_START, "transistor_prerun")
+    first = release + T_REF / 2
+    stop = first + IN_LOCK_CYCLES * T_REF + T_REF / 4
+    data = simulate(corner, calibration, image, ref_delay, release, False, initial, stop, "transistor", 1800)
+
+    half = corner.vdd / 2
+    ref = measure.edge_times(data["time"], data["ref"], half)
+    fb = measure.edge_times(data["time"], data["fb"], half)
+    clk = measure.edge_times(data["time"], data["clk"], half)
+    enable = measure.edge_times(data["time"], data["en"], half, minimum=1)
+    ref = ref[ref > enable[0]]
+    error = measure.first_offset(ref, fb, enable[0])
+    settled_offset = settled.lock.offset if settled.lock else 0.0
+    asked = error - settled_offset
+    correction = measure.step_across(data["time"], data["vctrl"], ref[0] - 0.3e-9, ref[1] - 0.3e-9)
+    counts, spur, power, ripple = window_figures(data, ref, clk, corner.vdd)
+    return {"error": error, "asked": asked, "correction": correction, "counts": counts, "spur": spur,
+            "power": power, "ripple": ripple}
+
+
+def full_run(corner, calibration, image, run_after=settling.RUN_AFTER_RELEASE):
+    """The whole loop from the sequencer's release to RUN_AFTER (s) later, on transistors."""
+    initial = {KICK: 0.0}
+    ref_delay, release = place_reference(
+        corner, calibration, image, True, initial, settling.PHASE_ERROR, settling.FIRST_REFERENCE, "full_prerun")
+    stop = release + run_after + T_REF / 2
+    data = simulate(corner, calibration, image, ref_delay, release, True, initial, stop, "full", 6 * 3600)
+    setup = settling.Setup(n=N, fraction=F, code=calibration.code, ref_delay=ref_delay, release=release, stop=stop)
+    return settling.evaluate(data, setup, corner.vdd), data
+
+
+# PLOT
+
+def plot(data, release, lock_us, corner, band, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot((data["time"] - release) * 1e6, data["vctrl"], linewidth=0.8)
-    axis.axvline(lock_us, color="gray", linestyle="--", linewidth=0.8)
+    if lock_us is not None:
+        axis.axvline(lock_us, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time from release (us)")
     axis.set_ylabel("VCTRL (V)")
-    axis.set_title(f"Closed loop on transistors (schematic), 900 MHz, {corner.name}")
+    axis.set_title(f"Settling run at {corner.name}, band {band}: pll_core schematic, fitted oscillator", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
 
+# BENCH
+
+def print_settling(result, label):
+    print(f"{label}:", flush=True)
+    report("start_error_mhz", (result.start_frequency - TARGET) / 1e6, 2)
+    report("first_offset_ns", result.first_offset * 1e9, 4)
+    if result.lock:
+        report("lock_us", result.lock.time_us)
+        report("static_offset_ps", result.lock.offset * 1e12, 1)
+    else:
+        print(f"no lock: {result.failure}", flush=True)
+    report("final_vctrl_v", result.vctrl)
+    report("final_vreg_v", result.vreg)
+
+
+def check_start(result):
+    if abs(result.first_offset - settling.PHASE_ERROR) > settling.PHASE_TOLERANCE:
+        return (f"first REF edge after release leads FB by {result.first_offset * 1e9:.4f} ns, "
+                f"{settling.PHASE_ERROR * 1e9:g} ns +/- {settling.PHASE_TOLERANCE * 1e12:g} ps expected")
+    return ""
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--full", action="store_true", help="the whole loop on transistors from release to lock")
+    arguments = parser.parse_args()
+    # The loop-full make target goes through this bench's entry, so it asks by environment.
+    full = arguments.full or os.environ.get("VIGLO_LOOP_RUN") == "full"
     corner = corner_from_env()
-    kick = "ring1"
-    lf_node = "zero"
-    band, kv, code, vctrl_lock = calibrate(corner, kick)
-    vctrl_preset = vctrl_lock + PRESET_OFFSET
-    vvp = cosim.build(corner.workdir, n=N, f=F)
+    failures = []
 
-    ref_delay, t_release = release_timing(corner, vvp, band, code, vctrl_preset, kick, lf_node)
-    t_stop = t_release + RUN_AFTER_RELEASE
-    run(loop_deck(corner, vvp, band, code, vctrl_preset, ref_delay, t_release, t_stop, "loop.txt", kick, lf_node),
-        "loop", corner.workdir, timeout=3000)
-    data = read_wrdata(corner.workdir / "loop.txt", SIGNALS)
+    # CALIBRATION on this corner's short oscillator runs
+    spent = child_cpu()
+    calibration = oscillator.calibrate(corner, TARGET, RATIO)
+    print(f"calibration (reg and vco on transistors, schematic, {corner.name}):", flush=True)
+    print(f"band = {calibration.band}", flush=True)
+    report("kv_ghz_per_v", calibration.kv / 1e9)
+    print(f"pump_code = {calibration.code}", flush=True)
+    report("predicted_vctrl_v", calibration.vctrl)
+    report("cpu_calibration_s", child_cpu() - spent, 0)
+    image = cosim.build(corner.workdir, n=N, f=F)
 
-    half = corner.vdd / 2
-    ref_edges = measure.edge_times(data["time"], data["ref"], half)
-    fb_edges = measure.edge_times(data["time"], data["fb"], half)
-    clk_edges = measure.edge_times(data["time"], data["clk"], half)
-    lock_us = measure.lock_time_us(ref_edges, fb_edges, t_release)
-    spur = measure.spur_dbc(clk_edges, reference=F_REF, cycles=40)
-    supply = np.full_like(data["time"], corner.vdd)
-    power = measure.supply_power_mw(data["time"], supply, data["isup"], reference=F_REF, cycles=20)
-    plot(data, t_release, lock_us, corner, corner.workdir / "lock_transient.png")
+    if full:
+        # A shorter run can show a lock that comes early, never rule one out.
+        run_after = float(os.environ.get("VIGLO_LOOP_AFTER_US", settling.RUN_AFTER_RELEASE * 1e6)) * 1e-6
+        spent = child_cpu()
+        result, data = full_run(corner, calibration, image, run_after)
+        print_settling(result, f"whole loop on transistors (schematic), {run_after * 1e6:g} us from release")
+        ref = measure.edge_times(data["time"], data["ref"], corner.vdd / 2)
+        clk = measure.edge_times(data["time"], data["clk"], corner.vdd / 2)
+        counts, spur, power, ripple = window_figures(data, ref, clk, corner.vdd)
+        print(f"clk_edges_per_ref = {int(counts.min())}" if counts.min() == counts.max()
+              else f"CLK edges per REF cycle: {list(counts)}", flush=True)
+        report("spur_dbc", spur, 2)
+        report("power_mw", power, 3)
+        report("vreg_ripple_mv", ripple * 1e3, 3)
+        report("cpu_full_s", child_cpu() - spent, 0)
+        plot(data, result.release, result.lock.time_us if result.lock else None, corner, calibration.band,
+             corner.workdir / "lock_transient_full.png")
+        failures.append(check_start(result))
+        if np.any(counts != N):
+            failures.append(f"CLK edges per REF cycle {list(counts)}, {N} expected")
+        if result.lock is None:
+            failures.append(f"no lock: {result.failure}")
+        failures = [failure for failure in failures if failure]
+        if failures:
+            raise LoopError("; ".join(failures))
+        return
 
-    print(f"band = {band}")
-    print(f"kv_ghz_per_v = {kv / 1e9:.4f}")
-    print(f"pump_code = {code}")
-    print(f"lock_us = {lock_us:.4f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
+    # SETTLING RUN
+    spent = child_cpu()
+    fit = settling.fit_oscillator(corner, calibration.band, N)
+    report("cpu_fit_s", child_cpu() - spent, 0)
+    spent = child_cpu()
+    settled = settling.settle(corner, fit, N, F, calibration.code, check=False)
+    print_settling(settled, f"settling run (pll_core on transistors, schematic, oscillator and divider "
+                            f"fitted at {corner.name})")
+    report("cpu_settling_s", child_cpu() - spent, 0)
+    plot(settled.data, settled.release, settled.lock.time_us if settled.lock else None, corner,
+         calibration.band, corner.workdir / "lock_transient.png")
+    failures.append(check_start(settled))
+
+    # WHOLE LOOP, TEN REF CYCLES
+    spent = child_cpu()
+    result = in_lock_run(corner, calibration, image, settled)
+    print("whole loop on transistors (schematic), ten REF cycles from the settling run's final VCTRL:", flush=True)
+    counts = result["counts"]
+    if counts.min() == counts.max():
+        print(f"clk_edges_per_ref = {int(counts[0])}", flush=True)
+    else:
+        print(f"CLK edges per REF cycle: {list(counts)}", flush=True)
+    report("phase_error_ps", result["asked"] * 1e12, 1)
+    report("correction_mv", result["correction"] * 1e3, 4)
+    right = np.sign(result["correction"]) == np.sign(result["asked"])
+    print(f"correction_sign = {1 if right else -1}", flush=True)
+    report("spur_dbc", result["spur"], 2)
+    report("power_mw", result["power"], 3)
+    report("vreg_ripple_mv", result["ripple"] * 1e3, 3)
+    report("cpu_transistor_s", child_cpu() - spent, 0)
+
+    if np.any(counts != N):
+        failures.append(f"CLK edges per REF cycle {list(counts)}, {N} expected")
+    if not right:
+        failures.append(f"VCTRL moved {result['correction'] * 1e3:.3f} mV for a phase error of "
+                        f"{result['asked'] * 1e12:.0f} ps (FB late is positive)")
+    if settled.lock is None:
+        failures.append(f"settling run: no lock: {settled.failure}")
+    failures = [failure for failure in failures if failure]
+    if failures:
+        raise LoopError("; ".join(failures))
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT))
     bench_main(main, "loop")
