@@ -185,12 +185,25 @@ def plot(data, release, lock_us, corner, band, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    time = (data["time"] - release) * 1e6
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot((data["time"] - release) * 1e6, data["vctrl"], linewidth=0.8)
+    axis.plot(time, data["vctrl"], linewidth=0.4, color="lightsteelblue", label="VCTRL")
+
+    # mean over each REF cycle, which hides the pump's ripple
+    cycle = np.floor((data["time"] - release) / T_REF).astype(int)
+    weight = np.gradient(data["time"])
+    whole = cycle >= 0
+    counts = np.bincount(cycle[whole], weights=weight[whole])
+    sums = np.bincount(cycle[whole], weights=(data["vctrl"] * weight)[whole])
+    kept = counts > 0
+    centres = (np.flatnonzero(kept) + 0.5) * T_REF * 1e6
+    axis.plot(centres, sums[kept] / counts[kept], linewidth=1.0, color="navy", label="mean over a REF cycle")
+
     if lock_us is not None:
-        axis.axvline(lock_us, color="gray", linestyle="--", linewidth=0.8)
+        axis.axvline(lock_us, color="gray", linestyle="--", linewidth=0.8, label=f"lock, {lock_us:.2f} us")
     axis.set_xlabel("time from release (us)")
     axis.set_ylabel("VCTRL (V)")
+    axis.legend(fontsize=7, loc="lower right")
     axis.set_title(f"Settling run at {corner.name}, band {band}: pll_core schematic, fitted oscillator", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
