@@ -89,3 +89,39 @@ def test_deck_lines_refuse_missing_nodes(tmp_path):
         cosim.deck_lines(image, "ref", "", "en", ["p0", "p1", "p2", "p3"])
     with pytest.raises(cosim.CosimError):
         cosim.deck_lines(tmp_path / "missing.vvp", "ref", "fb", "en", ["p0", "p1", "p2", "p3"])
+
+
+def test_loop_bench_wires_each_code_bit_to_its_own_port(tmp_path):
+    # N = 9 reads the same reversed, so the bench's own wiring is checked port by port
+    import importlib.util
+
+    from viglo import sequencer
+    from viglo.spice import Corner, ROOT
+
+    spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches/loop.py")
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    corner = Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    calibration = sequencer.Calibration(band=5, kv=1.5e9, code=41, f_middle=0.9e9, vctrl=1.16)
+    image = cosim.build(tmp_path, 10, 0)
+    deck = loop.whole_deck(corner, calibration, image, 1e-9, 40e-9, True, {}, 100e-9, "out.txt")
+
+    ports = next(line.split()[2:] for line in (ROOT / "circuits/pll.spice").read_text().splitlines()
+                 if line.lower().startswith(".subckt pll "))
+    nodes = next(line.split()[1:-1] for line in deck.splitlines() if line.startswith("xpll "))
+    assert len(nodes) == len(ports)
+    wiring = {port.upper(): node for port, node in zip(ports, nodes)}
+    for prefix, width in (("P", 4), ("B", 4), ("I", 7), ("S", 2)):
+        for bit in range(width):
+            assert wiring[f"{prefix}{bit}"] == f"{prefix.lower()}{bit}"
+
+    # the co-simulation's outputs reach P0 to P3 through one buffer each, in order
+    for bit in range(4):
+        assert f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_1" in deck
+    bridge = next(line for line in deck.splitlines() if line.startswith("acosim_out"))
+    assert "[pd3 pd2 pd1 pd0]" in bridge
+
+    # band 5 and code 41 on their bits, bit 0 first
+    levels = {line.split()[0]: line.split()[-1] for line in deck.splitlines() if line.startswith(("vb", "vi"))}
+    assert [levels[f"vb{bit}"] for bit in range(4)] == ["1.8", "0", "1.8", "0"]
+    assert [levels[f"vi{bit}"] for bit in range(7)] == ["1.8", "0", "0", "1.8", "0", "1.8", "0"]
