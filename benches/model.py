@@ -26,8 +26,8 @@ KICK_SPACING = 3              # ring periods between kicks
 STEPS_PER_CYCLE = 200
 STEP_START = (8, 838861)      # 880.000 MHz, 8 + 838861/2^20
 STEP_PHASE = 0.2e-9           # s, REF ahead of FB at release, small so the loop locks early
-LOCK_BEFORE_STEP = 4.5e-6     # s from release to the step
-AFTER_STEP = 3e-6             # s of run after the step
+LOCK_BEFORE_STEP = 3e-6       # s from release to the step
+AFTER_STEP = 2.5e-6           # s of run after the step
 
 
 class Operating:
@@ -461,7 +461,8 @@ def agreement(corner, calibration, loop):
     """The settling run stepped from 880 to 900 MHz, against the model's step with LOOP.
 
     Both VCTRL responses are averaged over each REF cycle and timed from the FB edge where the
-    divider first counts the new ratio.
+    divider first counts the new ratio. The modulator clears on the step and leaves its phase
+    behind, up to two oscillator cycles, so the model takes that phase step with the frequency step.
     """
     vdd = corner.vdd
     start_ratio = STEP_START[0] + STEP_START[1] / 2 ** 20
@@ -481,7 +482,9 @@ def agreement(corner, calibration, loop):
     ref = measure.edge_times(data["time"], data["ref"], half)
     fb = measure.edge_times(data["time"], data["fb"], half)
     after = fb[fb > step - 4 * settling.T_REF]
-    start = model.ratio_change(after, fit.frequency_at(float(np.interp(step, data["time"], data["vreg"]))), 9)
+    frequency = fit.frequency_at(float(np.interp(step, data["time"], data["vreg"])))
+    start = model.ratio_change(after, frequency, 9)
+    phase = model.abandoned_phase(fb, frequency, start, start_ratio)
     ref_start = ref[np.argmin(np.abs(ref - start))]
     before = (data["time"] > ref_start - 30 * settling.T_REF) & (data["time"] <= ref_start)
     if data["time"][before][0] - (ref_start - 30 * settling.T_REF) > settling.T_REF:
@@ -491,12 +494,13 @@ def agreement(corner, calibration, loop):
     circuit = model.step_times(ends, means, ref_start, initial=initial)
 
     # MODEL RESPONSE
-    time, vctrl = model.vctrl_step(loop, STEP, duration=AFTER_STEP)
+    time, vctrl = model.vctrl_step(loop, STEP, duration=AFTER_STEP, phase_cycles=phase)
     model_ends, model_means = model.cycle_average(time, vctrl, 0, settling.T_REF)
     predicted = model.step_times(model_ends, model_means, 0, initial=0)
 
     print(f"step from {start_ratio * F_REF / 1e6:.3f} to 900 MHz in band {calibration.band}, codes {start_code} "
           f"then {calibration.code}, VCTRL {initial:.4f} to {float(np.mean(means[-10:])):.4f} V")
+    print(f"phase left by the modulator {phase:.3f} cycles")
     print(f"rise 10-90%: model {predicted[0] * 1e9:.1f} ns, transistors {circuit[0] * 1e9:.1f} ns")
     print(f"settling 5%: model {predicted[1] * 1e9:.1f} ns, transistors {circuit[1] * 1e9:.1f} ns")
     print(f"step_error_pct = {model.step_error_pct(predicted, circuit):.3f}")

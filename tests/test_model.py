@@ -92,6 +92,32 @@ def test_vctrl_step_ends_at_step_over_kv():
     assert vctrl[-1] == pytest.approx(20e6 / KV, rel=1e-3)
 
 
+def test_vctrl_phase_step_adds_and_settles_back():
+    loop = third_order()
+    time, plain = model.vctrl_step(loop, 20e6, duration=10e-6)
+    _, both = model.vctrl_step(loop, 20e6, duration=10e-6, phase_cycles=1.0)
+    _, phase = model.vctrl_step(loop, 0.0, duration=10e-6, phase_cycles=1.0)
+    assert both == pytest.approx(plain + phase, abs=1e-9)
+    assert phase[-1] == pytest.approx(0, abs=1e-5)
+    # a late FB pushes VCTRL up first, as a step up in frequency does
+    assert phase[time.size // 50] > 0
+
+
+def test_abandoned_phase_of_a_known_sequence():
+    frequency = 880e6
+    counts = np.array([9, 8] * 100 + [10])
+    edges = np.cumsum(np.concatenate(([0], counts / frequency))) + 1e-6
+    # the last 128 periods are 8, 9, ..., 8 (64 eights, 63 nines) and 10; about 8.5 their phase
+    # runs -0.5, 0, ..., -0.5 and ends at 1.0, a mean of -31/128
+    expected = 1.0 + 31 / 128
+    assert model.abandoned_phase(edges, frequency * 1.01, edges[-1], 8.5) == pytest.approx(expected, abs=1e-9)
+    assert model.abandoned_phase(edges, frequency, edges[-2], 8.5) == pytest.approx(-0.5 + 32 / 128, abs=1e-9)
+    with pytest.raises(ValueError):
+        model.abandoned_phase(edges, frequency, edges[-1] + 1e-9, 8.5)
+    with pytest.raises(ValueError):
+        model.abandoned_phase(edges[:50], frequency, edges[49], 8.5)
+
+
 def test_cycle_average_removes_ripple():
     time = np.linspace(0, 100e-9, 10001)
     value = 0.5 + 0.1 * np.sin(2 * np.pi * 1e8 * time) + 1e6 * time

@@ -186,16 +186,18 @@ def settling_time(loop, step_hz, tolerance_deg=5.0, duration=10e-6):
     return float(time[last + 1])
 
 
-def vctrl_step(loop, step_hz, duration=6e-6):
-    """Change of VCTRL (V) after a step of STEP_HZ in the output frequency target.
+def vctrl_step(loop, step_hz, duration=6e-6, phase_cycles=0.0):
+    """Change of VCTRL (V) after a step of STEP_HZ in the output frequency target, together with a
+    step of PHASE_CYCLES oscillator cycles in the target phase.
 
-    The output frequency follows G, so VCTRL = (step / Kv) G / H_reg applied to a unit step, where
-    G / H_reg = L' / (1 + L' H_reg) with L' the open loop less the regulator.
+    The output frequency follows G, so VCTRL = G / H_reg / Kv times the target frequency
+    step / s + phase_cycles, where G / H_reg = L' / (1 + L' H_reg) with L' the open loop less
+    the regulator.
     """
     time = _time_grid(loop, duration)
     forward = open_loop(loop) / regulator(loop)
-    system = control.feedback(forward, regulator(loop)) * (step_hz / loop.kv)
-    return time, _step(system, time)
+    target = control.tf([phase_cycles / loop.kv, step_hz / loop.kv], [1])
+    return time, _step(control.feedback(forward, regulator(loop)) * target, time)
 
 
 def cycle_average(time, value, start, period):
@@ -280,6 +282,28 @@ def ratio_change(feedback_edges, frequency, ratio):
     if other[-1] >= counts.size - 3:
         raise ValueError(f"FB periods still differ from {ratio} cycles at the end of the data")
     return float(edges[other[-1] + 1])
+
+
+def abandoned_phase(feedback_edges, frequency, start, ratio, periods=128):
+    """Phase (oscillator cycles) that a modulator leaves behind when it stops at START.
+
+    The divider's counts over the last PERIODS FB periods before START, less RATIO, accumulate
+    to the modulator's phase. Its value at START, less its mean over those periods, is the phase
+    step that the loop sees when the ratio becomes an integer and the modulator clears. A
+    positive value means FB arrives late, as after a step up in frequency.
+    """
+    edges = np.asarray(feedback_edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("FB edges must be finite and increasing")
+    if not (frequency > 0 and ratio > 0 and periods >= 8):
+        raise ValueError("frequency and ratio must be positive, with eight periods or more")
+    last = np.flatnonzero(np.isclose(edges, start, rtol=0, atol=1e-12))
+    if last.size != 1 or last[0] < periods:
+        raise ValueError(f"START must be one of the FB edges with {periods} periods before it")
+    window = edges[last[0] - periods:last[0] + 1]
+    counts = np.rint(np.diff(window) * frequency)
+    phase = np.cumsum(counts - ratio)
+    return float(phase[-1] - np.mean(phase))
 
 
 def step_error_pct(model_times, circuit_times):
