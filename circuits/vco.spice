@@ -103,4 +103,8 @@ XCOUPLEDUMMY3 RING3 DUMMYIN3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, nine ti
 XBIASDUMMY3 DUMMYIN3 DUMMY3 VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 110 kohm, holds the trip point
 XFIRSTPDUMMY3 DUMMY3 DUMMYIN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580 ; 4 fF gate load on the ring
 XFIRSTNDUMMY3 DUMMY3 DUMMYIN3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580 ; low threshold, gain at the trip point
+CDUMMYIN2 DUMMYIN2 VSS 2f ; wire
+CDUMMY2 DUMMY2 VSS 2f ; wire
+CDUMMYIN3 DUMMYIN3 VSS 2f ; wire
+CDUMMY3 DUMMY3 VSS 2f ; wire
 .ends vco

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from viglo.measure import edge_times
 from viglo import sequencer
+from viglo.measure import edge_times
 from viglo.spice import SimulationError, preamble, read_wrdata, run
 
 SETTLE = 12e-9               # s, regulator, buffer bias and off bank plates after the kick
@@ -15,6 +15,7 @@ FASTEST = 3.0e9
 STEPS_PER_CYCLE = 50
 SPREAD = 1.5                 # bounds of an estimated point, either way
 KV_GUESS = 2.0               # Kv/f0 per volt, for estimates away from a measured VCTRL
+MIDDLE_BOUNDS = [(0.4e9, 3.0e9), (0.2e9, 1.5e9)]  # Hz, bands 0 and 15 at Vmid, every corner
 CLK_LOAD = 200e-15           # F, the tile's clock load
 DIVIDER_LOAD = 20e-15        # F, divider clock input and its 50 um wire
 WIRE_RESISTANCE = 0.4        # ohm, 80 um of 10 um wide met3 from regulator to ring
@@ -32,7 +33,7 @@ class Point:
 
 CIRCUIT = """\
 * SUPPLY AND ENABLE
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {supply}
 renable vdd en 10k
 
 * CONTROL VOLTAGE through the filter's impedance
@@ -97,10 +98,23 @@ def deck(corner, points, name, bounds=None):
     """
     if not points:
         raise ValueError("no oscillator point to run")
+    runs = []
+    for (band, vctrl), (slowest, fastest) in zip(points, _bounds(points, bounds)):
+        runs.append((band, vctrl, 1 / (STEPS_PER_CYCLE * fastest), SETTLE + (MIN_PERIODS + 2) / slowest))
+    return transient_deck(corner, runs, name)
+
+
+def transient_deck(corner, runs, name, supply=None):
+    """A deck of transients, one for each (band, vctrl, step, stop) in RUNS, writing NAME_K.txt.
+
+    SUPPLY replaces the constant VDD source's value, for a ripple (an ngspice source specification).
+    """
+    if not runs:
+        raise ValueError("no oscillator point to run")
     body = []
-    for index, ((band, vctrl), (slowest, fastest)) in enumerate(zip(points, _bounds(points, bounds))):
-        stop = SETTLE + (MIN_PERIODS + 2) / slowest
-        step = 1 / (STEPS_PER_CYCLE * fastest)
+    for index, (band, vctrl, step, stop) in enumerate(runs):
+        if not 0 < step < stop:
+            raise ValueError(f"step {step} s and stop {stop} s are out of order")
         # reset restores the netlist values, so it has to come before the alters.
         body.append("reset")
         body += [f"alter vbit{bit} dc={level}" for bit, level in enumerate(_bit_levels(band, corner.vdd))]
@@ -109,8 +123,8 @@ def deck(corner, points, name, bounds=None):
         body.append(f"wrdata {name}_{index}.txt v(clk) v(vreg) v(vring)")
         body.append("destroy all")
     circuit = CIRCUIT.format(
-        vdd=corner.vdd, vctrl=float(points[0][1]), band_sources=_band_sources(), wire=WIRE_RESISTANCE,
-        clk_load=CLK_LOAD, divider_load=DIVIDER_LOAD)
+        supply=supply or corner.vdd, vctrl=float(runs[0][1]), band_sources=_band_sources(),
+        wire=WIRE_RESISTANCE, clk_load=CLK_LOAD, divider_load=DIVIDER_LOAD)
     return (
         "* oscillator points on the regulator and ring\n"
         + preamble(corner)
@@ -221,7 +235,7 @@ class Estimator:
 def calibrate(corner, target, ratio, drift=sequencer.DRIFT):
     """Band, Kv, pump code and lock point by the sequencer's rule, on this corner's short runs."""
     middle = sequencer.preset_taps(corner.vdd)[0]
-    estimate = Estimator(corner, [middle], "calibration_ends")
+    estimate = Estimator(corner, [middle], "calibration_ends", MIDDLE_BOUNDS)
     runs = iter(("calibration_middle", "calibration_taps"))
 
     def frequency_at(points):
