@@ -28,6 +28,7 @@ STEP_START = (8, 838861)      # 880.000 MHz, 8 + 838861/2^20
 STEP_PHASE = 0.2e-9           # s, REF ahead of FB at release, small so the loop locks early
 LOCK_BEFORE_STEP = 3e-6       # s from release to the step
 AFTER_STEP = 2.5e-6           # s of run after the step
+STEP_RUN_MAX_STEP = 100e-12   # s, analog step limit of the step run
 
 
 class Operating:
@@ -468,6 +469,11 @@ def agreement(corner, calibration, loop):
     start_ratio = STEP_START[0] + STEP_START[1] / 2 ** 20
     start_code = sequencer.pump_code(calibration.kv, start_ratio, vdd)
     fit = settling.fit_oscillator(corner, calibration.band, ratio=9, name="agreement_fit")
+
+    # The fractional start needs the modulator in d_cosim, which cannot take back an oscillator
+    # edge when ngspice rejects a time step. At the settling run's 1 ns limit the step run fails on
+    # time reversals, and at 100 ps it runs clean, so these runs take the finer limit.
+    settling.MAX_STEP = STEP_RUN_MAX_STEP
     setup = settling.place_reference(
         corner, fit, settling.Setup(n=STEP_START[0], fraction=STEP_START[1], code=start_code),
         STEP_PHASE, "agreement_prerun")
