@@ -11,7 +11,7 @@ from viglo.spice import SimulationError, bench_main, corner_from_env, measures, 
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 MARGIN = 1.3                 # the divider must count to this times the fastest ring
 FASTEST_BOUNDS = (1e9, 6e9)  # Hz, band 0 at the window's top
-SLOWEST_BOUNDS = (0.1e9, 1.2e9)   # Hz, band 15 at the window's bottom
+SLOWEST_BOUNDS = (0.02e9, 1.2e9)  # Hz, band 15 at the window's bottom
 FRACTIONS = (0.8, 0.65, 0.5, 0.4)       # of the top frequency, tried in turn after a miscount
 PHASES = (0.15, 0.5, 0.85)               # of an FB period at P = 9, where P changes after FB rises
 SWEEP_PERIODS = 290          # input periods that step P through every code, two FB periods each

@@ -74,11 +74,16 @@ Xhigh_enable_p high_on high_off VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.
 Xhigh_enable_n high_on high_off VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic inverter
 
 * PRESET SWITCHES
-Xmiddle_pass_p VCTRL middle_off middle_tap VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, its gate drive is only 1.0 V at the low tap
+* Each PMOS sits in its own well tied to its tap, which spares it 0.7 V of body
+* bias. At ss -40 C and 1.71 V the low tap at 1.0 V is only just above |Vtp|,
+* and with the well at VDD that switch barely conducted. In the window VCTRL
+* stays within 0.5 V of every tap, so the well diodes stay off, and a larger
+* excursion only discharges VCTRL into the ladder.
+Xmiddle_pass_p VCTRL middle_off middle_tap middle_tap sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; well on the tap, no body effect
 Xmiddle_pass_n VCTRL middle_on middle_tap VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; helps below 1.1 V
-Xlow_pass_p VCTRL low_off low_tap VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, its gate drive is only 1.0 V at the low tap
+Xlow_pass_p VCTRL low_off low_tap low_tap sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; well on the tap, no body effect
 Xlow_pass_n VCTRL low_on low_tap VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; helps below 1.1 V
-Xhigh_pass_p VCTRL high_off high_tap VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, its gate drive is only 1.0 V at the low tap
+Xhigh_pass_p VCTRL high_off high_tap high_tap sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; well on the tap, no body effect
 Xhigh_pass_n VCTRL high_on high_tap VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; helps below 1.1 V
 
 * LIMIT LADDER
