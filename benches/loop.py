@@ -181,7 +181,7 @@ def full_run(corner, calibration, image, run_after=settling.RUN_AFTER_RELEASE):
 
 # PLOT
 
-def plot(data, release, lock_us, corner, band, path):
+def plot(data, release, lock_us, title, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -204,7 +204,7 @@ def plot(data, release, lock_us, corner, band, path):
     axis.set_xlabel("time from release (us)")
     axis.set_ylabel("VCTRL (V)")
     axis.legend(fontsize=7, loc="lower right")
-    axis.set_title(f"Settling run at {corner.name}, band {band}: pll_core schematic, fitted oscillator", fontsize=9)
+    axis.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -266,7 +266,8 @@ def main():
         report("power_mw", power, 3)
         report("vreg_ripple_mv", ripple * 1e3, 3)
         report("cpu_full_s", child_cpu() - spent, 0)
-        plot(data, result.release, result.lock.time_us if result.lock else None, corner, calibration.band,
+        plot(data, result.release, result.lock.time_us if result.lock else None,
+             f"Whole loop on transistors at {corner.name}, band {calibration.band}: schematic",
              corner.workdir / "lock_transient_full.png")
         failures.append(check_start(result))
         if np.any(counts != N):
@@ -287,8 +288,9 @@ def main():
     print_settling(settled, f"settling run (pll_core on transistors, schematic, oscillator and divider "
                             f"fitted at {corner.name})")
     report("cpu_settling_s", child_cpu() - spent, 0)
-    plot(settled.data, settled.release, settled.lock.time_us if settled.lock else None, corner,
-         calibration.band, corner.workdir / "lock_transient.png")
+    plot(settled.data, settled.release, settled.lock.time_us if settled.lock else None,
+         f"Settling run at {corner.name}, band {calibration.band}: pll_core schematic, fitted oscillator",
+         corner.workdir / "lock_transient.png")
     failures.append(check_start(settled))
 
     # WHOLE LOOP, TEN REF CYCLES
