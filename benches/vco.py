@@ -15,7 +15,7 @@ ENDS = ("low", "middle", "high")
 SPREAD = 1.35                # bounds about each estimate, either way
 
 # Bounds (Hz) of bands 0 and 15 at the window's low and high ends, for the first estimate.
-EXTREMES = [(0.3e9, 2.0e9), (0.12e9, 1.2e9), (0.5e9, 3.2e9), (0.25e9, 2.0e9)]
+EXTREMES = [(0.15e9, 2.0e9), (0.05e9, 1.2e9), (0.5e9, 3.2e9), (0.25e9, 2.0e9)]
 
 
 def window_points(corner):
