@@ -117,7 +117,8 @@ def place_reference(corner, calibration, image, preset, initial, offset, earlies
     """REF delay and release so that the first REF edge after release leads its FB edge by OFFSET.
 
     A run with the detector off gives the FB edges. The release is the falling REF edge half a
-    period before, as in the settling run.
+    period before, as in the settling run, and a second short run with the release corrects the
+    placement for what the release itself does to that FB edge.
     """
     stop = earliest + offset + 2 * T_REF
     data = simulate(corner, calibration, image, 0.0, 1.0, preset, initial, stop, name, timeout=1800)
@@ -129,7 +130,16 @@ def place_reference(corner, calibration, image, preset, initial, offset, earlies
     if later.size == 0:
         raise LoopError(f"no FB edge after {earliest * 1e9:g} ns in the placement run {name}")
     first = later[0] - offset
-    return (first - lag) % T_REF, first - lag - T_REF / 2
+    ref_delay, release = (first - lag) % T_REF, first - lag - T_REF / 2
+
+    # correction for the release itself
+    data = simulate(corner, calibration, image, ref_delay, release, preset, initial, first + offset + 1e-9,
+                    f"{name}_release", timeout=1800)
+    ref = measure.edge_times(data["time"], data["ref"], half)
+    fb = measure.edge_times(data["time"], data["fb"], half)
+    enable = measure.edge_times(data["time"], data["en"], half, minimum=1)
+    shift = measure.first_offset(ref, fb, enable[0]) - offset
+    return (ref_delay + shift) % T_REF, release + shift
 
 
 def window_figures(data, ref, clk, vdd):

@@ -360,7 +360,9 @@ def place_reference(corner, fit, setup, phase_error=PHASE_ERROR, name="settling_
 
     A short run without release gives the FB edges, which before release depend on the oscillator
     alone. REF is then moved so that one of its rising edges after FIRST_REFERENCE falls
-    PHASE_ERROR ahead of an FB edge. The run itself measures the offset again.
+    PHASE_ERROR ahead of an FB edge. The preset switch injects charge when it opens, which moves
+    that FB edge by tens of picoseconds, so a second short run with the release corrects the
+    placement by what it measures. The run itself measures the offset again.
     """
     probe = Setup(**{**setup.__dict__, "release": 1.0, "step": None, "stop": FIRST_REFERENCE + 3 * T_REF})
     data = simulate(corner, fit, probe, name)
@@ -378,7 +380,16 @@ def place_reference(corner, fit, setup, phase_error=PHASE_ERROR, name="settling_
     # FB edge between the two would reach the detector first, and the loop would start from a DN
     # pulse of about 8 ns rather than from the 2 ns error.
     release = first - lag - T_REF / 2
-    return Setup(**{**setup.__dict__, "ref_delay": ref_delay, "release": release})
+    placed = Setup(**{**setup.__dict__, "ref_delay": ref_delay, "release": release})
+
+    # correction for the release itself
+    probe = Setup(**{**placed.__dict__, "step": None, "stop": first + phase_error + 1e-9})
+    data = simulate(corner, fit, probe, f"{name}_release")
+    ref = measure.edge_times(data["time"], data["ref"], half)
+    fb = measure.edge_times(data["time"], data["fb"], half)
+    enable = measure.edge_times(data["time"], data["en"], half, minimum=1)
+    shift = measure.first_offset(ref, fb, enable[0]) - phase_error
+    return Setup(**{**placed.__dict__, "ref_delay": (ref_delay + shift) % T_REF, "release": release + shift})
 
 
 @dataclass(frozen=True)
