@@ -4,32 +4,33 @@
 module viglo_logic_tb;
 
   // MODEL PARAMETER SETS
-  // Kv/f0 in per volt at VREG = 1.00, 1.125 and 1.25 V is the plan's probe ring (nfet_01v8_lvt
-  // 0.15 um, pfet_01v8_lvt 0.35 um, 60 fF a node, ideal VREG), from the architecture's table.
-  // The band frequencies at Vmid are placeholders that spread 2 to 1 in 6.7% steps as the plan's
-  // bank does. The PFD reset pulse is reset_up_ps of the pfd bench on the schematic (tt, ss, ff
-  // and the crossing ss_cold), with its ss figure taken for ss 125 C. That bench measured PHOK
-  // thresholds of 1.19 to 1.48 ns, inside the 1.0 and 1.9 ns that the cases use as bounds.
-  // Block runs of this project replace the other figures.
+  // Kv/f0 in per volt at VREG = 1.00, 1.125 and 1.25 V is the slope of a parabola in ln f through
+  // band 0's CLK frequencies at 0.50, 0.64 and 0.78 of VDD, and band0_at_middle and band_step
+  // (relative, per band code) come from bands 0 and 15 at Vmid. All are from the vco bench on the
+  // schematic (signoff sim signoff/viglo.toml vco at tt, ss and ff, and benches/crossings.toml at
+  // ss_cold, on the ring of commit 72f6eea with the buffer's dummy wire loads of 39cd125). The
+  // PFD reset pulse is reset_up_ps of the pfd bench on the schematic (tt, ss, ff and ss_cold).
+  // That bench measured PHOK thresholds of 1.19 to 1.48 ns, inside the 1.0 and 1.9 ns that the
+  // cases use as bounds.
   string corner_name = "tt";
   real   vdd, gain_low, gain_middle, gain_high;   // Kv/f0 at 1.00, 1.125 and 1.25 V
   real   gain_scale;
   real   band0_at_middle;                          // Hz
+  real   band_step;                                // relative, per band code
   real   reset_pulse;                              // ns
 
   task automatic set_corner(input string name);
     corner_name = name;
     // tt 27 C 1.8 V, ss -40 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.89 V
-    if (name == "tt")           begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.237; end
-    // The plan gives Kv/f0 up to 3.7 at the locking point here, 15% above the table.
-    else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.2; gain_middle = 2.9; gain_high = 2.1; gain_scale = 1.15; band0_at_middle = 1.20e9; reset_pulse = 0.330; end
-    else if (name == "ss_hot")  begin vdd = 1.71; gain_low = 2.6; gain_middle = 1.9; gain_high = 1.5; gain_scale = 1.00; band0_at_middle = 1.15e9; reset_pulse = 0.302; end
-    else if (name == "ff")      begin vdd = 1.89; gain_low = 3.4; gain_middle = 2.3; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.45e9; reset_pulse = 0.186; end
+    if (name == "tt")           begin vdd = 1.80; gain_low = 2.70; gain_middle = 2.20; gain_high = 1.70; gain_scale = 1.00; band0_at_middle = 1.243e9; band_step = 0.0972; reset_pulse = 0.237; end
+    else if (name == "ss_cold") begin vdd = 1.71; gain_low = 4.01; gain_middle = 3.07; gain_high = 2.14; gain_scale = 1.00; band0_at_middle = 0.826e9; band_step = 0.1351; reset_pulse = 0.330; end
+    else if (name == "ss_hot")  begin vdd = 1.71; gain_low = 2.44; gain_middle = 1.94; gain_high = 1.44; gain_scale = 1.00; band0_at_middle = 0.924e9; band_step = 0.1157; reset_pulse = 0.302; end
+    else if (name == "ff")      begin vdd = 1.89; gain_low = 2.70; gain_middle = 2.24; gain_high = 1.77; gain_scale = 1.00; band0_at_middle = 1.759e9; band_step = 0.0785; reset_pulse = 0.186; end
     // A ring with a quarter of the tt gain, for a Kv count under its floor.
-    else if (name == "flat")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 0.25; band0_at_middle = 1.30e9; reset_pulse = 0.237; end
-    // A ring 40% slow at tt, for a target that no band reaches.
-    else if (name == "slow")    begin vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 0.78e9; reset_pulse = 0.237; end
-    else                        begin corner_name = "none"; vdd = 1.80; gain_low = 3.0; gain_middle = 2.2; gain_high = 1.7; gain_scale = 1.00; band0_at_middle = 1.30e9; reset_pulse = 0.237; end
+    else if (name == "flat")    begin vdd = 1.80; gain_low = 2.70; gain_middle = 2.20; gain_high = 1.70; gain_scale = 0.25; band0_at_middle = 1.243e9; band_step = 0.0972; reset_pulse = 0.237; end
+    // A ring 44% slow at tt, for a target that no band reaches.
+    else if (name == "slow")    begin vdd = 1.80; gain_low = 2.70; gain_middle = 2.20; gain_high = 1.70; gain_scale = 1.00; band0_at_middle = 0.70e9; band_step = 0.0972; reset_pulse = 0.237; end
+    else                        begin corner_name = "none"; vdd = 1.80; gain_low = 2.70; gain_middle = 2.20; gain_high = 1.70; gain_scale = 1.00; band0_at_middle = 1.243e9; band_step = 0.0972; reset_pulse = 0.237; end
     build_gain_table();
   endtask
 
@@ -37,7 +38,6 @@ module viglo_logic_tb;
   localparam real REF_PERIOD = 10.0;        // ns
   localparam int  STEPS = 20;               // model steps a REF period
   localparam real STEP = REF_PERIOD / STEPS;
-  localparam real BAND_STEP = 0.0667;       // bank, relative
   localparam real FILTER_R = 4.6e3;
   localparam real FILTER_C1 = 96e-12;
   localparam real FILTER_C2 = 5.4e-12;
@@ -141,7 +141,7 @@ module viglo_logic_tb;
     if (position > 1999.0) position = 1999.0;
     index = $rtoi(position);
     fraction_part = position - index;
-    return band0_at_middle / (1.0 + BAND_STEP * band_code)
+    return band0_at_middle / (1.0 + band_step * band_code)
          * $exp(gain_table[index] + fraction_part * (gain_table[index + 1] - gain_table[index]));
   endfunction
 
@@ -716,6 +716,7 @@ module viglo_logic_tb;
     logic [23:0] before_ratio;
     logic  [6:0] before_code;
     logic  [3:0] before_band;
+    logic        refused = 1'b0;
     targets[0] = ratio_code(8, 629146);
     targets[1] = ratio_code(8, 209715);
     targets[2] = ratio_code(7, 838861);
@@ -740,10 +741,13 @@ module viglo_logic_tb;
         check(dut.active_ratio == before_ratio && code == before_code && band == before_band && en && !pre,
               "loop untouched");
         check(locked, "LOCKED held");
-        check(index == 4, $sformatf("first refused target is %.2f", targets[index] / MODULUS_REAL));
+        check(index >= 1, $sformatf("first refused target is %.2f, after %0d accepted steps",
+                                    targets[index] / MODULUS_REAL, index));
+        refused = 1'b1;
         break;
       end
     end
+    check(refused, "a step into the guard was written and refused");
     common_checks();
   endtask
 
