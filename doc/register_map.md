@@ -105,7 +105,7 @@ A full start takes about 4450 REF cycles (44.5 us) to the release.
 
 ## Verification
 
-The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): Kv/f0 from the architecture's probe-ring table, placeholder band frequencies, the PFD reset pulse from the pfd bench (schematic), and the filter and pump of the plan. The oscillator figures are not block runs of this project yet. The PHOK threshold is set by each case at the bounds of 1.0 ns (fractional lock) and 1.9 ns (static error), outside the 1.19 to 1.48 ns that the pfd bench measured on the schematic. The run of the present RTL (`signoff sim signoff/viglo.toml logic --corner tt`) gave 22 cases, 0 failed checks and 0 unknown output bits after reset, in 1.3 to 1.7 CPU minutes.
+The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss (125 C), ff and the crossing ss -40 C at 1.71 V, the PFD reset pulse from the pfd bench (schematic), and the filter and pump of the plan. The PHOK threshold is set by each case at the bounds of 1.0 ns (fractional lock) and 1.9 ns (static error), outside the 1.19 to 1.48 ns that the pfd bench measured on the schematic. The run of the present RTL with these parameter sets (`signoff sim signoff/viglo.toml logic --corner tt`) gave 22 cases, 0 failed checks and 0 unknown output bits after reset.
 
 | Case | Review item | What it asserts |
 |---|---|---|
@@ -115,9 +115,9 @@ The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv
 | static_error | R5, D8 | 2 ns static error at a 1.9 ns PHOK threshold never sets LOCKED while the frequency is exact |
 | fractional_700_tt, _ss_cold, _ss_hot, _ff | D8, P6 | fractional lock at 701.25 MHz with a 1.0 ns PHOK threshold sets and holds LOCKED |
 | steps, steps_700 | R1, R3 | 900 to 860 to 880 MHz and 740 to 700 MHz in the loop, code reloaded on the ratio's edge, p static around FB |
-| guard | R4 | steps of 40 MHz from 900 MHz down to 740 MHz are taken and the next one, into the guard, is refused |
+| guard | R4 | steps of 40 MHz down from 900 MHz are taken while the predicted VCTRL stays in the accepted range (to 780 MHz at tt), and the next one, into the guard, is refused |
 | kv_settling | R6 | at ss 125 C, VCTRL within 2 mV of its tap at every Kv count and the code within 1 of the model's |
-| code_floor | P4 | at ss -40 C and 1.71 V with Kv/f0 of 3.7 at Vmid, code 21 (floor 16) and lock |
+| code_floor | P4 | at ss -40 C and 1.71 V (Kv/f0 of 3.07 at 1.125 V), code 25 (floor 16) and lock |
 | fractional_to_integer | R8 | 860 to 900 MHz clears the MASH and y stays 0 |
 | window_restart | D9 | a ring 35% slow drives VCTRL past 0.78 VDD, WHI opens the loop, the search picks a faster band and the loop locks again |
 | out_of_band | D10 | a 1 GHz target on a ring 40% slow ends in CAL_FAIL with the preset held |
