@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it and who were given only the
-requirements and the plan. A second review of the plan and the specification followed. Each
-finding below has a failing case that was worked by hand from the plan's own numbers. The table
-keeps the fix and the test or run that covers it. A test that is not built yet is named here and
+requirements and the plan. A second review of the plan and the specification followed, then a
+review of the first transistor loop, which ran its benches and probes, and a review of the revised
+plan. Each finding below has a failing case. The table keeps the fix and the test or run that
+covers it, with figures from the schematic runs named there. A test that is not built yet is named here and
 stands in the pending list of the sign-off configuration.
 
 First review
@@ -28,45 +29,44 @@ First review
        wander 9 ns. In-loop steps of 40 MHz at most. Codes 0 to 3 divide by 4, and the divider
        latches P statically.
      - Ratio register testbench (tests/test_ratio.py), built. Divider bench with P changed at
-       swept offsets from FB, built as a design bench. Logic bench cases 900 to 860 MHz and 740 to
-       700 MHz: not built yet (pending ``logic``).
+       swept offsets from FB, built as a design bench. Logic bench cases ``steps`` (900 to 860 to
+       880 MHz) and ``steps_700`` (740 to 700 MHz) assert P static around every FB edge, passing.
    * - R2
      - The supply-ripple budget held only at 0.9 GHz and 1 GHz/V. At 0.7 GHz and 1.5 GHz/V, 20 mV
        at 20 MHz gives 39 ps against 25 ps.
      - serious
      - Kv bounded to 1.2 GHz/V by the band design. VREG ripple under 0.56 mV at 20 MHz.
-     - ``vco_supply`` at the slow corner on the band with the largest Kv/f0: not built yet
-       (pending). The regulator bench prints its supply rejection at 20 MHz. The present ring
-       does not hold the Kv bound (2 to 5 GHz/V on the vco bench, schematic), so this case is open.
+     - ``vco_supply`` at ss, band and VCTRL at the low end of the accepted range: 22.6 ps
+       peak-to-peak (schematic), met. The plan's bound moved to Kv/f0, see D1.
    * - R3
      - A step inside a band kept the pump code trimmed at calibration, so bandwidth moved from
        1.89 to 3.26 MHz across the band.
      - serious
      - Every change of N + F reloads the pump code from the stored Kv count at the same REF edge.
-     - Logic bench step case and model bench bandwidth at both ends of the accepted range: not built
-       yet (pending ``logic``, ``model``).
+     - Logic bench cases ``steps`` and ``steps_700`` check the code on the ratio's edge; the model
+       bench gives 2.42 to 2.58 MHz at both ends of the accepted range for N = 7 to 10 at tt, ss
+       and ff. Met.
    * - R4
      - A target accepted 0.1 V inside the window used up the whole temperature headroom, so WHI
        flagged loss of lock during drift.
      - serious
      - Accept a step in the loop only with 0.1 V plus the corner's measured drift inside the window.
-     - ``vco_temp`` at the ends of the accepted range, and a logic bench case refusing a target in
-       the guard: not built yet (pending).
+     - ``vco_temp`` at the ends of the accepted range: at least 107.8 mV of headroom over every
+       process, temperature and supply corner (schematic). Logic case ``guard``. Met.
    * - R5
      - Lock needed four 256-cycle counts (10.2 us) and a count cannot see a 2 ns phase error.
      - serious
      - The detector gives PHOK; lock after 64 REF cycles with no pulse over 3.5 ns.
-     - The detector's bench prints PHOK for 2 ns and 5 ns errors. The lock detector and its logic
-       bench case are not built yet (pending ``logic``). Note that a static 2 ns error keeps PHOK
-       high with a 3.5 ns threshold, so the planned case (a 2 ns error must not flag lock) needs
-       a tighter threshold or a second condition in the lock detector.
+     - The detector's threshold is now 1.19 to 1.48 ns (see D8). Logic case ``static_error``: a
+       static 2 ns error never sets LOCKED. Met.
    * - R6
      - The Kv count started while VCTRL still settled through the ladder, switch and R (1.1 us), so
        the code came out 23% high.
      - serious
      - 512 REF cycles of settling after every preset change and at regulator start.
-     - Logic bench case with the preset source resistance and a window monitor settling run: not
-       built yet (pending ``logic``, ``vmon``).
+     - Logic case ``kv_settling`` (VCTRL within 2 mV of its tap at every count). The ``vmon`` bench
+       settles every tap change to 1 mV within 4.64 us through the real filter; the first preset
+       from a discharged filter takes up to 7.1 us (pending ``vmon_first_preset``).
    * - R7
      - The jitter budget integrated the modulator term one-sided and took the regulator at
        1 GHz/V only.
@@ -79,8 +79,8 @@ First review
        67% of cycles.
      - moderate
      - The modulator clears its accumulators and pipeline on the REF edge where F becomes 0.
-     - ``mash`` bench sequence with the switch to F = 0, and tests/test_mash.py, built. Logic bench
-       case: not built yet (pending ``logic``).
+     - ``mash`` bench sequence with the switch to F = 0, tests/test_mash.py, and logic case
+       ``fractional_to_integer``. Met.
    * - R9
      - Whole CI came to about 37 minutes from the plan's own bench times.
      - moderate
@@ -108,8 +108,8 @@ Second review
      - The ratio register detects a slip (two edges of one detector input with none of the other)
        and realigns its select, and reports whether it is aligned. The lock detector must set
        LOCKED only while the select is aligned.
-     - Ratio register testbench with a fractional start and a slip (tests/test_ratio.py). The lock
-       detector's gating is not built yet (pending ``logic``).
+     - Ratio register testbench with a fractional start and a slip (tests/test_ratio.py), and logic
+       cases ``fractional_slip`` and ``fractional_fast_slip`` with LOCKED gated on alignment. Met.
    * - S2
      - The plan's Miller capacitor from the pass gate to VREG holds the gate to VREG, so the gate
        cannot follow VDD. About 0.37 of a 20 MHz supply ripple then reaches VREG against a budget of
@@ -120,13 +120,210 @@ Second review
        crossover.
      - Regulator bench, schematic at tt with a 1 kohm load: -43.0 dB at 20 MHz without the
        capacitor, against -8.4 dB for a scratch copy with 7.9 pF of Miller capacitance and the
-       same 47 MHz crossover. At 3 mA the slow corner gives -28.8 dB, still short of -31 dB.
-       ``vco_supply``: not built yet (pending).
+       same 47 MHz crossover. The resized regulator gives -36.4 dB at ss under the ring, and
+       ``vco_supply`` 22.6 ps at ss. Met.
    * - S3
      - The window monitor's thresholds come from a ladder on VDD, so they move with VDD, while
        benches used a fixed 0.80 to 1.30 V window. A band that reaches 1.00 GHz at 1.28 V passes the
        range row and still trips WHI on silicon at 1.71 V.
      - moderate
-     - Window ends are 0.444 and 0.722 of the corner's VDD in every bench and in the step check.
-     - ``vco`` bench and the loop bench's calibration use the VDD-scaled window, built.
-       ``vco_temp`` and the step check: not built yet (pending).
+     - Window ends are fractions of the corner's VDD (0.50 and 0.78 since the ring moved to
+       low-threshold devices) in every bench and in the step check.
+     - ``vco``, ``vco_temp``, the loop bench and the logic's step check use the VDD-scaled window.
+       Met.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - D1
+     - The ring of standard devices ran 0.05 to 0.55 V above the PMOS threshold, so Kv/f0 was 4.4
+       per volt at 900 MHz, the window's low end gave 0.06 GHz, and a fixed frequency drifted 0.2 V
+       in VCTRL from -40 to 125 C.
+     - serious
+     - Ring of low-threshold devices, bank of about 2 to 1 in steps of 8% or less, no fixed MOS
+       load, window raised to 0.50 to 0.78 of VDD.
+     - ``vco`` bench on the new ring (schematic): Kv/f0 of the band the search picks for 0.7, 0.9
+       and 1.0 GHz is 1.99 to 2.07 per volt at tt, 1.80 to 2.01 at ss, 1.87 to 2.23 at ff and 2.68
+       to 3.28 at the crossing ss -40 C 1.71 V; ``vco_temp`` drift at most 52 mV. Fixed. Two
+       departures from the plan: a third of each pull-up is pfet_01v8 to set the temperature
+       coefficient, and the bank spans 2.2 to 2.7 to 1 with steps of up to 9.4% at ss (8.2% at tt).
+   * - D2
+     - The loop bench ran 4.5 us after release and could not report a lock later than 4.0 us, and
+       printed no spur or power when lock failed.
+     - serious
+     - Run at least 5 us plus 70 REF cycles; print band, Kv and code whatever the lock.
+     - The loop bench's settling run lasts 5 us plus 70 REF cycles after release and prints band,
+       Kv and code before the lock figure. Fixed; lock_corners met at tt, ss and ff.
+   * - D3
+     - The lock measure took the first in-band window, so a later slip, FB stopping, or a drifting
+       offset still reported lock.
+     - serious
+     - The last in-band stretch that reaches the end of the run, a drift bound on the final offsets,
+       and an error for REF edges without FB.
+     - tests/test_measure.py: a slip after a first in-band window, FB stopping for 250 cycles and an
+       offset drifting 25 ps per 100 cycles each refuse the early lock. Fixed.
+   * - D4
+     - The loop bench never checked the output frequency, and N = 9 hid a reversed P bit order.
+     - serious
+     - Count 9 CLK edges a REF cycle and fail otherwise; co-simulation test at an asymmetric ratio.
+     - The loop bench's ten-cycle transistor run counts 9 CLK edges a REF cycle or fails; a test
+       wires the codes port by port at an asymmetric ratio. Fixed.
+   * - D5
+     - The 2 ns starting error was not measured, and the 50 mV preset was a 145 to 240 MHz start
+       error.
+     - serious
+     - Measure the offset at release and fail outside 2 ns +/- 50 ps; start at Vmid as the
+       sequencer leaves the loop and print the start error in MHz.
+     - The loop bench measures the first REF-to-FB offset after release (1.97 to 2.00 ns at tt, ss
+       and ff) and fails outside 2 ns +/- 50 ps; it starts at Vmid through vmon's preset and prints
+       the start error in MHz. Fixed.
+   * - D6
+     - Pump mismatch was judged at code 64 while the loop ran at 13 to 22, and the pump's bias
+       started 0.3 to 1.4 us after EN.
+     - serious
+     - Mismatch at code 16, at the calibrated codes and at the top code. Bias started with the
+       regulator, the PFD's EN releases the loop, codes outside 16 to 127 end in CAL_FAIL.
+     - ``cp`` judges mismatch at code 16, at the codes calibration picks for 0.7, 0.9 and 1.0 GHz,
+       and at 127 (worst 1.93% over 10 samples at tt); REGEN starts the pump's bias, which settles in
+       0.64 to 0.93 us, and EN of the PFD releases the loop; logic case ``calibration_causes``. Fixed.
+   * - D7
+     - The regulator's OTA could not pull the pass gate low enough, rejection at 20 MHz was
+       -28.8 dB at 3 mA at ss, and OTA noise was 14 nV/rtHz with a 1.8 MHz flicker corner.
+     - serious
+     - OTA, pass device and decoupling sized for the heaviest band's ring current, pair of at least
+       200 um2 a side.
+     - ``reg`` under the ring's own current (schematic): bandwidth 53 to 64 MHz, margin 62 to 75
+       deg, rejection at 20 MHz -35.1 to -36.4 dB, 380 to 409 mV across the pass device at the
+       window's top, OTA noise 5.4 to 7.9 nV/rtHz at 1 MHz with a corner near 400 kHz (aim
+       300 kHz). Fixed at tt, ss and ff. The pass device is pfet_01v8_lvt (doc/failures). At the
+       crossing ff 125 C 1.71 V the bandwidth is 39.7 MHz and the rejection -34.8 dB: listed
+       (pending ``reg_crossings``).
+   * - D8
+     - PHOK's RC threshold moved from 2.25 to 4 ns over corners, so fractional lock at 0.7 GHz might
+       never set and a static 2 ns error kept PHOK high.
+     - serious
+     - PHOK is trusted only on cycles where the modulator's accumulated phase is under 0.4 of an
+       oscillator period, and the detector's threshold lies between 1.0 and 1.9 ns at every corner.
+     - The detector's threshold is a ramp timed by the REF period: 1.19 to 1.48 ns at tt, ss, ff and
+       every crossing (``pfd`` bench). The lock detector trusts PHOK only below 0.4 of a period of
+       accumulated modulator phase. Logic cases ``static_error`` and ``fractional_700`` at four
+       corners. Fixed.
+   * - D9
+     - The divider was checked to 1.3 to 1.8 GHz while the ring reached 1.96 GHz, and a miscount in
+       acquisition could hold VCTRL at the top.
+     - serious
+     - Divider checked at 1.3 times the measured fastest ring of each corner at -40 and 125 C; WHI
+       or WLO in lock restarts the band search.
+     - Logic case ``window_restart``, fixed. The ``div`` bench at 1.3 times the fastest ring
+       miscounts at -40 C on every corner (2.10 of 2.63 GHz at tt): open, pending ``div_speed``.
+   * - D10
+     - The sequencer rule had no tests, and a target above every band returned band 0.
+     - moderate
+     - The search ends in CAL_FAIL; known-answer tests of search, Kv and code.
+     - tests/test_sequencer.py (search, nearest band, Kv, code floor and range, CAL_FAIL above and
+       below every band) and logic case ``out_of_band``. Fixed.
+   * - D11
+     - The vco bench read the low end and the overlap on a ring node, not on CLK.
+     - moderate
+     - CLK at both window ends.
+     - ``vco`` reads both window ends on CLK. Fixed.
+   * - D12
+     - The behavioural loop test accepted any lock from 0.5 to 5 us, so half the pump current
+       passed.
+     - moderate
+     - A known answer within 5% and a half-current case that must differ.
+     - tests/test_loop_behavioural.py compares the lock with an exact sampled model of the same loop
+       and runs a half-current case that must differ. Fixed.
+   * - D13
+     - ``make loop`` stopped on a fresh machine because only the CI script installed the package.
+     - moderate
+     - The README's main command installs what it needs.
+     - ``make loop`` depends on a setup target that installs the Python packages and the package
+       with a temporary HOME where there is none. Fixed.
+   * - D14
+     - Off bank plates floated below ground, ring devices were single 29 um fingers, and all VREG
+       decoupling sat 80 um from the ring.
+     - moderate
+     - Weak PMOS to VREG on off plates, fingers and shared junctions, part of the decoupling at the
+       ring.
+     - Off plates are held at VREG by a weak PMOS, ring devices are drawn in fingers with shared
+       drains, and 40 pF of the VREG decoupling sits at the ring behind its wire resistance.
+       Fixed in the schematic; the layout is not drawn yet (pending ``ring_layout``).
+   * - D15
+     - Every bench wrote ``set ng_nomodcheck``, which silenced the kit's parameter checks and hid
+       failing finger sizes in the pump's DAC.
+     - serious
+     - Bypass removed; failing sizes redrawn.
+     - The bypass is removed and every bench runs without it at tt, ss and ff. Run here with the
+       kit's combined models, the pump's DAC legs and the other named sizes passed the checks, so no
+       size was redrawn. Fixed.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - P1
+     - The sequencer released the loop straight after the Kv count, with VCTRL on a tap and the
+       pump's bias resettling, while the loop bench started from Vmid.
+     - serious
+     - Load the code, preset to Vmid, wait 512 cycles, then open the preset, align the ratio select
+       and enable the PFD on one REF edge.
+     - Logic case ``integer_900`` asserts the order; the loop bench releases from the Vmid preset
+       with the preset opening and EN rising on one REF edge. Fixed.
+   * - P2
+     - The spur budget kept 3 mV on VCTRL at 100 MHz, which gives -31.4 to -28.6 dBc at 1.8 to
+       2.5 GHz/V.
+     - serious
+     - VREG ripple at 100 MHz under 1.8 mV, regulator bandwidth 50 to 75 MHz.
+     - Ten-cycle transistor run: VREG ripple at 100 MHz 0.015 to 0.049 mV, spur -65.0 to -71.4 dBc
+       at tt, ss and ff; ``reg`` bandwidth 53 to 64 MHz. Fixed.
+   * - P3
+     - Supply jitter was budgeted at Kv/f0 of 2.4, but the accepted range reaches Kv/f0 of 3.3 to
+       3.6 at 1.71 V.
+     - serious
+     - Rejection of at least 35 dB at 20 MHz under the ring's current at ss; ``vco_supply`` at the
+       low end of the accepted range.
+     - ``reg`` rejection -36.4 dB at ss under the ring; ``vco_supply`` 22.6 ps at ss. Fixed.
+   * - P4
+     - At ss -40 C and 1.71 V the pump code came to 20, under the old floor of 22.
+     - serious
+     - Code floor 16; pump mismatch held at code 16.
+     - Code floor 16 in the sequencer rule and the logic; ``cp`` at code 16; logic case
+       ``code_floor`` gives code 25 at ss -40 C 1.71 V. Fixed.
+   * - P5
+     - The whole transistor loop needs 45 to 65 CPU minutes a corner.
+     - serious
+     - The loop and agreement benches use the settling run and ten REF cycles of the whole loop;
+       the whole loop stays a make target with recorded results.
+     - The loop bench makes the two runs (10.6 to 13.2 CPU minutes a corner); ``make loop-full``
+       runs the whole loop, recorded in doc/loop_full.md. Fixed.
+   * - P6
+     - One RC timer cannot both flag a static 2 ns error at ss and pass trusted fractional cycles
+       at ff.
+     - moderate
+     - Trust only cycles under 0.4 of a period, and a detector threshold of 1.0 to 1.9 ns.
+     - As D8. Fixed.
+   * - P7
+     - The low-threshold PMOS in the ring needed a stated reading of the device rule.
+     - moderate
+     - Low-threshold devices only where a stage needs speed, and the ring is that stage.
+     - The ring's netlist states the reading beside each device. The regulator's pass device and
+       gate diode are pfet_01v8_lvt as well, for drop-out at ss -40 C and the gate pole, which the
+       plan's device rule does not name: a departure, stated in the netlist and in doc/failures.
