@@ -1,0 +1,64 @@
+# Crossings of the corners
+
+The sign-off corners pair the slow process with 125 C and low supply, and the fast process with -40 C and high supply. Before the corners were counted as closed, we ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, from benches/crossings.toml:
+
+    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 125 C | low |
+| ss_passives_low | ss | 1.71 V | 125 C | low |
+| ff_passives_high | ff | 1.89 V | -40 C | high |
+
+Every figure below is from the schematic, on the netlists committed on 2026-12-20 up to commit 39cd125 (ring, regulator, pump, detector, window monitor, divider). The sign-off corners are given beside them for comparison.
+
+## Oscillator and regulator
+
+From the `vco` and `reg` benches. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz.
+
+| Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) | Regulator bandwidth | Rejection at 20 MHz | Drop-out at the window's top |
+|---|---|---|---|---|---|---|---|
+| tt | 0.249 | 1.854 | 165.9% | 2.07 / 2.04 / 1.99 | 64.2 MHz | -36.2 dB | 396 mV |
+| ss | 0.175 | 1.351 | 145.0% | 2.01 / 2.00 / 1.80 | 53.2 MHz | -36.4 dB | 380 mV |
+| ff | 0.408 | 2.569 | 159.8% | 2.23 / 1.92 / 1.87 | 61.7 MHz | -35.1 dB | 409 mV |
+| ss_cold | 0.088 | 1.469 | 336.8% | 3.28 / 2.91 / 2.68 | 63.5 MHz | -37.4 dB | 377 mV |
+| ff_hot_low | 0.390 | 1.803 | 106.7% | 1.65 / 1.61 / 1.59 | 39.7 MHz | -34.8 dB | 371 mV |
+| ss_passives_low | 0.232 | 1.394 | 154.4% | 2.03 / 1.96 / 1.85 | 58.6 MHz | -36.9 dB | 378 mV |
+| ff_passives_high | 0.302 | 2.495 | 151.4% | 1.91 / 1.99 / 1.90 | 56.5 MHz | -34.5 dB | 412 mV |
+
+The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. The regulator misses two of the plan's own targets at the crossings: its bandwidth falls to 39.7 MHz at ff_hot_low, and its rejection at 20 MHz is 0.2 to 0.5 dB short of 35 dB at ff_hot_low and ff_passives_high. Neither is a row of the specification, whose supply-jitter row is judged at ss, but both stay listed (pending `reg_crossings`). Disabled at ff_hot_low, VREG sits at 127 mV with 51 uA of leakage through the low-threshold pass device.
+
+## Pump, detector and window monitor
+
+From the `cp`, `pfd` and `vmon` benches. Mismatch is the pump's up/down mismatch over the control window at the code named; the calibrated codes are those that the sequencer's rule picks for 0.7, 0.9 and 1.0 GHz at that corner.
+
+| Corner | Mismatch at code 16 / calibrated codes / 127 | Calibrated codes | PHOK threshold, UP / DN | Reset pulse | WHI and WLO hysteresis | Slowest tap settling to 1 mV |
+|---|---|---|---|---|---|---|
+| tt | 0.17% / 0.12% / 0.35% (nominal) | 40, 41, 40 | 1.313 / 1.354 ns | 237 ps | 5.9 / 3.1 mV | 3.53 us |
+| ss | 0.12% / 0.13% / 1.22% | 37, 38, 42 | 1.215 / 1.344 ns | 302 ps | 3.4 / 2.9 mV | 4.63 us |
+| ff | 0.10% / 0.09% / 0.60% | 31, 35, 36 | 1.311 / 1.483 ns | 186 ps | 8.5 / 3.0 mV | 2.68 us |
+| ss_cold | 0.16% / 0.16% / 0.44% | 23, 27, 29 | 1.191 / 1.291 ns | 330 ps | 8.7 / 4.3 mV | 4.64 us |
+| ff_hot_low | 0.66% / 0.45% / 2.20% | 45, 47, 47 | 1.217 / 1.347 ns | 227 ps | 1.4 / 2.1 mV | 2.72 us |
+| ss_passives_low | 0.11% / 0.19% / 2.24% | 37, 38, 40 | 1.255 / 1.404 ns | 302 ps | 3.8 / 2.8 mV | 2.78 us |
+| ff_passives_high | 0.11% / 0.10% / 0.38% | 36, 34, 36 | 1.291 / 1.482 ns | 186 ps | 8.1 / 3.1 mV | 4.42 us |
+
+The pump holds the 3% row at every crossing, with the least margin at code 127 at the two 1.71 V, 125 C crossings, and every code calibration picks lies inside 16 to 127. The PHOK threshold stays inside the 1.0 to 1.9 ns that the lock rule needs. Every tap change of the preset settles within the sequencer's 512 REF cycles. WHI's hysteresis is smallest at ff_hot_low (1.4 mV).
+
+## Divider
+
+From the `div` bench, which measures the fastest ring of its corner (band 0 at the window's top) and counts every ratio from 4 to 15 at 1.3 times it, at -40 C and 125 C. The highest correct frequency is the last of 0.8, 0.65, 0.5 and 0.4 of the required one that counted without error.
+
+| Corner | Required at -40 C | Highest correct at -40 C | Required at 125 C | At 125 C |
+|---|---|---|---|---|
+| tt | 2.63 GHz | 2.10 GHz | 2.24 GHz | counts |
+| ss | 1.91 GHz | 1.53 GHz | 1.76 GHz | counts |
+| ff | 3.38 GHz | 2.71 GHz | 2.74 GHz | counts |
+| ff_hot_low | 2.78 GHz | 2.22 GHz | 2.34 GHz | counts |
+| ss_passives_low | 1.97 GHz | 1.58 GHz | 1.81 GHz | counts |
+
+The divider misses its speed at -40 C on every process corner and crossing run: codes 8 to 15 lose the long range's eight periods. It is not mended yet (pending `div_speed`, note doc/failures/div-long-range-speed.md). The slowest cell holds its state at 125 C. The loop itself runs far below these frequencies in lock, and a miscount in acquisition that drives VCTRL out of the window is caught by WHI or WLO, which restart the band search.
+
+## Not run at the crossings
+
+The divider bench at ss_cold and ff_passives_high, the loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings.
