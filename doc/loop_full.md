@@ -21,6 +21,7 @@ Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf
 | Corner | Run | After release | Band | Kv (GHz/V) | Code | Start error (MHz) | First offset (ns) | Lock (us) | Static offset (ps) | CLK edges a REF cycle | Spur (dBc) | Power (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6e18a96, 2026-12-20 | 2.5 us | 4 | 1.853 | 35 | +9.28 | 1.9961 | 1.595 | -18.1 | 9 | -76.9 | 2.83 | 36 |
+| ss | f201c52, 2026-12-20 | 3.5 us | 0 | 1.794 | 38 | +24.62 | 1.9852 | 2.615 | -61.5 | 9 | -83.2 | 2.37 | 42 |
 
 The run column names the commit that was checked out when the run started, and the date. Every block netlist that signoff used equals that commit's, except in the ss whole-loop run, whose window monitor was the one committed next (eb773d3, preset switches in wells tied to their taps). The whole-loop runs were shortened with AFTER_US to fit the afternoon, and each still ends on a stretch of at least 50 in-band REF cycles with the drift bound met. Spur and power are over the last 8 REF cycles of each run, buffer and 200 fF included.
 
