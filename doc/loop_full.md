@@ -22,6 +22,7 @@ Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6e18a96, 2026-12-20 | 2.5 us | 4 | 1.853 | 35 | +9.28 | 1.9961 | 1.595 | -18.1 | 9 | -76.9 | 2.83 | 36 |
 | ss | f201c52, 2026-12-20 | 3.5 us | 0 | 1.794 | 38 | +24.62 | 1.9852 | 2.615 | -61.5 | 9 | -83.2 | 2.37 | 42 |
+| ff | 77e942a, 2026-12-20 | 1.6 us | 12 | 1.722 | 35 | -0.65 | 1.9688 | 0.875 | -12.5 | 9 | -73.5 | 3.54 | 24 |
 
 The run column names the commit that was checked out when the run started, and the date. Every block netlist that signoff used equals that commit's, except in the ss whole-loop run, whose window monitor was the one committed next (eb773d3, preset switches in wells tied to their taps). The whole-loop runs were shortened with AFTER_US to fit the afternoon, and each still ends on a stretch of at least 50 in-band REF cycles with the drift bound met. Spur and power are over the last 8 REF cycles of each run, buffer and 200 fF included.
 
@@ -35,4 +36,4 @@ For comparison, the loop bench (`signoff sim signoff/viglo.toml loop --corner C`
 | ss | 522075e, 2026-12-20 | 0 | 1.817 | 37 | +35.67 | 1.9966 | 2.795 | -49.6 | +0.240 | -65.0 | 2.35 | 0.015 | 11.7 |
 | ff | 39cd125, 2026-12-20 | 12 | 1.722 | 35 | -0.73 | 1.9948 | 0.945 | -8.8 | +0.382 | -71.4 | 3.55 | 0.049 | 13.2 |
 
-The tt row of the bench came after a change to the ring (wire loads on the buffer's dummy nodes), so its start error differs from the whole-loop tt run by 8.5 MHz, and the two lock times (1.595 and 1.325 us) are not a like-for-like comparison. Its first offset of 1.9734 ns came before the placement correction for the preset switch's charge at release, and the ss and ff rows before the window monitor's new switches. The ten-cycle run's spur window holds the correction of its 200 ps start error, which is why it reads higher than the whole loop in lock.
+The tt row of the bench came after a change to the ring (wire loads on the buffer's dummy nodes), so its start error differs from the whole-loop tt run by 8.5 MHz, and the two lock times (1.595 and 1.325 us) are not a like-for-like comparison. Its first offset of 1.9734 ns, and the 1.9688 ns of the whole-loop ff run, came before the placement correction for the preset switch's charge at release; the bench's ss and ff rows came before the window monitor's new switches. The ten-cycle run's spur window holds the correction of its 200 ps start error, which is why it reads higher than the whole loop in lock.
