@@ -22,7 +22,7 @@ loop: setup
 	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop
 	cp $(OUT)/loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
-# WHOLE LOOP ON TRANSISTORS FROM RELEASE TO LOCK, outside CI (about 100 CPU minutes)
+# WHOLE LOOP ON TRANSISTORS FROM RELEASE TO LOCK, outside CI (70 to 85 CPU minutes)
 # AFTER_US shortens the run after release from its 5.7 us.
 loop-full: setup
 	VIGLO_LOOP_RUN=full $(if $(AFTER_US),VIGLO_LOOP_AFTER_US=$(AFTER_US)) \

@@ -14,7 +14,7 @@ The target runs the loop bench's own entry in whole-loop mode, so the calibratio
 - VCTRL preset to Vmid through vmon (PRE high, S1 S0 = 00);
 - on the falling REF edge half a period before the first REF edge that leads its FB edge by 2 ns, the preset opens and the PFD's EN rises.
 
-Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf, reg, vmon, vco with its buffer into 200 fF, div). The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. The whole loop costs about 1 CPU second per simulated nanosecond with the present ring, so a full run is about 100 CPU minutes.
+Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf, reg, vmon, vco with its buffer into 200 fF, div). The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. The whole loop cost 0.7 to 0.9 CPU seconds per simulated nanosecond in these runs, so a full run of 5.7 us is 70 to 85 CPU minutes.
 
 ## Results
 
