@@ -7,7 +7,7 @@ PIP := python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore -
 
 BENCHES := vco vco_temp vco_supply mash cp reg pfd div vmon model agreement logic
 
-.PHONY: all setup loop loop-full $(BENCHES) loop-behavioural plots test signoff check clean
+.PHONY: all setup loop loop-full $(BENCHES) loop-behavioural plots phase-noise test signoff check clean
 
 all: check
 
@@ -38,7 +38,11 @@ loop-behavioural:
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp
 
 plots:
-	signoff sim $(CONFIG) vco_plot --corner tt
+	signoff sim $(CONFIG) vco_plot --corner tt --out $(OUT)/vco_plot
+
+phase-noise: setup
+	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
+	cp $(OUT)/model/spec/model/tt/phase_noise.png doc/plots/phase_noise.png
 
 # TESTS: unit tests, then the whole sign-off run
 test:
