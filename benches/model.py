@@ -28,7 +28,7 @@ STEP_START = (8, 838861)      # 880.000 MHz, 8 + 838861/2^20
 STEP_PHASE = 0.2e-9           # s, REF ahead of FB at release, small so the loop locks early
 LOCK_BEFORE_STEP = 3e-6       # s from release to the step
 AFTER_STEP = 2.5e-6           # s of run after the step
-STEP_RUN_MAX_STEP = 100e-12   # s, analog step limit of the step run
+STEP_RUN_MAX_STEPS = (100e-12, 90e-12, 110e-12)   # s, analog step limits of the step run, in order of trial
 
 
 class Operating:
@@ -471,17 +471,28 @@ def agreement(corner, calibration, loop):
     fit = settling.fit_oscillator(corner, calibration.band, ratio=9, name="agreement_fit")
 
     # The fractional start needs the modulator in d_cosim, which cannot take back an oscillator
-    # edge when ngspice rejects a time step. At the settling run's 1 ns limit the step run fails on
-    # time reversals, and at 100 ps it runs clean, so these runs take the finer limit.
-    settling.MAX_STEP = STEP_RUN_MAX_STEP
-    setup = settling.place_reference(
-        corner, fit, settling.Setup(n=STEP_START[0], fraction=STEP_START[1], code=start_code),
-        STEP_PHASE, "agreement_prerun")
-    edge = np.ceil((setup.release + LOCK_BEFORE_STEP - setup.ref_delay) / settling.T_REF)
-    step = setup.ref_delay + edge * settling.T_REF
-    setup = settling.Setup(**{**setup.__dict__, "step": step, "n_after": 9, "fraction_after": 0,
-                              "code_after": calibration.code, "stop": step + AFTER_STEP})
-    data = settling.simulate(corner, fit, setup, "agreement", timeout=3000)
+    # edge when ngspice rejects a time step, and the run then fails on a time reversal. At the
+    # settling run's 1 ns limit that happens at once. At 100 ps it is rare but not absent (ff at
+    # 173 ns), so a run that fails on a reversal is made again on the next step limit, which moves
+    # every time point. Any other failure ends the bench.
+    for attempt, max_step in enumerate(STEP_RUN_MAX_STEPS):
+        settling.MAX_STEP = max_step
+        try:
+            setup = settling.place_reference(
+                corner, fit, settling.Setup(n=STEP_START[0], fraction=STEP_START[1], code=start_code),
+                STEP_PHASE, f"agreement_prerun_{attempt}")
+            edge = np.ceil((setup.release + LOCK_BEFORE_STEP - setup.ref_delay) / settling.T_REF)
+            step = setup.ref_delay + edge * settling.T_REF
+            setup = settling.Setup(**{**setup.__dict__, "step": step, "n_after": 9, "fraction_after": 0,
+                                      "code_after": calibration.code, "stop": step + AFTER_STEP})
+            data = settling.simulate(corner, fit, setup, f"agreement_{attempt}", timeout=3000)
+        except SimulationError as failure:
+            if "time reversal" not in str(failure) or attempt == len(STEP_RUN_MAX_STEPS) - 1:
+                raise
+            print(f"step run at a {max_step * 1e12:.0f} ps step limit failed on a co-simulation time reversal")
+            continue
+        print(f"step run at a {max_step * 1e12:.0f} ps step limit")
+        break
 
     # TRANSISTOR RESPONSE
     half = vdd / 2
