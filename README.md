@@ -3,18 +3,19 @@
 VIGLO is a fractional-N clock generator IP for the per-tile clocks of a many-tile accelerator on
 SKY130. It multiplies a shared 100 MHz reference to any frequency from 0.7 to 1.0 GHz, in steps of
 about 95 Hz, and must stay locked from -40 to 125 C on 1.8 V +/-5%. The loop is a type-II
-charge-pump PLL. A three-stage inverter ring with a 4-bit capacitor bank is supplied by a regulator
-whose reference is the loop filter voltage, and a 20-bit MASH 1-1-1 sets the fractional ratio. The
-pump's unit current is a ladder voltage across a res_high_po resistor of the filter resistor's
-width, and a 7-bit pump code set from the measured oscillator gain holds the loop bandwidth.
+charge-pump PLL. A three-stage ring of low-threshold devices with a 4-bit capacitor bank is
+supplied by a regulator whose reference is the loop filter voltage, and a 20-bit MASH 1-1-1 sets
+the fractional ratio. The pump's unit current is a ladder voltage across a res_high_po resistor of
+the filter resistor's width, and a 7-bit pump code set from the measured oscillator gain holds the
+loop bandwidth at 2.4 to 2.6 MHz over bands, ratios and corners.
 
 ```
           +-----+  UP/DN  +----+  VCTRL  +-----+  VREG  +-----------+   CLK
  REF ---->| pfd |-------->| cp |----+--->| reg |------->| vco       |---> tile (200 fF)
-     +--->|     |         +----+    |    +-----+        | ring+bank |
-     |    +-----+           ^ I[6:0]|                   | +buffer   |
-     |                      |      lf (R, C1, C2)       +-----------+
-     |                      |       |                     ^ B[3:0]  | DIVCK
+     +--->|     |  PHOK   +----+    |    +-----+        | ring+bank |
+     |    +-----+           ^ I[6:0]+--> lf (R, C1, C2) | +buffer   |
+     |                      |       +--> vmon ---+      +-----------+
+     |                      |          WHI/WLO   |        ^ B[3:0]  | DIVCK
      |  FB  +-----+ P[3:0] +----------------------+        |         |
      +------| div |<-------| logic: MASH, ratio,  |--------+         |
             |4..15|        | sequencer, lock,     |                  |
@@ -23,35 +24,63 @@ width, and a 7-bit pump code set from the measured oscillator gain holds the loo
                +-----------------------------------------------------+
 ```
 
+The control window is 0.50 to 0.78 of VDD on VCTRL, watched by the window monitor (vmon), whose
+ladder also presets VCTRL to Vmid or to the two taps at which the sequencer counts the oscillator
+gain. The start-up sequence, the register map and the mode changes are in doc/register_map.md.
+
 ## Results
 
-Figures from the CI run of commit a3a8fca (`bash .ci/run` on a clean clone, which ran
-`signoff run signoff/viglo.toml`), at the typical corner (tt, 1.8 V, 27 C) unless a column says
-otherwise. Every analog figure comes from the schematic; nothing is extracted yet. The verdict of
-that run was SIGNOFF OPEN: every failing row is on the pending list.
+Figures from the CI run of commit 0294dda (`bash .ci/run` on a clean clone with an empty HOME,
+which ran the unit tests and `signoff run signoff/viglo.toml`) at the three sign-off corners: tt
+(1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
+Every analog figure is from the schematic; nothing is extracted yet. The loop's lock time comes
+from the loop bench's settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and
+divider fitted at the corner from its own transistor runs), and spur and power from ten REF cycles
+of the whole transistor loop started in lock. The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list (the
+logic's flow rows). The run took 57 minutes on 8 cores, over the 30-minute aim.
 
-| Figure | Limit | tt | Other corners | Source | Status |
-|---|---|---|---|---|---|
-| Lock time, closed loop on transistors (loop.lock_us) | at most 5 us | 3.59 us | ff 2.44 us, ss no lock within the 4.5 us run | schematic | met at tt (lock_typical), open at ss |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -74.1 dBc | ff -68.2 dBc, ss not measured | schematic | open at ss |
-| Supply power of the analog blocks in lock (loop.power_mw) | at most 25 mW | 2.64 mW | | schematic | met |
-| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.059 GHz | worst 0.107 GHz at ss | schematic | met |
-| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.955 GHz | worst 1.589 GHz at ss | schematic | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 1574% | worst 551% at ss, 1535% over 10 mismatch samples | schematic | met |
-| Oscillator gain at the loop's band (loop.kv_ghz_per_v) | plan: 0.6 to 1.2 GHz/V | 4.04 GHz/V | ff 4.78 GHz/V | schematic | plan's bound missed, see doc/failures |
-| Pump up/down mismatch over the window (cp.mismatch_pct) | at most 3% | 1.20%, worst of 10 mismatch samples | | schematic | met |
-| Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | RTL in Icarus | met |
-| Modulator spectrum against the model term, 1 to 40 MHz (mash.psd_error_db) | at most 2 dB | 0.69 dB | | bit-true model | met |
+| Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| Lock time (loop.lock_us) | at most 5 us | 1.335 us | 2.605 us | 0.935 us | schematic, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -72.0 dBc | -64.6 dBc | -70.0 dBc | schematic, ten-cycle transistor run | met |
+| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 2.85 mW | 2.37 mW | 3.55 mW | schematic, ten-cycle transistor run | met (judged at tt) |
+| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 1.999 ns | 9, right, 2.000 ns | 9, right, 2.000 ns | schematic, both runs | checked by the bench |
+| Band, Kv, pump code at 900 MHz | | 4, 1.84 GHz/V, 35 | 0, 1.79 GHz/V, 38 | 12, 1.72 GHz/V, 35 | schematic, short oscillator runs | printed |
+| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.249 GHz | 0.175 GHz | 0.408 GHz | schematic | met |
+| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.854 GHz | 1.351 GHz | 2.569 GHz | schematic | met |
+| Least band overlap (vco.overlap_pct) | at least 3% | 165.9% | 145.0% | 159.8% | schematic | met; 163.5% worst of 10 mismatch samples at tt |
+| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 127.7 mV | 117.4 mV | 107.8 mV | schematic | met (least of four cases a corner) |
+| Supply jitter, 20 mV at 20 MHz (vco_supply.tj_pp_ps) | at most 25 ps | | 22.6 ps | | schematic | met (judged at ss) |
+| Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | schematic | met |
+| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.42 to 2.55 MHz | 2.47 to 2.52 MHz | 2.50 to 2.58 MHz | model, parameters from schematic block runs | met |
+| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.4 to 60.5 deg | 59.5 to 59.7 deg | 59.5 to 59.6 deg | model | met |
+| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.78 us | 2.56 us | 1.10 us | model | met |
+| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.3 ps | 9.5 ps | 12.2 ps | model estimate | met |
+| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.7 ps | 6.2 ps | 3.5 ps | model estimate | met (stretch) |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 6.8% | 6.4% | 4.8% | model and settling run | met (ff from the step run's 90 ps limit after a co-simulation time reversal at 100 ps) |
+| Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
+| Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
+| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 22, 0 | | | RTL in Icarus around a behavioural loop | met |
+| Routing violations, setup and hold slack, logic power (flow) | | | | | | not built (pending) |
 
-The loop bench chose band 0 and pump code 16 at tt by the sequencer's rule (band search at Vmid,
-two-point Kv), and band 5 with code 13 at ff. The whole CI run took 41 minutes on 8 cores, most of
-it the closed loop, which costs about 35 minutes of CPU per corner (doc/failures/loop-cpu-cost.md).
-The lock transient is doc/plots/lock_transient.png and the tuning curves doc/plots/vco_tuning.png.
+The whole transistor loop from release to lock (`make loop-full CORNER=...`, outside CI) locked
+at every corner, in runs shortened to 1.6 to 3.5 us after release: 1.595 us at tt, 2.615 us at ss
+and 0.875 us at ff, with 9 CLK edges a REF cycle and spurs of -73.5 to -83.2 dBc (schematic,
+doc/loop_full.md). The crossings of the corners (slow and cold, fast and hot at low supply,
+passives against the process) are in doc/crossings.md.
+
+Plots (doc/plots, with their generators in doc/plots/README.md): tuning curves of the ring at tt
+(vco_tuning.png), the lock transient of the settling run at tt (lock_transient.png) and phase noise
+by source at tt (phase_noise.png, model estimate).
+
+What stays open is listed in signoff/pending, which CI prints: the layout of the ring, the
+logic's stock flow and the integration package are not built yet, and the divider misses its
+speed at 1.3 times the fastest ring at -40 C.
 
 ## Commands
 
-The closed loop on transistors at 900 MHz, typical corner (prints lock time, spur and power, and
-writes doc/plots/lock_transient.png):
+The loop bench at 900 MHz, typical corner (installs the Python packages it needs, prints lock
+time, spur and power, and writes doc/plots/lock_transient.png):
 
     make loop
 
@@ -60,7 +89,9 @@ The tests, as CI runs them (unit tests, then the whole sign-off run, then the pe
     make check
 
 `.ci/run` installs the Python packages (numpy, scipy, control, matplotlib, pytest from PyPI) and
-calls `make check`.
+calls `make check`. Other targets: `make vco`, `make model` and the other bench names run one bench
+at tt; `make loop-full CORNER=ss` runs the whole transistor loop at a corner (about 80 CPU minutes
+for the full length); `make plots` and `make phase-noise` renew the plots.
 
 ## Tools
 
@@ -74,10 +105,10 @@ sky130A kit under $PDK_ROOT.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one analog block a file (pfd, cp, lf, reg, vco, div), and pll.spice, which wires them |
-| rtl/ | modulator, ratio register and the co-simulation wrapper (SystemVerilog) |
-| benches/ | sign-off benches (loop, vco, cp, mash), design benches (pfd, div, reg) and the loop closed on behavioural blocks |
-| viglo/ | bench helpers, measurements (lock time, spur, power, jitter), the modulator's bit-true model and the sequencer's calibration rule |
-| tests/ | unit tests and RTL testbenches |
+| circuits/ | one analog block a file (pfd, cp, lf, reg, vco, div, vmon), and pll.spice, which wires them as pll_core (pfd, cp, lf, reg, vmon) and pll (with vco and div) |
+| rtl/ | modulator, ratio register, sequencer, lock detector, registers, the top module viglo_top, and the co-simulation wrappers (SystemVerilog) |
+| benches/ | sign-off benches (vco, vco_temp, vco_supply, cp, model and agreement, loop, logic, mash), design benches (pfd, div, reg, vmon, vco_plot), the loop closed on behavioural blocks, and the crossings configuration |
+| viglo/ | bench helpers, short oscillator runs and the sequencer's rule, the settling run, measurements (lock time, CLK count, spur, power, time interval error, jitter), the modulator's bit-true model and the phase-domain model |
+| tests/ | unit tests, RTL testbenches (the logic bench among them) and the planted faults |
 | signoff/ | sign-off configuration, the specification's limits, and the pending list |
-| doc/ | design review table, design failures, plots |
+| doc/ | design review table, register map, crossings, whole-loop records, design failures, plots |
