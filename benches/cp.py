@@ -45,24 +45,13 @@ def steering(up, vdd):
 
 def calibrated_codes(corner):
     """Pump code that the sequencer's rule picks at each target, on this corner's oscillator runs,
-    and a message for each target where it ends in CAL_FAIL.
-
-    The three calibrations share their Vmid runs, so each (band, vctrl) point is run once.
+    and a message for each target where it ends in CAL_FAIL. The three calibrations share their runs.
     """
-    measured = {}
-    runs = iter(range(100))
-
-    def frequency_at(points):
-        missing = [point for point in points if point not in measured]
-        if missing:
-            found = oscillator.frequencies(corner, missing, f"calibration_{next(runs)}")
-            measured.update(zip(missing, found))
-        return [measured[point] for point in points]
-
+    ring = oscillator.Ring(corner, "calibration")
     codes, failures = {}, []
     for label, (target, ratio) in TARGETS.items():
         try:
-            codes[label] = sequencer.calibrate(frequency_at, target, ratio, corner.vdd).code
+            codes[label] = oscillator.calibrate(corner, target, ratio, ring=ring).code
         except sequencer.CalibrationError as failure:
             failures.append(f"calibration at {target / 1e9:g} GHz ends in CAL_FAIL: {failure}")
     return codes, failures

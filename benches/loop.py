@@ -291,7 +291,7 @@ def main():
 
     # SETTLING RUN
     spent = child_cpu()
-    fit = settling.fit_oscillator(corner, calibration.band, N)
+    fit = settling.fit_oscillator(corner, calibration.band, N, calibration=calibration)
     report("cpu_fit_s", child_cpu() - spent, 0)
     spent = child_cpu()
     settled = settling.settle(corner, fit, N, F, calibration.code, check=False)

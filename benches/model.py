@@ -26,8 +26,8 @@ KICK_SPACING = 3              # ring periods between kicks
 STEPS_PER_CYCLE = 200
 STEP_START = (8, 838861)      # 880.000 MHz, 8 + 838861/2^20
 STEP_PHASE = 0.2e-9           # s, REF ahead of FB at release, small so the loop locks early
-LOCK_BEFORE_STEP = 3e-6       # s from release to the step
-AFTER_STEP = 2.5e-6           # s of run after the step
+LOCK_BEFORE_STEP = 2.2e-6     # s from release to the step, VCTRL within 0.1 mV of its lock by 2.0 us
+AFTER_STEP = 2.0e-6           # s of run after the step, two and a half 5% settling times
 STEP_RUN_MAX_STEPS = (100e-12, 90e-12, 110e-12)   # s, analog step limits of the step run, in order of trial
 
 
@@ -41,25 +41,11 @@ class Operating:
 
 # OSCILLATOR POINTS
 
-class Oscillator:
-    """Runs reg and vco through viglo.oscillator, each (band, vctrl) point once."""
+class Oscillator(oscillator.Ring):
+    """The corner's reg and vco points, with the local gain and the nearest measured point."""
 
     def __init__(self, corner):
-        self.corner = corner
-        self.points = {}
-        self.runs = 0
-
-    def measure(self, points):
-        wanted = [(int(band), round(float(vctrl), 5)) for band, vctrl in points]
-        missing = list(dict.fromkeys(point for point in wanted if point not in self.points))
-        if missing:
-            self.runs += 1
-            for key, result in zip(missing, oscillator.measure(self.corner, missing, f"oscillator_{self.runs}")):
-                self.points[key] = result
-        return [self.points[point] for point in wanted]
-
-    def frequencies(self, points):
-        return [point.frequency for point in self.measure(points)]
+        super().__init__(corner, "oscillator")
 
     def local(self, band, vctrl):
         """Frequency at VCTRL and its slope (Hz/V), from the parabola through the band's counts at
@@ -468,7 +454,7 @@ def agreement(corner, calibration, loop):
     vdd = corner.vdd
     start_ratio = STEP_START[0] + STEP_START[1] / 2 ** 20
     start_code = sequencer.pump_code(calibration.kv, start_ratio, vdd)
-    fit = settling.fit_oscillator(corner, calibration.band, ratio=9, name="agreement_fit")
+    fit = settling.fit_oscillator(corner, calibration.band, ratio=9, name="agreement_fit", calibration=calibration)
 
     # The fractional start needs the modulator in d_cosim, which cannot take back an oscillator
     # edge when ngspice rejects a time step, and the run then fails on a time reversal. At the
@@ -476,10 +462,10 @@ def agreement(corner, calibration, loop):
     # 173 ns), so a run that fails on a reversal is made again on the next step limit, which moves
     # every time point. Any other failure ends the bench.
     for attempt, max_step in enumerate(STEP_RUN_MAX_STEPS):
-        settling.MAX_STEP = max_step
         try:
             setup = settling.place_reference(
-                corner, fit, settling.Setup(n=STEP_START[0], fraction=STEP_START[1], code=start_code),
+                corner, fit, settling.Setup(n=STEP_START[0], fraction=STEP_START[1], code=start_code,
+                                            max_step=max_step),
                 STEP_PHASE, f"agreement_prerun_{attempt}")
             edge = np.ceil((setup.release + LOCK_BEFORE_STEP - setup.ref_delay) / settling.T_REF)
             step = setup.ref_delay + edge * settling.T_REF

@@ -232,13 +232,43 @@ class Estimator:
         return around([self(band, vctrl) for band, vctrl in points], spread)
 
 
-def calibrate(corner, target, ratio, drift=sequencer.DRIFT):
-    """Band, Kv, pump code and lock point by the sequencer's rule, on this corner's short runs."""
-    middle = sequencer.preset_taps(corner.vdd)[0]
-    estimate = Estimator(corner, [middle], "calibration_ends", MIDDLE_BOUNDS)
-    runs = iter(("calibration_middle", "calibration_taps"))
+class Ring:
+    """Points of reg and vco at one corner, each (band, vctrl) run once.
 
-    def frequency_at(points):
-        return frequencies(corner, points, next(runs), estimate.bounds(points))
+    Bands 0 and 15 at Vmid, run first, bound the length of every later run, so a calibration of
+    all sixteen bands costs a few short runs. Points are keyed to 10 uV of VCTRL.
+    """
 
-    return sequencer.calibrate(frequency_at, target, ratio, corner.vdd, drift)
+    def __init__(self, corner, name="oscillator"):
+        self.corner, self.name = corner, name
+        self.points = {}
+        self.runs = 0
+        self._estimate = None
+
+    def estimate(self):
+        if self._estimate is None:
+            middle = sequencer.preset_taps(self.corner.vdd)[0]
+            self._estimate = Estimator(self.corner, [middle], f"{self.name}_ends", MIDDLE_BOUNDS)
+        return self._estimate
+
+    def measure(self, points):
+        wanted = [(int(band), round(float(vctrl), 5)) for band, vctrl in points]
+        missing = list(dict.fromkeys(point for point in wanted if point not in self.points))
+        if missing:
+            self.runs += 1
+            bounds = self.estimate().bounds(missing)
+            for key, result in zip(missing, measure(self.corner, missing, f"{self.name}_{self.runs}", bounds)):
+                self.points[key] = result
+        return [self.points[point] for point in wanted]
+
+    def frequencies(self, points):
+        return [point.frequency for point in self.measure(points)]
+
+
+def calibrate(corner, target, ratio, drift=sequencer.DRIFT, ring=None):
+    """Band, Kv, pump code and lock point by the sequencer's rule, on this corner's short runs.
+
+    Calibrations that share RING share its runs.
+    """
+    ring = ring or Ring(corner, "calibration")
+    return sequencer.calibrate(ring.frequencies, target, ratio, corner.vdd, drift)

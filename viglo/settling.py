@@ -71,9 +71,26 @@ def fit_points(corner, band):
     return [(band, vctrl) for vctrl in np.linspace(low * corner.vdd, high * corner.vdd, FIT_POINTS)]
 
 
-def fit_oscillator(corner, band, ratio=9, name="fit"):
-    """Frequency and ring current against VREG for BAND, and the divider's timing, on transistors."""
-    points = oscillator.measure(corner, fit_points(corner, band), name)
+def fit_bounds(corner, calibration):
+    """Run bounds for the fit's points, from the calibration's count at Vmid and its Kv, which are
+    close to linear over the window."""
+    middle = sequencer.preset_taps(corner.vdd)[0]
+    estimates = [max(calibration.f_middle + calibration.kv * (vctrl - middle), 0.3 * calibration.f_middle)
+                 for _, vctrl in fit_points(corner, calibration.band)]
+    return oscillator.around(estimates)
+
+
+def fit_oscillator(corner, band, ratio=9, name="fit", calibration=None):
+    """Frequency and ring current against VREG for BAND, and the divider's timing, on transistors.
+
+    With the band's CALIBRATION the runs are only as long as its estimates need.
+    """
+    bounds = None
+    if calibration is not None:
+        if calibration.band != band:
+            raise ValueError(f"calibration of band {calibration.band} given for band {band}")
+        bounds = fit_bounds(corner, calibration)
+    points = oscillator.measure(corner, fit_points(corner, band), name, bounds)
     points = sorted(points, key=lambda point: point.vreg)
     vreg = np.array([point.vreg for point in points])
     frequency = np.array([point.frequency for point in points])
@@ -207,6 +224,7 @@ class Setup:
     n_after: int = None
     fraction_after: int = None
     code_after: int = None
+    max_step: float = MAX_STEP       # s, analog step limit
 
 
 DECK = """\
@@ -343,7 +361,7 @@ def deck(corner, fit, setup, image, data):
         current=current, capacitance=f"{fit.capacitance:.4e}", oscillator_edge=f"{OSCILLATOR_EDGE:g}",
         divider=divider_lines(setup, image, corner.vdd, max(fit.divider_delay - OSCILLATOR_EDGE, 1e-12)),
         fb_edge=f"{fit.fb_edge / 0.8:.4e}", fb_resistance=FB_RESISTANCE, fb_wire=f"{FB_WIRE:g}",
-        max_step=f"{MAX_STEP:g}", options=OPTIONS, stop=seconds(setup.stop), data=data)
+        max_step=f"{setup.max_step:g}", options=OPTIONS, stop=seconds(setup.stop), data=data)
 
 
 def simulate(corner, fit, setup, name="settling", timeout=1800):
