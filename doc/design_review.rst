@@ -64,9 +64,10 @@ First review
        the code came out 23% high.
      - serious
      - 512 REF cycles of settling after every preset change and at regulator start.
-     - Logic case ``kv_settling`` (VCTRL within 2 mV of its tap at every count). The ``vmon`` bench
-       settles every tap change to 1 mV within 4.64 us through the real filter; the first preset
-       from a discharged filter takes up to 7.1 us (pending ``vmon_first_preset``).
+     - Logic case ``kv_settling`` (VCTRL within 2 mV of its tap at every count, from a filter
+       discharged at every cold start). The ``vmon`` bench settles every tap change to 1 mV within
+       4.64 us through the real filter. The first preset from a discharged filter takes up to
+       7.1 us, so the regulator start waits 1024 REF cycles (doc/failures/seq-first-preset.md). Met.
    * - R7
      - The jitter budget integrated the modulator term one-sided and took the regulator at
        1 GHz/V only.

@@ -43,6 +43,8 @@ module viglo_seq (
                          FAIL = 4'd15;
 
   localparam int SETTLE_CYCLES = 512;
+  // The first preset charges the filter from 0 V, which takes up to 7.1 us to come within 1 mV.
+  localparam int START_CYCLES = 1024;
   localparam int BAND_GAP = 16;               // band change to count, for the FB crossing
   localparam int BAND_CYCLES = 256;
   localparam int KV_CYCLES = 512;
@@ -188,9 +190,9 @@ module viglo_seq (
             timer     <= '0;
           end
 
-          // Regulator and pump bias start with the preset already at Vmid.
+          // Regulator and pump bias start with the preset already closed onto Vmid.
           REG_UP, SETTLE: begin
-            if (timer == 11'(SETTLE_CYCLES - 1)) begin
+            if (timer == 11'((state_reg == REG_UP ? START_CYCLES : SETTLE_CYCLES) - 1)) begin
               state_reg    <= SEARCH;
               ratio_active <= target;
               timer        <= '0;

@@ -377,12 +377,8 @@ module viglo_logic_tb;
     // counts open only on a settled preset
     if (dut.sequencer.counting && !counting_before) begin
       count_starts++;
-      if (dut.sequencer.state == 4'd5 || dut.sequencer.state == 4'd6) begin
-        if (ref_cycle - last_preset_change < 512) early_counts++;
-        if (magnitude(vctrl - tap_voltage(tap)) > worst_tap_error) worst_tap_error = magnitude(vctrl - tap_voltage(tap));
-      end else if (ref_cycle - last_preset_change < 512) begin
-        early_counts++;
-      end
+      if (ref_cycle - last_preset_change < 512) early_counts++;
+      if (magnitude(vctrl - tap_voltage(tap)) > worst_tap_error) worst_tap_error = magnitude(vctrl - tap_voltage(tap));
     end
 
     // release on one edge: preset open, EN up, select aligning, code held for 512 cycles
@@ -504,6 +500,9 @@ module viglo_logic_tb;
   task automatic start(input string which, input logic [23:0] ratio);
     set_corner(which);
     check(corner_name != "none", "corner known");
+    // power-up, filter discharged
+    vctrl = 0.0;
+    vc1 = 0.0;
     rst_n = 1'b0;
     wait_cycles(4);
     @(negedge ref_clk) rst_n = 1'b1;
@@ -542,7 +541,7 @@ module viglo_logic_tb;
     check(code >= ideal - 1 && code <= ideal + 1,
           $sformatf("pump code %0d, %0d from the model's settled taps (Kv count %0d, model %.1f)",
                     code, ideal, dut.kv_count, model_kv_difference(band)));
-    check(worst_tap_error < 0.002, $sformatf("VCTRL within %.2f mV of its tap at every Kv count", worst_tap_error * 1e3));
+    check(worst_tap_error < 0.002, $sformatf("VCTRL within %.2f mV of its tap at every count", worst_tap_error * 1e3));
   endtask
 
   // Phase errors of the pairs over CYCLES, mean and largest magnitude in ns.

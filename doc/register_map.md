@@ -68,7 +68,7 @@ The error flags are sticky until CLEAR. A write that sets one leaves the running
 | STATE | Name | Outputs |
 |---|---|---|
 | 0 | IDLE | REGEN low, preset at Vmid |
-| 1 | REG_UP | REGEN high for 512 cycles |
+| 1 | REG_UP | REGEN high, preset at Vmid, 1024 cycles |
 | 2 | SETTLE | preset back at Vmid after a restart, 512 cycles |
 | 3 | SEARCH | binary search of the band |
 | 4 | NEIGHBOUR | count of the next slower band |
@@ -84,7 +84,7 @@ The error flags are sticky until CLEAR. A write that sets one leaves the running
 
 After reset the preset holds VCTRL at Vmid. Writing RATIO and then RUN = 1 starts the sequence.
 
-1. REGEN rises and the regulator and pump bias start. The sequencer waits 512 REF cycles.
+1. REGEN rises and the regulator and pump bias start. The sequencer waits 1024 REF cycles, because the preset charges the filter from 0 V at power-up and needs up to 7.1 us to come within 1 mV of Vmid (vmon bench, schematic).
 2. The band search counts FB edges over 256 REF cycles with the divider at 8, against the target count 32 (N + F). Four trials, MSB first, keep a bit while the count reaches the target, which gives the slowest band at or above the target. The next slower band is then counted, and the nearer of the two by count is kept. Band 0 is counted as well when no trial reached the target.
 3. The preset moves to the low Kv tap, then to the high one. Each is followed by 512 cycles of settling and a count over 512 cycles. The FB count trails by the two-flip-flop crossing, so each count opens four cycles after the 512.
 4. D is the difference of the two counts. The sequence ends in CAL_FAIL when D is under KV_FLOOR, or when the predicted VCTRL offset 2 x span x (T - C)/D lies outside ACCEPT x VDD/1024. T is the target count, C the chosen band's count, span the tap spacing (0.2 V x VDD/1.8).
