@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from viglo import cosim  # noqa: E402
 from viglo.spice import bench_main  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / name for name in
@@ -56,10 +57,7 @@ class BenchError(RuntimeError):
 
 def compile_testbench(workdir):
     image = workdir / "logic.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+    cosim.compile_sources(SOURCES, image)
     return image
 
 
@@ -78,7 +76,7 @@ def run_case(image, workdir, name):
 def parse(name, text):
     """Failed checks, unknown output bits and their texts from one case's log; any other line fails."""
     misses, unknown, started, ended = [], None, False, False
-    checks = failures = 0
+    checks = 0
     for line in text.splitlines():
         if match := CASE_LINE.match(line):
             if started or match[1] != name:

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from viglo import cosim, measure, oscillator, sequencer, settling
-from viglo.spice import ROOT, SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run
+from viglo import cosim, measure, oscillator, settling
+from viglo.spice import ROOT, SimulationError, bench_main, corner_from_env, read_wrdata, run
 
 N, F = 9, 0
 TARGET = 900e6
@@ -42,24 +42,7 @@ def report(name, value, digits=4):
 
 DECK = """\
 * whole loop on transistors, integer mode N = {n}
-{preamble}
-.include {std_cells}
-vsupply vdd 0 {vdd}
-vlogic vddl 0 {vdd}
-
-* REFERENCE from the clock tree
-vref refsource 0 pulse(0 {vdd} {ref_delay} {ref_edge} {ref_edge} {ref_high} {t_ref})
-rref refsource ref {ref_resistance}
-cref ref 0 {ref_wire}
-
-* SEQUENCER OUTPUTS through kit buffers
-vregen regensource 0 {vdd}
-xregen regensource 0 0 vddl vddl regen sky130_fd_sc_hd__buf_1
-venable enablesource 0 pwl(0 0 {release_start} 0 {release_end} {vdd})
-xenable enablesource 0 0 vddl vddl en sky130_fd_sc_hd__buf_1
-vpreset presetsource 0 pwl(0 {preset} {release_start} {preset} {release_end} 0)
-xpreset presetsource 0 0 vddl vddl pre sky130_fd_sc_hd__buf_1
-{static}
+{head}{static}
 
 * RATIO from the modulator and ratio register, through kit buffers
 {cosim}
@@ -92,17 +75,11 @@ def static_sources(corner, band, code):
 
 def whole_deck(corner, calibration, image, ref_delay, release, preset, initial, stop, data):
     """The pll on transistors; PRESET holds VCTRL at Vmid through vmon until the release."""
-    release_start = release + settling.CLOCK_TO_OUTPUT
     lines = cosim.deck_lines(image, ref="ref", fb="fb", en="en", p=[f"pd{bit}" for bit in range(4)], vdd=corner.vdd)
     buffers = "\n".join(f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
     return DECK.format(
-        n=N, preamble=preamble(corner, settling.TOP), std_cells=settling.STD_CELLS, vdd=corner.vdd,
-        ref_delay=settling.seconds(ref_delay), ref_edge=f"{settling.REF_EDGE:g}",
-        ref_high=settling.seconds(T_REF / 2 - settling.REF_EDGE), t_ref=settling.seconds(T_REF),
-        ref_resistance=settling.REF_RESISTANCE, ref_wire=f"{settling.REF_WIRE:g}",
-        release_start=settling.seconds(release_start), release_end=settling.seconds(release_start + 50e-12),
-        preset=corner.vdd if preset else 0, static=static_sources(corner, calibration.band, calibration.code),
-        cosim="\n".join(lines), ratio_buffers=buffers, clk_load=CLK_LOAD,
+        n=N, head=settling.head(corner, ref_delay, release, preset),
+        static=static_sources(corner, calibration.band, calibration.code), cosim="\n".join(lines), ratio_buffers=buffers, clk_load=CLK_LOAD,
         initial=" ".join(f"v({node})={value:.5f}" for node, value in initial.items()),
         step=f"{STEP:g}", stop=settling.seconds(stop), data=data)
 

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from viglo import mash  # noqa: E402
+from viglo import cosim, mash  # noqa: E402
 from viglo.spice import bench_main  # noqa: E402
 
 FRACTION = 13107         # 901.25 MHz with N = 9
@@ -26,10 +26,7 @@ class BenchError(RuntimeError):
 
 def simulate(workdir):
     image = workdir / "mash.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
+    cosim.compile_sources(SOURCES, image)
     plusargs = [f"+first_code={FRACTION}", "+second_code=0", f"+third_code={FRACTION}",
                 f"+first_cycles={SPECTRUM_CYCLES}", f"+second_cycles={INTEGER_CYCLES}",
                 f"+third_cycles={RETURN_CYCLES}"]

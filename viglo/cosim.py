@@ -24,19 +24,25 @@ def check_ratio(n, f):
         raise CosimError(f"F must be a 20-bit code, not {f!r}")
 
 
-def build_module(workdir, top, parameters, name):
-    """Compile TOP of the co-simulation sources with PARAMETERS into WORKDIR/NAME; return the image."""
+def compile_sources(sources, image, top=None, parameters=None):
+    """Compile SOURCES with Icarus into IMAGE, with TOP and its PARAMETERS if given; return IMAGE."""
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not on PATH")
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    image = workdir / name
-    command = ["iverilog", "-g2012", "-s", top, *[f"-P{top}.{key}={value}" for key, value in parameters.items()],
-               "-o", str(image), *map(str, SOURCES)]
+    command = ["iverilog", "-g2012"]
+    if top is not None:
+        command += ["-s", top, *[f"-P{top}.{key}={value}" for key, value in (parameters or {}).items()]]
+    command += ["-o", str(image), *map(str, sources)]
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0 or not image.is_file():
+    if result.returncode != 0 or not Path(image).is_file():
         raise CosimError(f"iverilog failed: {result.stderr.strip()}")
     return image
+
+
+def build_module(workdir, top, parameters, name):
+    """Compile TOP of the co-simulation sources with PARAMETERS into WORKDIR/NAME; return the image."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    return compile_sources(SOURCES, workdir / name, top, parameters)
 
 
 def build(workdir, n, f):

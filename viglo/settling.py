@@ -227,8 +227,7 @@ class Setup:
     max_step: float = MAX_STEP       # s, analog step limit
 
 
-DECK = """\
-* settling run, pll_core on transistors with the oscillator and divider as events
+HEAD = """\
 {preamble}
 .include {std_cells}
 vsupply vdd 0 {vdd}
@@ -244,9 +243,25 @@ vregen regensource 0 {vdd}
 xregen regensource 0 0 vddl vddl regen sky130_fd_sc_hd__buf_1
 venable enablesource 0 pwl(0 0 {release_start} 0 {release_end} {vdd})
 xenable enablesource 0 0 vddl vddl en sky130_fd_sc_hd__buf_1
-vpreset presetsource 0 pwl(0 {vdd} {release_start} {vdd} {release_end} 0)
+vpreset presetsource 0 pwl(0 {preset} {release_start} {preset} {release_end} 0)
 xpreset presetsource 0 0 vddl vddl pre sky130_fd_sc_hd__buf_1
-vstep stepsource 0 pwl(0 0 {step_start} 0 {step_end} {vdd})
+"""
+
+
+def head(corner, ref_delay, release, preset=True):
+    """Supplies, REF from the clock tree, and REGEN, EN and PRE through kit buffers. EN rises and
+    PRE falls one flip-flop delay after RELEASE (s); without PRESET, PRE stays low."""
+    release_start = release + CLOCK_TO_OUTPUT
+    return HEAD.format(
+        preamble=preamble(corner, TOP), std_cells=STD_CELLS, vdd=corner.vdd, ref_delay=seconds(ref_delay),
+        ref_edge=f"{REF_EDGE:g}", ref_high=f"{T_REF / 2 - REF_EDGE:.6e}", t_ref=f"{T_REF:.6e}",
+        ref_resistance=REF_RESISTANCE, ref_wire=f"{REF_WIRE:g}", release_start=seconds(release_start),
+        release_end=seconds(release_start + 50e-12), preset=corner.vdd if preset else 0)
+
+
+DECK = """\
+* settling run, pll_core on transistors with the oscillator and divider as events
+{head}vstep stepsource 0 pwl(0 0 {step_start} 0 {step_end} {vdd})
 {static}
 {code}
 
@@ -344,17 +359,13 @@ def seconds(value):
 def deck(corner, fit, setup, image, data):
     if not sequencer.CODE_MIN <= setup.code <= sequencer.CODE_MAX:
         raise SettlingError(f"pump code {setup.code} is out of range")
-    release_start = setup.release + CLOCK_TO_OUTPUT
     # The step input is sampled at the REF edge, so it rises half a period before it.
     step_edge = 1.0 if setup.step is None else setup.step - T_REF / 2
     static = "\n".join(
         f"vs{bit} ssource{bit} 0 0\nrs{bit} ssource{bit} s{bit} {REGISTER_RESISTANCE:g}" for bit in range(2))
     current = ", ".join(f"{v:.5f}, {i:.6e}" for v, i in zip(fit.vreg, fit.current))
     return DECK.format(
-        preamble=preamble(corner, TOP), std_cells=STD_CELLS, vdd=corner.vdd, half=corner.vdd / 2,
-        ref_delay=seconds(setup.ref_delay), ref_edge=f"{REF_EDGE:g}", ref_high=f"{T_REF / 2 - REF_EDGE:.6e}",
-        t_ref=f"{T_REF:.6e}", ref_resistance=REF_RESISTANCE, ref_wire=f"{REF_WIRE:g}",
-        release_start=seconds(release_start), release_end=seconds(release_start + 50e-12),
+        head=head(corner, setup.ref_delay, setup.release), vdd=corner.vdd, half=corner.vdd / 2,
         step_start=seconds(step_edge), step_end=seconds(step_edge + 50e-12),
         static=static, code=code_sources(setup, corner.vdd), band=fit.band,
         vreg=" ".join(f"{v:.5f}" for v in fit.vreg), frequency=" ".join(f"{f:.6e}" for f in fit.frequency),
