@@ -2,6 +2,7 @@
 
 
 import dataclasses
+import math
 import re
 from pathlib import Path
 
@@ -12,7 +13,9 @@ TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 MARGIN = 1.3                 # the divider must count to this times the fastest ring
 FASTEST_BOUNDS = (1e9, 6e9)  # Hz, band 0 at the window's top
 SLOWEST_BOUNDS = (0.02e9, 1.2e9)  # Hz, band 15 at the window's bottom
-FRACTIONS = (0.8, 0.65, 0.5, 0.4)       # of the top frequency, tried in turn after a miscount
+HALVINGS = 2                 # first tries at half, then a quarter, of a top frequency that miscounts
+RESOLUTION = 1.02            # the search stops when the lowest wrong and highest correct are this close
+SEARCH_STEPS = 6             # geometric bisections, enough for 2 to 1 down to RESOLUTION
 PHASES = (0.15, 0.5, 0.85)               # of an FB period at P = 9, where P changes after FB rises
 SWEEP_PERIODS = 290          # input periods that step P through every code, two FB periods each
 TOGGLE_PERIODS = 240         # input periods of P alternating between 9 and 10
@@ -189,6 +192,33 @@ def ring(corner, name, band, vctrl, bounds):
     return oscillator.measure(corner, [(band, vctrl)], name, bounds=[bounds])[0].frequency
 
 
+def highest_correct(counts, top):
+    """Highest frequency below a miscounting TOP at which COUNTS(name, frequency) holds, and the lowest that fails.
+
+    The search halves the frequency until it counts, then bisects geometrically, a fixed number of
+    steps at most. It returns zero as the highest when no frequency down to the last halving counts.
+    """
+    if not top > 0:
+        raise ValueError(f"top frequency {top} Hz is not positive")
+    wrong, right = top, 0.0
+    for index in range(HALVINGS):
+        if counts(f"sweep_half_{index}", wrong / 2):
+            right = wrong / 2
+            break
+        wrong /= 2
+    if not right:
+        return 0.0, wrong
+    for index in range(SEARCH_STEPS):
+        if wrong / right <= RESOLUTION:
+            break
+        middle = math.sqrt(wrong * right)
+        if counts(f"sweep_search_{index}", middle):
+            right = middle
+        else:
+            wrong = middle
+    return right, wrong
+
+
 def at_temperature(corner, label, temp):
     hot = header_at(corner, temp, label)
     low, high = sequencer.window(corner.vdd)
@@ -205,12 +235,10 @@ def at_temperature(corner, label, temp):
     slow_errors, count = miscounts(hot, "sweep_slowest", slowest)
     judged += count
 
-    highest = top if sweep_errors + offset_errors == 0 else 0.0
-    for index, fraction in enumerate(FRACTIONS):
-        if highest:
-            break
-        if miscounts(hot, f"sweep_{index}", fraction * top)[0] == 0:
-            highest = fraction * top
+    if sweep_errors + offset_errors == 0:
+        highest, lowest_wrong = top, 0.0
+    else:
+        highest, lowest_wrong = highest_correct(lambda name, frequency: miscounts(hot, name, frequency)[0] == 0, top)
 
     print(f"ring_fastest_{label}_ghz = {fastest / 1e9:.4f}")
     print(f"ring_slowest_{label}_ghz = {slowest / 1e9:.4f}")
@@ -220,6 +248,7 @@ def at_temperature(corner, label, temp):
     print(f"div_errors_slowest_{label} = {slow_errors}")
     print(f"div_periods_judged_{label} = {judged}")
     print(f"div_fmax_ok_{label}_ghz = {highest / 1e9:.4f}")
+    print(f"div_fmin_wrong_{label}_ghz = {lowest_wrong / 1e9:.4f}")
     return sweep_errors + offset_errors + slow_errors
 
 
