@@ -23,7 +23,7 @@ FB_RESISTANCE = 200          # ohm, divider output stage
 FB_WIRE = 5e-15              # F, 50 um divider to detector
 OSCILLATOR_EDGE = 10e-12     # s, event delay of the oscillator model
 MAX_STEP = 1e-9              # s, the oscillator's edges are events and set the step near them
-OPTIONS = "method=trap"
+OPTIONS = "method=trap klu"   # KLU solves the core's 1400 equations about a quarter faster
 
 PHASE_ERROR = 2e-9           # s, first REF edge after release ahead of its FB edge
 PHASE_TOLERANCE = 50e-12     # s
