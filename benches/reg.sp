@@ -29,6 +29,18 @@ rwire_copy VREG VLOAD 0.9
 xdecap_copy 0 VLOAD 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=270 mult=270
 rload VLOAD 0 2.5k
 
+* START-UP COPY
+* A third regulator, enabled at 100 ns through the logic's output resistance,
+* with the same load as the small-signal copy.
+ven_start EN_START_SOURCE 0 pwl(0 0 100n 0 101n {vdd})
+ren_start EN_START_SOURCE EN_START 1k
+vsupply_start VDD_START 0 dc {vdd}
+vctrl_start VCTRL_START 0 dc {fraction*vdd}
+xstart VCTRL_START VREG_START EN_START VDD_START 0 reg
+rwire_start VREG_START VLOAD_START 0.9
+xdecap_start 0 VLOAD_START 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=270 mult=270
+rload_start VLOAD_START 0 2.5k
+
 * LOOP FILTER
 * Driven alone, so that R, C1 and C2 can be read from its admittance.
 vlf lf_in 0 dc 0 ac 1
@@ -131,8 +143,24 @@ print reg_error_top_mv
 let dropout_mv = 1000*(vsupply-vreg_top)
 print dropout_mv
 
-* DISABLED
+* START-UP FROM EN
+* VREG against VCTRL 3 us and 5 us after EN rises, from discharged capacitors,
+* with the load set to the ring's current at Vmid. The ring circuit is
+* disabled for this run, or its GHz swing would set the time step.
 alterparam fraction=0.64
+reset
+alter ven dc=0
+alter rload_start resistance=$&load_store
+tran 5n 5.1u 0 5n uic
+let start_error = v(VREG_START)-v(VCTRL_START)
+meas tran start_error_3us find start_error at=3.1u
+meas tran start_error_5us find start_error at=5.1u
+let reg_start_3us_mv = 1000*start_error_3us
+print reg_start_3us_mv
+let reg_start_5us_mv = 1000*start_error_5us
+print reg_start_5us_mv
+
+* DISABLED
 reset
 alter ven dc=0
 op

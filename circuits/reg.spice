@@ -47,8 +47,8 @@ Ctail_bias tail_bias VSS 2f ; wire
 * OTA
 * The mirror is full (1:1), so tail current ripple cancels at the output.
 XMT tail tail_bias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=126 mult=126 ; 1:31.5, about 500 uA at tt
-XMF fold VREG tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30 mult=30 ; feedback input, 225 um2 for flicker
-XMI gate VCTRL tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=30 mult=30 ; reference input, 150 um wide to limit its gate-drain charge into VCTRL
+XMF fold VREG tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40 mult=40 ; feedback input, 300 um2 for flicker
+XMI gate VCTRL tail VSS sky130_fd_pr__nfet_01v8 w=5 l=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=40 mult=40 ; reference input, 200 um wide to limit its gate-drain charge into VCTRL
 XMD fold fold VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=31 mult=31 ; mirror diode, as long as the input headroom at ss -40 C allows
 XMM gate fold VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=31 mult=31 ; mirror output, its output conductance kept under the gate diode's
 Ctail tail VSS 5f ; wire
@@ -57,7 +57,7 @@ Cfold fold VSS 5f ; wire
 * GATE LOAD
 * The diode holds the pass gate near 1/gm from VDD, so the gate pole stays
 * above the crossover and the gate follows supply ripple. No Miller capacitor.
-XMG gate gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.4 l=0.5 ad=1.566 as=1.566 pd=11.38 ps=11.38 m=2 mult=2 ; 1:9.3 of the pass device, sets the loop gain
+XMG gate gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78 m=2 mult=2 ; 1:8.2 of the pass device, sets the loop gain
 XMU gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; gate pull-up when disabled
 Cgate gate VSS 5f ; wire
 
