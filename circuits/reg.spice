@@ -10,10 +10,10 @@ Cenb ENB VSS 1f ; wire
 
 * CONSTANT-GM BIAS
 * The pair's transconductance, not its current, sets the loop bandwidth. A
-* resistor from VDD gave a current that fell with temperature and supply
-* while the pair's gm per amp fell too, so the bandwidth spread 1.6 to 1 over
-* the corners. This self-biased reference holds gm near 1/R, so only the
-* resistor's corner and temperature move it.
+* resistor from VDD gave a current that followed the supply and the resistor,
+* while the pair's gm per amp fell with temperature, so the bandwidth spread
+* 1.6 to 1 over the corners and crossings. This self-biased reference holds
+* gm near 1/R, so mainly the resistor's corner and temperature move it.
 XBP1 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; long for low supply sensitivity
 XBP2 nb pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; mirror of XBP1
 XBN1 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 ; reference diode, the tail's unit, about 16 uA at tt
