@@ -235,6 +235,7 @@ def at_temperature(corner, label, temp):
     slow_errors, count = miscounts(hot, "sweep_slowest", slowest)
     judged += count
 
+    # A lowest wrong frequency of zero means that nothing tried miscounted.
     if sweep_errors + offset_errors == 0:
         highest, lowest_wrong = top, 0.0
     else:

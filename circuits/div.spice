@@ -129,12 +129,13 @@ Cretime_b retime_b VSS 1f ; wire
 CFB FB VSS 2f ; wire
 
 * RATIO LATCHES
-* load is high from just after the rising edge of mod1 to just before the rising
-* edge of FB, about one DIVCK period. The latches are static, so P may change at
-* any time outside that window. The window is built from mod1 and retime_b by a
-* NAND rather than from mod1_b and FB by a NOR, because the NOR's series PMOS
-* could not raise load in time at 2.6 GHz. Each keeper is cut off while load is
-* high, so the pass gate writes its bit without a fight.
+* load is high from the rising edge of mod1 to the rising edge of FB, each edge
+* late by the NAND and inverter that make it (110 and 70 ps at tt, -40 C). The
+* latches are static, so P may change at any time outside that window. The
+* window is built from mod1 and retime_b by a NAND rather than from mod1_b and
+* FB by a NOR, because the NOR's series PMOS could not raise load in time at 2.6
+* GHz. Each keeper is cut off while load is high, so the pass gate writes
+* without a fight.
 XLDP1 load_b mod1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; closes the window, 8 fF
 XLDP2 load_b retime_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; closes the window, 8 fF
 XLDN1 load_b mod1 load_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens the window, two in series
