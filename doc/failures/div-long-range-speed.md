@@ -1,22 +1,50 @@
 # div: long range miscounts at 1.3 times the fastest ring
 
-The divider must count every ratio from 4 to 15 up to 1.3 times the fastest ring of its corner (band 0 at the window's top), at -40 C and at 125 C. The div bench now measures that ring at each temperature on the present regulator and oscillator, then runs the divider there with P stepped through every code and with P alternating between 9 and 10 at three phases of FB.
+The divider must count every ratio from 4 to 15 up to 1.3 times the fastest ring of its corner (band 0 at the window's top), at -40 C and at 125 C. The div bench measures that ring at each temperature on the present regulator and oscillator, then runs the divider there with P stepped through every code and with P alternating between 9 and 10 at three phases of FB.
 
-| Corner | Temperature | Fastest ring (GHz) | Required (GHz) | Miscounts at required | Highest correct tried (GHz) |
+## What failed
+
+The first divider counted at 125 C everywhere and missed at -40 C on every corner run:
+
+| Corner | Required at -40 C (GHz) | Miscounts at required | Highest correct (GHz) | Lowest wrong (GHz) |
+|---|---|---|---|---|
+| tt | 2.596 | 21 in the sweep | 2.407 | 2.433 |
+| ss | 1.910 | 44 in the sweep, 33 with P alternating | 1.624 | 1.641 |
+| ff | 3.382 | 8 in the sweep | 2.706 | not searched |
+
+The tt row is from the bench on the present ring and regulator. The required figures and miscounts at ss and ff are from the first runs, on an earlier regulator whose fastest ring was 1 to 2% faster. The highest correct and lowest wrong frequencies come from the bench's search (below) on scratch copies of the first divider, and the ff figure is the last of the old fixed steps (0.8 of the required) that counted.
+
+At tt, -40 C and 2.6 GHz, codes 8 to 10 and 12 divided by 4, 11 by 4 or 8, 13 by 5 and 14 by 6. Wider devices in the third cell made it worse, so the slow cell looked like the cause.
+
+## Cause
+
+The cells were not at fault. Node timing of the failing periods showed that the ratio latches were not written. The load window was a NOR of mod1_b and FB with two 1 um PMOS in series, and it drove the four pass gates, the load inverter and 4 fF of wire. At tt, -40 C and 2.6 GHz it rose in about 200 ps and reached only 1.49 V before FB closed it. In that window bit3 rose to about 1.0 V against its keeper and fell back to 0 when the window closed. Writing a 0 still worked, but bit3 could not be written high, so codes 8 to 15 divided as codes 0 to 7 do (by 4, 4, 4, 4, 4, 5, 6 and 7). A wider third cell put more gate load on bit2 and bit3, which slowed the write further.
+
+## Fix
+
+Two changes, in this order:
+
+- load_b is a NAND of mod1 and retime_b (FB before its output inverter), 2 um devices, and load follows through a 3/1.5 um inverter. The window opens about 110 ps after mod1 rises and closes about 70 ps after FB rises (tt, -40 C, 2.6 GHz), where the first divider's closed 65 to 81 ps after FB. The ratio register changes P only at the falling FB edge, two DIVCK periods or more after the rising one, so its timing is unchanged.
+- Each keeper is a clocked inverter that is off while load is high (note "Divider: ratio latch keeper fights the write at speed"). The faster window alone still left 15 miscounts at tt, -40 C and 2.6 GHz.
+
+The divider now has 137 MOS (129 before). Its delay from DIVCK to FB grew from 113 to 135 ps at tt, because retime_b also drives the NAND. The settling run fits this delay at each corner from its own runs.
+
+## Results
+
+`signoff sim signoff/viglo.toml div --corner tt|ss|ff` and `signoff sim benches/crossings.toml div --corner ff_hot_low|ss_passives_low|ff_passives_high|ss_cold` (schematic). Every figure counted without a wrong period, in the code sweep, with P alternating at each of three phases, and on the slowest ring (band 15 at the window's bottom), which shows that the slowest cell holds its state at 125 C.
+
+| Corner | Fastest ring at -40 C (GHz) | Required at -40 C (GHz) | Fastest ring at 125 C (GHz) | Required at 125 C (GHz) | Miscounts |
 |---|---|---|---|---|---|
-| tt | -40 C | 2.023 | 2.630 | 29 in the sweep | 2.104 |
-| tt | 125 C | 1.725 | 2.243 | 0 | 2.243 |
-| ss | -40 C | 1.470 | 1.910 | 44 in the sweep, 33 with P alternating | 1.528 |
-| ss | 125 C | 1.352 | 1.757 | 0 | 1.757 |
-| ff | -40 C | 2.602 | 3.382 | 8 in the sweep | 2.706 |
-| ff | 125 C | 2.109 | 2.742 | 0 | 2.742 |
-| ff_hot_low | -40 C | 2.139 | 2.781 | 32 in the sweep | 2.224 |
-| ff_hot_low | 125 C | 1.804 | 2.345 | 0 | 2.345 |
-| ss_passives_low | -40 C | 1.518 | 1.974 | 44 in the sweep, 33 with P alternating | 1.579 |
-| ss_passives_low | 125 C | 1.395 | 1.813 | 0 | 1.813 |
+| tt | 1.997 | 2.596 | 1.705 | 2.217 | 0 |
+| ss | 1.455 | 1.892 | 1.341 | 1.743 | 0 |
+| ff | 2.570 | 3.341 | 2.085 | 2.711 | 0 |
+| ff_hot_low | 2.087 | 2.714 | 1.776 | 2.309 | 0 |
+| ss_passives_low | 1.527 | 1.984 | 1.388 | 1.804 | 0 |
+| ff_passives_high | 2.417 | 3.142 | 1.994 | 2.592 | 0 |
+| ss_cold | 1.453 | 1.889 | 1.340 | 1.742 | 0 |
 
-The slowest ring (band 15 at the window's bottom, 0.09 to 0.49 GHz) was counted without error at both temperatures, which shows that the slowest cell holds its state at 125 C. The alternating ratios passed at every phase except at ss, -40 C, where the divider also miscounts them at 1.91 GHz.
+The divider draws 166 uW at tt with DIVCK at 1 GHz and P held at 9 (159 uW before). Every new device is a single finger of pfet_01v8 or nfet_01v8 and ran through the kit's model checks at tt, ss and ff, at -40 and 125 C. The loop bench at tt (`signoff sim signoff/viglo.toml loop --corner tt`, schematic) still locks, in 1.69 us, with 9 CLK edges a REF cycle, a spur of -69.1 dBc and 3.075 mW.
 
-At tt, -40 C and 2.63 GHz, codes 8 to 12 divided by 4, 13 by 5, 14 by 6 and 15 by 7, and one period of code 5 by 4. The long range stops adding its eight periods, so the range-extension cell or the modulus chain behind it loses a race at this input rate. Doubling the widths of the third cell's toggle and modulus flops made it worse: every code from 5 up then divided by 4, which points at the timing of mod2 against the second cell rather than at drive strength. The divider is not mended. The highest correct frequency in the table is the last of 0.8, 0.65, 0.5 and 0.4 times the required one that counted without error, so the true limit lies between it and the next step up.
+Above the required frequency, the code sweep alone (scratch decks of the bench, schematic) counted at -40 C up to 3.03 GHz at tt (first miscount found at 3.08 GHz), 2.24 GHz at ss (2.28) and 3.96 GHz at ff (4.02), which is 1.17 to 1.19 times the required frequency. The cause of those miscounts was not looked at. In the same decks the load window closed 56 to 102 ps after the rising FB edge (ff at -40 C to ss at 125 C), and FB stayed high for at least 614 ps.
 
-Runs: `signoff sim signoff/viglo.toml div --corner tt|ss|ff` and `signoff sim benches/crossings.toml div --corner ff_hot_low|ss_passives_low` (schematic, figures div_errors_top_*, div_fmax_ok_*_ghz), and scratch reruns of the tt, -40 C deck with every miscounted period listed, before and after the wider third cell.
+When the top frequency miscounts, the bench now searches for the highest correct frequency: it halves the frequency until the code sweep counts, then bisects geometrically until the lowest wrong and the highest correct frequency are within 2%, at most six steps. It prints both (div_fmax_ok_*_ghz, div_fmin_wrong_*_ghz). The search uses the code sweep alone, without the alternating ratios. The figures of the first divider above come from the same search in scratch decks.
