@@ -121,8 +121,8 @@ Second review
        crossover.
      - Regulator bench, schematic at tt with a 1 kohm load: -43.0 dB at 20 MHz without the
        capacitor, against -8.4 dB for a scratch copy with 7.9 pF of Miller capacitance and the
-       same 47 MHz crossover. The resized regulator gives -36.4 dB at ss under the ring, and
-       ``vco_supply`` 22.6 ps at ss. Met.
+       same 47 MHz crossover. The resized regulator gives -41.5 dB at ss under the ring (``reg``
+       bench, schematic). Met.
    * - S3
      - The window monitor's thresholds come from a ladder on VDD, so they move with VDD, while
        benches used a fixed 0.80 to 1.30 V window. A band that reaches 1.00 GHz at 1.28 V passes the
@@ -202,12 +202,12 @@ Review of the first transistor loop
      - serious
      - OTA, pass device and decoupling sized for the heaviest band's ring current, pair of at least
        200 um2 a side.
-     - ``reg`` under the ring's own current (schematic): bandwidth 53 to 64 MHz, margin 62 to 75
-       deg, rejection at 20 MHz -35.1 to -36.4 dB, 380 to 409 mV across the pass device at the
-       window's top, OTA noise 5.4 to 7.9 nV/rtHz at 1 MHz with a corner near 400 kHz (aim
-       300 kHz). Fixed at tt, ss and ff. The pass device is pfet_01v8_lvt (doc/failures). At the
-       crossing ff 125 C 1.71 V the bandwidth is 39.7 MHz and the rejection -34.8 dB: listed
-       (pending ``reg_crossings``).
+     - ``reg`` under the ring's own current (schematic, tt, ss, ff and the four crossings): bandwidth
+       53 to 72 MHz, margin 66 to 75 deg, rejection at 20 MHz -39.7 to -43.3 dB, 382 to 440 mV
+       across the pass device at the window's top, OTA noise 5.8 to 7.9 nV/rtHz at 1 MHz. The bias
+       is a constant-gm reference, which holds the bandwidth at the crossing ff 125 C 1.71 V
+       (doc/failures/reg-crossing-bandwidth.md). The pass device is pfet_01v8_lvt (doc/failures).
+       Fixed.
    * - D8
      - PHOK's RC threshold moved from 2.25 to 4 ns over corners, so fractional lock at 0.7 GHz might
        never set and a static 2 ns error kept PHOK high.
@@ -294,14 +294,14 @@ Review of the revised plan
      - serious
      - VREG ripple at 100 MHz under 1.8 mV, regulator bandwidth 50 to 75 MHz.
      - Ten-cycle transistor run: VREG ripple at 100 MHz 0.015 to 0.049 mV, spur -65.0 to -71.4 dBc
-       at tt, ss and ff; ``reg`` bandwidth 53 to 64 MHz. Fixed.
+       at tt, ss and ff; ``reg`` bandwidth 53 to 72 MHz at the corners and crossings. Fixed.
    * - P3
      - Supply jitter was budgeted at Kv/f0 of 2.4, but the accepted range reaches Kv/f0 of 3.3 to
        3.6 at 1.71 V.
      - serious
      - Rejection of at least 35 dB at 20 MHz under the ring's current at ss; ``vco_supply`` at the
        low end of the accepted range.
-     - ``reg`` rejection -36.4 dB at ss under the ring; ``vco_supply`` 22.6 ps at ss. Fixed.
+     - ``reg`` rejection -41.5 dB at ss under the ring; ``vco_supply`` at ss, see R2. Fixed.
    * - P4
      - At ss -40 C and 1.71 V the pump code came to 20, under the old floor of 22.
      - serious

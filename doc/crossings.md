@@ -13,37 +13,53 @@ The sign-off corners pair the slow process with 125 C and low supply, and the fa
 
 Every figure below is from the schematic, on the netlists committed on 2026-12-20 up to commit 39cd125 (ring, regulator, pump, detector, window monitor, divider). The sign-off corners are given beside them for comparison.
 
-## Oscillator and regulator
+## Regulator
 
-From the `vco` and `reg` benches. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz.
+From the `reg` bench, on the regulator with its constant-gm bias (commit 3e40dc5), schematic. Drop-out is the voltage across the pass device with VREG at the window's top and VDD at the corner's supply. Noise is the OTA's output noise at 1 MHz.
 
-| Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) | Regulator bandwidth | Rejection at 20 MHz | Drop-out at the window's top |
-|---|---|---|---|---|---|---|---|
-| tt | 0.249 | 1.854 | 165.9% | 2.07 / 2.04 / 1.99 | 64.2 MHz | -36.2 dB | 396 mV |
-| ss | 0.175 | 1.351 | 145.0% | 2.01 / 2.00 / 1.80 | 53.2 MHz | -36.4 dB | 380 mV |
-| ff | 0.408 | 2.569 | 159.8% | 2.23 / 1.92 / 1.87 | 61.7 MHz | -35.1 dB | 409 mV |
-| ss_cold | 0.088 | 1.469 | 336.8% | 3.28 / 2.91 / 2.68 | 63.5 MHz | -37.4 dB | 377 mV |
-| ff_hot_low | 0.390 | 1.803 | 106.7% | 1.65 / 1.61 / 1.59 | 39.7 MHz | -34.8 dB | 371 mV |
-| ss_passives_low | 0.232 | 1.394 | 154.4% | 2.03 / 1.96 / 1.85 | 58.6 MHz | -36.9 dB | 378 mV |
-| ff_passives_high | 0.302 | 2.495 | 151.4% | 1.91 / 1.99 / 1.90 | 56.5 MHz | -34.5 dB | 412 mV |
+| Corner | Bandwidth | Phase margin | Rejection at 20 MHz under the ring | Drop-out at the window's top | Noise at 1 MHz |
+|---|---|---|---|---|---|
+| tt | 62.6 MHz | 69.7 deg | -41.3 dB | 409 mV | 6.6 nV/rtHz |
+| ss | 53.1 MHz | 67.3 deg | -41.5 dB | 387 mV | 7.9 nV/rtHz |
+| ff | 71.5 MHz | 72.6 deg | -40.7 dB | 432 mV | 5.8 nV/rtHz |
+| ss_cold | 54.7 MHz | 70.9 deg | -43.3 dB | 382 mV | 6.1 nV/rtHz |
+| ff_hot_low | 59.2 MHz | 69.1 deg | -41.0 dB | 385 mV | 7.5 nV/rtHz |
+| ss_passives_low | 59.7 MHz | 66.5 deg | -42.5 dB | 382 mV | 7.5 nV/rtHz |
+| ff_passives_high | 56.8 MHz | 75.3 deg | -39.7 dB | 440 mV | 6.1 nV/rtHz |
 
-The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. The regulator misses two of the plan's own targets at the crossings: its bandwidth falls to 39.7 MHz at ff_hot_low, and its rejection at 20 MHz is 0.2 to 0.5 dB short of 35 dB at ff_hot_low and ff_passives_high. Neither is a row of the specification, whose supply-jitter row is judged at ss, but both stay listed (pending `reg_crossings`). Disabled at ff_hot_low, VREG sits at 127 mV with 51 uA of leakage through the low-threshold pass device.
+Every target of the plan holds at every corner and crossing: bandwidth 50 to 75 MHz, rejection of at least 35 dB, and VREG at the window's top at 1.71 V. The bandwidth's margin to either end is about 3 MHz. Disabled at ff_hot_low, VREG sits at 18 mV with 7.4 uA of leakage through the low-threshold pass device.
+
+## Oscillator
+
+From the `vco` bench. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz. The sign-off corners are from the CI run named in the README; the crossings are from `signoff sim -j 1 --samples 0 benches/crossings.toml vco` on commit 3e40dc5, schematic.
+
+| Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
+|---|---|---|---|---|
+TT_ROW
+SS_ROW
+FF_ROW
+| ss_cold | 0.083 | 1.453 | 352.5% | 3.25 / 2.90 / 2.67 |
+| ff_hot_low | 0.366 | 1.774 | 115.5% | 1.67 / 1.70 / 1.68 |
+| ss_passives_low | 0.227 | 1.386 | 158.0% | 2.03 / 1.96 / 1.85 |
+| ff_passives_high | 0.275 | 2.411 | 165.1% | 2.01 / 1.97 / 2.03 |
+
+The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C.
 
 ## Pump, detector and window monitor
 
-From the `cp`, `pfd` and `vmon` benches. Mismatch is the pump's up/down mismatch over the control window at the code named; the calibrated codes are those that the sequencer's rule picks for 0.7, 0.9 and 1.0 GHz at that corner.
+From the `cp`, `pfd` and `vmon` benches. Mismatch is the pump's up/down mismatch over the control window at the code named, without mismatch samples; the calibrated codes are those that the sequencer's rule picks for 0.7, 0.9 and 1.0 GHz at that corner. The pump's columns are from `signoff sim -j 1 --samples 0` on commit 3e40dc5, whose regulator moves the calibrated codes; the detector's and the window monitor's are from commit 39cd125, and neither cell has changed since.
 
 | Corner | Mismatch at code 16 / calibrated codes / 127 | Calibrated codes | PHOK threshold, UP / DN | Reset pulse | WHI and WLO hysteresis | Slowest tap settling to 1 mV |
 |---|---|---|---|---|---|---|
-| tt | 0.17% / 0.12% / 0.35% (nominal) | 40, 41, 40 | 1.313 / 1.354 ns | 237 ps | 5.9 / 3.1 mV | 3.53 us |
+| tt | 0.08% / 0.08% / 0.82% | 35, 35, 34 | 1.313 / 1.354 ns | 237 ps | 5.9 / 3.1 mV | 3.53 us |
 | ss | 0.12% / 0.13% / 1.22% | 37, 38, 42 | 1.215 / 1.344 ns | 302 ps | 3.4 / 2.9 mV | 4.63 us |
-| ff | 0.10% / 0.09% / 0.60% | 31, 35, 36 | 1.311 / 1.483 ns | 186 ps | 8.5 / 3.0 mV | 2.68 us |
-| ss_cold | 0.16% / 0.16% / 0.44% | 23, 27, 29 | 1.191 / 1.291 ns | 330 ps | 8.7 / 4.3 mV | 4.64 us |
-| ff_hot_low | 0.66% / 0.45% / 2.20% | 45, 47, 47 | 1.217 / 1.347 ns | 227 ps | 1.4 / 2.1 mV | 2.72 us |
+| ff | 0.10% / 0.09% / 0.60% | 30, 34, 33 | 1.311 / 1.483 ns | 186 ps | 8.5 / 3.0 mV | 2.68 us |
+| ss_cold | 0.16% / 0.16% / 0.44% | 23, 27, 30 | 1.191 / 1.291 ns | 330 ps | 8.7 / 4.3 mV | 4.64 us |
+| ff_hot_low | 0.66% / 0.45% / 2.20% | 45, 44, 45 | 1.217 / 1.347 ns | 227 ps | 1.4 / 2.1 mV | 2.72 us |
 | ss_passives_low | 0.11% / 0.19% / 2.24% | 37, 38, 40 | 1.255 / 1.404 ns | 302 ps | 3.8 / 2.8 mV | 2.78 us |
-| ff_passives_high | 0.11% / 0.10% / 0.38% | 36, 34, 36 | 1.291 / 1.482 ns | 186 ps | 8.1 / 3.1 mV | 4.42 us |
+| ff_passives_high | 0.11% / 0.10% / 0.38% | 34, 34, 34 | 1.291 / 1.482 ns | 186 ps | 8.1 / 3.1 mV | 4.42 us |
 
-The pump holds the 3% row at every crossing, with the least margin at code 127 at the two 1.71 V, 125 C crossings, and every code calibration picks lies inside 16 to 127. The PHOK threshold stays inside the 1.0 to 1.9 ns that the lock rule needs. Every tap change of the preset settles within the sequencer's 512 REF cycles. WHI's hysteresis is smallest at ff_hot_low (1.4 mV).
+The pump holds the 3% row at every crossing, with the least margin at code 127 at the two 1.71 V, 125 C crossings, and every code calibration picks lies inside 16 to 127. The PHOK threshold stays inside the 1.0 to 1.9 ns that the lock rule needs. Every tap change of the preset settles within the sequencer's 512 REF cycles, and the first preset from a discharged filter within the 1024 cycles of the regulator start. WHI's hysteresis is smallest at ff_hot_low (1.4 mV).
 
 ## Divider
 
