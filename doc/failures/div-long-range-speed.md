@@ -8,11 +8,11 @@ The first divider counted at 125 C everywhere and missed at -40 C on every corne
 
 | Corner | Required at -40 C (GHz) | Miscounts at required | Highest correct (GHz) | Lowest wrong (GHz) |
 |---|---|---|---|---|
-| tt | 2.596 | 21 in the sweep | 2.407 | 2.433 |
+| tt | 2.537 | 2 in the sweep | 2.403 | 2.430 |
 | ss | 1.910 | 44 in the sweep, 33 with P alternating | 1.624 | 1.641 |
 | ff | 3.382 | 8 in the sweep | 2.706 | not searched |
 
-The tt row is from the bench on the present ring and regulator. The required figures and miscounts at ss and ff are from the first runs, on an earlier regulator whose fastest ring was 1 to 2% faster. The highest correct and lowest wrong frequencies come from the bench's search (below) on scratch copies of the first divider, and the ff figure is the last of the old fixed steps (0.8 of the required) that counted.
+The tt row is from the bench and its search (below) on the present ring and regulator, with the first divider in a scratch copy of the tree. The required figures and miscounts at ss and ff are from the first runs, on an earlier regulator whose fastest ring was 1 to 4% faster. The ss search ran in scratch decks, and the ff figure is the last of the old fixed steps (0.8 of the required) that counted.
 
 At tt, -40 C and 2.6 GHz, codes 8 to 10 and 12 divided by 4, 11 by 4 or 8, 13 by 5 and 14 by 6. Wider devices in the third cell made it worse, so the slow cell looked like the cause.
 
@@ -31,20 +31,22 @@ The divider now has 137 MOS (129 before). Its delay from DIVCK to FB grew from 1
 
 ## Results
 
-`signoff sim signoff/viglo.toml div --corner tt|ss|ff` and `signoff sim benches/crossings.toml div --corner ff_hot_low|ss_passives_low|ff_passives_high|ss_cold` (schematic). Every figure counted without a wrong period, in the code sweep, with P alternating at each of three phases, and on the slowest ring (band 15 at the window's bottom), which shows that the slowest cell holds its state at 125 C.
+`signoff sim signoff/viglo.toml div --corner tt|ss|ff` and `signoff sim benches/crossings.toml div --corner ss_passives_low|ss_cold|ff_hot_low|ff_passives_high` (schematic). Every figure counted without a wrong period, in the code sweep, with P alternating at each of three phases, and on the slowest ring (band 15 at the window's bottom), which shows that the slowest cell holds its state at 125 C.
 
 | Corner | Fastest ring at -40 C (GHz) | Required at -40 C (GHz) | Fastest ring at 125 C (GHz) | Required at 125 C (GHz) | Miscounts |
 |---|---|---|---|---|---|
-| tt | 1.997 | 2.596 | 1.705 | 2.217 | 0 |
-| ss | 1.455 | 1.892 | 1.341 | 1.743 | 0 |
-| ff | 2.570 | 3.341 | 2.085 | 2.711 | 0 |
-| ff_hot_low | 2.087 | 2.714 | 1.776 | 2.309 | 0 |
-| ss_passives_low | 1.527 | 1.984 | 1.388 | 1.804 | 0 |
-| ff_passives_high | 2.417 | 3.142 | 1.994 | 2.592 | 0 |
+| tt | 1.952 | 2.537 | 1.684 | 2.190 | 0 |
+| ss | 1.453 | 1.889 | 1.340 | 1.742 | 0 |
+| ff | 2.496 | 3.245 | 2.052 | 2.668 | 0 |
+| ss_passives_low | 1.527 | 1.985 | 1.387 | 1.803 | 0 |
 | ss_cold | 1.453 | 1.889 | 1.340 | 1.742 | 0 |
+| ff_hot_low | 2.087 | 2.714 | 1.776 | 2.309 | 0 |
+| ff_passives_high | 2.417 | 3.142 | 1.994 | 2.592 | 0 |
+
+The last two rows ran on a regulator from before its last change, whose fastest ring was up to 3% faster (tt at -40 C 1.997 GHz, ff 2.570 GHz), and counted there too. The divider bench at ss_cold is the ss bench with the same ring, because the bench sets its own temperatures.
 
 The divider draws 166 uW at tt with DIVCK at 1 GHz and P held at 9 (159 uW before). Every new device is a single finger of pfet_01v8 or nfet_01v8 and ran through the kit's model checks at tt, ss and ff, at -40 and 125 C. The loop bench at tt (`signoff sim signoff/viglo.toml loop --corner tt`, schematic) still locks, in 1.69 us, with 9 CLK edges a REF cycle, a spur of -69.1 dBc and 3.075 mW.
 
-Above the required frequency, the code sweep alone (scratch decks of the bench, schematic) counted at -40 C up to 3.03 GHz at tt (first miscount found at 3.08 GHz), 2.24 GHz at ss (2.28) and 3.96 GHz at ff (4.02), which is 1.17 to 1.19 times the required frequency. The cause of those miscounts was not looked at. In the same decks the load window closed 56 to 102 ps after the rising FB edge (ff at -40 C to ss at 125 C), and FB stayed high for at least 614 ps.
+Above the required frequency, the code sweep alone (scratch decks of the bench, schematic) counted at -40 C up to 3.03 GHz at tt (first miscount found at 3.08 GHz), 2.24 GHz at ss (2.28) and 3.96 GHz at ff (4.02), which is 1.19 to 1.22 times the required frequency in the table. The cause of those miscounts was not looked at. In the same decks the load window closed 56 to 102 ps after the rising FB edge (ff at -40 C to ss at 125 C), and FB stayed high for at least 614 ps.
 
 When the top frequency miscounts, the bench now searches for the highest correct frequency: it halves the frequency until the code sweep counts, then bisects geometrically until the lowest wrong and the highest correct frequency are within 2%, at most six steps. It prints both (div_fmax_ok_*_ghz, div_fmin_wrong_*_ghz). The search uses the code sweep alone, without the alternating ratios. The figures of the first divider above come from the same search in scratch decks.
