@@ -224,8 +224,10 @@ Review of the first transistor loop
      - serious
      - Divider checked at 1.3 times the measured fastest ring of each corner at -40 and 125 C; WHI
        or WLO in lock restarts the band search.
-     - Logic case ``window_restart``, fixed. The ``div`` bench at 1.3 times the fastest ring
-       miscounts at -40 C on every corner (2.10 of 2.63 GHz at tt): open, pending ``div_speed``.
+     - Logic case ``window_restart``, fixed. The ``div`` bench counts every ratio at 1.3 times the
+       fastest ring at -40 and 125 C at tt, ss, ff and the four crossings, since the ratio latches
+       are written through a NAND load window with clocked keepers
+       (doc/failures/div-long-range-speed.md, schematic). Fixed.
    * - D10
      - The sequencer rule had no tests, and a target above every band returned band 0.
      - moderate

@@ -74,8 +74,7 @@ Plots (doc/plots, with their generators in doc/plots/README.md): tuning curves o
 by source at tt (phase_noise.png, model estimate).
 
 What stays open is listed in signoff/pending, which CI prints: the layout of the ring, the
-logic's stock flow and the integration package are not built yet, and the divider misses its
-speed at 1.3 times the fastest ring at -40 C.
+logic's stock flow and the integration package are not built yet.
 
 ## Commands
 

@@ -63,18 +63,20 @@ The pump holds the 3% row at every crossing, with the least margin at code 127 a
 
 ## Divider
 
-From the `div` bench, which measures the fastest ring of its corner (band 0 at the window's top) and counts every ratio from 4 to 15 at 1.3 times it, at -40 C and 125 C. The highest correct frequency is the last of 0.8, 0.65, 0.5 and 0.4 of the required one that counted without error.
+From the `div` bench, which measures the fastest ring of its corner (band 0 at the window's top) at -40 C and 125 C and counts every ratio from 4 to 15 at 1.3 times it, with P stepped through every code and alternating between 9 and 10 at three phases of FB. Where the required frequency miscounts, the bench searches down to the highest correct frequency within 2%. Runs on commit 289512d (divider with the NAND load window and clocked keepers), schematic; the rows marked * ran on the regulator before its constant-gm bias, whose fastest ring was up to 3% faster.
 
-| Corner | Required at -40 C | Highest correct at -40 C | Required at 125 C | At 125 C |
-|---|---|---|---|---|
-| tt | 2.63 GHz | 2.10 GHz | 2.24 GHz | counts |
-| ss | 1.91 GHz | 1.53 GHz | 1.76 GHz | counts |
-| ff | 3.38 GHz | 2.71 GHz | 2.74 GHz | counts |
-| ff_hot_low | 2.78 GHz | 2.22 GHz | 2.34 GHz | counts |
-| ss_passives_low | 1.97 GHz | 1.58 GHz | 1.81 GHz | counts |
+| Corner | Fastest ring at -40 C | Required at -40 C | Fastest ring at 125 C | Required at 125 C | Miscounts |
+|---|---|---|---|---|---|
+| tt | 1.952 GHz | 2.537 GHz | 1.684 GHz | 2.190 GHz | 0 |
+| ss | 1.453 GHz | 1.889 GHz | 1.340 GHz | 1.742 GHz | 0 |
+| ff | 2.496 GHz | 3.245 GHz | 2.052 GHz | 2.668 GHz | 0 |
+| ss_cold | 1.453 GHz | 1.889 GHz | 1.340 GHz | 1.742 GHz | 0 |
+| ff_hot_low * | 2.087 GHz | 2.714 GHz | 1.776 GHz | 2.309 GHz | 0 |
+| ss_passives_low | 1.527 GHz | 1.985 GHz | 1.387 GHz | 1.803 GHz | 0 |
+| ff_passives_high * | 2.417 GHz | 3.142 GHz | 1.994 GHz | 2.592 GHz | 0 |
 
-The divider misses its speed at -40 C on every process corner and crossing run: codes 8 to 15 lose the long range's eight periods. It is not mended yet (pending `div_speed`, note doc/failures/div-long-range-speed.md). The slowest cell holds its state at 125 C. The loop itself runs far below these frequencies in lock, and a miscount in acquisition that drives VCTRL out of the window is caught by WHI or WLO, which restart the band search.
+The divider counts at the required frequency at every corner and crossing, and the slowest ring (band 15 at the window's bottom) counts too, which shows that the slowest cell holds its state at 125 C. The bench sets its own temperatures, so ss_cold repeats ss. Scratch copies of the bench with the code sweep alone counted up to 1.19 to 1.22 times the required frequency at tt, ss and ff (doc/failures/div-long-range-speed.md).
 
 ## Not run at the crossings
 
-The divider bench at ss_cold and ff_passives_high, the loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings.
+The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings.
