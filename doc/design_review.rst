@@ -36,8 +36,8 @@ First review
        at 20 MHz gives 39 ps against 25 ps.
      - serious
      - Kv bounded to 1.2 GHz/V by the band design. VREG ripple under 0.56 mV at 20 MHz.
-     - ``vco_supply`` at ss, band and VCTRL at the low end of the accepted range: 22.6 ps
-       peak-to-peak (schematic), met. The plan's bound moved to Kv/f0, see D1.
+     - ``vco_supply`` at ss, band and VCTRL at the low end of the accepted range: 20.0 ps
+       peak-to-peak (schematic, CI run of 92b794f), met. The plan's bound moved to Kv/f0, see D1.
    * - R3
      - A step inside a band kept the pump code trimmed at calibration, so bandwidth moved from
        1.89 to 3.26 MHz across the band.
@@ -51,8 +51,8 @@ First review
        flagged loss of lock during drift.
      - serious
      - Accept a step in the loop only with 0.1 V plus the corner's measured drift inside the window.
-     - ``vco_temp`` at the ends of the accepted range: at least 107.8 mV of headroom over every
-       process, temperature and supply corner (schematic). Logic case ``guard``. Met.
+     - ``vco_temp`` at the ends of the accepted range: at least 114.8 mV of headroom over every
+       process, temperature and supply corner (schematic, CI run of 92b794f). Logic case ``guard``. Met.
    * - R5
      - Lock needed four 256-cycle counts (10.2 us) and a count cannot see a 2 ns phase error.
      - serious
@@ -87,7 +87,8 @@ First review
      - moderate
      - Short block benches (pump as a DC sweep, oscillator mismatch at the window ends only) and a
        CPU table in the plan.
-     - The CI log of each landing, read against the table.
+     - The CI log of each landing, read against the table. The CI run of 92b794f on a clean clone
+       took 26 minutes on 8 cores (sign-off rows 1096 s, planted faults 379 s).
 
 Second review
 -------------
@@ -295,8 +296,8 @@ Review of the revised plan
        2.5 GHz/V.
      - serious
      - VREG ripple at 100 MHz under 1.8 mV, regulator bandwidth 50 to 75 MHz.
-     - Ten-cycle transistor run: VREG ripple at 100 MHz 0.015 to 0.049 mV, spur -65.0 to -71.4 dBc
-       at tt, ss and ff; ``reg`` bandwidth 53 to 72 MHz at the corners and crossings. Fixed.
+     - Ten-cycle transistor run: VREG ripple at 100 MHz 0.014 to 0.050 mV, spur -64.2 to -69.1 dBc
+       at tt, ss and ff (CI run of 92b794f); ``reg`` bandwidth 53 to 72 MHz at the corners and crossings. Fixed.
    * - P3
      - Supply jitter was budgeted at Kv/f0 of 2.4, but the accepted range reaches Kv/f0 of 3.3 to
        3.6 at 1.71 V.
@@ -315,7 +316,7 @@ Review of the revised plan
      - serious
      - The loop and agreement benches use the settling run and ten REF cycles of the whole loop;
        the whole loop stays a make target with recorded results.
-     - The loop bench makes the two runs (10.6 to 13.2 CPU minutes a corner); ``make loop-full``
+     - The loop bench makes the two runs (8.2 to 8.9 CPU minutes a corner in the CI run of 92b794f); ``make loop-full``
        runs the whole loop, recorded in doc/loop_full.md. Fixed.
    * - P6
      - One RC timer cannot both flag a static 2 ns error at ss and pass trusted fractional cycles

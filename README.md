@@ -30,34 +30,35 @@ gain. The start-up sequence, the register map and the mode changes are in doc/re
 
 ## Results
 
-Figures from the CI run of commit 0294dda (`bash .ci/run` on a clean clone with an empty HOME,
+Figures from the CI run of commit 92b794f (`bash .ci/run` on a clean clone with an empty HOME,
 which ran the unit tests and `signoff run signoff/viglo.toml`) at the three sign-off corners: tt
 (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
 Every analog figure is from the schematic; nothing is extracted yet. The loop's lock time comes
 from the loop bench's settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and
 divider fitted at the corner from its own transistor runs), and spur and power from ten REF cycles
-of the whole transistor loop started in lock. The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list (the
-logic's flow rows). The run took 57 minutes on 8 cores, over the 30-minute aim.
+of the whole transistor loop started in lock. The verdict of that run was SIGNOFF OPEN: every row
+that failed is on the pending list (the logic's flow rows). The run took 26 minutes on 8 cores
+(unit tests, then 1096 s of sign-off rows and 379 s of planted faults).
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time (loop.lock_us) | at most 5 us | 1.335 us | 2.605 us | 0.935 us | schematic, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -72.0 dBc | -64.6 dBc | -70.0 dBc | schematic, ten-cycle transistor run | met |
-| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 2.85 mW | 2.37 mW | 3.55 mW | schematic, ten-cycle transistor run | met (judged at tt) |
-| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 1.999 ns | 9, right, 2.000 ns | 9, right, 2.000 ns | schematic, both runs | checked by the bench |
-| Band, Kv, pump code at 900 MHz | | 4, 1.84 GHz/V, 35 | 0, 1.79 GHz/V, 38 | 12, 1.72 GHz/V, 35 | schematic, short oscillator runs | printed |
-| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.249 GHz | 0.175 GHz | 0.408 GHz | schematic | met |
-| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.854 GHz | 1.351 GHz | 2.569 GHz | schematic | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 165.9% | 145.0% | 159.8% | schematic | met; 163.5% worst of 10 mismatch samples at tt |
-| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 127.7 mV | 117.4 mV | 107.8 mV | schematic | met (least of four cases a corner) |
-| Supply jitter, 20 mV at 20 MHz (vco_supply.tj_pp_ps) | at most 25 ps | | 22.6 ps | | schematic | met (judged at ss) |
+| Lock time (loop.lock_us) | at most 5 us | 1.695 us | 2.385 us | 0.885 us | schematic, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -69.1 dBc | -64.2 dBc | -68.4 dBc | schematic, ten-cycle transistor run | met |
+| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 3.075 mW | 2.799 mW | 3.518 mW | schematic, ten-cycle transistor run | met (judged at tt) |
+| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.000 ns | 9, right, 2.000 ns | schematic, both runs | checked by the bench |
+| Band, Kv, pump code at 900 MHz | | 4, 1.83 GHz/V, 35 | 0, 1.79 GHz/V, 38 | 11, 1.81 GHz/V, 34 | schematic, short oscillator runs | printed |
+| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.171 GHz | 0.371 GHz | schematic | met |
+| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.820 GHz | 1.339 GHz | 2.496 GHz | schematic | met |
+| Least band overlap (vco.overlap_pct) | at least 3% | 173.2% | 148.0% | 175.4% | schematic | met; 172.6% worst of 10 mismatch samples at tt |
+| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 123.6 mV | 114.8 mV | 116.5 mV | schematic | met (least of four cases a corner) |
+| Supply jitter, 20 mV at 20 MHz (vco_supply.tj_pp_ps) | at most 25 ps | | 20.0 ps | | schematic | met (judged at ss) |
 | Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | schematic | met |
-| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.42 to 2.55 MHz | 2.47 to 2.52 MHz | 2.50 to 2.58 MHz | model, parameters from schematic block runs | met |
-| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.4 to 60.5 deg | 59.5 to 59.7 deg | 59.5 to 59.6 deg | model | met |
-| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.78 us | 2.56 us | 1.10 us | model | met |
-| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.3 ps | 9.5 ps | 12.2 ps | model estimate | met |
-| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.7 ps | 6.2 ps | 3.5 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 6.8% | 6.4% | 4.8% | model and settling run | met (ff from the step run's 90 ps limit after a co-simulation time reversal at 100 ps) |
+| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.45 to 2.56 MHz | 2.45 to 2.53 MHz | 2.48 to 2.56 MHz | model, parameters from schematic block runs | met |
+| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.5 to 60.6 deg | 59.7 to 59.9 deg | 59.7 to 59.8 deg | model | met |
+| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.77 us | 2.62 us | 1.11 us | model | met |
+| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.4 ps | 9.5 ps | 12.5 ps | model estimate | met |
+| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.7 ps | 6.1 ps | 3.7 ps | model estimate | met (stretch) |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 4.7% | 6.8% | 4.8% | model and settling run | met |
 | Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
 | Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 22, 0 | | | RTL in Icarus around a behavioural loop | met |

@@ -11,7 +11,7 @@ The sign-off corners pair the slow process with 125 C and low supply, and the fa
 | ss_passives_low | ss | 1.71 V | 125 C | low |
 | ff_passives_high | ff | 1.89 V | -40 C | high |
 
-Every figure below is from the schematic, on the netlists committed on 2026-12-20 up to commit 39cd125 (ring, regulator, pump, detector, window monitor, divider). The sign-off corners are given beside them for comparison.
+Every figure below is from the schematic. Each section names the commit its runs were made on, and the sign-off corners are given beside the crossings for comparison.
 
 ## Regulator
 
@@ -31,13 +31,13 @@ Every target of the plan holds at every corner and crossing: bandwidth 50 to 75 
 
 ## Oscillator
 
-From the `vco` bench. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz. The sign-off corners are from the CI run named in the README; the crossings are from `signoff sim -j 1 --samples 0 benches/crossings.toml vco` on commit 3e40dc5, schematic.
+From the `vco` bench. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz. The sign-off corners are from the CI run of 92b794f; the crossings are from `signoff sim -j 1 --samples 0 benches/crossings.toml vco` on commit 3e40dc5, schematic.
 
 | Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
 |---|---|---|---|---|
-TT_ROW
-SS_ROW
-FF_ROW
+| tt | 0.237 | 1.820 | 173.2% | 2.06 / 2.04 / 2.11 |
+| ss | 0.171 | 1.339 | 148.0% | 2.01 / 1.99 / 1.79 |
+| ff | 0.371 | 2.496 | 175.4% | 2.24 / 2.01 / 2.04 |
 | ss_cold | 0.083 | 1.453 | 352.5% | 3.25 / 2.90 / 2.67 |
 | ff_hot_low | 0.366 | 1.774 | 115.5% | 1.67 / 1.70 / 1.68 |
 | ss_passives_low | 0.227 | 1.386 | 158.0% | 2.03 / 1.96 / 1.85 |
