@@ -64,10 +64,10 @@ that failed is on the pending list (the logic's flow rows). The run took 26 minu
 | Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 22, 0 | | | RTL in Icarus around a behavioural loop | met |
 | Routing violations, setup and hold slack, logic power (flow) | | | | | | not built (pending) |
 
-The whole transistor loop from release to lock (`make loop-full CORNER=...`, outside CI) locked
-at every corner, in runs shortened to 1.6 to 3.5 us after release: 1.595 us at tt, 2.615 us at ss
-and 0.875 us at ff, with 9 CLK edges a REF cycle and spurs of -73.5 to -83.2 dBc (schematic,
-doc/loop_full.md). The crossings of the corners (slow and cold, fast and hot at low supply,
+The whole transistor loop from release to lock (`make loop-full CORNER=...`, outside CI, full
+length, on 92b794f) locked at 1.685 us at tt, 2.465 us at ss and 0.845 us at ff, within 5% of the
+settling run's lock times, with 9 CLK edges a REF cycle and spurs of -75.7 to -77.5 dBc in lock
+(schematic, doc/loop_full.md). The crossings of the corners (slow and cold, fast and hot at low supply,
 passives against the process) are in doc/crossings.md.
 
 Plots (doc/plots, with their generators in doc/plots/README.md): tuning curves of the ring at tt
@@ -90,7 +90,7 @@ The tests, as CI runs them (unit tests, then the whole sign-off run, then the pe
 
 `.ci/run` installs the Python packages (numpy, scipy, control, matplotlib, pytest from PyPI) and
 calls `make check`. Other targets: `make vco`, `make model` and the other bench names run one bench
-at tt; `make loop-full CORNER=ss` runs the whole transistor loop at a corner (about 80 CPU minutes
+at tt; `make loop-full CORNER=ss` runs the whole transistor loop at a corner (51 to 63 CPU minutes
 for the full length); `make plots` and `make phase-noise` renew the plots.
 
 ## Tools

@@ -14,26 +14,32 @@ The target runs the loop bench's own entry in whole-loop mode, so the calibratio
 - VCTRL preset to Vmid through vmon (PRE high, S1 S0 = 00);
 - on the falling REF edge half a period before the first REF edge that leads its FB edge by 2 ns, the preset opens and the PFD's EN rises.
 
-Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf, reg, vmon, vco with its buffer into 200 fF, div). The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. The whole loop cost 0.7 to 0.9 CPU seconds per simulated nanosecond in these runs, so a full run of 5.7 us is 70 to 85 CPU minutes.
+Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf, reg, vmon, vco with its buffer into 200 fF, div). The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. With KLU as its solver, the whole loop cost 0.53 to 0.66 CPU seconds per simulated nanosecond in the runs below, so a full run of 5.7 us is 51 to 63 CPU minutes.
 
 ## Results
 
+Full-length runs (5 us plus 70 REF cycles after release) on commit 92b794f, the commit of the final CI run, each with `signoff sim -j 1 signoff/viglo.toml loop --corner C` and VIGLO_LOOP_RUN=full, which is what `make loop-full CORNER=C` runs. Schematic.
+
 | Corner | Run | After release | Band | Kv (GHz/V) | Code | Start error (MHz) | First offset (ns) | Lock (us) | Static offset (ps) | CLK edges a REF cycle | Spur (dBc) | Power (mW) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6e18a96, 2026-12-20 | 2.5 us | 4 | 1.853 | 35 | +9.28 | 1.9961 | 1.595 | -18.1 | 9 | -76.9 | 2.83 | 36 |
-| ss | f201c52, 2026-12-20 | 3.5 us | 0 | 1.794 | 38 | +24.62 | 1.9852 | 2.615 | -61.5 | 9 | -83.2 | 2.37 | 42 |
-| ff | 77e942a, 2026-12-20 | 1.6 us | 12 | 1.722 | 35 | -0.65 | 1.9688 | 0.875 | -12.5 | 9 | -73.5 | 3.54 | 24 |
+| tt | 92b794f, 2026-12-20 | 5.7 us | 4 | 1.826 | 35 | -22.83 | 1.9996 | 1.685 | -16.1 | 9 | -77.2 | 3.070 | 56 |
+| ss | 92b794f, 2026-12-20 | 5.7 us | 0 | 1.791 | 38 | +14.28 | 1.9997 | 2.465 | -58.0 | 9 | -77.5 | 2.795 | 51 |
+| ff | 92b794f, 2026-12-20 | 5.7 us | 11 | 1.806 | 34 | -3.30 | 1.9998 | 0.845 | -11.3 | 9 | -75.7 | 3.513 | 63 |
 
-The run column names the commit that was checked out when the run started, and the date. Every block netlist that signoff used equals that commit's, except in the ss whole-loop run, whose window monitor was the one committed next (eb773d3, preset switches in wells tied to their taps). The whole-loop runs were shortened with AFTER_US to fit the afternoon, and each still ends on a stretch of at least 50 in-band REF cycles with the drift bound met. Spur and power are over the last 8 REF cycles of each run, buffer and 200 fF included.
+The loop locks at every corner, 3.2 us or more before the end of its run. Spur and power are over the last 8 REF cycles of each run, buffer and 200 fF included, and the VREG ripple at 100 MHz is 0.008 to 0.009 mV.
 
-## The two-run bench at the same time
+## The two-run bench on the same commit
 
-For comparison, the loop bench (`signoff sim signoff/viglo.toml loop --corner C`) on the schematics of the same afternoon. The lock time is from the settling run (pll_core on transistors, oscillator and divider fitted at the corner), and count, correction, spur, power and ripple are from ten REF cycles of the whole transistor loop started at the settling run's final VCTRL with REF 200 ps further ahead of FB than in lock.
+For comparison, the loop bench in the final CI run on the same commit. The lock time is from the settling run (pll_core on transistors, oscillator and divider fitted at the corner), and count, correction, spur, power and ripple are from ten REF cycles of the whole transistor loop started at the settling run's final VCTRL with REF 200 ps further ahead of FB than in lock.
 
 | Corner | Run | Band | Kv (GHz/V) | Code | Start error (MHz) | First offset (ns) | Lock (us) | Static offset (ps) | Correction (mV) | Spur (dBc) | Power (mW) | VREG ripple at 100 MHz (mV) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | fa631dd, 2026-12-20 | 4 | 1.835 | 35 | +0.79 | 1.9734 | 1.325 | -17.2 | +0.300 | -71.3 | 2.85 | 0.033 | 10.6 |
-| ss | 522075e, 2026-12-20 | 0 | 1.817 | 37 | +35.67 | 1.9966 | 2.795 | -49.6 | +0.240 | -65.0 | 2.35 | 0.015 | 11.7 |
-| ff | 39cd125, 2026-12-20 | 12 | 1.722 | 35 | -0.73 | 1.9948 | 0.945 | -8.8 | +0.382 | -71.4 | 3.55 | 0.049 | 13.2 |
+| tt | CI run of 92b794f | 4 | 1.826 | 35 | -23.17 | 2.0002 | 1.695 | -17.1 | +0.302 | -69.1 | 3.075 | 0.034 | 8.2 |
+| ss | CI run of 92b794f | 0 | 1.791 | 38 | +13.20 | 1.9999 | 2.385 | -59.4 | +0.246 | -64.2 | 2.799 | 0.014 | 8.2 |
+| ff | CI run of 92b794f | 11 | 1.806 | 34 | -3.50 | 1.9998 | 0.885 | -9.0 | +0.365 | -68.4 | 3.518 | 0.050 | 9.0 |
 
-The tt row of the bench came after a change to the ring (wire loads on the buffer's dummy nodes), so its start error differs from the whole-loop tt run by 8.5 MHz, and the two lock times (1.595 and 1.325 us) are not a like-for-like comparison. Its first offset of 1.9734 ns, and the 1.9688 ns of the whole-loop ff run, came before the placement correction for the preset switch's charge at release; the bench's ss and ff rows came before the window monitor's new switches. The ten-cycle run's spur window holds the correction of its 200 ps start error, which is why it reads higher than the whole loop in lock.
+The settling run's lock time lies within 5% of the whole loop's at every corner (1.695 against 1.685 us at tt, 2.385 against 2.465 us at ss, 0.885 against 0.845 us at ff), and the static offsets agree within 2.3 ps. The start errors differ by 0.2 to 1.1 MHz because the settling run's oscillator is a fit of the ring's short runs. The ten-cycle run's spur window holds the correction of its 200 ps start error, which is why it reads 7 to 13 dB higher than the whole loop in lock.
+
+## Earlier runs
+
+The whole loop was first run on the ring and regulator of the afternoon of 2026-12-20, shortened to 1.6 to 3.5 us after release (commits 6e18a96, f201c52 and 77e942a): it locked at 1.595, 2.615 and 0.875 us at tt, ss and ff with spurs of -73.5 to -83.2 dBc. Those runs came before the regulator's constant-gm bias and the divider's new ratio latches.
