@@ -54,7 +54,7 @@ cload clk 0 {clk_load}
 
 .ic {initial}
 * reltol of 3e-3 cuts Newton iterations by a third; edge times still resolve to about 1 ps.
-* KLU solves the loop's equations about 30% faster than the default solver.
+* KLU took about 30% less CPU than the default solver on a 30 ns trial of this deck.
 .options method=trap reltol=3e-3 klu
 .save v(ref) v(fb) v(clk) v(vctrl) v(vreg) v(en) i(vsupply)
 .control
@@ -80,7 +80,8 @@ def whole_deck(corner, calibration, image, ref_delay, release, preset, initial, 
     buffers = "\n".join(f"xpbuf{bit} pd{bit} 0 0 vddl vddl p{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
     return DECK.format(
         n=N, head=settling.head(corner, ref_delay, release, preset),
-        static=static_sources(corner, calibration.band, calibration.code), cosim="\n".join(lines), ratio_buffers=buffers, clk_load=CLK_LOAD,
+        static=static_sources(corner, calibration.band, calibration.code), cosim="\n".join(lines),
+        ratio_buffers=buffers, clk_load=CLK_LOAD,
         initial=" ".join(f"v({node})={value:.5f}" for node, value in initial.items()),
         step=f"{STEP:g}", stop=settling.seconds(stop), data=data)
 
@@ -269,7 +270,7 @@ def main():
 
     # SETTLING RUN
     spent = child_cpu()
-    fit = settling.fit_oscillator(corner, calibration.band, N, calibration=calibration)
+    fit = settling.fit_oscillator(corner, calibration, N)
     report("cpu_fit_s", child_cpu() - spent, 0)
     spent = child_cpu()
     settled = settling.settle(corner, fit, N, F, calibration.code, check=False)

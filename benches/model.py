@@ -454,7 +454,7 @@ def agreement(corner, calibration, loop):
     vdd = corner.vdd
     start_ratio = STEP_START[0] + STEP_START[1] / 2 ** 20
     start_code = sequencer.pump_code(calibration.kv, start_ratio, vdd)
-    fit = settling.fit_oscillator(corner, calibration.band, ratio=9, name="agreement_fit", calibration=calibration)
+    fit = settling.fit_oscillator(corner, calibration, ratio=9, name="agreement_fit")
 
     # The fractional start needs the modulator in d_cosim, which cannot take back an oscillator
     # edge when ngspice rejects a time step, and the run then fails on a time reversal. At the

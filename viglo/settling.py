@@ -23,7 +23,7 @@ FB_RESISTANCE = 200          # ohm, divider output stage
 FB_WIRE = 5e-15              # F, 50 um divider to detector
 OSCILLATOR_EDGE = 10e-12     # s, event delay of the oscillator model
 MAX_STEP = 1e-9              # s, the oscillator's edges are events and set the step near them
-OPTIONS = "method=trap klu"   # KLU solves the core's 1400 equations about a quarter faster
+OPTIONS = "method=trap klu"   # KLU takes about 15% less CPU on the core's 1400 equations
 
 PHASE_ERROR = 2e-9           # s, first REF edge after release ahead of its FB edge
 PHASE_TOLERANCE = 50e-12     # s
@@ -71,26 +71,16 @@ def fit_points(corner, band):
     return [(band, vctrl) for vctrl in np.linspace(low * corner.vdd, high * corner.vdd, FIT_POINTS)]
 
 
-def fit_bounds(corner, calibration):
-    """Run bounds for the fit's points, from the calibration's count at Vmid and its Kv, which are
-    close to linear over the window."""
+def fit_oscillator(corner, calibration, ratio=9, name="fit"):
+    """Frequency and ring current against VREG for the calibrated band, and the divider's timing,
+    on transistors. Each run is only as long as the calibration's count at Vmid and its Kv, close
+    to linear over the window, say its point needs."""
+    band = calibration.band
     middle = sequencer.preset_taps(corner.vdd)[0]
+    wanted = fit_points(corner, band)
     estimates = [max(calibration.f_middle + calibration.kv * (vctrl - middle), 0.3 * calibration.f_middle)
-                 for _, vctrl in fit_points(corner, calibration.band)]
-    return oscillator.around(estimates)
-
-
-def fit_oscillator(corner, band, ratio=9, name="fit", calibration=None):
-    """Frequency and ring current against VREG for BAND, and the divider's timing, on transistors.
-
-    With the band's CALIBRATION the runs are only as long as its estimates need.
-    """
-    bounds = None
-    if calibration is not None:
-        if calibration.band != band:
-            raise ValueError(f"calibration of band {calibration.band} given for band {band}")
-        bounds = fit_bounds(corner, calibration)
-    points = oscillator.measure(corner, fit_points(corner, band), name, bounds)
+                 for _, vctrl in wanted]
+    points = oscillator.measure(corner, wanted, name, oscillator.around(estimates))
     points = sorted(points, key=lambda point: point.vreg)
     vreg = np.array([point.vreg for point in points])
     frequency = np.array([point.frequency for point in points])
