@@ -7,7 +7,7 @@ PIP := python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore -
 
 BENCHES := vco vco_temp vco_supply mash cp reg pfd div vmon model agreement logic
 
-.PHONY: all setup loop loop-full $(BENCHES) loop-behavioural plots phase-noise test signoff check clean
+.PHONY: all setup loop loop-full $(BENCHES) loop-behavioural plots phase-noise layout layout-plot test signoff check clean
 
 all: check
 
@@ -44,12 +44,25 @@ phase-noise: setup
 	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
 	cp $(OUT)/model/spec/model/tt/phase_noise.png doc/plots/phase_noise.png
 
+# DRAWN OSCILLATOR
+# A stale GDS is removed first, so a script that stops early leaves none.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vco.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl </dev/null
+	test -s build/layout/vco.gds
+
+layout-plot: layout
+	mkdir -p doc/plots
+	klayout -zz -r benches/plot_layout.py -rd gds=build/layout/vco.gds -rd png=doc/plots/vco_layout.png
+
 # TESTS: unit tests, then the whole sign-off run
 test:
 	python3 -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run, and either one failing fails the target.
+signoff: layout
+	signoff run $(CONFIG); status=$$?; signoff run signoff/vco.toml && exit $$status
 
 check: test signoff
 	@echo "Pending items (signoff/pending):"
