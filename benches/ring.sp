@@ -1,8 +1,6 @@
 ring bench: drawn oscillator alone, fastest band, VREG at the top of the control window
 
 .param top={0.78*vdd}
-.param settle=20n
-.param edges=40
 
 * SUPPLIES
 vsupply VDD 0 {vdd}
@@ -42,6 +40,8 @@ run
 let supply = v(VDD)[0]
 let half = supply/2
 let window_start = 20e-9
+let edges = 40
+let last = edges + 1
 let ok = 1
 
 * EDGE COUNT
@@ -49,7 +49,7 @@ let ok = 1
 let first_edge = 0
 let last_edge = 0
 meas tran first_edge when v(CLK)=$&half rise=1 td=$&window_start
-meas tran last_edge when v(CLK)=$&half rise=41 td=$&window_start
+meas tran last_edge when v(CLK)=$&half rise=$&last td=$&window_start
 if first_edge < window_start
   echo "check failed: no CLK edge after the start-up"
   let ok = 0
@@ -113,7 +113,7 @@ if band_peak_worst > 0.1
 end
 
 * FIGURES
-let f_high_ghz = 40/(last_edge - first_edge)/1e9
+let f_high_ghz = edges/(last_edge - first_edge)/1e9
 let clk_high_v = clk_high
 let clk_low_v = clk_low
 let vreg_v = vreg_mean
