@@ -3,12 +3,13 @@ import os
 import sys
 
 try:
-    import pya as klayout_api
-    db = lay = klayout_api
+    import pya
+    db = lay = pya
 except ImportError:
     import klayout.db as db
     import klayout.lay as lay
 
+# Errors are raised, because klayout -zz ends with status 0 after sys.exit.
 LONG_SIDE = 800              # px
 MARGIN = 0.06                # of the cell's long side, around the cell
 
@@ -19,7 +20,7 @@ def arguments():
     if "gds" in values and "png" in values:
         return values["gds"], values["png"]
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py LAYOUT.gds IMAGE.png")
+        raise RuntimeError("usage: plot_layout.py LAYOUT.gds IMAGE.png, or klayout -zz -rd gds=... -rd png=...")
     return sys.argv[1], sys.argv[2]
 
 
@@ -42,7 +43,7 @@ def scale_length(width):
 def main():
     source, image = arguments()
     if not os.path.isfile(source):
-        sys.exit(f"no layout at {source}")
+        raise RuntimeError(f"no layout at {source}")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -57,12 +58,18 @@ def main():
         view.add_missing_layers()
     view.max_hier()
 
-    cell = view.cellview(index).cell
+    # TOP CELL
+    # The one named after the file, where the GDS holds several top cells.
+    cellview = view.cellview(index)
+    named = cellview.layout().cell(os.path.splitext(os.path.basename(source))[0])
+    if named is not None:
+        cellview.cell = named
+    cell = cellview.cell
     if cell is None:
-        sys.exit(f"no top cell in {source}")
+        raise RuntimeError(f"no top cell in {source}")
     box = cell.dbbox()
     if box.empty():
-        sys.exit(f"cell {cell.name} in {source} is empty")
+        raise RuntimeError(f"cell {cell.name} in {source} is empty")
     width, height = box.width(), box.height()
 
     # CELL SIZE AND SCALE BAR
