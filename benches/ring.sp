@@ -29,8 +29,9 @@ cdivck DIVCK 0 8f
 * The operating point holds the first ring node low, so the ring starts at once.
 .ic v(xdut.RING1)=0
 
+* 110 ns still holds 40 edges after the start-up down to 0.45 GHz.
 .options method=trap
-.tran 4p 80n 0 4p
+.tran 4p 110n 0 4p
 
 .control
 set num_threads=1

@@ -61,7 +61,7 @@ def test_short_swing_voids_figure(tmp_path):
 
 
 def test_too_few_edges_void_figure(tmp_path):
-    figure, output = run_deck(tmp_path, period="2n")
+    figure, output = run_deck(tmp_path, period="3n")
     assert figure == "invalid"
     assert "fewer than 41 CLK edges" in output
 
