@@ -84,8 +84,8 @@ def main():
     view.insert_annotation(title)
     length = scale_length(width)
     bar = lay.Annotation()
-    bar.p1 = db.DPoint(box.left, box.bottom - margin / 2)
-    bar.p2 = db.DPoint(box.left + length, box.bottom - margin / 2)
+    bar.p1 = db.DPoint(box.left, box.bottom - 1.5 * margin)
+    bar.p2 = db.DPoint(box.left + length, box.bottom - 1.5 * margin)
     bar.fmt = f"{length:g} um"
     bar.style = lay.Annotation.StyleRuler
     view.insert_annotation(bar)
