@@ -8,15 +8,15 @@ XDECAP VREG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=24 mult=24 ; 40 pF at t
 * the top of the accepted range at ff, 1.89 V. A third of it in standard
 * devices, which run faster when hot at this overdrive, holds the VCTRL
 * drift within 45 mV at every corner.
-XRINGP1 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=2 ad=0.827 as=1.653 pd=0.58 ps=6.86 ; low threshold, the ring is the stage that needs speed, 2.9 um fingers with a shared drain
-XRINGS1 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; standard threshold, a third of the pull-up, sets the temperature coefficient
-XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 ; low threshold, twice minimum length for flicker, 3.2 um fingers with a shared drain
-XRINGP2 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=2 ad=0.827 as=1.653 pd=0.58 ps=6.86 ; low threshold, the ring is the stage that needs speed, 2.9 um fingers with a shared drain
-XRINGS2 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; standard threshold, a third of the pull-up, sets the temperature coefficient
-XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 ; low threshold, twice minimum length for flicker, 3.2 um fingers with a shared drain
-XRINGP3 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=2 ad=0.827 as=1.653 pd=0.58 ps=6.86 ; low threshold, the ring is the stage that needs speed, 2.9 um fingers with a shared drain
-XRINGS3 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1 ad=0.827 as=0.827 pd=6.28 ps=6.28 ; standard threshold, a third of the pull-up, sets the temperature coefficient
-XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.3 nf=2 ad=0.928 as=1.856 pd=0.58 ps=7.56 ; low threshold, twice minimum length for flicker, 3.2 um fingers with a shared drain
+XRINGP1 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=17.1 l=0.35 nf=6 ad=2.480 as=3.306 pd=1.74 ps=8.02 ; low threshold, the ring is the stage that needs speed, 2.85 um fingers with shared drains, three times the first cut to drive the drawn wiring
+XRINGS1 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8 w=8.55 l=0.15 nf=3 ad=1.653 as=1.653 pd=1.16 ps=6.86 ; standard threshold, a third of the pull-up, sets the temperature coefficient
+XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, twice minimum length for flicker, 3.2 um fingers with shared drains, three times the first cut
+XRINGP2 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=17.1 l=0.35 nf=6 ad=2.480 as=3.306 pd=1.74 ps=8.02 ; low threshold, the ring is the stage that needs speed, 2.85 um fingers with shared drains, three times the first cut to drive the drawn wiring
+XRINGS2 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8 w=8.55 l=0.15 nf=3 ad=1.653 as=1.653 pd=1.16 ps=6.86 ; standard threshold, a third of the pull-up, sets the temperature coefficient
+XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, twice minimum length for flicker, 3.2 um fingers with shared drains, three times the first cut
+XRINGP3 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=17.1 l=0.35 nf=6 ad=2.480 as=3.306 pd=1.74 ps=8.02 ; low threshold, the ring is the stage that needs speed, 2.85 um fingers with shared drains, three times the first cut to drive the drawn wiring
+XRINGS3 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8 w=8.55 l=0.15 nf=3 ad=1.653 as=1.653 pd=1.16 ps=6.86 ; standard threshold, a third of the pull-up, sets the temperature coefficient
+XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, twice minimum length for flicker, 3.2 um fingers with shared drains, three times the first cut
 
 * BAND BANK
 * An off plate follows its ring node about VREG, so it never swings below VSS.

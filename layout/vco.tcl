@@ -259,7 +259,7 @@ set couple_x 11.5
 set couple_y 61.0
 set vss_tap_y 64.3
 set nrow_y 67.0
-set bus_y {69.7 70.4 71.1}
+set bus_y {69.6 70.6 71.6}
 set prow_y 74.0
 set ptap_top_y 76.6
 set frame_top_y 77.8
@@ -355,57 +355,62 @@ foreach k {1 2 3} {
     set xr [expr {$x0 + 7.8}]
     rect metal3 [expr {$xr - 0.2}] [expr {$couple_y - 2.2}] [expr {$x0 + $couple_x - 2.0}] [expr {$couple_y + 2.2}]
     # top plate to the first stage's input column
-    set xin [expr {$x0 + 14.0}]
+    set xin [expr {$x0 + 14.5}]
     set yin [expr {$couple_y + 3.7}]
     vwire metal4 [expr {$x0 + 12.6}] [expr {$couple_y + 1.5}] $yin 0.42
     via3 [expr {$x0 + 12.6}] $yin
     hwire metal3 [expr {$x0 + 12.6}] $xin $yin 0.42
 
-    # RING STAGE
-    set xs [expr {$x0 + 9.7}]
-    mos ringn$k nfet_01v8_lvt 3.2 0.3 2 $xr $nrow_y
-    mos ringp$k pfet_01v8_lvt 2.85 0.35 2 $xr $prow_y
-    mos rings$k pfet_01v8 2.85 0.15 1 $xs $prow_y
-    # drains: the node's riser from the coupling capacitor to the pmos drain
-    via12 $xr $nrow_y
-    via12 $xr $prow_y
-    vwire metal3 $xr [expr {$couple_y + 1.0}] $prow_y 0.4
-    via1 [expr {$xs - 0.22}] $prow_y
-    hwire metal2 $xr [expr {$xs - 0.22}] $prow_y 0.26
+    # RING STAGE: six low-threshold fingers a device, the standard pmos on the left
+    set xs [expr {$x0 + 4.4}]
+    mos ringn$k nfet_01v8_lvt 3.2 0.3 6 $xr $nrow_y
+    mos ringp$k pfet_01v8_lvt 2.85 0.35 6 $xr $prow_y
+    mos rings$k pfet_01v8 2.85 0.15 3 $xs $prow_y
+    join_gates $xs $prow_y 2.85 0.15 3 below
+    # drains: bars onto the node's riser, which rises from the coupling capacitor
+    set ydn [expr {$nrow_y + 0.6}]
+    set ydp [expr {$prow_y - 0.6}]
+    strip_bar $xr 0.3 6 {1 3 5} $ydn
+    strip_bar $xr 0.35 6 {1 3 5} $ydp [expr {[strip $xs 0.15 3 1] - 0.13}]
+    via1 [strip $xs 0.15 3 1] $ydp
+    via1 [strip $xs 0.15 3 3] $ydp
+    via2 $xr $ydn
+    via2 $xr $ydp
+    vwire metal3 $xr [expr {$couple_y + 1.0}] $ydp 0.4
     # nmos sources to VSS
-    strip_bar $xr 0.3 2 {0 2} [expr {$nrow_y - 0.9}]
-    set xns [strip $xr 0.3 2 0]
-    vwire metal2 $xns [expr {$nrow_y - 0.9}] $vss_tap_y 0.26
+    set ysn [expr {$nrow_y - 0.9}]
+    strip_bar $xr 0.3 6 {0 2 4 6} $ysn
+    set xns [strip $xr 0.3 6 0]
+    vwire metal2 $xns $ysn $vss_tap_y 0.26
     via1 $xns $vss_tap_y
     # pmos sources to VREG
     set ysp [expr {$prow_y + 0.9}]
-    via1 [strip $xr 0.35 2 0] $ysp
-    via1 [strip $xr 0.35 2 2] $ysp
-    via1 [expr {$xs + 0.22}] $ysp
-    rect metal2 [expr {[strip $xr 0.35 2 0] - 0.13}] [expr {$ysp - 0.13}] [expr {$xs + 0.35}] [expr {$ysp + 0.13}]
-    set xps [strip $xr 0.35 2 0]
+    strip_bar $xr 0.35 6 {0 2 4 6} $ysp [expr {[strip $xs 0.15 3 0] - 0.13}]
+    via1 [strip $xs 0.15 3 0] $ysp
+    via1 [strip $xs 0.15 3 2] $ysp
+    set xps [strip $xr 0.35 6 0]
     vwire metal2 $xps $ysp $ptap_top_y 0.26
     via123 $xps $ptap_top_y
     # gates: one metal1 column from the nmos to the pmos contacts, onto the input bus
-    set xg [expr {$x0 + 8.75}]
-    set gn [lindex [gate_bars n $xr $nrow_y 3.2 0.3 2 $xr $xg] 1]
-    set gp [lindex [gate_bars p $xr $prow_y 2.85 0.35 2 $xr $xg] 0]
-    gate_bars p $xs $prow_y 2.85 0.15 1 $xg $xs
+    set xg [expr {$x0 + 10.05}]
+    set gn [lindex [gate_bars n $xr $nrow_y 3.2 0.3 6 $xr $xg] 1]
+    set gp [lindex [gate_bars p $xr $prow_y 2.85 0.35 6 $xs $xg] 0]
+    gate_bars p $xs $prow_y 2.85 0.15 3 $xs $xr
     vwire metal1 $xg $gn $gp 0.2
     set bi [lsearch {RING1 RING2 RING3} $in]
     set bo [lsearch {RING1 RING2 RING3} $out]
     via1 $xg [lindex $bus_y $bi]
     via2 $xr [lindex $bus_y $bo]
-    rect nwell [expr {$x0 + 6.3}] [expr {$prow_y - 2.1}] [expr {$x0 + 10.7}] [expr {$ptap_top_y + 0.6}]
-    tap n [expr {$x0 + 6.6}] [expr {$x0 + 10.4}] $ptap_top_y
+    rect nwell [expr {$x0 + 3.2}] [expr {$prow_y - 2.1}] [expr {$x0 + 10.3}] [expr {$ptap_top_y + 0.6}]
+    tap n [expr {$x0 + 3.5}] [expr {$x0 + 10.0}] $ptap_top_y
 
     # FIRST BUFFER STAGE (a dummy on nodes 2 and 3), on VDD, beside the node it taps
-    set xf [expr {$x0 + 12.8}]
+    set xf [expr {$x0 + 13.4}]
     mos firstn$k nfet_01v8_lvt 1 0.15 1 $xf $nrow_y
     mos firstp$k pfet_01v8 2 0.15 1 $xf $prow_y
     set xfd [expr {$xf - 0.22}]
     set xfs [expr {$xf + 0.22}]
-    set xout [expr {$x0 + 11.6}]
+    set xout [expr {$x0 + 12.2}]
     # drains to the output column
     via1 $xfd [expr {$nrow_y + 0.25}]
     via1 $xfd [expr {$prow_y + 0.25}]
@@ -428,12 +433,12 @@ foreach k {1 2 3} {
     via12 $xin $gfn
     via12 $xin $gfp
     vwire metal3 $xin $yin [expr {$res_y - 6.4}] 0.4
-    rect nwell [expr {$x0 + 12.0}] [expr {$prow_y - 2.0}] [expr {$x0 + 15.5}] [expr {$ptap_top_y + 0.6}]
-    tap n [expr {$x0 + 12.3}] [expr {$x0 + 15.2}] $ptap_top_y
+    rect nwell [expr {$x0 + 12.6}] [expr {$prow_y - 2.0}] [expr {$x0 + 15.8}] [expr {$ptap_top_y + 0.6}]
+    tap n [expr {$x0 + 12.9}] [expr {$x0 + 15.5}] $ptap_top_y
     # VDD from the well tap up to the VDD strap
-    via1 [expr {$x0 + 14.9}] $ptap_top_y
-    vwire metal2 [expr {$x0 + 14.9}] $ptap_top_y $vdd_strap_y 0.26
-    via23 [expr {$x0 + 14.9}] $vdd_strap_y
+    via1 [expr {$x0 + 15.3}] $ptap_top_y
+    vwire metal2 [expr {$x0 + 15.3}] $ptap_top_y $vdd_strap_y 0.26
+    via23 [expr {$x0 + 15.3}] $vdd_strap_y
 
     # BIAS RESISTOR from the stage's input to its output
     resistor bias$k [expr {$x0 + $res_x}] $res_y
@@ -446,9 +451,10 @@ foreach k {1 2 3} {
     label_net $out metal3 $xr [expr {$prow_y - 1.2}]
 }
 
-# RING BUSES: three equal lines across the columns
-foreach y $bus_y {
-    hwire metal2 0.3 [expr {$width - 0.3}] $y 0.3
+# RING BUSES: three lines of equal length, each from its node's riser to the next
+# stage's gate column
+foreach y $bus_y x1 {7.5 11.7 9.7} {
+    hwire metal2 $x1 [expr {$x1 + 30.6}] $y 0.3
 }
 
 # BAND LINES, VREG RAIL AND TAPS ACROSS THE COLUMNS
@@ -478,7 +484,7 @@ set st [inverter divtap -21.5 $bn_y nfet_01v8 1 1 $bp_y pfet_01v8 2.2 1 $vss_tap
 rect nwell -25.0 [expr {$bp_y - 4.3}] -1.9 [expr {$bvdd_y + 0.6}]
 tap n -24.7 -2.2 $bvdd_y
 # first stage of column 1 to stage 2
-set buf1_x [expr {11.6}]
+set buf1_x [expr {12.2}]
 vwire metal3 $buf1_x [expr {$nrow_y + 0.25}] $buf1_y 0.4
 hwire metal3 [lindex $s2 0] $buf1_x $buf1_y 0.4
 via12 [lindex $s2 0] $buf1_y
@@ -513,7 +519,7 @@ foreach y [list $switch_tap_y $vss_tap_y $frame_top_y] {
 }
 port_net VSS metal3 $vss_x 40.0
 # VREG: metal4 along the ring's well taps, down the right to the holds' rail.
-hwire metal4 [expr {[strip 7.8 0.35 2 0]}] $vreg_x $ptap_top_y 0.6
+hwire metal4 [strip 7.8 0.35 6 0] $vreg_x $ptap_top_y 0.6
 vwire metal4 $vreg_x $vreg_rail_y $ptap_top_y 0.6
 via23 $vreg_x $vreg_rail_y
 port_net VREG metal4 $vreg_x 40.0
