@@ -10,6 +10,8 @@ Every device of the present cell passed the kit's model checks in the reg bench 
 
 ## Figures
 
+Every run below is of the cell as first redrawn (commit 468e91d and the working copy just before it) and its schematic; the ring's devices were made three times wider after these runs (commit d8aa046), and the benches then simulate the extracted cell, which none of these figures describe.
+
 From `signoff sim -j 1 --samples 0 signoff/viglo.toml vco --corner ss|ff` and `benches/crossings.toml vco --corner ss_cold`, schematic. Before: the cell with 1.8 um units and its wire loads, run on the committed cells, unchanged since commit 6b10852 (the same f_low, f_high and overlap as the CI run of 92b794f). After: the cell as redrawn for layout, with 2 um units and no wire loads (ss and ff with the ring decoupling as 22 MIM units of 30 x 30 um, ss_cold with the committed 24 units of 30 x 27.5 um, both 40.0 pF).
 
 | Corner | f_low (GHz) | f_high (GHz) | Overlap | Band 0 at Vmid (GHz) | Band, local Kv, Kv/f0 at 900 MHz |

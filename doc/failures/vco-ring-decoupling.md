@@ -17,6 +17,8 @@ The ring's decoupling is now 24 cap_mim_m3_1 units of 30 um by 27.5 um from VREG
 
 ## What the change does to the regulator
 
+Every run below is of the cell as first redrawn (commit 468e91d and the working copy just before it) and its schematic; the ring's devices were made three times wider after these runs (commit d8aa046), and the benches then simulate the extracted cell, which none of these figures describe.
+
 The two are not the same capacitor over the corners. At the DC level of Vmid, in scratch AC runs at 1 MHz, schematic:
 
 | Corner | 270 MOS fingers | 22 MIM units |
