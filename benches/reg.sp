@@ -21,12 +21,12 @@ cdivck DIVCK 0 20f
 
 * SMALL-SIGNAL COPY
 * A second regulator carries a resistor set to the ring's measured current,
-* and a copy of the 40 pF of MIM that the vco cell holds at the ring.
+* and a copy of the 10 pF of MIM that the vco cell holds at the ring.
 vsupply VDD 0 dc {vdd} ac 0
 vctrl VCTRL 0 dc {fraction*vdd} ac 1
 xdut VCTRL VREG EN VDD 0 reg
 rwire_copy VREG VLOAD 0.4
-xdecap_copy VLOAD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=24 mult=24
+xdecap_copy VLOAD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=6 mult=6
 rload VLOAD 0 2.5k
 
 * START-UP COPY
@@ -38,7 +38,7 @@ vsupply_start VDD_START 0 dc {vdd}
 vctrl_start VCTRL_START 0 dc {fraction*vdd}
 xstart VCTRL_START VREG_START EN_START VDD_START 0 reg
 rwire_start VREG_START VLOAD_START 0.4
-xdecap_start VLOAD_START 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=24 mult=24
+xdecap_start VLOAD_START 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=6 mult=6
 rload_start VLOAD_START 0 2.5k
 
 * LOOP FILTER

@@ -68,9 +68,12 @@ Cgate gate VSS 5f ; wire
 XMP VREG gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=20 mult=20 ; low threshold for drop-out and the gate pole, 0.5 um for output conductance
 
 * DECOUPLING
-* With the 40 pF in the vco cell, VREG carries about 77 pF. The damped part
-* behind 74 ohm adds phase near the crossover.
+* With the 10 pF of MIM in the vco cell, VREG carries about 77 pF. The damped
+* part behind 74 ohm adds phase near the crossover. MIM moves 12% either way
+* with the capacitor corner, which the crossings pair against the process, so
+* the bulk of the ring's decoupling is MOS here.
 XMC VSS VREG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=100 mult=100 ; 15 pF
+XMR VSS VREG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=200 mult=200 ; 30 pF of the ring's decoupling
 XRD VREG damp VSS sky130_fd_pr__res_high_po w=5.73 l=1.3 m=2 mult=2 ; 74 ohm damping
 XMCD VSS damp VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=150 mult=150 ; 22 pF
 Cdamp damp VSS 2f ; wire

@@ -1,7 +1,7 @@
 .subckt vco VREG B0 B1 B2 B3 CLK DIVCK VDD VSS
 
 * SUPPLY AT THE RING
-XDECAP VREG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=24 mult=24 ; 40 pF at the ring, the rest of the decoupling is in the regulator; MIM, because MOS fingers extract as one device each
+XDECAP VREG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=6 mult=6 ; 10 pF at the ring for its own edges; the other 30 pF of the ring decoupling is MOS in the regulator, which does not follow the MIM corner
 
 * RING
 * A pull-up of low-threshold devices alone slows by 10% from 27 to 125 C at

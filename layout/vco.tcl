@@ -524,20 +524,20 @@ vwire metal4 $vreg_x $vreg_rail_y $ptap_top_y 0.6
 via23 $vreg_x $vreg_rail_y
 port_net VREG metal4 $vreg_x 40.0
 
-# VREG DECOUPLING: 24 MIM capacitors, VREG on the top plates
+# VREG DECOUPLING: six MIM capacitors, VREG on the top plates
 set dcap_w 30.0
 set dcap_l 27.5
 set dcap_x0 [expr {$vreg_x + 17.5}]
 set dcap_pitch_x 31.85
 set dcap_y0 14.0
 set dcap_pitch_y 29.4
-for {set r 0} {$r < 3} {incr r} {
+for {set r 0} {$r < 2} {incr r} {
     set y [expr {$dcap_y0 + $r * $dcap_pitch_y}]
-    for {set c 0} {$c < 8} {incr c} {
+    for {set c 0} {$c < 3} {incr c} {
         set x [expr {$dcap_x0 + $c * $dcap_pitch_x}]
         mim decap$r$c $dcap_w $dcap_l $x $y
         # top plates of a column joined upwards
-        if {$r < 2} {
+        if {$r < 1} {
             vwire metal4 [expr {$x - 5.0}] $y [expr {$y + $dcap_pitch_y}] 3.0
         } else {
             vwire metal4 [expr {$x - 5.0}] $y [expr {$y + $dcap_l / 2.0 + 2.5}] 3.0
@@ -546,8 +546,8 @@ for {set r 0} {$r < 3} {incr r} {
     # bottom plates, which overlap along the row, to the VSS strap
     hwire metal3 $vss_x [expr {$dcap_x0 - $dcap_w / 2.0 - 1.0}] $y 2.0
 }
-set dtop [expr {$dcap_y0 + 2 * $dcap_pitch_y + $dcap_l / 2.0 + 2.5}]
-hwire metal4 $vreg_x [expr {$dcap_x0 + 7 * $dcap_pitch_x - 5.0}] $dtop 3.0
+set dtop [expr {$dcap_y0 + 1 * $dcap_pitch_y + $dcap_l / 2.0 + 2.5}]
+hwire metal4 $vreg_x [expr {$dcap_x0 + 2 * $dcap_pitch_x - 5.0}] $dtop 3.0
 vwire metal4 $vreg_x $ptap_top_y $dtop 0.6
 
 
