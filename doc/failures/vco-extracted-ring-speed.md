@@ -23,4 +23,4 @@ From the first cut to twice its width the frequency rose 1.30 times, which puts 
 - Ring devices three times the first cut, in 2.85 and 3.2 um fingers with shared drains: pull-up 17.1 um low-threshold (six fingers) and 8.55 um standard (three fingers) pmos, pull-down 19.2 um low-threshold nmos (six fingers). The standard third of the pull-up is kept, so the temperature coefficient keeps its balance.
 - The three ring buses are of equal length, 30.6 um each (48 um before), and 1 um apart (0.7 um before).
 
-Extracted, at ss (commit d8aa046): f_high 1.403 GHz, f_low 0.285 GHz, 1.0 GHz in band 0 at 1.112 V, 900 MHz in band 1, Kv 1.79 GHz/V at 900 MHz, ring current up to 1.04 mA; the cp bench calibrates 0.7, 0.9 and 1.0 GHz at ss with codes 38, 38 and 40. The ring draws about three times its first current, which the regulator supplies (its bench is run on the extracted cell at every corner).
+Extracted, at ss (commit d8aa046): f_high 1.403 GHz, f_low 0.285 GHz, 1.0 GHz in band 0 at 1.112 V, 900 MHz in band 1, Kv 1.79 GHz/V at 900 MHz, ring current up to 1.04 mA; the cp bench calibrates 0.7, 0.9 and 1.0 GHz at ss with codes 38, 38 and 40. The ring draws about three times its first current: up to 1.92 mA at the window's top at ff. What that does to the regulator is in the note on the regulator under the heavier ring.

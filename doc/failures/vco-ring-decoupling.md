@@ -43,4 +43,18 @@ The reg bench cannot see this: its small-signal and start-up copies hold their o
 
 At ff the regulator's bandwidth leaves the plan's 50 to 75 MHz, and ss keeps under 1 MHz of margin. The spread, 81.1 to 50.9 MHz, is 1.59 to 1, wider than the plan's 1.5 to 1, so scaling the MIM or the whole decoupling cannot bring every corner back; only a smaller share of MIM in the total narrows it. Start-up error, rejection under the ring, noise and drop-out moved by under 0.2 mV, 0.2 dB, 0.01 nV/rtHz and 0.2 mV.
 
-This part is still open: the ring decoupling needs a capacitor that does not follow the MIM corner, or a regulator whose gm follows it.
+## Second fix: most of it back in MOS, in the regulator
+
+The ring keeps 10 pF of MIM (6 units of 30 um by 27.5 um), for the charge of its own edges, and the other 30 pF is MOS again, one line of nfet_01v8 w=10 l=2 with m=200 in the regulator (circuits/reg.spice, XMR), which is not drawn yet and so costs one device line. The reg bench's copies carry the 10 pF of MIM. With the ring three times wider (note on the extracted ring's speed) and the extracted cell (commit ff8306e), `signoff sim -j 1 --samples 0 signoff/viglo.toml reg` and `benches/crossings.toml reg`:
+
+| Corner | Bandwidth, 40 pF MIM at the ring | Bandwidth, 10 pF MIM and 30 pF MOS | Phase margin | Rejection at 20 MHz | Drop-out |
+|---|---|---|---|---|---|
+| tt | | 63.6 MHz | 76.6 deg | -38.1 dB | 453 mV |
+| ss | 54.3 MHz | 57.3 MHz | 73.9 deg | -38.3 dB | 425 mV |
+| ff | 73.9 MHz | 67.9 MHz | 79.7 deg | -36.9 dB | 485 mV |
+| ss_cold | 52.2 MHz | 54.5 MHz | 77.1 deg | -40.0 dB | 420 mV |
+| ff_hot_low | 72.3 MHz | 67.5 MHz | 74.8 deg | -36.6 dB | 431 mV |
+| ss_passives_low | 75.9 MHz | 71.4 MHz | 71.4 deg | -39.1 dB | 415 mV |
+| ff_passives_high | 44.4 MHz | 46.0 MHz | 83.0 deg | -36.1 dB | 509 mV |
+
+The split holds every corner and crossing inside the plan's 50 to 75 MHz but ff_passives_high, where the heavier ring, not the capacitor, sets the bandwidth: at the window's top the ring draws 1.83 mA there, the OTA must deliver a ninth of it into the gate diode, and its pair runs unbalanced, so its gm falls and VREG trails VCTRL by 93 mV. That crossing and the drop-out over 450 mV at ff and ff_passives_high stay open for the regulator (see the note on the regulator under the heavier ring).
