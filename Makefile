@@ -18,18 +18,18 @@ setup:
 	$(PIP) numpy scipy control matplotlib pytest && $(PIP) -e .
 
 # MAIN JOB: settling run and ten REF cycles of the whole transistor loop, typical corner
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner tt --out $(OUT)/loop
 	cp $(OUT)/loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
 # WHOLE LOOP ON TRANSISTORS FROM RELEASE TO LOCK, outside CI (70 to 85 CPU minutes)
 # AFTER_US shortens the run after release from its 5.7 us.
-loop-full: setup
+loop-full: setup layout
 	VIGLO_LOOP_RUN=full $(if $(AFTER_US),VIGLO_LOOP_AFTER_US=$(AFTER_US)) \
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out $(OUT)/loop-full-$(CORNER)
 
 # BENCHES AT THE TYPICAL CORNER
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner tt --out $(OUT)/$@
 
 loop-behavioural:
@@ -37,10 +37,10 @@ loop-behavioural:
 	cp benches/loop_behavioural.sp build/loop_behavioural/
 	cd build/loop_behavioural && ngspice -b loop_behavioural.sp
 
-plots:
+plots: layout
 	signoff sim $(CONFIG) vco_plot --corner tt --out $(OUT)/vco_plot
 
-phase-noise: setup
+phase-noise: setup layout
 	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
 	cp $(OUT)/model/spec/model/tt/phase_noise.png doc/plots/phase_noise.png
 

@@ -38,7 +38,9 @@ def main():
     axes.axvline(sequencer.preset_taps(corner.vdd)[0], color="0.5", linewidth=0.8, linestyle="--")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("CLK frequency (GHz)")
-    axes.set_title(f"vco bands on CLK, reg and vco schematic, vco_plot run at {corner.name}, "
+    # signoff gives the drawn cell's extraction where its layout exists
+    source = "extracted" if "* vco, extracted by Magic" in corner.netlist.read_text() else "schematic"
+    axes.set_title(f"vco bands on CLK, reg schematic, vco {source}, vco_plot run at {corner.name}, "
                    f"{corner.vdd:g} V, {corner.temp:g} C", fontsize=8)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")
     axes.grid(alpha=0.3)
