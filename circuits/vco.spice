@@ -22,41 +22,41 @@ XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.7
 * An off plate follows its ring node about VREG, so it never swings below VSS.
 * The hold device conducts harder above VREG than below it, and the plate
 * settles some 0.3 V lower, which takes about 10 ns after a band change.
-XBANK10 PLATE10 RING1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 ; weight 1, 9.5 fF units, the generator's smallest
-XSWITCH10 PLATE10 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK10 PLATE10 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1 ; weight 1, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH10 PLATE10 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD10 PLATE10 B0 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK11 PLATE11 RING1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 ; weight 2, 9.5 fF units, the generator's smallest
-XSWITCH11 PLATE11 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.290 as=0.580 pd=0.58 ps=2.58 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK11 PLATE11 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2 ; weight 2, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH11 PLATE11 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=0.58 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD11 PLATE11 B1 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK12 PLATE12 RING1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 ; weight 4, 9.5 fF units, the generator's smallest
-XSWITCH12 PLATE12 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.580 as=0.870 pd=1.16 ps=3.16 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK12 PLATE12 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4 mult=4 ; weight 4, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH12 PLATE12 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=1.16 ps=4.76 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD12 PLATE12 B2 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK13 PLATE13 RING1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8 ; weight 8, 9.5 fF units, the generator's smallest
-XSWITCH13 PLATE13 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.160 as=1.450 pd=2.32 ps=4.32 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK13 PLATE13 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8 mult=8 ; weight 8, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH13 PLATE13 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088 as=2.610 pd=2.32 ps=5.92 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD13 PLATE13 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK20 PLATE20 RING2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 ; weight 1, 9.5 fF units, the generator's smallest
-XSWITCH20 PLATE20 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK20 PLATE20 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1 ; weight 1, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH20 PLATE20 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD20 PLATE20 B0 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK21 PLATE21 RING2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 ; weight 2, 9.5 fF units, the generator's smallest
-XSWITCH21 PLATE21 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.290 as=0.580 pd=0.58 ps=2.58 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK21 PLATE21 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2 ; weight 2, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH21 PLATE21 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=0.58 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD21 PLATE21 B1 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK22 PLATE22 RING2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 ; weight 4, 9.5 fF units, the generator's smallest
-XSWITCH22 PLATE22 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.580 as=0.870 pd=1.16 ps=3.16 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK22 PLATE22 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4 mult=4 ; weight 4, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH22 PLATE22 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=1.16 ps=4.76 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD22 PLATE22 B2 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK23 PLATE23 RING2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8 ; weight 8, 9.5 fF units, the generator's smallest
-XSWITCH23 PLATE23 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.160 as=1.450 pd=2.32 ps=4.32 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK23 PLATE23 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8 mult=8 ; weight 8, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH23 PLATE23 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088 as=2.610 pd=2.32 ps=5.92 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD23 PLATE23 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK30 PLATE30 RING3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1 ; weight 1, 9.5 fF units, the generator's smallest
-XSWITCH30 PLATE30 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK30 PLATE30 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1 ; weight 1, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH30 PLATE30 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD30 PLATE30 B0 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK31 PLATE31 RING3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2 ; weight 2, 9.5 fF units, the generator's smallest
-XSWITCH31 PLATE31 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.290 as=0.580 pd=0.58 ps=2.58 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK31 PLATE31 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2 ; weight 2, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH31 PLATE31 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=0.58 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD31 PLATE31 B1 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK32 PLATE32 RING3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4 ; weight 4, 9.5 fF units, the generator's smallest
-XSWITCH32 PLATE32 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=0.580 as=0.870 pd=1.16 ps=3.16 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK32 PLATE32 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4 mult=4 ; weight 4, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH32 PLATE32 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=1.16 ps=4.76 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD32 PLATE32 B2 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK33 PLATE33 RING3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8 ; weight 8, 9.5 fF units, the generator's smallest
-XSWITCH33 PLATE33 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.160 as=1.450 pd=2.32 ps=4.32 ; 1 um fingers, one for each unit capacitor, under 5 ps with it
+XBANK33 PLATE33 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8 mult=8 ; weight 8, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XSWITCH33 PLATE33 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088 as=2.610 pd=2.32 ps=5.92 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD33 PLATE33 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
 
 * BUFFER

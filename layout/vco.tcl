@@ -250,23 +250,25 @@ set vdd_tap_low_y 0.4
 set vreg_rail_y 3.2
 set band_y {6.4 5.6 4.8 4.0}
 set switch_y 9.0
-set switch_tap_y 10.6
-set unit_y0 15.8
-set unit_pitch 2.9
-set unit_x 9.0
+set switch_tap_y 11.0
+set unit_y0 16.4
+set unit_pitch 3.7
+set unit_x 9.4
 set track_x {6.4 5.6 4.8 4.0}
 set couple_x 11.5
-set couple_y 61.0
-set vss_tap_y 64.3
-set nrow_y 67.0
-set bus_y {69.6 70.6 71.6}
-set prow_y 74.0
-set ptap_top_y 76.6
-set frame_top_y 77.8
-set buf1_y 78.2
+# Heights above the bank follow its top.
+set lift 12.2
+set couple_y [expr {61.0 + $lift}]
+set vss_tap_y [expr {64.3 + $lift}]
+set nrow_y [expr {67.0 + $lift}]
+set bus_y [list [expr {69.6 + $lift}] [expr {70.6 + $lift}] [expr {71.6 + $lift}]]
+set prow_y [expr {74.0 + $lift}]
+set ptap_top_y [expr {76.6 + $lift}]
+set frame_top_y [expr {77.8 + $lift}]
+set buf1_y [expr {78.2 + $lift}]
 set res_x 13.3
-set res_y 88.0
-set vdd_strap_y 86.0
+set res_y [expr {88.0 + $lift}]
+set vdd_strap_y [expr {86.0 + $lift}]
 set vss_x [expr {$width + 1.0}]
 set vreg_x [expr {$width + 1.8}]
 set vdd_x -1.6
@@ -274,7 +276,7 @@ set vdd_x -1.6
 # Interleaved bank: the bit of each unit from the bottom, common centroid at unit 7.
 set bank_order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 
-# Switch b: 1 um fingers, one for each unit capacitor.
+# Switch b: 1.8 um fingers, one for each unit capacitor.
 set switch_x {10.5 8.5 6.0 2.5}
 set switch_nf {1 2 4 8}
 # Hold b: its drain strip sits under the plate's track.
@@ -306,9 +308,9 @@ foreach k {1 2 3} {
     foreach b {0 1 2 3} {
         set xc [expr {$x0 + [lindex $switch_x $b]}]
         set nf [lindex $switch_nf $b]
-        mos switch$k$b nfet_01v8 1 0.15 $nf $xc $switch_y
-        join_gates $xc $switch_y 1 0.15 $nf below
-        set g [gate_bars n $xc $switch_y 1 0.15 $nf $xc $xc]
+        mos switch$k$b nfet_01v8 1.8 0.15 $nf $xc $switch_y
+        join_gates $xc $switch_y 1.8 0.15 $nf below
+        set g [gate_bars n $xc $switch_y 1.8 0.15 $nf $xc $xc]
         set ks_s [sources $nf]
         set ks_d [drains $nf]
         set xd [expr {$x0 + [lindex $hold_drain_x $b]}]
@@ -342,12 +344,12 @@ foreach k {1 2 3} {
     for {set i 0} {$i < 15} {incr i} {
         set b [lindex $bank_order $i]
         set y [expr {$unit_y0 + $i * $unit_pitch}]
-        mim bank$k$i 2 2 [expr {$x0 + $unit_x}] $y
+        mim bank$k$i 2.8 2.8 [expr {$x0 + $unit_x}] $y
         set xt [expr {$x0 + [lindex $track_x $b]}]
         hwire metal4 $xt [expr {$x0 + $unit_x - 0.5}] $y 0.42
         via3 $xt $y
     }
-    rect metal3 [expr {$x0 + $unit_x - 1.2}] [expr {$unit_y0 - 1.2}] [expr {$x0 + $unit_x + 2.66}] [expr {$couple_y - 2.0}]
+    rect metal3 [expr {$x0 + $unit_x - 1.6}] [expr {$unit_y0 - 1.6}] [expr {$x0 + $unit_x + 3.06}] [expr {$couple_y - 2.0}]
 
     # COUPLING CAPACITOR: ring node on the bottom plate, joined to the bank's plate and
     # to the node's riser on its left, 1.5 um clear of the capacitor.
@@ -474,9 +476,9 @@ vtap p -0.4 [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 vtap p [expr {$width + 0.4}] [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 
 # BUFFER: stage 2, stage 3 and the output stage into 200 fF, and the divider tap
-set bn_y 69.5
-set bp_y 79.5
-set bvdd_y 84.2
+set bn_y [expr {69.5 + $lift}]
+set bp_y [expr {79.5 + $lift}]
+set bvdd_y [expr {84.2 + $lift}]
 set s2 [inverter stage2 -5.0 $bn_y nfet_01v8 2 1 $bp_y pfet_01v8 4.5 1 $vss_tap_y $bvdd_y]
 set s3 [inverter stage3 -9.5 $bn_y nfet_01v8 5 1 $bp_y pfet_01v8 5.5 2 $vss_tap_y $bvdd_y]
 set s4 [inverter stage4 -15.5 $bn_y nfet_01v8 6.5 2 $bp_y pfet_01v8 7 4 $vss_tap_y $bvdd_y]
@@ -490,12 +492,12 @@ hwire metal3 [lindex $s2 0] $buf1_x $buf1_y 0.4
 via12 [lindex $s2 0] $buf1_y
 vwire metal1 [lindex $s2 0] [expr {$bp_y - 2.6}] $buf1_y 0.23
 # stage 2 to stage 3, and over the output stage to the divider tap
-set ymid 75.0
+set ymid [expr {75.0 + $lift}]
 hwire metal3 [lindex $s2 1] [lindex $s3 0] $ymid 0.4
 via12 [lindex $s3 0] $ymid
 hwire metal3 [lindex $s3 1] [lindex $s4 0] $ymid 0.4
 via12 [lindex $s4 0] $ymid
-set ytap 73.6
+set ytap [expr {73.6 + $lift}]
 via3 [lindex $s2 1] $ytap
 hwire metal4 [lindex $s2 1] [lindex $st 0] $ytap 0.42
 via3 [lindex $st 0] $ytap
