@@ -14,7 +14,8 @@ RIPPLE = 0.02                # V, amplitude on VDD
 RIPPLE_FREQUENCY = 20e6
 PERIODS = 10
 STEPS_PER_CYCLE = 200
-SETTLE = 40e-9               # s, the ring and regulator before the counted window
+SETTLE = 600e-9              # s, the ring, its off plates and the regulator before the counted window
+DRIFT_LIMIT = 0.1e-12        # s, change of the mean period from the first to the last ripple periods
 LOWEST = 0.7e9               # Hz, slowest output frequency
 SIGNALS = ["clk", "vreg", "vring"]
 
@@ -58,6 +59,15 @@ def main():
         raise SimulationError(f"CLK edges cover {np.ptp(edges) * 1e9:.1f} ns, {PERIODS} ripple periods needed")
     start = edges[0]
     window = edges[edges <= start + PERIODS / RIPPLE_FREQUENCY + 0.5 / frequency]
+
+    # SETTLED RING
+    # Off plates settle through their weak hold devices, up to some 150 ns at ss; a period still
+    # drifting over the window would read as jitter that the ripple did not cause.
+    first = window[window <= start + 2 / RIPPLE_FREQUENCY]
+    last = window[window >= window[-1] - 2 / RIPPLE_FREQUENCY]
+    drift = np.ptp(last) / (last.size - 1) - np.ptp(first) / (first.size - 1)
+    if abs(drift) > DRIFT_LIMIT:
+        raise SimulationError(f"mean period moves {drift * 1e12:.3f} ps over the window, the ring is still settling")
     tj_pp = tie.peak_to_peak(window)
     ripple = tone(data["time"], data["vreg"], RIPPLE_FREQUENCY, start, start + PERIODS / RIPPLE_FREQUENCY)
     mean = (window.size - 1) / (window[-1] - window[0])
@@ -68,6 +78,7 @@ def main():
     print(f"f_ghz = {mean / 1e9:.4f}")
     print(f"vreg_ripple_mv = {ripple * 1e3:.4f}")
     print(f"rejection_db = {20 * np.log10(ripple / RIPPLE):.2f}")
+    print(f"period_drift_ps = {drift * 1e12:.4f}")
     print(f"tj_pp_ps = {tj_pp * 1e12:.3f}")
 
 
