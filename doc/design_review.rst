@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it and who w
 requirements and the plan. A second review of the plan and the specification followed, then a
 review of the first transistor loop, which ran its benches and probes, and a review of the revised
 plan. Each finding below has a failing case. The table keeps the fix and the test or run that
-covers it, with figures from the schematic runs named there. A test that is not built yet is named here and
+covers it, with figures from the runs named there, schematic unless they say extracted. A test that is not built yet is named here and
 stands in the pending list of the sign-off configuration.
 
 First review
@@ -36,8 +36,9 @@ First review
        at 20 MHz gives 39 ps against 25 ps.
      - serious
      - Kv bounded to 1.2 GHz/V by the band design. VREG ripple under 0.56 mV at 20 MHz.
-     - ``vco_supply`` at ss, band and VCTRL at the low end of the accepted range: 20.0 ps
-       peak-to-peak (schematic, CI run of 92b794f), met. The plan's bound moved to Kv/f0, see D1.
+     - ``vco_supply`` at ss, band and VCTRL at the low end of the accepted range, after 600 ns
+       for the bank's plates to settle: 20.2 ps peak-to-peak (extracted oscillator, CI run of af9944d).
+       The plan's bound moved to Kv/f0, see D1.
    * - R3
      - A step inside a band kept the pump code trimmed at calibration, so bandwidth moved from
        1.89 to 3.26 MHz across the band.
@@ -51,8 +52,9 @@ First review
        flagged loss of lock during drift.
      - serious
      - Accept a step in the loop only with 0.1 V plus the corner's measured drift inside the window.
-     - ``vco_temp`` at the ends of the accepted range: at least 114.8 mV of headroom over every
-       process, temperature and supply corner (schematic, CI run of 92b794f). Logic case ``guard``. Met.
+     - ``vco_temp`` at the ends of the accepted range: at least 111.8 mV of headroom over every
+       process, temperature and supply corner (extracted oscillator, CI run of af9944d). Logic
+       case ``guard``. Met.
    * - R5
      - Lock needed four 256-cycle counts (10.2 us) and a count cannot see a 2 ns phase error.
      - serious
@@ -87,8 +89,8 @@ First review
      - moderate
      - Short block benches (pump as a DC sweep, oscillator mismatch at the window ends only) and a
        CPU table in the plan.
-     - The CI log of each landing, read against the table. The CI run of 92b794f on a clean clone
-       took 26 minutes on 8 cores (sign-off rows 1096 s, planted faults 379 s).
+     - The CI log of each landing, read against the table. The CI run of af9944d on a clean clone
+       took CI_TIME on 8 cores shared with two whole-loop runs (CI_DETAIL).
 
 Second review
 -------------
@@ -228,7 +230,9 @@ Review of the first transistor loop
      - Logic case ``window_restart``, fixed. The ``div`` bench counts every ratio at 1.3 times the
        fastest ring at -40 and 125 C at tt, ss, ff and the four crossings, since the ratio latches
        are written through a NAND load window with clocked keepers
-       (doc/failures/div-long-range-speed.md, schematic). Fixed.
+       (doc/failures/div-long-range-speed.md, schematic). On the extracted oscillator at ff, its
+       fastest corner, it counts at 3.276 GHz at -40 C and 2.727 GHz at 125 C with no miscount
+       (doc/crossings.md). Fixed.
    * - D10
      - The sequencer rule had no tests, and a target above every band returned band 0.
      - moderate
@@ -259,9 +263,12 @@ Review of the first transistor loop
      - moderate
      - Weak PMOS to VREG on off plates, fingers and shared junctions, part of the decoupling at the
        ring.
-     - Off plates are held at VREG by a weak PMOS, ring devices are drawn in fingers with shared
-       drains, and 40 pF of the VREG decoupling sits at the ring behind its wire resistance.
-       Fixed in the schematic; the layout is not drawn yet (pending ``ring_layout``).
+     - Off plates are held at VREG by a weak PMOS. The ring is drawn (layout/vco.tcl) from the
+       kit's generators in 2.85 and 3.2 um fingers with shared drains, three identical columns
+       under one guard ring, and 10 pF of MIM decoupling sits beside it; the other 30 pF is MOS in
+       the regulator, so that the regulator's bandwidth does not follow the MIM corner. The drawn
+       cell passes DRC and LVS in signoff/vco.toml, and every bench that lists vco simulates its
+       extraction. Fixed.
    * - D15
      - Every bench wrote ``set ng_nomodcheck``, which silenced the kit's parameter checks and hid
        failing finger sizes in the pump's DAC.
@@ -296,15 +303,19 @@ Review of the revised plan
        2.5 GHz/V.
      - serious
      - VREG ripple at 100 MHz under 1.8 mV, regulator bandwidth 50 to 75 MHz.
-     - Ten-cycle transistor run: VREG ripple at 100 MHz 0.014 to 0.050 mV, spur -64.2 to -69.1 dBc
-       at tt, ss and ff (CI run of 92b794f); ``reg`` bandwidth 53 to 72 MHz at the corners and crossings. Fixed.
+     - Ten-cycle transistor run with the extracted oscillator: VREG ripple at 100 MHz 0.021 to
+       0.041 mV, spur -68.8 to -71.5 dBc at tt, ss and ff (CI run of af9944d). ``reg`` bandwidth
+       54.5 to 71.4 MHz at the corners and crossings but ff_passives_high, 46.0 MHz, where the
+       drawn ring's heavier current unbalances the OTA (doc/failures/reg-heavier-ring.md). Open
+       for the regulator; the spur row holds with 37 dB to spare.
    * - P3
      - Supply jitter was budgeted at Kv/f0 of 2.4, but the accepted range reaches Kv/f0 of 3.3 to
        3.6 at 1.71 V.
      - serious
      - Rejection of at least 35 dB at 20 MHz under the ring's current at ss; ``vco_supply`` at the
        low end of the accepted range.
-     - ``reg`` rejection -41.5 dB at ss under the ring; ``vco_supply`` at ss, see R2. Fixed.
+     - ``reg`` rejection -36.1 to -40.0 dB under the extracted ring at the corners and
+       crossings; ``vco_supply`` at ss, see R2. Fixed.
    * - P4
      - At ss -40 C and 1.71 V the pump code came to 20, under the old floor of 22.
      - serious
@@ -316,8 +327,9 @@ Review of the revised plan
      - serious
      - The loop and agreement benches use the settling run and ten REF cycles of the whole loop;
        the whole loop stays a make target with recorded results.
-     - The loop bench makes the two runs (8.2 to 8.9 CPU minutes a corner in the CI run of 92b794f); ``make loop-full``
-       runs the whole loop, recorded in doc/loop_full.md. Fixed.
+     - The loop bench makes the two runs (15.0 to 16.5 CPU minutes a corner with the extracted
+       oscillator in the CI run of 70bdb92); ``make loop-full`` runs the whole loop, recorded in
+       doc/loop_full.md. Fixed.
    * - P6
      - One RC timer cannot both flag a static 2 ns error at ss and pass trusted fractional cycles
        at ff.

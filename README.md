@@ -30,52 +30,66 @@ gain. The start-up sequence, the register map and the mode changes are in doc/re
 
 ## Results
 
-Figures from the CI run of commit 92b794f (`bash .ci/run` on a clean clone with an empty HOME,
-which ran the unit tests and `signoff run signoff/viglo.toml`) at the three sign-off corners: tt
-(1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, low).
-Every analog figure is from the schematic; nothing is extracted yet. The loop's lock time comes
-from the loop bench's settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and
-divider fitted at the corner from its own transistor runs), and spur and power from ten REF cycles
-of the whole transistor loop started in lock. The verdict of that run was SIGNOFF OPEN: every row
-that failed is on the pending list (the logic's flow rows). The run took 26 minutes on 8 cores
-(unit tests, then 1096 s of sign-off rows and 379 s of planted faults).
+Figures from the CI run of commit af9944d (`bash .ci/run` on a clean clone with an empty HOME,
+which drew the oscillator, ran the unit tests, `signoff run signoff/viglo.toml` and `signoff run
+signoff/vco.toml`) at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
+and capacitors high) and ff (1.89 V, -40 C, low). The oscillator (ring, band bank, buffer, dummy
+loads and the 10 pF of VREG decoupling beside the ring) is simulated from its extracted layout in
+every bench that lists it; every other block is its schematic. The loop's lock time comes from the
+loop bench's settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider fitted
+at the corner from short runs of the extracted oscillator), and spur and power from ten REF cycles
+of the whole transistor loop, extracted oscillator included, started in lock. The verdict of the
+viglo run was SIGNOFF OPEN: every row that failed is on the pending list (the logic's flow rows);
+the drawn oscillator's run was SIGNOFF PASS.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time (loop.lock_us) | at most 5 us | 1.695 us | 2.385 us | 0.885 us | schematic, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -69.1 dBc | -64.2 dBc | -68.4 dBc | schematic, ten-cycle transistor run | met |
-| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 3.075 mW | 2.799 mW | 3.518 mW | schematic, ten-cycle transistor run | met (judged at tt) |
-| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.000 ns | 9, right, 2.000 ns | schematic, both runs | checked by the bench |
-| Band, Kv, pump code at 900 MHz | | 4, 1.83 GHz/V, 35 | 0, 1.79 GHz/V, 38 | 11, 1.81 GHz/V, 34 | schematic, short oscillator runs | printed |
-| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.171 GHz | 0.371 GHz | schematic | met |
-| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.820 GHz | 1.339 GHz | 2.496 GHz | schematic | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 173.2% | 148.0% | 175.4% | schematic | met; 172.6% worst of 10 mismatch samples at tt |
-| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 123.6 mV | 114.8 mV | 116.5 mV | schematic | met (least of four cases a corner) |
-| Supply jitter, 20 mV at 20 MHz (vco_supply.tj_pp_ps) | at most 25 ps | | 20.0 ps | | schematic | met (judged at ss) |
-| Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | schematic | met |
-| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.45 to 2.56 MHz | 2.45 to 2.53 MHz | 2.48 to 2.56 MHz | model, parameters from schematic block runs | met |
-| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.5 to 60.6 deg | 59.7 to 59.9 deg | 59.7 to 59.8 deg | model | met |
-| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.77 us | 2.62 us | 1.11 us | model | met |
-| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.4 ps | 9.5 ps | 12.5 ps | model estimate | met |
-| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.7 ps | 6.1 ps | 3.7 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 4.7% | 6.8% | 4.8% | model and settling run | met |
+| Lock time (loop.lock_us) | at most 5 us | 1.895 us | 2.125 us | 0.555 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -69.3 dBc | -68.8 dBc | -71.5 dBc | extracted oscillator, ten-cycle transistor run | met |
+| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 3.946 mW | 3.504 mW | 4.933 mW | extracted oscillator, ten-cycle transistor run | met (judged at tt) |
+| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.000 ns | 9, right, 2.000 ns | extracted oscillator, both runs | checked by the bench |
+| Band, Kv, pump code at 900 MHz | | 3, 1.90 GHz/V, 34 | 0, 1.76 GHz/V, 38 | 11, 1.74 GHz/V, 35 | extracted, short oscillator runs | printed |
+| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.263 GHz | 0.197 GHz | 0.393 GHz | extracted | met |
+| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.761 GHz | 1.319 GHz | 2.373 GHz | extracted | met |
+| Least band overlap (vco.overlap_pct) | at least 3% | 164.5% | 144.0% | 163.8% | extracted | met; 163.4% worst of 10 mismatch samples at tt |
+| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 1.908 GHz | 1.412 GHz | 2.599 GHz | extracted | met (drawn_high_end) |
+| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 123.2 mV | 111.8 mV | 120.2 mV | extracted | met (least of four cases a corner) |
+| Supply jitter, 20 mV at 20 MHz (vco_supply.tj_pp_ps) | at most 25 ps | | 20.2 ps | | extracted | met (judged at ss) |
+| Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | pump schematic, codes from the extracted oscillator | met |
+| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.48 to 2.56 MHz | 2.46 to 2.54 MHz | 2.51 to 2.59 MHz | model, parameters from block runs (oscillator extracted) | met |
+| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.3 to 59.6 deg | 59.2 to 59.2 deg | model | met |
+| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.80 us | 2.59 us | 1.10 us | model | met |
+| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 8.8 ps | 12.0 ps | model estimate | met |
+| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.4 ps | 5.3 ps | 3.4 ps | model estimate | met (stretch) |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 3.9% | 8.3% | 6.9% | model and settling run | met |
 | Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
 | Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 22, 0 | | | RTL in Icarus around a behavioural loop | met |
 | Routing violations, setup and hold slack, logic power (flow) | | | | | | not built (pending) |
 
-The whole transistor loop from release to lock (`make loop-full CORNER=...`, outside CI, full
-length, on 92b794f) locked at 1.685 us at tt, 2.465 us at ss and 0.845 us at ff, within 5% of the
-settling run's lock times, with 9 CLK edges a REF cycle and spurs of -75.7 to -77.5 dBc in lock
-(schematic, doc/loop_full.md). The crossings of the corners (slow and cold, fast and hot at low supply,
-passives against the process) are in doc/crossings.md.
+The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) is 173.78 by
+108.41 um, 18,839 um2, and its extraction adds 912 fF of wiring capacitance, 51.7 to 52.3 fF on
+each ring node (`signoff run signoff/vco.toml`, CI run of af9944d). Its configuration passed the
+kit's KLayout deck and Magic's full rules with no error, LVS against circuits/vco.spice, and the
+planted layout fault (a missing cut from the ring's nmos drains to the node) failed LVS. The ring
+is three inverters in three identical columns, each with its node's fifteen bank units in an
+interleaved order (bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3 from the bottom), its switch and hold rows, its
+coupling capacitor and the first buffer stage or its dummy beside the node, under one substrate
+guard ring; the three ring buses are of equal length.
 
-Plots (doc/plots, with their generators in doc/plots/README.md): tuning curves of the ring at tt
-(vco_tuning.png), the lock transient of the settling run at tt (lock_transient.png) and phase noise
-by source at tt (phase_noise.png, model estimate).
+The whole transistor loop from release to lock on the extracted oscillator (`make loop-full
+CORNER=...`, outside CI, on 70bdb92, the design of the CI run) is recorded in doc/loop_full.md. The
+crossings of the corners (slow and cold, fast and hot at low supply, passives against the process)
+are in doc/crossings.md.
 
-What stays open is listed in signoff/pending, which CI prints: the layout of the ring, the
-logic's stock flow and the integration package are not built yet.
+Plots (doc/plots, with their generators in doc/plots/README.md): tuning curves of the extracted
+oscillator at tt (vco_tuning.png), the layout of the drawn oscillator (vco_layout.png), the lock
+transient of the settling run at tt (lock_transient.png) and phase noise by source at tt
+(phase_noise.png, model estimate).
+
+What stays open is listed in signoff/pending, which CI prints: the logic's stock flow and the
+integration package are not built yet. Two of the plan's regulator targets are missed under the
+heavier drawn ring (doc/failures/reg-heavier-ring.md).
 
 ## Commands
 
@@ -88,27 +102,33 @@ The tests, as CI runs them (unit tests, then the whole sign-off run, then the pe
 
     make check
 
-`.ci/run` installs the Python packages (numpy, scipy, control, matplotlib, pytest from PyPI) and
-calls `make check`. Other targets: `make vco`, `make model` and the other bench names run one bench
-at tt; `make loop-full CORNER=ss` runs the whole transistor loop at a corner (51 to 63 CPU minutes
-for the full length); `make plots` and `make phase-noise` renew the plots.
+`.ci/run` installs the Python packages (numpy, scipy, control, matplotlib, pytest from PyPI), checks
+for the tools and the kit, and calls `make check`, which draws the oscillator (`make layout`), runs
+the unit tests, then `signoff run signoff/viglo.toml` and `signoff run signoff/vco.toml`. Other
+targets: `make vco`, `make model` and the other bench names run one bench at tt; `make loop-full
+CORNER=ss` runs the whole transistor loop at a corner (about 105 CPU minutes at full length on the
+extracted oscillator; `AFTER_US=2.7` shortens it); `make layout` writes build/layout/vco.gds and
+`make layout-plot` renders it; `make plots` and `make phase-noise` renew the plots.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges every bench and row of the
 specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
-prints. The machine also provides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, and the
-sky130A kit under $PDK_ROOT.
+prints. The machine also provides ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic (which
+draws the oscillator from the kit's device generators and extracts it), Netgen and KLayout (which
+signoff uses for LVS and DRC, and which renders the layout plot), and the sky130A kit under
+$PDK_ROOT.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | circuits/ | one analog block a file (pfd, cp, lf, reg, vco, div, vmon), and pll.spice, which wires them as pll_core (pfd, cp, lf, reg, vmon) and pll (with vco and div) |
+| layout/ | the Magic script that draws the oscillator cell (ring, band bank, buffer, dummy loads, VREG decoupling) |
 | rtl/ | modulator, ratio register, sequencer, lock detector, registers, the top module viglo_top, and the co-simulation wrappers (SystemVerilog) |
 | benches/ | sign-off benches (vco, vco_temp, vco_supply, cp, model and agreement, loop, logic, mash), design benches (pfd, div, reg, vmon, vco_plot), the loop closed on behavioural blocks, and the crossings configuration |
 | viglo/ | bench helpers, short oscillator runs and the sequencer's rule, the settling run, measurements (lock time, CLK count, spur, power, time interval error, jitter), the modulator's bit-true model and the phase-domain model |
 | tests/ | unit tests, RTL testbenches (the logic bench among them) and the planted faults |
-| signoff/ | sign-off configuration, the specification's limits, and the pending list |
+| signoff/ | sign-off configurations (viglo.toml for the whole IP, vco.toml for the drawn oscillator), the specification's limits, and the pending list |
 | doc/ | design review table, register map, crossings, whole-loop records, design failures, plots |

@@ -11,39 +11,36 @@ The sign-off corners pair the slow process with 125 C and low supply, and the fa
 | ss_passives_low | ss | 1.71 V | 125 C | low |
 | ff_passives_high | ff | 1.89 V | -40 C | high |
 
-Every figure below is from the schematic. Each section names the commit its runs were made on, and the sign-off corners are given beside the crossings for comparison.
+Each section names the commit its runs were made on and whether the oscillator in them was the schematic or the extracted layout; every other block is its schematic. The sign-off corners are given beside the crossings for comparison.
 
 ## Regulator
 
-From the `reg` bench, on the regulator with its constant-gm bias (commit 3e40dc5), schematic. Drop-out is the voltage across the pass device with VREG at the window's top and VDD at the corner's supply. Noise is the OTA's output noise at 1 MHz.
+From the `reg` bench on commit ff8306e: the regulator with its constant-gm bias and, since that commit, 30 pF of the ring's decoupling as MOS; the oscillator extracted from its layout, with the ring three times the first cut and 10 pF of MIM at the ring, which the bench's copies carry. Regulator schematic, oscillator extracted. Drop-out is the voltage across the pass device with VCTRL at the window's top and VDD at the corner's supply; error is VREG less VCTRL there. Noise is the OTA's output noise at 1 MHz.
 
-| Corner | Bandwidth | Phase margin | Rejection at 20 MHz under the ring | Drop-out at the window's top | Noise at 1 MHz |
-|---|---|---|---|---|---|
-| tt | 62.6 MHz | 69.7 deg | -41.3 dB | 409 mV | 6.6 nV/rtHz |
-| ss | 53.1 MHz | 67.3 deg | -41.5 dB | 387 mV | 7.9 nV/rtHz |
-| ff | 71.5 MHz | 72.6 deg | -40.7 dB | 432 mV | 5.8 nV/rtHz |
-| ss_cold | 54.7 MHz | 70.9 deg | -43.3 dB | 382 mV | 6.1 nV/rtHz |
-| ff_hot_low | 59.2 MHz | 69.1 deg | -41.0 dB | 385 mV | 7.5 nV/rtHz |
-| ss_passives_low | 59.7 MHz | 66.5 deg | -42.5 dB | 382 mV | 7.5 nV/rtHz |
-| ff_passives_high | 56.8 MHz | 75.3 deg | -39.7 dB | 440 mV | 6.1 nV/rtHz |
+| Corner | Bandwidth | Phase margin | Rejection at 20 MHz under the ring | Ring current at the top | Error at the top | Drop-out | Noise at 1 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 63.6 MHz | 76.6 deg | -38.1 dB | 1.40 mA | -56.7 mV | 453 mV | 6.7 nV/rtHz |
+| ss | 57.3 MHz | 73.9 deg | -38.3 dB | 1.03 mA | -48.3 mV | 425 mV | 7.8 nV/rtHz |
+| ff | 67.9 MHz | 79.7 deg | -36.9 dB | 1.92 mA | -69.6 mV | 485 mV | 6.2 nV/rtHz |
+| ss_cold | 54.5 MHz | 77.1 deg | -40.0 dB | 0.99 mA | -43.4 mV | 420 mV | 6.2 nV/rtHz |
+| ff_hot_low | 67.5 MHz | 74.8 deg | -36.6 dB | 1.39 mA | -54.3 mV | 431 mV | 7.4 nV/rtHz |
+| ss_passives_low | 71.4 MHz | 71.4 deg | -39.1 dB | 1.06 mA | -39.2 mV | 415 mV | 7.5 nV/rtHz |
+| ff_passives_high | 46.0 MHz | 83.0 deg | -36.1 dB | 1.83 mA | -93.0 mV | 509 mV | 6.9 nV/rtHz |
 
-Every target of the plan holds at every corner and crossing: bandwidth 50 to 75 MHz, rejection of at least 35 dB, and VREG at the window's top at 1.71 V. The bandwidth's margin to either end is about 3 MHz. Disabled at ff_hot_low, VREG sits at 18 mV with 7.4 uA of leakage through the low-threshold pass device.
+Rejection holds the plan's 35 dB everywhere, with 1.1 dB to spare at ff_passives_high. The bandwidth holds 50 to 75 MHz at every corner and crossing but ff_passives_high, 46.0 MHz, and the drop-out exceeds the plan's 450 mV at tt, ff and ff_passives_high: the heavier ring unbalances the OTA at the window's top (note on the regulator under the heavier ring). Both stay open. With the first-cut ring on the schematic (commit 3e40dc5) the same bench gave 53.1 to 71.5 MHz and 382 to 440 mV.
 
 ## Oscillator
 
-From the `vco` bench. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz. The sign-off corners are from the CI run of 92b794f; the crossings are from `signoff sim -j 1 --samples 0 benches/crossings.toml vco` on commit 3e40dc5, schematic.
+From the `vco` bench on the extracted oscillator of commit 70bdb92 (ring three times the first cut, 2.8 um bank units), regulator schematic. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz. The sign-off corners are from the CI run of 70bdb92 (README); the crossings are from `signoff sim -j 1 --samples 0 benches/crossings.toml vco` on the same commit.
 
 | Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
 |---|---|---|---|---|
-| tt | 0.237 | 1.820 | 173.2% | 2.06 / 2.04 / 2.11 |
-| ss | 0.171 | 1.339 | 148.0% | 2.01 / 1.99 / 1.79 |
-| ff | 0.371 | 2.496 | 175.4% | 2.24 / 2.01 / 2.04 |
-| ss_cold | 0.083 | 1.453 | 352.5% | 3.25 / 2.90 / 2.67 |
-| ff_hot_low | 0.366 | 1.774 | 115.5% | 1.67 / 1.70 / 1.68 |
-| ss_passives_low | 0.227 | 1.386 | 158.0% | 2.03 / 1.96 / 1.85 |
-| ff_passives_high | 0.275 | 2.411 | 165.1% | 2.01 / 1.97 / 2.03 |
+| ss_cold | 0.105 | 1.388 | 321.2% | 3.11 / 2.77 / 2.53 |
+| ff_hot_low | 0.384 | 1.715 | 109.8% | 1.68 / 1.63 / 1.60 |
+| ss_passives_low | 0.244 | 1.354 | 151.3% | 2.04 / 2.02 / 1.81 |
+| ff_passives_high | 0.313 | 2.260 | 151.3% | 1.95 / 1.93 / 1.93 |
 
-The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C.
+The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. On the schematic of the first-cut ring (commit 3e40dc5) the crossings gave f_low 0.083 to 0.366 GHz, f_high 1.386 to 2.411 GHz and an overlap of at least 115.5%.
 
 ## Pump, detector and window monitor
 
@@ -61,6 +58,8 @@ From the `cp`, `pfd` and `vmon` benches. Mismatch is the pump's up/down mismatch
 
 The pump holds the 3% row at every crossing, with the least margin at code 127 at the two 1.71 V, 125 C crossings, and every code calibration picks lies inside 16 to 127. The PHOK threshold stays inside the 1.0 to 1.9 ns that the lock rule needs. Every tap change of the preset settles within the sequencer's 512 REF cycles, and the first preset from a discharged filter within the 1024 cycles of the regulator start. WHI's hysteresis is smallest at ff_hot_low (1.4 mV).
 
+On the extracted oscillator of commit 70bdb92 the pump was run again at the two crossings where its margins were least (`benches/crossings.toml cp`, without samples): at ss_passives_low the codes for 0.7, 0.9 and 1.0 GHz are 37, 37 and 41, with mismatch 0.11% at code 16, 0.19% at the calibrated codes and 2.24% at 127; at ff_hot_low 45, 46 and 47, with 0.66%, 0.45% and 2.20%. At ss on the same cell the codes are 38, 38 and 42. The other crossings were not run again: their codes move with the oscillator's gain only.
+
 ## Divider
 
 From the `div` bench, which measures the fastest ring of its corner (band 0 at the window's top) at -40 C and 125 C and counts every ratio from 4 to 15 at 1.3 times it, with P stepped through every code and alternating between 9 and 10 at three phases of FB. Where the required frequency miscounts, the bench searches down to the highest correct frequency within 2%. Runs on commit 289512d (divider with the NAND load window and clocked keepers), schematic; the rows marked * ran on the regulator before its constant-gm bias, whose fastest ring was up to 3% faster.
@@ -76,6 +75,8 @@ From the `div` bench, which measures the fastest ring of its corner (band 0 at t
 | ff_passives_high * | 2.417 GHz | 3.142 GHz | 1.994 GHz | 2.592 GHz | 0 |
 
 The divider counts at the required frequency at every corner and crossing, and the slowest ring (band 15 at the window's bottom) counts too, which shows that the slowest cell holds its state at 125 C. The bench sets its own temperatures, so ss_cold repeats ss. Scratch copies of the bench with the code sweep alone counted up to 1.19 to 1.22 times the required frequency at tt, ss and ff (doc/failures/div-long-range-speed.md).
+
+On the extracted oscillator (commit d8aa046, ring three times the first cut, 2 um bank units) the bench was run again at ff, where the ring is fastest: band 0 at the window's top ran at 2.520 GHz at -40 C and 2.098 GHz at 125 C, and the divider counted every ratio at 3.276 and 2.727 GHz with no miscount. The final cell's larger bank slows band 0 (2.373 GHz at ff, 2.260 GHz at ff_passives_high in the vco bench), so these requirements are above the final cell's.
 
 ## Not run at the crossings
 

@@ -14,9 +14,21 @@ The target runs the loop bench's own entry in whole-loop mode, so the calibratio
 - VCTRL preset to Vmid through vmon (PRE high, S1 S0 = 00);
 - on the falling REF edge half a period before the first REF edge that leads its FB edge by 2 ns, the preset opens and the PFD's EN rises.
 
-Every block is a transistor schematic with its estimated wire loads (pfd, cp, lf, reg, vmon, vco with its buffer into 200 fF, div). The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. With KLU as its solver, the whole loop cost 0.53 to 0.66 CPU seconds per simulated nanosecond in the runs below, so a full run of 5.7 us is 51 to 63 CPU minutes.
+Every block is on transistors: pfd, cp, lf, reg, vmon and div as schematics with their estimated wire loads, and the oscillator (ring, band bank, buffer into 200 fF) as its extracted layout in the first table below, as its schematic in the earlier ones. The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. With KLU as its solver, the whole loop cost 0.53 to 0.66 CPU seconds per simulated nanosecond on the schematic oscillator, so a full run of 5.7 us is 51 to 63 CPU minutes; on the extracted oscillator it costs about 1.1 CPU seconds per nanosecond (2916 CPU seconds for 2.7 us at tt), so a full run is about 105 CPU minutes, inside the bench entry's 300-minute limit.
 
-## Results
+## Results on the extracted oscillator
+
+Runs on commit 70bdb92, the design of the CI run of af9944d (which changed only the supply-jitter bench), each with `signoff sim -j 1 signoff/viglo.toml loop --corner C`, VIGLO_LOOP_RUN=full and VIGLO_LOOP_AFTER_US set as below, which is what `make loop-full CORNER=C AFTER_US=...` runs. The oscillator is extracted from its layout; every other block is its schematic. The runs were shortened to about 1 us past the settling run's lock at each corner, to fit the session: they can show the lock, never rule one out. The three ran side by side with the CI run and other benches.
+
+| Corner | Run | After release | Band | Kv (GHz/V) | Code | Start error (MHz) | First offset (ns) | Lock (us) | Static offset (ps) | CLK edges a REF cycle | Spur (dBc) | Power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 70bdb92, 2026-12-21 | 2.7 us | 3 | 1.896 | 34 | +33.58 | 1.9991 | 1.885 | -17.1 | 9 | -82.3 | 3.942 | 48.6 |
+| ss | 70bdb92, 2026-12-21 | 3.4 us | 0 | 1.762 | 38 | +8.48 | 1.9996 | 2.175 | -59.6 | 9 | -75.7 | 3.501 | 52.8 |
+| ff | 70bdb92, 2026-12-21 | 2.0 us | 11 | 1.738 | 35 | -8.94 | 1.9997 | 0.525 | -10.5 | 9 | -68.8 | 4.923 | 40.5 |
+
+The loop locks at every corner, 0.8 us or more before the end of its run, with 9 CLK edges a REF cycle. Spur and power are over the last 8 REF cycles of each run, buffer and 200 fF included, and the VREG ripple at 100 MHz is 0.009 to 0.012 mV. The loop bench's settling run in the CI run of af9944d, on the same design, locked at 1.895, 2.125 and 0.555 us: within 0.5%, 2.3% and 5.7% of these whole-loop runs (1.885, 2.175 and 0.525 us), and its ten-cycle transistor run gave spurs of -69.3, -68.8 and -71.5 dBc and 3.946, 3.504 and 4.933 mW. The ten-cycle run's window holds the correction of its 200 ps start error, which is why its spur reads higher than the whole loop in lock.
+
+## Results on the schematic
 
 Full-length runs (5 us plus 70 REF cycles after release) on commit 92b794f, the commit of the final CI run, each with `signoff sim -j 1 signoff/viglo.toml loop --corner C` and VIGLO_LOOP_RUN=full, which is what `make loop-full CORNER=C` runs. Schematic.
 
