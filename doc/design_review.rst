@@ -90,7 +90,9 @@ First review
      - Short block benches (pump as a DC sweep, oscillator mismatch at the window ends only) and a
        CPU table in the plan.
      - The CI log of each landing, read against the table. The CI run of af9944d on a clean clone
-       took CI_TIME on 8 cores shared with two whole-loop runs (CI_DETAIL).
+       took 68 minutes on 8 cores shared for its first 26 minutes with a whole-loop run and single
+       benches (unit tests 52 s, sign-off rows 3216 s, planted faults 709 s, 334 CPU minutes in all);
+       on an idle machine it was not timed. Over the 60 minutes the layout issue allows.
 
 Second review
 -------------
@@ -327,8 +329,8 @@ Review of the revised plan
      - serious
      - The loop and agreement benches use the settling run and ten REF cycles of the whole loop;
        the whole loop stays a make target with recorded results.
-     - The loop bench makes the two runs (15.0 to 16.5 CPU minutes a corner with the extracted
-       oscillator in the CI run of 70bdb92); ``make loop-full`` runs the whole loop, recorded in
+     - The loop bench makes the two runs (15.1 to 16.1 CPU minutes a corner with the extracted
+       oscillator in the CI run of af9944d); ``make loop-full`` runs the whole loop, recorded in
        doc/loop_full.md. Fixed.
    * - P6
      - One RC timer cannot both flag a static 2 ns error at ss and pass trusted fractional cycles

@@ -40,7 +40,9 @@ loop bench's settling run (pfd, cp, lf, reg and vmon on transistors, oscillator 
 at the corner from short runs of the extracted oscillator), and spur and power from ten REF cycles
 of the whole transistor loop, extracted oscillator included, started in lock. The verdict of the
 viglo run was SIGNOFF OPEN: every row that failed is on the pending list (the logic's flow rows);
-the drawn oscillator's run was SIGNOFF PASS.
+the drawn oscillator's run was SIGNOFF PASS. The run took 68 minutes on 8 cores that it shared for
+its first 26 minutes with a whole-loop run and single benches (260 unit tests in 52 s, 3216 s of
+sign-off rows, 709 s of planted faults, 334 CPU minutes in all).
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
