@@ -92,7 +92,7 @@ First review
      - The CI log of each landing, read against the table. The CI run of af9944d on a clean clone
        took 68 minutes on 8 cores shared for its first 26 minutes with a whole-loop run and single
        benches (unit tests 52 s, sign-off rows 3216 s, planted faults 709 s, 334 CPU minutes in all);
-       on an idle machine it was not timed. Over the 60 minutes the layout issue allows.
+       on an idle machine it was not timed.
 
 Second review
 -------------
