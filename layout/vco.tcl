@@ -391,6 +391,7 @@ foreach k {1 2 3} {
     via1 [strip $xs 0.15 3 0] $ysp
     via1 [strip $xs 0.15 3 2] $ysp
     set xps [strip $xr 0.35 6 0]
+    if {$k == 1} { set vreg_strap_x $xps }
     vwire metal2 $xps $ysp $ptap_top_y 0.26
     via123 $xps $ptap_top_y
     # gates: one metal1 column from the nmos to the pmos contacts, onto the input bus
@@ -413,6 +414,7 @@ foreach k {1 2 3} {
     set xfd [expr {$xf - 0.22}]
     set xfs [expr {$xf + 0.22}]
     set xout [expr {$x0 + 12.2}]
+    if {$k == 1} { set buf1_x $xout }
     # drains to the output column
     via1 $xfd [expr {$nrow_y + 0.25}]
     via1 $xfd [expr {$prow_y + 0.25}]
@@ -486,7 +488,6 @@ set st [inverter divtap -21.5 $bn_y nfet_01v8 1 1 $bp_y pfet_01v8 2.2 1 $vss_tap
 rect nwell -25.0 [expr {$bp_y - 4.3}] -1.9 [expr {$bvdd_y + 0.6}]
 tap n -24.7 -2.2 $bvdd_y
 # first stage of column 1 to stage 2
-set buf1_x [expr {12.2}]
 vwire metal3 $buf1_x [expr {$nrow_y + 0.25}] $buf1_y 0.4
 hwire metal3 [lindex $s2 0] $buf1_x $buf1_y 0.4
 via12 [lindex $s2 0] $buf1_y
@@ -521,7 +522,7 @@ foreach y [list $switch_tap_y $vss_tap_y $frame_top_y] {
 }
 port_net VSS metal3 $vss_x 40.0
 # VREG: metal4 along the ring's well taps, down the right to the holds' rail.
-hwire metal4 [strip 7.8 0.35 6 0] $vreg_x $ptap_top_y 0.6
+hwire metal4 $vreg_strap_x $vreg_x $ptap_top_y 0.6
 vwire metal4 $vreg_x $vreg_rail_y $ptap_top_y 0.6
 via23 $vreg_x $vreg_rail_y
 port_net VREG metal4 $vreg_x 40.0
