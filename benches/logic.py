@@ -37,6 +37,7 @@ CASES = [
     "out_of_band",
     "calibration_causes",
     "bad_writes",
+    "step_pending",
     "count_loss",
     "ratio_restart",
     "overrides",

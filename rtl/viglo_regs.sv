@@ -38,7 +38,8 @@ module viglo_regs (
     input  logic [23:0] active_ratio,
     input  logic        step_accepted,
     input  logic        step_refused_size,
-    input  logic        step_refused_range
+    input  logic        step_refused_range,
+    input  logic        stepping
 );
 
   localparam logic [3:0] CONTROL = 4'h0, RATIO = 4'h1, STEP = 4'h2, LIMITS = 4'h3,
@@ -57,6 +58,10 @@ module viglo_regs (
   // WRITES
   logic error_ratio, error_step, error_range, lock_lost, count_error;
   logic locked_before;
+  logic step_pending;
+
+  // A step is pending from its write until the sequencer refuses, applies or abandons it.
+  assign step_pending = step_request || stepping;
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -85,7 +90,8 @@ module viglo_regs (
       // sticky flags
       if (step_refused_size) error_step <= 1'b1;
       if (step_refused_range) error_range <= 1'b1;
-      if (step_accepted) target <= step_target;
+      // RATIO follows the applied ratio, unless a RATIO write on the apply edge has just asked for a restart.
+      if (step_accepted && !restart_request) target <= active_ratio;
       if (locked_before && !locked && en) lock_lost <= 1'b1;
       if (count_fault) count_error <= 1'b1;
 
@@ -110,11 +116,11 @@ module viglo_regs (
             end
           end
           STEP: begin
-            if (legal(write_data[23:0])) begin
+            if (!legal(write_data[23:0])) error_ratio <= 1'b1;
+            if (step_pending) error_step <= 1'b1;
+            if (legal(write_data[23:0]) && !step_pending) begin
               step_target  <= write_data[23:0];
               step_request <= 1'b1;
-            end else begin
-              error_ratio <= 1'b1;
             end
           end
           LIMITS: begin

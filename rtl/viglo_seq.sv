@@ -34,6 +34,7 @@ module viglo_seq (
     output logic        step_accepted,
     output logic        step_refused_size,
     output logic        step_refused_range,
+    output logic        stepping,              // a step is being divided or applied
     output logic        counting               // a count window is open
 );
 
@@ -115,6 +116,7 @@ module viglo_seq (
   logic [33:0] shifted_denominator;
 
   assign shifted_denominator = divide_denominator << (divide_bit - 4'd1);
+  assign stepping = (state_reg == DIVIDE && divide_for_step) || state_reg == APPLY;
 
   // CONTROL
   always_ff @(posedge ref_clk or negedge rst_n) begin

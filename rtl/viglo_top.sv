@@ -33,7 +33,7 @@ module viglo_top (
   logic        [3:0] ratio_n, state;
   logic       [19:0] ratio_fraction;
   logic        [1:0] fail_cause;
-  logic              step_accepted, step_refused_size, step_refused_range;
+  logic              step_accepted, step_refused_size, step_refused_range, stepping;
   logic signed [3:0] y;
   logic              aligned, window_fault, count_fault, whi_sync, wlo_sync, counting;
 
@@ -72,7 +72,8 @@ module viglo_top (
       .active_ratio        (active_ratio),
       .step_accepted       (step_accepted),
       .step_refused_size   (step_refused_size),
-      .step_refused_range  (step_refused_range)
+      .step_refused_range  (step_refused_range),
+      .stepping            (stepping)
   );
 
   viglo_seq sequencer (
@@ -108,6 +109,7 @@ module viglo_top (
       .step_accepted       (step_accepted),
       .step_refused_size   (step_refused_size),
       .step_refused_range  (step_refused_range),
+      .stepping            (stepping),
       .counting            (counting)
   );
 

@@ -564,6 +564,14 @@ module viglo_logic_tb;
     edges = fb_edges - first;
   endtask
 
+  // Mean oscillator frequency over CYCLES REF cycles, in Hz.
+  task automatic mean_frequency(input int cycles, output real hz);
+    real first;
+    first = osc_phase;
+    wait_cycles(cycles);
+    hz = (osc_phase - first) / (cycles * REF_PERIOD * 1e-9);
+  endtask
+
   task automatic report_state();
     $display("INFO %s band %0d code %0d kv_count %0d band_count %0d vctrl %.4f state %0d",
              case_name, band, code, dut.kv_count, dut.band_count, vctrl, dut.state);
@@ -885,6 +893,75 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  task automatic case_step_pending();
+    int lock_cycles, waited, dropped;
+    longint first_write, releases_before;
+    real measured;
+    logic [31:0] status, ratio_read, step_read, active_read;
+    logic [23:0] applied;
+    applied = ratio_code(8, 838861);
+    cold_start("tt", ratio_code(9, 0), lock_cycles);
+    report_state();
+
+    // 880 MHz, then 860 MHz five REF edges later while the first step is being divided
+    write_register(4'h2, {8'd0, applied});
+    first_write = ref_cycle;
+    repeat (3) @(negedge ref_clk);
+    write_register(4'h2, {8'd0, ratio_code(8, 629146)});
+    check(ref_cycle - first_write == 5, $sformatf("STEP writes %0d REF cycles apart", ref_cycle - first_write));
+    wait_cycles(20);
+    read_register(4'h8, status);
+    check(status[10:8] == 3'b010, $sformatf("second step refused: flags %03b, expected 010", status[10:8]));
+    read_register(4'h1, ratio_read);
+    read_register(4'h2, step_read);
+    read_register(4'hB, active_read);
+    check(active_read == {8'd0, applied}, $sformatf("ACTIVE %h, 880 MHz in the loop", active_read));
+    check(ratio_read == active_read, $sformatf("RATIO %h equal to ACTIVE %h", ratio_read, active_read));
+    check(step_read == {8'd0, applied}, $sformatf("STEP %h still holds the step taken", step_read));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, $sformatf("LOCKED %0d cycles after the step", lock_cycles));
+    hold_locked(300, dropped);
+    check(dropped == 0, "LOCKED held after the step");
+    mean_frequency(1024, measured);
+    check(magnitude(measured - 880e6) < 0.5e6, $sformatf("settled at %.3f MHz", measured * 1e-6));
+    check(steps_applied == 1, $sformatf("%0d ratio changes in the loop", steps_applied));
+
+    // A leak larger than the pump pulls VCTRL under 0.50 VDD, so WLO opens the loop.
+    write_register(4'h0, 32'd3);
+    releases_before = releases;
+    leakage = 3.0 * code * PUMP_UNIT * vdd / 1.8;
+    waited = -1;
+    for (int cycle = 0; cycle < 2000; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (!en) begin
+        waited = cycle;
+        break;
+      end
+    end
+    leakage = 0.0;
+    check(waited >= 0, $sformatf("loop opened %0d cycles after the leak", waited));
+    check(wlo || dut.wlo_sync, "WLO set when the loop opened");
+    wait_release(8000, waited);
+    check(waited >= 0 && releases == releases_before + 1, "released again after a new band search");
+    report_state();
+    calibration_checks(applied);
+    check(dut.active_ratio == applied, $sformatf("ratio %.4f in the loop after the restart",
+                                                 dut.active_ratio / MODULUS_REAL));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0, $sformatf("LOCKED again %0d cycles after release", lock_cycles));
+    hold_locked(300, dropped);
+    check(dropped == 0, "LOCKED held after the restart");
+    mean_frequency(1024, measured);
+    check(magnitude(measured - 880e6) < 0.5e6, $sformatf("relocked at %.3f MHz", measured * 1e-6));
+
+    // nothing left pending
+    step_and_lock(ratio_code(8, 629146), "880 to 860 MHz after the restart");
+    read_register(4'h1, ratio_read);
+    check(ratio_read == {8'd0, ratio_code(8, 629146)}, $sformatf("RATIO %h follows the step", ratio_read));
+    common_checks();
+  endtask
+
   task automatic case_count_loss();
     int lock_cycles, dropped;
     logic [31:0] status;
@@ -973,6 +1050,7 @@ module viglo_logic_tb;
       else if (case_name == "out_of_band") case_out_of_band();
       else if (case_name == "calibration_causes") case_calibration_causes();
       else if (case_name == "bad_writes") case_bad_writes();
+      else if (case_name == "step_pending") case_step_pending();
       else if (case_name == "count_loss") case_count_loss();
       else if (case_name == "ratio_restart") case_ratio_restart();
       else if (case_name == "overrides") case_overrides();

@@ -35,8 +35,8 @@ Every register is 32 bits wide, and unused bits read 0. A ratio is written as {N
 |---|---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | RUN | 0 | RW | 1 starts the sequence, 0 stops the loop and returns to idle |
 | | | 1 | CLEAR | 0 | W | writing 1 clears ERR_RATIO, ERR_STEP, ERR_RANGE, LOCK_LOST and COUNT_ERROR, reads 0 |
-| 0x1 | RATIO | 23:0 | N, F | 0x900000 | RW | target of the band search; a write while the sequence runs restarts the search with the loop open |
-| 0x2 | STEP | 23:0 | N, F | 0x900000 | RW | a write asks for an in-loop frequency step to this ratio |
+| 0x1 | RATIO | 23:0 | N, F | 0x900000 | RW | target of the band search; a write while the sequence runs restarts the search with the loop open, and a step taken in the loop loads the applied ratio |
+| 0x2 | STEP | 23:0 | N, F | 0x900000 | RW | a write asks for an in-loop frequency step to this ratio, and is refused while a step is pending |
 | 0x3 | LIMITS | 7:0 | ACCEPT | 47 | RW | accepted VCTRL offset from Vmid, in VDD/1024 |
 | | | 19:8 | KV_FLOOR | 64 | RW | smallest Kv count difference |
 | 0x4 | OVERRIDE | 0 | BAND_EN | 0 | RW | use BAND in place of the band search |
@@ -48,7 +48,7 @@ Every register is 32 bits wide, and unused bits read 0. A ratio is written as {N
 | | | 5 | CAL_FAIL | 0 | R | |
 | | | 7:6 | FAIL_CAUSE | 0 | R | 1 target out of range, 2 Kv count under KV_FLOOR, 3 code outside 16 to 127 |
 | | | 8 | ERR_RATIO | 0 | R | N outside 7 to 10, or F nonzero with N = 10, written to RATIO or STEP |
-| | | 9 | ERR_STEP | 0 | R | step over 40 MHz, or asked for while the loop is not running |
+| | | 9 | ERR_STEP | 0 | R | step over 40 MHz, asked for while the loop is not running, or written while a step is pending |
 | | | 10 | ERR_RANGE | 0 | R | step target outside the accepted range of the present band, or its code out of range |
 | | | 11 | LOCK_LOST | 0 | R | LOCKED fell while EN was high |
 | | | 12 | WHI | 0 | R | |
@@ -100,12 +100,14 @@ A full start takes about 4450 REF cycles (44.5 us) to the release.
 
 - A new target out of the loop is written to RATIO. While the sequence runs this repeats the band search with the loop open.
 - An in-loop step is written to STEP. It is taken when the step is at most 40 MHz (0.4 x 2^20 in ratio units, rounded up to 419431) and its predicted VCTRL offset, from the stored C and D, lies within ACCEPT. The pump code for the new ratio is computed from the stored D, and the ratio and the code change on the same REF edge. A larger change within the band is made as a series of steps, each after LOCKED has returned. A step across bands is refused and must go through RATIO.
+- A step is pending from its STEP write until the sequencer refuses it or has applied it, which is 11 REF cycles for a step that is taken and one for a step that is refused. A STEP write while a step is pending is refused. It sets ERR_STEP and leaves the STEP register, the request and the loop unchanged, so a second step must wait for the first to be taken.
+- When a step is taken, RATIO loads the ratio that the sequencer applied (the value of ACTIVE), so a later restart by WHI or WLO searches at the frequency that was running. A RATIO write on the edge where a step is taken wins, and the restart it asks for uses the written target.
 - Fractional to integer is a STEP (or RATIO) with F = 0. The MASH receives its new fraction one REF edge ahead of the ratio, so it clears on the edge where the integer ratio starts and y stays 0 after it.
 - RUN = 0 stops the loop at once (EN low, preset at Vmid, REGEN low).
 
 ## Verification
 
-The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss (125 C), ff and the crossing ss -40 C at 1.71 V, the PFD reset pulse from the pfd bench (schematic), and the filter and pump of the plan. The PHOK threshold is set by each case at the bounds of 1.0 ns (fractional lock) and 1.9 ns (static error), outside the 1.19 to 1.48 ns that the pfd bench measured on the schematic. The run of the present RTL with these parameter sets (`signoff sim signoff/viglo.toml logic --corner tt`) gave 22 cases, 0 failed checks and 0 unknown output bits after reset.
+The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv in Icarus, one case a process. The testbench closes the loop around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon. Its parameter sets are the model corners at the top of the testbench (task set_corner): band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss (125 C), ff and the crossing ss -40 C at 1.71 V, the PFD reset pulse from the pfd bench (schematic), and the filter and pump of the plan. The PHOK threshold is set by each case at the bounds of 1.0 ns (fractional lock) and 1.9 ns (static error), outside the 1.19 to 1.48 ns that the pfd bench measured on the schematic. The run of the present RTL with these parameter sets (`signoff sim signoff/viglo.toml logic --corner tt`) gave 23 cases, 0 failed checks and 0 unknown output bits after reset.
 
 | Case | Review item | What it asserts |
 |---|---|---|
@@ -123,6 +125,7 @@ The logic bench (benches/logic.py) runs the testbench tests/tb/viglo_logic_tb.sv
 | out_of_band | D10 | a 1 GHz target on a ring 40% slow ends in CAL_FAIL with the preset held |
 | calibration_causes | D6, D10 | a ring with a quarter of the gain ends in CAL_FAIL by the Kv floor (count 59), and with the floor at 16 by the code (139) |
 | bad_writes | R4, D10 | N = 6, N = 11, N = 10 with a fraction, a 50 MHz step and a step across bands each set their flag and leave the loop untouched |
+| step_pending | E1 | in lock at 900 MHz, STEP to 880 MHz and five REF cycles later to 860 MHz: the second write sets ERR_STEP and leaves STEP at 880 MHz, RATIO reads ACTIVE at 880 MHz and the loop locks there, a leak on VCTRL drives WLO and the loop relocks at 880 MHz, and a later step to 860 MHz is taken |
 | count_loss | | six FB edges dropped by the divider set COUNT_ERROR and LOCK_LOST, and the loop locks again |
 | ratio_restart | | a RATIO write in lock (900 to 800 MHz) opens the loop, repeats the search and locks again |
 | overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
