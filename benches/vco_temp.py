@@ -12,6 +12,7 @@ from viglo import oscillator, sequencer  # noqa: E402
 from viglo.spice import SimulationError, bench_main, corner_from_env  # noqa: E402
 
 TARGETS = (0.70e9, 0.85e9, 1.00e9)
+COVERAGE = (0.70e9, 0.80e9, 0.90e9, 1.00e9)
 CHOICE_TEMP = 27.0
 EDGE = 0.03                  # V inside the window ends, the outer points of each curve
 SPREAD = 1.6                 # bounds about each estimate, either way
@@ -47,6 +48,36 @@ def curves(corner, bands, grid, name, estimate):
     measured = oscillator.frequencies(corner, points, name, oscillator.around(
         [estimate(band, vctrl) for band, vctrl in points], SPREAD))
     return {band: measured[index * len(grid):(index + 1) * len(grid)] for index, band in enumerate(bands)}
+
+
+def coverage(corner):
+    """Each COVERAGE target calibrated by the sequencer's rule on this condition's own short runs.
+
+    Returns the number of targets refused and the least margin (V) of a predicted lock point from
+    the nearer end of the accepted range, over the targets that could be placed at all.
+    """
+    ring = oscillator.Ring(corner, "coverage")
+    refused, margins = 0, []
+    print("target/GHz  band  kv/(GHz/V)  code  vctrl/V  margin/mV  rule")
+    for target in COVERAGE:
+        ratio = target / sequencer.F_REF
+        try:
+            band, kv, _, vctrl = sequencer.place(ring.frequencies, target, corner.vdd)
+        except sequencer.CalibrationError as failure:
+            refused += 1
+            print(f"{target / 1e9:10.2f}  refused, {failure}")
+            continue
+        margin = sequencer.accept_margin(vctrl, corner.vdd)
+        margins.append(margin)
+        try:
+            code = sequencer.calibrate(ring.frequencies, target, ratio, corner.vdd).code
+            rule = "placed"
+        except sequencer.CalibrationError as failure:
+            refused += 1
+            code, rule = "-", f"refused, {failure}"
+        print(f"{target / 1e9:10.2f}  {band:4d}  {kv / 1e9:10.3f}  {code:>4}  {vctrl:7.4f}  "
+              f"{margin * 1e3:9.1f}  {rule}")
+    return refused, (min(margins) if margins else None)
 
 
 def main():
@@ -97,6 +128,12 @@ def main():
         print(f"drift_mv_{index} = {drift * 1e3:.2f}")
     print(f"drift_max_mv = {max(abs(drift) for drift in drifts) * 1e3:.2f}")
     print(f"headroom_mv = {min(headrooms) * 1e3:.1f}")
+
+    # CALIBRATION AT THIS TEMPERATURE AND SUPPLY
+    refused, margin = coverage(corner)
+    print(f"targets_refused = {refused}")
+    if margin is not None:
+        print(f"accept_margin_mv = {margin * 1e3:.1f}")
 
 
 if __name__ == "__main__":

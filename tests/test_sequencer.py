@@ -161,3 +161,25 @@ def test_calibrate_rejects_garbled_measurements():
         sequencer.calibrate(lambda points: [1e9] * 3, 0.9e9, 9, VDD)
     with pytest.raises(ValueError):
         sequencer.calibrate(lambda points: [math.nan] * len(points), 0.9e9, 9, VDD)
+
+
+# PLACEMENT AND MARGIN
+
+def test_accept_margin_from_the_nearer_end():
+    low, high = sequencer.accepted_range(1.71)
+    assert sequencer.accept_margin(low + 0.030, 1.71) == pytest.approx(0.030)
+    assert sequencer.accept_margin(high - 0.012, 1.71) == pytest.approx(0.012)
+    assert sequencer.accept_margin(high + 0.010, 1.71) == pytest.approx(-0.010)
+    assert sequencer.accept_margin(low - 0.025, 1.71) == pytest.approx(-0.025)
+
+
+def test_place_gives_the_lock_point_of_a_refused_target():
+    oscillator = Oscillator(ladder(fastest=0.8e9))
+    band, kv, f_middle, vctrl = sequencer.place(oscillator, 1.0e9, VDD)
+    assert band == 0
+    assert f_middle == 0.8e9
+    assert kv == pytest.approx(2.1 * 0.8e9)
+    assert vctrl == pytest.approx(oscillator.middle + 0.2e9 / kv)
+    assert sequencer.accept_margin(vctrl, VDD) < 0
+    with pytest.raises(CalibrationError):
+        sequencer.calibrate(oscillator, 1.0e9, 10, VDD)

@@ -100,8 +100,8 @@ def pump_code(kv, ratio, vdd):
     return code
 
 
-def calibrate(frequency_at, target, ratio, vdd, drift=DRIFT):
-    """Band, Kv, pump code and predicted lock point, as the sequencer finds them.
+def place(frequency_at, target, vdd):
+    """Band, Kv, the band's frequency at Vmid and the predicted lock point, before any range test.
 
     frequency_at takes a list of (band, vctrl) points and returns their frequencies in Hz, so a
     caller can measure many points in one run. Every band is measured at Vmid, then the chosen
@@ -115,12 +115,22 @@ def calibrate(frequency_at, target, ratio, vdd, drift=DRIFT):
 
     f_low, f_high = frequency_at([(band, low_tap), (band, high_tap)])
     kv = kv_two_point(f_low, f_high, low_tap, high_tap)
-    code = pump_code(kv, ratio, vdd)
+    return band, kv, at_middle[band], middle + (target - at_middle[band]) / kv
 
-    vctrl = middle + (target - at_middle[band]) / kv
+
+def accept_margin(vctrl, vdd, drift=DRIFT):
+    """Distance (V) of VCTRL from the nearer end of the accepted range, negative outside it."""
     low, high = accepted_range(vdd, drift)
-    if not low <= vctrl <= high:
+    return min(vctrl - low, high - vctrl)
+
+
+def calibrate(frequency_at, target, ratio, vdd, drift=DRIFT):
+    """Band, Kv, pump code and predicted lock point, as the sequencer finds them."""
+    band, kv, f_middle, vctrl = place(frequency_at, target, vdd)
+    code = pump_code(kv, ratio, vdd)
+    if accept_margin(vctrl, vdd, drift) < 0:
+        low, high = accepted_range(vdd, drift)
         raise CalibrationError(
             f"target {target / 1e9:.4f} GHz needs VCTRL {vctrl:.3f} V in band {band}, "
             f"outside the accepted {low:.3f} to {high:.3f} V")
-    return Calibration(band=band, kv=kv, code=code, f_middle=at_middle[band], vctrl=vctrl)
+    return Calibration(band=band, kv=kv, code=code, f_middle=f_middle, vctrl=vctrl)
