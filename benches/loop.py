@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from viglo import cosim, measure, oscillator, settling
-from viglo.spice import ROOT, SimulationError, bench_main, corner_from_env, read_wrdata, run
+from viglo.spice import ROOT, SimulationError, bench_main, corner_from_env, read_wrdata, run, vco_source
 
 N, F = 9, 0
 TARGET = 900e6
@@ -232,7 +232,8 @@ def main():
     # CALIBRATION on this corner's short oscillator runs
     spent = child_cpu()
     calibration = oscillator.calibrate(corner, TARGET, RATIO)
-    print(f"calibration (reg and vco on transistors, schematic, {corner.name}):", flush=True)
+    cells = f"reg schematic, vco {vco_source(corner)}"
+    print(f"calibration (reg and vco on transistors, {cells}, {corner.name}):", flush=True)
     print(f"band = {calibration.band}", flush=True)
     report("kv_ghz_per_v", calibration.kv / 1e9)
     print(f"pump_code = {calibration.code}", flush=True)
@@ -245,7 +246,8 @@ def main():
         run_after = float(os.environ.get("VIGLO_LOOP_AFTER_US", settling.RUN_AFTER_RELEASE * 1e6)) * 1e-6
         spent = child_cpu()
         result, data = full_run(corner, calibration, image, run_after)
-        print_settling(result, f"whole loop on transistors (schematic), {run_after * 1e6:g} us from release")
+        print_settling(result, f"whole loop on transistors ({cells}, every other block schematic), "
+                                f"{run_after * 1e6:g} us from release")
         ref = measure.edge_times(data["time"], data["ref"], corner.vdd / 2)
         clk = measure.edge_times(data["time"], data["clk"], corner.vdd / 2)
         counts, spur, power, ripple = window_figures(data, ref, clk, corner.vdd)
@@ -256,7 +258,7 @@ def main():
         report("vreg_ripple_mv", ripple * 1e3, 3)
         report("cpu_full_s", child_cpu() - spent, 0)
         plot(data, result.release, result.lock.time_us if result.lock else None,
-             f"Whole loop on transistors at {corner.name}, band {calibration.band}: schematic",
+             f"Whole loop on transistors at {corner.name}, band {calibration.band}: {cells}",
              corner.workdir / "lock_transient_full.png")
         failures.append(check_start(result))
         if np.any(counts != N):
@@ -275,7 +277,7 @@ def main():
     spent = child_cpu()
     settled = settling.settle(corner, fit, N, F, calibration.code, check=False)
     print_settling(settled, f"settling run (pll_core on transistors, schematic, oscillator and divider "
-                            f"fitted at {corner.name})")
+                            f"fitted at {corner.name} from runs of the {vco_source(corner)} oscillator)")
     report("cpu_settling_s", child_cpu() - spent, 0)
     plot(settled.data, settled.release, settled.lock.time_us if settled.lock else None,
          f"Settling run at {corner.name}, band {calibration.band}: pll_core schematic, fitted oscillator",
@@ -285,7 +287,8 @@ def main():
     # WHOLE LOOP, TEN REF CYCLES
     spent = child_cpu()
     result = in_lock_run(corner, calibration, image, settled)
-    print("whole loop on transistors (schematic), ten REF cycles from the settling run's final VCTRL:", flush=True)
+    print(f"whole loop on transistors ({cells}, every other block schematic), ten REF cycles from the "
+          "settling run's final VCTRL:", flush=True)
     counts = result["counts"]
     if counts.min() == counts.max():
         print(f"clk_edges_per_ref = {int(counts[0])}", flush=True)

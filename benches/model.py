@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import measure, model, oscillator, sequencer, settling  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, read_wrdata, run  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, read_wrdata, run, vco_source  # noqa: E402
 
 F_REF = sequencer.F_REF
 RATIOS = (7, 8, 9, 10)
@@ -428,7 +428,7 @@ def plot(loop, sources, corner, path):
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"Phase noise by source, model estimate, {loop.n * loop.f_ref / 1e6:.2f} MHz fractional, "
-                   f"{corner.name}\n(model bench, parameters from schematic block runs)", fontsize=9)
+                   f"{corner.name}\n(model bench, parameters from block runs, vco {vco_source(corner)})", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()

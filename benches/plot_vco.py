@@ -12,7 +12,7 @@ from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import oscillator, sequencer  # noqa: E402
-from viglo.spice import bench_main, corner_from_env  # noqa: E402
+from viglo.spice import bench_main, corner_from_env, vco_source  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = 7                   # VCTRL values across the control window
@@ -38,8 +38,7 @@ def main():
     axes.axvline(sequencer.preset_taps(corner.vdd)[0], color="0.5", linewidth=0.8, linestyle="--")
     axes.set_xlabel("VCTRL (V)")
     axes.set_ylabel("CLK frequency (GHz)")
-    # signoff gives the drawn cell's extraction where its layout exists
-    source = "extracted" if "* vco, extracted by Magic" in corner.netlist.read_text() else "schematic"
+    source = vco_source(corner)
     axes.set_title(f"vco bands on CLK, reg schematic, vco {source}, vco_plot run at {corner.name}, "
                    f"{corner.vdd:g} V, {corner.temp:g} C", fontsize=8)
     axes.legend(title="band", fontsize=6, title_fontsize=7, ncol=2, loc="upper left")

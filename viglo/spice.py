@@ -41,6 +41,11 @@ def corner_from_env():
         raise SimulationError(f"not run by signoff: {missing} is not set") from None
 
 
+def vco_source(corner):
+    """How the oscillator is simulated: 'extracted' where signoff gives the drawn cell's extraction."""
+    return "extracted" if "* vco, extracted by Magic" in Path(corner.netlist).read_text() else "schematic"
+
+
 def preamble(corner, *includes):
     """Model header, cells and extra includes, as the first lines of a deck."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
