@@ -52,19 +52,33 @@ xlf lf_in 0 lf
 set num_threads=1
 let vsupply = vector(1)
 let load_store = vector(1)
+let copy_load = vector(1)
 let c2_store = vector(1)
+let sine_store = vector(1)
+let cosine_store = vector(1)
 
 * RING CURRENT AT VMID
-tran 20p 60n 0 20p
+* The ring runs give the ring's current, and the regulation errors are read
+* at the copy's operating point with that current, so that a regulator with a
+* slow internal node is judged settled. This run, without ripple, is also the
+* reference for the rejection below.
+tran 20p 300n 0 20p
 let iring = (v(VREGR)-v(VRING))/0.4
 meas tran ring_current avg iring from=30n to=60n
 meas tran vreg_mid avg v(VREGR) from=30n to=60n
 meas tran vctrl_mid avg v(VCTRLR) from=30n to=60n
 let reg_ring_ma = 1e3*ring_current
 print reg_ring_ma
-let reg_offset_mv = 1000*(vreg_mid-vctrl_mid)
-print reg_offset_mv
+let reg_offset_run_mv = 1000*(vreg_mid-vctrl_mid)
+print reg_offset_run_mv
 let load_store[0] = vreg_mid/ring_current
+let phase = 2*pi*20e6*time
+let in_phase = v(VREGR)*sin(phase)
+let quadrature = v(VREGR)*cos(phase)
+meas tran quiet_sine integ in_phase from=50n to=300n
+meas tran quiet_cosine integ quadrature from=50n to=300n
+let sine_store[0] = quiet_sine
+let cosine_store[0] = quiet_cosine
 
 * CLOSED LOOP AT VMID
 * The reference drives a unity-gain follower, so the loop gain is T = H/(1-H)
@@ -72,6 +86,8 @@ let load_store[0] = vreg_mid/ring_current
 alter rload resistance=$&load_store
 op
 let vsupply[0] = v(VDD)
+let reg_offset_mv = 1000*(v(VREG)-v(VCTRL))
+print reg_offset_mv
 ac dec 40 1e5 3e9
 meas ac f3db_hz when vdb(VREG)=-3 fall=1
 let reg_bw_mhz = f3db_hz/1e6
@@ -111,7 +127,8 @@ print reg_noise_10mhz_nv
 
 * REJECTION UNDER THE RING
 * 20 mV at 20 MHz on the ring circuit's supply. The 20 MHz part of VREG is
-* read over five whole periods, where the ring's own ripple averages out.
+* read over five whole periods, less that of the run without ripple, so that
+* neither the ring's own ripple nor any settling counts.
 alterparam ripple=0.02
 reset
 tran 20p 300n 0 20p
@@ -120,8 +137,10 @@ let in_phase = v(VREGR)*sin(phase)
 let quadrature = v(VREGR)*cos(phase)
 meas tran sum_sine integ in_phase from=50n to=300n
 meas tran sum_cosine integ quadrature from=50n to=300n
-let ripple_mv = 1e3*2/250e-9*sqrt(sum_sine^2+sum_cosine^2)
+let ripple_mv = 1e3*2/250e-9*sqrt((sum_sine-sine_store)^2+(sum_cosine-cosine_store)^2)
 print ripple_mv
+let ripple_one_run_mv = 1e3*2/250e-9*sqrt(sum_sine^2+sum_cosine^2)
+print ripple_one_run_mv
 let rejection_20mhz_db = 20*log10(ripple_mv/20)
 print rejection_20mhz_db
 
@@ -138,10 +157,34 @@ meas tran vreg_top avg v(VREGR) from=30n to=60n
 meas tran vctrl_top avg v(VCTRLR) from=30n to=60n
 let reg_ring_top_ma = 1e3*ring_current_top
 print reg_ring_top_ma
-let reg_error_top_mv = 1000*(vreg_top-vctrl_top)
+let copy_load[0] = vreg_top/ring_current_top
+alter rload resistance=$&copy_load
+op
+let reg_error_top_mv = 1000*(v(VREG)-v(VCTRL))
 print reg_error_top_mv
-let dropout_mv = 1000*(vsupply-vreg_top)
+let dropout_mv = 1000*(vsupply-v(VREG))
 print dropout_mv
+
+* ERROR AT THE ACCEPTED RANGE'S TOP
+* The accepted range ends 0.16 V under the window's top, and the ring still
+* carries band 0's current there.
+let fraction_accept = 0.78-0.16/vsupply
+alterparam fraction=$&fraction_accept
+reset
+tran 20p 60n 0 20p
+let iring = (v(VREGR)-v(VRING))/0.4
+meas tran ring_current_accept avg iring from=30n to=60n
+meas tran vreg_accept avg v(VREGR) from=30n to=60n
+meas tran vctrl_accept avg v(VCTRLR) from=30n to=60n
+let reg_ring_accept_ma = 1e3*ring_current_accept
+print reg_ring_accept_ma
+let reg_vctrl_accept_mv = 1000*vctrl_accept
+print reg_vctrl_accept_mv
+let copy_load[0] = vreg_accept/ring_current_accept
+alter rload resistance=$&copy_load
+op
+let reg_error_accept_mv = 1000*(v(VREG)-v(VCTRL))
+print reg_error_accept_mv
 
 * START-UP FROM EN
 * VREG against VCTRL 3 us and 5 us after EN rises, from discharged capacitors,
