@@ -31,10 +31,12 @@ class Point:
     ring_current: float      # A, mean current of the vco cell from VREG
 
 
+SUPPLY_PATHS = ("reg", "cell", "bits")
+
 CIRCUIT = """\
 * SUPPLY AND ENABLE
-vsupply vdd 0 {supply}
-renable vdd en 10k
+{supplies}
+renable {reg_vdd} en 10k
 
 * CONTROL VOLTAGE through the filter's impedance
 vcontrol source 0 {vctrl}
@@ -45,10 +47,10 @@ ccontrol vctrl 0 5.4p
 {band_sources}
 
 * REGULATOR AND OSCILLATOR
-xreg vctrl vreg en vdd 0 reg
+xreg vctrl vreg en {reg_vdd} 0 reg
 rwire vreg vring {wire}
 cwire vring 0 8f
-xvco vring bit0 bit1 bit2 bit3 clk divck vdd 0 vco
+xvco vring bit0 bit1 bit2 bit3 clk divck {cell_vdd} 0 vco
 
 * LOADS
 cclk clk 0 {clk_load}
@@ -59,12 +61,25 @@ cdivck divck 0 {divider_load}
 """
 
 
-def _band_sources():
+def _band_sources(split=False):
     lines = []
     for bit in range(4):
-        lines.append(f"vbit{bit} source{bit} 0 0")
+        # A high bit follows its own supply node, so a ripple on it reaches the band and hold gates.
+        lines.append(f"ebit{bit} source{bit} 0 vddbits 0 0" if split else f"vbit{bit} source{bit} 0 0")
         lines.append(f"rbit{bit} source{bit} bit{bit} 1k")
     return "\n".join(lines)
+
+
+def _supply_paths(paths, vdd):
+    """Source specification of each supply path, the corner's VDD for a path that PATHS leaves out."""
+    unknown = set(paths) - set(SUPPLY_PATHS)
+    if unknown:
+        raise ValueError(f"unknown supply paths {sorted(unknown)}, expected some of {SUPPLY_PATHS}")
+    specifications = {path: str(paths.get(path) or vdd).strip() for path in SUPPLY_PATHS}
+    for path, specification in specifications.items():
+        if not specification or "\n" in specification:
+            raise ValueError(f"supply of path {path} is not one source specification: {specification!r}")
+    return specifications
 
 
 def _bit_levels(band, vdd):
@@ -104,27 +119,43 @@ def deck(corner, points, name, bounds=None):
     return transient_deck(corner, runs, name)
 
 
-def transient_deck(corner, runs, name, supply=None):
+def transient_deck(corner, runs, name, supply=None, paths=None):
     """A deck of transients, one for each (band, vctrl, step, stop) in RUNS, writing NAME_K.txt.
 
     SUPPLY replaces the constant VDD source's value, for a ripple (an ngspice source specification).
+    PATHS instead gives each supply path its own source, as a mapping from some of SUPPLY_PATHS to
+    specifications: "reg" feeds the regulator and the enable, "cell" the vco cell's VDD pin, and
+    "bits" every high band bit. A path left out stays at the corner's VDD.
     """
     if not runs:
         raise ValueError("no oscillator point to run")
+    if supply is not None and paths is not None:
+        raise ValueError("give one supply or separate supply paths, not both")
     body = []
     for index, (band, vctrl, step, stop) in enumerate(runs):
         if not 0 < step < stop:
             raise ValueError(f"step {step} s and stop {stop} s are out of order")
         # reset restores the netlist values, so it has to come before the alters.
         body.append("reset")
-        body += [f"alter vbit{bit} dc={level}" for bit, level in enumerate(_bit_levels(band, corner.vdd))]
+        levels = _bit_levels(band, corner.vdd)
+        if paths is None:
+            body += [f"alter vbit{bit} dc={level}" for bit, level in enumerate(levels)]
+        else:
+            body += [f"alter ebit{bit} gain={1 if level else 0}" for bit, level in enumerate(levels)]
         body.append(f"alter vcontrol dc={float(vctrl):.5f}")
         body.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         body.append(f"wrdata {name}_{index}.txt v(clk) v(vreg) v(vring)")
         body.append("destroy all")
+    if paths is None:
+        supplies, reg_vdd, cell_vdd = f"vsupply vdd 0 {supply or corner.vdd}", "vdd", "vdd"
+    else:
+        sources = _supply_paths(paths, corner.vdd)
+        supplies = "\n".join(f"vsupply{path} vdd{path} 0 {sources[path]}" for path in SUPPLY_PATHS)
+        reg_vdd, cell_vdd = "vddreg", "vddcell"
     circuit = CIRCUIT.format(
-        supply=supply or corner.vdd, vctrl=float(runs[0][1]), band_sources=_band_sources(),
-        wire=WIRE_RESISTANCE, clk_load=CLK_LOAD, divider_load=DIVIDER_LOAD)
+        supplies=supplies, reg_vdd=reg_vdd, cell_vdd=cell_vdd, vctrl=float(runs[0][1]),
+        band_sources=_band_sources(paths is not None), wire=WIRE_RESISTANCE, clk_load=CLK_LOAD,
+        divider_load=DIVIDER_LOAD)
     return (
         "* oscillator points on the regulator and ring\n"
         + preamble(corner)
