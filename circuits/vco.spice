@@ -6,56 +6,58 @@ XDECAP VREG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=6 mult=6 ; 10 pF at the
 * RING
 * A pull-up of low-threshold devices alone slows by 10% from 27 to 125 C at
 * the top of the accepted range at ff, 1.89 V. A third of it in standard
-* devices, which run faster when hot at this overdrive, holds the VCTRL
-* drift within 45 mV at every corner.
+* devices, which run faster when hot at this overdrive, held the VCTRL drift
+* within 45 mV at every corner with a 0.3 um pull-down. The 0.2 um pull-down,
+* which a cold slow die needs for 1.0 GHz, also runs faster when hot and takes
+* the drift at the bottom of the accepted range to 59 mV at ss, 1.71 V, 125 C.
 XRINGP1 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=17.1 l=0.35 nf=6 ad=2.480 as=3.306 pd=1.74 ps=8.02 ; low threshold, the ring is the stage that needs speed, 2.85 um fingers with shared drains, three times the first cut to drive the drawn wiring
 XRINGS1 RING1 RING3 VREG VREG sky130_fd_pr__pfet_01v8 w=8.55 l=0.15 nf=3 ad=1.653 as=1.653 pd=1.16 ps=6.86 ; standard threshold, a third of the pull-up, sets the temperature coefficient
-XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, twice minimum length for flicker, 3.2 um fingers with shared drains, three times the first cut
+XRINGN1 RING1 RING3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.2 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, 3.2 um fingers with shared drains, three times the first cut, l=0.2 so that band 0 reaches 1.0 GHz on a cold slow die
 XRINGP2 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=17.1 l=0.35 nf=6 ad=2.480 as=3.306 pd=1.74 ps=8.02 ; low threshold, the ring is the stage that needs speed, 2.85 um fingers with shared drains, three times the first cut to drive the drawn wiring
 XRINGS2 RING2 RING1 VREG VREG sky130_fd_pr__pfet_01v8 w=8.55 l=0.15 nf=3 ad=1.653 as=1.653 pd=1.16 ps=6.86 ; standard threshold, a third of the pull-up, sets the temperature coefficient
-XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, twice minimum length for flicker, 3.2 um fingers with shared drains, three times the first cut
+XRINGN2 RING2 RING1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.2 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, 3.2 um fingers with shared drains, three times the first cut, l=0.2 so that band 0 reaches 1.0 GHz on a cold slow die
 XRINGP3 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=17.1 l=0.35 nf=6 ad=2.480 as=3.306 pd=1.74 ps=8.02 ; low threshold, the ring is the stage that needs speed, 2.85 um fingers with shared drains, three times the first cut to drive the drawn wiring
 XRINGS3 RING3 RING2 VREG VREG sky130_fd_pr__pfet_01v8 w=8.55 l=0.15 nf=3 ad=1.653 as=1.653 pd=1.16 ps=6.86 ; standard threshold, a third of the pull-up, sets the temperature coefficient
-XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.3 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, twice minimum length for flicker, 3.2 um fingers with shared drains, three times the first cut
+XRINGN3 RING3 RING2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.2 nf=6 ad=2.784 as=3.712 pd=1.74 ps=8.72 ; low threshold, 3.2 um fingers with shared drains, three times the first cut, l=0.2 so that band 0 reaches 1.0 GHz on a cold slow die
 
 * BAND BANK
 * An off plate follows its ring node about VREG, so it never swings below VSS.
 * The hold device conducts harder above VREG than below it, and the plate
 * settles some 0.3 V lower, which takes about 10 ns after a band change.
-XBANK10 PLATE10 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1 ; weight 1, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK10 PLATE10 RING1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=1 mult=1 ; weight 1, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH10 PLATE10 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD10 PLATE10 B0 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK11 PLATE11 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2 ; weight 2, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK11 PLATE11 RING1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=2 mult=2 ; weight 2, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH11 PLATE11 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=0.58 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD11 PLATE11 B1 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK12 PLATE12 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4 mult=4 ; weight 4, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK12 PLATE12 RING1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=4 mult=4 ; weight 4, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH12 PLATE12 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=1.16 ps=4.76 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD12 PLATE12 B2 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK13 PLATE13 RING1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8 mult=8 ; weight 8, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK13 PLATE13 RING1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=8 mult=8 ; weight 8, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH13 PLATE13 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088 as=2.610 pd=2.32 ps=5.92 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD13 PLATE13 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK20 PLATE20 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1 ; weight 1, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK20 PLATE20 RING2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=1 mult=1 ; weight 1, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH20 PLATE20 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD20 PLATE20 B0 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK21 PLATE21 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2 ; weight 2, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK21 PLATE21 RING2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=2 mult=2 ; weight 2, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH21 PLATE21 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=0.58 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD21 PLATE21 B1 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK22 PLATE22 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4 mult=4 ; weight 4, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK22 PLATE22 RING2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=4 mult=4 ; weight 4, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH22 PLATE22 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=1.16 ps=4.76 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD22 PLATE22 B2 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK23 PLATE23 RING2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8 mult=8 ; weight 8, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK23 PLATE23 RING2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=8 mult=8 ; weight 8, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH23 PLATE23 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088 as=2.610 pd=2.32 ps=5.92 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD23 PLATE23 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK30 PLATE30 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1 mult=1 ; weight 1, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK30 PLATE30 RING3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=1 mult=1 ; weight 1, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH30 PLATE30 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD30 PLATE30 B0 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK31 PLATE31 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2 mult=2 ; weight 2, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK31 PLATE31 RING3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=2 mult=2 ; weight 2, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH31 PLATE31 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=0.58 ps=4.18 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD31 PLATE31 B1 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK32 PLATE32 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4 mult=4 ; weight 4, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK32 PLATE32 RING3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=4 mult=4 ; weight 4, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH32 PLATE32 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=1.16 ps=4.76 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD32 PLATE32 B2 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
-XBANK33 PLATE33 RING3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8 mult=8 ; weight 8, 17.8 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range
+XBANK33 PLATE33 RING3 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 m=8 mult=8 ; weight 8, 22.9 fF units, so that band 15 reaches 0.7 GHz at ff inside the accepted range with the shorter pull-down
 XSWITCH33 PLATE33 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088 as=2.610 pd=2.32 ps=5.92 ; 1.8 um fingers, one for each unit capacitor, under 6 ps with it
 XHOLD33 PLATE33 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
 

@@ -121,10 +121,10 @@ proc gate_above {kind w y} {
     return [expr {$y + $w / 2.0 + 0.32}]
 }
 
-# Interleaved devices (0.15 um, several fingers) have a gate contact at one end of each
+# Interleaved devices (under 0.26 um, several fingers) have a gate contact at one end of each
 # finger only; a poly strip across the finger ends joins them all at that side.
 proc join_gates {x y w l nf side} {
-    if {!($l < 0.2 && $nf > 1)} { return }
+    if {!($l < 0.26 && $nf > 1)} { return }
     set x1 [expr {[finger $x $l $nf 0] - $l / 2.0}]
     set x2 [expr {[finger $x $l $nf [expr {$nf - 1}]] + $l / 2.0}]
     if {$side eq "below"} {
@@ -252,12 +252,15 @@ set band_y {6.4 5.6 4.8 4.0}
 set switch_y 9.0
 set switch_tap_y 11.0
 set unit_y0 16.4
-set unit_pitch 3.7
-set unit_x 9.4
+set unit 3.2
+set unit_pitch [expr {$unit + 0.9}]
+# units 1.4 um clear of the plate tracks
+set unit_x [expr {8.0 + $unit / 2.0}]
 set track_x {6.4 5.6 4.8 4.0}
 set couple_x 11.5
+set ring_nl 0.2
 # Heights above the bank follow its top.
-set lift 12.2
+set lift [expr {15 * ($unit_pitch - 2.9) + 0.2}]
 set couple_y [expr {61.0 + $lift}]
 set vss_tap_y [expr {64.3 + $lift}]
 set nrow_y [expr {67.0 + $lift}]
@@ -344,12 +347,12 @@ foreach k {1 2 3} {
     for {set i 0} {$i < 15} {incr i} {
         set b [lindex $bank_order $i]
         set y [expr {$unit_y0 + $i * $unit_pitch}]
-        mim bank$k$i 2.8 2.8 [expr {$x0 + $unit_x}] $y
+        mim bank$k$i $unit $unit [expr {$x0 + $unit_x}] $y
         set xt [expr {$x0 + [lindex $track_x $b]}]
         hwire metal4 $xt [expr {$x0 + $unit_x - 0.5}] $y 0.42
         via3 $xt $y
     }
-    rect metal3 [expr {$x0 + $unit_x - 1.6}] [expr {$unit_y0 - 1.6}] [expr {$x0 + $unit_x + 3.06}] [expr {$couple_y - 2.0}]
+    rect metal3 [expr {$x0 + $unit_x - $unit / 2.0 - 0.2}] [expr {$unit_y0 - 1.6}] [expr {$x0 + $unit_x + $unit / 2.0 + 1.66}] [expr {$couple_y - 2.0}]
 
     # COUPLING CAPACITOR: ring node on the bottom plate, joined to the bank's plate and
     # to the node's riser on its left, 1.5 um clear of the capacitor.
@@ -365,14 +368,15 @@ foreach k {1 2 3} {
 
     # RING STAGE: six low-threshold fingers a device, the standard pmos on the left
     set xs [expr {$x0 + 4.4}]
-    mos ringn$k nfet_01v8_lvt 3.2 0.3 6 $xr $nrow_y
+    mos ringn$k nfet_01v8_lvt 3.2 $ring_nl 6 $xr $nrow_y
     mos ringp$k pfet_01v8_lvt 2.85 0.35 6 $xr $prow_y
     mos rings$k pfet_01v8 2.85 0.15 3 $xs $prow_y
     join_gates $xs $prow_y 2.85 0.15 3 below
+    join_gates $xr $nrow_y 3.2 $ring_nl 6 above
     # drains: bars onto the node's riser, which rises from the coupling capacitor
     set ydn [expr {$nrow_y + 0.6}]
     set ydp [expr {$prow_y - 0.6}]
-    strip_bar $xr 0.3 6 {1 3 5} $ydn
+    strip_bar $xr $ring_nl 6 {1 3 5} $ydn
     strip_bar $xr 0.35 6 {1 3 5} $ydp [expr {[strip $xs 0.15 3 1] - 0.13}]
     via1 [strip $xs 0.15 3 1] $ydp
     via1 [strip $xs 0.15 3 3] $ydp
@@ -381,8 +385,8 @@ foreach k {1 2 3} {
     vwire metal3 $xr [expr {$couple_y + 1.0}] $ydp 0.4
     # nmos sources to VSS
     set ysn [expr {$nrow_y - 0.9}]
-    strip_bar $xr 0.3 6 {0 2 4 6} $ysn
-    set xns [strip $xr 0.3 6 0]
+    strip_bar $xr $ring_nl 6 {0 2 4 6} $ysn
+    set xns [strip $xr $ring_nl 6 0]
     vwire metal2 $xns $ysn $vss_tap_y 0.26
     via1 $xns $vss_tap_y
     # pmos sources to VREG
@@ -396,7 +400,7 @@ foreach k {1 2 3} {
     via123 $xps $ptap_top_y
     # gates: one metal1 column from the nmos to the pmos contacts, onto the input bus
     set xg [expr {$x0 + 10.05}]
-    set gn [lindex [gate_bars n $xr $nrow_y 3.2 0.3 6 $xr $xg] 1]
+    set gn [lindex [gate_bars n $xr $nrow_y 3.2 $ring_nl 6 $xr $xg] 1]
     set gp [lindex [gate_bars p $xr $prow_y 2.85 0.35 6 $xs $xg] 0]
     gate_bars p $xs $prow_y 2.85 0.15 3 $xs $xr
     vwire metal1 $xg $gn $gp 0.2
