@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import oscillator, sequencer  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, vco_source  # noqa: E402
 
 TARGETS = (0.7e9, 0.9e9, 1.0e9)
 LOCAL_STEP = 0.025           # V either side of the lock point for the local Kv
@@ -54,7 +54,7 @@ def main():
     overlap = min(
         (frequency[(band + 1, "high")] - frequency[(band, "low")]) / frequency[(band, "low")] * 100
         for band in BANDS if band < sequencer.BANDS - 1)
-    print(f"corner {corner.name}, VDD {corner.vdd:g} V, window {ends['low']:.3f} to {ends['high']:.3f} V")
+    print(f"corner {corner.name}, reg schematic, vco {vco_source(corner)}, VDD {corner.vdd:g} V, window {ends['low']:.3f} to {ends['high']:.3f} V")
     print("band  f_low/GHz  f_mid/GHz  f_high/GHz  I_high/mA  step_mid/%")
     for band in BANDS:
         step = ""

@@ -10,7 +10,7 @@ from scipy.integrate import trapezoid
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import oscillator, sequencer, tie  # noqa: E402
 from viglo.measure import edge_times  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env, read_wrdata, run  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, read_wrdata, run, vco_source  # noqa: E402
 
 RIPPLE = 0.02                # V, amplitude on VDD
 RIPPLE_FREQUENCY = 20e6
@@ -18,11 +18,16 @@ PERIODS = 10
 SPLIT_PERIODS = 4            # ripple periods of each one-path run
 STEPS_PER_CYCLE = 200
 SETTLE = 600e-9              # s, the ring, its off plates and the regulator before the counted window
+SETTLE_LONG = 1.5e-6         # s, the one retry where the plates settle slower (slow die, cold)
 DRIFT_LIMIT = 0.1e-12        # s, change of the mean period from the first to the last ripple periods
 LOWEST = 0.7e9               # Hz, slowest output frequency
 RATIO = LOWEST / sequencer.F_REF
 SIGNALS = ["clk", "vreg", "vring"]
 PATH_NAMES = {"reg": "regulator VDD and enable", "cell": "vco cell VDD pin", "bits": "high band bits"}
+
+
+class StillSettling(SimulationError):
+    """The ring's mean period still drifts over the counted window."""
 
 
 @dataclass(frozen=True)
@@ -81,7 +86,7 @@ def ripple_jitter(time, clk, vreg, vdd, periods, settle=SETTLE, ripple_frequency
     last = window[window >= window[-1] - 2 / ripple_frequency]
     drift = np.ptp(last) / (last.size - 1) - np.ptp(first) / (first.size - 1)
     if abs(drift) > DRIFT_LIMIT:
-        raise SimulationError(f"mean period moves {drift * 1e12:.3f} ps over the window, the ring is still settling")
+        raise StillSettling(f"mean period moves {drift * 1e12:.3f} ps over the window, the ring is still settling")
     try:
         tj_pp = tie.peak_to_peak(window)
         phase = tie_phase(window, ripple_frequency)
@@ -105,21 +110,31 @@ def worst(figures):
 
 
 def ripple_runs(corner, point, frequency, cases, name, periods):
-    """Ripple of each case in CASES (a list of supply-path mappings) at one (band, vctrl) point."""
+    """Ripple of each case in CASES (a list of supply-path mappings) at one (band, vctrl) point.
+
+    A case whose ring is still settling after SETTLE is run once more, settling for SETTLE_LONG.
+    """
     band, vctrl = point
-    stop = SETTLE + (periods + 1) / RIPPLE_FREQUENCY
     step = 1 / (STEPS_PER_CYCLE * frequency)
-    runs = [(band, vctrl, step, stop)] * len(cases)
     results = []
     for index, paths in enumerate(cases):
-        # One deck a case, so each transient's log and data stand on their own.
-        run(oscillator.transient_deck(corner, runs[index:index + 1], f"{name}_{index}", paths=paths),
-            f"{name}_{index}", corner.workdir)
-        data = read_wrdata(Path(corner.workdir) / f"{name}_{index}_0.txt", SIGNALS)
-        try:
-            results.append(ripple_jitter(data["time"], data["clk"], data["vreg"], corner.vdd, periods))
-        except SimulationError as failure:
-            raise SimulationError(f"{name} case {index} ({', '.join(paths)}): {failure}") from None
+        for attempt, settle in enumerate((SETTLE, SETTLE_LONG)):
+            # One deck a run, so each transient's log and data stand on their own.
+            label = f"{name}_{index}" if attempt == 0 else f"{name}_{index}_long"
+            stop = settle + (periods + 1) / RIPPLE_FREQUENCY
+            run(oscillator.transient_deck(corner, [(band, vctrl, step, stop)], label, paths=paths),
+                label, corner.workdir)
+            data = read_wrdata(Path(corner.workdir) / f"{label}_0.txt", SIGNALS)
+            try:
+                results.append(ripple_jitter(data["time"], data["clk"], data["vreg"], corner.vdd, periods, settle))
+                break
+            except StillSettling as failure:
+                if settle == SETTLE_LONG:
+                    raise SimulationError(f"{name} case {index} ({', '.join(paths)}): {failure}") from None
+                print(f"{name} case {index}: {failure} after {settle * 1e9:g} ns, run again with "
+                      f"{SETTLE_LONG * 1e9:g} ns", flush=True)
+            except SimulationError as failure:
+                raise SimulationError(f"{name} case {index} ({', '.join(paths)}): {failure}") from None
     return results
 
 
@@ -142,7 +157,7 @@ def main():
     corner = corner_from_env()
     ripple = f"sin({corner.vdd} {RIPPLE} {RIPPLE_FREQUENCY:g})"
     ring = oscillator.Ring(corner, "supply_points")
-    print(f"corner {corner.name}, {corner.temp:g} C, VDD {corner.vdd:g} V with {RIPPLE * 1e3:g} mV at "
+    print(f"corner {corner.name}, reg schematic, vco {vco_source(corner)}, {corner.temp:g} C, VDD {corner.vdd:g} V with {RIPPLE * 1e3:g} mV at "
           f"{RIPPLE_FREQUENCY / 1e6:g} MHz on the regulator, the vco cell and the high band bits")
 
     # LOCK POINT FOR THE LOWEST FREQUENCY

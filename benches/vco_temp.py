@@ -9,7 +9,7 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import oscillator, sequencer  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, vco_source  # noqa: E402
 
 TARGETS = (0.70e9, 0.85e9, 1.00e9)
 COVERAGE = (0.70e9, 0.80e9, 0.90e9, 1.00e9)
@@ -112,7 +112,7 @@ def main():
                    lambda band, vctrl: before[band][grid.index(vctrl)])
 
     # HEADROOM
-    print(f"corner {corner.name}, VDD {vdd:g} V, {corner.temp:g} C, window {low:.3f} to {high:.3f} V, "
+    print(f"corner {corner.name}, reg schematic, vco {vco_source(corner)}, VDD {vdd:g} V, {corner.temp:g} C, window {low:.3f} to {high:.3f} V, "
           f"accepted {accepted[0]:.3f} to {accepted[1]:.3f} V")
     print("target/GHz  band  vctrl_27C/V  vctrl/V  drift/mV  headroom/mV")
     headrooms, drifts = [], []
