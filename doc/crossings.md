@@ -29,18 +29,44 @@ From the `reg` bench on commit ff8306e: the regulator with its constant-gm bias 
 
 Rejection holds the plan's 35 dB everywhere, with 1.1 dB to spare at ff_passives_high. The bandwidth holds 50 to 75 MHz at every corner and crossing but ff_passives_high, 46.0 MHz, and the drop-out exceeds the plan's 450 mV at tt, ff and ff_passives_high: the heavier ring unbalances the OTA at the window's top (note on the regulator under the heavier ring). Both stay open. With the first-cut ring on the schematic (commit 3e40dc5) the same bench gave 53.1 to 71.5 MHz and 382 to 440 mV.
 
+The regulator has not changed since. On commit 828e45d the bench, with its error read at the copy's operating point under the ring's measured current, gave an error at the accepted range's top (0.78 VDD less 0.16 V) of -33.2, -27.1 and -42.4 mV at tt, ss and ff and -22.1, -29.8, -20.7 and -55.7 mV at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high. Two further attempts at the drop-out and the bandwidth met the plan on this bench but were not adopted (note on the regulator under the heavier ring). The bench was not run again on the cell of commit b89caa2, whose ring draws 2.06 mA at the window's top at ff (1.92 mA before).
+
 ## Oscillator
 
-From the `vco` bench on the extracted oscillator of commit 70bdb92 (ring three times the first cut, 2.8 um bank units), regulator schematic. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz. The sign-off corners are from the CI run of 70bdb92 (README); the crossings are from `signoff sim -j 1 --samples 0 benches/crossings.toml vco` on the same commit.
+From the `vco` bench on the extracted oscillator of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units), regulator schematic, `signoff sim -j 2 --samples 0 benches/crossings.toml vco`. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz at the crossing's own temperature and supply.
 
 | Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
 |---|---|---|---|---|
-| ss_cold | 0.105 | 1.388 | 321.2% | 3.11 / 2.77 / 2.53 |
-| ff_hot_low | 0.384 | 1.715 | 109.8% | 1.68 / 1.63 / 1.60 |
-| ss_passives_low | 0.244 | 1.354 | 151.3% | 2.04 / 2.02 / 1.81 |
-| ff_passives_high | 0.313 | 2.260 | 151.3% | 1.95 / 1.93 / 1.93 |
+| ss_cold | 0.086 | 1.550 | 347.3% | 3.40 / 3.12 / 2.88 |
+| ff_hot_low | 0.366 | 2.058 | 116.0% | 1.80 / 1.77 / 1.76 |
+| ss_passives_low | 0.221 | 1.582 | 163.6% | 2.16 / 2.08 / 2.04 |
+| ff_passives_high | 0.281 | 2.586 | 153.0% | 2.00 / 1.98 / 2.04 |
 
-The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. On the schematic of the first-cut ring (commit 3e40dc5) the crossings gave f_low 0.083 to 0.366 GHz, f_high 1.386 to 2.411 GHz and an overlap of at least 115.5%.
+The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. On the cell of commit 70bdb92 (0.3 um pull-down, 2.8 um units) the same bench gave f_low 0.105 to 0.384 GHz, f_high 1.388 to 2.260 GHz, an overlap of at least 109.8% and Kv/f0 of at most 3.11 per volt.
+
+## Calibration
+
+The sequencer's rule at its own temperature and supply, from the `vco_temp` bench on the extracted oscillator of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units), regulator schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from `signoff sim -j 3 signoff/viglo.toml vco_temp --corner tt,ss,ff` (the rows' own -40 and 125 C on 1.71 and 1.89 V). ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply.
+
+| Condition | 0.7 GHz | 0.8 GHz | 0.9 GHz | 1.0 GHz | Refused | Margin (mV) | Headroom (mV) |
+|---|---|---|---|---|---|---|---|
+| ff, -40 C, 1.71 V | 10 / 30 / 1.101 V | 7 / 29 / 1.087 V | 5 / 29 / 1.091 V | 4 / 30 / 1.103 V | 0 | 70.7 | 150.9 |
+| ff, -40 C, 1.89 V | 15 / 31 / 1.182 V | 13 / 33 / 1.213 V | 10 / 33 / 1.209 V | 8 / 33 / 1.205 V | 0 | 76.9 | 166.2 |
+| ff, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.091 V | 7 / 42 / 1.097 V | 5 / 43 / 1.101 V | 0 | 73.0 | 121.2 |
+| ff, 125 C, 1.89 V | 15 / 42 / 1.151 V | 14 / 47 / 1.217 V | 11 / 47 / 1.220 V | 9 / 47 / 1.228 V | 0 | 45.9 | 132.6 |
+| ss, -40 C, 1.71 V | 1 / 22 / 1.080 V | 0 / 22 / 1.074 V | 0 / 25 / 1.111 V | 0 / 27 / 1.147 V | 0 | 26.8 | 133.6 |
+| ss, -40 C, 1.89 V | 4 / 25 / 1.195 V | 3 / 26 / 1.202 V | 2 / 27 / 1.211 V | 1 / 26 / 1.199 V | 0 | 90.4 | 146.4 |
+| ss, 125 C, 1.71 V | 3 / 33 / 1.071 V | 2 / 35 / 1.091 V | 1 / 35 / 1.089 V | 0 / 35 / 1.077 V | 0 | 56.0 | 101.1 |
+| ss, 125 C, 1.89 V | 6 / 38 / 1.199 V | 4 / 37 / 1.188 V | 3 / 38 / 1.195 V | 2 / 39 / 1.205 V | 0 | 83.4 | 109.4 |
+| tt, -40 C, 1.71 V | 4 / 25 / 1.082 V | 3 / 26 / 1.091 V | 2 / 27 / 1.103 V | 1 / 27 / 1.098 V | 0 | 66.6 | 143.0 |
+| tt, -40 C, 1.89 V | 9 / 29 / 1.206 V | 7 / 30 / 1.210 V | 5 / 30 / 1.209 V | 4 / 31 / 1.218 V | 0 | 95.9 | 155.7 |
+| tt, 125 C, 1.71 V | 7 / 38 / 1.094 V | 5 / 39 / 1.105 V | 3 / 37 / 1.076 V | 2 / 38 / 1.091 V | 0 | 60.9 | 111.6 |
+| tt, 125 C, 1.89 V | 11 / 43 / 1.218 V | 8 / 41 / 1.200 V | 6 / 42 / 1.202 V | 5 / 44 / 1.232 V | 0 | 82.0 | 119.9 |
+| ff_hot_low, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.091 V | 7 / 42 / 1.097 V | 5 / 43 / 1.101 V | 0 | 73.0 | 121.2 |
+| ss_passives_low, 125 C, 1.71 V | 5 / 35 / 1.096 V | 3 / 34 / 1.084 V | 2 / 36 / 1.108 V | 1 / 37 / 1.113 V | 0 | 61.0 | 102.9 |
+| ff_passives_high, -40 C, 1.89 V | 11 / 34 / 1.214 V | 9 / 35 / 1.224 V | 7 / 34 / 1.216 V | 5 / 34 / 1.202 V | 0 | 90.1 | 162.2 |
+
+Every target is placed at every condition. The least margin is 26.8 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0, and the least headroom 101.1 mV at ss, 125 C, 1.71 V. Pump codes run from 22 to 47, inside 16 to 127. On the cell of commit 828e45d the same bench refused 1.0 GHz at ss, -40 C, 1.71 V (1.184 V in band 0).
 
 ## Pump, detector and window monitor
 
@@ -76,8 +102,8 @@ From the `div` bench, which measures the fastest ring of its corner (band 0 at t
 
 The divider counts at the required frequency at every corner and crossing, and the slowest ring (band 15 at the window's bottom) counts too, which shows that the slowest cell holds its state at 125 C. The bench sets its own temperatures, so ss_cold repeats ss. Scratch copies of the bench with the code sweep alone counted up to 1.19 to 1.22 times the required frequency at tt, ss and ff (doc/failures/div-long-range-speed.md).
 
-On the extracted oscillator (commit d8aa046, ring three times the first cut, 2 um bank units) the bench was run again at ff, where the ring is fastest: band 0 at the window's top ran at 2.520 GHz at -40 C and 2.098 GHz at 125 C, and the divider counted every ratio at 3.276 and 2.727 GHz with no miscount. The final cell's larger bank slows band 0 (2.373 GHz at ff, 2.260 GHz at ff_passives_high in the vco bench), so these requirements are above the final cell's.
+On the extracted oscillator (commit d8aa046, ring three times the first cut, 2 um bank units) the bench was run again at ff, where the ring is fastest: band 0 at the window's top ran at 2.520 GHz at -40 C and 2.098 GHz at 125 C, and the divider counted every ratio at 3.276 and 2.727 GHz with no miscount. On the cell of commit b89caa2 (0.2 um pull-down) band 0 is faster again, and the bench was run at ff once more (`signoff sim -j 1 signoff/viglo.toml div --corner ff`): the fastest ring ran at 2.731 GHz at -40 C and 2.397 GHz at 125 C, and the divider counted every ratio at 3.551 and 3.116 GHz with no miscount. The crossings of the divider were not run on that cell; ff_passives_high's band 0 (2.586 GHz in the vco bench) is under ff's.
 
 ## Not run at the crossings
 
-The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings.
+The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings. On the cell of commit b89caa2 the regulator, pump, detector, window monitor and divider benches were not run at the crossings (none of those cells changed), and the supply bench ran at ss_cold only through the ss row at -40 C.
