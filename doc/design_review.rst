@@ -345,3 +345,67 @@ Review of the revised plan
      - The ring's netlist states the reading beside each device. The regulator's pass device and
        gate diode are pfet_01v8_lvt as well, for drop-out at ss -40 C and the gate pole, which the
        plan's device rule does not name: a departure, stated in the netlist and in doc/failures.
+
+Review of the drawn-ring design
+-------------------------------
+
+This review came after the ring was drawn and every row but the flow's was met at tt, ss and ff.
+It read the netlists, the RTL, the benches and the model, and ran the sequencer's calibration rule
+and the supply bench on the extracted oscillator of commit 828e45d at conditions off the sign-off
+corners. The locked limits gained two rows from it: ``supply_jitter`` at -40 and 125 C on the slow
+corner, and ``calibration_coverage`` at -40 and 125 C on 1.71 and 1.89 V at every process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - E1
+     - In lock at 900 MHz, STEP written to 880 MHz and five REF cycles later to 860 MHz. The
+       second write was refused with ERR_STEP but replaced the STEP register, which the register
+       block copied into RATIO when the first step was taken, so a later WLO or WHI restart
+       relocked at the refused 860 MHz.
+     - serious
+     - A STEP write while a step is pending is refused and changes nothing; RATIO takes the ratio
+       that the sequencer applied (doc/failures/regs-step-overwrite.md).
+     - Logic case ``step_pending``: ERR_STEP, RATIO equal to ACTIVE at 880 MHz, lock at 880 MHz,
+       and after a leak on VCTRL drives WLO, a relock at 880 MHz. It failed 5 of its 33 checks on
+       the previous register block and passes now (logic bench, 0 failures in 23 cases). Fixed.
+   * - E2
+     - At ss, 1.71 V, -40 C the sequencer's rule refused 1.0 GHz: band 0 needed VCTRL 1.184 V
+       against the accepted range's top of 1.174 V, so a cold start ended in CAL_FAIL.
+     - serious
+     - Ring pull-down at 0.2 um (was 0.3 um) for speed on a cold slow die, bank units of 3.2 um
+       (was 2.8 um) so that band 15 still reaches 0.7 GHz on a hot fast die; layout redrawn
+       (doc/failures/vco-cold-slow-range.md).
+     - ``vco_temp`` calibrates 0.7, 0.8, 0.9 and 1.0 GHz at its own temperature and supply
+       (``calibration_coverage``): nothing refused at the twelve conditions and the four
+       crossings, least margin 26.8 mV at ss, 1.71 V, -40 C (extracted cell of commit b89caa2).
+       ``temp_headroom`` holds by 1.1 mV at ss, 1.71 V, 125 C. Fixed.
+   * - E3
+     - At ss, 1.71 V, -40 C, at the lock point the sequencer picks for 0.7 GHz, 20 mV at 20 MHz
+       on VDD gave 33.6 ps p-p against 25 ps. The supply bench could not run there, since no band
+       reached 0.7 GHz at the accepted range's low end.
+     - serious
+     - The bench measures at the sequencer's lock point and at the low end where a band reaches
+       it, and reports the worse. The split by path (``vco_supply_split``) puts the excess in the
+       buffer's delay, fed from the vco cell's VDD (doc/failures/vco-supply-direct-path.md).
+     - ``vco_supply`` on the re-centred cell (commit b89caa2): 21.3 ps at 125 C, 32.0 ps at -40 C
+       at band 1, 1.080 V. Three buffer attempts are in doc/attempts/supply_jitter.md; the two that
+       met 25 ps at -40 C slowed the ring so that 1.0 GHz at ss, 1.71 V, -40 C kept 16 and 0.5 mV
+       of calibration margin. Open, on the pending list.
+   * - E4
+     - The regulator's drop-out (453 to 509 mV at tt, ff and ff_passives_high against 450 mV)
+       and bandwidth at ff_passives_high (46 MHz against 50 to 75 MHz) stayed open after one
+       attempt, and its error at the window's top (-48 to -93 mV) slowed the ring where E2 binds.
+     - moderate
+     - Attempts 2 and 3, a gate-current sink that balances the OTA's pair
+       (doc/failures/reg-heavier-ring.md).
+     - ``reg`` at tt, ss, ff and the four crossings: attempt 3 met every plan target (error at
+       the accepted range's top -0.1 to -4.3 mV, drop-out 377 to 428 mV, bandwidth 53.6 to
+       73.3 MHz), but its filtered sink makes every short oscillator run read VREG 6 to 14 mV high,
+       so it was not adopted. E2 was mended in the ring instead. Open against the plan.

@@ -55,4 +55,4 @@ Tried and dropped: low-threshold PMOS (l=0.35, same widths) for the stage 2 and 
 
 ## Status
 
-Open. The extracted cell path is about 1.35 to 1.5 times the schematic's, so the fix alone would leave the drawn cell near the limit at ss -40 C. A buffer whose first stages run from a regulated supply needs a level restorer that works at every corner (VDD less VREG spans about 0.55 to 0.8 V), and was not tried. At ss 125 C the drawn cell gave 18.99 ps at its lock point (band 3, VCTRL 1.0964 V; regulator only 8.41 ps, cell pin only 15.90 ps, bits only 1.75 ps) and 20.20 ps at the low end of the accepted range (band 0, 1.015 V, 0.7664 GHz), so the cold case binds.
+Open. On the re-centred cell of commit b89caa2 the bench gives 32.0 ps at ss, 1.71 V, -40 C (band 1, 1.080 V) and 21.3 ps at 125 C. The fix above and two variants with a long bias resistor were drawn and measured on their extracted netlists (doc/attempts/supply_jitter.md). The cold case met 25 ps with two of them, but their larger first stages slowed the ring so that 1.0 GHz at the same condition kept too little calibration margin, so none is in the cell.
