@@ -395,8 +395,8 @@ corner, and ``calibration_coverage`` at -40 and 125 C on 1.71 and 1.89 V at ever
        it, and reports the worse. The split by path (``vco_supply_split``) puts the excess in the
        buffer's delay, fed from the vco cell's VDD (doc/failures/vco-supply-direct-path.md).
      - ``vco_supply`` on the re-centred cell (commit b89caa2): 21.3 ps at 125 C, 32.0 ps at -40 C
-       at band 1, 1.080 V. Three buffer attempts are in doc/attempts/supply_jitter.md; the two that
-       met 25 ps at -40 C slowed the ring so that 1.0 GHz at ss, 1.71 V, -40 C kept 16 and 0.5 mV
+       at band 1, 1.080 V. Four buffer attempts are in doc/attempts/supply_jitter.md; the two that
+       met 25 ps at -40 C slowed the ring so that 1.0 GHz at ss, 1.71 V, -40 C kept 12.9 and 0.5 mV
        of calibration margin. Open, on the pending list.
    * - E4
      - The regulator's drop-out (453 to 509 mV at tt, ff and ff_passives_high against 450 mV)

@@ -15,11 +15,13 @@ On the cell of commit 828e45d the same bench gave 33.58 ps at -40 C and 20.20 ps
 
 ## Attempts
 
-Each attempt changed only the buffer and the dummy loads of the cell of commit b89caa2, was drawn, passed `signoff run signoff/vco.toml`, and was measured on its extracted netlist with the supply bench. None is in the cell in use.
+Each attempt changed only the buffer and the dummy loads of the cell of commit b89caa2, was drawn with no DRC error and an LVS match (attempts 1 to 3 passed `signoff run signoff/vco.toml` whole), and was measured on its extracted netlist. None is in the cell in use.
 
-1. Buffer resized for speed (first stage and dummy first stages three times wider, coupling capacitors three times larger, bias resistor l=40, stage 2 PMOS 13.5 um, stage 3 NMOS 9 um, stage 4 PMOS 56 um). On the schematic this took ss -40 C from 24.07 to 17.46 ps. Extracted, ss -40 C: 24.67 ps at band 1, 1.0905 V, 0.3 ps inside the limit; the 125 C run was stopped before it ended. Its larger first stages load the ring: in a scratch run on the extracted netlist they slowed band 0 at ss, 1.71 V, -40 C by 3.0%, which leaves about 16 mV between 1.0 GHz and the top of the accepted range. The self-bias puts the first stage's input mean at its output mean, which follows VDD, and that input crosses at about 2.7 V/ns, so 60% of the delay change is the first stage's input edge. No size of the first stage moves it.
-2. As 1, with each bias resistor a res_xhigh_po of about 0.2 Mohm, so that the bias no longer follows a 20 MHz ripple. Extracted, ss -40 C: the bench refused the run because the ring's mean period still moved 0.121 ps over its window. Read with the drift limit lifted, 18.86 ps at band 1, 1.0953 V. Not a bench figure.
+1. Buffer resized for speed (first stage and dummy first stages three times wider, coupling capacitors three times larger, bias resistor l=40, stage 2 PMOS 13.5 um, stage 3 NMOS 9 um, stage 4 PMOS 56 um). On the schematic this took ss -40 C from 24.07 to 17.46 ps. Extracted, ss -40 C: 24.67 ps at band 1, 1.0905 V, 0.3 ps inside the limit; the 125 C run was stopped before it ended. Its larger first stages load the ring: `vco_temp` at ss, 1.71 V, -40 C placed 1.0 GHz 12.9 mV under the top of the accepted range (26.8 mV on the cell in use). The self-bias puts the first stage's input mean at its output mean, which follows VDD, and that input crosses at about 2.7 V/ns, so 60% of the delay change is the first stage's input edge. No size of the first stage moves it.
+2. As 1, with each bias resistor a res_xhigh_po of about 0.2 Mohm, so that the bias no longer follows a 20 MHz ripple. Extracted, ss -40 C: the bench refused the run because the ring's mean period still moved 0.121 ps over its window. Read with the drift limit lifted, 18.86 ps at band 1, 1.0953 V. Not a bench figure, and its calibration margin was not run.
 3. As 2, with the bias resistors of res_high_po, l=216 um (0.2 Mohm). Extracted: 9.83 ps at ss 125 C (low end, band 1), and at ss -40 C 19.24 ps read with the drift limit lifted (drift 0.112 ps, before the bench's retry with 1.5 us of settling existed). The larger first stages now load the ring in full, because the bias no longer shunts their gates at the ring's frequency: band 0 at ss, 1.71 V, -40 C slows so that 1.0 GHz lands at 1.173 V, 0.5 mV inside the accepted range (26.8 mV on the cell in use), which breaks the 20 mV margin that the calibration coverage is designed to. The cell's VDD current at tt rose by 138 uA (0.25 mW).
+
+4. First stages twice the first cut with a bias resistor of l=347 um (about 27 ns): drawn and clean, but `vco_temp` failed, because CLK gave too few edges 12 ns into its short runs while the bias settled.
 
 ## Next step
 
