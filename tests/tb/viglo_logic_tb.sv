@@ -462,6 +462,18 @@ module viglo_logic_tb;
   endtask
 
   // Returns the REF cycles waited, or -1 on a time-out.
+  task automatic wait_open(input int limit, output int waited);
+    waited = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (!en) begin
+        waited = cycle;
+        return;
+      end
+    end
+  endtask
+
   task automatic wait_release(input int limit, output int waited);
     waited = -1;
     for (int cycle = 0; cycle < limit; cycle++) begin
@@ -804,15 +816,7 @@ module viglo_logic_tb;
     releases_before = releases;
     // A drop of the ring frequency that VCTRL cannot follow inside the window.
     drift = 0.65;
-    waited = -1;
-    for (int cycle = 0; cycle < 2000; cycle++) begin
-      @(posedge ref_clk);
-      #0.2;
-      if (!en) begin
-        waited = cycle;
-        break;
-      end
-    end
+    wait_open(2000, waited);
     check(waited >= 0, $sformatf("loop opened %0d cycles after the drop", waited));
     check(whi || dut.whi_sync, "WHI set when the loop opened");
     wait_release(8000, waited);
@@ -930,15 +934,7 @@ module viglo_logic_tb;
     write_register(4'h0, 32'd3);
     releases_before = releases;
     leakage = 3.0 * code * PUMP_UNIT * vdd / 1.8;
-    waited = -1;
-    for (int cycle = 0; cycle < 2000; cycle++) begin
-      @(posedge ref_clk);
-      #0.2;
-      if (!en) begin
-        waited = cycle;
-        break;
-      end
-    end
+    wait_open(2000, waited);
     leakage = 0.0;
     check(waited >= 0, $sformatf("loop opened %0d cycles after the leak", waited));
     check(wlo || dut.wlo_sync, "WLO set when the loop opened");
