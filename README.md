@@ -30,48 +30,51 @@ gain. The start-up sequence, the register map and the mode changes are in doc/re
 
 ## Results
 
-Figures from the CI run of commit af9944d (`bash .ci/run` on a clean clone with an empty HOME,
+Figures from the CI run of commit bce4445 (`bash .ci/run` on a clean clone with an empty HOME,
 which drew the oscillator, ran the unit tests, `signoff run signoff/viglo.toml` and `signoff run
 signoff/vco.toml`) at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
-and capacitors high) and ff (1.89 V, -40 C, low). The oscillator (ring, band bank, buffer, dummy
-loads and the 10 pF of VREG decoupling beside the ring) is simulated from its extracted layout in
-every bench that lists it; every other block is its schematic. The loop's lock time comes from the
-loop bench's settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider fitted
-at the corner from short runs of the extracted oscillator), and spur and power from ten REF cycles
-of the whole transistor loop, extracted oscillator included, started in lock. The verdict of the
-viglo run was SIGNOFF OPEN: every row that failed is on the pending list (the logic's flow rows);
-the drawn oscillator's run was SIGNOFF PASS. The run took 68 minutes on 8 cores that it shared for
-its first 26 minutes with a whole-loop run and single benches (260 unit tests in 52 s, 3216 s of
-sign-off rows, 709 s of planted faults, 334 CPU minutes in all).
+and capacitors high) and ff (1.89 V, -40 C, low), and at -40 and 125 C on 1.71 and 1.89 V at each
+process where a row asks for it. The oscillator (ring, band bank, buffer, dummy loads and the 10 pF
+of VREG decoupling beside the ring) is simulated from its extracted layout in every bench that
+lists it; every other block is its schematic. The loop's lock time comes from the loop bench's
+settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider fitted at the corner
+from short runs of the extracted oscillator), and spur and power from ten REF cycles of the whole
+transistor loop, extracted oscillator included, started in lock. The verdict of the viglo run was
+SIGNOFF OPEN: every row that failed is on the pending list (supply jitter at ss, 1.71 V, -40 C,
+and the logic's flow rows); the drawn oscillator's configuration (signoff/vco.toml) was still running its planted faults when this table was written, and passed whole (SIGNOFF PASS) on the same layout in a working copy. The sign-off rows took 4308 s (72 minutes) on 8 cores, which it shared for its first 14 minutes with the last attempt's runs and a logic bench for 4 minutes; the unit tests (280) took 42 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time (loop.lock_us) | at most 5 us | 1.895 us | 2.125 us | 0.555 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -69.3 dBc | -68.8 dBc | -71.5 dBc | extracted oscillator, ten-cycle transistor run | met |
-| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 3.946 mW | 3.504 mW | 4.933 mW | extracted oscillator, ten-cycle transistor run | met (judged at tt) |
-| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.000 ns | 9, right, 2.000 ns | extracted oscillator, both runs | checked by the bench |
-| Band, Kv, pump code at 900 MHz | | 3, 1.90 GHz/V, 34 | 0, 1.76 GHz/V, 38 | 11, 1.74 GHz/V, 35 | extracted, short oscillator runs | printed |
-| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.263 GHz | 0.197 GHz | 0.393 GHz | extracted | met |
-| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 1.761 GHz | 1.319 GHz | 2.373 GHz | extracted | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 164.5% | 144.0% | 163.8% | extracted | met; 163.4% worst of 10 mismatch samples at tt |
-| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 1.908 GHz | 1.412 GHz | 2.599 GHz | extracted | met (drawn_high_end) |
-| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 123.2 mV | 111.8 mV | 120.2 mV | extracted | met (least of four cases a corner) |
-| Supply jitter, 20 mV at 20 MHz (vco_supply.tj_pp_ps) | at most 25 ps | | 20.2 ps | | extracted | met (judged at ss) |
+| Lock time (loop.lock_us) | at most 5 us | 0.845 us | 2.245 us | 0.925 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -69.7 dBc | -67.1 dBc | -80.8 dBc | extracted oscillator, ten-cycle transistor run | met |
+| Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 4.120 mW | 3.569 mW | 5.030 mW | extracted oscillator, ten-cycle transistor run | met (judged at tt) |
+| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.001 ns | 9, right, 1.999 ns | extracted oscillator, both runs | checked by the bench |
+| Band, Kv, pump code at 900 MHz | | 4, 1.94 GHz/V, 33 | 1, 1.93 GHz/V, 35 | 10, 1.83 GHz/V, 33 | extracted, short oscillator runs | printed |
+| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.175 GHz | 0.358 GHz | extracted | met |
+| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 2.044 GHz | 1.539 GHz | 2.731 GHz | extracted | met |
+| Least band overlap (vco.overlap_pct) | at least 3% | 172.8% | 154.8% | 168.3% | extracted | met; 171.1% worst of 10 mismatch samples at tt |
+| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.242 GHz | 1.669 GHz | 3.027 GHz | extracted, `signoff run signoff/vco.toml` on the layout of b89caa2 in a working copy | met (drawn_high_end) |
+| Targets of 0.7 to 1.0 GHz refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met (calibration_coverage); least margin 26.8 mV at ss, -40 C, 1.71 V (at least 20 mV at every condition) |
+| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 111.6 mV | 101.1 mV | 121.2 mV | extracted | met (least of four cases a corner) |
+| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 32.0 ps / 21.3 ps | | extracted | missed at -40 C (pending, doc/attempts/supply_jitter.md); met at 125 C |
 | Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | pump schematic, codes from the extracted oscillator | met |
-| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.48 to 2.56 MHz | 2.46 to 2.54 MHz | 2.51 to 2.59 MHz | model, parameters from block runs (oscillator extracted) | met |
-| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.3 to 59.6 deg | 59.2 to 59.2 deg | model | met |
-| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.80 us | 2.59 us | 1.10 us | model | met |
-| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 8.8 ps | 12.0 ps | model estimate | met |
-| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.4 ps | 5.3 ps | 3.4 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 3.9% | 8.3% | 6.9% | model and settling run | met |
+| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.43 to 2.56 MHz | 2.43 to 2.56 MHz | 2.50 to 2.54 MHz | model, parameters from block runs (oscillator extracted) | met |
+| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.3 to 59.7 deg | 59.2 to 59.2 deg | model | met |
+| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.76 us | 2.52 us | 1.10 us | model | met |
+| Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 9.1 ps | 12.0 ps | model estimate | met |
+| Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.5 ps | 5.7 ps | 3.6 ps | model estimate | met (stretch) |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.3% | 9.4% | 7.5% | model and settling run | met |
 | Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
 | Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
-| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 22, 0 | | | RTL in Icarus around a behavioural loop | met |
+| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 23, 0 | | | RTL in Icarus around a behavioural loop | met |
 | Routing violations, setup and hold slack, logic power (flow) | | | | | | not built (pending) |
 
-The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) is 173.78 by
-108.41 um, 18,839 um2, and its extraction adds 912 fF of wiring capacitance, 51.7 to 52.3 fF on
-each ring node (`signoff run signoff/vco.toml`, CI run of af9944d). Its configuration passed the
+The calibration table of every condition and crossing (band, code and predicted VCTRL for each
+target) is in doc/crossings.md.
+
+The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 19,882 um2
+(`signoff run signoff/vco.toml` on the layout of b89caa2 in a working copy; its wiring capacitance was not read
+again for this cell). Its configuration passed the
 kit's KLayout deck and Magic's full rules with no error, LVS against circuits/vco.spice, and the
 planted layout fault (a missing cut from the ring's nmos drains to the node) failed LVS. The ring
 is three inverters in three identical columns, each with its node's fifteen bank units in an
@@ -80,7 +83,8 @@ coupling capacitor and the first buffer stage or its dummy beside the node, unde
 guard ring; the three ring buses are of equal length.
 
 The whole transistor loop from release to lock on the extracted oscillator (`make loop-full
-CORNER=...`, outside CI, on 70bdb92, the design of the CI run) is recorded in doc/loop_full.md. The
+CORNER=...`, outside CI, on 70bdb92, the cell before the ring's pull-down went to 0.2 um and its
+bank units to 3.2 um) is recorded in doc/loop_full.md; it was not run on the present cell. The
 crossings of the corners (slow and cold, fast and hot at low supply, passives against the process)
 are in doc/crossings.md.
 
@@ -89,9 +93,11 @@ oscillator at tt (vco_tuning.png), the layout of the drawn oscillator (vco_layou
 transient of the settling run at tt (lock_transient.png) and phase noise by source at tt
 (phase_noise.png, model estimate).
 
-What stays open is listed in signoff/pending, which CI prints: the logic's stock flow and the
-integration package are not built yet. Two of the plan's regulator targets are missed under the
-heavier drawn ring (doc/failures/reg-heavier-ring.md).
+What stays open is listed in signoff/pending, which CI prints: supply jitter on the cold slow die
+(32.0 ps at ss, 1.71 V, -40 C, four attempts in doc/attempts/supply_jitter.md), and the logic's
+stock flow and the integration package, which are not built yet. Two of the plan's regulator
+targets stay missed under the heavier drawn ring; a regulator that met them was not adopted
+(doc/failures/reg-heavier-ring.md).
 
 ## Commands
 
@@ -110,7 +116,8 @@ the unit tests, then `signoff run signoff/viglo.toml` and `signoff run signoff/v
 targets: `make vco`, `make model` and the other bench names run one bench at tt; `make loop-full
 CORNER=ss` runs the whole transistor loop at a corner (about 105 CPU minutes at full length on the
 extracted oscillator; `AFTER_US=2.7` shortens it); `make layout` writes build/layout/vco.gds and
-`make layout-plot` renders it; `make plots` and `make phase-noise` renew the plots.
+`make layout-plot` renders it; `make plots` and `make phase-noise` renew the plots. `signoff sim signoff/viglo.toml vco_supply_split --corner ss --at temp=-40`
+splits the supply jitter by path (regulator, vco cell, band bits), about 40 CPU minutes on the drawn cell.
 
 ## Tools
 
@@ -129,8 +136,8 @@ $PDK_ROOT.
 | circuits/ | one analog block a file (pfd, cp, lf, reg, vco, div, vmon), and pll.spice, which wires them as pll_core (pfd, cp, lf, reg, vmon) and pll (with vco and div) |
 | layout/ | the Magic script that draws the oscillator cell (ring, band bank, buffer, dummy loads, VREG decoupling) |
 | rtl/ | modulator, ratio register, sequencer, lock detector, registers, the top module viglo_top, and the co-simulation wrappers (SystemVerilog) |
-| benches/ | sign-off benches (vco, vco_temp, vco_supply, cp, model and agreement, loop, logic, mash), design benches (pfd, div, reg, vmon, vco_plot), the loop closed on behavioural blocks, and the crossings configuration |
+| benches/ | sign-off benches (vco, vco_temp, vco_supply, cp, model and agreement, loop, logic, mash), design benches (pfd, div, reg, vmon, vco_plot, vco_supply_split), the loop closed on behavioural blocks, and the crossings configuration |
 | viglo/ | bench helpers, short oscillator runs and the sequencer's rule, the settling run, measurements (lock time, CLK count, spur, power, time interval error, jitter), the modulator's bit-true model and the phase-domain model |
 | tests/ | unit tests, RTL testbenches (the logic bench among them) and the planted faults |
 | signoff/ | sign-off configurations (viglo.toml for the whole IP, vco.toml for the drawn oscillator), the specification's limits, and the pending list |
-| doc/ | design review table, register map, crossings, whole-loop records, design failures, plots |
+| doc/ | design review table, register map, crossings and calibration tables, whole-loop records, design failures, attempts at rows still missed, plots |
