@@ -41,7 +41,7 @@ settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider f
 from short runs of the extracted oscillator), and spur and power from ten REF cycles of the whole
 transistor loop, extracted oscillator included, started in lock. The verdict of the viglo run was
 SIGNOFF OPEN: every row that failed is on the pending list (supply jitter at ss, 1.71 V, -40 C,
-and the logic's flow rows); the drawn oscillator's configuration (signoff/vco.toml) was still running its planted faults when this table was written, and passed whole (SIGNOFF PASS) on the same layout in a working copy. The sign-off rows took 4308 s (72 minutes) on 8 cores, which it shared for its first 14 minutes with the last attempt's runs and a logic bench for 4 minutes; the unit tests (280) took 42 s.
+and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The whole run took 89 minutes (exit 0, planted faults 3 of 3 caught in 877 s). The sign-off rows took 4308 s (72 minutes) on 8 cores, which it shared for its first 14 minutes with the last attempt's runs and a logic bench for 4 minutes; the unit tests (280) took 42 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
