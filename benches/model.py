@@ -297,7 +297,7 @@ cclk_kicked clk_kicked 0 200f
 cdivck_kicked divck_kicked 0 20f
 ikick 0 kicked1 pwl({kicks})
 .ic v(quiet1)=0 v(kicked1)=0
-.options method=trap
+.options method=trap klu
 .control
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 wrdata ring.txt v(quiet1) v(quiet2) v(quiet3) v(vreg_quiet) v(kicked1)

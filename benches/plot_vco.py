@@ -16,7 +16,6 @@ from viglo.spice import bench_main, corner_from_env, vco_source  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 POINTS = 7                   # VCTRL values across the control window
-EXTREMES = [(0.15e9, 2.0e9), (0.05e9, 1.2e9), (0.5e9, 3.2e9), (0.25e9, 2.0e9)]
 
 
 def main():
@@ -25,9 +24,9 @@ def main():
     controls = list(np.linspace(low, high, POINTS))
 
     # CURVES
-    estimate = oscillator.Estimator(corner, [low, high], "plot_extremes", EXTREMES)
+    estimate = oscillator.window_estimator(corner, "plot_extremes")
     points = [(band, vctrl) for band in range(sequencer.BANDS) for vctrl in controls]
-    measured = oscillator.frequencies(corner, points, "plot_curves", estimate.bounds(points, 1.35))
+    measured = oscillator.frequencies(corner, points, "plot_curves", estimate.bounds(points))
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     colours = plt.cm.viridis([band / (sequencer.BANDS - 1) for band in range(sequencer.BANDS)])

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -12,10 +13,6 @@ TARGETS = (0.7e9, 0.9e9, 1.0e9)
 LOCAL_STEP = 0.025           # V either side of the lock point for the local Kv
 BANDS = range(sequencer.BANDS)
 ENDS = ("low", "middle", "high")
-SPREAD = 1.35                # bounds about each estimate, either way
-
-# Bounds (Hz) of bands 0 and 15 at the window's low and high ends, for the first estimate.
-EXTREMES = [(0.15e9, 2.0e9), (0.05e9, 1.2e9), (0.5e9, 3.2e9), (0.25e9, 2.0e9)]
 
 
 def window_points(corner):
@@ -24,17 +21,41 @@ def window_points(corner):
     return {"low": low, "middle": middle, "high": high}
 
 
+def mismatch_sample(corner):
+    """True where the kit's mismatch is switched on in this run's models."""
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", Path(corner.header).read_text(), re.MULTILINE) is not None
+
+
+def overlap_pct(frequency):
+    """Least overlap (%) of each band's low end under the next slower band's high end."""
+    return min(
+        (frequency[(band + 1, "high")] - frequency[(band, "low")]) / frequency[(band, "low")] * 100
+        for band in BANDS if band < sequencer.BANDS - 1)
+
+
 def main():
     corner = corner_from_env()
     ends = window_points(corner)
+    estimate = oscillator.window_estimator(corner, "vco_extremes")
 
-    # BANDS 0 AND 15 AT THE WINDOW ENDS
-    estimate = oscillator.Estimator(corner, [ends["low"], ends["high"]], "vco_extremes", EXTREMES)
+    # MISMATCH SAMPLE
+    # Only the overlap row is judged on a sample, so a sample counts just the bands at the window ends.
+    if mismatch_sample(corner):
+        keys = [(band, end) for end in ("low", "high") for band in BANDS]
+        points = [(band, ends[end]) for band, end in keys]
+        frequency = dict(zip(keys, oscillator.frequencies(corner, points, "vco_bands", estimate.bounds(points))))
+        print(f"corner {corner.name} mismatch sample, reg schematic, vco {vco_source(corner)}, VDD {corner.vdd:g} V, "
+              f"window {ends['low']:.3f} to {ends['high']:.3f} V")
+        print("band  f_low/GHz  f_high/GHz")
+        for band in BANDS:
+            print(f"{band:4d}  {frequency[(band, 'low')] / 1e9:9.4f}  {frequency[(band, 'high')] / 1e9:10.4f}")
+        print(f"overlap_pct = {overlap_pct(frequency):.2f}")
+        return
 
     # EVERY BAND AT BOTH WINDOW ENDS AND VMID
     keys = [(band, end) for end in ENDS for band in BANDS]
     points = [(band, ends[end]) for band, end in keys]
-    measured = oscillator.measure(corner, points, "vco_bands", estimate.bounds(points, SPREAD))
+    measured = oscillator.measure(corner, points, "vco_bands", estimate.bounds(points))
     table = dict(zip(keys, measured))
     frequency = {key: point.frequency for key, point in table.items()}
 
@@ -48,12 +69,10 @@ def main():
             raise SimulationError(f"{target / 1e9:g} GHz needs {vctrl:.3f} V in band {band}, at the window's edge")
         picked.append((target, band, vctrl))
     local_points = [(band, vctrl + sign * LOCAL_STEP) for _, band, vctrl in picked for sign in (-1, 1)]
-    local = oscillator.frequencies(corner, local_points, "vco_local", estimate.bounds(local_points, SPREAD))
+    local = oscillator.frequencies(corner, local_points, "vco_local", estimate.bounds(local_points))
 
     # FIGURES
-    overlap = min(
-        (frequency[(band + 1, "high")] - frequency[(band, "low")]) / frequency[(band, "low")] * 100
-        for band in BANDS if band < sequencer.BANDS - 1)
+    overlap = overlap_pct(frequency)
     print(f"corner {corner.name}, reg schematic, vco {vco_source(corner)}, VDD {corner.vdd:g} V, window {ends['low']:.3f} to {ends['high']:.3f} V")
     print("band  f_low/GHz  f_mid/GHz  f_high/GHz  I_high/mA  step_mid/%")
     for band in BANDS:

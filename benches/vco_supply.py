@@ -19,6 +19,7 @@ SPLIT_PERIODS = 4            # ripple periods of each one-path run
 STEPS_PER_CYCLE = 200
 SETTLE = 600e-9              # s, the ring, its off plates and the regulator before the counted window
 SETTLE_LONG = 1.5e-6         # s, the one retry where the plates settle slower (slow die, cold)
+COLD = 0.0                   # C, below which a run settles for SETTLE_LONG from the start
 DRIFT_LIMIT = 0.1e-12        # s, change of the mean period from the first to the last ripple periods
 LOWEST = 0.7e9               # Hz, slowest output frequency
 RATIO = LOWEST / sequencer.F_REF
@@ -116,11 +117,14 @@ def ripple_runs(corner, point, frequency, cases, name, periods):
     """
     band, vctrl = point
     step = 1 / (STEPS_PER_CYCLE * frequency)
+    # At ss, 1.71 V and -40 C the mean period still moved 0.139 ps after SETTLE, so a cold run
+    # settles for SETTLE_LONG from the start instead of running twice.
+    settles = (SETTLE_LONG,) if corner.temp < COLD else (SETTLE, SETTLE_LONG)
     results = []
     for index, paths in enumerate(cases):
-        for attempt, settle in enumerate((SETTLE, SETTLE_LONG)):
+        for settle in settles:
             # One deck a run, so each transient's log and data stand on their own.
-            label = f"{name}_{index}" if attempt == 0 else f"{name}_{index}_long"
+            label = f"{name}_{index}_long" if settle == SETTLE_LONG else f"{name}_{index}"
             stop = settle + (periods + 1) / RIPPLE_FREQUENCY
             run(oscillator.transient_deck(corner, [(band, vctrl, step, stop)], label, paths=paths),
                 label, corner.workdir)
@@ -203,7 +207,8 @@ def main():
     # About 20 CPU minutes on the drawn cell, so only the design bench vco_supply_split makes these runs.
     if split:
         where = "lock" if "lock" in points else "low_end"
-        print(f"split at the {where.replace('_', ' ')} point, {SPLIT_PERIODS} ripple periods after {SETTLE * 1e9:g} ns "
+        settle = SETTLE_LONG if corner.temp < COLD else SETTLE
+        print(f"split at the {where.replace('_', ' ')} point, {SPLIT_PERIODS} ripple periods after {settle * 1e9:g} ns "
               f"(main runs {PERIODS}), the other paths at a clean {corner.vdd:g} V")
         frequency = results[where].frequency
         cases = [{path: ripple} for path in oscillator.SUPPLY_PATHS]

@@ -15,7 +15,8 @@ TARGETS = (0.70e9, 0.85e9, 1.00e9)
 COVERAGE = (0.70e9, 0.80e9, 0.90e9, 1.00e9)
 CHOICE_TEMP = 27.0
 EDGE = 0.03                  # V inside the window ends, the outer points of each curve
-SPREAD = 1.6                 # bounds about each estimate, either way
+TEMPERATURE_SPREAD = 1.4     # bounds at the corner about the same point at 27 C, either way
+CURVE_SPREAD = 1.2           # at the corner, about the 27 C curve scaled by the band's ratio at Vmid
 
 
 def header_at(corner, temp):
@@ -43,20 +44,20 @@ def control_for(target, vctrls, frequencies):
     return float(PchipInterpolator(frequencies, vctrls)(target))
 
 
-def curves(corner, bands, grid, name, estimate):
+def curves(corner, bands, grid, name, bounds):
+    """Each band's frequencies (Hz) on GRID, with BOUNDS(band, vctrl) giving each point's bounds."""
     points = [(band, vctrl) for band in bands for vctrl in grid]
-    measured = oscillator.frequencies(corner, points, name, oscillator.around(
-        [estimate(band, vctrl) for band, vctrl in points], SPREAD))
+    measured = oscillator.frequencies(corner, points, name, [bounds(band, vctrl) for band, vctrl in points])
     return {band: measured[index * len(grid):(index + 1) * len(grid)] for index, band in enumerate(bands)}
 
 
-def coverage(corner):
-    """Each COVERAGE target calibrated by the sequencer's rule on this condition's own short runs.
+def coverage(ring):
+    """Each COVERAGE target calibrated by the sequencer's rule on RING, this condition's own short runs.
 
     Returns the number of targets refused and the least margin (V) of a predicted lock point from
     the nearer end of the accepted range, over the targets that could be placed at all.
     """
-    ring = oscillator.Ring(corner, "coverage")
+    corner = ring.corner
     refused, margins = 0, []
     print("target/GHz  band  kv/(GHz/V)  code  vctrl/V  margin/mV  rule")
     for target in COVERAGE:
@@ -100,20 +101,30 @@ def main():
     # TARGETS AT 27 C, WITH THE ENDS OF THE ACCEPTED RANGE
     central = search(0.85e9)
     ends = oscillator.frequencies(choice, [(central, vctrl) for vctrl in accepted], "choice_range",
-                                  estimate.bounds([(central, vctrl) for vctrl in accepted], SPREAD))
+                                  estimate.bounds([(central, vctrl) for vctrl in accepted]))
     # The range ends stand for an in-band step, so they stay in the band chosen for 0.85 GHz.
     targets = list(TARGETS) + ends
     chosen = [search(target) for target in TARGETS] + [central, central]
     bands = sorted(set(chosen))
+    before = curves(choice, bands, grid, "choice_curves", lambda band, vctrl: estimate.bounds([(band, vctrl)])[0])
 
-    # CURVES AT 27 C AND AT THE CORNER
-    before = curves(choice, bands, grid, "choice_curves", estimate)
-    after = curves(corner, bands, grid, "corner_curves",
-                   lambda band, vctrl: before[band][grid.index(vctrl)])
-
-    # HEADROOM
+    # CALIBRATION AT THIS TEMPERATURE AND SUPPLY
+    # Its count of every band at Vmid also scales the 27 C curves into the corner's bounds.
     print(f"corner {corner.name}, reg schematic, vco {vco_source(corner)}, VDD {vdd:g} V, {corner.temp:g} C, window {low:.3f} to {high:.3f} V, "
           f"accepted {accepted[0]:.3f} to {accepted[1]:.3f} V")
+    ring = oscillator.Ring(corner, "coverage", oscillator.Estimator(
+        corner, [middle], "coverage_ends", guide=estimate, spread=TEMPERATURE_SPREAD, join=False))
+    refused, margin = coverage(ring)
+    at_corner_middle = ring.frequencies([(band, middle) for band in range(sequencer.BANDS)])
+
+    # CURVES AT THE CORNER
+    def corner_bounds(band, vctrl):
+        scale = at_corner_middle[band] / before[band][grid.index(middle)]
+        return oscillator.around([before[band][grid.index(vctrl)] * scale], CURVE_SPREAD)[0]
+
+    after = curves(corner, bands, grid, "corner_curves", corner_bounds)
+
+    # HEADROOM
     print("target/GHz  band  vctrl_27C/V  vctrl/V  drift/mV  headroom/mV")
     headrooms, drifts = [], []
     for target, band in zip(targets, chosen):
@@ -128,9 +139,6 @@ def main():
         print(f"drift_mv_{index} = {drift * 1e3:.2f}")
     print(f"drift_max_mv = {max(abs(drift) for drift in drifts) * 1e3:.2f}")
     print(f"headroom_mv = {min(headrooms) * 1e3:.1f}")
-
-    # CALIBRATION AT THIS TEMPERATURE AND SUPPLY
-    refused, margin = coverage(corner)
     print(f"targets_refused = {refused}")
     if margin is not None:
         print(f"accept_margin_mv = {margin * 1e3:.1f}")

@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -158,3 +159,103 @@ def test_band_out_of_range_fails(band):
 def test_no_point_fails():
     with pytest.raises(ValueError):
         oscillator.deck(CORNER, [], "run")
+
+
+# ROUGH COUNT AND RETRY
+
+def test_rough_count_of_a_clock():
+    time, value = clock(0.9e9)
+    assert oscillator.rough_frequency({"time": time, "clk": value}, VDD) == pytest.approx(0.9e9, rel=1e-2)
+
+
+def test_rough_count_needs_three_edges():
+    time, value = clock(0.05e9)
+    assert oscillator.rough_frequency({"time": time, "clk": value}, VDD) is None
+
+
+class FakeSimulator:
+    """Stands in for ngspice: each point's CLK runs at TRUTH[band] for as long as its deck asks."""
+
+    def __init__(self, truth):
+        self.truth, self.decks = truth, {}
+
+    def run(self, deck, name, workdir):
+        self.decks[name] = deck
+
+    def read(self, path, signals):
+        name, index = Path(path).stem.rsplit("_", 1)
+        block = self.decks[name].split("reset")[1:][int(index)]
+        band = sum(1 << bit for bit in range(4) if f"alter vbit{bit} dc={VDD}" in block)
+        tran = next(line.split() for line in block.splitlines() if line.startswith("tran"))
+        time, value = clock(self.truth[band], stop=float(tran[2]), step=min(float(tran[1]), 5e-12))
+        return {"time": time, "clk": value, "vreg": np.full(time.size, 1.1), "vring": np.full(time.size, 1.09)}
+
+
+def fake(monkeypatch, truth):
+    simulator = FakeSimulator(truth)
+    monkeypatch.setattr(oscillator, "run", simulator.run)
+    monkeypatch.setattr(oscillator, "read_wrdata", simulator.read)
+    return simulator
+
+
+RUN_CORNER = SimpleNamespace(vdd=VDD, header="header.spice", netlist="cells.spice", workdir="/nonexistent")
+
+
+def test_points_inside_their_bounds_run_once(monkeypatch):
+    simulator = fake(monkeypatch, {0: 1.0e9, 15: 0.5e9})
+    measured = oscillator.frequencies(RUN_CORNER, [(0, 1.0), (15, 1.0)], "run", [(0.9e9, 1.1e9), (0.45e9, 0.55e9)])
+    assert measured == [pytest.approx(1.0e9, rel=1e-3), pytest.approx(0.5e9, rel=1e-3)]
+    assert list(simulator.decks) == ["run"]
+
+
+def test_points_outside_their_bounds_run_again(monkeypatch):
+    simulator = fake(monkeypatch, {0: 1.6e9, 5: 1.0e9, 15: 0.3e9})
+    bounds = [(0.9e9, 1.1e9), (0.9e9, 1.1e9), (0.45e9, 0.55e9)]
+    measured = oscillator.frequencies(RUN_CORNER, [(0, 1.0), (5, 1.0), (15, 1.0)], "run", bounds)
+    assert measured == [pytest.approx(1.6e9, rel=1e-3), pytest.approx(1.0e9, rel=1e-3), pytest.approx(0.3e9, rel=1e-3)]
+    assert list(simulator.decks) == ["run", "run_retry"]
+    assert simulator.decks["run_retry"].count("tran ") == 2
+
+
+def test_point_that_fails_its_retry_fails(monkeypatch):
+    fake(monkeypatch, {0: 0.01e9})
+    with pytest.raises(SimulationError, match="run again"):
+        oscillator.frequencies(RUN_CORNER, [(0, 1.0)], "run", [(0.9e9, 1.1e9)])
+
+
+# ESTIMATES
+
+def estimator(vctrls, fastest, slowest):
+    estimate = oscillator.Estimator.__new__(oscillator.Estimator)
+    estimate.vctrls, estimate.fastest, estimate.slowest = map(np.array, (vctrls, fastest, slowest))
+    return estimate
+
+
+def test_spread_is_closest_at_a_counted_vctrl():
+    estimate = estimator([0.9, 1.152, 1.404], [0.7e9, 1.35e9, 2.0e9], [0.24e9, 0.5e9, 0.77e9])
+    assert estimate.spread(1.152) == oscillator.CLOSE_SPREAD
+    assert estimate.spread(1.0) == oscillator.NEAR_SPREAD
+    assert estimate.spread(1.5) == oscillator.FAR_SPREAD
+    assert estimator([1.152], [1.35e9], [0.5e9]).spread(1.0) == oscillator.FAR_SPREAD
+
+
+def test_bounds_take_the_given_spread_or_the_point_own():
+    estimate = estimator([1.152], [1.35e9], [0.5e9])
+    assert estimate.bounds([(0, 1.152)]) == [(pytest.approx(1.35e9 / 1.1), pytest.approx(1.35e9 * 1.1))]
+    assert estimate.bounds([(0, 1.152)], 1.4) == [(pytest.approx(1.35e9 / 1.4), pytest.approx(1.35e9 * 1.4))]
+
+
+def test_guided_estimator_joins_its_guide(monkeypatch):
+    measured = []
+
+    def counts(corner, points, name, bounds):
+        measured.append((points, bounds))
+        return [2.0e9 if band == 0 else 0.75e9 for band, _ in points]
+
+    monkeypatch.setattr(oscillator, "frequencies", counts)
+    guide = estimator([1.152], [1.35e9], [0.5e9])
+    joined = oscillator.Estimator(RUN_CORNER, [1.404], "ends", guide=guide)
+    assert list(joined.vctrls) == [1.152, 1.404]
+    assert measured[0][1][0] == pytest.approx(oscillator.around([1.35e9 * (1 + 2 * 0.252)], oscillator.FAR_SPREAD)[0])
+    apart = oscillator.Estimator(RUN_CORNER, [1.152], "other", guide=guide, spread=1.4, join=False)
+    assert list(apart.vctrls) == [1.152] and list(apart.fastest) == [2.0e9]

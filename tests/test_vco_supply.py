@@ -154,3 +154,37 @@ def test_split_deck_refuses_a_garbled_source():
 def test_one_supply_and_paths_together_are_refused():
     with pytest.raises(ValueError, match="not both"):
         oscillator.transient_deck(CORNER, RUN, "split", "1.71", paths={"reg": "1.71"})
+
+
+# SETTLING OF EACH RUN
+
+def ripple_labels(monkeypatch, temp, drift):
+    """Labels of the runs that ripple_runs makes at TEMP, on a clock whose rate drifts by DRIFT in a short run."""
+    labels = []
+
+    def run(deck, label, workdir):
+        labels.append(label)
+
+    def read(path, signals):
+        long = labels[-1].endswith("_long")
+        time, value = clock(2e-12, stop=(bench.SETTLE_LONG if long else bench.SETTLE) + 11 / RIPPLE,
+                            drift=0.0 if long else drift)
+        return {"time": time, "clk": value, "vreg": np.full(time.size, 1.0)}
+
+    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(bench, "read_wrdata", read)
+    corner = SimpleNamespace(**vars(CORNER), temp=temp, workdir="/nonexistent")
+    bench.ripple_runs(corner, (5, 1.094), CARRIER, [{}], "supply_lock", 10)
+    return labels
+
+
+def test_hot_run_settles_once_when_it_can(monkeypatch):
+    assert ripple_labels(monkeypatch, 125, 0.0) == ["supply_lock_0"]
+
+
+def test_hot_run_still_settling_runs_again_longer(monkeypatch):
+    assert ripple_labels(monkeypatch, 125, 1e14) == ["supply_lock_0", "supply_lock_0_long"]
+
+
+def test_cold_run_settles_long_from_the_start(monkeypatch):
+    assert ripple_labels(monkeypatch, -40, 0.0) == ["supply_lock_0_long"]

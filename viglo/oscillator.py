@@ -14,8 +14,12 @@ SLOWEST = 0.15e9             # Hz, default bounds of a point with no estimate
 FASTEST = 3.0e9
 STEPS_PER_CYCLE = 50
 SPREAD = 1.5                 # bounds of an estimated point, either way
+CLOSE_SPREAD = 1.1           # at a VCTRL where bands 0 and 15 were counted; the estimate is within 4% there
+NEAR_SPREAD = 1.15           # between such VCTRLs
+FAR_SPREAD = 1.3             # from one VCTRL by the guessed gain
+RETRY_SPREAD = 1.5           # about the rough count of a point that left its bounds
 KV_GUESS = 2.0               # Kv/f0 per volt, for estimates away from a measured VCTRL
-MIDDLE_BOUNDS = [(0.4e9, 3.0e9), (0.2e9, 1.5e9)]  # Hz, bands 0 and 15 at Vmid, every corner
+MIDDLE_BOUNDS = [(0.6e9, 2.4e9), (0.2e9, 1.0e9)]  # Hz, bands 0 and 15 at Vmid; a point outside is run again
 CLK_LOAD = 200e-15           # F, the tile's clock load
 DIVIDER_LOAD = 20e-15        # F, divider clock input and its 50 um wire
 WIRE_RESISTANCE = 0.4        # ohm, 80 um of 10 um wide met3 from regulator to ring
@@ -57,7 +61,7 @@ cclk clk 0 {clk_load}
 cdivck divck 0 {divider_load}
 
 .ic v(xvco.ring1)=0
-.options method=trap
+.options method=trap klu
 """
 
 
@@ -207,23 +211,58 @@ def evaluate(data, band, vctrl, vdd, fastest=FASTEST):
         frequency=frequency, ring_current=current)
 
 
-def measure(corner, points, name="oscillator", bounds=None):
-    """A Point for each (band, vctrl) point, from one batched run of reg and vco on transistors.
+def rough_frequency(data, vdd, start=SETTLE / 2):
+    """CLK frequency (Hz) from every rising edge after START (s), or None below two edges.
 
-    BOUNDS gives each point's (slowest, fastest) frequency in Hz, SLOWEST to FASTEST by default. A
-    point slower than its bounds gives a short count and a faster one too few steps a cycle, and
-    either fails.
+    Good enough to bound a point that left its bounds, whose step or count is too short to trust.
     """
-    points = [(band, float(vctrl)) for band, vctrl in points]
-    bounds = _bounds(points, bounds)
+    try:
+        rising = edge_times(data["time"], data["clk"], 0.5 * vdd, minimum=0)
+    except ValueError:
+        return None
+    rising = rising[rising >= start]
+    if rising.size < 3:
+        return None
+    return float((rising.size - 1) / (rising[-1] - rising[0]))
+
+
+def _evaluate_run(corner, points, name, bounds):
+    """A Point, or the SimulationError that its waveforms gave, for each point of one batched run."""
     run(deck(corner, points, name, bounds), name, corner.workdir)
-    results = []
+    results, rough = [], []
     for index, ((band, vctrl), (_, fastest)) in enumerate(zip(points, bounds)):
         data = read_wrdata(Path(corner.workdir) / f"{name}_{index}.txt", SIGNALS)
         try:
             results.append(evaluate(data, band, vctrl, corner.vdd, fastest))
         except SimulationError as failure:
-            raise SimulationError(f"{name} point {index} (band {band}, {vctrl:.3f} V): {failure}") from None
+            results.append(SimulationError(f"{name} point {index} (band {band}, {vctrl:.3f} V): {failure}"))
+        rough.append(rough_frequency(data, corner.vdd))
+    return results, rough
+
+
+def measure(corner, points, name="oscillator", bounds=None):
+    """A Point for each (band, vctrl) point, from one batched run of reg and vco on transistors.
+
+    BOUNDS gives each point's (slowest, fastest) frequency in Hz, SLOWEST to FASTEST by default. A
+    point slower than its bounds gives a short count and a faster one too few steps a cycle. Such a
+    point is run once more in a second deck, NAME_retry, within RETRY_SPREAD of its rough count (or
+    far wider bounds where it gave too few edges for one), and fails if it fails there too.
+    """
+    points = [(band, float(vctrl)) for band, vctrl in points]
+    bounds = _bounds(points, bounds)
+    results, rough = _evaluate_run(corner, points, name, bounds)
+    failed = [index for index, result in enumerate(results) if isinstance(result, SimulationError)]
+    if failed:
+        wider = []
+        for index in failed:
+            slowest, fastest = bounds[index]
+            wider.append(around([rough[index]], RETRY_SPREAD)[0] if rough[index]
+                         else (slowest / 4, fastest * RETRY_SPREAD))
+        retried, _ = _evaluate_run(corner, [points[index] for index in failed], f"{name}_retry", wider)
+        for index, result in zip(failed, retried):
+            if isinstance(result, SimulationError):
+                raise SimulationError(f"{results[index]}; run again: {result}")
+            results[index] = result
     return results
 
 
@@ -241,15 +280,25 @@ def interpolate(band, fastest, slowest):
 class Estimator:
     """Bands 0 and 15 measured at a few VCTRL values, and estimates of any (band, vctrl) from them."""
 
-    def __init__(self, corner, vctrls, name, bounds=None):
-        """BOUNDS, if given, holds (slowest, fastest) in Hz for band 0 and band 15 at each VCTRL in turn."""
+    def __init__(self, corner, vctrls, name, bounds=None, guide=None, spread=None, join=True):
+        """BOUNDS, if given, holds (slowest, fastest) in Hz for band 0 and band 15 at each VCTRL in turn.
+
+        GUIDE, an Estimator already measured, gives those bounds from its own estimates instead,
+        within SPREAD or as close as its spread() allows. Its VCTRLs join this one's where JOIN holds,
+        so a guide at another temperature is given with JOIN false.
+        """
         vctrls = sorted({float(vctrl) for vctrl in vctrls})
         last = sequencer.BANDS - 1
         points = [(band, vctrl) for vctrl in vctrls for band in (0, last)]
-        measured = frequencies(corner, points, name, bounds)
-        self.vctrls = np.array(vctrls)
-        self.fastest = np.array(measured[0::2])
-        self.slowest = np.array(measured[1::2])
+        if guide is not None:
+            bounds = guide.bounds(points, spread)
+        measured = dict(zip(vctrls, zip(*[iter(frequencies(corner, points, name, bounds))] * 2)))
+        if guide is not None and join:
+            for vctrl, fastest, slowest in zip(guide.vctrls, guide.fastest, guide.slowest):
+                measured.setdefault(float(vctrl), (float(fastest), float(slowest)))
+        self.vctrls = np.array(sorted(measured))
+        self.fastest = np.array([measured[vctrl][0] for vctrl in self.vctrls])
+        self.slowest = np.array([measured[vctrl][1] for vctrl in self.vctrls])
 
     def __call__(self, band, vctrl):
         if len(self.vctrls) == 1:
@@ -259,8 +308,24 @@ class Estimator:
         slowest = np.exp(np.interp(vctrl, self.vctrls, np.log(self.slowest)))
         return interpolate(band, fastest, slowest)
 
-    def bounds(self, points, spread=SPREAD):
-        return around([self(band, vctrl) for band, vctrl in points], spread)
+    def spread(self, vctrl):
+        """How far either way a point at VCTRL may lie from its estimate."""
+        if np.min(np.abs(self.vctrls - vctrl)) < 1e-3:
+            return CLOSE_SPREAD
+        if len(self.vctrls) > 1 and self.vctrls[0] < vctrl < self.vctrls[-1]:
+            return NEAR_SPREAD
+        return FAR_SPREAD
+
+    def bounds(self, points, spread=None):
+        """Bounds of each point about its estimate, SPREAD either way or as close as spread() allows."""
+        return [around([self(band, vctrl)], spread or self.spread(vctrl))[0] for band, vctrl in points]
+
+
+def window_estimator(corner, name):
+    """Bands 0 and 15 at Vmid, then at both ends of the control window within bounds from the first."""
+    low, high = sequencer.window(corner.vdd)
+    middle = Estimator(corner, [sequencer.preset_taps(corner.vdd)[0]], f"{name}_middle", MIDDLE_BOUNDS)
+    return Estimator(corner, [low, high], f"{name}_ends", guide=middle)
 
 
 class Ring:
@@ -270,11 +335,12 @@ class Ring:
     all sixteen bands costs a few short runs. Points are keyed to 10 uV of VCTRL.
     """
 
-    def __init__(self, corner, name="oscillator"):
+    def __init__(self, corner, name="oscillator", estimate=None):
+        """ESTIMATE, an Estimator of this corner, stands in for the first runs of bands 0 and 15."""
         self.corner, self.name = corner, name
         self.points = {}
         self.runs = 0
-        self._estimate = None
+        self._estimate = estimate
 
     def estimate(self):
         if self._estimate is None:

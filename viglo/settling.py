@@ -80,7 +80,7 @@ def fit_oscillator(corner, calibration, ratio=9, name="fit"):
     wanted = fit_points(corner, band)
     estimates = [max(calibration.f_middle + calibration.kv * (vctrl - middle), 0.3 * calibration.f_middle)
                  for _, vctrl in wanted]
-    points = oscillator.measure(corner, wanted, name, oscillator.around(estimates))
+    points = oscillator.measure(corner, wanted, name, oscillator.around(estimates, oscillator.FAR_SPREAD))
     points = sorted(points, key=lambda point: point.vreg)
     vreg = np.array([point.vreg for point in points])
     frequency = np.array([point.frequency for point in points])
@@ -149,7 +149,7 @@ cclk clk 0 200f
 cdivck divck 0 5f ; wire
 cfb fb 0 {fb_load} ; wire and the detector's input
 .ic v(xvco.ring1)=0
-.options method=trap
+.options {options}
 .control
 set num_threads=1
 tran {step} {stop} 0 {step}
@@ -174,7 +174,8 @@ def divider_timing(corner, band, vctrl, ratio, name):
     deck = DIVIDER_DECK.format(
         preamble=preamble(corner), vdd=corner.vdd, vctrl=f"{vctrl:.5f}",
         band=static_bits("bit", band, 4, corner.vdd), ratio=static_bits("p", ratio, 4, corner.vdd),
-        fb_load=f"{2e-15 + FB_WIRE:g}", step=f"{TIMING_STEP:g}", stop=f"{TIMING_STOP:g}", data=f"{name}.txt")
+        fb_load=f"{2e-15 + FB_WIRE:g}", step=f"{TIMING_STEP:g}", stop=f"{TIMING_STOP:g}", data=f"{name}.txt",
+        options=OPTIONS)
     run(deck, name, corner.workdir)
     data = read_wrdata(Path(corner.workdir) / f"{name}.txt", ["divck", "fb"])
     half = corner.vdd / 2
