@@ -537,15 +537,12 @@ def main():
     currents, pump_noise = pump(corner, [(point.code, point.vctrl) for point in everything],
                                 integer_point.code, integer_point.vctrl)
     gain, pole, regulator_noise = regulator(corner, nine.vctrl, bias)
-    reset_pulse, detector_jitter = detector(corner, integer_point.code, integer_point.vctrl)
-    ring_model, _ = ring_noise(corner, nine.band, nine.vctrl, 1 / lock_frequency)
 
     # OPERATING POINTS
     print(f"corner {corner.name}, VDD {vdd:g} V, {corner.temp:g} C, accepted range {low:.3f} to {high:.3f} V")
     print(f"filter R {filter_rc[0] / 1e3:.3f} kohm, C1 {filter_rc[1] * 1e12:.2f} pF, C2 {filter_rc[2] * 1e12:.3f} pF")
     print(f"regulator gain {gain:.4f}, pole {pole / 1e6:.2f} MHz, "
           f"ring load {bias.ring_current * 1e3:.3f} mA at {bias.vreg:.3f} V (band {bias.band} at {bias.vctrl:.3f} V)")
-    print(f"detector reset pulse {reset_pulse * 1e12:.1f} ps, edge jitter estimate {detector_jitter * 1e15:.1f} fs")
     print("band  vctrl/V  f/MHz    Kv/(GHz/V)  stored Kv  code  Icp/uA  fc/MHz  bw/MHz  pm/deg")
     for point, icp in zip(points, currents):
         loop = loop_at(point, icp, filter_rc, gain, pole)
@@ -563,10 +560,28 @@ def main():
         print(f"bw_mhz = {model.bandwidth(loop) / 1e6:.4f}")
         print(f"pm_deg = {model.phase_margin(loop):.3f}")
 
-    # SETTLING AND JITTER
+    # SETTLING
     integer_loop = loop_at(integer_point, currents[-2], filter_rc, gain, pole)
     fractional_loop = loop_at(fractional_point, currents[-1], filter_rc, gain, pole)
-    settle = model.settling_time(integer_loop, STEP)
+    print(f"settle_us = {model.settling_time(integer_loop, STEP) * 1e6:.4f}")
+
+    # AGREEMENT
+    # The step compares responses alone, so the agreement run leaves the noise to the model bench.
+    if arguments.agreement:
+        agreement(corner, nine, integer_loop)
+    else:
+        jitter(corner, nine, integer_point.code, {"integer": integer_loop, "fractional": fractional_loop},
+               lock_frequency, gain, pump_noise, regulator_noise)
+    seconds = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"CPU time {seconds:.0f} s")
+
+
+def jitter(corner, nine, code, loops, lock_frequency, gain, pump_noise, regulator_noise):
+    """Detector, ring noise and the jitter of the integer and fractional LOOPS at 900 MHz, by source."""
+    reset_pulse, detector_jitter = detector(corner, code, nine.vctrl)
+    ring_model, _ = ring_noise(corner, nine.band, nine.vctrl, 1 / lock_frequency)
+    print(f"detector reset pulse {reset_pulse * 1e12:.1f} ps, edge jitter estimate {detector_jitter * 1e15:.1f} fs")
+    integer_loop, fractional_loop = loops["integer"], loops["fractional"]
     sources = {}
     for name, loop, fraction in (("integer", integer_loop, 0), ("fractional", fractional_loop, FRACTIONAL[1])):
         sources[name] = model.Sources(
@@ -581,14 +596,8 @@ def main():
     plot(fractional_loop, sources["fractional"], corner, corner.workdir / "phase_noise.png")
     ring_1mhz = 10 * np.log10(ring_model.phase_noise(1e6))
     print(f"free-running ring L(1 MHz) estimate {ring_1mhz:.1f} dBc/Hz at {lock_frequency / 1e6:.1f} MHz")
-    print(f"settle_us = {settle * 1e6:.4f}")
     print(f"rj_frac_ps = {fractional_jitter['total']:.4f}")
     print(f"rj_int_ps = {integer_jitter['total']:.4f}")
-
-    if arguments.agreement:
-        agreement(corner, nine, integer_loop)
-    seconds = sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-    print(f"CPU time {seconds:.0f} s")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ COVERAGE = (0.70e9, 0.80e9, 0.90e9, 1.00e9)
 CHOICE_TEMP = 27.0
 EDGE = 0.03                  # V inside the window ends, the outer points of each curve
 TEMPERATURE_SPREAD = 1.4     # bounds at the corner about the same point at 27 C, either way
-CURVE_SPREAD = 1.2           # at the corner, about the 27 C curve scaled by the band's ratio at Vmid
+CURVE_SPREAD = 1.15          # at the corner, about the 27 C curve scaled by the band's ratio at Vmid
+EDGE_SPREAD = 1.35           # the same at the window's edges, with the 27 C curve carried out from its ends
 
 
 def header_at(corner, temp):
@@ -98,29 +99,35 @@ def main():
     def search(target):
         return sequencer.band_search(lambda code: at_middle[code], target)
 
-    # TARGETS AT 27 C, WITH THE ENDS OF THE ACCEPTED RANGE
+    # TARGETS AND CURVES AT 27 C
+    # A target's band is the one nearest it at Vmid, so at 27 C its VCTRL lies within half a band
+    # step of Vmid, inside the accepted range, and the 27 C curves need only that range's ends and
+    # Vmid. The range ends stand for an in-band step, so they stay in the band chosen for 0.85 GHz.
     central = search(0.85e9)
-    ends = oscillator.frequencies(choice, [(central, vctrl) for vctrl in accepted], "choice_range",
-                                  estimate.bounds([(central, vctrl) for vctrl in accepted]))
-    # The range ends stand for an in-band step, so they stay in the band chosen for 0.85 GHz.
-    targets = list(TARGETS) + ends
     chosen = [search(target) for target in TARGETS] + [central, central]
     bands = sorted(set(chosen))
-    before = curves(choice, bands, grid, "choice_curves", lambda band, vctrl: estimate.bounds([(band, vctrl)])[0])
+    inner = [accepted[0], middle, accepted[1]]
+    before = curves(choice, bands, inner, "choice_curves", lambda band, vctrl: estimate.bounds([(band, vctrl)])[0])
+    targets = list(TARGETS) + [before[central][0], before[central][-1]]
 
     # CALIBRATION AT THIS TEMPERATURE AND SUPPLY
-    # Its count of every band at Vmid also scales the 27 C curves into the corner's bounds.
+    # Its counts at Vmid also scale the 27 C curves into the corner's bounds.
     print(f"corner {corner.name}, reg schematic, vco {vco_source(corner)}, VDD {vdd:g} V, {corner.temp:g} C, window {low:.3f} to {high:.3f} V, "
           f"accepted {accepted[0]:.3f} to {accepted[1]:.3f} V")
     ring = oscillator.Ring(corner, "coverage", oscillator.Estimator(
         corner, [middle], "coverage_ends", guide=estimate, spread=TEMPERATURE_SPREAD, join=False))
     refused, margin = coverage(ring)
-    at_corner_middle = ring.frequencies([(band, middle) for band in range(sequencer.BANDS)])
+    at_corner_middle = dict(zip(bands, ring.frequencies([(band, middle) for band in bands])))
 
     # CURVES AT THE CORNER
     def corner_bounds(band, vctrl):
-        scale = at_corner_middle[band] / before[band][grid.index(middle)]
-        return oscillator.around([before[band][grid.index(vctrl)] * scale], CURVE_SPREAD)[0]
+        scale = at_corner_middle[band] / before[band][inner.index(middle)]
+        if vctrl in inner:
+            return oscillator.around([before[band][inner.index(vctrl)] * scale], CURVE_SPREAD)[0]
+        end = 0 if vctrl < middle else -1
+        slope = np.log(before[band][end] / before[band][1]) / (inner[end] - middle)
+        carried = before[band][end] * np.exp(slope * (vctrl - inner[end]))
+        return oscillator.around([carried * scale], EDGE_SPREAD)[0]
 
     after = curves(corner, bands, grid, "corner_curves", corner_bounds)
 
@@ -128,7 +135,7 @@ def main():
     print("target/GHz  band  vctrl_27C/V  vctrl/V  drift/mV  headroom/mV")
     headrooms, drifts = [], []
     for target, band in zip(targets, chosen):
-        at_choice = control_for(target, grid, before[band])
+        at_choice = control_for(target, inner, before[band])
         at_corner = control_for(target, grid, after[band])
         headroom = min(at_corner - low, high - at_corner)
         headrooms.append(headroom)

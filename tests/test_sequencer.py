@@ -183,3 +183,13 @@ def test_place_gives_the_lock_point_of_a_refused_target():
     assert sequencer.accept_margin(vctrl, VDD) < 0
     with pytest.raises(CalibrationError):
         sequencer.calibrate(oscillator, 1.0e9, 10, VDD)
+
+
+def test_place_counts_only_the_bands_that_the_search_visits():
+    oscillator = Oscillator(ladder())
+    band, *_ = sequencer.place(oscillator, 0.9e9, VDD)
+    at_middle = [point for point in oscillator.points if abs(point[1] - oscillator.middle) < 1e-9]
+    taps = [point for point in oscillator.points if abs(point[1] - oscillator.middle) >= 1e-9]
+    assert len({point[0] for point in at_middle}) <= 5
+    assert band in {point[0] for point in at_middle}
+    assert [point[0] for point in taps] == [band, band]

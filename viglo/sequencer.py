@@ -103,19 +103,23 @@ def pump_code(kv, ratio, vdd):
 def place(frequency_at, target, vdd):
     """Band, Kv, the band's frequency at Vmid and the predicted lock point, before any range test.
 
-    frequency_at takes a list of (band, vctrl) points and returns their frequencies in Hz, so a
-    caller can measure many points in one run. Every band is measured at Vmid, then the chosen
-    band at the two taps.
+    frequency_at takes a list of (band, vctrl) points and returns their frequencies in Hz. As in the
+    sequencer, the search counts at Vmid only the bands that it visits, one at a time, and then the
+    chosen band at the two taps together.
     """
     middle, low_tap, high_tap = preset_taps(vdd)
-    at_middle = list(frequency_at([(band, middle) for band in range(BANDS)]))
-    if len(at_middle) != BANDS or not np.all(np.isfinite(at_middle)):
-        raise ValueError(f"{len(at_middle)} frequencies at Vmid, {BANDS} finite ones needed")
-    band = band_search(lambda code: at_middle[code], target)
 
+    def at_middle(band):
+        counted = list(frequency_at([(band, middle)]))
+        if len(counted) != 1 or not np.isfinite(counted[0]):
+            raise ValueError(f"count of band {band} at Vmid gave {counted}, one finite frequency needed")
+        return float(counted[0])
+
+    band = band_search(at_middle, target)
+    f_middle = at_middle(band)
     f_low, f_high = frequency_at([(band, low_tap), (band, high_tap)])
     kv = kv_two_point(f_low, f_high, low_tap, high_tap)
-    return band, kv, at_middle[band], middle + (target - at_middle[band]) / kv
+    return band, kv, f_middle, middle + (target - f_middle) / kv
 
 
 def accept_margin(vctrl, vdd, drift=DRIFT):

@@ -68,6 +68,8 @@ The sequencer's rule at its own temperature and supply, from the `vco_temp` benc
 
 Every target is placed at every condition. The least margin is 26.8 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0, and the least headroom 101.1 mV at ss, 125 C, 1.71 V. Pump codes run from 22 to 47, inside 16 to 127. On the cell of commit 828e45d the same bench refused 1.0 GHz at ss, -40 C, 1.71 V (1.184 V in band 0).
 
+Commit ccc2e26 changed how the short oscillator runs are made (KLU as the solver, each run's length and step bounded from the nearest VCTRL where bands 0 and 15 were counted, and one wider run for a point that leaves its bounds), not the cell. On that commit the `vco` bench at ss_cold gave f_low 0.0863 GHz, f_high 1.5495 GHz, an overlap of 347.3% and Kv/f0 of 3.41, 3.12 and 2.88 per volt, and the `vco_temp` bench gave a margin and headroom of 26.7 and 133.6 mV at ss, -40 C, 1.71 V, 56.0 and 101.1 mV at ss, 125 C, 1.71 V, 73.1 and 121.2 mV at ff_hot_low, 60.9 and 102.9 mV at ss_passives_low and 90.0 and 162.2 mV at ff_passives_high, each within 0.1 mV of the table. The other conditions were not run again by hand; the CI run of the same commit runs the twelve rows.
+
 ## Pump, detector and window monitor
 
 From the `cp`, `pfd` and `vmon` benches. Mismatch is the pump's up/down mismatch over the control window at the code named, without mismatch samples; the calibrated codes are those that the sequencer's rule picks for 0.7, 0.9 and 1.0 GHz at that corner. The pump's columns are from `signoff sim -j 1 --samples 0` on commit 3e40dc5, whose regulator moves the calibrated codes; the detector's and the window monitor's are from commit 39cd125, and neither cell has changed since.

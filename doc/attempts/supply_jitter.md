@@ -11,7 +11,7 @@ From `signoff sim signoff/viglo.toml vco_supply --corner ss --at temp=-40,125` o
 | ss, 1.71 V, 125 C | band 3, 1.071 V: 19.78 ps | band 1, 1.015 V: 21.26 ps | 21.26 ps |
 | ss, 1.71 V, -40 C | band 1, 1.080 V: 32.01 ps (settled with the retry's 1.5 us) | no band reaches 0.7 GHz | 32.01 ps |
 
-On the cell of commit 828e45d the same bench gave 33.58 ps at -40 C and 20.20 ps at 125 C. The split by path (note on the supply ripple through the buffer's delay) puts the excess in the buffer's delay, which follows the vco cell's own VDD, at right angles to the regulator's path.
+From commit ccc2e26 the oscillator runs use KLU as their solver and a cold run settles for 1.5 us from the start, with the cell unchanged. The CI run of that commit on a clean clone gave 32.47 ps at -40 C (band 1, 1.0804 V, drift 0.023 ps) and 21.25 ps at 125 C. The lock point reads 1.0804 V in both runs and the decks differ in the solver option, so the 0.46 ps at -40 C is what the solver's rounding does to the edges of a 2 us run. On the cell of commit 828e45d the same bench gave 33.58 ps at -40 C and 20.20 ps at 125 C. The split by path (note on the supply ripple through the buffer's delay) puts the excess in the buffer's delay, which follows the vco cell's own VDD, at right angles to the regulator's path.
 
 ## Attempts
 
