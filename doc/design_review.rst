@@ -92,7 +92,15 @@ First review
      - The CI log of each landing, read against the table. The CI run of af9944d on a clean clone
        took 68 minutes on 8 cores shared for its first 26 minutes with a whole-loop run and single
        benches (unit tests 52 s, sign-off rows 3216 s, planted faults 709 s, 334 CPU minutes in all);
-       on an idle machine it was not timed.
+       on an idle machine it was not timed. With the calibration coverage and the cold supply case
+       the CI run of bce4445 took 89 minutes on a shared machine. Commits ccc2e26 and 1742045 made the
+       short oscillator runs cheaper (KLU, bounds from the nearest counted VCTRL with one wider retry,
+       a band search that counts only the bands it visits, mismatch samples at the window ends only,
+       the cold supply run settling long from the start, the agreement run without the noise runs):
+       the CI run of 1742045 on a clean clone took 57 minutes on an idle machine (unit tests 53 s,
+       sign-off rows 2737 s, planted faults 511 s, 334 CPU minutes in all). The loop and agreement
+       benches, queued last, end the sign-off run about 18 minutes after they start. Open: over the
+       50 minutes asked.
 
 Second review
 -------------

@@ -30,7 +30,7 @@ gain. The start-up sequence, the register map and the mode changes are in doc/re
 
 ## Results
 
-Figures from the CI run of commit bce4445 (`bash .ci/run` on a clean clone with an empty HOME,
+Figures from the CI run of commit 1742045 (`bash .ci/run` on a clean clone with an empty HOME,
 which drew the oscillator, ran the unit tests, `signoff run signoff/viglo.toml` and `signoff run
 signoff/vco.toml`) at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
 and capacitors high) and ff (1.89 V, -40 C, low), and at -40 and 125 C on 1.71 and 1.89 V at each
@@ -41,29 +41,29 @@ settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider f
 from short runs of the extracted oscillator), and spur and power from ten REF cycles of the whole
 transistor loop, extracted oscillator included, started in lock. The verdict of the viglo run was
 SIGNOFF OPEN: every row that failed is on the pending list (supply jitter at ss, 1.71 V, -40 C,
-and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The whole run took 89 minutes (exit 0, planted faults 3 of 3 caught in 877 s). The sign-off rows took 4308 s (72 minutes) on 8 cores, which it shared for its first 14 minutes with the last attempt's runs and a logic bench for 4 minutes; the unit tests (280) took 42 s.
+and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The whole run took 57 minutes on an otherwise idle 8-core machine (exit 0, planted faults 3 of 3 caught in 511 s). The sign-off rows took 2737 s (46 minutes) and the unit tests (295) 53 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time (loop.lock_us) | at most 5 us | 0.845 us | 2.245 us | 0.925 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -69.7 dBc | -67.1 dBc | -80.8 dBc | extracted oscillator, ten-cycle transistor run | met |
+| Lock time (loop.lock_us) | at most 5 us | 0.835 us | 2.235 us | 0.925 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -67.2 dBc | -66.9 dBc | -85.1 dBc | extracted oscillator, ten-cycle transistor run | met |
 | Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 4.120 mW | 3.569 mW | 5.030 mW | extracted oscillator, ten-cycle transistor run | met (judged at tt) |
-| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.001 ns | 9, right, 1.999 ns | extracted oscillator, both runs | checked by the bench |
+| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.000 ns | 9, right, 1.999 ns | extracted oscillator, both runs | checked by the bench |
 | Band, Kv, pump code at 900 MHz | | 4, 1.94 GHz/V, 33 | 1, 1.93 GHz/V, 35 | 10, 1.83 GHz/V, 33 | extracted, short oscillator runs | printed |
 | Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.175 GHz | 0.358 GHz | extracted | met |
-| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 2.044 GHz | 1.539 GHz | 2.731 GHz | extracted | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 172.8% | 154.8% | 168.3% | extracted | met; 171.1% worst of 10 mismatch samples at tt |
-| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.242 GHz | 1.669 GHz | 3.027 GHz | extracted, `signoff run signoff/vco.toml` on the layout of b89caa2 in a working copy | met (drawn_high_end) |
-| Targets of 0.7 to 1.0 GHz refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met (calibration_coverage); least margin 26.8 mV at ss, -40 C, 1.71 V (at least 20 mV at every condition) |
-| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 111.6 mV | 101.1 mV | 121.2 mV | extracted | met (least of four cases a corner) |
-| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 32.0 ps / 21.3 ps | | extracted | missed at -40 C (pending, doc/attempts/supply_jitter.md); met at 125 C |
+| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 2.044 GHz | 1.539 GHz | 2.730 GHz | extracted | met |
+| Least band overlap (vco.overlap_pct) | at least 3% | 172.8% | 154.7% | 168.3% | extracted | met; 171.1% worst of 10 mismatch samples at tt (bands at the window ends) |
+| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.242 GHz | 1.669 GHz | 3.027 GHz | extracted, `signoff run signoff/vco.toml` in the same CI run | met (drawn_high_end) |
+| Targets of 0.7 to 1.0 GHz refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met (calibration_coverage); least margin 26.7 mV at ss, -40 C, 1.71 V (at least 20 mV at every condition) |
+| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 111.5 mV | 101.1 mV | 121.2 mV | extracted | met (least of four cases a corner) |
+| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 32.5 ps / 21.3 ps | | extracted | missed at -40 C (pending, doc/attempts/supply_jitter.md); met at 125 C |
 | Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | pump schematic, codes from the extracted oscillator | met |
-| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.43 to 2.56 MHz | 2.43 to 2.56 MHz | 2.50 to 2.54 MHz | model, parameters from block runs (oscillator extracted) | met |
+| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.43 to 2.56 MHz | 2.42 to 2.56 MHz | 2.50 to 2.54 MHz | model, parameters from block runs (oscillator extracted) | met |
 | Phase margin, same points (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.3 to 59.7 deg | 59.2 to 59.2 deg | model | met |
-| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.76 us | 2.52 us | 1.10 us | model | met |
+| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.80 us | 2.50 us | 1.10 us | model | met |
 | Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 9.1 ps | 12.0 ps | model estimate | met |
 | Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.5 ps | 5.7 ps | 3.6 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.3% | 9.4% | 7.5% | model and settling run | met |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.3% | 9.4% | 7.6% | model and settling run | met |
 | Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
 | Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 23, 0 | | | RTL in Icarus around a behavioural loop | met |
@@ -73,8 +73,7 @@ The calibration table of every condition and crossing (band, code and predicted 
 target) is in doc/crossings.md.
 
 The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 19,882 um2
-(`signoff run signoff/vco.toml` on the layout of b89caa2 in a working copy; its wiring capacitance was not read
-again for this cell). Its configuration passed the
+(`signoff run signoff/vco.toml` in the same CI run; its wiring capacitance was not read again for this cell). Its configuration passed the
 kit's KLayout deck and Magic's full rules with no error, LVS against circuits/vco.spice, and the
 planted layout fault (a missing cut from the ring's nmos drains to the node) failed LVS. The ring
 is three inverters in three identical columns, each with its node's fifteen bank units in an
@@ -94,7 +93,7 @@ transient of the settling run at tt (lock_transient.png) and phase noise by sour
 (phase_noise.png, model estimate).
 
 What stays open is listed in signoff/pending, which CI prints: supply jitter on the cold slow die
-(32.0 ps at ss, 1.71 V, -40 C, four attempts in doc/attempts/supply_jitter.md), and the logic's
+(32.5 ps at ss, 1.71 V, -40 C, four attempts in doc/attempts/supply_jitter.md), and the logic's
 stock flow and the integration package, which are not built yet. Two of the plan's regulator
 targets stay missed under the heavier drawn ring; a regulator that met them was not adopted
 (doc/failures/reg-heavier-ring.md).

@@ -68,7 +68,7 @@ The sequencer's rule at its own temperature and supply, from the `vco_temp` benc
 
 Every target is placed at every condition. The least margin is 26.8 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0, and the least headroom 101.1 mV at ss, 125 C, 1.71 V. Pump codes run from 22 to 47, inside 16 to 127. On the cell of commit 828e45d the same bench refused 1.0 GHz at ss, -40 C, 1.71 V (1.184 V in band 0).
 
-Commit ccc2e26 changed how the short oscillator runs are made (KLU as the solver, each run's length and step bounded from the nearest VCTRL where bands 0 and 15 were counted, and one wider run for a point that leaves its bounds), not the cell. On that commit the `vco` bench at ss_cold gave f_low 0.0863 GHz, f_high 1.5495 GHz, an overlap of 347.3% and Kv/f0 of 3.41, 3.12 and 2.88 per volt, and the `vco_temp` bench gave a margin and headroom of 26.7 and 133.6 mV at ss, -40 C, 1.71 V, 56.0 and 101.1 mV at ss, 125 C, 1.71 V, 73.1 and 121.2 mV at ff_hot_low, 60.9 and 102.9 mV at ss_passives_low and 90.0 and 162.2 mV at ff_passives_high, each within 0.1 mV of the table. The other conditions were not run again by hand; the CI run of the same commit runs the twelve rows.
+Commits ccc2e26 and 1742045 changed how the short oscillator runs are made, not the cell: KLU as the solver, each run's length and step bounded from the nearest VCTRL where bands 0 and 15 were counted, one wider run for a point that leaves its bounds, a band search that counts only the bands it visits, and 27 C curves on the accepted range alone. On ccc2e26 the `vco` bench at ss_cold gave f_low 0.0863 GHz, f_high 1.5495 GHz, an overlap of 347.3% and Kv/f0 of 3.41, 3.12 and 2.88 per volt. On 1742045 the `vco_temp` bench gave a margin and headroom of 26.7 and 133.6 mV at ss, -40 C, 1.71 V, 73.1 and 121.2 mV at ff_hot_low, 60.9 and 102.9 mV at ss_passives_low and 90.0 and 162.1 mV at ff_passives_high, each within 0.1 mV of the table. The other conditions were not run again by hand.
 
 ## Pump, detector and window monitor
 
