@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from viglo import oscillator, sequencer
-from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from viglo import oscillator, sequencer  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run  # noqa: E402
 
 POINTS = 29                  # odd, so the middle point is the window centre
 FLOOR, TOP = sequencer.CODE_MIN, sequencer.CODE_MAX

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-
-
 import dataclasses
 import math
 import re
+import sys
 from pathlib import Path
 
-from viglo import oscillator, sequencer
-from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, run
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from viglo import oscillator, sequencer  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, run  # noqa: E402
 
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 MARGIN = 1.3                 # the divider must count to this times the fastest ring

@@ -110,6 +110,12 @@ def worst(figures):
     return name, present[name]
 
 
+def first_settle(corner):
+    """Settling before the first run of a case. At ss, 1.71 V and -40 C the mean period still moved
+    0.139 ps after SETTLE, so a cold run settles for SETTLE_LONG from the start instead of running twice."""
+    return SETTLE_LONG if corner.temp < COLD else SETTLE
+
+
 def ripple_runs(corner, point, frequency, cases, name, periods):
     """Ripple of each case in CASES (a list of supply-path mappings) at one (band, vctrl) point.
 
@@ -117,9 +123,7 @@ def ripple_runs(corner, point, frequency, cases, name, periods):
     """
     band, vctrl = point
     step = 1 / (STEPS_PER_CYCLE * frequency)
-    # At ss, 1.71 V and -40 C the mean period still moved 0.139 ps after SETTLE, so a cold run
-    # settles for SETTLE_LONG from the start instead of running twice.
-    settles = (SETTLE_LONG,) if corner.temp < COLD else (SETTLE, SETTLE_LONG)
+    settles = tuple(dict.fromkeys((first_settle(corner), SETTLE_LONG)))
     results = []
     for index, paths in enumerate(cases):
         for settle in settles:
@@ -207,8 +211,8 @@ def main():
     # About 20 CPU minutes on the drawn cell, so only the design bench vco_supply_split makes these runs.
     if split:
         where = "lock" if "lock" in points else "low_end"
-        settle = SETTLE_LONG if corner.temp < COLD else SETTLE
-        print(f"split at the {where.replace('_', ' ')} point, {SPLIT_PERIODS} ripple periods after {settle * 1e9:g} ns "
+        print(f"split at the {where.replace('_', ' ')} point, {SPLIT_PERIODS} ripple periods after "
+              f"{first_settle(corner) * 1e9:g} ns "
               f"(main runs {PERIODS}), the other paths at a clean {corner.vdd:g} V")
         frequency = results[where].frequency
         cases = [{path: ripple} for path in oscillator.SUPPLY_PATHS]

@@ -121,11 +121,12 @@ def main():
 
     # CURVES AT THE CORNER
     def corner_bounds(band, vctrl):
-        scale = at_corner_middle[band] / before[band][inner.index(middle)]
+        at_middle_27 = before[band][inner.index(middle)]
+        scale = at_corner_middle[band] / at_middle_27
         if vctrl in inner:
             return oscillator.around([before[band][inner.index(vctrl)] * scale], CURVE_SPREAD)[0]
         end = 0 if vctrl < middle else -1
-        slope = np.log(before[band][end] / before[band][1]) / (inner[end] - middle)
+        slope = np.log(before[band][end] / at_middle_27) / (inner[end] - middle)
         carried = before[band][end] * np.exp(slope * (vctrl - inner[end]))
         return oscillator.around([carried * scale], EDGE_SPREAD)[0]
 

@@ -227,16 +227,18 @@ def rough_frequency(data, vdd, start=SETTLE / 2):
 
 
 def _evaluate_run(corner, points, name, bounds):
-    """A Point, or the SimulationError that its waveforms gave, for each point of one batched run."""
+    """A Point, or the SimulationError that its waveforms gave, for each point of one batched run, and
+    the rough count of each point that failed."""
     run(deck(corner, points, name, bounds), name, corner.workdir)
     results, rough = [], []
     for index, ((band, vctrl), (_, fastest)) in enumerate(zip(points, bounds)):
         data = read_wrdata(Path(corner.workdir) / f"{name}_{index}.txt", SIGNALS)
         try:
             results.append(evaluate(data, band, vctrl, corner.vdd, fastest))
+            rough.append(None)
         except SimulationError as failure:
             results.append(SimulationError(f"{name} point {index} (band {band}, {vctrl:.3f} V): {failure}"))
-        rough.append(rough_frequency(data, corner.vdd))
+            rough.append(rough_frequency(data, corner.vdd))
     return results, rough
 
 
