@@ -98,9 +98,10 @@ First review
        a band search that counts only the bands it visits, mismatch samples at the window ends only,
        the cold supply run settling long from the start, the agreement run without the noise runs):
        the CI run of 1742045 on a clean clone took 57 minutes on an idle machine (unit tests 53 s,
-       sign-off rows 2737 s, planted faults 511 s, 334 CPU minutes in all). The loop and agreement
-       benches, queued last, end the sign-off run about 18 minutes after they start. Open: over the
-       50 minutes asked.
+       sign-off rows 2737 s, planted faults 511 s, 334 CPU minutes in all), and that of 0d6d189,
+       with the same figures, 49 min 33 s (sign-off rows 2230 s, planted faults 584 s, 286 CPU
+       minutes). The loop and agreement benches, queued last, end the sign-off run about 18 minutes
+       after they start, so the run has little margin to the 50 minutes asked.
 
 Second review
 -------------

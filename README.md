@@ -30,7 +30,7 @@ gain. The start-up sequence, the register map and the mode changes are in doc/re
 
 ## Results
 
-Figures from the CI run of commit 1742045 (`bash .ci/run` on a clean clone with an empty HOME,
+Figures from the CI run of commit 0d6d189 (`bash .ci/run` on a clean clone with an empty HOME,
 which drew the oscillator, ran the unit tests, `signoff run signoff/viglo.toml` and `signoff run
 signoff/vco.toml`) at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
 and capacitors high) and ff (1.89 V, -40 C, low), and at -40 and 125 C on 1.71 and 1.89 V at each
@@ -41,7 +41,7 @@ settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider f
 from short runs of the extracted oscillator), and spur and power from ten REF cycles of the whole
 transistor loop, extracted oscillator included, started in lock. The verdict of the viglo run was
 SIGNOFF OPEN: every row that failed is on the pending list (supply jitter at ss, 1.71 V, -40 C,
-and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The whole run took 57 minutes on an otherwise idle 8-core machine (exit 0, planted faults 3 of 3 caught in 511 s). The sign-off rows took 2737 s (46 minutes) and the unit tests (295) 53 s.
+and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The whole run took 50 minutes (49 min 33 s) on an otherwise idle 8-core machine (exit 0, planted faults 3 of 3 caught in 584 s). The sign-off rows took 2230 s and the unit tests (295) 46 s. The CI run of 1742045, whose benches differ only in code layout, gave the same figures in 57 minutes.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
