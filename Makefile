@@ -44,6 +44,28 @@ phase-noise: setup layout
 	signoff sim $(CONFIG) model --corner tt --out $(OUT)/model
 	cp $(OUT)/model/spec/model/tt/phase_noise.png doc/plots/phase_noise.png
 
+# MODEL PARAMETERS from the model bench's logs of a whole sign-off run
+# MODEL_RUN points at another folder of CORNER/command.log, and RUN names the run in the file's first line.
+.PHONY: parameters
+parameters:
+	python3 benches/fit_parameters.py $(or $(MODEL_RUN),$(OUT)/viglo/spec/model) $(if $(RUN),--run '$(RUN)')
+
+# OPERATING SPACE from the vco_temp logs of a whole sign-off run
+# RUN names that run in the document's header, and VCO_TEMP points at another run's folder.
+# RUN is single-quoted because a run's name can hold a command in backquotes.
+.PHONY: operating-space
+operating-space:
+	python3 doc/integration/make_operating_space.py $(or $(VCO_TEMP),$(OUT)/viglo/spec/vco_temp) --run '$(RUN)'
+
+# LOGIC THROUGH THE STOCK OPENROAD FLOW (flow/config.mk), slack at both corners and power
+# flow-plot also renews doc/plots/logic_layout.png.
+.PHONY: flow flow-plot
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out $(OUT)/flow
+
+flow-plot:
+	python3 benches/flow.py --out $(OUT)/flow-plot --plot
+
 # DRAWN OSCILLATOR
 # A stale GDS is removed first, so a script that stops early leaves none.
 layout:

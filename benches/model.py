@@ -31,6 +31,21 @@ AFTER_STEP = 2.0e-6           # s of run after the step, two and a half 5% settl
 STEP_RUN_MAX_STEPS = (100e-12, 90e-12, 110e-12)   # s, analog step limits of the step run, in order of trial
 
 
+# One record of the model's parameters for benches/fit_parameters.py. Floats are printed in full,
+# so that the parameter file gives every figure of this bench again.
+def parameter(kind, **fields):
+    words = ["parameter", kind]
+    for key, value in fields.items():
+        if isinstance(value, str):
+            text = str(value)
+        elif isinstance(value, (int, np.integer)):
+            text = str(int(value))
+        else:
+            text = repr(float(value))
+        words += [key, text]
+    print(" ".join(words))
+
+
 class Operating:
     """One operating point: band, VCTRL, frequency, local Kv and the code the sequencer loads."""
 
@@ -565,6 +580,28 @@ def main():
     fractional_loop = loop_at(fractional_point, currents[-1], filter_rc, gain, pole)
     print(f"settle_us = {model.settling_time(integer_loop, STEP) * 1e6:.4f}")
 
+    # PARAMETERS OF THE MODEL MODULE
+    parameter("corner", name=corner.name, vdd=vdd, temp=corner.temp)
+    parameter("constants", f_ref=F_REF, reference_floor_dbc=REFERENCE_FLOOR, mash_order=model.mash.ORDER)
+    parameter("filter", r=filter_rc[0], c1=filter_rc[1], c2=filter_rc[2])
+    parameter("regulator", gain=gain, pole=pole, band=bias.band, vctrl=bias.vctrl, vreg=bias.vreg,
+              ring_current=bias.ring_current)
+    for (band, vctrl), counted in sorted(ring.points.items()):
+        parameter("oscillator", band=band, vctrl=vctrl, frequency=counted.frequency, vreg=counted.vreg,
+                  ring_current=counted.ring_current)
+    for ratio, calibration in calibrations.items():
+        parameter("calibration", ratio=ratio, band=calibration.band, kv=calibration.kv, code=calibration.code,
+                  f_middle=calibration.f_middle, vctrl=calibration.vctrl)
+    roles = ["range"] * len(points) + ["integer", "fractional"]
+    for role, point, icp in zip(roles, everything, currents):
+        parameter("point", role=role, band=point.band, vctrl=point.vctrl, frequency=point.frequency, kv=point.kv,
+                  code=point.code, stored_kv=point.stored_kv, current=icp)
+    parameter("pump_noise_bias", code=integer_point.code, vctrl=integer_point.vctrl)
+    for frequency, density in zip(pump_noise.frequency, pump_noise.density):
+        parameter("pump_noise", frequency=frequency, density=density)
+    for frequency, density in zip(regulator_noise.frequency, regulator_noise.density):
+        parameter("regulator_noise", frequency=frequency, density=density)
+
     # AGREEMENT
     # The step compares responses alone, so the agreement run leaves the noise to the model bench.
     if arguments.agreement:
@@ -581,6 +618,10 @@ def jitter(corner, nine, code, loops, lock_frequency, gain, pump_noise, regulato
     reset_pulse, detector_jitter = detector(corner, code, nine.vctrl)
     ring_model, _ = ring_noise(corner, nine.band, nine.vctrl, 1 / lock_frequency)
     print(f"detector reset pulse {reset_pulse * 1e12:.1f} ps, edge jitter estimate {detector_jitter * 1e15:.1f} fs")
+    parameter("detector", reset_pulse=reset_pulse, jitter=detector_jitter)
+    parameter("ring_lock", band=nine.band, vctrl=nine.vctrl, frequency=lock_frequency, nodes=ring_model.nodes)
+    for index, values in enumerate(zip(ring_model.sensitivity, ring_model.white, ring_model.flicker)):
+        parameter("ring", index=index, sensitivity=values[0], white=values[1], flicker=values[2])
     integer_loop, fractional_loop = loops["integer"], loops["fractional"]
     sources = {}
     for name, loop, fraction in (("integer", integer_loop, 0), ("fractional", fractional_loop, FRACTIONAL[1])):

@@ -418,3 +418,53 @@ corner, and ``calibration_coverage`` at -40 and 125 C on 1.71 and 1.89 V at ever
        the accepted range's top -0.1 to -4.3 mV, drop-out 377 to 428 mV, bandwidth 53.6 to
        73.3 MHz), but its filtered sink makes every short oscillator run read VREG 6 to 14 mV high,
        so it was not adopted. E2 was mended in the ring instead. Open against the plan.
+
+Review of the logic's timing
+----------------------------
+
+This review came with the logic's first pass through the stock flow (sky130hd, slow corner
+ss_100C_1v60 and fast corner ff_n40C_1v95, 5% derate), which changed the architecture of the
+ratio register's select. It read the flow's timing reports, the divider's schematic and the RTL.
+The figures are those of the flow's netlist after the clock tree (flow/config.mk, flow/viglo_top.sdc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The divider's ratio latches are open from one ring period before the rising FB edge to
+       70 ps after it, and the select moved p on the falling FB edge, which comes two ring periods
+       before the rising one at P = 4 and 5. At 0.99 GHz p had 1.0 ns to settle and took 2.8 to
+       3.1 ns at the slow corner: setup slack -2.0 ns on the four p paths. The zero-delay benches
+       held p still for 1 ns about each FB edge and did not see it.
+     - serious
+     - The select moves on the rising FB edge, one edge ahead, with the tracker's correction of
+       that edge; the benches hold p to the divider's window; the co-simulated logic gives p the
+       fast corner's 0.5 ns (doc/failures/ratio-select-divider-window.md).
+     - Logic bench (23 cases), ``tests/test_ratio.py``, ``tests/test_cosim.py``, the flow bench's
+       slack at both corners, the loop and agreement benches at tt, ss and ff. Fixed.
+   * - L2
+     - The sequencer's range test (a 12 by 8 bit product times 144, a 28-bit difference and a
+       comparison), the band search's comparisons and the Kv difference each took one REF cycle,
+       and the restoring division shifted by a variable amount: the REF domain was 10.2 ns short
+       at the slow corner. The FB counter's 12-bit carry missed 2.93 ns by 1.8 ns.
+     - serious
+     - Registered range test (RANGE_LAG = 3, state STEP_CHECK), registered bounds, a pre-shifted
+       denominator, a registered FB count, a three-part FB counter with registered carries, an
+       internal REF reset synchronizer (doc/failures/seq-range-test-depth.md).
+     - Logic bench, register map test, flow bench. Fixed.
+   * - L3
+     - A slot must reach p one ring period before the FB edge that reads it, so FB may lead the
+       slot's REF edge by 10 ns less REF's tree, the slot, the multiplexer and the window: 5.65 ns
+       at the slow corner and 7.65 ns at the fast one in the routed netlist, which the 20 MHz step
+       of R1 (5.4 ns) meets. The sequencer allows 40 MHz steps, which the plan puts at up to 8.3 ns
+       of lead.
+     - moderate
+     - None yet: a third slot, read two REF edges after its write. The constraints bound the
+       slot path to the 20 MHz step's lead.
+     - Open, on the pending list.

@@ -44,7 +44,13 @@ module viglo_cosim #(
     else        written <= {written[0], 1'b1};
   end
 
-  assign p = written[1] ? p_register : N[3:0];
+  // The select moves p on the FB edge that the divider has just latched. In the chip p then
+  // comes through the FB tree and a flip-flop (or REF's tree and a slot), at least 0.5 ns after
+  // the edge, past the 70 ps that the divider's ratio latches hold; the logic here answers in
+  // 0.05 ns, so p is delayed by the rest.
+  localparam real P_DELAY = 0.45;   // ns
+
+  assign #(P_DELAY) p = written[1] ? p_register : N[3:0];
 
 endmodule
 

@@ -39,15 +39,27 @@ module viglo_lock #(
   end
   assign rst_fb_n = fb_reset_sync[1];
 
-  assign fb_binary_next = fb_binary + 12'd1;
+  // Three 4-bit counters, each carried by the all-ones state of those below it, so no carry
+  // crosses more than four bits in one FB period. The count rises by one each edge, so each
+  // carry is registered an edge ahead, from the state before all ones. The Gray copy follows one
+  // FB edge behind.
+  logic carry_low, carry_middle;   // fb_binary[3:0] and fb_binary[7:0] all ones
+
+  assign fb_binary_next[3:0]  = fb_binary[3:0] + 4'd1;
+  assign fb_binary_next[7:4]  = fb_binary[7:4] + 4'(carry_low);
+  assign fb_binary_next[11:8] = fb_binary[11:8] + 4'(carry_middle);
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      fb_binary <= '0;
-      fb_gray   <= '0;
+      fb_binary    <= '0;
+      fb_gray      <= '0;
+      carry_low    <= 1'b0;
+      carry_middle <= 1'b0;
     end else begin
-      fb_binary <= fb_binary_next;
-      fb_gray   <= fb_binary_next ^ (fb_binary_next >> 1);
+      fb_binary    <= fb_binary_next;
+      fb_gray      <= fb_binary ^ (fb_binary >> 1);
+      carry_low    <= fb_binary[3:0] == 4'hE;
+      carry_middle <= fb_binary[7:0] == 8'hFE;
     end
   end
 
@@ -64,8 +76,16 @@ module viglo_lock #(
     end
   end
 
+  // The binary count is registered once more, which delays every count by one edge alike.
+  logic [11:0] fb_count_next;
+
   for (genvar bit_index = 0; bit_index < 12; bit_index++) begin : gray_to_binary
-    assign fb_count[bit_index] = ^gray_sync[11:bit_index];
+    assign fb_count_next[bit_index] = ^gray_sync[11:bit_index];
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) fb_count <= '0;
+    else        fb_count <= fb_count_next;
   end
 
   // STATUS INPUTS

@@ -15,12 +15,14 @@ module viglo_ratio (
   // CLOCK CROSSING
   // The slots are written in the REF domain and read through the FB-domain select. A slot is
   // written every second REF edge and read only at FB edges near the other edges, so p is static
-  // around a rising FB edge while FB stays within 9 ns of its REF edge. The p path is a timing
-  // exception (false path from the slots to the divider). The select is kept aligned by sampling
-  // two REF-domain phase bits at every rising FB edge: last flips on the rising REF edge and
-  // last_half on the falling one, so the pair is a Gray code of the FB edge's position in a
-  // two-period REF frame and at most one bit can be caught changing. The pair goes through two
-  // flip-flops before use. en and aligned cross through two flip-flops each.
+  // around a rising FB edge while FB stays within 9 ns of its REF edge, less the path from the
+  // slot to the divider (flow/viglo_top.sdc bounds it). The select moves on the rising FB edge to
+  // the slot that the next rising edge reads, so p has most of an FB period to settle before the
+  // divider's ratio latches open, one ring period ahead of that edge. The select is kept aligned
+  // by sampling two REF-domain phase bits at every rising FB edge: last flips on the rising REF
+  // edge and last_half on the falling one, so the pair is a Gray code of the FB edge's position
+  // in a two-period REF frame and at most one bit can be caught changing. The pair goes through
+  // two flip-flops before use. en and aligned cross through two flip-flops each.
 
   // REF DOMAIN WRITES
   logic [3:0] slot0, slot1;
@@ -66,12 +68,13 @@ module viglo_ratio (
   assign en_fb = en_sync[1];
 
   // READ SELECT
+  // One toggle an FB edge, and none on an edge where the tracker corrects it (fix_next).
   logic sel;
-  logic fix;   // one extra toggle, from the phase tracker
+  logic fix, fix_next;   // one extra toggle, from the phase tracker
 
-  always_ff @(negedge fb or negedge rst_fb_n) begin
+  always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) sel <= 1'b0;
-    else           sel <= sel ^ ~fix;
+    else           sel <= sel ^ ~fix_next;
   end
 
   assign p = sel ? slot1 : slot0;
@@ -106,7 +109,7 @@ module viglo_ratio (
   // holds FB that far from its REF edge and a tracker one period off would otherwise stay so.
   // That happens after a release with FB in the first half after a REF edge, where the PFD pairs
   // FB with the next REF edge, and p can move near the FB edge until the tracker follows.
-  logic [1:0]        quarter, quarter_prev;
+  logic [1:0]        quarter, quarter_next;
   logic [1:0]        advance;
   logic signed [2:0] offset, offset_moved, offset_next;
   logic              slip;
@@ -125,7 +128,6 @@ module viglo_ratio (
   // The phase samples are two FB edges old, so the period between them was timed by the P
   // latched three edges back. n is quasi-static here, as it changes only between steps.
   logic [3:0] ratio_delay [3];
-  logic [3:0] ratio_timed;
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
@@ -136,13 +138,37 @@ module viglo_ratio (
       ratio_delay[2] <= ratio_delay[1];
     end
   end
-  assign ratio_timed = ratio_delay[2];
+  // The P that timed the period (ratio_delay[2]) against N, registered with ratio_delay[2] so that
+  // N's crossing ends in a flip-flop; N is the one of the edge before, which it equals but on a
+  // step's first edge.
+  logic timed_above, timed_below;
+
+  always_ff @(posedge fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      timed_above <= 1'b0;
+      timed_below <= 1'b0;
+    end else begin
+      timed_above <= ratio_delay[1] > n;
+      timed_below <= ratio_delay[1] < n;
+    end
+  end
 
   assign nearest_early = quarter[0];
   assign half_sample   = phase_sync[0];
   assign sync_ready    = primed[1];
-  assign quarter  = {phase_sync[1], ~(phase_sync[1] ^ phase_sync[0])};
-  assign advance  = quarter - quarter_prev - 2'd2;
+  // The quarter of the synchronized sample and its advance on the last one, each registered from
+  // the sample before it enters phase_sync, so that they reach the tracker with phase_sync.
+  assign quarter_next = {phase_meta[1], ~(phase_meta[1] ^ phase_meta[0])};
+
+  always_ff @(posedge fb or negedge rst_fb_n) begin
+    if (!rst_fb_n) begin
+      quarter <= 2'b01;   // of phase_sync = 00
+      advance <= 2'b11;   // 01 - 00 - 2
+    end else begin
+      quarter <= quarter_next;
+      advance <= quarter_next - quarter - 2'd2;
+    end
+  end
   assign tracking = en_fb && primed[2] && (far_count != 6'd15);
 
   always_comb begin
@@ -153,8 +179,8 @@ module viglo_ratio (
       // Two quarters in one FB period is ambiguous. The ratio that timed the period says which
       // way FB went, and with P = N the reading without a slip is taken.
       default:
-        if (ratio_timed > n)      offset_moved = offset + 3'sd2;
-        else if (ratio_timed < n) offset_moved = offset - 3'sd2;
+        if (timed_above)      offset_moved = offset + 3'sd2;
+        else if (timed_below) offset_moved = offset - 3'sd2;
         else                      offset_moved = (offset >= 0) ? offset - 3'sd2 : offset + 3'sd2;
     endcase
 
@@ -174,32 +200,25 @@ module viglo_ratio (
     far_edge = (offset_next == 3'sd1) || (offset_next == -3'sd2);
     expected = half_sample ^ far_edge;
     mismatch = sync_ready && (expected != sel_sync);
+    fix_next = (holdoff == 2'd0) && mismatch;
   end
 
   // REALIGNMENT
-  // A fix reaches the select at the next falling FB edge, so the two samples already in the
-  // synchronizer still show the old select and are not compared.
+  // A fix moves the select on its own edge, for the next edge's read, so the two samples already
+  // in the synchronizer still show the old select and are not compared.
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       offset       <= '0;
-      quarter_prev <= '0;
       far_count    <= '0;
       fix          <= 1'b0;
       holdoff      <= '0;
       aligned_fb   <= 1'b0;
     end else begin
       offset       <= offset_next;
-      quarter_prev <= quarter;
       far_count    <= (far_edge && tracking) ? far_count + 6'd1 : 6'd0;
-      if (holdoff != 2'd0) begin
-        fix     <= 1'b0;
-        holdoff <= holdoff - 2'd1;
-      end else if (mismatch) begin
-        fix     <= 1'b1;
-        holdoff <= 2'd2;
-      end else begin
-        fix     <= 1'b0;
-      end
+      fix          <= fix_next;
+      if (holdoff != 2'd0)   holdoff <= holdoff - 2'd1;
+      else if (mismatch)     holdoff <= 2'd2;
       aligned_fb <= tracking && (holdoff == 2'd0) && !mismatch && !slip;
     end
   end

@@ -41,7 +41,7 @@ module viglo_seq (
   localparam logic [3:0] IDLE = 4'd0, REG_UP = 4'd1, SETTLE = 4'd2, SEARCH = 4'd3,
                          NEIGHBOUR = 4'd4, KV_LOW = 4'd5, KV_HIGH = 4'd6, CHECK = 4'd7,
                          DIVIDE = 4'd8, PRESET = 4'd9, RUN = 4'd10, APPLY = 4'd11,
-                         FAIL = 4'd15;
+                         STEP_CHECK = 4'd12, FAIL = 4'd15;
 
   localparam int SETTLE_CYCLES = 512;
   // The first preset charges the filter from 0 V, which takes up to 7.1 us to come within 1 mV.
@@ -50,6 +50,7 @@ module viglo_seq (
   localparam int BAND_CYCLES = 256;
   localparam int KV_CYCLES = 512;
   localparam int COUNT_LAG = 4;               // FB count crossing, kept inside the settling time
+  localparam int RANGE_LAG = 3;               // edges through the range test's registers
   localparam logic [3:0] CALIBRATION_N = 4'd8;
   localparam logic [23:0] STEP_LIMIT = 24'd419431;   // 40 MHz, 0.4 of the reference, rounded up
   localparam logic [1:0] TAP_MIDDLE = 2'b00, TAP_LOW = 2'b01, TAP_HIGH = 2'b10;
@@ -82,41 +83,105 @@ module viglo_seq (
   logic        neighbour_second;             // counting band + 1 after band 0
   logic [11:0] kv_low_count;
   logic [12:0] kv_difference;                // signed
+  // The high tap's count less the low tap's, as fb_count less a base registered from the window's
+  // start and the low count, both put ahead of the window. A count over 512 REF cycles stays
+  // under 2048 (FB under 341.3 MHz with the loop open), so bit 11 of the 12-bit difference is
+  // its sign.
+  logic [11:0] kv_base, kv_high_less_low;
+
+  assign kv_high_less_low = fb_count - kv_base;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) kv_base <= '0;
+    else        kv_base <= count_start + kv_low_count;
+  end
   logic [3:0]  band_kept;                    // trial bit kept while the count reaches the target
 
-  // Count at or above the target: count 2^15 >= N 2^20 + F.
-  function automatic logic reaches(input logic [11:0] count, input logic [23:0] ratio);
-    return {count, 15'd0} >= {3'd0, ratio};
-  endfunction
+  // Count at or above the target: count 2^15 >= R with R = N 2^20 + F, that is count >=
+  // ceil(R / 2^15). The neighbour test 2R < (C + count) 2^15 is count >= floor(R / 2^14) + 1 - C.
+  // Both bounds are registered from ratio_active and count_above, which stay put for a whole
+  // count window before they are read.
+  logic [9:0]         reach_bound;
+  logic signed [12:0] neighbour_bound;
+  logic               reaches_target, neighbour_reaches, above_reaches;
 
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reach_bound     <= '0;
+      neighbour_bound <= '0;
+    end else begin
+      reach_bound     <= {1'b0, ratio_active[23:15]} + 10'(ratio_active[14:0] != 15'd0);
+      neighbour_bound <= 13'({3'd0, ratio_active[23:14]} + 13'd1) - 13'({1'b0, count_above});
+    end
+  end
+
+  assign reaches_target    = count_edges >= 12'(reach_bound);
+  assign above_reaches     = count_above >= 12'(reach_bound);
+  assign neighbour_reaches = neighbour_bound[12] || (count_edges >= neighbour_bound[11:0]);
+
+  // RANGE TEST
   // Predicted VCTRL offset 2 span (T - C) / D, with span = VDD/9, within ACCEPT x VDD/1024.
-  // In ratio units that is |R - C 2^15| <= 144 D ACCEPT.
-  function automatic logic in_range(input logic [23:0] ratio, input logic [11:0] count,
-                                    input logic [11:0] difference, input logic [7:0] width);
-    logic [27:0] centre, offset;
-    logic [27:0] limit;
-    centre = {1'b0, count, 15'd0};
-    offset = ({4'd0, ratio} >= centre) ? {4'd0, ratio} - centre : centre - {4'd0, ratio};
-    limit  = 28'(difference) * 28'(width) * 28'd144;
-    return offset <= limit;
+  // In ratio units that is |R - C 2^15| <= 144 D ACCEPT. The products, differences and
+  // comparisons are registered, one stage an edge, so a decision waits RANGE_LAG edges after its
+  // last operand changed: CHECK after the Kv count, STEP_CHECK after a step's write. A LIMITS
+  // write reaches the test RANGE_LAG edges later. In RUN, kv_count equals kv_difference.
+  logic [15:0] range_product_low, range_product_high;   // D ACCEPT[3:0], D ACCEPT[7:4]
+  logic [27:0] range_limit;
+  logic [27:0] offset_active, offset_step;
+  logic [23:0] step_distance;
+  logic        active_in_range, step_in_range, step_size_ok;
+  logic [27:0] range_centre;
+  logic [19:0] range_product;
+
+  assign range_centre  = {1'b0, band_count, 15'd0};
+  assign range_product = {4'd0, range_product_low} + {range_product_high, 4'd0};
+
+  function automatic logic [27:0] distance(input logic [27:0] a, input logic [27:0] b);
+    return (a >= b) ? a - b : b - a;
   endfunction
 
-  assign band_kept = reaches(count_edges, ratio_active) ? band : (band & ~trial_bit);
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      range_product_low  <= '0;
+      range_product_high <= '0;
+      range_limit        <= '0;
+      offset_active      <= '0;
+      offset_step        <= '0;
+      step_distance      <= '0;
+      active_in_range    <= 1'b0;
+      step_in_range      <= 1'b0;
+      step_size_ok       <= 1'b0;
+    end else begin
+      range_product_low  <= 16'(kv_difference[11:0]) * 16'(accept_width[3:0]);
+      range_product_high <= 16'(kv_difference[11:0]) * 16'(accept_width[7:4]);
+      range_limit        <= ({8'd0, range_product} << 7) + ({8'd0, range_product} << 4);
+      offset_active      <= distance({4'd0, ratio_active}, range_centre);
+      offset_step        <= distance({4'd0, step_target}, range_centre);
+      step_distance      <= 24'(distance({4'd0, step_target}, {4'd0, ratio_active}));
+      active_in_range    <= offset_active <= range_limit;
+      step_in_range      <= offset_step <= range_limit;
+      step_size_ok       <= step_distance <= STEP_LIMIT;
+    end
+  end
+
+  assign band_kept = reaches_target ? band : (band & ~trial_bit);
 
   // CODE DIVIDER
   // code = round(R / (1152 D)) with R = (N + F) 2^20, by restoring division of 2R + 1152 D by
-  // 2304 D, one quotient bit a cycle.
+  // 2304 D, one quotient bit a cycle. The denominator is held shifted by the bit in turn, and
+  // one subtraction gives both the comparison and the new remainder.
   logic [33:0] divide_remainder;
-  logic [33:0] divide_denominator;
+  logic [33:0] divide_denominator;           // 2304 D shifted left by divide_bit - 1
   logic [7:0]  divide_quotient;
   logic [3:0]  divide_bit;                   // 8 down to 1, 0 when idle
   logic        divide_overflow;
   logic        divide_for_step;
   logic [23:0] divide_ratio;
-  logic [33:0] shifted_denominator;
+  logic [34:0] divide_difference;
 
-  assign shifted_denominator = divide_denominator << (divide_bit - 4'd1);
-  assign stepping = (state_reg == DIVIDE && divide_for_step) || state_reg == APPLY;
+  assign divide_difference = {1'b0, divide_remainder} - {1'b0, divide_denominator};
+  assign stepping = (state_reg == DIVIDE && divide_for_step) || state_reg == APPLY
+                    || state_reg == STEP_CHECK;
 
   // CONTROL
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -224,7 +289,7 @@ module viglo_seq (
                 state_reg   <= KV_LOW;
                 tap         <= TAP_LOW;
               end else begin
-                if (reaches(count_edges, ratio_active)) begin
+                if (reaches_target) begin
                   kept_any    <= 1'b1;
                   count_above <= count_edges;
                 end
@@ -267,8 +332,7 @@ module viglo_seq (
                 state_reg   <= KV_LOW;
                 tap         <= TAP_LOW;
                 // Band 0 short of the target stays, and fails the range check later.
-                if (reaches(count_above, ratio_active)
-                    && {3'd0, ratio_active, 1'b0} < {({1'b0, count_above} + {1'b0, count_edges}), 15'd0}) begin
+                if (above_reaches && neighbour_reaches) begin
                   band_count <= count_edges;
                 end else begin
                   band       <= band - 4'd1;
@@ -291,18 +355,21 @@ module viglo_seq (
                 state_reg    <= KV_HIGH;
                 tap          <= TAP_HIGH;
               end else begin
-                kv_difference <= {1'b0, count_edges} - {1'b0, kv_low_count};
+                kv_difference <= {kv_high_less_low[11], kv_high_less_low};
                 state_reg     <= CHECK;
               end
             end
           end
 
+          // The range test's registers take RANGE_LAG edges to follow the new Kv count.
           CHECK: begin
             kv_count <= kv_difference[11:0];
-            if (kv_difference[12] || kv_difference[11:0] < kv_floor) begin
+            if (timer != 11'(RANGE_LAG)) begin
+              // waiting for the range test
+            end else if (kv_difference[12] || kv_difference[11:0] < kv_floor) begin
               state_reg  <= FAIL;
               fail_cause <= CAUSE_KV;
-            end else if (!in_range(ratio_active, band_count, kv_difference[11:0], accept_width)) begin
+            end else if (!active_in_range) begin
               state_reg  <= FAIL;
               fail_cause <= CAUSE_RANGE;
             end else begin
@@ -310,7 +377,7 @@ module viglo_seq (
               divide_for_step    <= 1'b0;
               divide_ratio       <= ratio_active;
               divide_remainder   <= ({10'd0, ratio_active} << 1) + 34'(kv_difference[11:0]) * 34'd1152;
-              divide_denominator <= 34'(kv_difference[11:0]) * 34'd2304;
+              divide_denominator <= (34'(kv_difference[11:0]) * 34'd2304) << 7;
               divide_quotient    <= '0;
               divide_bit         <= 4'd8;
               divide_overflow    <= 1'b0;
@@ -320,12 +387,13 @@ module viglo_seq (
           // PUMP CODE
           DIVIDE: begin
             if (divide_bit != 4'd0) begin
-              if (divide_bit == 4'd8 && divide_remainder >= (divide_denominator << 8))
+              if (divide_bit == 4'd8 && divide_remainder >= (divide_denominator << 1))
                 divide_overflow <= 1'b1;
-              if (divide_remainder >= shifted_denominator) begin
-                divide_remainder <= divide_remainder - shifted_denominator;
+              if (!divide_difference[34]) begin
+                divide_remainder <= divide_difference[33:0];
                 divide_quotient[3'(divide_bit - 4'd1)] <= 1'b1;
               end
+              divide_denominator <= divide_denominator >> 1;
               divide_bit <= divide_bit - 4'd1;
             end else if (divide_for_step) begin
               if (!code_override_enable
@@ -374,7 +442,8 @@ module viglo_seq (
           end
 
           // IN LOCK
-          RUN: begin
+          // A step's write moves to STEP_CHECK, which decides once the range test has followed it.
+          RUN, STEP_CHECK: begin
             if (window_fault) begin
               state_reg  <= SETTLE;
               en         <= 1'b0;
@@ -382,20 +451,21 @@ module viglo_seq (
               tap        <= TAP_MIDDLE;
               ratio_live <= 1'b0;
               timer      <= '0;
-            end else if (step_request) begin
-              if ((step_target >= ratio_active ? step_target - ratio_active
-                                               : ratio_active - step_target) > STEP_LIMIT)
-                step_refused_size <= 1'b1;
-              if (!in_range(step_target, band_count, kv_count, accept_width))
-                step_refused_range <= 1'b1;
-              if ((step_target >= ratio_active ? step_target - ratio_active
-                                               : ratio_active - step_target) <= STEP_LIMIT
-                  && in_range(step_target, band_count, kv_count, accept_width)) begin
+            end else if (state_reg == RUN) begin
+              if (step_request) begin
+                state_reg <= STEP_CHECK;
+                timer     <= '0;
+              end
+            end else if (timer == 11'(RANGE_LAG)) begin
+              state_reg <= RUN;
+              if (!step_size_ok) step_refused_size <= 1'b1;
+              if (!step_in_range) step_refused_range <= 1'b1;
+              if (step_size_ok && step_in_range) begin
                 state_reg          <= DIVIDE;
                 divide_for_step    <= 1'b1;
                 divide_ratio       <= step_target;
                 divide_remainder   <= ({10'd0, step_target} << 1) + 34'(kv_count) * 34'd1152;
-                divide_denominator <= 34'(kv_count) * 34'd2304;
+                divide_denominator <= (34'(kv_count) * 34'd2304) << 7;
                 divide_quotient    <= '0;
                 divide_bit         <= 4'd8;
                 divide_overflow    <= 1'b0;

@@ -37,9 +37,21 @@ module viglo_top (
   logic signed [3:0] y;
   logic              aligned, window_fault, count_fault, whi_sync, wlo_sync, counting;
 
+  // REF-DOMAIN RESET
+  // Asserted with rst_n at once, released on the second REF edge after rst_n rises, so rst_n
+  // may rise at any time. The FB domain's resets follow it through their own two flip-flops.
+  logic [1:0] reset_sync;
+  logic       rst_ref_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign rst_ref_n = reset_sync[1];
+
   viglo_regs registers (
       .ref_clk             (ref_clk),
-      .rst_n               (rst_n),
+      .rst_n               (rst_ref_n),
       .address             (address),
       .write_data          (write_data),
       .write_enable        (write_enable),
@@ -78,7 +90,7 @@ module viglo_top (
 
   viglo_seq sequencer (
       .ref_clk             (ref_clk),
-      .rst_n               (rst_n),
+      .rst_n               (rst_ref_n),
       .run                 (run),
       .target              (target),
       .restart_request     (restart_request),
@@ -115,7 +127,7 @@ module viglo_top (
 
   viglo_mash mash (
       .ref_clk (ref_clk),
-      .rst_n   (rst_n),
+      .rst_n   (rst_ref_n),
       .fraction(ratio_fraction),
       .y       (y)
   );
@@ -123,7 +135,7 @@ module viglo_top (
   viglo_ratio ratio (
       .ref_clk(ref_clk),
       .fb     (fb),
-      .rst_n  (rst_n),
+      .rst_n  (rst_ref_n),
       .en     (en),
       .n      (ratio_n),
       .y      (y),
@@ -133,7 +145,7 @@ module viglo_top (
 
   viglo_lock lock_detector (
       .ref_clk     (ref_clk),
-      .rst_n       (rst_n),
+      .rst_n       (rst_ref_n),
       .fb          (fb),
       .enable      (en),
       .aligned     (aligned),

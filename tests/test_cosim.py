@@ -10,6 +10,8 @@ FB_DELAY = 1e-9        # FB rising edge after the REF edge
 REF_FIRST = 5e-9
 PERIOD = 10e-9
 STOP = 600e-9
+WINDOW_BEFORE = 1.21e-9
+WINDOW_AFTER = 0.07e-9
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -17,6 +19,10 @@ def tools():
     for tool in ("iverilog", "vvp", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
+
+
+def edges_of(count):
+    return REF_FIRST + FB_DELAY + 25e-12 + PERIOD * np.arange(count)
 
 
 def simulate(workdir, n, f):
@@ -46,24 +52,32 @@ def simulate(workdir, n, f):
     bits = [table[:, 2 * bit + 1] > 0.9 for bit in range(4)]
     code = sum(bit.astype(int) << index for index, bit in enumerate(bits))
 
-    # codes at every rising FB edge (50 ps rise, 50% point) and their distance to a change of P
-    edges = REF_FIRST + FB_DELAY + 25e-12 + PERIOD * np.arange(int((STOP - REF_FIRST - FB_DELAY) / PERIOD))
+    # codes at every rising FB edge (50 ps rise, 50% point) and the changes of P in the divider's
+    # latch window around each: from one ring period (1.1 ns at 0.9 GHz) plus 110 ps before the
+    # edge to 70 ps after it
+    edges = edges_of(int((STOP - REF_FIRST - FB_DELAY) / PERIOD))
     changes = time[1:][np.diff(code) != 0]
     latched = code[np.searchsorted(time, edges)]
-    margin = np.array([np.min(np.abs(changes - edge)) if changes.size else np.inf for edge in edges])
-    return latched, margin, changes
+    in_window = np.array([np.count_nonzero((changes > edge - WINDOW_BEFORE) & (changes < edge + WINDOW_AFTER))
+                          for edge in edges])
+    return latched, in_window, changes
 
 
 def test_integer_settles_to_n(tmp_path):
-    latched, margin, changes = simulate(tmp_path, 10, 0)
+    latched, in_window, changes = simulate(tmp_path, 10, 0)
     assert np.all(latched[1:] == 10)
     assert changes.size == 1 and changes[0] < REF_FIRST + PERIOD
 
 
 def test_fraction_follows_the_modulator(tmp_path):
-    latched, margin, changes = simulate(tmp_path, 9, 13107)
+    latched, in_window, changes = simulate(tmp_path, 9, 13107)
     expected = 9 + mash.mash(13107, latched.size)
-    assert np.all(margin[2:] > 1e-9)
+    assert np.all(in_window[2:] == 0)
+    # The select moves P on the FB edge, at least 0.45 ns after it.
+    edges = edges_of(latched.size - 1)
+    after = np.array([np.min(changes[changes > edge] - edge) for edge in edges])
+    near = after[after < PERIOD / 2]
+    assert near.size >= 10 and np.all(near > 0.45e-9)
     # After the first REF edge each FB edge reads the ratio of the edge before, in order.
     start = 10
     offset = [shift for shift in range(-3, 4)

@@ -1,7 +1,14 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from viglo import model
+
+ROOT = Path(__file__).resolve().parent.parent
 
 # Hand-worked third-order loop: zero at wc/4 and pole at 4 wc, so that the crossover sits at
 # wc = 4 / (R C1) and the margin is atan(4) - atan(1/4). Icp follows from |L(j wc)| = 1.
@@ -79,6 +86,58 @@ def test_second_order_settling_closed_form():
 
     _, waveform = model.phase_error_step(loop, step)
     assert waveform.max() == pytest.approx(np.max(error), rel=0.01)
+
+
+def test_second_order_step_waveforms_closed_form():
+    loop = model.Loop(icp=20e-6, r=2e3, c1=100e-12, c2=1e-16, kv=1e9, n=10, delay=0)
+    omega_n = np.sqrt(loop.icp * loop.kv / (loop.n * loop.c1))
+    decay = omega_n ** 2 * loop.r * loop.c1 / 2
+    omega_d = np.sqrt(omega_n ** 2 - decay ** 2)
+    step = 20e6
+
+    # 2 pi step / (s^2 + 2 zeta wn s + wn^2) for the phase error, G / s for VCTRL times Kv / step
+    time, error = model.phase_error_step(loop, step)
+    expected = 2 * np.pi * step / omega_d * np.exp(-decay * time) * np.sin(omega_d * time)
+    assert error == pytest.approx(expected, abs=1e-5 * expected.max())
+    time, vctrl = model.vctrl_step(loop, step, duration=10e-6)
+    expected = 1 - np.exp(-decay * time) * (np.cos(omega_d * time) - decay / omega_d * np.sin(omega_d * time))
+    assert vctrl * loop.kv / step == pytest.approx(expected, abs=1e-5)
+
+
+# The bench's integer loop at tt, with its Pade delay and regulator pole. The figures come from
+# the partial fractions of the same polynomials at 60 digits.
+BENCH_LOOP = dict(icp=1.0324538e-05, r=4600.754, c1=9.6011431e-11, c2=5.401569e-12, kv=1938572179.4110823, n=9.0,
+                  regulator_pole=81502610.0)
+
+
+def test_eleventh_order_step_against_extended_precision():
+    loop = model.Loop(**BENCH_LOOP)
+    _, error = model.phase_error_step(loop, 20e6)
+    assert error.max() == pytest.approx(11.02550815445653, rel=1e-9)
+    assert model.settling_time(loop, 20e6) == pytest.approx(1.772e-6, abs=1e-12)
+
+
+STEPS = f"""
+import hashlib
+from viglo import model
+loop = model.Loop(**{BENCH_LOOP!r})
+_, error = model.phase_error_step(loop, 20e6)
+_, vctrl = model.vctrl_step(loop, 20e6, duration=2e-6, phase_cycles=1.2)
+print(repr(model.settling_time(loop, 20e6)), hashlib.sha256(error.tobytes() + vctrl.tobytes()).hexdigest())
+"""
+
+
+def test_step_is_the_same_on_one_and_eight_blas_threads():
+    outputs = []
+    for threads in ("1", "8"):
+        environment = os.environ | {"OPENBLAS_NUM_THREADS": threads, "OMP_NUM_THREADS": threads,
+                                    "PYTHONPATH": str(ROOT)}
+        child = subprocess.run([sys.executable, "-c", STEPS], capture_output=True, text=True, env=environment,
+                               cwd=ROOT, timeout=120)
+        assert child.returncode == 0, child.stderr
+        outputs.append(child.stdout)
+    assert outputs[0] == outputs[1]
+    assert float(outputs[0].split()[0]) == pytest.approx(1.772e-6, abs=1e-12)
 
 
 def test_settling_tighter_band_takes_longer():

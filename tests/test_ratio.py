@@ -66,7 +66,7 @@ def check_run(written, reads, violations, slips, unknown):
     wrong = [read for read in enabled if written[read[1] - 1] != read[2] and not realigning(read[0], slips)]
     assert not wrong, f"reads out of sequence: {wrong[:5]}"
 
-    # p is static within 1 ns of every rising FB edge inside the 9 ns wander
+    # p holds still while the divider's latches are open at every rising FB edge inside the 9 ns wander
     inside = [v for v in violations if abs(v[1]) < WINDOW_NS and not realigning(v[0], slips)]
     assert not inside, f"p moved near an FB edge: {inside[:5]}"
 

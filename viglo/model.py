@@ -5,12 +5,15 @@ and jitter is twice its integral, as viglo.jitter computes it.
 """
 
 from dataclasses import dataclass
+from functools import cached_property
+from math import factorial
 
 import control
 import numpy as np
+from scipy import signal
 from scipy.optimize import brentq
 
-from viglo import mash
+from viglo import mash, sequencer
 from viglo.jitter import rms_jitter_ps
 
 BOLTZMANN = 1.380649e-23
@@ -143,20 +146,43 @@ def peaking_db(loop):
 
 
 # STEP RESPONSE
+# A step is summed from the partial fractions of H(s) / s after the powers of s common to its
+# numerator and denominator are cancelled. The phase error keeps the loop's double zero at the
+# origin against the frequency ramp's double pole, and a state-space step that carries both loses
+# most of its digits. It put the settling time up to 2.4% off and made it move with the BLAS
+# thread count.
 
-def _rescaled(system, scale):
-    """The same system with time in units of SCALE (s), H(p) = H(p / scale), so that its
-    coefficients stay near unity and the step response does not overflow."""
-    numerator = np.atleast_1d(np.squeeze(system.num[0][0]))
-    denominator = np.atleast_1d(np.squeeze(system.den[0][0]))
+def _coefficients(system, scale):
+    """Numerator and denominator of SYSTEM in p = s scale, so that time runs in units of SCALE (s)
+    and the coefficients stay near unity."""
+    numerator = np.atleast_1d(np.squeeze(system.num[0][0])).astype(float)
+    denominator = np.atleast_1d(np.squeeze(system.den[0][0])).astype(float)
     numerator = numerator * scale ** -np.arange(numerator.size - 1, -1, -1.0)
     denominator = denominator * scale ** -np.arange(denominator.size - 1, -1, -1.0)
-    return control.tf(numerator / denominator[0], denominator / denominator[0])
+    return numerator / denominator[0], denominator / denominator[0]
 
 
 def _step(system, time, scale=1e-6):
-    _, output = control.step_response(_rescaled(system, scale), time / scale)
-    return np.asarray(output).ravel()
+    numerator, denominator = _coefficients(system, scale)
+    numerator = np.trim_zeros(numerator, "f")
+    if numerator.size == 0:
+        return np.zeros_like(time)
+    denominator = np.append(denominator, 0.0)
+    while numerator[-1] == 0 and denominator[-1] == 0:
+        numerator, denominator = numerator[:-1], denominator[:-1]
+    residues, poles, direct = signal.residue(numerator, denominator)
+    if np.any(direct != 0):
+        raise ValueError("the step response of an improper system holds an impulse")
+
+    # r / (p - pole)^k gives r t^(k-1) / (k-1)! exp(pole t). The sum is taken elementwise
+    # rather than as a matrix product, so that no threaded BLAS call can reorder it.
+    moment = np.asarray(time, dtype=float) / scale
+    output = np.zeros(moment.shape, dtype=complex)
+    power = 0
+    for index, (residue, pole) in enumerate(zip(residues, poles)):
+        power = power + 1 if index and pole == poles[index - 1] else 1
+        output += residue * moment ** (power - 1) / factorial(power - 1) * np.exp(pole * moment)
+    return output.real
 
 
 def _time_grid(loop, duration):
@@ -494,3 +520,176 @@ def pump_duty(reset_pulse, f_ref, carrier=None, fraction=0, cycles=1 << 14):
         theta = mash.phase(mash.mash(fraction, cycles), fraction)[64:]
         spread = float(np.mean(np.abs(theta - theta.mean()))) / (2 * np.pi) / carrier
     return min(1.0, (reset_pulse + spread) * f_ref)
+
+
+# OPERATING POINTS FROM THE FITTED PARAMETERS
+# A point is set up as the model bench sets up its own, from viglo.model_parameters alone. Without
+# a band, the calibration at the nearest integer ratio gives the band, the predicted lock VCTRL and
+# the stored Kv of the pump code. Kv is the band curve's slope at that VCTRL, and a fractional part
+# moves VCTRL by its frequency over that Kv. With a band, the point sits where that band's curve
+# gives the output frequency, as the bench's points at the ends of the accepted range do.
+
+SETTLING_STEP = 20e6                                    # Hz, in-band step ending at the point
+SETTLING_TOLERANCE = 5.0                                # deg of output phase
+NOISE_FREQUENCIES = np.logspace(3, np.log10(F_REF / 2), 400)   # Hz, offsets of OperatingPoint.noise_dbc_hz
+VCTRL_SLACK = 1e-9                                      # V, a range end found again by the inverse curve
+
+
+def corner_parameters(corner, parameters=None):
+    # The generated file is read only here, so the bench can import this module without it.
+    if parameters is None:
+        from viglo.model_parameters import PARAMETERS as parameters
+    if corner not in parameters:
+        raise ValueError(f"no fitted parameters for corner {corner!r}, only for {', '.join(parameters)}")
+    return parameters[corner]
+
+
+def band_curve(fitted, band):
+    if band not in fitted["bands"]:
+        raise ValueError(f"band {band} was not calibrated in the model run, only bands "
+                         f"{', '.join(str(key) for key in sorted(fitted['bands']))}")
+    return np.poly1d(fitted["bands"][band]["curve"])
+
+
+# Pump current (A), and whether it comes from the fit rather than a pump run. The pump runs set
+# VCTRL to 10 uV, so a point that rounds to a run's code and VCTRL takes that run's current.
+def pump_current(fitted, code, vctrl):
+    pump = fitted["pump"]
+    for setting in pump["settings"]:
+        if setting["code"] == code and f"{setting['vctrl']:.5f}" == f"{vctrl:.5f}":
+            return setting["current"], False
+    fit = pump["fit"]
+    return code * (fit["unit"] + fit["slope"] * (vctrl - fit["vctrl"])), True
+
+
+class OperatingPoint:
+    # Loop figures are computed when first asked for, since settling and jitter take longest.
+
+    def __init__(self, corner, output_hz, fractional, fraction_code, band, vctrl_v, kv_hz_per_v,
+                 pump_code, pump_current_a, pump_current_fitted, loop, sources):
+        self.corner = corner
+        self.output_hz = output_hz                      # Hz, N + F times Fref
+        self.fractional = fractional
+        self.fraction_code = fraction_code              # F in 2^-20, 0 in integer mode
+        self.band = band
+        self.vctrl_v = vctrl_v
+        self.kv_hz_per_v = kv_hz_per_v                  # of VCTRL
+        self.pump_code = pump_code
+        self.pump_current_a = pump_current_a
+        self.pump_current_fitted = pump_current_fitted
+        self.loop = loop
+        self.sources = sources
+
+    def __repr__(self):
+        mode = "fractional" if self.fractional else "integer"
+        return (f"OperatingPoint({self.corner}, {self.output_hz / 1e6:.4f} MHz {mode}, band {self.band}, "
+                f"VCTRL {self.vctrl_v:.4f} V, Kv {self.kv_hz_per_v / 1e9:.4f} GHz/V, code {self.pump_code})")
+
+    @cached_property
+    def crossover_hz(self):
+        return crossover(self.loop)
+
+    @cached_property
+    def bandwidth_hz(self):
+        return bandwidth(self.loop)
+
+    @cached_property
+    def phase_margin_deg(self):
+        return phase_margin(self.loop)
+
+    @cached_property
+    def settling_s(self):
+        return settling_time(self.loop, SETTLING_STEP, SETTLING_TOLERANCE)
+
+    # rms from 10 kHz to 50 MHz, by source and in total
+    @cached_property
+    def jitter_by_source_s(self):
+        jitter = jitter_by_source(self.loop, self.sources, self.loop.n * self.loop.f_ref)
+        return {name: float(value) * 1e-12 for name, value in jitter.items()}
+
+    @cached_property
+    def jitter_s(self):
+        return self.jitter_by_source_s["total"]
+
+    @cached_property
+    def noise_dbc_hz(self):
+        return self.phase_noise_dbc_hz(NOISE_FREQUENCIES)
+
+    @property
+    def noise_frequency_hz(self):
+        return NOISE_FREQUENCIES
+
+    def phase_noise_dbc_hz(self, frequency):
+        # L(f) by source and in total, where a silent source (the MASH in integer mode) reads -inf
+        noise = noise_by_source(self.loop, self.sources, frequency)
+        noise["total"] = sum(noise.values())
+        with np.errstate(divide="ignore"):
+            return {name: 10 * np.log10(density) for name, density in noise.items()}
+
+
+# The point at OUTPUT_HZ (Hz) at CORNER (tt, ss or ff). FRACTIONAL defaults to whether N + F has a
+# fractional part in 20 bits. BAND puts the point on that band's curve instead of at the nearest
+# calibration. PARAMETERS stands in for the generated file's dictionary.
+def operating_point(corner, output_hz, fractional=None, band=None, parameters=None):
+    fitted = corner_parameters(corner, parameters)
+    f_ref, vdd = fitted["f_ref"], fitted["vdd"]
+    if not (np.isfinite(output_hz) and output_hz > 0):
+        raise ValueError(f"output frequency {output_hz!r} Hz must be positive")
+    ratio = output_hz / f_ref
+
+    # MODE AND 20-BIT FRACTION
+    whole = int(np.floor(ratio))
+    fraction_code = int(round((ratio - whole) * mash.MODULUS)) % mash.MODULUS
+    if fractional is None:
+        fractional = fraction_code != 0
+    if fractional and fraction_code == 0:
+        raise ValueError(f"{output_hz / 1e6:g} MHz has no fractional part in 20 bits; use integer mode")
+    if not fractional and fraction_code != 0:
+        raise ValueError(f"{output_hz / 1e6:g} MHz is not a whole multiple of {f_ref / 1e6:g} MHz for integer mode")
+
+    # BAND, VCTRL AND KV
+    if band is None:
+        nearest = int(np.floor(ratio + 0.5))
+        if nearest not in fitted["calibrations"]:
+            raise ValueError(f"no calibration at ratio {nearest}, only at "
+                             f"{', '.join(str(key) for key in sorted(fitted['calibrations']))}")
+        calibration = fitted["calibrations"][nearest]
+        band = calibration["band"]
+        curve = band_curve(fitted, band)
+        kv = float(curve.deriv()(calibration["vctrl"]))
+        vctrl = calibration["vctrl"] + (ratio - nearest) * f_ref / kv
+    else:
+        curve = band_curve(fitted, band)
+        low, high = sequencer.accepted_range(vdd)
+        low, high = low - VCTRL_SLACK, high + VCTRL_SLACK
+        if not curve(low) <= output_hz <= curve(high):
+            raise ValueError(f"band {band} gives {curve(low) / 1e6:.2f} to {curve(high) / 1e6:.2f} MHz "
+                             f"in the accepted range, not {output_hz / 1e6:.4f} MHz")
+        vctrl = brentq(lambda v: curve(v) - output_hz, low, high, xtol=1e-15)
+        kv = float(curve.deriv()(vctrl))
+    if not kv > 0:
+        raise ValueError(f"band {band} at {vctrl:.4f} V has a Kv of {kv:.4g} Hz/V")
+    low, high = sequencer.accepted_range(vdd)
+    if not low - VCTRL_SLACK <= vctrl <= high + VCTRL_SLACK:
+        raise ValueError(f"{output_hz / 1e6:.4f} MHz needs VCTRL {vctrl:.4f} V in band {band}, "
+                         f"outside the accepted {low:.3f} to {high:.3f} V")
+
+    # PUMP
+    code = sequencer.pump_code(fitted["bands"][band]["kv"], ratio, vdd)
+    current, fitted_current = pump_current(fitted, code, vctrl)
+
+    # LOOP AND NOISE SOURCES
+    loop = Loop(icp=current, r=fitted["filter"]["r"], c1=fitted["filter"]["c1"], c2=fitted["filter"]["c2"],
+                kv=kv, n=ratio, f_ref=f_ref, regulator_pole=fitted["regulator"]["pole"])
+    pump, regulator_noise, ring = fitted["pump"], fitted["regulator"]["noise"], fitted["ring"]
+    sources = Sources(
+        temperature=fitted["temperature"], reference_floor_dbc=fitted["reference_floor_dbc"],
+        detector_jitter=fitted["detector"]["jitter"],
+        pump=Spectrum(pump["noise"]["frequency"], pump["noise"]["density"]),
+        pump_duty=pump_duty(fitted["detector"]["reset_pulse"], f_ref, loop.n * f_ref, fraction_code),
+        regulator=Spectrum(regulator_noise["frequency"], regulator_noise["density"]),
+        regulator_gain=fitted["regulator"]["gain"],
+        ring=Ring(ring["sensitivity"], ring["white"], ring["flicker"], ring["nodes"]),
+        fractional=fractional, mash_order=fitted["mash_order"])
+    return OperatingPoint(corner, output_hz, fractional, fraction_code, band, vctrl, kv, code, current,
+                          fitted_current, loop, sources)

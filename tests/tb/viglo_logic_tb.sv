@@ -44,7 +44,10 @@ module viglo_logic_tb;
   localparam real PRESET_R = 6.9e3;         // ladder and switch, about 1.1 us with R and C1
   localparam real PUMP_UNIT = 0.3125e-6;    // A at 1.8 V
   localparam real FB_HIGH = 2.0;            // oscillator periods
-  localparam real P_WINDOW = 1.0;           // ns of setup and hold asked of p
+  // The divider's ratio latches are open from one ring period before the rising FB edge (plus
+  // 110 ps) to 70 ps after it: 1.54 ns at 0.7 GHz. p must hold still over that window.
+  localparam real P_BEFORE = 1.6;           // ns of setup asked of p
+  localparam real P_AFTER = 0.1;            // ns of hold asked of p
   localparam real WANDER = 9.0;             // ns of FB wander that the two slots allow
   localparam int  MODULUS = 1 << 20;
   localparam real MODULUS_REAL = 1048576.0;
@@ -328,14 +331,22 @@ module viglo_logic_tb;
   always @(posedge fb) begin
     latched_p = (p < 4) ? 4 : p;
     fb_edges++;
-    if (p_watch && $realtime - last_p_change < P_WINDOW && pair_error > -WANDER && pair_error < WANDER)
+    if (p_watch && $realtime - last_p_change < P_BEFORE && pair_error > -WANDER && pair_error < WANDER)
       note_violation($sformatf("p moved %.3f ns before FB edge %0d, phase %.3f ns", $realtime - last_p_change,
                                fb_edges, pair_error));
     last_fb_rise = $realtime;
   end
 
+  // A change at the FB edge itself is the select's own move on that edge, and a change at a
+  // REF edge is a slot written there while FB led it; each reaches the divider through a tree and
+  // a flip-flop, after its latches have closed. Both are still held to the setup side.
+  realtime last_ref_rise = -100.0;
+
+  always @(posedge ref_clk) last_ref_rise = $realtime;
+
   always @(p) begin
-    if (p_watch && $realtime - last_fb_rise < P_WINDOW && pair_error > -WANDER && pair_error < WANDER)
+    if (p_watch && $realtime > last_fb_rise && $realtime > last_ref_rise
+        && $realtime - last_fb_rise < P_AFTER && pair_error > -WANDER && pair_error < WANDER)
       note_violation($sformatf("p moved %.3f ns after FB edge %0d, phase %.3f ns", $realtime - last_fb_rise,
                                fb_edges, pair_error));
     last_p_change = $realtime;
@@ -518,6 +529,7 @@ module viglo_logic_tb;
     rst_n = 1'b0;
     wait_cycles(4);
     @(negedge ref_clk) rst_n = 1'b1;
+    wait_cycles(2);   // the logic leaves reset on the second REF edge
     write_register(4'h1, {8'd0, ratio});
     write_register(4'h0, 32'd1);
   endtask
@@ -538,8 +550,8 @@ module viglo_logic_tb;
                                        early_counts, count_starts));
     check(release_faults == 0, $sformatf("%0d release order faults in %0d releases", release_faults, releases));
     check(unaligned_locks == 0, $sformatf("LOCKED while the select was not aligned in %0d cycles", unaligned_locks));
-    check(standing_violations() == 0, $sformatf("%0d FB edges with p moving within %.1f ns", standing_violations(),
-                                                P_WINDOW));
+    check(standing_violations() == 0, $sformatf("%0d FB edges with p moving %.1f ns before or %.1f ns after",
+                                                standing_violations(), P_BEFORE, P_AFTER));
     check(step_faults == 0, $sformatf("%0d ratio changes without their pump code on the same edge", step_faults));
   endtask
 
@@ -1010,6 +1022,7 @@ module viglo_logic_tb;
     rst_n = 1'b0;
     wait_cycles(4);
     @(negedge ref_clk) rst_n = 1'b1;
+    wait_cycles(2);   // the logic leaves reset on the second REF edge
     // band 6 and code 40 in place of the search and the divider
     write_register(4'h4, (32'd40 << 6) | 32'h20 | (32'd6 << 1) | 32'h1);
     read_register(4'h4, value);

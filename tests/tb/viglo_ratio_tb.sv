@@ -8,7 +8,10 @@ module viglo_ratio_tb;
 
   localparam real REF_PERIOD = 10.0;
   localparam real FIRST_REF_EDGE = 5.0;
-  localparam real WINDOW = 1.0;      // setup and hold asked of p at the FB edge
+  // The divider's ratio latches are open from one ring period before the rising FB edge (plus
+  // 110 ps) to 70 ps after it.
+  localparam real LATCH_OPEN = 0.11;   // ns before the ring edge ahead of FB
+  localparam real P_AFTER = 0.1;       // hold asked of p at the FB edge
   localparam real LOOP_GAIN = 0.05;  // behavioural loop pull per FB edge
   localparam int  DISTURB_EDGES = 10;
 
@@ -46,7 +49,7 @@ module viglo_ratio_tb;
     void'($value$plusargs("slip2_ns=%f", slip2_ns));
     log_file = $fopen("ratio.log", "w");
     // Disables the realignment, to show that the checks see a misaligned select.
-    if ($test$plusargs("no_realign")) force ratio.fix = 1'b0;
+    if ($test$plusargs("no_realign")) force ratio.fix_next = 1'b0;
   end
 
   // REFERENCE AND CONTROLS
@@ -82,8 +85,15 @@ module viglo_ratio_tb;
   int      fb_edge = -1;
   real     fb_phase = 0.0;
 
+  // A change at the FB edge itself is the select's own move on that edge, and a change at a
+  // REF edge is a slot written there while FB led it; each reaches the divider through a tree and
+  // a flip-flop, after its latches have closed. Both are still held to the setup side.
+  realtime last_ref_rise = -100.0;
+
+  always @(posedge ref_clk) last_ref_rise = $realtime;
+
   always @(p) begin
-    if ($realtime - last_fb_rise < WINDOW)
+    if ($realtime > last_fb_rise && $realtime > last_ref_rise && $realtime - last_fb_rise < P_AFTER)
       $fdisplay(log_file, "V %0d %0.3f hold %0.3f", fb_edge, fb_phase, $realtime - last_fb_rise);
     last_p_change = $realtime;
   end
@@ -119,7 +129,7 @@ module viglo_ratio_tb;
         phase_error = phase_error + REF_PERIOD;
         $fdisplay(log_file, "S %0d -1", edge_index);
       end
-      if (rise - last_p_change < WINDOW)
+      if (rise - last_p_change < oscillator_period + LATCH_OPEN)
         $fdisplay(log_file, "V %0d %0.3f setup %0.3f", edge_index, phase_error, rise - last_p_change);
       last_fb_rise = rise;
       fb_edge = edge_index;
