@@ -31,7 +31,7 @@ mode changes are in doc/integration/sequences.md.
 
 ## Results
 
-Figures from the CI run of commit 0d6d189 (`bash .ci/run` on a clean clone with an empty HOME,
+Figures from the CI run of commit 1125d6e (`bash .ci/run` on a clean clone with an empty HOME,
 which drew the oscillator, ran the unit tests, `signoff run signoff/viglo.toml` and `signoff run
 signoff/vco.toml`) at the three sign-off corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors
 and capacitors high) and ff (1.89 V, -40 C, low), and at -40 and 125 C on 1.71 and 1.89 V at each
@@ -40,14 +40,16 @@ of VREG decoupling beside the ring) is simulated from its extracted layout in ev
 lists it; every other block is its schematic. The loop's lock time comes from the loop bench's
 settling run (pfd, cp, lf, reg and vmon on transistors, oscillator and divider fitted at the corner
 from short runs of the extracted oscillator), and spur and power from ten REF cycles of the whole
-transistor loop, extracted oscillator included, started in lock. The verdict of the viglo run was
-SIGNOFF OPEN: every row that failed is on the pending list (supply jitter at ss, 1.71 V, -40 C,
-and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The whole run took 50 minutes (49 min 33 s) on an otherwise idle 8-core machine (exit 0, planted faults 3 of 3 caught in 584 s). The sign-off rows took 2230 s and the unit tests (295) 46 s. The CI run of 1742045, whose benches differ only in code layout, gave the same figures in 57 minutes.
+transistor loop, extracted oscillator included, started in lock. The logic's rows come from the
+stock OpenROAD flow on sky130hd (flow bench), timed on the routed layout's extracted parasitics at
+the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. The verdict of the viglo
+run was SIGNOFF OPEN: the one row that failed, supply jitter at ss, 1.71 V, -40 C, is on the
+pending list; the drawn oscillator's run was SIGNOFF PASS. The whole run took 50 minutes (50 min 15 s, exit 0) on an otherwise idle 8-core machine: the sign-off rows 2359 s, the flow bench 23.1 minutes of them on four cores, the planted faults 3 of 3 caught in 537 s, and the unit tests (388) 33 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | Lock time (loop.lock_us) | at most 5 us | 0.835 us | 2.235 us | 0.925 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -67.2 dBc | -66.9 dBc | -85.1 dBc | extracted oscillator, ten-cycle transistor run | met |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc) | at most -32 dBc | -65.9 dBc | -67.1 dBc | -92.3 dBc | extracted oscillator, ten-cycle transistor run | met |
 | Supply power in lock, buffer and 200 fF included (loop.power_mw) | at most 25 mW | 4.120 mW | 3.569 mW | 5.030 mW | extracted oscillator, ten-cycle transistor run | met (judged at tt) |
 | CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 2.000 ns | 9, right, 1.999 ns | extracted oscillator, both runs | checked by the bench |
 | Band, Kv, pump code at 900 MHz | | 4, 1.94 GHz/V, 33 | 1, 1.93 GHz/V, 35 | 10, 1.83 GHz/V, 33 | extracted, short oscillator runs | printed |
@@ -61,14 +63,18 @@ and the logic's flow rows); the drawn oscillator's run was SIGNOFF PASS. The who
 | Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | pump schematic, codes from the extracted oscillator | met |
 | Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.43 to 2.56 MHz | 2.42 to 2.56 MHz | 2.50 to 2.54 MHz | model, parameters from block runs (oscillator extracted) | met |
 | Phase margin, same points (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.3 to 59.7 deg | 59.2 to 59.2 deg | model | met |
-| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.80 us | 2.50 us | 1.10 us | model | met |
+| 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.77 us | 2.56 us | 1.10 us | model | met |
 | Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 9.1 ps | 12.0 ps | model estimate | met |
 | Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.5 ps | 5.7 ps | 3.6 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.3% | 9.4% | 7.6% | model and settling run | met |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.2% | 9.4% | 7.6% | model and settling run | met |
 | Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
 | Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 23, 0 | | | RTL in Icarus around a behavioural loop | met |
-| Routing violations, setup and hold slack, logic power (flow) | | | | | | not built (pending) |
+| Routing and antenna violations of the routed logic (flow.violations) | 0 | 0 | | | stock flow, routed layout | met |
+| Setup slack, slow and fast corners, 5% derate (flow.setup_slack_ns) | at least 0 ns | 0.246 ns (slow 0.246, fast 1.788) | | | stock flow, routed layout, extracted parasitics | met |
+| Hold slack, same corners (flow.hold_slack_ns) | at least 0 ns | 0.149 ns (slow 0.555, fast 0.149) | | | stock flow, routed layout, extracted parasitics | met |
+| Logic power at 100 MHz, input activity 0.1 (flow.power_mw) | stretch, no limit | 12.45 mW | | | routed netlist at the typical corner | printed; 6,324 cells, 63,393 um2 |
+| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 16.57 mW | | | loop.power_mw at tt plus flow.power_mw | met |
 
 The calibration table of every condition and crossing (band, code and predicted VCTRL for each
 target) is in doc/crossings.md.
@@ -90,7 +96,7 @@ doc/plots/logic_layout.png); the flow's own `make lvs` fails as installed on sky
 used.
 
 The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 19,882 um2
-(`signoff run signoff/vco.toml` in the same CI run; its wiring capacitance was not read again for this cell). Its configuration passed the
+and 935.7 fF of extracted wiring (`signoff run signoff/vco.toml` in the same CI run). Its configuration passed the
 kit's KLayout deck and Magic's full rules with no error, LVS against circuits/vco.spice, and the
 planted layout fault (a missing cut from the ring's nmos drains to the node) failed LVS. The ring
 is three inverters in three identical columns, each with its node's fifteen bank units in an
@@ -110,8 +116,9 @@ transient of the settling run at tt (lock_transient.png) and phase noise by sour
 (phase_noise.png, model estimate).
 
 What stays open is listed in signoff/pending, which CI prints: supply jitter on the cold slow die
-(32.5 ps at ss, 1.71 V, -40 C, four attempts in doc/attempts/supply_jitter.md), and the logic's
-stock flow and the integration package, which are not built yet. Two of the plan's regulator
+(32.5 ps at ss, 1.71 V, -40 C, four attempts in doc/attempts/supply_jitter.md), and in-loop steps
+over 20 MHz, which lead FB on its REF edge further than the ratio register's two slots allow at
+the slow and fast corners (design review L3). Two of the plan's regulator
 targets stay missed under the heavier drawn ring; a regulator that met them was not adopted
 (doc/failures/reg-heavier-ring.md).
 
