@@ -115,6 +115,13 @@ oscillator at tt (vco_tuning.png), the layout of the drawn oscillator (vco_layou
 transient of the settling run at tt (lock_transient.png) and phase noise by source at tt
 (phase_noise.png, model estimate).
 
+Release runs on the same code (after the CI run, working tree of ae56b23, documents only changed
+since 1125d6e): `signoff run signoff/viglo.toml --release` ended "SIGNOFF FAIL viglo (not signed
+off): 3 passed; failed: spec", spec 24 of 25 with supply_jitter (32.466 ps at ss, -40 C) the one
+row failed, since a release allows nothing open; goals and the three planted faults passed,
+power_total_mw 16.566. `signoff run signoff/vco.toml --release`, run earlier on a tree with the
+same oscillator configuration, ended SIGNOFF PASS.
+
 What stays open is listed in signoff/pending, which CI prints: supply jitter on the cold slow die
 (32.5 ps at ss, 1.71 V, -40 C, four attempts in doc/attempts/supply_jitter.md), and in-loop steps
 over 20 MHz, which lead FB on its REF edge further than the ratio register's two slots allow at
