@@ -70,7 +70,8 @@ module viglo_ratio (
   // READ SELECT
   // One toggle an FB edge, and none on an edge where the tracker corrects it (fix_next).
   logic sel;
-  logic fix, fix_next;   // one extra toggle, from the phase tracker
+  logic fix_next;        // skip this edge's toggle, from the phase tracker
+  logic fix;             // fix_next of the last edge, which the benches watch
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) sel <= 1'b0;
@@ -181,7 +182,7 @@ module viglo_ratio (
       default:
         if (timed_above)      offset_moved = offset + 3'sd2;
         else if (timed_below) offset_moved = offset - 3'sd2;
-        else                      offset_moved = (offset >= 0) ? offset - 3'sd2 : offset + 3'sd2;
+        else                  offset_moved = (offset >= 0) ? offset - 3'sd2 : offset + 3'sd2;
     endcase
 
     slip = 1'b0;
