@@ -32,16 +32,17 @@ CIRCUIT = """\
 * SUPPLY
 * The divider has its own source so that its current reads alone.
 vdd VDD 0 {vdd}
-vdrive DRIVE 0 {vdd}
+* The divider tap runs on VBUF, 0.78 of VDD under the buffer's load.
+vdrive DRIVE 0 {0.78*vdd}
 
 * INPUT CLOCK
-* Ideal pulse with 50 ps edges into two kit inverters, the second sized like a
-* buffer tap, then 5 fF of wire.
+* Ideal pulse with 50 ps edges into two kit inverters on the buffer rail, the
+* second sized like the buffer's divider tap, then 5 fF of wire.
 vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p {0.5/fin-50p} {1/fin})
-xdrive1p clock_mid clock_source DRIVE DRIVE sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrive1n clock_mid clock_source 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive2p DIVCK clock_mid DRIVE DRIVE sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdrive2n DIVCK clock_mid 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive1p clock_mid clock_source DRIVE DRIVE sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrive1n clock_mid clock_source 0 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive2p DIVCK clock_mid DRIVE DRIVE sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive2n DIVCK clock_mid 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cdivck DIVCK 0 5f
 
 * RATIO SOURCE

@@ -41,6 +41,7 @@ CASES = [
     "count_loss",
     "ratio_restart",
     "overrides",
+    "clock_free",
 ]
 CASE_SECONDS = 300
 PARALLEL = 2

@@ -5,6 +5,9 @@ ring bench: drawn oscillator alone, fastest band, VREG at the top of the control
 * SUPPLIES
 vsupply VDD 0 {vdd}
 vring VREG 0 {top}
+* The buffer rail at its regulated level, the gate open from a register output.
+vbuffer VBUF 0 {0.78*vdd}
+rcken VDD CKEN 1k
 
 * BAND CODE
 * Band 0, each bit held low through the output resistance of a logic gate.
@@ -18,7 +21,7 @@ cband2 B2 0 5f
 cband3 B3 0 5f
 
 * DEVICE UNDER TEST
-xdut VREG B0 B1 B2 B3 CLK DIVCK VDD 0 vco
+xdut VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD 0 vco
 
 * LOADS
 * The tile's clock load, and the divider's input on the tap.

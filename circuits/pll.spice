@@ -21,19 +21,26 @@ cdnb DNB VSS 3f ; wire, 30 um pfd to pump
 cvctrl VCTRL VSS 12f ; wire, 120 um pump to filter, regulator and monitor
 .ends pll_core
 
-.subckt pll REF EN REGEN PRE S0 S1 P0 P1 P2 P3 B0 B1 B2 B3 I0 I1 I2 I3 I4 I5 I6 CLK FB PHOK WHI WLO VCTRL VREG VDD VSS
+.subckt pll REF EN REGEN PRE S0 S1 P0 P1 P2 P3 B0 B1 B2 B3 CKEN I0 I1 I2 I3 I4 I5 I6 CLK FB PHOK WHI WLO VCTRL VREG VBUF VDD VSS
 
 * LOOP CORE
 xcore REF FB EN REGEN PRE S0 S1 I0 I1 I2 I3 I4 I5 I6 PHOK WHI WLO VCTRL VREG VDD VSS pll_core
 
+* BUFFER RAIL
+* A second regulator supplies the oscillator's buffer and gate from a filtered
+* fraction of VDD. It starts with REGEN, as the ring's regulator does.
+xbref VBREF VBUF VDD VSS bref
+xregbuf VBREF VBUF REGEN VDD VSS reg
+
 * OSCILLATOR
-xvco VREG B0 B1 B2 B3 CLK DIVCK VDD VSS vco
+xvco VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD VSS vco
 
 * DIVIDER
 xdiv DIVCK P0 P1 P2 P3 FB VDD VSS div
 
 * WIRE LOADS
 cvreg VREG VSS 8f ; wire, 80 um regulator to ring
+cvbuf VBUF VSS 8f ; wire, 80 um buffer regulator to oscillator
 cdivck DIVCK VSS 5f ; wire, 50 um buffer tap to divider
 cfb FB VSS 5f ; wire, 50 um divider to pfd and logic
 .ends pll

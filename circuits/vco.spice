@@ -1,4 +1,4 @@
-.subckt vco VREG B0 B1 B2 B3 CLK DIVCK VDD VSS
+.subckt vco VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD VSS
 
 * SUPPLY AT THE RING
 XDECAP VREG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=6 mult=6 ; 10 pF at the ring for its own edges; the other 30 pF of the ring decoupling is MOS in the regulator, which does not follow the MIM corner
@@ -62,26 +62,73 @@ XSWITCH33 PLATE33 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 nf=8 ad=2.088
 XHOLD33 PLATE33 B3 VREG VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak hold, l=1 keeps its channel under 4 fF on the plate
 
 * BUFFER
-XCOUPLE BUFIN RING1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, nine times the gate load, the ring node on the bottom plate
+* The restoring stages, the divider tap and the gate run on VBUF, whose own
+* regulator keeps supply ripple off their delay. Only the final taper to the
+* tile's load runs on VDD. Its input swings to VBUF only, and VDD - VBUF keeps
+* its PMOS off. VBUF is 1.33 V at ss, 1.71 V, -40 C, where the standard
+* thresholds add to 1.77 V, so every device on VBUF is low-threshold, sized to
+* pass band 0 at the top of the window at every corner.
+XCOUPLE BUFIN RING1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF, twice the first stage's input with its Miller part, the ring node on the bottom plate; a larger one slows the ring
 XBIAS BUFIN BUF1 VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 110 kohm, holds the trip point, drawn in eight 15 um segments
-XFIRSTP BUF1 BUFIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580 ; 4 fF gate load on the ring
-XFIRSTN BUF1 BUFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580 ; low threshold, gain at the trip point
-XSTAGE2P BUF2 BUF1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.580 ps=9.580 ; drives stage 3 and the divider tap
-XSTAGE2N BUF2 BUF1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580 ; drives stage 3 and the divider tap
-XSTAGE3P BUF3 BUF2 VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.190 pd=0.58 ps=11.58 ; taper of three
-XSTAGE3N BUF3 BUF2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.580 ps=10.580 ; taper of three
-XSTAGE4P CLK BUF3 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.060 as=6.090 pd=1.16 ps=15.16 ; 200 fF tile load
-XSTAGE4N CLK BUF3 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.770 pd=0.58 ps=13.58 ; 200 fF tile load
-XTAPP DIVCK BUF2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.980 ps=4.980 ; divider input, about 8 fF
-XTAPN DIVCK BUF2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580 ; divider input, about 8 fF
+XFIRSTP BUF1 BUFIN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; low threshold for the low rail, 8 fF gate load on the ring with its nmos
+XFIRSTN BUF1 BUFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; low threshold, gain at the trip point
+XSECONDP BUF2 BUF1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out of two from the first stage
+XSECONDN BUF2 BUF1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fan-out of two from the first stage
+XRESTOREP CLKR BUF2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.450 as=1.450 pd=10.58 ps=10.58 ; restored clock, drives the gate, its clocks and the divider tap
+XRESTOREN CLKR BUF2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; restored clock, drives the gate, its clocks and the divider tap
+XTAPP DIVCK CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; divider input and its wire, 20 fF, never gated
+XTAPN DIVCK CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; divider input and its wire, 20 fF, never gated
+
+* CLOCK GATE
+* CKEN comes from the logic on VDD. Two flip-flops on the restored clock CLKR
+* take it into the ring's timing, and a latch that is open while CLKR is low
+* hands it to the NAND, so the NAND's enable moves only while CLKR is low and
+* CLK gets whole pulses or none. The flip-flops and the latch are dynamic: the
+* ring runs at 0.17 GHz or faster whenever VBUF is up.
+XCLKBP CLKB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; complement for the transmission gates, five gate loads and 8 fF of wiring
+XCLKBN CLKB CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; complement for the transmission gates, five gate loads and 8 fF of wiring
+XENINP ENB CKEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; takes CKEN from VDD levels to VBUF
+XENINN ENB CKEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; takes CKEN from VDD levels to VBUF
+XM1TN ENB CLKB MASTER1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, master open while CLKR is low
+XM1TP ENB CLKR MASTER1 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, master open while CLKR is low
+XM1IP MASTER1B MASTER1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XM1IN MASTER1B MASTER1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
+XS1TN MASTER1B CLKR SLAVE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, slave open while CLKR is high
+XS1TP MASTER1B CLKB SLAVE1 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, slave open while CLKR is high
+XS1IP SYNC1 SLAVE1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XS1IN SYNC1 SLAVE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
+XM2TN SYNC1 CLKB MASTER2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, master open while CLKR is low
+XM2TP SYNC1 CLKR MASTER2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, master open while CLKR is low
+XM2IP MASTER2B MASTER2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XM2IN MASTER2B MASTER2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
+XS2TN MASTER2B CLKR SLAVE2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, slave open while CLKR is high
+XS2TP MASTER2B CLKB SLAVE2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, slave open while CLKR is high
+XS2IP SYNC2 SLAVE2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XS2IN SYNC2 SLAVE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
+XLTN SYNC2 CLKB LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; latch, open while CLKR is low
+XLTP SYNC2 CLKR LATCH VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; latch, open while CLKR is low
+XLIP GATEEN LATCH VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the NAND enable within a quarter period at ss
+XLIN GATEEN LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the NAND enable within a quarter period at ss
+XNANDPC GATEDB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock input, as strong as the inverter that follows needs
+XNANDPE GATEDB GATEEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; holds the output high while gated, off the clock path
+XNANDNC GATEDB CLKR NANDMID VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock input next to the output, two in series
+XNANDNE NANDMID GATEEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; static enable at the foot, two in series
+XGATEDP GATED GATEDB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.450 as=1.450 pd=10.58 ps=10.58 ; drives the taper's first stage, 25 fF
+XGATEDN GATED GATEDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; drives the taper's first stage, 25 fF
+
+* FINAL TAPER ON VDD
+XTAPER1P TAPER1 GATED VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.190 pd=0.58 ps=11.58 ; taper of three
+XTAPER1N TAPER1 GATED VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.580 ps=10.580 ; taper of three
+XTAPER2P CLK TAPER1 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.060 as=6.090 pd=1.16 ps=15.16 ; 200 fF tile load
+XTAPER2N CLK TAPER1 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.770 pd=0.58 ps=13.58 ; 200 fF tile load
 
 * DUMMY LOADS
-XCOUPLEDUMMY2 DUMMYIN2 RING2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, nine times the gate load, the ring node on the bottom plate
+XCOUPLEDUMMY2 DUMMYIN2 RING2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF, as the buffer's coupling capacitor
 XBIASDUMMY2 DUMMYIN2 DUMMY2 VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 110 kohm, holds the trip point, drawn in eight 15 um segments
-XFIRSTPDUMMY2 DUMMY2 DUMMYIN2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580 ; 4 fF gate load on the ring
-XFIRSTNDUMMY2 DUMMY2 DUMMYIN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580 ; low threshold, gain at the trip point
-XCOUPLEDUMMY3 DUMMYIN3 RING3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 34 fF, nine times the gate load, the ring node on the bottom plate
+XFIRSTPDUMMY2 DUMMY2 DUMMYIN2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; matches the first stage on the other ring nodes
+XFIRSTNDUMMY2 DUMMY2 DUMMYIN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; matches the first stage on the other ring nodes
+XCOUPLEDUMMY3 DUMMYIN3 RING3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 20 fF, as the buffer's coupling capacitor
 XBIASDUMMY3 DUMMYIN3 DUMMY3 VSS sky130_fd_pr__res_high_po w=0.35 l=120 ; 110 kohm, holds the trip point, drawn in eight 15 um segments
-XFIRSTPDUMMY3 DUMMY3 DUMMYIN3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.580 as=0.580 pd=4.580 ps=4.580 ; 4 fF gate load on the ring
-XFIRSTNDUMMY3 DUMMY3 DUMMYIN3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.580 ps=2.580 ; low threshold, gain at the trip point
+XFIRSTPDUMMY3 DUMMY3 DUMMYIN3 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; matches the first stage on the other ring nodes
+XFIRSTNDUMMY3 DUMMY3 DUMMYIN3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; matches the first stage on the other ring nodes
 .ends vco

@@ -44,7 +44,7 @@ set_max_transition 1.5 [current_design]
 # REGISTER PORT, REF DOMAIN: the chip's bus registers run on REF
 set_input_delay  -clock ref_clk -max 3.0 $control_inputs
 set_input_delay  -clock ref_clk -min 0.5 $control_inputs
-set ref_outputs [get_ports {read_data[*] regen en pre tap[*] band[*] code[*] locked cal_fail}]
+set ref_outputs [get_ports {read_data[*] regen en pre tap[*] band[*] code[*] locked cal_fail cken}]
 set_output_delay -clock ref_clk -max 3.0 $ref_outputs
 set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 

@@ -1,8 +1,69 @@
-# Oscillator cell vco: ring, band bank, buffer, dummy loads and VREG decoupling.
+# Oscillator cell vco: ring, band bank, buffer, clock gate, dummy loads and VREG decoupling.
 # Devices come from the kit's generators; wires are drawn at explicit coordinates in um.
 # Run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco.tcl
 # Writes build/layout/vco.gds.
+
+# DEVICE SIZES
+# Kit device, total width, length and fingers, as in the schematic. The generator
+# takes the width of one finger.
+array set size {
+    ringp     {pfet_01v8_lvt 17.1 0.35 6}
+    rings     {pfet_01v8 8.55 0.15 3}
+    ringn     {nfet_01v8_lvt 19.2 0.2 6}
+    switch0   {nfet_01v8 1.8 0.15 1}
+    switch1   {nfet_01v8 3.6 0.15 2}
+    switch2   {nfet_01v8 7.2 0.15 4}
+    switch3   {nfet_01v8 14.4 0.15 8}
+    hold      {pfet_01v8 0.42 1 1}
+    firstp    {pfet_01v8_lvt 2 0.35 1}
+    firstn    {nfet_01v8_lvt 1.3 0.15 1}
+    secondp   {pfet_01v8_lvt 2.5 0.35 1}
+    secondn   {nfet_01v8_lvt 1.5 0.15 1}
+    restorep  {pfet_01v8_lvt 5 0.35 1}
+    restoren  {nfet_01v8_lvt 3 0.15 1}
+    tapp      {pfet_01v8_lvt 3 0.35 1}
+    tapn      {nfet_01v8_lvt 1.5 0.15 1}
+    clkbp     {pfet_01v8_lvt 2 0.35 1}
+    clkbn     {nfet_01v8_lvt 1 0.15 1}
+    eninp     {pfet_01v8_lvt 0.5 0.35 1}
+    eninn     {nfet_01v8_lvt 0.42 0.15 1}
+    m1tn      {nfet_01v8_lvt 0.42 0.15 1}
+    m1tp      {pfet_01v8_lvt 0.42 0.35 1}
+    m1ip      {pfet_01v8_lvt 0.5 0.35 1}
+    m1in      {nfet_01v8_lvt 0.42 0.15 1}
+    s1tn      {nfet_01v8_lvt 0.42 0.15 1}
+    s1tp      {pfet_01v8_lvt 0.42 0.35 1}
+    s1ip      {pfet_01v8_lvt 0.5 0.35 1}
+    s1in      {nfet_01v8_lvt 0.42 0.15 1}
+    m2tn      {nfet_01v8_lvt 0.42 0.15 1}
+    m2tp      {pfet_01v8_lvt 0.42 0.35 1}
+    m2ip      {pfet_01v8_lvt 0.5 0.35 1}
+    m2in      {nfet_01v8_lvt 0.42 0.15 1}
+    s2tn      {nfet_01v8_lvt 0.42 0.15 1}
+    s2tp      {pfet_01v8_lvt 0.42 0.35 1}
+    s2ip      {pfet_01v8_lvt 0.5 0.35 1}
+    s2in      {nfet_01v8_lvt 0.42 0.15 1}
+    ltn       {nfet_01v8_lvt 0.42 0.15 1}
+    ltp       {pfet_01v8_lvt 0.42 0.35 1}
+    lip       {pfet_01v8_lvt 1.5 0.35 1}
+    lin       {nfet_01v8_lvt 0.84 0.15 1}
+    nandpc    {pfet_01v8_lvt 2.5 0.35 1}
+    nandpe    {pfet_01v8_lvt 1 0.35 1}
+    nandnc    {nfet_01v8_lvt 2.5 0.15 1}
+    nandne    {nfet_01v8_lvt 2.5 0.15 1}
+    gatedp    {pfet_01v8_lvt 5 0.35 1}
+    gatedn    {nfet_01v8_lvt 2.5 0.15 1}
+    taper1p   {pfet_01v8 11 0.15 2}
+    taper1n   {nfet_01v8 5 0.15 1}
+    taper2p   {pfet_01v8 28 0.15 4}
+    taper2n   {nfet_01v8 13 0.15 2}
+}
+
+proc kind {key} { global size; return [lindex $size($key) 0] }
+proc finger_w {key} { global size; return [expr {[lindex $size($key) 1] / double([lindex $size($key) 3])}] }
+proc length {key} { global size; return [lindex $size($key) 2] }
+proc fingers {key} { global size; return [lindex $size($key) 3] }
 
 # DRAWING PRIMITIVES
 # Internal units are 5 nm.
@@ -90,6 +151,31 @@ proc mos {name type w l nf x y} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf m 1 guard 0 topc 1 botc 1 full_metal 1
     place $name $x $y
+}
+
+# Single-finger MOS centred on (x, y) with its gate contact on one side only, above or
+# below. The generator then centres the poly in its cell, so the cell is placed by the
+# contact side's extent: 0.44 um of poly beyond an nmos, 0.5 um of n-well beyond a pmos.
+proc mos_one_gate {name type w l side x y} {
+    box 0 0 0 0
+    if {$side eq "above"} { set top 1; set bottom 0 } else { set top 0; set bottom 1 }
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 m 1 guard 0 topc $top botc $bottom full_metal 1
+    if {[string match pfet* $type]} { set reach [expr {$w / 2.0 + 0.5}] } else { set reach [expr {$w / 2.0 + 0.44}] }
+    select cell $name
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
+    if {$side eq "above"} {
+        set cy [expr {[lindex $b 3] - [u $reach]}]
+    } else {
+        set cy [expr {[lindex $b 1] + [u $reach]}]
+    }
+    move [expr {[u $x] - $cx}]i [expr {[u $y] - $cy}]i
+    select clear
+}
+
+# A device of the size table, under its own instance name.
+proc device {key name x y} {
+    mos $name [kind $key] [finger_w $key] [length $key] [fingers $key] $x $y
 }
 
 # MIM with its capacitor centred on (x, y). The generator's cell carries the bottom plate's
@@ -186,39 +272,115 @@ proc resistor {name x y} {
     }
 }
 
-# Inverter of an nmos at yn and a pmos at yp, both centred on x. Input enters a metal1
-# gate column on the right, output leaves on a metal3 column on the left. Sources run in
-# metal2 to the VSS tap at vss_y and the VDD tap at vdd_y.
-proc inverter {name x yn ntype wn nfn yp ptype wp nfp vss_y vdd_y} {
-    mos ${name}n $ntype $wn 0.15 $nfn $x $yn
-    mos ${name}p $ptype $wp 0.15 $nfp $x $yp
-    join_gates $x $yn $wn 0.15 $nfn above
-    join_gates $x $yp $wp 0.15 $nfp below
-    set half [expr {max([strip $x 0.15 $nfn $nfn], [strip $x 0.15 $nfp $nfp]) - $x}]
+# Inverter of an nmos at yn and a pmos at yp, both centred on x, sized by the table.
+# Input enters a metal1 gate column on the right, output leaves on a metal3 column on
+# the left. Sources run in metal2 to the VSS tap at vss_y and the supply tap at vdd_y.
+proc inverter {name x yn nkey yp pkey vss_y vdd_y} {
+    set wn [finger_w $nkey]; set ln [length $nkey]; set nfn [fingers $nkey]
+    set wp [finger_w $pkey]; set lp [length $pkey]; set nfp [fingers $pkey]
+    device $nkey ${name}n $x $yn
+    device $pkey ${name}p $x $yp
+    join_gates $x $yn $wn $ln $nfn above
+    join_gates $x $yp $wp $lp $nfp below
+    set half [expr {max([strip $x $ln $nfn $nfn], [strip $x $lp $nfp $nfp]) - $x}]
     set xg [expr {$x + $half + 0.55}]
     set xo [expr {$x - $half - 0.75}]
-    set gn [lindex [gate_bars n $x $yn $wn 0.15 $nfn $x $xg] 1]
-    set gp [lindex [gate_bars p $x $yp $wp 0.15 $nfp $x $xg] 0]
+    set gn [lindex [gate_bars n $x $yn $wn $ln $nfn $x $xg] 1]
+    set gp [lindex [gate_bars p $x $yp $wp $lp $nfp $x $xg] 0]
     vwire metal1 $xg $gn $gp 0.23
     # bars a third of the way in from each strip end
     set dn [expr {$yn + max($wn / 6.0, 0.26)}]
     set sn [expr {$yn - max($wn / 6.0, 0.26)}]
     set dp [expr {$yp - max($wp / 6.0, 0.26)}]
     set sp [expr {$yp + max($wp / 6.0, 0.26)}]
-    strip_bar $x 0.15 $nfn [drains $nfn] $dn $xo
-    strip_bar $x 0.15 $nfp [drains $nfp] $dp $xo
-    strip_bar $x 0.15 $nfn [sources $nfn] $sn
-    strip_bar $x 0.15 $nfp [sources $nfp] $sp
-    set xs [strip $x 0.15 $nfn 0]
+    strip_bar $x $ln $nfn [drains $nfn] $dn $xo
+    strip_bar $x $lp $nfp [drains $nfp] $dp $xo
+    strip_bar $x $ln $nfn [sources $nfn] $sn
+    strip_bar $x $lp $nfp [sources $nfp] $sp
+    set xs [strip $x $ln $nfn 0]
     vwire metal2 $xs $sn $vss_y 0.26
     via1 $xs $vss_y
-    set xs [strip $x 0.15 $nfp 0]
+    set xs [strip $x $lp $nfp 0]
     vwire metal2 $xs $sp $vdd_y 0.26
     via1 $xs $vdd_y
     via2 $xo $dn
     via2 $xo $dp
     vwire metal3 $xo $dn $dp 0.4
-    return [list $xg $xo]
+    return [list $xg $xo $gn $gp]
+}
+
+# Via1 cuts at one end of a strip at x of a device of finger width w centred on y, the
+# top end for side 1 and the bottom end for side -1; two cuts from 1.5 um. Returns their
+# heights, lowest first. The generator's metal1 carries the strip's current to them.
+proc strip_cuts {x y w side} {
+    set n [expr {$w < 1.5 ? 1 : 2}]
+    set ys {}
+    for {set i 0} {$i < $n} {incr i} {
+        set yc [expr {$y + $side * max($w / 2.0 - 0.2 - $i * 0.6, 0)}]
+        via1 $x $yc
+        lappend ys $yc
+    }
+    return [lsort -real $ys]
+}
+
+# Gate column: a single-finger nmos under a single-finger pmos, their inner edges on the
+# channel's sides cn_edge and cp_edge, each given as
+# {key left right gate}. Strips leave on metal2 at strip_off either side of x, gates on
+# metal1 at gate_off, to the right for the nmos and to the left for the pmos when their
+# gates differ. Rail strips run to the VSS and VBUF taps; every other connection is
+# added to the pin list as {net x y1 y2 layer} and reaches its channel track later.
+proc column {x nspec pspec} {
+    global cn_edge cp_edge cvss_y cvbuf_y pins gate_off strip_off
+    lassign $nspec nkey nleft nright ngate
+    lassign $pspec pkey pleft pright pgate
+    set wn [finger_w $nkey]; set ln [length $nkey]
+    set wp [finger_w $pkey]; set lp [length $pkey]
+    set cn_y [expr {$cn_edge - $wn / 2.0}]
+    set cp_y [expr {$cp_edge + $wp / 2.0}]
+    mos_one_gate $nkey [kind $nkey] $wn $ln above $x $cn_y
+    mos_one_gate $pkey [kind $pkey] $wp $lp below $x $cp_y
+
+    foreach k {0 1} nnet [list $nleft $nright] pnet [list $pleft $pright] {
+        set xs [expr {$x + (2 * $k - 1) * $strip_off}]
+        set xn [strip $x $ln 1 $k]
+        set xp [strip $x $lp 1 $k]
+        set ns [strip_cuts $xn $cn_y $wn [expr {$nnet eq "VSS" ? -1 : 1}]]
+        set ps [strip_cuts $xp $cp_y $wp [expr {$pnet eq "VBUF" ? 1 : -1}]]
+        set n_lo [lindex $ns 0]; set n_hi [lindex $ns end]
+        set p_lo [lindex $ps 0]; set p_hi [lindex $ps end]
+        rect metal2 [expr {min($xn, $xs) - 0.13}] [expr {$n_lo - 0.17}] [expr {max($xn, $xs) + 0.13}] [expr {$n_hi + 0.17}]
+        rect metal2 [expr {min($xp, $xs) - 0.13}] [expr {$p_lo - 0.17}] [expr {max($xp, $xs) + 0.13}] [expr {$p_hi + 0.17}]
+        if {$nnet eq "VSS"} {
+            vwire metal2 $xs $cvss_y $n_hi 0.26
+            via1 $xs $cvss_y
+        }
+        if {$pnet eq "VBUF"} {
+            vwire metal2 $xs $p_lo $cvbuf_y 0.26
+            via1 $xs $cvbuf_y
+        }
+        if {$nnet ne "VSS" && $pnet ne "VBUF"} {
+            if {$nnet ne $pnet} { error "column at $x: $nnet and $pnet on one strip column" }
+            lappend pins [list $nnet $xs $n_lo $p_hi metal2]
+        } elseif {$nnet ne "VSS"} {
+            lappend pins [list $nnet $xs $n_lo $n_hi metal2]
+        } elseif {$pnet ne "VBUF"} {
+            lappend pins [list $pnet $xs $p_lo $p_hi metal2]
+        }
+    }
+
+    set xr [expr {$x + $gate_off}]
+    set xl [expr {$x - $gate_off}]
+    set gn [gate_above n $wn $cn_y]
+    set gp [gate_below p $wp $cp_y]
+    rect metal1 [expr {$x - 0.185}] [expr {$gn - 0.115}] $xr [expr {$gn + 0.115}]
+    if {$ngate eq $pgate} {
+        rect metal1 [expr {$x - 0.185}] [expr {$gp - 0.115}] $xr [expr {$gp + 0.115}]
+        lappend pins [list $ngate $xr $gn $gp metal1]
+    } else {
+        rect metal1 $xl [expr {$gp - 0.115}] [expr {$x + 0.185}] [expr {$gp + 0.115}]
+        lappend pins [list $ngate $xr $gn $gn metal1]
+        lappend pins [list $pgate $xl $gp $gp metal1]
+    }
 }
 
 proc label_net {name layer x y} {
@@ -242,7 +404,8 @@ tech unlock *
 # FLOORPLAN (um)
 # Three identical columns, one a ring stage with its node's bank and load. From the
 # bottom: hold row, band lines, switch row, bank, coupling capacitor, ring stage with the
-# first buffer stage, bias resistor. Buffer on the left, VREG decoupling on the right.
+# first buffer stage, bias resistor. Buffer and clock gate on the left over the final
+# taper, VREG decoupling on the right.
 set column 16.0
 set width [expr {3 * $column}]
 set hold_y 2.0
@@ -258,7 +421,7 @@ set unit_pitch [expr {$unit + 0.9}]
 set unit_x [expr {8.0 + $unit / 2.0}]
 set track_x {6.4 5.6 4.8 4.0}
 set couple_x 11.5
-set ring_nl 0.2
+set couple 3.0
 # Heights above the bank follow its top.
 set lift [expr {15 * ($unit_pitch - 2.9) + 0.2}]
 set couple_y [expr {61.0 + $lift}]
@@ -271,7 +434,7 @@ set frame_top_y [expr {77.8 + $lift}]
 set buf1_y [expr {78.2 + $lift}]
 set res_x 13.3
 set res_y [expr {88.0 + $lift}]
-set vdd_strap_y [expr {86.0 + $lift}]
+set vbuf_strap_y [expr {86.0 + $lift}]
 set vss_x [expr {$width + 1.0}]
 set vreg_x [expr {$width + 1.8}]
 set vdd_x -1.6
@@ -279,13 +442,19 @@ set vdd_x -1.6
 # Interleaved bank: the bit of each unit from the bottom, common centroid at unit 7.
 set bank_order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
 
-# Switch b: 1.8 um fingers, one for each unit capacitor.
+# Switch b: one finger for each unit capacitor.
 set switch_x {10.5 8.5 6.0 2.5}
-set switch_nf {1 2 4 8}
 # Hold b: its drain strip sits under the plate's track.
 set hold_drain_x {10.72 8.5 5.52 2.02}
 # Height where each track turns from the bank towards its switch and hold.
 set turn_y {13.2 12.4 11.6 11.6}
+
+set hw [finger_w hold]; set hl [length hold]
+set rnw [finger_w ringn]; set rnl [length ringn]; set rnf [fingers ringn]
+set rpw [finger_w ringp]; set rpl [length ringp]; set rpf [fingers ringp]
+set rsw [finger_w rings]; set rsl [length rings]; set rsf [fingers rings]
+set fnw [finger_w firstn]; set fnl [length firstn]
+set fpw [finger_w firstp]; set fpl [length firstp]
 
 foreach k {1 2 3} {
     set x0 [expr {($k - 1) * $column}]
@@ -295,10 +464,10 @@ foreach k {1 2 3} {
     # HOLD ROW: pmos l=1 in the VDD well, source on VREG
     foreach b {0 1 2 3} {
         set xd [expr {$x0 + [lindex $hold_drain_x $b]}]
-        set xc [expr {$xd - 0.645}]
-        set xs [expr {$xc - 0.645}]
-        mos hold$k$b pfet_01v8 0.42 1 1 $xc $hold_y
-        set g [gate_bars p $xc $hold_y 0.42 1 1 $xc $xc]
+        set xc [expr {$xd - [pitch $hl 1] / 2.0}]
+        set xs [expr {$xc - [pitch $hl 1] / 2.0}]
+        device hold hold$k$b $xc $hold_y
+        set g [gate_bars p $xc $hold_y $hw $hl 1 $xc $xc]
         via1 $xs $hold_y
         vwire metal2 $xs $hold_y $vreg_rail_y 0.26
         set by [lindex $band_y $b]
@@ -310,19 +479,21 @@ foreach k {1 2 3} {
     # SWITCH ROW: nmos, source on VSS
     foreach b {0 1 2 3} {
         set xc [expr {$x0 + [lindex $switch_x $b]}]
-        set nf [lindex $switch_nf $b]
-        mos switch$k$b nfet_01v8 1.8 0.15 $nf $xc $switch_y
-        join_gates $xc $switch_y 1.8 0.15 $nf below
-        set g [gate_bars n $xc $switch_y 1.8 0.15 $nf $xc $xc]
+        set nf [fingers switch$b]
+        set sw [finger_w switch$b]
+        set sl [length switch$b]
+        device switch$b switch$k$b $xc $switch_y
+        join_gates $xc $switch_y $sw $sl $nf below
+        set g [gate_bars n $xc $switch_y $sw $sl $nf $xc $xc]
         set ks_s [sources $nf]
         set ks_d [drains $nf]
         set xd [expr {$x0 + [lindex $hold_drain_x $b]}]
-        strip_bar $xc 0.15 $nf $ks_d [expr {$switch_y - 0.26}] [expr {$xd - 0.2}] [expr {$xd + 0.2}]
-        strip_bar $xc 0.15 $nf $ks_s [expr {$switch_y + 0.26}]
-        set xs0 [strip $xc 0.15 $nf 0]
+        strip_bar $xc $sl $nf $ks_d [expr {$switch_y - 0.26}] [expr {$xd - 0.2}] [expr {$xd + 0.2}]
+        strip_bar $xc $sl $nf $ks_s [expr {$switch_y + 0.26}]
+        set xs0 [strip $xc $sl $nf 0]
         vwire metal2 $xs0 [expr {$switch_y + 0.26}] $switch_tap_y 0.26
         via1 $xs0 $switch_tap_y
-        set xg [finger $xc 0.15 $nf 0]
+        set xg [finger $xc $sl $nf 0]
         set by [lindex $band_y $b]
         vwire metal1 $xg [lindex $g 0] $by 0.23
         via1 $xg $by
@@ -352,57 +523,57 @@ foreach k {1 2 3} {
         hwire metal4 $xt [expr {$x0 + $unit_x - 0.5}] $y 0.42
         via3 $xt $y
     }
-    rect metal3 [expr {$x0 + $unit_x - $unit / 2.0 - 0.2}] [expr {$unit_y0 - 1.6}] [expr {$x0 + $unit_x + $unit / 2.0 + 1.66}] [expr {$couple_y - 2.0}]
+    rect metal3 [expr {$x0 + $unit_x - $unit / 2.0 - 0.2}] [expr {$unit_y0 - 1.6}] [expr {$x0 + $unit_x + $unit / 2.0 + 1.66}] [expr {$couple_y + 2.0 - $couple}]
 
     # COUPLING CAPACITOR: ring node on the bottom plate, joined to the bank's plate and
     # to the node's riser on its left, 1.5 um clear of the capacitor.
-    mim couple$k 4 4 [expr {$x0 + $couple_x}] $couple_y
+    # Top edge where a 4 um capacitor had it, left edge 1.5 um further from the input column.
+    mim couple$k $couple $couple [expr {$x0 + $couple_x - 0.5}] [expr {$couple_y + (4.0 - $couple) / 2.0}]
     set xr [expr {$x0 + 7.8}]
-    rect metal3 [expr {$xr - 0.2}] [expr {$couple_y - 2.2}] [expr {$x0 + $couple_x - 2.0}] [expr {$couple_y + 2.2}]
+    rect metal3 [expr {$xr - 0.2}] [expr {$couple_y - 2.2}] [expr {$x0 + $couple_x - $couple / 2.0}] [expr {$couple_y + 2.2}]
     # top plate to the first stage's input column
     set xin [expr {$x0 + 14.5}]
     set yin [expr {$couple_y + 3.7}]
-    vwire metal4 [expr {$x0 + 12.6}] [expr {$couple_y + 1.5}] $yin 0.42
-    via3 [expr {$x0 + 12.6}] $yin
-    hwire metal3 [expr {$x0 + 12.6}] $xin $yin 0.42
+    set xtop [expr {$x0 + $couple_x + 0.1}]
+    vwire metal4 $xtop [expr {$couple_y + 1.5}] $yin 0.42
+    via3 $xtop $yin
+    hwire metal3 $xtop $xin $yin 0.42
 
     # RING STAGE: six low-threshold fingers a device, the standard pmos on the left
     set xs [expr {$x0 + 4.4}]
-    mos ringn$k nfet_01v8_lvt 3.2 $ring_nl 6 $xr $nrow_y
-    mos ringp$k pfet_01v8_lvt 2.85 0.35 6 $xr $prow_y
-    mos rings$k pfet_01v8 2.85 0.15 3 $xs $prow_y
-    join_gates $xs $prow_y 2.85 0.15 3 below
-    join_gates $xr $nrow_y 3.2 $ring_nl 6 above
+    device ringn ringn$k $xr $nrow_y
+    device ringp ringp$k $xr $prow_y
+    device rings rings$k $xs $prow_y
+    join_gates $xs $prow_y $rsw $rsl $rsf below
+    join_gates $xr $nrow_y $rnw $rnl $rnf above
     # drains: bars onto the node's riser, which rises from the coupling capacitor
     set ydn [expr {$nrow_y + 0.6}]
     set ydp [expr {$prow_y - 0.6}]
-    strip_bar $xr $ring_nl 6 {1 3 5} $ydn
-    strip_bar $xr 0.35 6 {1 3 5} $ydp [expr {[strip $xs 0.15 3 1] - 0.13}]
-    via1 [strip $xs 0.15 3 1] $ydp
-    via1 [strip $xs 0.15 3 3] $ydp
+    strip_bar $xr $rnl $rnf [drains $rnf] $ydn
+    strip_bar $xr $rpl $rpf [drains $rpf] $ydp [expr {[strip $xs $rsl $rsf 1] - 0.13}]
+    foreach s [drains $rsf] { via1 [strip $xs $rsl $rsf $s] $ydp }
     via2 $xr $ydn
     via2 $xr $ydp
     vwire metal3 $xr [expr {$couple_y + 1.0}] $ydp 0.4
     # nmos sources to VSS
     set ysn [expr {$nrow_y - 0.9}]
-    strip_bar $xr $ring_nl 6 {0 2 4 6} $ysn
-    set xns [strip $xr $ring_nl 6 0]
+    strip_bar $xr $rnl $rnf [sources $rnf] $ysn
+    set xns [strip $xr $rnl $rnf 0]
     vwire metal2 $xns $ysn $vss_tap_y 0.26
     via1 $xns $vss_tap_y
     # pmos sources to VREG
     set ysp [expr {$prow_y + 0.9}]
-    strip_bar $xr 0.35 6 {0 2 4 6} $ysp [expr {[strip $xs 0.15 3 0] - 0.13}]
-    via1 [strip $xs 0.15 3 0] $ysp
-    via1 [strip $xs 0.15 3 2] $ysp
-    set xps [strip $xr 0.35 6 0]
+    strip_bar $xr $rpl $rpf [sources $rpf] $ysp [expr {[strip $xs $rsl $rsf 0] - 0.13}]
+    foreach s [sources $rsf] { via1 [strip $xs $rsl $rsf $s] $ysp }
+    set xps [strip $xr $rpl $rpf 0]
     if {$k == 1} { set vreg_strap_x $xps }
     vwire metal2 $xps $ysp $ptap_top_y 0.26
     via123 $xps $ptap_top_y
     # gates: one metal1 column from the nmos to the pmos contacts, onto the input bus
     set xg [expr {$x0 + 10.05}]
-    set gn [lindex [gate_bars n $xr $nrow_y 3.2 $ring_nl 6 $xr $xg] 1]
-    set gp [lindex [gate_bars p $xr $prow_y 2.85 0.35 6 $xs $xg] 0]
-    gate_bars p $xs $prow_y 2.85 0.15 3 $xs $xr
+    set gn [lindex [gate_bars n $xr $nrow_y $rnw $rnl $rnf $xr $xg] 1]
+    set gp [lindex [gate_bars p $xr $prow_y $rpw $rpl $rpf $xs $xg] 0]
+    gate_bars p $xs $prow_y $rsw $rsl $rsf $xs $xr
     vwire metal1 $xg $gn $gp 0.2
     set bi [lsearch {RING1 RING2 RING3} $in]
     set bo [lsearch {RING1 RING2 RING3} $out]
@@ -411,42 +582,44 @@ foreach k {1 2 3} {
     rect nwell [expr {$x0 + 3.2}] [expr {$prow_y - 2.1}] [expr {$x0 + 10.3}] [expr {$ptap_top_y + 0.6}]
     tap n [expr {$x0 + 3.5}] [expr {$x0 + 10.0}] $ptap_top_y
 
-    # FIRST BUFFER STAGE (a dummy on nodes 2 and 3), on VDD, beside the node it taps
+    # FIRST BUFFER STAGE (a dummy on nodes 2 and 3), on VBUF, beside the node it taps
     set xf [expr {$x0 + 13.4}]
-    mos firstn$k nfet_01v8_lvt 1 0.15 1 $xf $nrow_y
-    mos firstp$k pfet_01v8 2 0.15 1 $xf $prow_y
-    set xfd [expr {$xf - 0.22}]
-    set xfs [expr {$xf + 0.22}]
+    device firstn firstn$k $xf $nrow_y
+    device firstp firstp$k $xf $prow_y
+    set xfdn [strip $xf $fnl 1 0]
+    set xfsn [strip $xf $fnl 1 1]
+    set xfdp [strip $xf $fpl 1 0]
+    set xfsp [strip $xf $fpl 1 1]
     set xout [expr {$x0 + 12.2}]
     if {$k == 1} { set buf1_x $xout }
     # drains to the output column
-    via1 $xfd [expr {$nrow_y + 0.25}]
-    via1 $xfd [expr {$prow_y + 0.25}]
-    hwire metal2 $xout $xfd [expr {$nrow_y + 0.25}] 0.26
-    hwire metal2 $xout $xfd [expr {$prow_y + 0.25}] 0.26
+    via1 $xfdn [expr {$nrow_y + 0.25}]
+    via1 $xfdp [expr {$prow_y + 0.25}]
+    hwire metal2 $xout $xfdn [expr {$nrow_y + 0.25}] 0.26
+    hwire metal2 $xout $xfdp [expr {$prow_y + 0.25}] 0.26
     via2 $xout [expr {$nrow_y + 0.25}]
     via2 $xout [expr {$prow_y + 0.25}]
     vwire metal3 $xout [expr {$nrow_y + 0.25}] [expr {$res_y - 6.4}] 0.4
     # sources
-    via1 $xfs [expr {$nrow_y - 0.25}]
-    vwire metal2 $xfs [expr {$nrow_y - 0.25}] $vss_tap_y 0.26
-    via1 $xfs $vss_tap_y
-    via1 $xfs [expr {$prow_y - 0.25}]
-    vwire metal2 [expr {$xfs + 0.2}] [expr {$prow_y - 0.25}] $ptap_top_y 0.26
-    hwire metal2 $xfs [expr {$xfs + 0.2}] [expr {$prow_y - 0.25}] 0.26
-    via1 [expr {$xfs + 0.2}] $ptap_top_y
+    via1 $xfsn [expr {$nrow_y - 0.25}]
+    vwire metal2 $xfsn [expr {$nrow_y - 0.25}] $vss_tap_y 0.26
+    via1 $xfsn $vss_tap_y
+    via1 $xfsp [expr {$prow_y - 0.25}]
+    vwire metal2 [expr {$xfsp + 0.2}] [expr {$prow_y - 0.25}] $ptap_top_y 0.26
+    hwire metal2 $xfsp [expr {$xfsp + 0.2}] [expr {$prow_y - 0.25}] 0.26
+    via1 [expr {$xfsp + 0.2}] $ptap_top_y
     # gates from the input column
-    set gfn [lindex [gate_bars n $xf $nrow_y 1 0.15 1 $xf $xin] 0]
-    set gfp [lindex [gate_bars p $xf $prow_y 2 0.15 1 $xf $xin] 0]
+    set gfn [lindex [gate_bars n $xf $nrow_y $fnw $fnl 1 $xf $xin] 0]
+    set gfp [lindex [gate_bars p $xf $prow_y $fpw $fpl 1 $xf $xin] 0]
     via12 $xin $gfn
     via12 $xin $gfp
     vwire metal3 $xin $yin [expr {$res_y - 6.4}] 0.4
     rect nwell [expr {$x0 + 12.6}] [expr {$prow_y - 2.0}] [expr {$x0 + 15.8}] [expr {$ptap_top_y + 0.6}]
     tap n [expr {$x0 + 12.9}] [expr {$x0 + 15.5}] $ptap_top_y
-    # VDD from the well tap up to the VDD strap
+    # VBUF from the well tap up to the VBUF strap
     via1 [expr {$x0 + 15.3}] $ptap_top_y
-    vwire metal2 [expr {$x0 + 15.3}] $ptap_top_y $vdd_strap_y 0.26
-    via23 [expr {$x0 + 15.3}] $vdd_strap_y
+    vwire metal2 [expr {$x0 + 15.3}] $ptap_top_y $vbuf_strap_y 0.26
+    via23 [expr {$x0 + 15.3}] $vbuf_strap_y
 
     # BIAS RESISTOR from the stage's input to its output
     resistor bias$k [expr {$x0 + $res_x}] $res_y
@@ -474,49 +647,181 @@ hwire metal2 0.2 [expr {$vreg_x + 0.2}] $vreg_rail_y 0.3
 rect nwell -2.4 -0.3 [expr {$width - 0.2}] [expr {$hold_y + 1.0}]
 tap n -2.1 [expr {$width - 0.6}] $vdd_tap_low_y
 tap p 0.2 [expr {$vss_x + 0.3}] $switch_tap_y
-tap p -26.0 [expr {$vss_x + 0.3}] $vss_tap_y
 
 # GUARD RING AROUND THE RING STAGES
 tap p -0.65 [expr {$width + 0.65}] $frame_top_y
 vtap p -0.4 [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 vtap p [expr {$width + 0.4}] [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 
-# BUFFER: stage 2, stage 3 and the output stage into 200 fF, and the divider tap
-set bn_y [expr {69.5 + $lift}]
-set bp_y [expr {79.5 + $lift}]
-set bvdd_y [expr {84.2 + $lift}]
-set s2 [inverter stage2 -5.0 $bn_y nfet_01v8 2 1 $bp_y pfet_01v8 4.5 1 $vss_tap_y $bvdd_y]
-set s3 [inverter stage3 -9.5 $bn_y nfet_01v8 5 1 $bp_y pfet_01v8 5.5 2 $vss_tap_y $bvdd_y]
-set s4 [inverter stage4 -15.5 $bn_y nfet_01v8 6.5 2 $bp_y pfet_01v8 7 4 $vss_tap_y $bvdd_y]
-set st [inverter divtap -21.5 $bn_y nfet_01v8 1 1 $bp_y pfet_01v8 2.2 1 $vss_tap_y $bvdd_y]
-rect nwell -25.0 [expr {$bp_y - 4.3}] -1.9 [expr {$bvdd_y + 0.6}]
-tap n -24.7 -2.2 $bvdd_y
+# BUFFER AND CLOCK GATE ON VBUF
+# Columns from the left: the CKEN input, two flip-flops and the latch, the clock
+# complement, the divider tap, the inverter that drives the taper, the NAND, the
+# restoring stage and stage 2. Each holds an nmos and a pmos as {key left right gate}.
+set columns {
+    {eninn VSS ENB CKEN}           {eninp VBUF ENB CKEN}
+    {m1tn ENB MASTER1 CLKB}        {m1tp ENB MASTER1 CLKR}
+    {m1in VSS MASTER1B MASTER1}    {m1ip VBUF MASTER1B MASTER1}
+    {s1tn MASTER1B SLAVE1 CLKR}    {s1tp MASTER1B SLAVE1 CLKB}
+    {s1in VSS SYNC1 SLAVE1}        {s1ip VBUF SYNC1 SLAVE1}
+    {m2tn SYNC1 MASTER2 CLKB}      {m2tp SYNC1 MASTER2 CLKR}
+    {m2in VSS MASTER2B MASTER2}    {m2ip VBUF MASTER2B MASTER2}
+    {s2tn MASTER2B SLAVE2 CLKR}    {s2tp MASTER2B SLAVE2 CLKB}
+    {s2in VSS SYNC2 SLAVE2}        {s2ip VBUF SYNC2 SLAVE2}
+    {ltn SYNC2 LATCH CLKB}         {ltp SYNC2 LATCH CLKR}
+    {lin VSS GATEEN LATCH}         {lip VBUF GATEEN LATCH}
+    {clkbn VSS CLKB CLKR}          {clkbp VBUF CLKB CLKR}
+    {tapn VSS DIVCK CLKR}          {tapp VBUF DIVCK CLKR}
+    {gatedn VSS GATED GATEDB}      {gatedp VBUF GATED GATEDB}
+    {nandne VSS NANDMID GATEEN}    {nandpe GATEDB VBUF GATEEN}
+    {nandnc NANDMID GATEDB CLKR}   {nandpc VBUF GATEDB CLKR}
+    {restoren VSS CLKR BUF2}       {restorep VBUF CLKR BUF2}
+    {secondn VSS BUF2 BUF1}        {secondp VBUF BUF2 BUF1}
+}
+set gate_off 0.85
+set strip_off 0.32
+set column_pitch 2.4
+set track_pitch 0.8
+set buf1_pin_x -2.6
+set vbuf_x -3.6
+set ncolumns [expr {[llength $columns] / 2}]
+set column_x0 [expr {$vbuf_x - 1.6 - ($ncolumns - 1) * $column_pitch}]
+set block_x0 [expr {$column_x0 - 1.3}]
+proc column_x {c} { global column_x0 column_pitch; return [expr {$column_x0 + $c * $column_pitch}] }
+
+# CHANNEL PINS by x, before anything is drawn, for the track assignment
+set pin_x [dict create BUF1 [list $buf1_pin_x]]
+set wn_max 0
+set wp_max 0
+set c 0
+foreach {nspec pspec} $columns {
+    set x [column_x $c]
+    lassign $nspec nkey nleft nright ngate
+    lassign $pspec pkey pleft pright pgate
+    set wn_max [expr {max($wn_max, [finger_w $nkey])}]
+    set wp_max [expr {max($wp_max, [finger_w $pkey])}]
+    foreach k {0 1} nnet [list $nleft $nright] pnet [list $pleft $pright] {
+        set xs [expr {$x + (2 * $k - 1) * $strip_off}]
+        if {$nnet ne "VSS"} { dict lappend pin_x $nnet $xs } elseif {$pnet ne "VBUF"} { dict lappend pin_x $pnet $xs }
+    }
+    dict lappend pin_x $ngate [expr {$x + $gate_off}]
+    if {$pgate ne $ngate} { dict lappend pin_x $pgate [expr {$x - $gate_off}] }
+    incr c
+}
+
+# TRACKS: left edge first, each net on the lowest track that is free along its span
+set spans {}
+dict for {net xs} $pin_x {
+    set a [tcl::mathfunc::min {*}$xs]
+    set b [tcl::mathfunc::max {*}$xs]
+    if {$b - $a < 1.0} { set a [expr {$a - 0.5}]; set b [expr {$b + 0.5}] }
+    lappend spans [list $net $a $b]
+}
+# The clocks take the outer tracks, on metal4.
+set clocks {CLKB CLKR}
+set ends {}
+foreach s [lsort -real -index 1 $spans] {
+    lassign $s net a b
+    if {$net in $clocks} { continue }
+    set t 0
+    while {$t < [llength $ends] && [lindex $ends $t] + 1.0 > $a} { incr t }
+    if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
+    dict set track $net [list [expr {$t + 1}] $a $b]
+}
+set ntracks [expr {[llength $ends] + 2}]
+foreach s $spans {
+    lassign $s net a b
+    if {$net eq "CLKB"} { dict set track $net [list 0 $a $b] }
+    if {$net eq "CLKR"} { dict set track $net [list [expr {$ntracks - 1}] $a $b] }
+}
+
+# ROWS FROM THE VSS TAP UP
+# The nmos tops and the pmos bottoms line the channel, so that the stubs to the tracks
+# stay short; CLKR and CLKB carry about a third of their load in wiring.
+set cvss_y $vss_tap_y
+set cn_edge [expr {$vss_tap_y + $wn_max + 1.1}]
+set channel_y0 [expr {$cn_edge + 0.9}]
+set cp_edge [expr {$channel_y0 + ($ntracks - 1) * $track_pitch + 0.96}]
+set cvbuf_y [expr {$cp_edge + $wp_max + 1.1}]
+proc track_y {net} {
+    global track channel_y0 track_pitch
+    return [expr {$channel_y0 + [lindex [dict get $track $net] 0] * $track_pitch}]
+}
+
+set pins {}
+set c 0
+foreach {nspec pspec} $columns {
+    column [column_x $c] $nspec $pspec
+    incr c
+}
+lappend pins [list BUF1 $buf1_pin_x $buf1_y $buf1_y metal2]
+
+# STUBS from the pins to their tracks
+foreach pin $pins {
+    lassign $pin net x y1 y2 layer
+    set yt [track_y $net]
+    set lo [expr {min($y1, $y2, $yt)}]
+    set hi [expr {max($y1, $y2, $yt)}]
+    if {$layer eq "metal2"} {
+        vwire metal2 $x $lo $hi 0.26
+    } else {
+        vwire metal1 $x $lo $hi 0.23
+        via1 $x $yt
+    }
+    if {$net in $clocks} { via23 $x $yt } else { via2 $x $yt }
+}
+dict for {net t} $track {
+    if {$net in $clocks} { set layer metal4 } else { set layer metal3 }
+    hwire $layer [lindex $t 1] [lindex $t 2] [track_y $net] 0.3
+}
+
+rect nwell $block_x0 [expr {$cp_edge - 1.0}] -1.9 [expr {$cvbuf_y + 0.6}]
+tap n [expr {$column_x0 - 1.0}] -2.2 $cvbuf_y
+tap p $block_x0 [expr {$vss_x + 0.3}] $vss_tap_y
+
 # first stage of column 1 to stage 2
 vwire metal3 $buf1_x [expr {$nrow_y + 0.25}] $buf1_y 0.4
-hwire metal3 [lindex $s2 0] $buf1_x $buf1_y 0.4
-via12 [lindex $s2 0] $buf1_y
-vwire metal1 [lindex $s2 0] [expr {$bp_y - 2.6}] $buf1_y 0.23
-# stage 2 to stage 3, and over the output stage to the divider tap
-set ymid [expr {75.0 + $lift}]
-hwire metal3 [lindex $s2 1] [lindex $s3 0] $ymid 0.4
-via12 [lindex $s3 0] $ymid
-hwire metal3 [lindex $s3 1] [lindex $s4 0] $ymid 0.4
-via12 [lindex $s4 0] $ymid
-set ytap [expr {73.6 + $lift}]
-via3 [lindex $s2 1] $ytap
-hwire metal4 [lindex $s2 1] [lindex $st 0] $ytap 0.42
-via3 [lindex $st 0] $ytap
-via12 [lindex $st 0] $ytap
-rect metal3 [expr {[lindex $st 0] - 0.25}] [expr {$ytap - 0.25}] [expr {[lindex $st 0] + 0.25}] [expr {$ytap + 0.25}]
-port_net CLK metal3 [lindex $s4 1] $ymid
-port_net DIVCK metal3 [lindex $st 1] $ymid
+hwire metal3 $buf1_pin_x $buf1_x $buf1_y 0.4
+via2 $buf1_pin_x $buf1_y
+
+set gate_column [lsearch -index 0 $columns gatedn]
+set gated_x [expr {[column_x [expr {$gate_column / 2}]] + $strip_off}]
+port_net CKEN metal3 [expr {[column_x 0] + $gate_off}] [track_y CKEN]
+port_net DIVCK metal3 [expr {[column_x [expr {[lsearch -index 0 $columns tapn] / 2}]] + $strip_off}] [track_y DIVCK]
+
+# FINAL TAPER ON VDD, under the gate
+set t1_half [expr {max([strip 0 [length taper1n] [fingers taper1n] [fingers taper1n]], [strip 0 [length taper1p] [fingers taper1p] [fingers taper1p]])}]
+set t1_x [expr {$gated_x - $t1_half - 0.55}]
+set t2_x [expr {$t1_x - 6.0}]
+set twn [expr {max([finger_w taper1n], [finger_w taper2n])}]
+set twp [expr {max([finger_w taper1p], [finger_w taper2p])}]
+set tvdd_y [expr {$vss_tap_y - 2.0}]
+set tp_y [expr {$tvdd_y - $twp / 2.0 - 1.2}]
+set tn_y [expr {$tp_y - $twp / 2.0 - $twn / 2.0 - 3.25}]
+set tvss_y [expr {$tn_y - $twn / 2.0 - 1.95}]
+set t1 [inverter taper1 $t1_x $tn_y taper1n $tp_y taper1p $tvss_y $tvdd_y]
+set t2 [inverter taper2 $t2_x $tn_y taper2n $tp_y taper2p $tvss_y $tvdd_y]
+rect nwell [expr {$t2_x - 2.0}] [expr {$tp_y - $twp / 2.0 - 0.8}] -0.9 [expr {$tvdd_y + 0.6}]
+tap n [expr {$t2_x - 1.7}] -1.2 $tvdd_y
+tap p [expr {$t2_x - 3.45}] [expr {$t1_x + 2.0}] $tvss_y
+vtap p [expr {$t2_x - 3.2}] [expr {$tvss_y - 0.25}] [expr {$vss_tap_y + 0.25}]
+# GATED straight down from the inverter's drain to the taper's gate column
+vwire metal2 $gated_x [lindex $t1 3] $cn_edge 0.26
+via1 $gated_x [lindex $t1 3]
+# stage 1 to stage 2 of the taper
+set tmid_y [expr {($tn_y + $tp_y) / 2.0}]
+hwire metal3 [lindex $t1 1] [lindex $t2 0] $tmid_y 0.4
+via12 [lindex $t2 0] $tmid_y
+port_net CLK metal3 [lindex $t2 1] $tmid_y
 
 # SUPPLY STRAPS
-# VDD: metal4 across the top and down the left to the holds' well tap.
-via123 -3.0 $bvdd_y
-vwire metal4 -3.0 $bvdd_y $vdd_strap_y 0.6
-hwire metal4 -3.0 [expr {$width - 0.6}] $vdd_strap_y 0.6
-vwire metal4 $vdd_x $vdd_tap_low_y $vdd_strap_y 0.6
+# VBUF: metal4 across the top, over the first stages' wells, to the gate's well tap.
+via123 $vbuf_x $cvbuf_y
+vwire metal4 $vbuf_x $cvbuf_y $vbuf_strap_y 0.6
+hwire metal4 $vbuf_x [expr {$width - 0.6}] $vbuf_strap_y 0.6
+port_net VBUF metal4 $vbuf_x [expr {($cvbuf_y + $vbuf_strap_y) / 2.0}]
+# VDD: metal4 down the left from the taper's well tap to the holds' well tap.
+via123 $vdd_x $tvdd_y
+vwire metal4 $vdd_x $vdd_tap_low_y $tvdd_y 0.6
 via123 $vdd_x $vdd_tap_low_y
 port_net VDD metal4 $vdd_x 40.0
 # VSS: metal3 down the right, to the taps and the decoupling's bottom plates.

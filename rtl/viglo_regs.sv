@@ -10,6 +10,7 @@ module viglo_regs (
     output logic [31:0] read_data,
     // to the sequencer
     output logic        run,
+    output logic        clk_free,
     output logic [23:0] target,
     output logic        restart_request,
     output logic        step_request,
@@ -66,6 +67,7 @@ module viglo_regs (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       run                  <= 1'b0;
+      clk_free             <= 1'b0;
       target               <= RATIO_RESET;
       restart_request      <= 1'b0;
       step_request         <= 1'b0;
@@ -98,7 +100,8 @@ module viglo_regs (
       if (write_enable) begin
         case (address)
           CONTROL: begin
-            run <= write_data[0];
+            run      <= write_data[0];
+            clk_free <= write_data[2];
             if (write_data[1]) begin
               error_ratio <= 1'b0;
               error_step  <= 1'b0;
@@ -145,7 +148,7 @@ module viglo_regs (
       read_data <= '0;
     end else begin
       case (address)
-        CONTROL:     read_data <= {31'd0, run};
+        CONTROL:     read_data <= {29'd0, clk_free, 1'b0, run};
         RATIO:       read_data <= {8'd0, target};
         STEP:        read_data <= {8'd0, step_target};
         LIMITS:      read_data <= {12'd0, kv_floor, accept_width};

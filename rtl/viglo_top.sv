@@ -20,10 +20,11 @@ module viglo_top (
     output logic  [3:0] band,
     output logic  [6:0] code,
     output logic        locked,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        cken            // CLK gate enable, to the vco cell
 );
 
-  logic              run, restart_request, step_request;
+  logic              run, clk_free, restart_request, step_request;
   logic       [23:0] target, step_target, active_ratio;
   logic        [7:0] accept_width;
   logic       [11:0] kv_floor, kv_count, band_count, fb_count;
@@ -57,6 +58,7 @@ module viglo_top (
       .write_enable        (write_enable),
       .read_data           (read_data),
       .run                 (run),
+      .clk_free            (clk_free),
       .target              (target),
       .restart_request     (restart_request),
       .step_request        (step_request),
@@ -161,5 +163,18 @@ module viglo_top (
       .whi_sync    (whi_sync),
       .wlo_sync    (wlo_sync)
   );
+
+  // CLOCK GATE ENABLE
+  // One flip-flop, since the vco cell's gate takes CKEN into the ring's domain through two more.
+  // LOCKED can outlast EN by an edge when the loop opens, and this flip-flop adds one, so the
+  // terms that open the loop (RUN cleared, a restart, a window fault) clear CKEN on EN's edge.
+  logic loop_opening;
+
+  assign loop_opening = !run || restart_request || window_fault;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) cken <= 1'b0;
+    else            cken <= clk_free || (locked && en && !loop_opening);
+  end
 
 endmodule

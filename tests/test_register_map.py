@@ -22,6 +22,7 @@ COLUMNS = ["Address", "Name", "Bits", "Width", "Field", "Reset", "Access", "Mean
 # RW fields and the viglo_regs output (name, lowest bit) that holds them.
 RW_PORTS = {
     ("CONTROL", "RUN"): ("run", 0),
+    ("CONTROL", "CLK_FREE"): ("clk_free", 0),
     ("RATIO", "N"): ("target", 20),
     ("RATIO", "F"): ("target", 0),
     ("STEP", "N"): ("step_target", 20),
@@ -659,6 +660,8 @@ def _replace_cell(text, register, field, column, value):
     [("STATUS", "STATE", "Bits", "2:0"), ("STATUS", "STATE", "Width", "3")],
     [("OVERRIDE", "CODE", "Access", "R")],
     [("STATUS", "COUNTING", "Access", "RW")],
+    [("CONTROL", "CLK_FREE", "Bits", "3")],
+    [("CONTROL", "CLK_FREE", "Reset", "1")],
 ], ids=lambda changes: "-".join(f"{register}.{field}.{column}" for register, field, column, _ in changes))
 def test_simulation_catches_a_wrong_table(bench, changes, tmp_path):
     # A copy of the document with one error must fail at least one of the simulated checks.

@@ -68,13 +68,13 @@ module viglo_logic_tb;
   logic  [1:0] tap;
   logic  [3:0] band;
   logic  [6:0] code;
-  logic        locked, cal_fail;
+  logic        locked, cal_fail, cken;
 
   viglo_top dut (
       .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .phok(phok), .whi(whi), .wlo(wlo),
       .address(address), .write_data(write_data), .write_enable(write_enable), .read_data(read_data),
       .p(p), .regen(regen), .en(en), .pre(pre), .tap(tap), .band(band), .code(code), .locked(locked),
-      .cal_fail(cal_fail));
+      .cal_fail(cal_fail), .cken(cken));
 
   // RUN STATE
   string   case_name = "none";
@@ -440,6 +440,55 @@ module viglo_logic_tb;
     ratio_before = dut.active_ratio;
   end
 
+  // CLOCK GATE MONITOR
+  // Sampled after every REF edge from the first reset on. CKEN follows CLK_FREE and LOCKED one
+  // edge late, except that it falls on the edge where EN falls. With CLK_FREE clear it must be low
+  // in every loop-open state and after any edge where LOCKED was low, and high once LOCKED has
+  // held over an edge with the loop closed.
+  bit     gate_armed = 0;
+  logic   free_before = 1'b0;
+  logic   locked_gate_before = 1'b0;
+  longint gate_faults = 0;
+  longint gate_faults_before = 0;
+  longint gate_open_cycles = 0;
+  longint gate_locked_cycles = 0;
+  longint gate_free_cycles = 0;
+  logic [15:0] gate_open_states = '0;
+
+  always @(posedge ref_clk) begin
+    #0.1;
+    if (rst_n === 1'b0) gate_armed = 1;
+    if (gate_armed) begin
+      if (rst_n !== 1'b1 || $isunknown(cken) || $isunknown(en) || $isunknown(locked)) begin
+        if (cken !== 1'b0) gate_faults++;
+      end else if (free_before) begin
+        gate_free_cycles++;
+        if (!cken) gate_faults++;
+      end else if (!en) begin
+        gate_open_cycles++;
+        if (!$isunknown(dut.state)) gate_open_states[dut.state] = 1'b1;
+        if (cken) gate_faults++;
+      end else if (!locked_gate_before) begin
+        if (cken) gate_faults++;
+      end else if (locked) begin
+        gate_locked_cycles++;
+        if (!cken) gate_faults++;
+      end
+      if (gate_faults_before == 0 && gate_faults != 0)
+        $display("INFO %s first CKEN fault at cycle %0d: cken %b, en %b, locked %b, state %0d", case_name,
+                 ref_cycle, cken, en, locked, dut.state);
+    end
+    gate_faults_before = gate_faults;
+    free_before = (dut.clk_free === 1'b1);
+    locked_gate_before = (locked === 1'b1);
+  end
+
+  task automatic gate_checks();
+    $display("INFO %s CKEN checked in %0d loop-open cycles (states %b), %0d locked and %0d CLK_FREE cycles",
+             case_name, gate_open_cycles, gate_open_states, gate_locked_cycles, gate_free_cycles);
+    check(gate_faults == 0, $sformatf("CKEN wrong in %0d REF cycles", gate_faults));
+  endtask
+
   function automatic int expected_code(input logic [23:0] ratio, input logic [11:0] difference);
     real value;
     if (difference == 0) return -1;
@@ -553,6 +602,7 @@ module viglo_logic_tb;
     check(standing_violations() == 0, $sformatf("%0d FB edges with p moving %.1f ns before or %.1f ns after",
                                                 standing_violations(), P_BEFORE, P_AFTER));
     check(step_faults == 0, $sformatf("%0d ratio changes without their pump code on the same edge", step_faults));
+    gate_checks();
   endtask
 
   task automatic calibration_checks(input logic [23:0] ratio);
@@ -621,12 +671,13 @@ module viglo_logic_tb;
     unknown += count_unknown();
     $display("UNKNOWN %0d", unknown);
     check(unknown == 0, $sformatf("%0d unknown output bits after reset", unknown));
+    gate_checks();
   endtask
 
   function automatic int count_unknown();
-    logic [52:0] outputs;
+    logic [53:0] outputs;
     int count = 0;
-    outputs = {read_data, p, regen, en, pre, tap, band, code, locked, cal_fail};
+    outputs = {read_data, p, regen, en, pre, tap, band, code, locked, cal_fail, cken};
     for (int index = 0; index < $bits(outputs); index++)
       if ($isunknown(outputs[index])) count++;
     return count;
@@ -853,6 +904,7 @@ module viglo_logic_tb;
     wait_cycles(600);
     check(pre && !en && tap == 2'b00 && releases == 0, "preset held at Vmid, PFD never enabled");
     report_state();
+    gate_checks();
   endtask
 
   task automatic case_calibration_causes();
@@ -873,6 +925,7 @@ module viglo_logic_tb;
           $sformatf("CAL_FAIL cause %0d with the floor at 16 (code %.1f from the count)", status[7:6],
                     8192.0 / 9.0 * 9.0 / dut.kv_count));
     check(pre && !en && releases == 0, "preset held, PFD never enabled");
+    gate_checks();
   endtask
 
   task automatic refused_write(input logic [3:0] where, input logic [23:0] ratio, input logic [2:0] flags,
@@ -1037,6 +1090,82 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  // CLK_FREE through a start, a release, a restart and a stop.
+  task automatic case_clock_free();
+    int waited, lock_cycles, high_cycles, low_cycles;
+    logic [31:0] value;
+    start("tt", ratio_code(9, 0));
+    write_register(4'h0, 32'h5);
+    read_register(4'h0, value);
+    check(value == 32'h5, $sformatf("CONTROL reads %h with RUN and CLK_FREE", value));
+
+    // CKEN high through the start with CLK_FREE set
+    low_cycles = 0;
+    waited = -1;
+    for (int cycle = 0; cycle < 8000; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (!cken) low_cycles++;
+      if (en) begin
+        waited = cycle;
+        break;
+      end
+    end
+    check(waited >= 0 && low_cycles == 0,
+          $sformatf("CKEN low in %0d of the %0d loop-open cycles before release with CLK_FREE", low_cycles,
+                    waited));
+
+    // cleared before LOCKED, then LOCKED again
+    write_register(4'h0, 32'h1);
+    wait_cycles(1);
+    #0.2;
+    check(!cken && !locked, $sformatf("CKEN %b after CLK_FREE cleared, LOCKED %b", cken, locked));
+    wait_locked(3000, lock_cycles);
+    check(lock_cycles >= 0 && !cken, $sformatf("LOCKED %0d cycles after release, CKEN %b on its edge", lock_cycles,
+                                                cken));
+    wait_cycles(1);
+    #0.2;
+    check(cken, "CKEN high one edge after LOCKED");
+
+    // a restart with CLK_FREE set partway through keeps CKEN high until cleared
+    write_register(4'h1, {8'd0, ratio_code(8, 0)});
+    wait_cycles(1);
+    #0.2;
+    check(!en && !cken, $sformatf("RATIO write: EN %b and CKEN %b on the edge that opens the loop", en, cken));
+    wait_cycles(100);
+    write_register(4'h0, 32'h5);
+    wait_cycles(1);
+    #0.2;
+    check(!en && cken, $sformatf("CKEN %b with CLK_FREE in state %0d", cken, dut.state));
+    high_cycles = 0;
+    for (int cycle = 0; cycle < 2000; cycle++) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (cken) high_cycles++;
+    end
+    check(high_cycles == 2000 && !en, $sformatf("CKEN high in %0d of 2000 loop-open cycles", high_cycles));
+    write_register(4'h0, 32'h1);
+    wait_cycles(1);
+    #0.2;
+    check(!en && !cken, $sformatf("CKEN %b after CLK_FREE cleared with the loop open", cken));
+    wait_release(8000, waited);
+    wait_locked(3000, lock_cycles);
+    wait_cycles(1);
+    #0.2;
+    check(lock_cycles >= 0 && cken, $sformatf("LOCKED at 800 MHz, CKEN %b", cken));
+
+    // stop, then CLK_FREE alone
+    write_register(4'h0, 32'h0);
+    wait_cycles(1);
+    #0.2;
+    check(dut.state == 4'd0 && !en && !cken, $sformatf("RUN = 0: state %0d, CKEN %b", dut.state, cken));
+    write_register(4'h0, 32'h4);
+    wait_cycles(1);
+    #0.2;
+    check(dut.state == 4'd0 && cken, $sformatf("CLK_FREE alone: state %0d, CKEN %b", dut.state, cken));
+    common_checks();
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
     $display("CASE %s", case_name);
@@ -1063,6 +1192,7 @@ module viglo_logic_tb;
       else if (case_name == "count_loss") case_count_loss();
       else if (case_name == "ratio_restart") case_ratio_restart();
       else if (case_name == "overrides") case_overrides();
+      else if (case_name == "clock_free") case_clock_free();
       else check(1'b0, "unknown case");
     $display("END %s checks %0d failures %0d", case_name, checks, failures);
     $finish(0);

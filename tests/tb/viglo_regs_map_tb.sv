@@ -11,7 +11,7 @@ module viglo_regs_map_tb;
   logic        write_enable = 1'b0;
   logic [31:0] top_read, regs_read;
   logic  [3:0] p;
-  logic        regen, en, pre, locked, cal_fail;
+  logic        regen, en, pre, locked, cal_fail, cken;
   logic  [1:0] tap;
   logic  [3:0] band;
   logic  [6:0] code;
@@ -24,7 +24,7 @@ module viglo_regs_map_tb;
       .ref_clk(ref_clk), .rst_n(rst_n), .fb(1'b0), .phok(1'b1), .whi(1'b0), .wlo(1'b0),
       .address(address), .write_data(write_data), .write_enable(write_enable), .read_data(top_read),
       .p(p), .regen(regen), .en(en), .pre(pre), .tap(tap), .band(band), .code(code), .locked(locked),
-      .cal_fail(cal_fail));
+      .cal_fail(cal_fail), .cken(cken));
 
   // BARE REGISTER BLOCK
   // Its status inputs come from the command file, and its outputs are printed.
@@ -40,7 +40,7 @@ module viglo_regs_map_tb;
   logic        in_step_accepted = 1'b0, in_step_refused_size = 1'b0, in_step_refused_range = 1'b0;
   logic        in_stepping = 1'b0;
 
-  logic        out_run, out_restart_request, out_step_request;
+  logic        out_run, out_clk_free, out_restart_request, out_step_request;
   logic [23:0] out_target, out_step_target;
   logic  [7:0] out_accept_width;
   logic [11:0] out_kv_floor;
@@ -51,7 +51,7 @@ module viglo_regs_map_tb;
   viglo_regs regs (
       .ref_clk(ref_clk), .rst_n(rst_n), .address(address), .write_data(write_data),
       .write_enable(write_enable), .read_data(regs_read),
-      .run(out_run), .target(out_target), .restart_request(out_restart_request),
+      .run(out_run), .clk_free(out_clk_free), .target(out_target), .restart_request(out_restart_request),
       .step_request(out_step_request), .step_target(out_step_target), .accept_width(out_accept_width),
       .kv_floor(out_kv_floor), .band_override_enable(out_band_override_enable),
       .band_override(out_band_override), .code_override_enable(out_code_override_enable),
@@ -96,6 +96,7 @@ module viglo_regs_map_tb;
     $display("OUTPUT 8 band_override %0d", $bits(out_band_override));
     $display("OUTPUT 9 code_override_enable %0d", $bits(out_code_override_enable));
     $display("OUTPUT 10 code_override %0d", $bits(out_code_override));
+    $display("OUTPUT 11 clk_free %0d", $bits(out_clk_free));
   endtask
 
   task automatic set_input(input int index, input logic [31:0] value);
@@ -191,10 +192,10 @@ module viglo_regs_map_tb;
           set_input(operand_a, operand_b);
         end
         "O": begin
-          $display("PORTS %h %h %h %h %h %h %h %h %h %h %h", out_run, out_target, out_restart_request,
+          $display("PORTS %h %h %h %h %h %h %h %h %h %h %h %h", out_run, out_target, out_restart_request,
                    out_step_request, out_step_target, out_accept_width, out_kv_floor,
                    out_band_override_enable, out_band_override, out_code_override_enable,
-                   out_code_override);
+                   out_code_override, out_clk_free);
         end
         "C": begin
           if ($fscanf(file, " %d", operand_a) != 1) begin

@@ -24,8 +24,11 @@ The logic of VIGLO is one module, viglo_top, clocked by the 100 MHz reference (R
 | code | out | 7 | pump code I6..I0 |
 | locked | out | 1 | LOCKED |
 | cal_fail | out | 1 | CAL_FAIL |
+| cken | out | 1 | CKEN to the clock gate of the vco cell, LOCKED or CLK_FREE |
 
 phok, whi and wlo are asynchronous and go through two flip-flops. The lock detector expects PHOK for the pulse pair of REF edge k to be valid at the rising REF edge k+1 and held until then from the falling edge after k. It lines the trust of each cycle up with that sample four REF cycles after the MASH output that sets it.
+
+cken comes straight from a REF flip-flop, so it cannot glitch, and the vco cell takes it into the ring's clock domain through two flip-flops of its own. It rises on the edge after LOCKED rises or CLK_FREE is set, and falls on the edge after LOCKED falls or CLK_FREE is cleared. When the sequencer opens the loop (RUN = 0, a restart, a window fault), cken falls on the same edge as EN and no later than LOCKED, so it is low in every state with the loop open unless CLK_FREE is set.
 
 The register port is synchronous to REF. A write takes effect at the rising edge where write_enable is high. read_data is loaded at every rising edge from the register at address, so it holds the value from before any write on that same edge.
 
@@ -41,6 +44,7 @@ Every register is 32 bits wide. Bits that the table does not list read 0 and ign
 |---|---|---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | 1 | RUN | 0 | RW | 1 starts the sequence, 0 stops the loop and returns to IDLE |
 | | | 1 | 1 | CLEAR | 0 | W | 1 clears ERR_RATIO, ERR_STEP, ERR_RANGE, LOCK_LOST and COUNT_ERROR |
+| | | 2 | 1 | CLK_FREE | 0 | RW | 1 lets CLK run while the loop is not locked, for bring-up |
 | 0x1 | RATIO | 23:20 | 4 | N | 9 | RW | integer part of the target, 7 to 10 |
 | | | 19:0 | 20 | F | 0 | RW | fraction of the target |
 | 0x2 | STEP | 23:20 | 4 | N | 9 | RW | integer part of an in-loop step |
@@ -79,7 +83,7 @@ The reset values are those of the flip-flops. WHI and WLO follow vmon from the f
 - A ratio is legal when N is 7 to 10 and F is 0 at N = 10, which keeps the output at or under 1 GHz. RATIO and STEP refuse any other value, set ERR_RATIO and keep their contents.
 - A legal RATIO write while STATE is 2 or higher opens the loop and restarts the band search at the new target. In IDLE and REG_UP nothing restarts, because the band search reads RATIO when REG_UP ends. When a step is taken, RATIO loads the applied ratio (ACTIVE), unless a RATIO write on that same edge has just asked for a restart.
 - A legal STEP write while no step is pending is stored and asks the sequencer for a step. A STEP write while a step is pending sets ERR_STEP and keeps STEP and the request as they were. A step that the sequencer refuses (ERR_STEP for its size or for a state other than RUN, ERR_RANGE for its range or code) stays in STEP. With RUN = 0 the request is dropped and no flag is set.
-- Every CONTROL write also writes RUN. A clear while the loop runs must therefore be written as 0x3, because 0x2 stops the loop.
+- Every CONTROL write also writes RUN and CLK_FREE. A clear while the loop runs must therefore be written as 0x3 (0x7 with CLK_FREE set), because 0x2 stops the loop and clears CLK_FREE.
 - CLEAR wins over a flag that is set on the same edge.
 - The sequencer reads LIMITS and OVERRIDE only when it uses them. BAND_EN and BAND are read when REG_UP or SETTLE ends, KV_FLOOR when CHECK ends, CODE_EN and CODE when DIVIDE ends, and CODE_EN again for each step (with CODE_EN set a step keeps the present code). ACCEPT reaches the range test three edges after its write, so it counts for the start-up check and for a step when it is written no later than the edge that enters CHECK or STEP_CHECK, which for a step is the edge after the STEP write. A change waits for the next use.
 - LOCK_LOST is set when LOCKED falls while EN stays high (a count fault or a lost alignment). It is not set when EN falls on the same edge as LOCKED or before it, which is the case for RUN = 0, for a RATIO write and for a window restart that finds LOCKED still high.

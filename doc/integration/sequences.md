@@ -27,20 +27,20 @@ The pump code divider takes one quotient bit a cycle for eight bits (divide_bit 
 
 ## Start-up
 
-After reset, REGEN and EN are low, the preset holds VCTRL at Vmid (PRE high, TAP 00), BAND is 0, CODE is 64 and P is 8. Once the logic has left reset (Register map, Reset), the host writes RATIO (and LIMITS or OVERRIDE if it needs them) and then CONTROL = 1. The sequencer leaves IDLE on the first REF edge after the RUN write.
+After reset, REGEN, EN and CKEN are low, the preset holds VCTRL at Vmid (PRE high, TAP 00), BAND is 0, CODE is 64 and P is 8. Once the logic has left reset (Register map, Reset), the host writes RATIO (and LIMITS or OVERRIDE if it needs them) and then CONTROL = 1. The sequencer leaves IDLE on the first REF edge after the RUN write.
 
-| STATE | Cycles | Time | Set by | REGEN | EN | PRE | TAP | BAND | CODE | P | LOCKED |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| IDLE (0) | 1 | 0.01 us | | 0, rises on leaving | 0 | 1 | 00 | held | held | 8 | 0 |
-| REG_UP (1) | 1024 | 10.24 us | START_CYCLES | 1 | 0 | 1 | 00 | held | held | 8 | 0 |
-| SEARCH (3) | 4 x 272 = 1088 | 10.88 us | 4 x (BAND_GAP + BAND_CYCLES) | 1 | 0 | 1 | 00 | trial bands 8, then 4 or 12, and so on | held | 8 | 0 |
-| NEIGHBOUR (4) | 273 (546 or 1, below) | 2.73 us | BAND_GAP + BAND_CYCLES + 1 | 1 | 0 | 1 | 00 | next slower band, then the choice | held | 8 | 0 |
-| KV_LOW (5) | 1028 | 10.28 us | SETTLE_CYCLES + COUNT_LAG + KV_CYCLES | 1 | 0 | 1 | 01 | chosen | held | 8 | 0 |
-| KV_HIGH (6) | 1028 | 10.28 us | SETTLE_CYCLES + COUNT_LAG + KV_CYCLES | 1 | 0 | 1 | 10 | chosen | held | 8 | 0 |
-| CHECK (7) | 4 | 0.04 us | RANGE_LAG + 1 | 1 | 0 | 1 | 10 | chosen | held | 8 | 0 |
-| DIVIDE (8) | 9 | 0.09 us | eight quotient bits and one | 1 | 0 | 1 | 10 | chosen | loaded on leaving | 8 | 0 |
-| PRESET (9) | 512 | 5.12 us | SETTLE_CYCLES | 1 | 0 | 1 | 00 | chosen | new | N + y | 0 |
-| RUN (10) | until a change | | | 1 | 1 | 0 | 00 | chosen | new | N + y | after lock |
+| STATE | Cycles | Time | Set by | REGEN | EN | PRE | TAP | BAND | CODE | P | LOCKED | CKEN |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| IDLE (0) | 1 | 0.01 us | | 0, rises on leaving | 0 | 1 | 00 | held | held | 8 | 0 | 0 |
+| REG_UP (1) | 1024 | 10.24 us | START_CYCLES | 1 | 0 | 1 | 00 | held | held | 8 | 0 | 0 |
+| SEARCH (3) | 4 x 272 = 1088 | 10.88 us | 4 x (BAND_GAP + BAND_CYCLES) | 1 | 0 | 1 | 00 | trial bands 8, then 4 or 12, and so on | held | 8 | 0 | 0 |
+| NEIGHBOUR (4) | 273 (546 or 1, below) | 2.73 us | BAND_GAP + BAND_CYCLES + 1 | 1 | 0 | 1 | 00 | next slower band, then the choice | held | 8 | 0 | 0 |
+| KV_LOW (5) | 1028 | 10.28 us | SETTLE_CYCLES + COUNT_LAG + KV_CYCLES | 1 | 0 | 1 | 01 | chosen | held | 8 | 0 | 0 |
+| KV_HIGH (6) | 1028 | 10.28 us | SETTLE_CYCLES + COUNT_LAG + KV_CYCLES | 1 | 0 | 1 | 10 | chosen | held | 8 | 0 | 0 |
+| CHECK (7) | 4 | 0.04 us | RANGE_LAG + 1 | 1 | 0 | 1 | 10 | chosen | held | 8 | 0 | 0 |
+| DIVIDE (8) | 9 | 0.09 us | eight quotient bits and one | 1 | 0 | 1 | 10 | chosen | loaded on leaving | 8 | 0 | 0 |
+| PRESET (9) | 512 | 5.12 us | SETTLE_CYCLES | 1 | 0 | 1 | 00 | chosen | new | N + y | 0 | 0 |
+| RUN (10) | until a change | | | 1 | 1 | 0 | 00 | chosen | new | N + y | after lock | one edge after LOCKED |
 
 "Held" is the value left by reset (BAND 0, CODE 64) or by the previous sequence. N + y is the target's N plus the MASH output (-3 to +4), which is 0 when F = 0. In total EN rises on the 4967th REF edge after the RUN write (49.67 us). The steps are these:
 
@@ -58,6 +58,12 @@ The search takes 1088 + 273 cycles in the usual case. With band 0 (no trial reac
 ### Lock
 
 LOCKED rises after 64 consecutive trusted REF cycles with PHOK high, and only while EN and ALIGNED are high (LOCK_CYCLES in rtl/viglo_lock.sv). A cycle is trusted when the MASH's accumulated phase (the running sum of y less F, in oscillator periods) is under 0.4 of a period, which is every cycle in integer mode. An untrusted cycle is skipped, and a trusted one with PHOK low starts the count again. Once LOCKED is set, PHOK alone does not clear it. LOCKED falls when EN falls, when ALIGNED falls after a cycle slip, when an FB count over 256 REF cycles is off 256 by 2 or more, and when WHI or WLO stays set for four cycles.
+
+### Clock gate (CKEN)
+
+CKEN opens the gate in the vco cell, which holds CLK low while CKEN is low and passes only whole pulses. CKEN is LOCKED or CLK_FREE (CONTROL bit 2) from one REF flip-flop, so it rises on the edge after LOCKED, and the tile sees no CLK before the loop has locked. When the sequencer opens the loop (RUN = 0, a RATIO write, a window fault) CKEN falls on the same edge as EN, which is one edge before LOCKED for RUN = 0 and a RATIO write and the edge of LOCKED for a window fault, so it is low in every state with EN low. When LOCKED falls with the loop closed (a count fault or a slip), CKEN falls one edge after it and rises again one edge after LOCKED returns.
+
+CLK_FREE is meant for bring-up. With it set CKEN is high from the edge after the CONTROL write, in every state and with RUN = 0, and the tile sees the ring at the trial bands and Kv taps. Clearing it returns CKEN to LOCKED on the edge after the write. DIVCK and FB are never gated, so the sequencer's counts and the loop do not depend on CKEN.
 
 ### Times from runs
 
@@ -90,7 +96,7 @@ A change within the present band is written to STEP while the loop runs (STATE 1
 | APPLY (11) | 1 | 0.01 us | N, ACTIVE and CODE change on the edge that leaves it |
 | RUN (10) | | | RATIO loads ACTIVE on the next edge |
 
-The new ratio is thus applied on the 15th REF edge after the STEP write (0.15 us), and the MASH gets its fraction on the 14th. The step is pending for those 15 cycles, so a second STEP write on any of the 15 edges after the first is refused, and one on the 16th edge is taken. REGEN, EN, PRE, TAP and BAND do not change, P moves to the new N + y, and CODE changes on the same edge as N. Because the MASH gets its new fraction one edge ahead of N, a step to F = 0 clears it on the edge where the integer ratio starts, and y stays 0 after it. A step from integer to fractional mode is the same operation with F nonzero.
+The new ratio is thus applied on the 15th REF edge after the STEP write (0.15 us), and the MASH gets its fraction on the 14th. The step is pending for those 15 cycles, so a second STEP write on any of the 15 edges after the first is refused, and one on the 16th edge is taken. REGEN, EN, PRE, TAP, BAND and CKEN do not change, P moves to the new N + y, and CODE changes on the same edge as N. Because the MASH gets its new fraction one edge ahead of N, a step to F = 0 clears it on the edge where the integer ratio starts, and y stays 0 after it. A step from integer to fractional mode is the same operation with F nonzero.
 
 LOCKED does not fall on a step, since none of its four conditions is met by a step that the loop can follow, so it does not say when the step has settled. In the logic bench it stayed high through every step that was taken (cases steps, steps_700, guard, fractional_to_integer and step_pending, RTL and behavioural loop, CI run of 1125d6e). The phase-domain model gives 1.772 us at tt, 2.559 us at ss and 1.097 us at ff for a 20 MHz step to settle within 5 degrees (model.settle_us in the README's Results, CI run of 1125d6e, a model figure and not a transistor run). A larger change within the band is made as a series of steps, each one at least the settling time after the one before it. A change across bands must go through RATIO.
 
@@ -102,7 +108,7 @@ In the logic bench (RTL, behavioural loop, CI run of 1125d6e) these steps were t
 
 ## Ratio write while running
 
-A legal RATIO write while STATE is 2 or more (SETTLE to FAIL) restarts the calibration at the new target. On the first edge after the write EN falls, the preset closes at Vmid (PRE 1, TAP 00), P returns to 8 and the MASH clears. LOCKED falls one edge later. REGEN stays high, and BAND and CODE keep their values until the search and DIVIDE change them. The sequence then runs as at start-up from SETTLE instead of IDLE and REG_UP.
+A legal RATIO write while STATE is 2 or more (SETTLE to FAIL) restarts the calibration at the new target. On the first edge after the write EN and CKEN fall, the preset closes at Vmid (PRE 1, TAP 00), P returns to 8 and the MASH clears. LOCKED falls one edge later. CKEN stays low until one edge after LOCKED rises at the new target, unless CLK_FREE is set. REGEN stays high, and BAND and CODE keep their values until the search and DIVIDE change them. The sequence then runs as at start-up from SETTLE instead of IDLE and REG_UP.
 
 | STATE | Cycles | Time | Set by |
 |---|---|---|---|
@@ -137,9 +143,9 @@ The logic bench (RTL, behavioural loop, CI run of 1125d6e) refused a 50 MHz step
 
 LOCKED falls in the loop for three reasons, and only the third opens it:
 
-- An FB count over 256 REF cycles off 256 by 2 or more. The lock detector counts in 256-cycle windows from the release. On the edge after a window that failed, COUNT_ERROR is set and LOCKED falls, and LOCK_LOST follows one edge later. EN stays high and LOCKED returns after 64 trusted cycles with PHOK high.
-- A cycle slip, after which the ratio select loses its alignment. ALIGNED falls, LOCKED falls with it, and LOCK_LOST is set on the next edge. The select realigns with EN high, and LOCKED returns as above.
-- WHI or WLO for four cycles after their two flip-flops, which is a window fault. On the seventh REF edge after vmon raises WHI or WLO, EN and LOCKED fall together and the preset closes at Vmid. The sequencer goes to SETTLE and runs the restart given under Ratio write while running, at the ratio in RATIO, which after a step is the ratio that was running. EN rises again on the 4454th edge after it fell (44.54 us). LOCK_LOST is set only if LOCKED had already fallen with EN high, for example after a slip.
+- An FB count over 256 REF cycles off 256 by 2 or more. The lock detector counts in 256-cycle windows from the release. On the edge after a window that failed, COUNT_ERROR is set and LOCKED falls, and LOCK_LOST and the fall of CKEN follow one edge later. EN stays high and LOCKED returns after 64 trusted cycles with PHOK high.
+- A cycle slip, after which the ratio select loses its alignment. ALIGNED falls, LOCKED falls with it, and LOCK_LOST is set and CKEN falls on the next edge. The select realigns with EN high, and LOCKED returns as above.
+- WHI or WLO for four cycles after their two flip-flops, which is a window fault. On the seventh REF edge after vmon raises WHI or WLO, EN, LOCKED and CKEN fall together and the preset closes at Vmid. The sequencer goes to SETTLE and runs the restart given under Ratio write while running, at the ratio in RATIO, which after a step is the ratio that was running. EN rises again on the 4454th edge after it fell (44.54 us). LOCK_LOST is set only if LOCKED had already fallen with EN high, for example after a slip.
 
 The sequencer acts on a window fault in RUN and STEP_CHECK. During a step's DIVIDE and APPLY the fault waits, and it opens the loop on the return to RUN only if WHI or WLO is still set then. LOCKED falls with the fault in any state, so in that case LOCK_LOST is set. REGEN stays high through the restart. LOCK_LOST and COUNT_ERROR stay set until CLEAR.
 
@@ -152,7 +158,7 @@ In the logic bench (RTL, behavioural loop, CI run of 1125d6e):
 
 ## Calibration failure (CAL_FAIL, FAIL_CAUSE)
 
-The sequencer goes to FAIL from the end of CHECK with cause 2 (D negative or under KV_FLOOR, judged first) or cause 1 (target outside the accepted range), or from the end of DIVIDE with cause 3 (code outside 16 to 127). STATE reads 15 and FAIL_CAUSE is set on the edge that enters FAIL. On the next edge CAL_FAIL rises and TAP returns from the high tap to 00. In FAIL, PRE stays 1, EN stays 0, REGEN stays 1, BAND keeps the chosen band, CODE keeps its earlier value (64 after reset), P stays 8 and LOCKED stays 0. KV_COUNT and BAND_COUNT keep the counts that failed.
+The sequencer goes to FAIL from the end of CHECK with cause 2 (D negative or under KV_FLOOR, judged first) or cause 1 (target outside the accepted range), or from the end of DIVIDE with cause 3 (code outside 16 to 127). STATE reads 15 and FAIL_CAUSE is set on the edge that enters FAIL. On the next edge CAL_FAIL rises and TAP returns from the high tap to 00. In FAIL, PRE stays 1, EN stays 0, REGEN stays 1, BAND keeps the chosen band, CODE keeps its earlier value (64 after reset), P stays 8, and LOCKED and CKEN stay 0. KV_COUNT and BAND_COUNT keep the counts that failed.
 
 | Cause | FAIL entered on edge | CAL_FAIL on edge | Time to CAL_FAIL |
 |---|---|---|---|
@@ -166,15 +172,15 @@ In the logic bench (RTL, behavioural loop, CI run of 1125d6e), a 1 GHz target on
 
 ## Stop (RUN = 0)
 
-A CONTROL write with RUN = 0 stops the loop on the first edge after the write. REGEN and EN fall, the preset closes at Vmid (PRE 1, TAP 00), P returns to 8, the MASH clears, STATE reads 0, and CAL_FAIL and FAIL_CAUSE clear. LOCKED falls one edge later, and LOCK_LOST is not set. BAND, CODE, ACTIVE, KV_COUNT and BAND_COUNT keep their values, and so do the sticky flags. A later RUN = 1 makes a full start from IDLE with REG_UP. A clear written as 0x2 stops the loop in the same way (Register map, Writes with side effects). No logic bench case stops a running loop.
+A CONTROL write with RUN = 0 stops the loop on the first edge after the write. REGEN, EN and CKEN fall (CKEN stays high if the same write sets CLK_FREE), the preset closes at Vmid (PRE 1, TAP 00), P returns to 8, the MASH clears, STATE reads 0, and CAL_FAIL and FAIL_CAUSE clear. LOCKED falls one edge later, and LOCK_LOST is not set. BAND, CODE, ACTIVE, KV_COUNT and BAND_COUNT keep their values, and so do the sticky flags. A later RUN = 1 makes a full start from IDLE with REG_UP. A clear written as 0x2 stops the loop in the same way and clears CLK_FREE (Register map, Writes with side effects). Only the case clock_free of the logic bench stops a running loop.
 
 ## Logic bench cases
 
-All 23 cases passed in the CI run of 1125d6e (`python3 benches/logic.py` inside `signoff run`, 0 failed checks, 0 unknown output bits after reset). The parameter sets are those of task set_corner in the testbench: band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss 125 C, ff and ss -40 C at 1.71 V, and the PFD reset pulse from the pfd bench on the schematic. The PHOK threshold of the PFD model is 1.45 ns, except 1.0 ns in the fractional_700 cases and 1.9 ns in static_error, which bound the 1.19 to 1.48 ns that the pfd bench measured on the schematic.
+All 23 cases passed in the CI run of 1125d6e (`python3 benches/logic.py` inside `signoff run`, 0 failed checks, 0 unknown output bits after reset). The case clock_free and the CKEN checks came after that run. With them, all 24 cases passed on this RTL before it was committed (`signoff sim signoff/viglo.toml logic --corner tt`, 0 failed checks, 0 unknown output bits after reset). The parameter sets are those of task set_corner in the testbench: band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss 125 C, ff and ss -40 C at 1.71 V, and the PFD reset pulse from the pfd bench on the schematic. The PHOK threshold of the PFD model is 1.45 ns, except 1.0 ns in the fractional_700 cases and 1.9 ns in static_error, which bound the 1.19 to 1.48 ns that the pfd bench measured on the schematic.
 
 | Case | Review item | What it asserts |
 |---|---|---|
-| reset | | no X or Z on any output after reset, during register reads and after 700 cycles of running |
+| reset | | no X or Z on any output after reset (CKEN included), during register reads and after 700 cycles of running |
 | integer_900 | P1, R6 | release order, 512 cycles after each preset change, band by the sequencer's rule on the model, code within 1 of the model's settled taps, LOCKED and 256 FB edges a window |
 | fractional_slip, fractional_fast_slip | S1, R1 | a slip in fractional lock at 860 MHz, LOCKED only while aligned, LOCKED again and held, p still while the divider's ratio latches are open |
 | static_error | R5, D8 | 2 ns static error at a 1.9 ns PHOK threshold never sets LOCKED while the frequency is exact |
@@ -192,6 +198,9 @@ All 23 cases passed in the CI run of 1125d6e (`python3 benches/logic.py` inside 
 | count_loss | | dropped FB edges set COUNT_ERROR and LOCK_LOST, and the loop locks again |
 | ratio_restart | | a RATIO write in lock opens the loop, repeats the search and locks again |
 | overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
+| clock_free | H2 | CLK_FREE holds CKEN high through a start, a restart and IDLE, CKEN stays low from the clearing of CLK_FREE until one edge after LOCKED, and a RATIO write and RUN = 0 drop it on the edge of EN |
+
+Every case also checks CKEN after each REF edge from its first reset on. With CLK_FREE clear CKEN must be low whenever EN is low (every loop-open state, IDLE to PRESET and FAIL) and after an edge where LOCKED was low, and high once LOCKED has held over an edge with EN high. With CLK_FREE set it must be high one edge after the write. Across the cases every loop-open state was checked.
 
 ## What was read and what was not
 
