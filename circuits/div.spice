@@ -1,6 +1,18 @@
 .subckt div DIVCK P0 P1 P2 P3 FB VDD VSS
 
-* FIRST CELL, DIVCK
+* INPUT
+* DIVCK comes from the oscillator's buffer rail and swings to VBUF only, 0.3 to
+* 0.4 V under VDD. That leaves the clocked pmos of a TSPC stage on VDD partly on
+* at ff, 125 C, and the first cell lost its state at the slowest band. Two
+* inverters on VDD give the cells a full-swing clock CK.
+XINP1 CKB DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; standard threshold, stays off with its gate at VBUF
+XINN1 CKB DIVCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low threshold, its gate swings to VBUF only
+XINP2 CK CKB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.870 as=1.740 pd=0.58 ps=6.58 ; drives the clocked stages, about 18 fF
+XINN2 CK CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; drives the clocked stages, about 18 fF
+Cckb CKB VSS 1f ; wire
+Cck CK VSS 3f ; wire
+
+* FIRST CELL, CK
 * Every flop is TSPC on the rising edge of its clock, with its logic in the first
 * stage. The clocked PMOS sits next to the first-stage node and the switching
 * input at the foot of each pull-down stack, so no inner node can share charge
@@ -9,7 +21,7 @@
 * while the next cell asserts its own mod, and with mod and the ratio bit high
 * out stays low one more input period. This cell sets the speed of the chain,
 * so its NMOS are LVT.
-XT0P1A toggle0_first DIVCK toggle0_stack1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked, rises in the 280 ps half period at 1.8 GHz
+XT0P1A toggle0_first CK toggle0_stack1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked, rises in the 280 ps half period at 1.8 GHz
 XT0P1B toggle0_stack2 out0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; toggle input, in series
 XT0P1C toggle0_stack1 mod0 toggle0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; swallow inputs, in parallel
 XT0P1D toggle0_stack1 bit0 toggle0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; swallow inputs, in parallel
@@ -18,27 +30,27 @@ XT0N1A toggle0_first out0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0
 XT0N1B toggle0_first bit0 toggle0_stack3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three in series, static inputs on top
 XT0N1C toggle0_stack3 swallow_enable toggle0_stack4 VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three in series, static inputs on top
 XT0N1D toggle0_stack4 mod0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; three in series, switching input at the bottom
-XT0P2 toggle0_second DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XT0P2 toggle0_second CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
 XT0N2A toggle0_second toggle0_first toggle0_foot2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
-XT0N2B toggle0_foot2 DIVCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XT0N2B toggle0_foot2 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
 XT0P3 out0 toggle0_second VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the second cell clock, 15 fF
-XT0N3A out0 DIVCK toggle0_foot3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the second cell clock, 15 fF
+XT0N3A out0 CK toggle0_foot3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the second cell clock, 15 fF
 XT0N3B toggle0_foot3 toggle0_second VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the second cell clock, 15 fF
 XI0P out0_b out0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; local load only
 XI0N out0_b out0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; local load only
 Cout0 out0 VSS 3f ; wire
 Cout0_b out0_b VSS 1f ; wire
 * Modulus flop: mod0 is one DIVCK period, the first after out0 falls inside mod1.
-XM0P1A modulus0_first DIVCK modulus0_stack1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked
+XM0P1A modulus0_first CK modulus0_stack1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; clocked
 XM0P1B modulus0_stack2 mod1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NOR pull-up, three in series with the clock
 XM0P1C modulus0_stack1 out0_b modulus0_stack2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; NOR pull-up, three in series with the clock
 XM0N1A modulus0_first mod1_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; parallel pull-down
 XM0N1B modulus0_first out0_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; parallel pull-down
-XM0P2 modulus0_second DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM0P2 modulus0_second CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
 XM0N2A modulus0_second modulus0_first modulus0_foot2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
-XM0N2B modulus0_foot2 DIVCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
+XM0N2B modulus0_foot2 CK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; precharge stage
 XM0P3 mod0 modulus0_second VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; local load only
-XM0N3A mod0 DIVCK modulus0_foot3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
+XM0N3A mod0 CK modulus0_foot3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
 XM0N3B modulus0_foot3 modulus0_second VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; local load only
 Cmod0 mod0 VSS 1f ; wire
 
@@ -112,16 +124,16 @@ XM2N3B modulus2_foot3 modulus2_second VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0
 Cmod2 mod2 VSS 2f ; wire
 
 * RETIME
-* FB is mod1 taken again by DIVCK, so its rising edge is one flop from DIVCK.
+* FB is mod1 taken again by CK, so its rising edge is one flop from CK.
 * It stays high for one period of out0, two or three DIVCK periods.
-XRP1A retime_first DIVCK retime_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clocked
+XRP1A retime_first CK retime_stack1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clocked
 XRP1B retime_stack1 mod1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverting input
 XRN1A retime_first mod1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; inverting input
-XRP2 retime_second DIVCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XRP2 retime_second CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
 XRN2A retime_second retime_first retime_foot2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
-XRN2B retime_foot2 DIVCK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
+XRN2B retime_foot2 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; precharge stage
 XRP3 retime_b retime_second VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the output inverter
-XRN3A retime_b DIVCK retime_foot3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
+XRN3A retime_b CK retime_foot3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
 XRN3B retime_foot3 retime_second VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the output inverter
 XIFP FB retime_b VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 15 fF of pfd, sampler and wire
 XIFN FB retime_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 15 fF of pfd, sampler and wire

@@ -80,35 +80,39 @@ XTAPP DIVCK CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.870 as=0.
 XTAPN DIVCK CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; divider input and its wire, 20 fF, never gated
 
 * CLOCK GATE
-* CKEN comes from the logic on VDD. Two flip-flops on the restored clock CLKR
-* take it into the ring's timing, and a latch that is open while CLKR is low
-* hands it to the NAND, so the NAND's enable moves only while CLKR is low and
-* CLK gets whole pulses or none. The flip-flops and the latch are dynamic: the
-* ring runs at 0.17 GHz or faster whenever VBUF is up.
-XCLKBP CLKB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; complement for the transmission gates, five gate loads and 8 fF of wiring
-XCLKBN CLKB CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; complement for the transmission gates, five gate loads and 8 fF of wiring
-XENINP ENB CKEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; takes CKEN from VDD levels to VBUF
-XENINN ENB CKEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; takes CKEN from VDD levels to VBUF
-XM1TN ENB CLKB MASTER1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, master open while CLKR is low
-XM1TP ENB CLKR MASTER1 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, master open while CLKR is low
-XM1IP MASTER1B MASTER1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XM1IN MASTER1B MASTER1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
-XS1TN MASTER1B CLKR SLAVE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, slave open while CLKR is high
-XS1TP MASTER1B CLKB SLAVE1 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; first flip-flop, slave open while CLKR is high
-XS1IP SYNC1 SLAVE1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XS1IN SYNC1 SLAVE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
-XM2TN SYNC1 CLKB MASTER2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, master open while CLKR is low
-XM2TP SYNC1 CLKR MASTER2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, master open while CLKR is low
-XM2IP MASTER2B MASTER2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XM2IN MASTER2B MASTER2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
-XS2TN MASTER2B CLKR SLAVE2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, slave open while CLKR is high
-XS2TP MASTER2B CLKB SLAVE2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; second flip-flop, slave open while CLKR is high
-XS2IP SYNC2 SLAVE2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XS2IN SYNC2 SLAVE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
-XLTN SYNC2 CLKB LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; latch, open while CLKR is low
-XLTP SYNC2 CLKR LATCH VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; latch, open while CLKR is low
-XLIP GATEEN LATCH VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drives the NAND enable within a quarter period at ss
-XLIN GATEEN LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; drives the NAND enable within a quarter period at ss
+* CKEN comes from the logic on VDD. Two flip-flops on the restored clock take it
+* into the ring's timing, and a latch that is open while CLKR is low hands it to
+* the NAND, so the NAND's enable moves only while CLKR is low and CLK gets whole
+* pulses or none. The flip-flops run on CKF and CLKB, a copy of CLKR one
+* inverter later, because their gates on CLKR cost CLK its swing at ss in band
+* 0. The flip-flops and the latch are dynamic: the ring runs at 0.17 GHz or
+* faster whenever VBUF is up.
+XCLKBP CLKB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; complement for the transmission gates, five gate loads, the CKF inverter and 10 fF of wiring
+XCLKBN CLKB CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; complement for the transmission gates, five gate loads, the CKF inverter and 10 fF of wiring
+XCKFP CKF CLKB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; the flip-flops' own clock, so their gates stay off CLKR, four gate loads
+XCKFN CKF CLKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; the flip-flops' own clock, so their gates stay off CLKR, four gate loads
+XENINP ENB CKEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; takes CKEN from VDD levels to VBUF
+XENINN ENB CKEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; takes CKEN from VDD levels to VBUF
+XM1TN ENB CLKB MASTER1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; first flip-flop, master open while CLKR is low
+XM1TP ENB CKF MASTER1 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; first flip-flop, master open while CLKR is low
+XM1IP MASTER1B MASTER1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; resolves a late sample within a period at ss with the drawn wiring
+XM1IN MASTER1B MASTER1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; resolves a late sample within a period at ss with the drawn wiring
+XS1TN MASTER1B CKF SLAVE1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; first flip-flop, slave open while CLKR is high
+XS1TP MASTER1B CLKB SLAVE1 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; first flip-flop, slave open while CLKR is high
+XS1IP SYNC1 SLAVE1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; resolves a late sample within a period at ss with the drawn wiring
+XS1IN SYNC1 SLAVE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; resolves a late sample within a period at ss with the drawn wiring
+XM2TN SYNC1 CLKB MASTER2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; second flip-flop, master open while CLKR is low
+XM2TP SYNC1 CKF MASTER2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; second flip-flop, master open while CLKR is low
+XM2IP MASTER2B MASTER2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; resolves a late sample within a period at ss with the drawn wiring
+XM2IN MASTER2B MASTER2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; resolves a late sample within a period at ss with the drawn wiring
+XS2TN MASTER2B CKF SLAVE2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; second flip-flop, slave open while CLKR is high
+XS2TP MASTER2B CLKB SLAVE2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; second flip-flop, slave open while CLKR is high
+XS2IP SYNC2 SLAVE2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; resolves a late sample within a period at ss with the drawn wiring
+XS2IN SYNC2 SLAVE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; resolves a late sample within a period at ss with the drawn wiring
+XLTN SYNC2 CLKB LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; latch, open while CLKR is low
+XLTP SYNC2 CLKR LATCH VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; latch, open while CLKR is low
+XLIP GATEEN LATCH VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; drives the NAND enable within a quarter period at ss with the drawn wiring
+XLIN GATEEN LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; drives the NAND enable within a quarter period at ss with the drawn wiring
 XNANDPC GATEDB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock input, as strong as the inverter that follows needs
 XNANDPE GATEDB GATEEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; holds the output high while gated, off the clock path
 XNANDNC GATEDB CLKR NANDMID VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock input next to the output, two in series
@@ -118,7 +122,7 @@ XGATEDN GATED GATEDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 a
 
 * FINAL TAPER ON VDD
 XTAPER1P TAPER1 GATED VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.190 pd=0.58 ps=11.58 ; taper of three
-XTAPER1N TAPER1 GATED VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.450 as=1.450 pd=10.580 ps=10.580 ; taper of three
+XTAPER1N TAPER1 GATED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.450 as=1.450 pd=10.580 ps=10.580 ; taper of three, low threshold because its gate swings to VBUF only, which held CLK high for 0.42 of the period at ss
 XTAPER2P CLK TAPER1 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.060 as=6.090 pd=1.16 ps=15.16 ; 200 fF tile load
 XTAPER2N CLK TAPER1 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.770 pd=0.58 ps=13.58 ; 200 fF tile load
 

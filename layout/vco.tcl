@@ -24,30 +24,32 @@ array set size {
     restoren  {nfet_01v8_lvt 3 0.15 1}
     tapp      {pfet_01v8_lvt 3 0.35 1}
     tapn      {nfet_01v8_lvt 1.5 0.15 1}
-    clkbp     {pfet_01v8_lvt 2 0.35 1}
-    clkbn     {nfet_01v8_lvt 1 0.15 1}
-    eninp     {pfet_01v8_lvt 0.5 0.35 1}
-    eninn     {nfet_01v8_lvt 0.42 0.15 1}
-    m1tn      {nfet_01v8_lvt 0.42 0.15 1}
-    m1tp      {pfet_01v8_lvt 0.42 0.35 1}
-    m1ip      {pfet_01v8_lvt 0.5 0.35 1}
-    m1in      {nfet_01v8_lvt 0.42 0.15 1}
-    s1tn      {nfet_01v8_lvt 0.42 0.15 1}
-    s1tp      {pfet_01v8_lvt 0.42 0.35 1}
-    s1ip      {pfet_01v8_lvt 0.5 0.35 1}
-    s1in      {nfet_01v8_lvt 0.42 0.15 1}
-    m2tn      {nfet_01v8_lvt 0.42 0.15 1}
-    m2tp      {pfet_01v8_lvt 0.42 0.35 1}
-    m2ip      {pfet_01v8_lvt 0.5 0.35 1}
-    m2in      {nfet_01v8_lvt 0.42 0.15 1}
-    s2tn      {nfet_01v8_lvt 0.42 0.15 1}
-    s2tp      {pfet_01v8_lvt 0.42 0.35 1}
-    s2ip      {pfet_01v8_lvt 0.5 0.35 1}
-    s2in      {nfet_01v8_lvt 0.42 0.15 1}
-    ltn       {nfet_01v8_lvt 0.42 0.15 1}
-    ltp       {pfet_01v8_lvt 0.42 0.35 1}
-    lip       {pfet_01v8_lvt 1.5 0.35 1}
-    lin       {nfet_01v8_lvt 0.84 0.15 1}
+    clkbp     {pfet_01v8_lvt 3 0.35 1}
+    clkbn     {nfet_01v8_lvt 1.5 0.15 1}
+    ckfp      {pfet_01v8_lvt 2 0.35 1}
+    ckfn      {nfet_01v8_lvt 1 0.15 1}
+    eninp     {pfet_01v8_lvt 1 0.35 1}
+    eninn     {nfet_01v8_lvt 0.84 0.15 1}
+    m1tn      {nfet_01v8_lvt 0.84 0.15 1}
+    m1tp      {pfet_01v8_lvt 0.84 0.35 1}
+    m1ip      {pfet_01v8_lvt 1 0.35 1}
+    m1in      {nfet_01v8_lvt 0.84 0.15 1}
+    s1tn      {nfet_01v8_lvt 0.84 0.15 1}
+    s1tp      {pfet_01v8_lvt 0.84 0.35 1}
+    s1ip      {pfet_01v8_lvt 1 0.35 1}
+    s1in      {nfet_01v8_lvt 0.84 0.15 1}
+    m2tn      {nfet_01v8_lvt 0.84 0.15 1}
+    m2tp      {pfet_01v8_lvt 0.84 0.35 1}
+    m2ip      {pfet_01v8_lvt 1 0.35 1}
+    m2in      {nfet_01v8_lvt 0.84 0.15 1}
+    s2tn      {nfet_01v8_lvt 0.84 0.15 1}
+    s2tp      {pfet_01v8_lvt 0.84 0.35 1}
+    s2ip      {pfet_01v8_lvt 1 0.35 1}
+    s2in      {nfet_01v8_lvt 0.84 0.15 1}
+    ltn       {nfet_01v8_lvt 0.84 0.15 1}
+    ltp       {pfet_01v8_lvt 0.84 0.35 1}
+    lip       {pfet_01v8_lvt 2 0.35 1}
+    lin       {nfet_01v8_lvt 1.1 0.15 1}
     nandpc    {pfet_01v8_lvt 2.5 0.35 1}
     nandpe    {pfet_01v8_lvt 1 0.35 1}
     nandnc    {nfet_01v8_lvt 2.5 0.15 1}
@@ -55,7 +57,7 @@ array set size {
     gatedp    {pfet_01v8_lvt 5 0.35 1}
     gatedn    {nfet_01v8_lvt 2.5 0.15 1}
     taper1p   {pfet_01v8 11 0.15 2}
-    taper1n   {nfet_01v8 5 0.15 1}
+    taper1n   {nfet_01v8_lvt 5 0.15 1}
     taper2p   {pfet_01v8 28 0.15 4}
     taper2n   {nfet_01v8 13 0.15 2}
 }
@@ -654,18 +656,20 @@ vtap p -0.4 [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 vtap p [expr {$width + 0.4}] [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 
 # BUFFER AND CLOCK GATE ON VBUF
-# Columns from the left: the CKEN input, two flip-flops and the latch, the clock
-# complement, the divider tap, the inverter that drives the taper, the NAND, the
-# restoring stage and stage 2. Each holds an nmos and a pmos as {key left right gate}.
+# Columns from the left: the CKEN input, the flip-flops' clock CKF, two flip-flops
+# and the latch, the clock complement, the divider tap, the inverter that drives the
+# taper, the NAND, the restoring stage and stage 2. Each holds an nmos and a pmos as
+# {key left right gate}. CKF sits left of the flip-flops, so CLKR starts at the latch.
 set columns {
     {eninn VSS ENB CKEN}           {eninp VBUF ENB CKEN}
-    {m1tn ENB MASTER1 CLKB}        {m1tp ENB MASTER1 CLKR}
+    {ckfn VSS CKF CLKB}            {ckfp VBUF CKF CLKB}
+    {m1tn ENB MASTER1 CLKB}        {m1tp ENB MASTER1 CKF}
     {m1in VSS MASTER1B MASTER1}    {m1ip VBUF MASTER1B MASTER1}
-    {s1tn MASTER1B SLAVE1 CLKR}    {s1tp MASTER1B SLAVE1 CLKB}
+    {s1tn MASTER1B SLAVE1 CKF}     {s1tp MASTER1B SLAVE1 CLKB}
     {s1in VSS SYNC1 SLAVE1}        {s1ip VBUF SYNC1 SLAVE1}
-    {m2tn SYNC1 MASTER2 CLKB}      {m2tp SYNC1 MASTER2 CLKR}
+    {m2tn SYNC1 MASTER2 CLKB}      {m2tp SYNC1 MASTER2 CKF}
     {m2in VSS MASTER2B MASTER2}    {m2ip VBUF MASTER2B MASTER2}
-    {s2tn MASTER2B SLAVE2 CLKR}    {s2tp MASTER2B SLAVE2 CLKB}
+    {s2tn MASTER2B SLAVE2 CKF}     {s2tp MASTER2B SLAVE2 CLKB}
     {s2in VSS SYNC2 SLAVE2}        {s2ip VBUF SYNC2 SLAVE2}
     {ltn SYNC2 LATCH CLKB}         {ltp SYNC2 LATCH CLKR}
     {lin VSS GATEEN LATCH}         {lip VBUF GATEEN LATCH}
@@ -736,7 +740,7 @@ foreach s $spans {
 
 # ROWS FROM THE VSS TAP UP
 # The nmos tops and the pmos bottoms line the channel, so that the stubs to the tracks
-# stay short; CLKR and CLKB carry about a third of their load in wiring.
+# stay short; CLKR, CLKB and CKF carry about 10 fF of wiring each.
 set cvss_y $vss_tap_y
 set cn_edge [expr {$vss_tap_y + $wn_max + 1.1}]
 set channel_y0 [expr {$cn_edge + 0.9}]
