@@ -303,11 +303,13 @@ rcontrol source vctrl 1k
 ccontrol vctrl 0 5.4p
 {bits}
 xreg_quiet vctrl vreg_quiet en vdd 0 reg
-xvco_quiet vreg_quiet bit0 bit1 bit2 bit3 clk_quiet divck_quiet vdd 0 quiet1 quiet2 quiet3 vco_probe
+{rail_quiet}
+xvco_quiet vreg_quiet vbuf_quiet bit0 bit1 bit2 bit3 vdd clk_quiet divck_quiet vdd 0 quiet1 quiet2 quiet3 vco_probe
 cclk_quiet clk_quiet 0 200f
 cdivck_quiet divck_quiet 0 20f
 xreg_kicked vctrl vreg_kicked en vdd 0 reg
-xvco_kicked vreg_kicked bit0 bit1 bit2 bit3 clk_kicked divck_kicked vdd 0 kicked1 kicked2 kicked3 vco_probe
+{rail_kicked}
+xvco_kicked vreg_kicked vbuf_kicked bit0 bit1 bit2 bit3 vdd clk_kicked divck_kicked vdd 0 kicked1 kicked2 kicked3 vco_probe
 cclk_kicked clk_kicked 0 200f
 cdivck_kicked divck_kicked 0 20f
 ikick 0 kicked1 pwl({kicks})
@@ -326,11 +328,12 @@ NOISE_DECK = """\
 {cell}
 vsupply vdd 0 {vdd}
 vregulated vreg 0 dc {vreg} ac 0
+vbuffer vbuf 0 dc {vbuf} ac 0
 vnode1 node1 0 0
 vnode2 node2 0 0
 vnode3 node3 0 0
 {bits}
-xvco vreg bit0 bit1 bit2 bit3 clk divck vdd 0 node1 node2 node3 vco_probe
+xvco vreg vbuf bit0 bit1 bit2 bit3 vdd clk divck vdd 0 node1 node2 node3 vco_probe
 cclk clk 0 200f
 cdivck divck 0 20f
 hsense sense 0 vnode1 1
@@ -358,6 +361,8 @@ def ring_noise(corner, band, vctrl, period):
                 f"{moment + KICK_WIDTH:.6e} {current:.4e}", f"{moment + KICK_WIDTH + 1e-12:.6e} 0"]
     stop = moments[-1] + spacing
     deck = RING_DECK.format(preamble=preamble(corner), cell=cell, vdd=vdd, vctrl=f"{vctrl:.5f}", bits=bits,
+                            rail_quiet=oscillator.buffer_rail(suffix="_quiet"),
+                            rail_kicked=oscillator.buffer_rail(suffix="_kicked"),
                             kicks=" ".join(pwl), step=period / STEPS_PER_CYCLE, stop=stop)
     run(deck, "ring", corner.workdir, timeout=1800)
     data = read_wrdata(corner.workdir / "ring.txt", ["quiet1", "quiet2", "quiet3", "vreg", "kicked1"])
@@ -406,7 +411,7 @@ def ring_noise(corner, band, vctrl, period):
         body += [f"noise v(sense) vregulated lin 2 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g}",
                  "setplot previous", f"wrdata ring_noise_{index}.txt onoise_spectrum", "destroy all"]
     deck = NOISE_DECK.format(preamble=preamble(corner), cell=cell, vdd=vdd, vreg=f"{vreg:.5f}", bits=bits,
-                             body="\n".join(body))
+                             vbuf=f"{oscillator.BUFFER_LEVEL * vdd:.5f}", body="\n".join(body))
     run(deck, "ring_noise", corner.workdir)
     white, flicker = [], []
     low, high = NOISE_FREQUENCIES

@@ -468,3 +468,77 @@ The figures are those of the flow's netlist after the clock tree (flow/config.mk
      - None yet: a third slot, read two REF edges after its write. The constraints bound the
        slot path to the 20 MHz step's lead.
      - Open, on the pending list.
+
+Review of the design after the flow and the package
+---------------------------------------------------
+
+This review came after the logic was routed and the integration package written, with every row
+met at tt, ss and ff but supply jitter at ss, 1.71 V and -40 C (32.5 ps). It read the netlists,
+the RTL, the constraints, the flow and supply benches and the documents of commit 3908042 and
+worked its cases by hand, then checked each finding against the files and reran the loop bench
+with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - H1
+     - A 40 MHz STEP down to 0.7 GHz in fractional lock leads FB on its REF edge by about 8.3 ns,
+       while the two ratio slots allow 5.65 ns at the slow corner in the routed logic, so p can
+       move inside the divider's latch window with LOCKED high.
+     - serious
+     - Three ratio slots, each read one REF cycle later; the divider's window taken at 0.7 GHz in
+       the constraints.
+     - Open: not built. On the pending list as ratio_step_lead.
+   * - H2
+     - CLK drove the tile with no gate through every loop-open sequence: band 0 during the
+       regulator's start, about 25% above the target at the high Kv tap, and again after a RATIO
+       write across bands or a window-fault restart.
+     - serious
+     - A glitch-free gate in the vco cell on VBUF: CKEN through two flip-flops on the restored
+       clock and a latch open while it is low, into a NAND ahead of the final taper; DIVCK never
+       gated. CKEN is LOCKED or CLK_FREE (CONTROL bit 2) from one REF flip-flop, and falls on the
+       edge on which EN falls. The datasheet gives CLK in every sequence.
+     - Gate bench (rows gate_pulse, gate_stop, gate_partial, gate_divck, gate_held,
+       gate_dropped) at tt, ss and ff and at the four crossings, extracted oscillator: GATE_FIGURES.
+       Logic bench: CKEN checked after every REF edge in every case, and case clock_free (24
+       cases). Register map test with CLK_FREE. Loop bench with CKEN high. Fixed.
+   * - H3
+     - A window fault in lock drops EN on the same REF edge as LOCKED, so LOCK_LOST never records
+       the restart.
+     - serious
+     - A sticky RESTARTED status bit.
+     - Open: not built.
+   * - H4
+     - The buffer's delay on raw VDD moved 10.2 ps for 20 mV at ss, -40 C, 60% of it through the
+       self-bias; the regulator's path was about 5.6 ps more than Kv and the VREG ripple explain.
+     - serious
+     - The restoring stages, the divider tap and the gate on VBUF from a second reg cell whose
+       reference is a filtered 0.80 VDD (cell bref), with a 1.4 kohm rail load; only the final
+       taper on VDD. On the way: the reg cell lost its loop above 0.8 VDD and under 0.3 mA, and
+       standard devices on a 1.32 V rail stopped at 1.2 GHz, so every device on VBUF is
+       low-threshold and the divider has its own full-swing input buffer (failure notes
+       vbuf-reference-level, vbuf-light-load, vbuf-standard-thresholds, div-vbuf-clock-swing).
+     - SUPPLY_FIGURES
+   * - H5
+     - The logic's 12.45 mW comes from a default activity and is mostly the clock power of 880
+       flip-flops.
+     - serious
+     - Power from the logic bench's activity, fewer flip-flops, clock gating.
+     - Open: not built.
+   * - H6
+     - The reference spur came from the last 8 REF cycles of a ten-cycle run that starts 200 ps
+       off in phase, inside the settling tail of the loop's zero.
+     - moderate
+     - The ten-cycle run keeps its phase error for the count and the correction's sign. The spur
+       comes from a whole-loop transistor run started at the settling run's steady state (VCTRL,
+       the C1 node, VREG and the static offset), long enough that the figure over its last 32
+       and its last 16 REF cycles agree within 3 dB, with the spur that beta = Kv A/fref
+       predicts from the VREG ripple printed beside it.
+     - Loop bench at tt, ss and ff: SPUR_FIGURES. Known-answer test of the measure with a
+       decaying start transient and a -70 dBc tone (tests/test_measure.py). Fixed.

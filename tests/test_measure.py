@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from viglo import measure
+
 from viglo.measure import (
     edge_offsets,
     edge_times,
@@ -9,7 +11,11 @@ from viglo.measure import (
     lock,
     lock_time_us,
     sidebands_dbc,
+    ripple_spur_dbc,
     spur_dbc,
+    spur_windows,
+    spurs_agree,
+    steady_spur,
     step_across,
     supply_power_mw,
     tone_amplitude,
@@ -296,7 +302,8 @@ def test_step_across_raises_outside_the_data():
 
 @pytest.mark.parametrize("beta, expected", [(0.02, -40.0), (0.002, -60.0)])
 def test_spur_from_edges_of_a_modulated_clock(beta, expected):
-    time = uneven_time(600e-9, 1 / CARRIER / 60)
+    # Edges interpolated on 60 points a cycle leave a floor near -80 dBc, 0.4 dB at -60 dBc.
+    time = uneven_time(600e-9, 1 / CARRIER / 120)
     edges = edge_times(time, modulated_clock(time, beta), 0.9)
     assert spur_dbc(edges, cycles=40) == pytest.approx(expected, abs=0.2)
 
@@ -382,6 +389,165 @@ def test_sidebands_raise_on_too_short_a_run():
     time = uneven_time(300e-9, 1 / CARRIER / 60)
     with pytest.raises(ValueError):
         sidebands_dbc(time, modulated_clock(time, 0.02))
+
+
+# STEADY SPUR
+
+CLOCK = 900e6
+
+
+def settling_clock(cycles, tail=300e-12, tau=11, ripple=0.0, tone_dbc=-70.0, phase=0.4, chirp=1e11, start=0):
+    """CLK rising edge times (s) up to the end of a run of CYCLES REF cycles after a release at 0.
+
+    The phase settles from TAIL (s) with a time constant of TAU REF cycles, as the loop's zero
+    leaves it, on a frequency drift of CHIRP (Hz/s), and carries a reference tone of TONE_DBC from
+    START REF cycles before the end. RIPPLE (s per s of tail) is the reference-rate ripple that the
+    pump's correction makes in proportion to the tail.
+    """
+    tone = 2 * 10 ** (tone_dbc / 20) / (2 * np.pi * CLOCK)
+    stop = cycles / REFERENCE
+    count = np.arange(-20, int(stop * CLOCK) + 3)
+    nominal = count / CLOCK
+    time = nominal.copy()
+    for _ in range(40):
+        settling = tail * np.exp(-np.clip(time, 0, None) * REFERENCE / tau)
+        angle = 2 * np.pi * REFERENCE * time
+        since = time > stop - start / REFERENCE if start else np.ones(time.size, dtype=bool)
+        time = (nominal + settling + 0.5 * chirp / CLOCK * time**2 + since * tone * np.sin(angle + phase)
+                + ripple * settling * np.sin(angle + phase + 1.0))
+    return time[time <= stop]
+
+
+def clock_runs(**clock):
+    """A RUN for steady_spur() from settling_clock(), and the list of lengths it was asked for."""
+    asked = []
+
+    def run(cycles):
+        asked.append(cycles)
+        return settling_clock(cycles, **clock), f"run of {cycles}"
+    return run, asked
+
+
+@pytest.mark.parametrize("tau", [11, 15])
+@pytest.mark.parametrize("phase", [0.4, 2.0, 3.5, 5.0])
+def test_steady_spur_reads_a_tone_under_the_tail_of_the_zero(tau, phase):
+    # with even weights the 32-cycle window read this tone up to 2.8 dB high at 48 cycles
+    run, asked = clock_runs(tau=tau, phase=phase)
+    result = steady_spur(run)
+    assert asked == [48]
+    assert result.windows.steady
+    assert result.windows.long_dbc == pytest.approx(-70.0, abs=1.0)
+    assert result.windows.short_dbc == pytest.approx(-70.0, abs=1.0)
+    assert result.cycles == 48 and result.result == "run of 48"
+
+
+@pytest.mark.parametrize("tone_dbc", [-60.0, -80.0])
+def test_steady_spur_follows_the_tone_level(tone_dbc):
+    run, _ = clock_runs(tone_dbc=tone_dbc)
+    assert steady_spur(run).windows.long_dbc == pytest.approx(tone_dbc, abs=1.0)
+
+
+def test_steady_spur_waits_for_the_pump_ripple_of_the_tail_to_die():
+    # 3 ps of reference-rate ripple at release, decaying with the tail: 4 dB apart at 48 cycles
+    run, asked = clock_runs(ripple=0.01)
+    result = steady_spur(run)
+    assert asked == [48, 96]
+    first, second = result.attempts
+    assert first[0] == 48 and not first[1].steady
+    assert first[1].long_dbc > first[1].short_dbc + 3
+    assert second == (96, result.windows)
+    assert result.windows.steady
+    assert result.windows.long_dbc == pytest.approx(-70.0, abs=1.0)
+    assert result.result == "run of 96"
+
+
+def test_steady_spur_reports_a_tail_that_outlasts_the_longest_run():
+    run, asked = clock_runs(tail=2e-9, tau=15, ripple=0.05)
+    result = steady_spur(run)
+    assert asked == [48, 96]
+    assert not result.windows.steady
+    assert result.cycles == 96
+    assert [attempt[1].steady for attempt in result.attempts] == [False, False]
+
+
+def test_spur_windows_see_a_decaying_tone():
+    windows = spur_windows(settling_clock(48, ripple=0.01))
+    assert windows.long_dbc > windows.short_dbc + 3
+    assert not windows.steady
+
+
+def test_spur_windows_see_a_tone_that_starts_late():
+    windows = spur_windows(settling_clock(96, tone_dbc=-60.0, start=12))
+    assert windows.short_dbc > windows.long_dbc + 3
+    assert not windows.steady
+
+
+@pytest.mark.parametrize("long_dbc, short_dbc, steady", [
+    (-70.0, -73.5, False), (-73.5, -70.0, False), (-70.0, -72.9, True), (-72.9, -70.0, True),
+    (-70.0, -73.0, True), (-73.0, -70.0, True), (-70.0, -70.0, True), (-40.0, -80.0, False)])
+def test_spurs_agree_within_three_db_either_way(long_dbc, short_dbc, steady):
+    assert spurs_agree(long_dbc, short_dbc) is steady
+
+
+@pytest.mark.parametrize("long_dbc, short_dbc", [(np.nan, -70.0), (-70.0, np.nan), (-np.inf, -70.0), (-70.0, np.inf)])
+def test_spurs_agree_refuses_what_is_not_a_reading(long_dbc, short_dbc):
+    with pytest.raises(ValueError):
+        spurs_agree(long_dbc, short_dbc)
+
+
+def test_spur_windows_refuse_garbled_edges():
+    edges = settling_clock(48)
+    with pytest.raises(ValueError):
+        spur_windows(edges[::-1])
+    garbled = edges.copy()
+    garbled[200] = np.nan
+    with pytest.raises(ValueError):
+        spur_windows(garbled)
+    with pytest.raises(ValueError):
+        spur_windows(settling_clock(24))
+    with pytest.raises(ValueError):
+        spur_windows(edges[::10])
+    with pytest.raises(ValueError):
+        spur_windows(edges, cycles=16, check_cycles=16)
+
+
+@pytest.mark.parametrize("lengths", [(), (16, 48), (96, 48), (48, 48)])
+def test_steady_spur_refuses_run_lengths_that_cannot_hold_the_window(lengths):
+    run, asked = clock_runs()
+    with pytest.raises(ValueError):
+        steady_spur(run, lengths)
+    assert asked == []
+
+
+def test_steady_spur_fails_on_a_run_too_short_for_its_length():
+    with pytest.raises(ValueError):
+        steady_spur(lambda cycles: (settling_clock(cycles // 2), None))
+
+
+def test_bench_run_lengths():
+    assert measure.SPUR_RUN_CYCLES[0] >= measure.SPUR_CYCLES
+    assert (measure.SPUR_CYCLES, measure.SPUR_CHECK_CYCLES, measure.SPUR_AGREEMENT) == (32, 16, 3.0)
+
+
+# SPUR FROM SUPPLY RIPPLE
+
+def test_ripple_spur_by_hand():
+    # 1.8 GHz/V * 10 uV / 100 MHz = 1.8e-4 rad, a sideband of 9e-5
+    assert ripple_spur_dbc(1.8e9, 10e-6) == pytest.approx(-80.915, abs=0.001)
+    assert ripple_spur_dbc(1.8e9, 20e-6) == pytest.approx(-74.895, abs=0.001)
+
+
+def test_ripple_spur_matches_the_spur_of_the_clock_it_modulates():
+    # A tone of A on the control moves the frequency by Kv A, a phase of Kv A / fref.
+    kv, ripple = 1.8e9, 50e-6
+    edges = modulated_edges(kv * ripple / REFERENCE, count=400)
+    assert spur_dbc(edges, cycles=32) == pytest.approx(ripple_spur_dbc(kv, ripple), abs=0.05)
+
+
+@pytest.mark.parametrize("kv, ripple", [(0.0, 1e-5), (-1.8e9, 1e-5), (1.8e9, 0.0), (1.8e9, -1e-5), (np.nan, 1e-5)])
+def test_ripple_spur_refuses_what_is_not_a_gain_and_a_ripple(kv, ripple):
+    with pytest.raises(ValueError):
+        ripple_spur_dbc(kv, ripple)
 
 
 # SUPPLY TONE

@@ -123,6 +123,23 @@ def test_deck_sets_each_point_after_reset():
     assert "wrdata run_1.txt" in runs[1]
 
 
+def test_deck_writes_every_signal_that_is_read():
+    text = oscillator.deck(CORNER, [(5, 1.0)], "run")
+    written = next(line.split()[2:] for line in text.splitlines() if line.startswith("wrdata"))
+    assert written == [f"v({signal})" for signal in oscillator.SIGNALS]
+    assert "v(vbuf)" in written
+    assert "xvco vring vbuf " in text
+
+
+def test_enable_has_its_own_path():
+    assert "enable" in oscillator.SUPPLY_PATHS
+    together = oscillator.transient_deck(CORNER, [(5, 1.0, 7e-12, 1e-6)], "run", "1.8")
+    assert "renable vdd en 10k" in together
+    apart = oscillator.transient_deck(CORNER, [(5, 1.0, 7e-12, 1e-6)], "run", paths={"enable": "1.9"})
+    assert "vsupplyenable vddenable 0 1.9" in apart and "renable vddenable en 10k" in apart
+    assert "xreg vctrl vreg en vddreg 0 reg" in apart
+
+
 def test_deck_steps_and_stops_follow_the_bounds():
     text = oscillator.deck(CORNER, [(0, 1.0), (15, 1.0)], "run", [(0.5e9, 2e9), (0.25e9, 1e9)])
     tran = [line.split() for line in text.splitlines() if line.startswith("tran")]
@@ -188,7 +205,8 @@ class FakeSimulator:
         band = sum(1 << bit for bit in range(4) if f"alter vbit{bit} dc={VDD}" in block)
         tran = next(line.split() for line in block.splitlines() if line.startswith("tran"))
         time, value = clock(self.truth[band], stop=float(tran[2]), step=min(float(tran[1]), 5e-12))
-        return {"time": time, "clk": value, "vreg": np.full(time.size, 1.1), "vring": np.full(time.size, 1.09)}
+        return {"time": time, "clk": value, "vreg": np.full(time.size, 1.1), "vring": np.full(time.size, 1.09),
+                "vbuf": np.full(time.size, 1.4)}
 
 
 def fake(monkeypatch, truth):

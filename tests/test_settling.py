@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from viglo import cosim, measure, settling
-from viglo.spice import Corner, read_wrdata
+from viglo.spice import ROOT, Corner, read_wrdata
 
 FREQUENCY = 0.9e9            # Hz at 1.1 V in the test tables
 FIT = settling.OscillatorFit(
@@ -132,6 +132,19 @@ def test_deck_carries_the_fit_and_the_code(tmp_path):
     assert "pwl(0 0 40.100000n 0 40.150000n 1.8)" in text
 
 
+def test_deck_records_the_integrating_capacitor(tmp_path):
+    text = settling.deck(corner(tmp_path), FIT, settling.Setup(), tmp_path / "logic.vvp", "out.txt")
+    record = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert record.split()[2:] == [f"v({name})" for name in ("ref", "fb", "vctrl", "xcore.xlf.zero", "vreg", "en")]
+    assert settling.SIGNALS == ["ref", "fb", "vctrl", "zero", "vreg", "en"]
+
+    # xcore.xlf.zero is C1's node: the filter instance in pll_core, and C1 from zero to VSS in lf
+    core = (ROOT / "circuits/pll.spice").read_text().lower().split(".subckt pll_core")[1].split(".ends")[0]
+    assert any(line.split()[0] == "xlf" and line.split()[-1] == "lf" for line in core.splitlines() if line.strip())
+    filter_lines = (ROOT / "circuits/lf.spice").read_text().splitlines()
+    assert any(line.split()[:3] == ["XC1", "zero", "VSS"] for line in filter_lines if line.strip())
+
+
 def test_deck_reloads_the_code_on_the_step_edge(tmp_path):
     setup = settling.Setup(n=8, fraction=838861, code=30, step=2e-6, n_after=9, fraction_after=0, code_after=31,
                            release=40e-9, stop=3e-6)
@@ -165,7 +178,8 @@ def waveforms(offset_ps, start_frequency=910e6, release=44e-9, stop=6.0e-6):
     fb = np.concatenate([before[before < after[0] - 5e-9], after])
     return {
         "time": time, "ref": square(time, ref, 5e-9), "fb": square(time, fb, 4e-9),
-        "en": np.where(time > release, 1.8, 0.0), "vctrl": np.full_like(time, 1.15), "vreg": np.full_like(time, 1.13),
+        "en": np.where(time > release, 1.8, 0.0), "vctrl": np.full_like(time, 1.15),
+        "zero": 1.147 + 0.01 * np.exp(-time / 1e-6), "vreg": np.full_like(time, 1.13),
     }
 
 
@@ -178,6 +192,9 @@ def test_evaluate_reads_start_and_lock():
     assert result.lock.time_us == pytest.approx(0.475, abs=1e-3)
     assert result.lock.offset == pytest.approx(30e-12, abs=1e-12)
     assert result.vctrl == pytest.approx(1.15)
+    assert result.vreg == pytest.approx(1.13)
+    # the integrating capacitor over the last 20 REF cycles, 10 mV decaying from the start
+    assert result.vzero == pytest.approx(1.147 + 0.01 * np.exp(-5.9), abs=2e-5)
 
 
 def test_evaluate_reports_no_lock_without_raising():

@@ -232,9 +232,15 @@ def spur_dbc(edges, reference=REFERENCE, cycles=8):
     fitted together, which keeps the coefficient exact on unevenly spaced edges and a window that
     does not hold a whole number of clock cycles. Phase alone makes equal sidebands:
     sidebands_dbc() separates them from a waveform.
+
+    The fit is weighted by a half sine over the window, a Hann window on the squared error. A loop
+    still settling leaves a tail that no quadratic follows, and with even weights its remainder
+    leaks into the coefficient through the window's ends: a 300 ps tail of 11 REF cycles read up to
+    3 dB over a -70 dBc tone 16 cycles after the start. The taper takes that leak down by orders of
+    magnitude and leaves an exact tone exact.
     """
     edges = _edges(edges)
-    start, _ = _window(edges, None, cycles, reference)
+    start, stop = _window(edges, None, cycles, reference)
     window = edges[edges >= start]
     if window.size < 2 * cycles + 2:
         raise ValueError(f"{window.size} edges in {cycles} REF cycles: the clock must run above twice the reference")
@@ -242,8 +248,10 @@ def spur_dbc(edges, reference=REFERENCE, cycles=8):
     count = np.arange(window.size) / window.size
     angle = 2 * np.pi * reference * window
     basis = np.column_stack([np.ones(window.size), count, count**2, np.cos(angle), np.sin(angle)])
-    (_, span, _, cosine, sine), *_ = np.linalg.lstsq(basis, window - window[0], rcond=None)
-    period = span / window.size
+    weight = np.sin(np.pi * (window - start) / (stop - start))
+    solution, *_ = np.linalg.lstsq(basis * weight[:, None], (window - window[0]) * weight, rcond=None)
+    cosine, sine = solution[3:]
+    period = (window[-1] - window[0]) / (window.size - 1)
     beta = 2 * np.pi / period * np.hypot(cosine, sine)
     return 20 * np.log10(beta / 2)
 
@@ -329,3 +337,79 @@ def supply_power_mw(time, voltage, current, reference=REFERENCE, cycles=8, stop=
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     return trapezoid(np.interp(grid, time, power), grid) / (stop - start) * 1e3
+
+
+# STEADY SPUR
+
+SPUR_CYCLES = 32             # REF cycles of the spur figure
+SPUR_CHECK_CYCLES = 16       # REF cycles of the shorter window that it must agree with
+SPUR_AGREEMENT = 3.0         # dB
+SPUR_RUN_CYCLES = (48, 96)   # REF cycles of the first run and of the one longer run
+
+
+@dataclass(frozen=True)
+class SpurWindows:
+    long_dbc: float          # over the last SPUR_CYCLES REF cycles, the figure
+    short_dbc: float         # over the last SPUR_CHECK_CYCLES
+    steady: bool             # the two agree within SPUR_AGREEMENT
+
+
+def spurs_agree(long_dbc, short_dbc, agreement=SPUR_AGREEMENT):
+    """Whether two spur readings (dBc) lie within AGREEMENT (dB) of each other, either one the larger."""
+    values = np.array([long_dbc, short_dbc, agreement], dtype=float)
+    if not np.all(np.isfinite(values)) or agreement < 0:
+        raise ValueError(f"spurs {long_dbc} and {short_dbc} dBc against {agreement} dB cannot be compared")
+    return bool(abs(values[0] - values[1]) <= agreement)
+
+
+def spur_windows(edges, reference=REFERENCE, cycles=SPUR_CYCLES, check_cycles=SPUR_CHECK_CYCLES,
+                 agreement=SPUR_AGREEMENT):
+    """Spur (dBc) over the last CYCLES and over the last CHECK_CYCLES REF cycles of CLK edge times (s).
+
+    While the loop still corrects a phase error, the pump's correction adds a ripple of its own
+    that dies with the error, and the two windows read it differently. They agree within AGREEMENT
+    once the tone that is left holds still.
+    """
+    if not 0 < check_cycles < cycles:
+        raise ValueError(f"check window of {check_cycles} REF cycles must be shorter than {cycles}")
+    long_dbc = spur_dbc(edges, reference, cycles)
+    short_dbc = spur_dbc(edges, reference, check_cycles)
+    return SpurWindows(float(long_dbc), float(short_dbc), spurs_agree(long_dbc, short_dbc, agreement))
+
+
+@dataclass(frozen=True)
+class SteadySpur:
+    cycles: int              # REF cycles of the run that gave the windows
+    windows: SpurWindows
+    result: object           # what that run returned beside its edges
+    attempts: tuple          # (cycles, SpurWindows) of every run made, in order
+
+
+def steady_spur(run, lengths=SPUR_RUN_CYCLES, reference=REFERENCE):
+    """Spur windows of the first run in LENGTHS (REF cycles, ascending) whose windows agree.
+
+    RUN(cycles) makes a run of that many REF cycles and returns its CLK rising edge times (s), cut
+    at the run's last REF edge, and anything else the caller keeps. A longer run follows only when
+    the windows disagree. Where even the longest disagrees, the result is returned with
+    windows.steady false, and the caller fails.
+    """
+    lengths = [int(cycles) for cycles in lengths]
+    if not lengths or lengths[0] < SPUR_CYCLES or np.any(np.diff(lengths) <= 0):
+        raise ValueError(f"run lengths {lengths} must ascend from at least {SPUR_CYCLES} REF cycles")
+    attempts = []
+    for cycles in lengths:
+        edges, result = run(cycles)
+        windows = spur_windows(edges, reference)
+        attempts.append((cycles, windows))
+        if windows.steady:
+            break
+    return SteadySpur(cycles=cycles, windows=windows, result=result, attempts=tuple(attempts))
+
+
+def ripple_spur_dbc(kv, ripple, reference=REFERENCE):
+    """First reference sideband (dBc) that a RIPPLE (V peak) at REFERENCE (Hz) on the control of an
+    oscillator of gain KV (Hz/V) makes: beta = Kv A / fref, each sideband beta/2."""
+    kv, ripple = float(kv), float(ripple)
+    if not (np.isfinite(kv) and np.isfinite(ripple)) or kv <= 0 or ripple <= 0:
+        raise ValueError(f"Kv {kv} Hz/V and ripple {ripple} V must be positive")
+    return float(20 * np.log10(kv * ripple / reference / 2))

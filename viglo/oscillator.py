@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,8 +23,9 @@ KV_GUESS = 2.0               # Kv/f0 per volt, for estimates away from a measure
 MIDDLE_BOUNDS = [(0.6e9, 2.4e9), (0.2e9, 1.0e9)]  # Hz, bands 0 and 15 at Vmid; a point outside is run again
 CLK_LOAD = 200e-15           # F, the tile's clock load
 DIVIDER_LOAD = 20e-15        # F, divider clock input and its 50 um wire
+BUFFER_LEVEL = 0.78          # VBUF over VDD under the buffer's load, the bref cell's 0.80 less the regulator's error
 WIRE_RESISTANCE = 0.4        # ohm, 80 um of 10 um wide met3 from regulator to ring
-SIGNALS = ["clk", "vreg", "vring"]
+SIGNALS = ["clk", "vreg", "vring", "vbuf"]  # as the oscillator decks write them
 
 
 @dataclass(frozen=True)
@@ -35,7 +37,7 @@ class Point:
     ring_current: float      # A, mean current of the vco cell from VREG
 
 
-SUPPLY_PATHS = ("reg", "cell", "bits")
+SUPPLY_PATHS = ("reg", "enable", "buf", "cell", "bits")
 
 CIRCUIT = """\
 * SUPPLY AND ENABLE
@@ -50,11 +52,15 @@ ccontrol vctrl 0 5.4p
 * BAND CODE from register outputs
 {band_sources}
 
-* REGULATOR AND OSCILLATOR
+* REGULATORS AND OSCILLATOR
 xreg vctrl vreg en {reg_vdd} 0 reg
 rwire vreg vring {wire}
 cwire vring 0 8f
-xvco vring bit0 bit1 bit2 bit3 clk divck {cell_vdd} 0 vco
+{buffer_rail}
+xvco vring vbuf bit0 bit1 bit2 bit3 cken clk divck {cell_vdd} 0 vco
+
+* CLOCK GATE open, CKEN high from a register output
+rcken {cell_vdd} cken 1k
 
 * LOADS
 cclk clk 0 {clk_load}
@@ -63,6 +69,13 @@ cdivck divck 0 {divider_load}
 .ic v(xvco.ring1)=0
 .options method=trap klu
 """
+
+
+def buffer_rail(supply="vdd", enable="en", suffix=""):
+    """Deck lines of the buffer rail VBUF+SUFFIX: its reference and a second reg cell, as in the pll."""
+    return (f"xbref{suffix} vbref{suffix} vbuf{suffix} {supply} 0 bref\n"
+            f"xregbuf{suffix} vbref{suffix} vbuf{suffix} {enable} {supply} 0 reg\n"
+            f"cvbuf{suffix} vbuf{suffix} 0 8f")
 
 
 def _band_sources(split=False):
@@ -128,8 +141,10 @@ def transient_deck(corner, runs, name, supply=None, paths=None):
 
     SUPPLY replaces the constant VDD source's value, for a ripple (an ngspice source specification).
     PATHS instead gives each supply path its own source, as a mapping from some of SUPPLY_PATHS to
-    specifications: "reg" feeds the regulator and the enable, "cell" the vco cell's VDD pin, and
-    "bits" every high band bit. A path left out stays at the corner's VDD.
+    specifications: "reg" feeds the ring's regulator, "enable" the regulators' EN through its
+    10 kohm, "buf" the buffer rail's regulator and its reference, "cell" the vco cell's VDD pin (the
+    final taper) and the clock gate's enable, and "bits" every high band bit. A path left out stays
+    at the corner's VDD.
     """
     if not runs:
         raise ValueError("no oscillator point to run")
@@ -148,18 +163,23 @@ def transient_deck(corner, runs, name, supply=None, paths=None):
             body += [f"alter ebit{bit} gain={1 if level else 0}" for bit, level in enumerate(levels)]
         body.append(f"alter vcontrol dc={float(vctrl):.5f}")
         body.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        body.append(f"wrdata {name}_{index}.txt v(clk) v(vreg) v(vring)")
+        body.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({signal})" for signal in SIGNALS))
         body.append("destroy all")
     if paths is None:
-        supplies, reg_vdd, cell_vdd = f"vsupply vdd 0 {supply or corner.vdd}", "vdd", "vdd"
+        supplies, reg_vdd, buf_vdd, cell_vdd = f"vsupply vdd 0 {supply or corner.vdd}", "vdd", "vdd", "vdd"
     else:
         sources = _supply_paths(paths, corner.vdd)
         supplies = "\n".join(f"vsupply{path} vdd{path} 0 {sources[path]}" for path in SUPPLY_PATHS)
-        reg_vdd, cell_vdd = "vddreg", "vddcell"
+        reg_vdd, buf_vdd, cell_vdd = "vddreg", "vddbuf", "vddcell"
     circuit = CIRCUIT.format(
-        supplies=supplies, reg_vdd=reg_vdd, cell_vdd=cell_vdd, vctrl=float(runs[0][1]),
+        supplies=supplies, reg_vdd=reg_vdd, buffer_rail=buffer_rail(buf_vdd), cell_vdd=cell_vdd, vctrl=float(runs[0][1]),
         band_sources=_band_sources(paths is not None), wire=WIRE_RESISTANCE, clk_load=CLK_LOAD,
         divider_load=DIVIDER_LOAD)
+    if paths is not None:
+        # In the chip EN comes from the logic, so the split ties it to a source of its own.
+        circuit, count = re.subn(r"^renable vddreg en ", "renable vddenable en ", circuit, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"the oscillator deck ties EN {count} times, once expected")
     return (
         "* oscillator points on the regulator and ring\n"
         + preamble(corner)

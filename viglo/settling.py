@@ -37,7 +37,7 @@ TIMING_SETTLE = 15e-9        # s, divider timing run before its edges count
 TIMING_STOP = 45e-9          # s
 TIMING_STEP = 10e-12         # s
 
-SIGNALS = ["ref", "fb", "vctrl", "vreg", "en"]
+SIGNALS = ["ref", "fb", "vctrl", "zero", "vreg", "en"]
 
 
 class SettlingError(SimulationError):
@@ -102,8 +102,10 @@ CAPACITANCE_DECK = """\
 {preamble}
 vsupply vdd 0 {vdd}
 vregulator vreg 0 dc {vreg} ac 1
+renable vdd en 10k
 {band}
-xvco vreg bit0 bit1 bit2 bit3 clk divck vdd 0 vco
+{buffer_rail}
+xvco vreg vbuf bit0 bit1 bit2 bit3 vdd clk divck vdd 0 vco
 cclk clk 0 200f
 cdivck divck 0 20f
 .control
@@ -125,6 +127,7 @@ def supply_capacitance(corner, band, vreg, name, frequency=10e6):
     """
     deck = CAPACITANCE_DECK.format(
         preamble=preamble(corner), vdd=corner.vdd, vreg=f"{vreg:.5f}", band=static_bits("bit", band, 4, corner.vdd),
+        buffer_rail=oscillator.buffer_rail(),
         frequency=f"{frequency:g}")
     capacitance = measures(run(deck, name, corner.workdir), "capacitance")["capacitance"]
     if not 0 < capacitance < 1e-9:
@@ -143,7 +146,8 @@ ccontrol vctrl 0 5.4p
 {band}
 {ratio}
 xreg vctrl vreg en vdd 0 reg
-xvco vreg bit0 bit1 bit2 bit3 clk divck vdd 0 vco
+{buffer_rail}
+xvco vreg vbuf bit0 bit1 bit2 bit3 vdd clk divck vdd 0 vco
 xdiv divck p0 p1 p2 p3 fb vdd 0 div
 cclk clk 0 200f
 cdivck divck 0 5f ; wire
@@ -175,7 +179,7 @@ def divider_timing(corner, band, vctrl, ratio, name):
         preamble=preamble(corner), vdd=corner.vdd, vctrl=f"{vctrl:.5f}",
         band=static_bits("bit", band, 4, corner.vdd), ratio=static_bits("p", ratio, 4, corner.vdd),
         fb_load=f"{2e-15 + FB_WIRE:g}", step=f"{TIMING_STEP:g}", stop=f"{TIMING_STOP:g}", data=f"{name}.txt",
-        options=OPTIONS)
+        options=OPTIONS, buffer_rail=oscillator.buffer_rail())
     run(deck, name, corner.workdir)
     data = read_wrdata(Path(corner.workdir) / f"{name}.txt", ["divck", "fb"])
     half = corner.vdd / 2
@@ -274,11 +278,11 @@ rfb fbsource fb {fb_resistance}
 cfb fb 0 {fb_wire} ; wire
 
 .options {options}
-.save v(ref) v(fb) v(vctrl) v(vreg) v(en)
+.save v(ref) v(fb) v(vctrl) v(xcore.xlf.zero) v(vreg) v(en)
 .control
 set num_threads=1
 tran {max_step} {stop} 0 {max_step}
-wrdata {data} v(ref) v(fb) v(vctrl) v(vreg) v(en)
+wrdata {data} v(ref) v(fb) v(vctrl) v(xcore.xlf.zero) v(vreg) v(en)
 quit
 .endc
 .end
@@ -367,7 +371,10 @@ def deck(corner, fit, setup, image, data):
 
 
 def simulate(corner, fit, setup, name="settling", timeout=1800):
-    """Run the settling deck for SETUP; return its waveforms (time, ref, fb, vctrl, vreg, en)."""
+    """Run the settling deck for SETUP; return its waveforms (time, ref, fb, vctrl, zero, vreg, en).
+
+    ZERO is the integrating capacitor's node, behind the filter's zero resistor.
+    """
     image = None if fixed_ratio(setup) else build_logic(corner.workdir, setup)
     run(deck(corner, fit, setup, image, f"{name}.txt"), name, corner.workdir, timeout=timeout)
     return read_wrdata(Path(corner.workdir) / f"{name}.txt", SIGNALS)
@@ -420,6 +427,7 @@ class Settling:
     lock: object                     # measure.Lock, or None
     failure: str                     # why there is no lock, or ""
     vctrl: float                     # V, mean over the last REF cycles
+    vzero: float                     # V, the integrating capacitor, mean over the last REF cycles
     vreg: float                      # V, mean over the last REF cycles
     data: dict
 
@@ -449,7 +457,7 @@ def evaluate(data, setup, vdd):
     return Settling(
         release=release, first_offset=float(first_offset), start_frequency=float(start_frequency),
         lock=lock, failure=failure, vctrl=float(np.mean(data["vctrl"][final])),
-        vreg=float(np.mean(data["vreg"][final])), data=data)
+        vzero=float(np.mean(data["zero"][final])), vreg=float(np.mean(data["vreg"][final])), data=data)
 
 
 def settle(corner, fit, n, fraction, code, phase_error=PHASE_ERROR, run_after=RUN_AFTER_RELEASE, name="settling",

@@ -10,18 +10,22 @@ the filter resistor's width, and a 7-bit pump code set from the measured oscilla
 loop bandwidth at 2.4 to 2.6 MHz over bands, ratios and corners.
 
 ```
-          +-----+  UP/DN  +----+  VCTRL  +-----+  VREG  +-----------+   CLK
+          +-----+  UP/DN  +----+  VCTRL  +-----+  VREG  +-----------+   CLK (gated)
  REF ---->| pfd |-------->| cp |----+--->| reg |------->| vco       |---> tile (200 fF)
      +--->|     |  PHOK   +----+    |    +-----+        | ring+bank |
      |    +-----+           ^ I[6:0]+--> lf (R, C1, C2) | +buffer   |
-     |                      |       +--> vmon ---+      +-----------+
-     |                      |          WHI/WLO   |        ^ B[3:0]  | DIVCK
-     |  FB  +-----+ P[3:0] +----------------------+        |         |
-     +------| div |<-------| logic: MASH, ratio,  |--------+         |
-            |4..15|        | sequencer, lock,     |                  |
-            +-----+        | registers (REF)      |                  |
-               ^           +----------------------+                  |
-               +-----------------------------------------------------+
+     |                      |       +--> vmon ---+      | +gate     |
+     |                      |          WHI/WLO   |      +-----------+
+     |                      |                    |   VBUF ^   ^   | DIVCK
+     |                      |  +------+  +-----+ |        |   |   |
+     |                      |  | bref |->| reg |-|--------+   |   |
+     |                      |  +------+  +-----+ |            |   |
+     |  FB  +-----+ P[3:0] +----------------------+ B, CKEN   |   |
+     +------| div |<-------| logic: MASH, ratio,  |-----------+   |
+            |4..15|        | sequencer, lock,     |               |
+            +-----+        | registers (REF)      |               |
+               ^           +----------------------+               |
+               +--------------------------------------------------+
 ```
 
 The control window is 0.50 to 0.78 of VDD on VCTRL, watched by the window monitor (vmon), whose

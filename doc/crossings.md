@@ -2,7 +2,7 @@
 
 The sign-off corners pair the slow process with 125 C and low supply, and the fast process with -40 C and high supply. Before the corners were counted as closed, we ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, from benches/crossings.toml:
 
-    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/signoff/crossings
+    signoff sim benches/crossings.toml BENCH --corner CORNER --out build/crossings/BENCH_CORNER
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -15,60 +15,87 @@ Each section names the commit its runs were made on and whether the oscillator i
 
 ## Regulator
 
-From the `reg` bench on commit ff8306e: the regulator with its constant-gm bias and, since that commit, 30 pF of the ring's decoupling as MOS; the oscillator extracted from its layout, with the ring three times the first cut and 10 pF of MIM at the ring, which the bench's copies carry. Regulator schematic, oscillator extracted. Drop-out is the voltage across the pass device with VCTRL at the window's top and VDD at the corner's supply; error is VREG less VCTRL there. Noise is the OTA's output noise at 1 MHz.
+From the `reg` bench on the working tree after commit 3908042, oscillator with the VBUF rail and the clock gate: the regulator with its constant-gm bias and 30 pF of the ring's decoupling as MOS, and the oscillator extracted from its layout, with 10 pF of MIM at the ring, which the bench's copies carry. The bench's ring circuit now also holds the second regulator and its reference cell bref, which supply the oscillator's buffer and gate on VBUF from the ring circuit's supply. Regulator and bref schematic, oscillator extracted. The crossings ran as `signoff sim -j 1 benches/crossings.toml reg --corner C`, the sign-off corners as `signoff sim -j 3 signoff/viglo.toml reg --corner tt,ss,ff`. Drop-out is the voltage across the pass device with VCTRL at the window's top and VDD at the corner's supply; error is VREG less VCTRL there. Noise is the OTA's output noise at 1 MHz.
 
 | Corner | Bandwidth | Phase margin | Rejection at 20 MHz under the ring | Ring current at the top | Error at the top | Drop-out | Noise at 1 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 63.6 MHz | 76.6 deg | -38.1 dB | 1.40 mA | -56.7 mV | 453 mV | 6.7 nV/rtHz |
-| ss | 57.3 MHz | 73.9 deg | -38.3 dB | 1.03 mA | -48.3 mV | 425 mV | 7.8 nV/rtHz |
-| ff | 67.9 MHz | 79.7 deg | -36.9 dB | 1.92 mA | -69.6 mV | 485 mV | 6.2 nV/rtHz |
-| ss_cold | 54.5 MHz | 77.1 deg | -40.0 dB | 0.99 mA | -43.4 mV | 420 mV | 6.2 nV/rtHz |
-| ff_hot_low | 67.5 MHz | 74.8 deg | -36.6 dB | 1.39 mA | -54.3 mV | 431 mV | 7.4 nV/rtHz |
-| ss_passives_low | 71.4 MHz | 71.4 deg | -39.1 dB | 1.06 mA | -39.2 mV | 415 mV | 7.5 nV/rtHz |
-| ff_passives_high | 46.0 MHz | 83.0 deg | -36.1 dB | 1.83 mA | -93.0 mV | 509 mV | 6.9 nV/rtHz |
+| tt | 63.0 MHz | 77.2 deg | -37.9 dB | 1.51 mA | -62.4 mV | 458 mV | 6.8 nV/rtHz |
+| ss | 57.1 MHz | 74.5 deg | -38.0 dB | 1.12 mA | -53.9 mV | 430 mV | 7.8 nV/rtHz |
+| ff | 66.8 MHz | 80.2 deg | -37.1 dB | 2.05 mA | -75.8 mV | 492 mV | 6.3 nV/rtHz |
+| ss_cold | 54.4 MHz | 77.2 deg | -40.1 dB | 1.03 mA | -45.8 mV | 422 mV | 6.2 nV/rtHz |
+| ff_hot_low | 66.8 MHz | 75.8 deg | -36.0 dB | 1.55 mA | -62.8 mV | 439 mV | 7.4 nV/rtHz |
+| ss_passives_low | 71.5 MHz | 71.9 deg | -38.8 dB | 1.15 mA | -44.2 mV | 420 mV | 7.4 nV/rtHz |
+| ff_passives_high | 44.7 MHz | 83.6 deg | -35.9 dB | 1.93 mA | -102.1 mV | 518 mV | 7.1 nV/rtHz |
 
-Rejection holds the plan's 35 dB everywhere, with 1.1 dB to spare at ff_passives_high. The bandwidth holds 50 to 75 MHz at every corner and crossing but ff_passives_high, 46.0 MHz, and the drop-out exceeds the plan's 450 mV at tt, ff and ff_passives_high: the heavier ring unbalances the OTA at the window's top (note on the regulator under the heavier ring). Both stay open. With the first-cut ring on the schematic (commit 3e40dc5) the same bench gave 53.1 to 71.5 MHz and 382 to 440 mV.
+Rejection holds the plan's 35 dB everywhere, with 0.9 dB to spare at ff_passives_high and 1.0 dB at ff_hot_low, and the phase margin and the noise hold at every corner and crossing. Two figures miss the plan:
 
-The regulator has not changed since. On commit 828e45d the bench, with its error read at the copy's operating point under the ring's measured current, gave an error at the accepted range's top (0.78 VDD less 0.16 V) of -33.2, -27.1 and -42.4 mV at tt, ss and ff and -22.1, -29.8, -20.7 and -55.7 mV at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high. Two further attempts at the drop-out and the bandwidth met the plan on this bench but were not adopted (note on the regulator under the heavier ring). The bench was not run again on the cell of commit b89caa2, whose ring draws 2.06 mA at the window's top at ff (1.92 mA before).
+- The bandwidth is 44.7 MHz at ff_passives_high, under the plan's 50 to 75 MHz.
+- The drop-out exceeds the plan's 450 mV at tt (458 mV), ff (492 mV) and ff_passives_high (518 mV). The heavier ring unbalances the OTA at the window's top (note on the regulator under the heavier ring).
+
+Both stay open. With its error read at the copy's operating point under the ring's measured current, the bench gave an error at the accepted range's top (0.78 VDD less 0.16 V) of -36.5, -30.1 and -46.2 mV at tt, ss and ff and -23.1, -34.7, -23.3 and -60.4 mV at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high.
+
+The regulator cell itself has not changed since commit ff8306e. Its ring now draws 4 to 12% more at the window's top than in that commit's runs of this bench (0.99 to 1.92 mA then), and the drop-out and the error at the top are 2 to 9 mV larger at each corner and crossing; ff_passives_high gave 46.0 MHz and 509 mV then. Two further attempts at the drop-out and the bandwidth met the plan on this bench but were not adopted (note on the regulator under the heavier ring).
+
+The bench prints no figure of VBUF: the VBUF regulator is in its ring circuit only as a load on the ring circuit's supply. The level of VBUF is in the Clock gate section.
 
 ## Oscillator
 
-From the `vco` bench on the extracted oscillator of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units), regulator schematic, `signoff sim -j 2 --samples 0 benches/crossings.toml vco`. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz at the crossing's own temperature and supply.
+From the `vco` bench on the working tree after commit 3908042, oscillator with the VBUF rail and the clock gate, extracted oscillator, regulator schematic, `signoff sim -j 1 --samples 0 benches/crossings.toml vco --corner C` at each crossing. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz at the crossing's own temperature and supply. The band step is the largest step in frequency at Vmid between adjacent bands.
 
-| Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
-|---|---|---|---|---|
-| ss_cold | 0.086 | 1.550 | 347.3% | 3.40 / 3.12 / 2.88 |
-| ff_hot_low | 0.366 | 2.058 | 116.0% | 1.80 / 1.77 / 1.76 |
-| ss_passives_low | 0.221 | 1.582 | 163.6% | 2.16 / 2.08 / 2.04 |
-| ff_passives_high | 0.281 | 2.586 | 153.0% | 2.00 / 1.98 / 2.04 |
+| Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) | Largest band step |
+|---|---|---|---|---|---|
+| ss_cold | 0.087 | 1.555 | 345.6% | 3.41 / 3.13 / 2.88 | 14.4% |
+| ff_hot_low | 0.366 | 2.062 | 115.9% | 1.80 / 1.77 / 1.76 | 9.1% |
+| ss_passives_low | 0.221 | 1.586 | 163.1% | 2.16 / 2.08 / 2.04 | 9.5% |
+| ff_passives_high | 0.281 | 2.590 | 152.9% | 2.00 / 1.99 / 2.04 | 13.1% |
 
-The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. On the cell of commit 70bdb92 (0.3 um pull-down, 2.8 um units) the same bench gave f_low 0.105 to 0.384 GHz, f_high 1.388 to 2.260 GHz, an overlap of at least 109.8% and Kv/f0 of at most 3.11 per volt.
+The range and overlap rows hold at every crossing, and Kv/f0 stays under the plan's 3.7 per volt at ss -40 C. The band step misses the plan's 8% or less at every crossing, between the fastest bands: at ss_cold each of the five steps from band 0 to band 5 is over 8% (14.4, 13.0, 9.4, 11.1 and 9.1%), at ff_passives_high the same five (13.1, 12.0, 8.8, 10.4 and 8.7%), and at ff_hot_low and ss_passives_low the steps out of bands 0, 1 and 3 (8.1 to 9.5%). The bank has not changed since commit b89caa2, whose runs here did not report the step.
+
+Against the cell of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units, buffer on VDD), f_high rose by 0.2 to 0.3% at every crossing (1.550, 2.058, 1.582 and 2.586 GHz then), Kv/f0 moved by 0.01 per volt at most, and the overlap at ss_cold fell from 347.3 to 345.6%.
 
 ## Calibration
 
-The sequencer's rule at its own temperature and supply, from the `vco_temp` bench on the extracted oscillator of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units), regulator schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from `signoff sim -j 3 signoff/viglo.toml vco_temp --corner tt,ss,ff` (the rows' own -40 and 125 C on 1.71 and 1.89 V). ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply.
+The sequencer's rule at its own temperature and supply, from the `vco_temp` bench on the working tree after commit 3908042, oscillator with the VBUF rail and the clock gate, extracted oscillator, regulator schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from `signoff sim -j 3 signoff/viglo.toml vco_temp --corner tt,ss,ff` (the rows' own -40 and 125 C on 1.71 and 1.89 V). ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply.
 
 | Condition | 0.7 GHz | 0.8 GHz | 0.9 GHz | 1.0 GHz | Refused | Margin (mV) | Headroom (mV) |
 |---|---|---|---|---|---|---|---|
-| ff, -40 C, 1.71 V | 10 / 30 / 1.101 V | 7 / 29 / 1.087 V | 5 / 29 / 1.091 V | 4 / 30 / 1.103 V | 0 | 70.7 | 150.9 |
-| ff, -40 C, 1.89 V | 15 / 31 / 1.182 V | 13 / 33 / 1.213 V | 10 / 33 / 1.209 V | 8 / 33 / 1.205 V | 0 | 76.9 | 166.2 |
-| ff, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.091 V | 7 / 42 / 1.097 V | 5 / 43 / 1.101 V | 0 | 73.0 | 121.2 |
-| ff, 125 C, 1.89 V | 15 / 42 / 1.151 V | 14 / 47 / 1.217 V | 11 / 47 / 1.220 V | 9 / 47 / 1.228 V | 0 | 45.9 | 132.6 |
-| ss, -40 C, 1.71 V | 1 / 22 / 1.080 V | 0 / 22 / 1.074 V | 0 / 25 / 1.111 V | 0 / 27 / 1.147 V | 0 | 26.8 | 133.6 |
-| ss, -40 C, 1.89 V | 4 / 25 / 1.195 V | 3 / 26 / 1.202 V | 2 / 27 / 1.211 V | 1 / 26 / 1.199 V | 0 | 90.4 | 146.4 |
-| ss, 125 C, 1.71 V | 3 / 33 / 1.071 V | 2 / 35 / 1.091 V | 1 / 35 / 1.089 V | 0 / 35 / 1.077 V | 0 | 56.0 | 101.1 |
-| ss, 125 C, 1.89 V | 6 / 38 / 1.199 V | 4 / 37 / 1.188 V | 3 / 38 / 1.195 V | 2 / 39 / 1.205 V | 0 | 83.4 | 109.4 |
-| tt, -40 C, 1.71 V | 4 / 25 / 1.082 V | 3 / 26 / 1.091 V | 2 / 27 / 1.103 V | 1 / 27 / 1.098 V | 0 | 66.6 | 143.0 |
-| tt, -40 C, 1.89 V | 9 / 29 / 1.206 V | 7 / 30 / 1.210 V | 5 / 30 / 1.209 V | 4 / 31 / 1.218 V | 0 | 95.9 | 155.7 |
-| tt, 125 C, 1.71 V | 7 / 38 / 1.094 V | 5 / 39 / 1.105 V | 3 / 37 / 1.076 V | 2 / 38 / 1.091 V | 0 | 60.9 | 111.6 |
-| tt, 125 C, 1.89 V | 11 / 43 / 1.218 V | 8 / 41 / 1.200 V | 6 / 42 / 1.202 V | 5 / 44 / 1.232 V | 0 | 82.0 | 119.9 |
-| ff_hot_low, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.091 V | 7 / 42 / 1.097 V | 5 / 43 / 1.101 V | 0 | 73.0 | 121.2 |
-| ss_passives_low, 125 C, 1.71 V | 5 / 35 / 1.096 V | 3 / 34 / 1.084 V | 2 / 36 / 1.108 V | 1 / 37 / 1.113 V | 0 | 61.0 | 102.9 |
-| ff_passives_high, -40 C, 1.89 V | 11 / 34 / 1.214 V | 9 / 35 / 1.224 V | 7 / 34 / 1.216 V | 5 / 34 / 1.202 V | 0 | 90.1 | 162.2 |
+| ff, -40 C, 1.71 V | 10 / 30 / 1.101 V | 7 / 29 / 1.086 V | 5 / 29 / 1.091 V | 4 / 30 / 1.102 V | 0 | 71.1 | 151.0 |
+| ff, -40 C, 1.89 V | 15 / 31 / 1.182 V | 13 / 33 / 1.213 V | 10 / 33 / 1.209 V | 8 / 33 / 1.204 V | 0 | 76.6 | 166.3 |
+| ff, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.090 V | 7 / 42 / 1.096 V | 5 / 43 / 1.100 V | 0 | 72.7 | 121.4 |
+| ff, 125 C, 1.89 V | 15 / 42 / 1.151 V | 14 / 47 / 1.216 V | 11 / 47 / 1.219 V | 9 / 47 / 1.228 V | 0 | 45.9 | 132.8 |
+| ss, -40 C, 1.71 V | 1 / 22 / 1.079 V | 0 / 22 / 1.073 V | 0 / 25 / 1.109 V | 0 / 27 / 1.146 V | 0 | 28.3 | 133.9 |
+| ss, -40 C, 1.89 V | 4 / 25 / 1.194 V | 3 / 26 / 1.201 V | 2 / 27 / 1.209 V | 1 / 26 / 1.198 V | 0 | 89.3 | 146.6 |
+| ss, 125 C, 1.71 V | 4 / 37 / 1.120 V | 2 / 35 / 1.090 V | 1 / 35 / 1.088 V | 0 / 35 / 1.076 V | 0 | 53.9 | 101.5 |
+| ss, 125 C, 1.89 V | 6 / 38 / 1.198 V | 4 / 37 / 1.188 V | 3 / 38 / 1.194 V | 2 / 39 / 1.204 V | 0 | 82.6 | 109.8 |
+| tt, -40 C, 1.71 V | 4 / 25 / 1.081 V | 3 / 26 / 1.091 V | 2 / 27 / 1.102 V | 1 / 27 / 1.097 V | 0 | 65.8 | 143.2 |
+| tt, -40 C, 1.89 V | 9 / 29 / 1.206 V | 7 / 30 / 1.209 V | 5 / 30 / 1.208 V | 4 / 31 / 1.217 V | 0 | 96.9 | 155.8 |
+| tt, 125 C, 1.71 V | 7 / 38 / 1.094 V | 5 / 39 / 1.104 V | 3 / 37 / 1.075 V | 2 / 38 / 1.090 V | 0 | 60.2 | 111.9 |
+| tt, 125 C, 1.89 V | 11 / 43 / 1.218 V | 8 / 41 / 1.199 V | 6 / 42 / 1.201 V | 5 / 44 / 1.232 V | 0 | 82.7 | 120.1 |
+| ff_hot_low, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.090 V | 7 / 42 / 1.096 V | 5 / 43 / 1.100 V | 0 | 72.7 | 121.4 |
+| ss_passives_low, 125 C, 1.71 V | 5 / 35 / 1.095 V | 3 / 34 / 1.083 V | 2 / 36 / 1.107 V | 1 / 37 / 1.112 V | 0 | 62.3 | 103.3 |
+| ff_passives_high, -40 C, 1.89 V | 11 / 34 / 1.214 V | 9 / 35 / 1.224 V | 7 / 34 / 1.216 V | 5 / 33 / 1.202 V | 0 | 90.4 | 162.3 |
 
-Every target is placed at every condition. The least margin is 26.8 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0, and the least headroom 101.1 mV at ss, 125 C, 1.71 V. Pump codes run from 22 to 47, inside 16 to 127. On the cell of commit 828e45d the same bench refused 1.0 GHz at ss, -40 C, 1.71 V (1.184 V in band 0).
+Every target is placed at every condition, and the headroom holds the row's 100 mV at every condition. The least margin is 28.3 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0, and the least headroom 101.5 mV at ss, 125 C, 1.71 V, with 103.3 mV at ss_passives_low next. Pump codes run from 22 to 47, inside 16 to 127. On the cell of commit b89caa2 the least margin and headroom were 26.8 and 101.1 mV at the same conditions, and on the cell of commit 828e45d the same bench refused 1.0 GHz at ss, -40 C, 1.71 V (1.184 V in band 0).
 
-Commits ccc2e26 and 1742045 changed how the short oscillator runs are made, not the cell: KLU as the solver, each run's length and step bounded from the nearest VCTRL where bands 0 and 15 were counted, one wider run for a point that leaves its bounds, a band search that counts only the bands it visits, and 27 C curves on the accepted range alone. On ccc2e26 the `vco` bench at ss_cold gave f_low 0.0863 GHz, f_high 1.5495 GHz, an overlap of 347.3% and Kv/f0 of 3.41, 3.12 and 2.88 per volt. On 1742045 the `vco_temp` bench gave a margin and headroom of 26.7 and 133.6 mV at ss, -40 C, 1.71 V, 73.1 and 121.2 mV at ff_hot_low, 60.9 and 102.9 mV at ss_passives_low and 90.0 and 162.1 mV at ff_passives_high, each within 0.1 mV of the table. The other conditions were not run again by hand.
+Commits ccc2e26 and 1742045 changed how the short oscillator runs are made, not the cell: KLU as the solver, each run's length and step bounded from the nearest VCTRL where bands 0 and 15 were counted, one wider run for a point that leaves its bounds, a band search that counts only the bands it visits, and 27 C curves on the accepted range alone.
+
+## Clock gate
+
+From the `gate` bench on the working tree after commit beeeac0, the final cell: the flip-flops on their own clock CKF, the wider gate devices and the low-threshold first taper nmos. Extracted oscillator, regulator and bref schematic. The crossings ran as `signoff sim -j 4 benches/crossings.toml gate --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`, the sign-off corners as `signoff sim -j 3 signoff/viglo.toml gate --corner tt,ss,ff`. The bench locks the ring at 1.0 GHz, the fastest target, through the sequencer's rule and toggles CKEN in windows of ten periods, with each fall and each rise at 16 phases of the period. VBUF is the rail's mean over the run. The rows' limits are in the heading.
+
+| Corner | Band, VCTRL | VBUF | min_pulse_fraction (at least 0.4) | stop_cycles (at most 4) | partial_pulses (0) | lost_divck_edges (0) | held_low (1) | dropped_pulses (0) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3, 1.155 V | 1.391 V | 0.488 | 3 | 0 | 0 | 1 | 0 |
+| ss | 0, 1.076 V | 1.318 V | 0.466 | 3 | 0 | 0 | 1 | 0 |
+| ff | 8, 1.204 V | 1.462 V | 0.488 | 3 | 0 | 0 | 1 | 0 |
+| ss_cold | 0, 1.146 V | 1.320 V | 0.455 | 3 | 0 | 0 | 1 | 0 |
+| ff_hot_low | 5, 1.100 V | 1.316 V | 0.488 | 3 | 0 | 0 | 1 | 0 |
+| ss_passives_low | 1, 1.112 V | 1.315 V | 0.469 | 3 | 0 | 0 | 1 | 0 |
+| ff_passives_high | 5, 1.202 V | 1.461 V | 0.485 | 3 | 0 | 0 | 1 | 0 |
+
+Every row holds at every corner and crossing. The first draw of the gate failed on the slow die (ss, ss_cold and ss_passives_low: a first pulse of 0.22 to 0.25 of the period, five pulses after CKEN fell, one low window not held), while the schematic cell passed there; the note on the drawn gate's resolution gives the cause and the fix.
+
+VBUF sits at 0.770 to 0.774 of VDD everywhere. That is under the plan's figure of about 0.82 VDD (1.40 V at 1.71 V), because the reference was lowered to 0.80 VDD to keep the reg cell's input pair in saturation (note on the buffer rail's reference level).
 
 ## Pump, detector and window monitor
 
@@ -108,4 +135,8 @@ On the extracted oscillator (commit d8aa046, ring three times the first cut, 2 u
 
 ## Not run at the crossings
 
-The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings. On the cell of commit b89caa2 the regulator, pump, detector, window monitor and divider benches were not run at the crossings (none of those cells changed), and the supply bench ran at ss_cold only through the ss row at -40 C.
+The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings. On the final cell (working tree after commit beeeac0) the pump, detector, window monitor, divider and supply benches were not run at the crossings:
+
+- The detector and the window monitor have not changed. The pump's codes move with the oscillator's gain only, and those that the sequencer picks are in the Calibration section.
+- DIVCK now swings to VBUF only, and the divider takes it through its own two inverters on VDD (note on the divider's clock swing). The div bench ran on that cell at ss and ff only (`signoff sim -j 2 signoff/viglo.toml div --corner ss,ff`): it counted every ratio at 1.3 times the fastest ring at -40 and 125 C (2.023 and 2.007 GHz at ss, 3.561 and 3.123 GHz at ff) and at the slowest ring, with no miscount.
+- The ripple on VBUF and the supply jitter through the new buffer have no figure at a crossing; the supply bench ran at ss at -40 and 125 C (README, Results).

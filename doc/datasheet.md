@@ -13,7 +13,7 @@ Pins that the chip connects:
 | Pin | Block port | Direction | Width | Function |
 |---|---|---|---|---|
 | REF | pll REF, viglo_top ref_clk | in | 1 | 100 MHz reference to the detector and the logic's clock |
-| CLK | pll CLK | out | 1 | output clock, 0.7 to 1.0 GHz, for a 200 fF tile clock load |
+| CLK | pll CLK | out | 1 | output clock, 0.7 to 1.0 GHz, for a 200 fF tile clock load; held low until LOCKED unless CLK_FREE is set (Clock output, below) |
 | VDD, VSS | pll VDD, VSS | supply | | 1.8 V +/-5% and ground of the analog blocks |
 | rst_n | viglo_top rst_n | in | 1 | asynchronous reset, low active |
 | address | viglo_top address | in | 4 | register word address |
@@ -39,8 +39,9 @@ Nets between the analog top and the logic, inside the macro:
 | P3 to P0 | P3 to P0 | p[3:0] | logic | divider ratio; moves just after a rising FB edge and holds still while the divider's ratio latches are open (one ring period before the next edge to 70 ps after it) |
 | B3 to B0 | B3 to B0 | band[3:0] | logic | oscillator band |
 | I6 to I0 | I6 to I0 | code[6:0] | logic | pump code |
+| CKEN | CKEN | cken | logic | opens the clock gate in the oscillator: LOCKED, or CLK_FREE in CONTROL |
 
-VCTRL (the loop filter voltage) and VREG (the regulated ring supply) are also on the port list of `pll`. They are internal analog nodes, and the loop bench only probes them. The meaning of every register and status bit is given in the [Register map](integration/register_map.md).
+VCTRL (the loop filter voltage), VREG (the regulated ring supply) and VBUF (the regulated buffer rail) are also on the port list of `pll`. They are internal analog nodes, and the loop bench only probes them. The meaning of every register and status bit is given in the [Register map](integration/register_map.md).
 
 ## Operating conditions
 
@@ -53,6 +54,29 @@ VCTRL (the loop filter voltage) and VREG (the regulated ring supply) are also on
 | CLK load | 200 fF |
 
 The sign-off corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low). Rows that ask for it also run at -40 and 125 C on 1.71 and 1.89 V with each corner's process and passives.
+
+## Clock output
+
+CLK comes from the oscillator through a glitch-free gate. While CKEN is low CLK is held low, and it passes only whole pulses when CKEN changes. CKEN is LOCKED, or CLK_FREE (CONTROL bit 2) for bring-up, from one REF flip-flop in the logic; inside the oscillator it goes through two flip-flops on the ring's restored clock and a latch that is open while that clock is low, so CLK starts or stops two to three ring periods after CKEN moves. DIVCK, the divider's clock, is never gated, so calibration and the loop do not depend on CKEN.
+
+| Sequence | CLK |
+|---|---|
+| Reset, and REGEN low | low (the ring and VBUF are off) |
+| Cold start, from RUN to LOCKED | low through the regulator's start, the band search, the Kv counts and the settling, until one REF edge after LOCKED rises |
+| Locked | running at the target |
+| A STEP in lock | running; LOCKED stays high through a step that the loop follows |
+| A RATIO write, RUN = 0, a window-fault restart | low from the REF edge on which EN falls until one edge after LOCKED returns |
+| Lock lost with the loop closed (a count fault, a slip) | low from one REF edge after LOCKED falls until one edge after it returns |
+| CAL_FAIL | low |
+| CLK_FREE set | running in every state, at the trial bands and Kv taps while the loop is open: during the regulator's start band 0 at the top of its range, at the high Kv tap about 25% above the target |
+
+The cycle-level timing of CKEN against the sequencer's states is in [Start-up and mode-change sequences](integration/sequences.md). The gate's flip-flops are dynamic; when REGEN rises they start in the state left by power-up and settle within three ring periods of the ring's start, while VREG is still rising. That start was not simulated.
+
+## Supplies
+
+The analog blocks share VDD. The ring runs on VREG from the loop's regulator, and the buffer's restoring stages, the divider tap and the clock gate run on VBUF from a second instance of the same regulator, whose reference VBREF is 0.80 of VDD from a res_high_po ladder behind a pole near 120 kHz (cell bref). A 1.4 kohm res_high_po in bref loads VBUF with about 1 mA, because the regulator rejects supply ripple only with a milliampere or more through its pass device. VBUF settles at 0.77 of VDD under that load: 1.391 V at tt, 1.318 V at ss and 1.462 V at ff in the gate bench (extracted oscillator, runs of the final cell before the CI run named below). Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN.
+
+The logic is a separate routed macro whose supply pins come with its layout. It is meant for the tile's digital supply and does not share VDD with the analog blocks; its outputs to the analog blocks (REGEN, EN, PRE, S1 S0, B3 to B0, I6 to I0, CKEN, P3 to P0) are logic levels of that supply. The analog benches drive these inputs from static sources through 1 kohm, and the supply-jitter bench ties EN to the ring regulator's VDD through 10 kohm.
 
 ## Netlists of each bench
 
