@@ -494,7 +494,8 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
      - serious
      - Three ratio slots, each read one REF cycle later; the divider's window taken at 0.7 GHz in
        the constraints.
-     - Open: not built. On the pending list as ratio_step_lead.
+     - Open until the logic's next revision, with three slots and a logic-bench case at the
+       routed REF-to-p delay, lands. On the pending list as ratio_step_lead.
    * - H2
      - CLK drove the tile with no gate through every loop-open sequence: band 0 during the
        regulator's start, about 25% above the target at the high Kv tap, and again after a RATIO
@@ -505,7 +506,9 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        gated. CKEN is LOCKED or CLK_FREE (CONTROL bit 2) from one REF flip-flop, and falls on the
        edge on which EN falls. The datasheet gives CLK in every sequence.
      - Gate bench (rows gate_pulse, gate_stop, gate_partial, gate_divck, gate_held,
-       gate_dropped) at tt, ss and ff and at the four crossings, extracted oscillator: GATE_FIGURES.
+       gate_dropped) at tt, ss and ff and at the four crossings, extracted oscillator: shortest CLK pulse 0.488, 0.466 and 0.488 of the period at tt, ss and ff
+       (CI run of 413f7fc) and 0.455 to 0.488 at the crossings, three CLK edges after CKEN
+       falls, no partial pulse, no lost DIVCK edge.
        Logic bench: CKEN checked after every REF edge in every case, and case clock_free (24
        cases). Register map test with CLK_FREE. Loop bench with CKEN high. Fixed.
    * - H3
@@ -513,7 +516,8 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        the restart.
      - serious
      - A sticky RESTARTED status bit.
-     - Open: not built.
+     - Open until the logic's next revision lands: the bit and the window_restart case's check
+       of it are not built.
    * - H4
      - The buffer's delay on raw VDD moved 10.2 ps for 20 mV at ss, -40 C, 60% of it through the
        self-bias; the regulator's path was about 5.6 ps more than Kv and the VREG ripple explain.
@@ -524,13 +528,18 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        standard devices on a 1.32 V rail stopped at 1.2 GHz, so every device on VBUF is
        low-threshold and the divider has its own full-swing input buffer (failure notes
        vbuf-reference-level, vbuf-light-load, vbuf-standard-thresholds, div-vbuf-clock-swing).
-     - SUPPLY_FIGURES
+     - ``vco_supply`` at ss, 1.71 V, extracted oscillator, CI run of 413f7fc: 11.21 ps at -40 C and
+       11.03 ps at 125 C (32.5 and 21.3 ps before), VBUF ripple 0.30 and 1.57 mV.
+       calibration_coverage least margin 28.3 mV (26.7 mV before) and temp_headroom 111.9, 101.5
+       and 121.4 mV at tt, ss and ff (111.5, 101.1 and 121.2 mV before), with the coupling
+       capacitors at 20 fF so that the larger first stages do not slow the ring. Fixed.
    * - H5
      - The logic's 12.45 mW comes from a default activity and is mostly the clock power of 880
        flip-flops.
      - serious
      - Power from the logic bench's activity, fewer flip-flops, clock gating.
-     - Open: not built.
+     - Open until the logic's next revision lands. The CI run of 413f7fc still gives 12.29 mW at
+       an input activity of 0.1.
    * - H6
      - The reference spur came from the last 8 REF cycles of a ten-cycle run that starts 200 ps
        off in phase, inside the settling tail of the loop's zero.
@@ -540,5 +549,7 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        the C1 node, VREG and the static offset), long enough that the figure over its last 32
        and its last 16 REF cycles agree within 3 dB, with the spur that beta = Kv A/fref
        predicts from the VREG ripple printed beside it.
-     - Loop bench at tt, ss and ff: SPUR_FIGURES. Known-answer test of the measure with a
+     - Loop bench at tt, ss and ff, CI run of 413f7fc: -75.36, -75.20 and -69.73 dBc over the
+       last 32 REF cycles, -76.78, -76.04 and -71.92 dBc over the last 16, against -76.74, -76.26
+       and -71.25 dBc predicted from the VREG ripple. Known-answer test of the measure with a
        decaying start transient and a -70 dBc tone (tests/test_measure.py). Fixed.

@@ -2,9 +2,9 @@
 
 VIGLO is a fractional-N clock generator for the per-tile clocks of a many-tile accelerator on SKY130. It multiplies a shared 100 MHz reference to any frequency from 0.7 to 1.0 GHz in steps of about 95 Hz (100 MHz / 2^20), and must stay locked from -40 to 125 C on 1.8 V +/-5%. The loop is a type-II charge-pump PLL. A three-stage ring of low-threshold devices with a 4-bit capacitor bank (16 bands, band 0 the fastest) is supplied by a regulator whose reference is the loop filter voltage VCTRL. A 20-bit MASH 1-1-1 sets the fractional ratio, with N from 7 to 10. A start-up sequencer searches the band, measures the oscillator gain at two preset taps and sets a 7-bit pump code, which holds the loop bandwidth at 2.42 to 2.56 MHz over bands, ratios and corners in the model. A window monitor flags VCTRL outside 0.50 to 0.78 VDD, and a lock detector drives LOCKED.
 
-The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, vmon, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 19,882 um2. In the run below the cell had no DRC error, matched its schematic in LVS (66 devices, 9 ports) and gave 935.7 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 6,324 cells in 63,393 um2 of cell area, routed with no DRC or antenna violation.
+The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, vmon, bref and a second reg for the buffer rail, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 22,593 um2. In the run below the cell had no DRC error, matched its schematic in LVS (100 devices, 11 ports) and gave 1,031 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 6,264 cells in 62,180 um2 of cell area, routed with no DRC or antenna violation.
 
-Every figure below is from the CI run of commit 1125d6e (`bash .ci/run` on a clean clone: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every failing row on the pending list, and SIGNOFF PASS for the drawn oscillator.
+Every figure below is from the CI run of commit 413f7fc (`bash .ci/run` on a clean clone: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF PASS for the whole IP and for the drawn oscillator.
 
 ## Pins
 
@@ -74,7 +74,7 @@ The cycle-level timing of CKEN against the sequencer's states is in [Start-up an
 
 ## Supplies
 
-The analog blocks share VDD. The ring runs on VREG from the loop's regulator, and the buffer's restoring stages, the divider tap and the clock gate run on VBUF from a second instance of the same regulator, whose reference VBREF is 0.80 of VDD from a res_high_po ladder behind a pole near 120 kHz (cell bref). A 1.4 kohm res_high_po in bref loads VBUF with about 1 mA, because the regulator rejects supply ripple only with a milliampere or more through its pass device. VBUF settles at 0.77 of VDD under that load: 1.391 V at tt, 1.318 V at ss and 1.462 V at ff in the gate bench (extracted oscillator, runs of the final cell before the CI run named below). Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN.
+The analog blocks share VDD. The ring runs on VREG from the loop's regulator, and the buffer's restoring stages, the divider tap and the clock gate run on VBUF from a second instance of the same regulator, whose reference VBREF is 0.80 of VDD from a res_high_po ladder behind a pole near 120 kHz (cell bref). A 1.4 kohm res_high_po in bref loads VBUF with about 1 mA, because the regulator rejects supply ripple only with a milliampere or more through its pass device. VBUF settles at 0.77 of VDD under that load: 1.391 V at tt, 1.318 V at ss and 1.462 V at ff in the gate bench (extracted oscillator, the CI run named above). The analog supply power in lock rose from 4.12 mW (CI run of 1125d6e, before the rail) to 7.01 mW at tt, of which about 1.8 mW is the rail's load. Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN.
 
 The logic is a separate routed macro whose supply pins come with its layout. It is meant for the tile's digital supply and does not share VDD with the analog blocks; its outputs to the analog blocks (REGEN, EN, PRE, S1 S0, B3 to B0, I6 to I0, CKEN, P3 to P0) are logic levels of that supply. The analog benches drive these inputs from static sources through 1 kohm, and the supply-jitter bench ties EN to the ring regulator's VDD through 10 kohm.
 
@@ -84,13 +84,13 @@ The drawn oscillator is simulated from its extracted layout (capacitance only) i
 
 | Bench | Blocks | Netlists |
 |---|---|---|
-| vco, vco_temp, vco_supply | reg, vco | regulator schematic, oscillator extracted |
-| cp | cp, reg, vco | pump and regulator schematic, oscillator extracted |
-| model | all seven | pfd, cp, lf, reg, div and vmon schematic, oscillator extracted; the figures are the phase-domain model's, with parameters from these block runs |
-| agreement | all seven | the model against a settling run of the 880 to 900 MHz step |
-| loop, calibration | reg, vco | regulator schematic, oscillator extracted (band, Kv and pump code at 900 MHz) |
-| loop, settling run | all seven | pfd, cp, lf, reg and vmon schematic on transistors, oscillator and divider behavioural, fitted at the corner from runs of the extracted oscillator |
-| loop, ten REF cycles | all seven | every block on transistors, oscillator extracted, the others schematic, started in lock |
+| vco, vco_temp, vco_supply, gate | reg, bref, vco | both regulators and bref schematic, oscillator extracted |
+| cp | cp, reg, bref, vco | pump, regulators and bref schematic, oscillator extracted |
+| model | all eight | pfd, cp, lf, reg, div and vmon schematic, oscillator extracted; the figures are the phase-domain model's, with parameters from these block runs |
+| agreement | all eight | the model against a settling run of the 880 to 900 MHz step |
+| loop, calibration | reg, bref, vco | regulators schematic, oscillator extracted (band, Kv and pump code at 900 MHz) |
+| loop, settling run | all eight | pfd, cp, lf, reg and vmon schematic on transistors, oscillator and divider behavioural, fitted at the corner from runs of the extracted oscillator |
+| loop, ten REF cycles and steady-state run | all eight | every block on transistors, oscillator extracted, the others schematic, CKEN high; the ten cycles started 200 ps off in phase, the steady-state run at the settling run's steady state |
 | mash | none | RTL in Icarus against the bit-true model |
 | logic | none | RTL in Icarus, loops closed around a behavioural model of the analog blocks |
 | ring (drawn oscillator alone) | vco | extracted |
@@ -99,31 +99,33 @@ In the tables below, "schematic, oscillator extracted" means an extracted oscill
 
 ## Specification rows at the corners
 
-Limits are the specification's limits. Run "CI 1125d6e" is the CI run of commit 1125d6e named above. An empty cell is a corner at which the row does not run.
+Limits are the specification's limits, but for the gate rows, which are this project's own. Run "CI 413f7fc" is the CI run of commit 413f7fc named above. An empty cell is a corner at which the row does not run.
 
 | Row (figure) | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| freq_low (vco.f_low_ghz), slowest band at the window's low end | at most 0.70 GHz | 0.2366 GHz | 0.1752 GHz | 0.3581 GHz | schematic, oscillator extracted | CI 1125d6e | met |
-| freq_high (vco.f_high_ghz), fastest band at the window's high end | at least 1.00 GHz | 2.0439 GHz | 1.5387 GHz | 2.7298 GHz | schematic, oscillator extracted | CI 1125d6e | met |
-| band_overlap (vco.overlap_pct) | at least 3% | 172.82% | 154.74% | 168.27% | schematic, oscillator extracted | CI 1125d6e | met |
-| band_overlap_mismatch (vco.overlap_pct), 10 mismatch samples | at least 3% | 171.08%, least of 10 | not run | not run | schematic, oscillator extracted | CI 1125d6e | met (samples at tt only) |
-| drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2424 GHz | 1.6687 GHz | 3.0273 GHz | extracted | CI 1125d6e | met |
-| temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.5 mV | 101.1 mV | 121.2 mV | schematic, oscillator extracted | CI 1125d6e | met (least of four conditions, each at 125 C, 1.71 V) |
-| calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 1125d6e | met (least margin 61.0, 26.7 and 46.0 mV at tt, ss and ff) |
-| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps | | 32.466 ps at -40 C, 21.251 ps at 125 C | | schematic, oscillator extracted | CI 1125d6e | missed at -40 C, met at 125 C, pending ([attempts at the supply_jitter row](attempts/supply_jitter.md)) |
-| cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI 1125d6e | met (samples at tt only) |
-| bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.428 to 2.562 MHz | 2.4236 to 2.5596 MHz | 2.5017 to 2.5445 MHz | model (block runs schematic, oscillator extracted) | CI 1125d6e | met |
-| phase_margin (model.pm_deg), same points | at least 55 deg | 60.084 to 60.239 deg | 59.263 to 59.698 deg | 59.161 to 59.200 deg | model (block runs schematic, oscillator extracted) | CI 1125d6e | met |
-| settling (model.settle_us), 20 MHz step to 900 MHz, to 5 deg | at most 3 us | 1.772 us | 2.559 us | 1.097 us | model (block runs schematic, oscillator extracted) | CI 1125d6e | met |
-| jitter_fractional (model.rj_frac_ps), 901.25 MHz, 10 kHz to 50 MHz | at most 30 ps | 10.0961 ps | 9.0611 ps | 11.9649 ps | model estimate (block runs schematic, oscillator extracted) | CI 1125d6e | met |
-| jitter_integer (model.rj_int_ps), 900 MHz, stretch | at most 8 ps | 4.5317 ps | 5.6978 ps | 3.5942 ps | model estimate (block runs schematic, oscillator extracted) | CI 1125d6e | met (stretch) |
-| model_agreement (agreement.step_error_pct), 880 to 900 MHz step | at most 20% | 8.225% | 9.426% | 7.558% | model against the settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 1125d6e | met |
-| lock_typical (loop.lock_us) | at most 5 us at tt | 0.8349 us | | | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 1125d6e | met |
-| lock_corners (loop.lock_us) | at most 5 us | 0.8349 us | 2.2349 us | 0.9249 us | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 1125d6e | met |
-| spur (loop.spur_dbc), integer mode at 900 MHz | at most -32 dBc | -65.87 dBc | -67.07 dBc | -92.25 dBc | ten REF cycles, schematic, oscillator extracted | CI 1125d6e | met |
-| power (loop.power_mw), analog blocks in lock, buffer and 200 fF included | at most 25 mW at tt | 4.120 mW | 3.569 mW, not judged | 5.030 mW, not judged | ten REF cycles, schematic, oscillator extracted | CI 1125d6e | met |
+| freq_low (vco.f_low_ghz), slowest band at the window's low end | at most 0.70 GHz | 0.2371 GHz | 0.1755 GHz | 0.3589 GHz | schematic, oscillator extracted | CI 413f7fc | met |
+| freq_high (vco.f_high_ghz), fastest band at the window's high end | at least 1.00 GHz | 2.0498 GHz | 1.5429 GHz | 2.7382 GHz | schematic, oscillator extracted | CI 413f7fc | met |
+| band_overlap (vco.overlap_pct) | at least 3% | 172.52% | 154.52% | 168.08% | schematic, oscillator extracted | CI 413f7fc | met |
+| band_overlap_mismatch (vco.overlap_pct), 10 mismatch samples | at least 3% | 170.59%, least of 10 | not run | not run | schematic, oscillator extracted | CI 413f7fc | met (samples at tt only) |
+| drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2481 GHz | 1.6721 GHz | 3.0356 GHz | extracted | CI 413f7fc | met |
+| temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.9 mV | 101.5 mV | 121.4 mV | schematic, oscillator extracted | CI 413f7fc | met (least of four conditions, each at 125 C, 1.71 V) |
+| calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 413f7fc | met (least margin 60.2, 28.3 and 45.9 mV at tt, ss and ff) |
+| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps |  | 11.207 ps at -40 C, 11.034 ps at 125 C |  | schematic, oscillator extracted | CI 413f7fc | met |
+| cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI 413f7fc | met (samples at tt only) |
+| bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.4217 to 2.5683 MHz | 2.423 to 2.5708 MHz | 2.5063 to 2.5501 MHz | model (block runs schematic, oscillator extracted) | CI 413f7fc | met |
+| phase_margin (model.pm_deg), same points | at least 55 deg | 60.076 to 60.246 deg | 59.227 to 59.700 deg | 59.166 to 59.204 deg | model (block runs schematic, oscillator extracted) | CI 413f7fc | met |
+| settling (model.settle_us), 20 MHz step to 900 MHz, to 5 deg | at most 3 us | 1.7725 us | 2.559 us | 1.098 us | model (block runs schematic, oscillator extracted) | CI 413f7fc | met |
+| jitter_fractional (model.rj_frac_ps), 901.25 MHz, 10 kHz to 50 MHz | at most 30 ps | 10.1082 ps | 9.0763 ps | 11.9801 ps | model estimate (block runs schematic, oscillator extracted) | CI 413f7fc | met |
+| jitter_integer (model.rj_int_ps), 900 MHz, stretch | at most 8 ps | 4.5332 ps | 5.7047 ps | 3.5938 ps | model estimate (block runs schematic, oscillator extracted) | CI 413f7fc | met (stretch) |
+| model_agreement (agreement.step_error_pct), 880 to 900 MHz step | at most 20% | 8.441% | 9.296% | 7.444% | model against the settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 413f7fc | met |
+| lock_typical (loop.lock_us) | at most 5 us at tt | 1.0949 us |  |  | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 413f7fc | met |
+| lock_corners (loop.lock_us) | at most 5 us | 1.0949 us | 2.3149 us | 0.9349 us | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 413f7fc | met |
+| spur (loop.spur_dbc), integer mode at 900 MHz, last 32 REF cycles | at most -32 dBc | -75.36 dBc | -75.20 dBc | -69.73 dBc | steady-state run of 48 REF cycles, schematic, oscillator extracted | CI 413f7fc | met; last 16 cycles -76.78, -76.04 and -71.92 dBc, predicted from the VREG ripple -76.74, -76.26 and -71.25 dBc |
+| power (loop.power_mw), analog blocks in lock, buffer, VBUF rail, gate and 200 fF included | at most 25 mW at tt | 7.012 mW | 6.084 mW, not judged | 8.475 mW, not judged | steady-state run, schematic, oscillator extracted | CI 413f7fc | met |
+| gate_pulse (gate.min_pulse_fraction), CKEN at 16 phases at the 1.0 GHz lock point, a row of this project | at least 0.4 | 0.4877 | 0.4664 | 0.4882 | schematic, oscillator extracted | CI 413f7fc | met |
+| gate_stop, gate_partial, gate_divck, gate_held, gate_dropped (gate bench), rows of this project | at most 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | schematic, oscillator extracted | CI 413f7fc | met |
 
-Lock time is measured in the settling run from preset codes and voltages with a phase error, and spur and power in ten REF cycles of the whole transistor loop, started in lock from the settling run's final VCTRL. The calibration of every target at every condition (band, Kv, pump code, predicted VCTRL and its margin to the accepted range) is in [Operating space](integration/operating_space.md).
+Lock time is measured in the settling run from preset codes and voltages with a phase error. The CLK count and the correction's sign come from ten REF cycles of the whole transistor loop started 200 ps off in phase, and spur and power from a whole-loop transistor run started at the settling run's steady state (its VCTRL, C1 node, VREG and static offset), which lasts until its spur over the last 32 and the last 16 REF cycles agree within 3 dB. The calibration of every target at every condition (band, Kv, pump code, predicted VCTRL and its margin to the accepted range) is in [Operating space](integration/operating_space.md), generated from the same CI run.
 
 ## Logic rows
 
@@ -131,28 +133,28 @@ These rows have no process corner of their own. The flow bench times the routed 
 
 | Row (figure) | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI 1125d6e | met |
-| mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI 1125d6e | met |
-| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI 1125d6e | met |
-| logic_cases (logic.cases) | at least 7 | 23 | RTL in Icarus around a behavioural loop | CI 1125d6e | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI 1125d6e | met |
-| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI 1125d6e | met |
-| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.246 ns (slow 0.246, fast 1.788) | routed logic, extracted parasitics | CI 1125d6e | met |
-| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.149 ns (slow 0.555, fast 0.149) | routed logic, extracted parasitics | CI 1125d6e | met |
-| logic_power (flow.power_mw), 100 MHz, stretch | no limit | 12.4458 mW | routed netlist, typical corner | CI 1125d6e | printed |
-| power_total_mw (goal), power + logic_power | at most 25 mW | 16.57 mW (4.12 + 12.45) | loop.power_mw at tt plus flow.power_mw | CI 1125d6e | met |
+| mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI 413f7fc | met |
+| mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI 413f7fc | met |
+| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI 413f7fc | met |
+| logic_cases (logic.cases) | at least 7 | 24 | RTL in Icarus around a behavioural loop | CI 413f7fc | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI 413f7fc | met |
+| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI 413f7fc | met |
+| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.180 ns (slow 0.180, fast 1.773) | routed logic, extracted parasitics | CI 413f7fc | met |
+| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.150 ns (slow 0.426, fast 0.150) | routed logic, extracted parasitics | CI 413f7fc | met |
+| logic_power (flow.power_mw), 100 MHz, stretch | no limit | 12.2882 mW | routed netlist, typical corner | CI 413f7fc | printed |
+| power_total_mw (goal), power + logic_power | at most 25 mW | 19.3 mW (7.01 + 12.29) | loop.power_mw at tt plus flow.power_mw | CI 413f7fc | met |
 
 ## Plots
 
 | Plot | Shows | Generator | Run | Source |
 |---|---|---|---|---|
-| [vco_tuning.png](plots/vco_tuning.png) | frequency of each band against VCTRL at tt | benches/plot_vco.py, `make plots` | vco_plot bench at tt on e9150e4 | schematic, oscillator extracted |
-| [lock_transient.png](plots/lock_transient.png) | lock transient at tt | benches/loop.py, `make loop` | loop bench at tt in the CI run of 1742045 | settling run (schematic, oscillator and divider fitted to the extracted oscillator) |
-| [phase_noise.png](plots/phase_noise.png) | phase noise by source at tt, 901.25 MHz fractional | benches/model.py, `make phase-noise` | model bench at tt in the CI run of 1742045 | model estimate, parameters from block runs (oscillator extracted, other blocks schematic) |
-| [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell | benches/plot_layout.py, `make layout-plot` | layout/vco.tcl of b89caa2 | drawn layout as Magic writes it, rendered with KLayout |
+| [vco_tuning.png](plots/vco_tuning.png) | frequency of each band against VCTRL at tt | benches/plot_vco.py, `make plots` | vco_plot bench at tt on the code of 413f7fc | schematic, oscillator extracted |
+| [lock_transient.png](plots/lock_transient.png) | lock transient at tt | benches/loop.py, `make loop` | loop bench at tt in the CI run of 413f7fc | settling run (schematic, oscillator and divider fitted to the extracted oscillator) |
+| [phase_noise.png](plots/phase_noise.png) | phase noise by source at tt, 901.25 MHz fractional | benches/model.py, `make phase-noise` | model bench at tt in the CI run of 413f7fc | model estimate, parameters from block runs (oscillator extracted, other blocks schematic) |
+| [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell | benches/plot_layout.py, `make layout-plot` | layout/vco.tcl of beeeac0, the cell of the CI run of 413f7fc | drawn layout as Magic writes it, rendered with KLayout |
 | [logic_layout.png](plots/logic_layout.png) | the routed logic, metal 1 to 5 | benches/flow.py, `make flow-plot` | the flow bench on the tree of 1125d6e before its commit, whose routed layout the CI run reproduced in its figures | routed layout of the stock flow, rendered with KLayout |
 
-No file in circuits/ or layout/ has changed from b89caa2 to 1125d6e, so the first four plots show the cell and blocks of the run above.
+The plots show the cell and blocks of the CI run above.
 
 ## Integration package
 

@@ -16,7 +16,17 @@ The target runs the loop bench's own entry in whole-loop mode, so the calibratio
 
 Every block is on transistors: pfd, cp, lf, reg, vmon and div as schematics with their estimated wire loads, and the oscillator (ring, band bank, buffer into 200 fF) as its extracted layout in the first table below, as its schematic in the earlier ones. The modulator and ratio register run in Icarus through d_cosim, and the logic's outputs reach the loop through kit buffers. The first REF offset after release is measured in the run and must lie within 50 ps of 2 ns. The lock time follows the architecture's definition (the architecture, Verification, Lock time), from the same measure as the loop bench. With KLU as its solver, the whole loop cost 0.53 to 0.66 CPU seconds per simulated nanosecond on the schematic oscillator, so a full run of 5.7 us is 51 to 63 CPU minutes; on the extracted oscillator it costs about 1.1 CPU seconds per nanosecond (2916 CPU seconds for 2.7 us at tt), so a full run is about 105 CPU minutes, inside the bench entry's 300-minute limit.
 
-## Results on the extracted oscillator
+## Results on the final cell
+
+Run on the working tree after commit beeeac0 (the code of commit 413f7fc, whose CI run the README names): the oscillator with its buffer and clock gate on VBUF from the second regulator, the divider with its input buffer, extracted oscillator, every other block its schematic, CKEN high. `make loop-full CORNER=ss`, the whole 5.7 us after release, side by side with other benches.
+
+| Corner | After release | Band | Kv (GHz/V) | Code | Start error (MHz) | First offset (ns) | Lock (us) | Static offset (ps) | CLK edges a REF cycle | Spur, last 32 / 16 REF cycles (dBc) | Predicted from VREG ripple (dBc) | Power (mW) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 5.7 us | 1 | 1.931 | 35 | +13.20 | 1.9998 | 2.385 | -61.0 | 9 | -70.01 / -70.01 | -79.41 | 6.088 | 36.1 |
+
+The loop locks 3.3 us before the end of its run. The loop bench's settling run at ss on the same cell locked at 2.315 us, 2.9% earlier, with a static offset of -62.4 ps. The spur here is over the run's last 32 REF cycles at the whole run's 20 ps step, which the loop bench found to read 2 to 7 dB above a 5 ps step in lock; the loop bench's steady-state run at 5 ps gave -75.20 / -76.04 dBc at ss with -76.26 dBc predicted. tt and ff were not run on this cell.
+
+## Results on the extracted oscillator (earlier cell)
 
 Runs on commit 70bdb92, the design of the CI run of af9944d (which changed only the supply-jitter bench), each with `signoff sim -j 1 signoff/viglo.toml loop --corner C`, VIGLO_LOOP_RUN=full and VIGLO_LOOP_AFTER_US set as below, which is what `make loop-full CORNER=C AFTER_US=...` runs. The oscillator is extracted from its layout; every other block is its schematic. The runs were shortened to about 1 us past the settling run's lock at each corner, to fit the session: they can show the lock, never rule one out. The three ran side by side with the CI run and other benches.
 
