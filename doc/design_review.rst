@@ -532,7 +532,11 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        11.03 ps at 125 C (32.5 and 21.3 ps before), VBUF ripple 0.30 and 1.57 mV.
        calibration_coverage least margin 28.3 mV (26.7 mV before) and temp_headroom 111.9, 101.5
        and 121.4 mV at tt, ss and ff (111.5, 101.1 and 121.2 mV before), with the coupling
-       capacitors at 20 fF so that the larger first stages do not slow the ring. Fixed.
+       capacitors at 20 fF so that the larger first stages do not slow the ring. The regulator's
+       path, traced by ``vco_supply_split`` at ss, -40 C on the schematic cell with the ripple on
+       EN alone: EN moves CLK by under 0.01 ps, and the regulator-only run matches
+       (Kv/f0) v/(pi fm) with the point's own Kv within 0.1 ps (doc/attempts/supply_jitter.md).
+       Fixed.
    * - H5
      - The logic's 12.45 mW comes from a default activity and is mostly the clock power of 880
        flip-flops.
