@@ -135,8 +135,8 @@ On the extracted oscillator (commit d8aa046, ring three times the first cut, 2 u
 
 ## Not run at the crossings
 
-The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings. On the final cell (working tree after commit beeeac0) the pump, detector, window monitor, divider and supply benches were not run at the crossings:
+The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings. On the final cell (working tree after commit beeeac0) the pump, detector, window monitor and supply benches were not run at the crossings:
 
 - The detector and the window monitor have not changed. The pump's codes move with the oscillator's gain only, and those that the sequencer picks are in the Calibration section.
-- DIVCK now swings to VBUF only, and the divider takes it through its own two inverters on VDD (note on the divider's clock swing). The div bench ran on that cell at ss and ff only (`signoff sim -j 2 signoff/viglo.toml div --corner ss,ff`): it counted every ratio at 1.3 times the fastest ring at -40 and 125 C (2.023 and 2.007 GHz at ss, 3.561 and 3.123 GHz at ff) and at the slowest ring, with no miscount.
+- DIVCK now swings to VBUF only, and the divider takes it through its own two inverters on VDD (note on the divider's clock swing). The div bench on the final cell counted every ratio at 1.3 times the fastest ring at -40 and 125 C and at the slowest ring with no miscount, at ss and ff (`signoff sim -j 2 signoff/viglo.toml div --corner ss,ff`: 2.023 and 2.007 GHz at ss, 3.561 and 3.123 GHz at ff) and at the four crossings (`signoff sim -j 4 benches/crossings.toml div --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`: 2.023 and 2.007, 2.942 and 2.682, 2.104 and 2.063, 3.375 and 3.026 GHz). The bench sets its own temperatures, so ss_cold repeats ss. It was not run at tt.
 - The ripple on VBUF and the supply jitter through the new buffer have no figure at a crossing; the supply bench ran at ss at -40 and 125 C (README, Results).
