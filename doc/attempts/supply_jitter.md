@@ -51,25 +51,25 @@ The bench now limits what the drift can add (1 ps) instead of the drift itself. 
 
 ### Split by path
 
-From `vco_supply_split` at ss, -40 C (`--split-at lock` for the lock point), on the schematic of commit beeeac0. Each run puts the 20 mV on one path, the others at a clean 1.71 V, over 4 ripple periods after 1.5 us. The phase is that of the error's fundamental against the ripple's sine.
+From `vco_supply_split` at ss, -40 C, on the schematic of commit beeeac0 (`--split-at lock` for the lock point) and on its extracted cell, where no band reaches 0.7 GHz at the low end. Each run puts the 20 mV on one path, the others at a clean 1.71 V, over 4 ripple periods after 1.5 us. The phase is that of the error's fundamental against the ripple's sine.
 
-| Ripple on | Lock point, band 4, 1.0956 V | Low end, band 1, 1.015 V |
-|---|---|---|
-| every path | 9.97 ps at 108 deg (VREG 0.198 mV, VBUF 0.797 mV) | 11.62 ps at 111 deg (VREG 0.179 mV, VBUF 0.583 mV) |
-| ring regulator VDD, EN clean | 11.58 ps at 95 deg (VREG 0.198 mV) | 11.68 ps at 99 deg (VREG 0.179 mV) |
-| enable alone, through its 10 kohm | 0.12 ps, of which the fundamental 0.007 ps | 0.004 ps |
-| buffer rail regulator and bref | 1.64 ps at -30 deg (VBUF 0.783 mV) | 1.25 ps at -29 deg (VBUF 0.565 mV) |
-| vco cell VDD pin (final taper, CKEN pull-up) | 3.38 ps at 175 deg | 3.30 ps at 172 deg |
-| high band bits | 1.85 ps at -94 deg | 0.74 ps at -94 deg |
-| Kv at the point, from the bench's short runs at +/-20 mV | 2.55 GHz/V at 0.700 GHz, 3.64 per volt | 3.38 GHz/V at 0.826 GHz, 4.09 per volt |
+| Ripple on | Schematic, lock point, band 4, 1.0956 V | Schematic, low end, band 1, 1.015 V | Extracted, lock point, band 1, 1.0792 V |
+|---|---|---|---|
+| every path | 9.97 ps at 108 deg (VREG 0.198 mV, VBUF 0.797 mV) | 11.62 ps at 111 deg (VREG 0.179 mV, VBUF 0.583 mV) | 11.21 ps at 110 deg (VREG 0.193 mV, VBUF 0.303 mV) |
+| ring regulator VDD, EN clean | 11.58 ps at 95 deg (VREG 0.198 mV) | 11.68 ps at 99 deg (VREG 0.179 mV) | 11.83 ps at 94 deg (VREG 0.193 mV) |
+| enable alone, through its 10 kohm | 0.12 ps, of which the fundamental 0.007 ps | 0.004 ps | 0.31 ps, of which the fundamental 0.021 ps |
+| buffer rail regulator and bref | 1.64 ps at -30 deg (VBUF 0.783 mV) | 1.25 ps at -29 deg (VBUF 0.565 mV) | 1.31 ps at -45 deg (VBUF 0.287 mV) |
+| vco cell VDD pin (final taper, CKEN pull-up) | 3.38 ps at 175 deg | 3.30 ps at 172 deg | 3.67 ps at 175 deg |
+| high band bits | 1.85 ps at -94 deg | 0.74 ps at -94 deg | 0.94 ps at -97 deg |
+| Kv at the point, from the bench's short runs at +/-20 mV | 2.55 GHz/V at 0.700 GHz, 3.64 per volt | 3.38 GHz/V at 0.826 GHz, 4.09 per volt | 2.62 GHz/V at 0.700 GHz, 3.75 per volt |
 
-The fundamentals of the one-path runs add as phasors to that of the whole deck within 0.05 ps. The low end point's runs took off their quiet twin, the lock point's did not need it.
+On the schematic the fundamentals of the one-path runs add as phasors to that of the whole deck within 0.05 ps, and on the extracted cell within 0.1 ps. The whole deck's run at the extracted lock point and every run at the schematic's low end took off their quiet twin. The other runs did not need it, and their p-p carries up to 0.4 ps of settling, which is most of the enable's 0.31 ps. The extracted split took 40 CPU minutes and the schematic's 32 and 34.
 
 ### The regulator's path against the ring's gain
 
-TIE p-p = (Kv/f0) v/(pi fm), 90 deg ahead of VREG's tone, with the ring's own Kv at the point and the VREG ripple of the regulator-only run, gives 11.49 ps at the lock point and 11.68 ps at the low end, against measured fundamentals of 11.48 ps and 11.68 ps. What is left, about 0.9 ps, lies at right angles to it: the ring's frequency lags VREG's tone by about 4.5 deg. The enable alone moves CLK by under 0.01 ps, so it makes no difference whether EN follows the regulator's VDD, as it does through the bench's 10 kohm, or comes quiet from the logic on a supply of its own. EN reaches only the enable inverter and two PMOS (XMU and XOFFP) that stay off with 20 mV on their gates.
+TIE p-p = (Kv/f0) v/(pi fm), 90 deg ahead of VREG's tone, with the ring's own Kv at the point and the VREG ripple of the regulator-only run, gives 11.49 ps at the lock point and 11.68 ps at the low end of the schematic and 11.51 ps at the extracted lock point, against measured fundamentals of 11.48, 11.68 and 11.57 ps. What is left, 0.9 to 1.2 ps, lies at right angles to it: the ring's frequency lags VREG's tone by 4.5 to 6.2 deg. The enable alone moves CLK by 0.02 ps or less (its fundamental), so it makes no difference whether EN follows the regulator's VDD, as it does through the bench's 10 kohm, or comes quiet from the logic on a supply of its own. EN reaches only the enable inverter and two PMOS (XMU and XOFFP) that stay off with 20 mV on their gates.
 
-So the regulator's path has no excess once Kv is read at the point. The 5.6 ps that the design review found above Kv on the drawn cell of commit 828e45d came from using 3.1 per volt where the point's own gain is higher (3.6 and 4.1 per volt on this schematic at the two points), and from settling in a 10-period peak-to-peak reading under the old drift limit. That cell is no longer drawn, so its own share of each is not known.
+So the regulator's path has no excess once Kv is read at the point. The 5.6 ps that the design review found above Kv on the drawn cell of commit 828e45d came from using 3.1 per volt where the point's own gain is higher (3.75 per volt at the drawn cell's lock point in band 1, 3.6 and 4.1 per volt on the schematic), and from settling in a 10-period peak-to-peak reading under the old drift limit. That cell is no longer drawn, so its own share of each is not known.
 
 ## Next step
 
