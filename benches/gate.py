@@ -49,7 +49,7 @@ def enable_points(first_fall, period, vdd, phases=PHASES, periods=WINDOW_PERIODS
 def deck(corner, band, vctrl, points, step, stop, name):
     """The oscillator deck of the other oscillator benches, with CKEN driven by a PWL through 1 kohm."""
     circuit = oscillator.CIRCUIT.format(
-        supplies=f"vsupply vdd 0 {corner.vdd}", reg_vdd="vdd", buffer_rail=oscillator.buffer_rail("vdd"),
+        supplies=f"vsupply vdd 0 {corner.vdd}", reg_vdd="vdd", enable_vdd="vdd", buffer_rail=oscillator.buffer_rail("vdd"),
         cell_vdd="vdd", vctrl=f"{float(vctrl):.5f}", band_sources=oscillator._band_sources(),
         wire=oscillator.WIRE_RESISTANCE, clk_load=oscillator.CLK_LOAD, divider_load=oscillator.DIVIDER_LOAD)
     corners = " ".join(f"{moment:.5e} {level:.4f}" for moment, level in points)

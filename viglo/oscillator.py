@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,7 +41,7 @@ SUPPLY_PATHS = ("reg", "enable", "buf", "cell", "bits")
 CIRCUIT = """\
 * SUPPLY AND ENABLE
 {supplies}
-renable {reg_vdd} en 10k
+renable {enable_vdd} en 10k
 
 * CONTROL VOLTAGE through the filter's impedance
 vcontrol source 0 {vctrl}
@@ -166,20 +165,17 @@ def transient_deck(corner, runs, name, supply=None, paths=None):
         body.append(f"wrdata {name}_{index}.txt " + " ".join(f"v({signal})" for signal in SIGNALS))
         body.append("destroy all")
     if paths is None:
-        supplies, reg_vdd, buf_vdd, cell_vdd = f"vsupply vdd 0 {supply or corner.vdd}", "vdd", "vdd", "vdd"
+        supplies, reg_vdd, enable_vdd, buf_vdd, cell_vdd = f"vsupply vdd 0 {supply or corner.vdd}", "vdd", "vdd", "vdd", "vdd"
     else:
         sources = _supply_paths(paths, corner.vdd)
         supplies = "\n".join(f"vsupply{path} vdd{path} 0 {sources[path]}" for path in SUPPLY_PATHS)
-        reg_vdd, buf_vdd, cell_vdd = "vddreg", "vddbuf", "vddcell"
+        # In the chip EN comes from the logic, so the split gives it a source of its own.
+        reg_vdd, enable_vdd, buf_vdd, cell_vdd = "vddreg", "vddenable", "vddbuf", "vddcell"
     circuit = CIRCUIT.format(
-        supplies=supplies, reg_vdd=reg_vdd, buffer_rail=buffer_rail(buf_vdd), cell_vdd=cell_vdd, vctrl=float(runs[0][1]),
+        supplies=supplies, reg_vdd=reg_vdd, enable_vdd=enable_vdd, buffer_rail=buffer_rail(buf_vdd), cell_vdd=cell_vdd,
+        vctrl=float(runs[0][1]),
         band_sources=_band_sources(paths is not None), wire=WIRE_RESISTANCE, clk_load=CLK_LOAD,
         divider_load=DIVIDER_LOAD)
-    if paths is not None:
-        # In the chip EN comes from the logic, so the split ties it to a source of its own.
-        circuit, count = re.subn(r"^renable vddreg en ", "renable vddenable en ", circuit, flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"the oscillator deck ties EN {count} times, once expected")
     return (
         "* oscillator points on the regulator and ring\n"
         + preamble(corner)
