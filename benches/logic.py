@@ -42,6 +42,8 @@ CASES = [
     "ratio_restart",
     "overrides",
     "clock_free",
+    "step_lead_slow",
+    "step_lead_fast",
 ]
 CASE_SECONDS = 300
 PARALLEL = 2

@@ -51,8 +51,10 @@ set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 # DIVIDER RATIO
 # The divider's ratio latches are open from the rising edge of its mod1, one ring period before
 # the rising FB edge, to 70 ps after it (divider schematic, ratio latches); the select moves p on
-# the rising FB edge for the next one. At 0.99 GHz the window opens 1.12 ns before the FB edge.
-set_output_delay -clock fb -max 1.12 [get_ports {p[*]}]
+# the rising FB edge for the next one. The window is taken at 0.7 GHz, where it is longest: it
+# opens 1.43 + 0.11 ns before the FB edge.
+set p_window 1.54
+set_output_delay -clock fb -max $p_window [get_ports {p[*]}]
 set_output_delay -clock fb -min -0.07 [get_ports {p[*]}]
 
 # ASYNCHRONOUS INPUTS from the detector and the window monitor, each into two flip-flops on REF
@@ -76,10 +78,12 @@ set_false_path -hold -from [get_ports rst_n]
 # through two flip-flops, bound to one FB period so that a count's bits arrive within one FB edge.
 set_max_delay $fb_period -from [get_clocks ref_clk] -to [get_clocks fb] -ignore_clock_latency
 set_max_delay $fb_period -from [get_clocks fb] -to [get_clocks ref_clk] -ignore_clock_latency
-# The ratio slots to the divider and to the ratio history: a slot is written at one REF edge and
-# read at the FB edge near the next. In the design review's first item, a 20 MHz step at 0.7 GHz
-# with the modulator, FB leads its REF edge by up to 5.4 ns, so the slot, through REF's tree and
-# the select, must reach p 4.6 ns after its REF edge, less the divider's window above.
+# The ratio slots to the divider and to the ratio history: a slot is written at REF edge k-2 and
+# read at the FB edge that belongs to edge k, within 10 ns of it as the detector pairs them. Through
+# REF's tree and the select it must reach p 4.6 ns after its REF edge, so FB may lead edge k by
+# 20 - 4.6 - 1.54 = 13.86 ns, past the 10 ns at which the detector pairs FB with the edge before;
+# a 40 MHz step down to 0.7 GHz leads it by about 7 ns. The logic bench's step cases read p
+# through this bound.
 set_max_delay 4.6 -from [get_clocks ref_clk] -to [get_ports {p[*]}]
 # No hold relation across the crossings: the clocks have no fixed phase.
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb*]

@@ -13,7 +13,7 @@ module viglo_cosim #(
   logic              ref_clk, fb, en, rst_n;
   logic signed [3:0] y;
   logic        [3:0] p_register;
-  logic        [1:0] written;
+  logic        [2:0] written;
   logic              aligned;   // left to the lock detector in the chip
 
   assign {ref_clk, fb, en, rst_n} = controls;
@@ -36,12 +36,12 @@ module viglo_cosim #(
       .aligned(aligned)
   );
 
-  // N until the first two REF edges have written both slots, which read zero from reset. The
+  // N until the first three REF edges have written every slot, which read zero from reset. The
   // divider then starts at its ratio wherever a bench places REF, so a short run without REF
   // edges in the same places still predicts the FB edges.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) written <= '0;
-    else        written <= {written[0], 1'b1};
+    else        written <= {written[1:0], 1'b1};
   end
 
   // The select moves p on the FB edge that the divider has just latched. In the chip p then
@@ -50,7 +50,7 @@ module viglo_cosim #(
   // 0.05 ns, so p is delayed by the rest.
   localparam real P_DELAY = 0.45;   // ns
 
-  assign #(P_DELAY) p = written[1] ? p_register : N[3:0];
+  assign #(P_DELAY) p = written[2] ? p_register : N[3:0];
 
 endmodule
 

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module viglo_lock #(
-    parameter int TRUST_DELAY = 4   // REF cycles from the accumulated phase to its PHOK sample
+    parameter int TRUST_DELAY = 7   // REF cycles from the accumulated phase to its PHOK sample
 ) (
     input  logic              ref_clk,
     input  logic              rst_n,
@@ -12,8 +12,7 @@ module viglo_lock #(
     input  logic              phok,          // asynchronous, from the PFD
     input  logic              whi,           // asynchronous, from vmon
     input  logic              wlo,
-    input  logic signed [3:0] y,             // MASH output
-    input  logic       [19:0] fraction,      // as presented to the MASH
+    input  logic signed [9:0] phase,         // MASH phase, 1/256 of an oscillator period
     output logic       [11:0] fb_count,      // REF domain, wraps
     output logic              locked,
     output logic              window_fault,  // WHI or WLO for four cycles
@@ -25,7 +24,7 @@ module viglo_lock #(
   localparam int LOCK_CYCLES = 64;
   localparam int WINDOW_CYCLES = 4;
   localparam int COUNT_CYCLES = 256;
-  localparam logic signed [24:0] TRUST = 25'sd419430;   // 0.4 of an oscillator period, 2^-20 units
+  localparam logic signed [9:0] TRUST = 10'sd102;   // 0.4 of an oscillator period, 1/256 units
 
   // FB DOMAIN COUNTER
   logic [1:0]  fb_reset_sync;
@@ -106,35 +105,17 @@ module viglo_lock #(
   assign wlo_sync = wlo_meta_sync[1];
 
   // ACCUMULATED MASH PHASE
-  // The sum of y less F, in oscillator periods, is the divider's phase step that the loop
-  // cannot follow. The MASH output lags its input by four REF edges, so F is delayed to match
-  // and the sum keeps a zero mean. F = 0 clears the MASH and the sum on the same edge.
-  logic        [19:0] fraction_delay [4];
-  logic signed [24:0] phase_sum;
-  logic signed [24:0] phase_next;
-  logic               trusted_now;
+  // The modulator's sum of y less F (its phase output, in 1/256 of an oscillator period) is the
+  // divider's phase step that the loop cannot follow. A cycle is trusted while it is under 0.4 of
+  // an oscillator period, 102/256 with the 2/256 of the phase's truncation.
+  logic                   trusted_now;
   logic [TRUST_DELAY-1:0] trusted_delay;
 
-  assign phase_next  = phase_sum + ($signed({{21{y[3]}}, y}) <<< 20)
-                     - $signed({5'b0, fraction_delay[3]});
-  assign trusted_now = (phase_sum < TRUST) && (phase_sum > -TRUST);
+  assign trusted_now = (phase <= TRUST) && (phase >= -TRUST);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int index = 0; index < 4; index++) fraction_delay[index] <= '0;
-      phase_sum     <= '0;
-      trusted_delay <= '0;
-    end else begin
-      if (fraction == 20'd0) begin
-        for (int index = 0; index < 4; index++) fraction_delay[index] <= '0;
-        phase_sum <= '0;
-      end else begin
-        fraction_delay[0] <= fraction;
-        for (int index = 1; index < 4; index++) fraction_delay[index] <= fraction_delay[index - 1];
-        phase_sum <= phase_next;
-      end
-      trusted_delay <= {trusted_delay[TRUST_DELAY-2:0], trusted_now};
-    end
+    if (!rst_n) trusted_delay <= '0;
+    else        trusted_delay <= {trusted_delay[TRUST_DELAY-2:0], trusted_now};
   end
 
   // COUNT CHECK
@@ -176,8 +157,9 @@ module viglo_lock #(
 
   // LOCK COUNT
   // A trusted cycle with PHOK low starts the count again, and an untrusted one is skipped.
-  // The FB edge paired with REF edge k carries the phase summed at edge k-2, and its PHOK,
-  // valid at edge k+1, reaches the count at edge k+3, hence the four-cycle trust delay.
+  // The FB edge paired with REF edge k ends the period that the slot written at edge k-3 timed,
+  // so it carries the sum through the y of edge k-4, which the phase gives after edge k-5. Its
+  // PHOK, valid at edge k+1, reaches the count at edge k+3, hence the seven-cycle trust delay.
   logic [6:0] good_cycles;
   logic       locked_state;
   logic       trusted;

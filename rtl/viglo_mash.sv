@@ -5,7 +5,8 @@ module viglo_mash (
     input  logic              ref_clk,
     input  logic              rst_n,
     input  logic       [19:0] fraction,
-    output logic signed [3:0] y          // -3 to +4
+    output logic signed [3:0] y,         // -3 to +4
+    output logic signed [9:0] phase      // sum of y less F, 1/256 of an oscillator period, see below
 );
 
   // No dither and no odd seed: at the 901.25 MHz code (13107, odd) the first accumulator already
@@ -28,6 +29,17 @@ module viglo_mash (
            + $signed({3'b000, carry3}) - $signed({2'b00, carry3_d1, 1'b0}) + $signed({3'b000, carry3_d2});
   end
 
+  // ACCUMULATED PHASE
+  // With c the carries and r the residues of the three stages, y = F - (1 - z^-1)^3 r3 in units
+  // of 2^-20 (F four edges late), so the sum of y less F is -(1 - z^-1)^2 r3: the divider's phase
+  // step that the loop cannot follow, within two oscillator periods. After edge n the residues
+  // give that sum through the y of edge n+1. It is kept to the top eight bits of r3, within 4/256
+  // of a period, which the lock detector's trust test needs. F = 0 clears it with the rest.
+  logic        [7:0] residue3_d1, residue3_d2;
+
+  assign phase = -($signed({2'b00, residue3[19:12]}) - $signed({1'b0, residue3_d1, 1'b0})
+                   + $signed({2'b00, residue3_d2}));
+
   // STAGES
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -36,6 +48,7 @@ module viglo_mash (
       {carry2, residue2} <= '0;
       {carry3, residue3} <= '0;
       {carry1_d1, carry1_d2, carry2_d1, carry2_d2, carry3_d1, carry3_d2} <= '0;
+      {residue3_d1, residue3_d2} <= '0;
       y <= '0;
     end else if (clear) begin
       fraction_reg <= '0;
@@ -43,6 +56,7 @@ module viglo_mash (
       {carry2, residue2} <= '0;
       {carry3, residue3} <= '0;
       {carry1_d1, carry1_d2, carry2_d1, carry2_d2, carry3_d1, carry3_d2} <= '0;
+      {residue3_d1, residue3_d2} <= '0;
       y <= '0;
     end else begin
       fraction_reg <= fraction;
@@ -55,6 +69,8 @@ module viglo_mash (
       carry2_d2 <= carry2_d1;
       carry3_d1 <= carry3;
       carry3_d2 <= carry3_d1;
+      residue3_d1 <= residue3[19:12];
+      residue3_d2 <= residue3_d1;
       y <= y_next;
     end
   end

@@ -1,4 +1,4 @@
-// Two-slot divider ratio register with an FB-domain read select that realigns after a cycle slip.
+// Three-slot divider ratio register with an FB-domain read select that realigns after a cycle slip.
 `timescale 1ns / 1ps
 
 module viglo_ratio (
@@ -13,40 +13,60 @@ module viglo_ratio (
 );
 
   // CLOCK CROSSING
-  // The slots are written in the REF domain and read through the FB-domain select. A slot is
-  // written every second REF edge and read only at FB edges near the other edges, so p is static
-  // around a rising FB edge while FB stays within 9 ns of its REF edge, less the path from the
-  // slot to the divider (flow/viglo_top.sdc bounds it). The select moves on the rising FB edge to
-  // the slot that the next rising edge reads, so p has most of an FB period to settle before the
-  // divider's ratio latches open, one ring period ahead of that edge. The select is kept aligned
-  // by sampling two REF-domain phase bits at every rising FB edge: last flips on the rising REF
-  // edge and last_half on the falling one, so the pair is a Gray code of the FB edge's position
-  // in a two-period REF frame and at most one bit can be caught changing. The pair goes through
-  // two flip-flops before use. en and aligned cross through two flip-flops each.
+  // The slots are written in turn in the REF domain, one each REF edge, and read through the
+  // FB-domain select. The FB edge that belongs to REF edge k reads the slot written at edge k-2,
+  // which holds still from edge k-2 (plus the path from the slot to the divider) to edge k+1. FB
+  // belongs to the REF edge within 10 ns of it, as the tri-state detector pairs them, so FB may
+  // lead its edge by 20 ns less that path and the divider's latch window (flow/viglo_top.sdc
+  // bounds the path), and lag it by up to 10 ns. The select moves on the rising FB edge to the
+  // slot that the next rising edge reads, so p has an FB period less the window to settle.
+  //
+  // The select follows REF through a phase code sampled at every rising FB edge: a Johnson count
+  // of REF edges (six states, one bit changes an edge) and a copy of its parity taken on the
+  // falling REF edge. Exactly one of the four bits changes at each half period, so a sample that
+  // catches a change reads a neighbouring half period. The sample goes through two flip-flops
+  // before use. en and aligned cross through two flip-flops each.
 
   // REF DOMAIN WRITES
-  logic [3:0] slot0, slot1;
-  logic       last;        // slot written at the latest rising REF edge
-  logic       last_half;   // last, one half period later
+  logic [3:0] slot [3];
+  logic [2:0] johnson;      // count of REF edges modulo 6
+  logic       half;         // parity of johnson, one half period later
+  logic [1:0] last;         // slot written at the latest rising REF edge, johnson modulo 3
+  logic [1:0] next_slot;
   logic [3:0] ratio_next;   // four-bit wrap gives n + y exactly for 4 to 14
 
   assign ratio_next = n + $unsigned(y);
 
+  // Position of a Johnson state (000 001 011 111 110 100) modulo 3, for a count that starts at
+  // 000 on reset; the states 010 and 101 never occur.
+  function automatic logic [1:0] third(input logic [2:0] state);
+    case (state)
+      3'b000, 3'b111: return 2'd0;
+      3'b001, 3'b110: return 2'd1;
+      default:        return 2'd2;
+    endcase
+  endfunction
+
+  function automatic logic [1:0] after(input logic [1:0] index);
+    return (index == 2'd2) ? 2'd0 : index + 2'd1;
+  endfunction
+
+  assign last      = third(johnson);
+  assign next_slot = after(last);
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      slot0 <= '0;
-      slot1 <= '0;
-      last  <= 1'b1;
+      for (int index = 0; index < 3; index++) slot[index] <= '0;
+      johnson <= '0;
     end else begin
-      if (last) slot0 <= ratio_next;
-      else      slot1 <= ratio_next;
-      last <= ~last;
+      slot[next_slot] <= ratio_next;
+      johnson <= {johnson[1:0], ~johnson[2]};
     end
   end
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) last_half <= 1'b1;
-    else        last_half <= last;
+    if (!rst_n) half <= 1'b0;
+    else        half <= ^johnson;
   end
 
   // FB DOMAIN RESET AND ENABLE
@@ -68,80 +88,72 @@ module viglo_ratio (
   assign en_fb = en_sync[1];
 
   // READ SELECT
-  // One toggle an FB edge, and none on an edge where the tracker corrects it (fix_next).
-  logic sel;
-  logic fix_next;        // skip this edge's toggle, from the phase tracker
-  logic fix;             // fix_next of the last edge, which the benches watch
+  logic [1:0] sel;
+  logic [1:0] sel_tracked;   // slot for the next edge, from the phase tracker
+  logic       fix_next;      // the select jumps to sel_tracked instead of stepping
+  logic       fix;           // fix_next of the last edge, which the benches watch
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
-    if (!rst_fb_n) sel <= 1'b0;
-    else           sel <= sel ^ ~fix_next;
+    if (!rst_fb_n) sel <= 2'd0;
+    else           sel <= fix_next ? sel_tracked : after(sel);
   end
 
-  assign p = sel ? slot1 : slot0;
+  assign p = slot[sel];
 
   // PHASE SAMPLES
-  logic [1:0] phase_meta, phase_sync;   // {last, last_half}
-  logic       sel_meta, sel_sync;       // select used at the sampled edge
+  logic [3:0] phase_meta, phase_sync;   // {johnson, half}
   logic [2:0] primed;
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       phase_meta <= '0;
       phase_sync <= '0;
-      sel_meta   <= 1'b0;
-      sel_sync   <= 1'b0;
       primed     <= '0;
     end else begin
-      phase_meta <= {last, last_half};
+      phase_meta <= {johnson, half};
       phase_sync <= phase_meta;
-      sel_meta   <= sel;
-      sel_sync   <= sel_meta;
       primed     <= {primed[1:0], 1'b1};
     end
   end
 
   // PHASE TRACKER
-  // offset counts the FB edge's lag behind its own REF edge in quarter frames (5 ns), from -2
-  // to +1. Each FB edge should advance the frame by two quarters, so any other advance is a
-  // phase move. Leaving the range is a cycle slip, after which the FB edge belongs to the next
-  // or previous REF edge. With the pump off the tracker takes the nearest REF edge instead, and
-  // it does so again after 15 readings in a row on the far side, because a locked loop never
-  // holds FB that far from its REF edge and a tracker one period off would otherwise stay so.
-  // That happens after a release with FB in the first half after a REF edge, where the PFD pairs
-  // FB with the next REF edge, and p can move near the FB edge until the tracker follows.
-  logic [1:0]        quarter, quarter_next;
-  logic [1:0]        advance;
-  logic signed [2:0] offset, offset_moved, offset_next;
+  // A sample names the half period of a three-period REF frame (0 to 5) in which the FB edge
+  // fell: twice the REF edge's position modulo 3, plus one in the second half, where the parity
+  // copy has caught up. offset counts the FB edge's lag behind its own REF edge in half periods
+  // (5 ns), from -2 to +1. Each FB edge should advance the frame by two halves, so any other
+  // advance is a phase move. Leaving the range is a cycle slip, after which the FB edge belongs
+  // to the next or previous REF edge. With the pump off the tracker takes the nearest REF edge
+  // instead, and it does so again after 15 readings in a row on the far side, because a locked
+  // loop never holds FB that far from its REF edge and a tracker one period off the detector's
+  // pairing would otherwise stay so (after a release with FB in the first half after a REF edge,
+  // the detector pairs FB with the next one).
+  logic [2:0]        quarter, quarter_next;   // half period in the frame, 0 to 5
+  logic [2:0]        advance;                 // frame advance less two halves, modulo 6
+  logic signed [3:0] offset, offset_moved, offset_next;
   logic              slip;
   logic              far_edge;     // FB edge nearer the neighbour REF edge
-  logic              expected;
-  logic              mismatch;
-  logic [5:0]        far_count;
+  logic [3:0]        far_count;
   logic [1:0]        holdoff;
   logic              tracking;
   logic              aligned_fb;
-  logic              nearest_early;   // FB edge before its nearest REF edge
-  logic              half_sample;
   logic              sync_ready;
+  logic [2:0]        own_edge;     // twice the FB edge's own REF edge modulo 3, in halves
 
   // RATIO HISTORY
   // The phase samples are two FB edges old, so the period between them was timed by the P
   // latched three edges back. n is quasi-static here, as it changes only between steps.
-  logic [3:0] ratio_delay [3];
+  logic [3:0] ratio_delay [2];
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      for (int index = 0; index < 3; index++) ratio_delay[index] <= '0;
+      for (int index = 0; index < 2; index++) ratio_delay[index] <= '0;
     end else begin
       ratio_delay[0] <= p;
       ratio_delay[1] <= ratio_delay[0];
-      ratio_delay[2] <= ratio_delay[1];
     end
   end
-  // The P that timed the period (ratio_delay[2]) against N, registered with ratio_delay[2] so that
-  // N's crossing ends in a flip-flop; N is the one of the edge before, which it equals but on a
-  // step's first edge.
+  // The P that timed the period against N, registered so that N's crossing ends in a flip-flop;
+  // N is the one of the edge before, which it equals but on a step's first edge.
   logic timed_above, timed_below;
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
@@ -154,73 +166,95 @@ module viglo_ratio (
     end
   end
 
-  assign nearest_early = quarter[0];
-  assign half_sample   = phase_sync[0];
-  assign sync_ready    = primed[1];
-  // The quarter of the synchronized sample and its advance on the last one, each registered from
-  // the sample before it enters phase_sync, so that they reach the tracker with phase_sync.
-  assign quarter_next = {phase_meta[1], ~(phase_meta[1] ^ phase_meta[0])};
+  assign sync_ready = primed[1];
+
+  // The half period of the sample and its advance on the last one, each registered from the
+  // sample before it enters phase_sync, so that they reach the tracker with phase_sync.
+  function automatic logic [2:0] frame_half(input logic [3:0] sample);
+    return {third(sample[3:1]), 1'b0} + 3'(sample[0] == ^sample[3:1]);
+  endfunction
+
+  assign quarter_next = frame_half(phase_meta);
+
+  // A value of 0 to 17 modulo 6.
+  function automatic logic [2:0] modulo_six(input logic [4:0] value);
+    if (value >= 5'd12)     return 3'(value - 5'd12);
+    else if (value >= 5'd6) return 3'(value - 5'd6);
+    else                    return 3'(value);
+  endfunction
 
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      quarter <= 2'b01;   // of phase_sync = 00
-      advance <= 2'b11;   // 01 - 00 - 2
+      quarter <= 3'd0;   // of phase_sync = 0000
+      advance <= 3'd4;   // 0 - 0 - 2, modulo 6
     end else begin
       quarter <= quarter_next;
-      advance <= quarter_next - quarter - 2'd2;
+      advance <= modulo_six({2'b00, quarter_next} + 5'd10 - {2'b00, quarter});   // 10 = 4 modulo 6
     end
   end
-  assign tracking = en_fb && primed[2] && (far_count != 6'd15);
+  assign tracking = en_fb && primed[2] && (far_count != 4'd15);
 
   always_comb begin
     case (advance)
-      2'd0:    offset_moved = offset;
-      2'd1:    offset_moved = offset + 3'sd1;
-      2'd3:    offset_moved = offset - 3'sd1;
-      // Two quarters in one FB period is ambiguous. The ratio that timed the period says which
-      // way FB went, and with P = N the reading without a slip is taken.
+      3'd0:    offset_moved = offset;
+      3'd1:    offset_moved = offset + 4'sd1;
+      3'd2:    offset_moved = offset + 4'sd2;
+      3'd4:    offset_moved = offset - 4'sd2;
+      3'd5:    offset_moved = offset - 4'sd1;
+      // Three halves in one FB period is ambiguous. The ratio that timed the period says which
+      // way FB went, and with P = N the reading nearer the middle of the range is taken.
       default:
-        if (timed_above)      offset_moved = offset + 3'sd2;
-        else if (timed_below) offset_moved = offset - 3'sd2;
-        else                  offset_moved = (offset >= 0) ? offset - 3'sd2 : offset + 3'sd2;
+        if (timed_above)      offset_moved = offset + 4'sd3;
+        else if (timed_below) offset_moved = offset - 4'sd3;
+        else                  offset_moved = (offset >= 0) ? offset - 4'sd3 : offset + 4'sd3;
     endcase
 
     slip = 1'b0;
     if (!tracking) begin
-      offset_next = nearest_early ? -3'sd1 : 3'sd0;
-    end else if (offset_moved >= 3'sd2) begin
-      offset_next = offset_moved - 3'sd2;
+      offset_next = quarter[0] ? -4'sd1 : 4'sd0;   // nearest REF edge
+    end else if (offset_moved >= 4'sd4) begin
+      offset_next = offset_moved - 4'sd4;
       slip = 1'b1;
-    end else if (offset_moved <= -3'sd3) begin
-      offset_next = offset_moved + 3'sd2;
+    end else if (offset_moved >= 4'sd2) begin
+      offset_next = offset_moved - 4'sd2;
+      slip = 1'b1;
+    end else if (offset_moved <= -4'sd5) begin
+      offset_next = offset_moved + 4'sd4;
+      slip = 1'b1;
+    end else if (offset_moved <= -4'sd3) begin
+      offset_next = offset_moved + 4'sd2;
       slip = 1'b1;
     end else begin
       offset_next = offset_moved;
     end
 
-    far_edge = (offset_next == 3'sd1) || (offset_next == -3'sd2);
-    expected = half_sample ^ far_edge;
-    mismatch = sync_ready && (expected != sel_sync);
-    fix_next = (holdoff == 2'd0) && mismatch;
+    far_edge = (offset_next == 4'sd1) || (offset_next == -4'sd2);
+    // The sampled edge's own REF edge, in halves of the frame: quarter less offset, modulo 6.
+    own_edge = modulo_six({2'b00, quarter} + 5'd6 - $unsigned(5'(offset_next)));
+    // The next edge comes three FB edges after the sampled one, so it belongs to the REF edge
+    // three after the sampled edge's (the same modulo 3), and reads the slot written two before
+    // that one: its own edge plus one, modulo 3.
+    sel_tracked = after(own_edge[2:1]);
+    fix_next = sync_ready && (sel_tracked != after(sel));
   end
 
   // REALIGNMENT
-  // A fix moves the select on its own edge, for the next edge's read, so the two samples already
-  // in the synchronizer still show the old select and are not compared.
+  // A fix moves the select on its own edge, for the next edge's read; the two samples already in
+  // the synchronizer were taken before it, so aligned stays low for two more edges.
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      offset       <= '0;
-      far_count    <= '0;
-      fix          <= 1'b0;
-      holdoff      <= '0;
-      aligned_fb   <= 1'b0;
+      offset     <= '0;
+      far_count  <= '0;
+      fix        <= 1'b0;
+      holdoff    <= '0;
+      aligned_fb <= 1'b0;
     end else begin
-      offset       <= offset_next;
-      far_count    <= (far_edge && tracking) ? far_count + 6'd1 : 6'd0;
-      fix          <= fix_next;
+      offset     <= offset_next;
+      far_count  <= (far_edge && tracking) ? far_count + 4'd1 : 4'd0;
+      fix        <= fix_next;
       if (holdoff != 2'd0)   holdoff <= holdoff - 2'd1;
-      else if (mismatch)     holdoff <= 2'd2;
-      aligned_fb <= tracking && (holdoff == 2'd0) && !mismatch && !slip;
+      else if (fix_next)     holdoff <= 2'd2;
+      aligned_fb <= tracking && (holdoff == 2'd0) && !fix_next && !slip;
     end
   end
 

@@ -36,6 +36,7 @@ module viglo_top (
   logic        [1:0] fail_cause;
   logic              step_accepted, step_refused_size, step_refused_range, stepping;
   logic signed [3:0] y;
+  logic signed [9:0] mash_phase;
   logic              aligned, window_fault, count_fault, whi_sync, wlo_sync, counting;
 
   // REF-DOMAIN RESET
@@ -131,7 +132,8 @@ module viglo_top (
       .ref_clk (ref_clk),
       .rst_n   (rst_ref_n),
       .fraction(ratio_fraction),
-      .y       (y)
+      .y       (y),
+      .phase   (mash_phase)
   );
 
   viglo_ratio ratio (
@@ -154,8 +156,7 @@ module viglo_top (
       .phok        (phok),
       .whi         (whi),
       .wlo         (wlo),
-      .y           (y),
-      .fraction    (ratio_fraction),
+      .phase       (mash_phase),
       .fb_count    (fb_count),
       .locked      (locked),
       .window_fault(window_fault),

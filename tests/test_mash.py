@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -164,3 +165,16 @@ def test_rtl_matches_model(tmp_path):
         assert table.shape == (4050, 2)
         assert np.array_equal(table[:, 1], mash.mash(table[:, 0]))
         assert not np.any(table[3000:3050, 1])
+
+
+def test_phase_output_is_the_sum_of_y_less_f(tmp_path):
+    """The RTL's phase output, one edge ahead, against the full sum of y less F: within the 2/256 of
+    an oscillator period that its eight-bit residues leave, through code changes and a clear."""
+    image = tmp_path / "phase.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/viglo_mash.sv"),
+                    str(ROOT / "tests/tb/viglo_mash_phase_tb.sv")], check=True, capture_output=True)
+    ran = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True, text=True)
+    match = re.search(r"PHASE checked (\d+) worst (\d+)", ran.stdout)
+    assert match, ran.stdout
+    assert int(match[1]) > 190000
+    assert int(match[2]) < 2 * (1 << 20) // 256

@@ -13,7 +13,7 @@ N = 9
 FRACTION = 13107
 EN_AT = 40           # REF edge, as in the testbench
 FIRST_REF_AFTER_RESET = 2
-WINDOW_NS = 9.0      # FB wander that the two slots allow
+WINDOW_NS = 9.9      # FB wander either side of its REF edge, short of the detector's slip at 10 ns
 REALIGN_EDGES = 3    # crossing edge and the two samples in the synchronizer
 
 
@@ -60,13 +60,13 @@ def realigning(edge, slips):
 def check_run(written, reads, violations, slips, unknown):
     assert not unknown, f"unknown outputs after reset at {unknown[:5]} ns"
 
-    # Every value the divider reads is the ratio written at the REF edge before its own edge,
+    # Every value the divider reads is the ratio written two REF edges before its own edge,
     # so the MASH sequence is read in order, once each, except while a slip is realigned.
     enabled = [read for read in reads if read[1] > EN_AT + 4]
-    wrong = [read for read in enabled if written[read[1] - 1] != read[2] and not realigning(read[0], slips)]
+    wrong = [read for read in enabled if written[read[1] - 2] != read[2] and not realigning(read[0], slips)]
     assert not wrong, f"reads out of sequence: {wrong[:5]}"
 
-    # p holds still while the divider's latches are open at every rising FB edge inside the 9 ns wander
+    # p holds still while the divider's latches are open at every rising FB edge inside the wander
     inside = [v for v in violations if abs(v[1]) < WINDOW_NS and not realigning(v[0], slips)]
     assert not inside, f"p moved near an FB edge: {inside[:5]}"
 
@@ -119,3 +119,19 @@ def test_checks_see_a_misaligned_select(simulator):
     result = run(simulator, "no_realign", "+slip_ns=16", "+no_realign")
     with pytest.raises(AssertionError, match="out of sequence"):
         check_run(*result)
+
+
+def test_lead_without_slip(simulator):
+    """FB pushed 9.5 ns ahead of its REF edge, as a 40 MHz step down at 0.7 GHz leads it by up to
+    8.3 ns, and pulled back by the loop: no slip, every read in sequence, p still around each edge."""
+    result = run(simulator, "lead", "+slip_ns=-9.5", "+start_phase=0.0")
+    assert result[3] == []
+    assert min(read[4] for read in result[1]) < -8.3
+    check_run(*result)
+
+
+def test_lag_without_slip(simulator):
+    result = run(simulator, "lag", "+slip_ns=9.5", "+start_phase=0.0")
+    assert result[3] == []
+    assert max(read[4] for read in result[1]) > 8.3
+    check_run(*result)

@@ -48,7 +48,7 @@ module viglo_logic_tb;
   // 110 ps) to 70 ps after it: 1.54 ns at 0.7 GHz. p must hold still over that window.
   localparam real P_BEFORE = 1.6;           // ns of setup asked of p
   localparam real P_AFTER = 0.1;            // ns of hold asked of p
-  localparam real WANDER = 9.0;             // ns of FB wander that the two slots allow
+  localparam real WANDER = 10.0;            // ns of FB wander either side: the detector's pairing
   localparam int  MODULUS = 1 << 20;
   localparam real MODULUS_REAL = 1048576.0;
 
@@ -307,6 +307,26 @@ module viglo_logic_tb;
     end
   end
 
+  // ROUTED DELAYS TO THE DIVIDER
+  // With p_delayed set, the divider sees each slot through ref_to_p after its REF edge and the
+  // select through fb_to_p after its FB edge, as the routed logic delivers them; otherwise p as
+  // the zero-delay RTL gives it. A code latched at an FB edge that is not the logic's own code at
+  // that edge is a period of the wrong length: ring periods lost or gained.
+  bit         p_delayed = 0;
+  real        ref_to_p = 0.0;       // ns
+  real        fb_to_p = 0.0;        // ns
+  logic [3:0] slot_late [3];
+  logic [1:0] sel_late = '0;
+  logic [3:0] p_divider;
+  longint     wrong_codes = 0;
+
+  initial for (int index = 0; index < 3; index++) slot_late[index] = '0;
+  always @(dut.ratio.slot[0]) slot_late[0] <= #(ref_to_p) dut.ratio.slot[0];
+  always @(dut.ratio.slot[1]) slot_late[1] <= #(ref_to_p) dut.ratio.slot[1];
+  always @(dut.ratio.slot[2]) slot_late[2] <= #(ref_to_p) dut.ratio.slot[2];
+  always @(dut.ratio.sel) sel_late <= #(fb_to_p) dut.ratio.sel;
+  always_comb p_divider = p_delayed ? slot_late[sel_late] : p;
+
   // P STABILITY AROUND RISING FB
   // A realignment of the ratio select (a skipped toggle) excuses the three FB edges before it and
   // after it, which the synchronizer of the phase samples cannot see in time.
@@ -329,8 +349,13 @@ module viglo_logic_tb;
   endfunction
 
   always @(posedge fb) begin
-    latched_p = (p < 4) ? 4 : p;
+    latched_p = (p_divider < 4) ? 4 : p_divider;
     fb_edges++;
+    if (p_watch && p_divider !== p) begin
+      wrong_codes++;
+      $display("INFO %s FB edge %0d latched %0d, the logic's code %0d, phase %.3f ns", case_name, fb_edges,
+               p_divider, p, pair_error);
+    end
     if (p_watch && $realtime - last_p_change < P_BEFORE && pair_error > -WANDER && pair_error < WANDER)
       note_violation($sformatf("p moved %.3f ns before FB edge %0d, phase %.3f ns", $realtime - last_p_change,
                                fb_edges, pair_error));
@@ -344,7 +369,7 @@ module viglo_logic_tb;
 
   always @(posedge ref_clk) last_ref_rise = $realtime;
 
-  always @(p) begin
+  always @(p_divider) begin
     if (p_watch && $realtime > last_fb_rise && $realtime > last_ref_rise
         && $realtime - last_fb_rise < P_AFTER && pair_error > -WANDER && pair_error < WANDER)
       note_violation($sformatf("p moved %.3f ns after FB edge %0d, phase %.3f ns", $realtime - last_fb_rise,
@@ -352,7 +377,10 @@ module viglo_logic_tb;
     last_p_change = $realtime;
   end
 
+  longint fixes = 0;
+
   always @(posedge dut.ratio.fix) begin
+    fixes++;
     fix_fb_edge = fb_edges;
     for (int index = 0; index < VIOLATION_SLOTS && index < p_violations; index++)
       if (violation_edges[index] >= fb_edges - 3) violation_edges[index] = -1;
@@ -602,6 +630,7 @@ module viglo_logic_tb;
     check(standing_violations() == 0, $sformatf("%0d FB edges with p moving %.1f ns before or %.1f ns after",
                                                 standing_violations(), P_BEFORE, P_AFTER));
     check(step_faults == 0, $sformatf("%0d ratio changes without their pump code on the same edge", step_faults));
+    check(wrong_codes == 0, $sformatf("%0d FB edges latched a code other than the logic's", wrong_codes));
     gate_checks();
   endtask
 
@@ -782,6 +811,53 @@ module viglo_logic_tb;
     cold_start("tt", ratio_code(7, 419430), lock_cycles);
     report_state();
     step_and_lock(ratio_code(7, 0), "740 to 700 MHz, integer");
+    check(steps_applied == 1, $sformatf("%0d ratio changes in the loop", steps_applied));
+    common_checks();
+  endtask
+
+  // A 40 MHz step down to 701.25 MHz in fractional lock, the largest that the sequencer accepts,
+  // where FB leads its REF edge furthest, with the divider reading p through the routed delays:
+  // slot_delay from REF and select_delay from FB. p must hold still over the divider's latch
+  // window at every FB edge, each FB edge must latch the logic's own code, and the select must
+  // step through the slots without a realignment or a cycle slip.
+  task automatic case_step_lead(input string which, input real slot_delay, input real select_delay);
+    int          lock_cycles, relock, dropped;
+    real         lead, lag;
+    longint      slips_before, fixes_before;
+    logic [23:0] target;
+    p_delayed = 1;
+    ref_to_p = slot_delay;
+    fb_to_p = select_delay;
+    $display("INFO %s p through %.2f ns from REF and %.2f ns from FB, ring model %s", case_name, slot_delay,
+             select_delay, which);
+    cold_start(which, ratio_code(7, 432538), lock_cycles);   // 741.25 MHz
+    report_state();
+    wait_cycles(300);
+    check(locked && p_watch, "LOCKED and p watched before the step");
+    slips_before = slips;
+    fixes_before = fixes;
+    target = ratio_code(7, 13107);                              // 701.25 MHz
+    write_register(4'h2, {8'd0, target});
+    lead = 0.0;
+    lag = 0.0;
+    repeat (400) begin
+      @(posedge ref_clk);
+      #0.2;
+      if (-pair_error > lead) lead = -pair_error;
+      if (pair_error > lag) lag = pair_error;
+    end
+    check(dut.active_ratio == target, "701.25 MHz in the loop");
+    // further than two slots allowed at the slow corner in the routed logic (5.65 ns)
+    check(lead > 5.65, $sformatf("FB led its REF edge by up to %.3f ns after the step (lagged %.3f ns)", lead,
+                                lag));
+    $display("INFO %s lead margin %.3f ns: a slot holds still %.2f ns less the path and the window, FB led %.3f ns",
+             case_name, 2.0 * REF_PERIOD - slot_delay - P_BEFORE - lead, 2.0 * REF_PERIOD, lead);
+    check(slips == slips_before, $sformatf("%0d cycle slips in the step", slips - slips_before));
+    check(fixes == fixes_before, $sformatf("%0d select realignments in the step", fixes - fixes_before));
+    wait_locked(3000, relock);
+    check(relock >= 0, $sformatf("LOCKED %0d cycles after the step", relock));
+    hold_locked(300, dropped);
+    check(dropped == 0, "LOCKED held");
     check(steps_applied == 1, $sformatf("%0d ratio changes in the loop", steps_applied));
     common_checks();
   endtask
@@ -1193,6 +1269,11 @@ module viglo_logic_tb;
       else if (case_name == "ratio_restart") case_ratio_restart();
       else if (case_name == "overrides") case_overrides();
       else if (case_name == "clock_free") case_clock_free();
+      // The slot path at its bound in the constraints (the routed logic gave 3.13 ns at the slow
+      // corner) and the select path at its bound, the FB period less the window, on the ring model
+      // that leads furthest; then the fast corner's routed delays.
+      else if (case_name == "step_lead_slow") case_step_lead("ss_cold", 4.6, 3.0);
+      else if (case_name == "step_lead_fast") case_step_lead("ff", 1.13, 0.5);
       else check(1'b0, "unknown case");
     $display("END %s checks %0d failures %0d", case_name, checks, failures);
     $finish(0);

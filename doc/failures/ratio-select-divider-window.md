@@ -30,5 +30,17 @@ the 5.4 ns of the design review's first item (a 20 MHz step at 0.7 GHz with the 
 flow bench's routed netlist (run on the working tree before the commit that brought the flow)
 the slot reaches p 3.13 ns after its REF edge at the slow corner and 1.13 ns at the fast one, so
 FB may lead by 5.65 and 7.65 ns. The sequencer allows steps of 40 MHz, which the plan puts at up
-to 8.3 ns of lead, more than either. A third slot, read two REF edges after its write, would
-allow it; it is not built, and the case is on the pending list.
+to 8.3 ns of lead, more than either.
+
+The register now has three slots, written in turn, and the FB edge that belongs to REF edge k reads
+the slot written at edge k-2, which holds still until edge k+1. FB may then lead its REF edge by
+20 ns less the slot path and the window, and the tracker pairs FB with the REF edge within 10 ns of
+it, as the detector does. The select follows a Johnson count of REF edges (six states, one bit
+changing an edge) and a copy of its parity on the falling REF edge, which name the half period of a
+three-period frame with one bit changing at each half period. The constraints keep the slot path at
+4.6 ns and take the window at 0.7 GHz (1.54 ns). The logic bench's cases step_lead_slow and
+step_lead_fast step 40 MHz down to 701.25 MHz in fractional lock with the divider reading each slot
+4.6 ns after its REF edge and the select 3.0 ns after its FB edge (the bounds), then 1.13 and 0.5 ns:
+FB led by 6.87 and 6.12 ns on the ss_cold and ff ring models (7.0 ns of margin at the bound), and no
+FB edge saw p move in its window or latched a code other than the logic's. The modulator's sequence
+reaches the divider one REF cycle later, which the lock detector's trust delay takes (seven cycles).
