@@ -13,7 +13,7 @@ from viglo import cosim  # noqa: E402
 from viglo.spice import bench_main  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / name for name in
-           ("viglo_mash.sv", "viglo_ratio.sv", "viglo_seq.sv", "viglo_lock.sv", "viglo_regs.sv",
+           ("viglo_icg.sv", "viglo_mash.sv", "viglo_ratio.sv", "viglo_seq.sv", "viglo_lock.sv", "viglo_regs.sv",
             "viglo_top.sv")] + [ROOT / "tests/tb/viglo_logic_tb.sv"]
 
 # Case names as the testbench knows them. The first is the reset test of viglo_top.

@@ -17,7 +17,7 @@ SPECTRUM_CYCLES = 1 << 18
 INTEGER_CYCLES = 256
 RETURN_CYCLES = 256
 SETTLE_CYCLES = 64       # pipeline fill before the spectrum
-SOURCES = [ROOT / "rtl/viglo_mash.sv", ROOT / "tests/tb/viglo_mash_tb.sv"]
+SOURCES = [ROOT / "rtl/viglo_icg.sv", ROOT / "rtl/viglo_mash.sv", ROOT / "tests/tb/viglo_mash_tb.sv"]
 
 
 class BenchError(RuntimeError):

@@ -7,7 +7,8 @@ export DESIGN_NICKNAME = viglo
 export PLATFORM        = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(VIGLO_ROOT)/rtl/viglo_mash.sv \
+export VERILOG_FILES = $(VIGLO_ROOT)/rtl/viglo_icg.sv \
+                       $(VIGLO_ROOT)/rtl/viglo_mash.sv \
                        $(VIGLO_ROOT)/rtl/viglo_ratio.sv \
                        $(VIGLO_ROOT)/rtl/viglo_seq.sv \
                        $(VIGLO_ROOT)/rtl/viglo_lock.sv \

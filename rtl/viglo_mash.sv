@@ -40,10 +40,28 @@ module viglo_mash (
   assign phase = -($signed({2'b00, residue3[19:12]}) - $signed({1'b0, residue3_d1, 1'b0})
                    + $signed({2'b00, residue3_d2}));
 
-  // STAGES
+  // CLOCK GATES
+  // In integer mode, once F = 0 has cleared every register, they hold zeros with their clock
+  // stopped until F is nonzero again. The input register takes its clock only when F changes.
+  logic idle;         // the registers were cleared on the last edge
+  logic stage_clk, input_clk;
+
   always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) idle <= 1'b1;
+    else        idle <= clear;
+  end
+
+  viglo_icg stage_gate (.clk(ref_clk), .enable(!(clear && idle)), .gated_clk(stage_clk));
+  viglo_icg input_gate (.clk(ref_clk), .enable(fraction != fraction_reg), .gated_clk(input_clk));
+
+  always_ff @(posedge input_clk or negedge rst_n) begin
+    if (!rst_n) fraction_reg <= '0;
+    else        fraction_reg <= fraction;
+  end
+
+  // STAGES
+  always_ff @(posedge stage_clk or negedge rst_n) begin
     if (!rst_n) begin
-      fraction_reg <= '0;
       {carry1, residue1} <= '0;
       {carry2, residue2} <= '0;
       {carry3, residue3} <= '0;
@@ -51,7 +69,6 @@ module viglo_mash (
       {residue3_d1, residue3_d2} <= '0;
       y <= '0;
     end else if (clear) begin
-      fraction_reg <= '0;
       {carry1, residue1} <= '0;
       {carry2, residue2} <= '0;
       {carry3, residue3} <= '0;
@@ -59,7 +76,6 @@ module viglo_mash (
       {residue3_d1, residue3_d2} <= '0;
       y <= '0;
     end else begin
-      fraction_reg <= fraction;
       {carry1, residue1} <= {1'b0, residue1} + {1'b0, fraction_reg};
       {carry2, residue2} <= {1'b0, residue2} + {1'b0, residue1};
       {carry3, residue3} <= {1'b0, residue3} + {1'b0, residue2};

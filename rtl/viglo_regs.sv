@@ -40,7 +40,8 @@ module viglo_regs (
     input  logic        step_accepted,
     input  logic        step_refused_size,
     input  logic        step_refused_range,
-    input  logic        stepping
+    input  logic        stepping,
+    input  logic        self_restart
 );
 
   localparam logic [3:0] CONTROL = 4'h0, RATIO = 4'h1, STEP = 4'h2, LIMITS = 4'h3,
@@ -57,20 +58,28 @@ module viglo_regs (
   endfunction
 
   // WRITES
-  logic error_ratio, error_step, error_range, lock_lost, count_error;
+  logic error_ratio, error_step, error_range, lock_lost, count_error, restarted;
   logic locked_before;
   logic step_pending;
 
   // A step is pending from its write until the sequencer refuses, applies or abandons it.
   assign step_pending = step_request || stepping;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  // Written registers
+  // Clocked only on a write, or on an applied step for RATIO.
+  logic write_clk;
+
+  viglo_icg write_gate (
+      .clk      (ref_clk),
+      .enable   (write_enable || step_accepted),
+      .gated_clk(write_clk)
+  );
+
+  always_ff @(posedge write_clk or negedge rst_n) begin
     if (!rst_n) begin
       run                  <= 1'b0;
       clk_free             <= 1'b0;
       target               <= RATIO_RESET;
-      restart_request      <= 1'b0;
-      step_request         <= 1'b0;
       step_target          <= RATIO_RESET;
       accept_width         <= ACCEPT_RESET;
       kv_floor             <= KV_FLOOR_RESET;
@@ -78,53 +87,21 @@ module viglo_regs (
       band_override        <= '0;
       code_override_enable <= 1'b0;
       code_override        <= 7'd64;
-      error_ratio          <= 1'b0;
-      error_step           <= 1'b0;
-      error_range          <= 1'b0;
-      lock_lost            <= 1'b0;
-      count_error          <= 1'b0;
-      locked_before        <= 1'b0;
     end else begin
-      restart_request <= 1'b0;
-      step_request    <= 1'b0;
-      locked_before   <= locked;
-
-      // sticky flags
-      if (step_refused_size) error_step <= 1'b1;
-      if (step_refused_range) error_range <= 1'b1;
       // RATIO follows the applied ratio, unless a RATIO write on the apply edge has just asked for a restart.
       if (step_accepted && !restart_request) target <= active_ratio;
-      if (locked_before && !locked && en) lock_lost <= 1'b1;
-      if (count_fault) count_error <= 1'b1;
 
       if (write_enable) begin
         case (address)
           CONTROL: begin
             run      <= write_data[0];
             clk_free <= write_data[2];
-            if (write_data[1]) begin
-              error_ratio <= 1'b0;
-              error_step  <= 1'b0;
-              error_range <= 1'b0;
-              lock_lost   <= 1'b0;
-              count_error <= 1'b0;
-            end
           end
           RATIO: begin
-            if (legal(write_data[23:0])) begin
-              target          <= write_data[23:0];
-              restart_request <= 1'b1;
-            end else begin
-              error_ratio <= 1'b1;
-            end
+            if (legal(write_data[23:0])) target <= write_data[23:0];
           end
           STEP: begin
-            if (!legal(write_data[23:0])) error_ratio <= 1'b1;
-            if (step_pending) error_step <= 1'b1;
-            if (legal(write_data[23:0]) && !step_pending) begin
-              step_target  <= write_data[23:0];
-              step_request <= 1'b1;
-            end
+            if (legal(write_data[23:0]) && !step_pending) step_target <= write_data[23:0];
           end
           LIMITS: begin
             accept_width <= write_data[7:0];
@@ -135,6 +112,56 @@ module viglo_regs (
             band_override        <= write_data[4:1];
             code_override_enable <= write_data[5];
             code_override        <= write_data[12:6];
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Requests and sticky flags
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      restart_request <= 1'b0;
+      step_request    <= 1'b0;
+      error_ratio     <= 1'b0;
+      error_step      <= 1'b0;
+      error_range     <= 1'b0;
+      lock_lost       <= 1'b0;
+      count_error     <= 1'b0;
+      restarted       <= 1'b0;
+      locked_before   <= 1'b0;
+    end else begin
+      restart_request <= 1'b0;
+      step_request    <= 1'b0;
+      locked_before   <= locked;
+
+      if (step_refused_size) error_step <= 1'b1;
+      if (step_refused_range) error_range <= 1'b1;
+      if (locked_before && !locked && en) lock_lost <= 1'b1;
+      if (count_fault) count_error <= 1'b1;
+      if (self_restart) restarted <= 1'b1;
+
+      if (write_enable) begin
+        case (address)
+          CONTROL: begin
+            if (write_data[1]) begin
+              error_ratio  <= 1'b0;
+              error_step   <= 1'b0;
+              error_range  <= 1'b0;
+              lock_lost    <= 1'b0;
+              count_error  <= 1'b0;
+              restarted    <= 1'b0;
+            end
+          end
+          RATIO: begin
+            if (legal(write_data[23:0])) restart_request <= 1'b1;
+            else                         error_ratio <= 1'b1;
+          end
+          STEP: begin
+            if (!legal(write_data[23:0])) error_ratio <= 1'b1;
+            if (step_pending) error_step <= 1'b1;
+            if (legal(write_data[23:0]) && !step_pending) step_request <= 1'b1;
           end
           default: ;
         endcase
@@ -154,8 +181,8 @@ module viglo_regs (
         LIMITS:      read_data <= {12'd0, kv_floor, accept_width};
         OVERRIDE:    read_data <= {19'd0, code_override, code_override_enable, band_override,
                                    band_override_enable};
-        STATUS:      read_data <= {14'd0, count_error, counting, en, aligned, wlo, whi, lock_lost, error_range, error_step,
-                                   error_ratio, fail_cause, cal_fail, locked, state};
+        STATUS:      read_data <= {13'd0, restarted, count_error, counting, en, aligned, wlo, whi, lock_lost,
+                                   error_range, error_step, error_ratio, fail_cause, cal_fail, locked, state};
         CALIBRATION: read_data <= {8'd0, kv_count, 1'b0, code, band};
         BAND_COUNT:  read_data <= {20'd0, band_count};
         ACTIVE:      read_data <= {8'd0, active_ratio};

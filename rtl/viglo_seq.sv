@@ -35,7 +35,8 @@ module viglo_seq (
     output logic        step_refused_size,
     output logic        step_refused_range,
     output logic        stepping,              // a step is being divided or applied
-    output logic        counting               // a count window is open
+    output logic        counting,              // a count window is open
+    output logic        self_restart           // pulse, the loop opened for a window fault
 );
 
   localparam logic [3:0] IDLE = 4'd0, REG_UP = 4'd1, SETTLE = 4'd2, SEARCH = 4'd3,
@@ -50,7 +51,7 @@ module viglo_seq (
   localparam int BAND_CYCLES = 256;
   localparam int KV_CYCLES = 512;
   localparam int COUNT_LAG = 4;               // FB count crossing, kept inside the settling time
-  localparam int RANGE_LAG = 3;               // edges through the range test's registers
+  localparam int RANGE_LAG = 3;               // edges from CHECK or STEP_CHECK to its decision
   localparam logic [3:0] CALIBRATION_N = 4'd8;
   localparam logic [23:0] STEP_LIMIT = 24'd419431;   // 40 MHz, 0.4 of the reference, rounded up
   localparam logic [1:0] TAP_MIDDLE = 2'b00, TAP_LOW = 2'b01, TAP_HIGH = 2'b10;
@@ -83,86 +84,45 @@ module viglo_seq (
   logic        neighbour_second;             // counting band + 1 after band 0
   logic [11:0] kv_low_count;
   logic [12:0] kv_difference;                // signed
-  // The high tap's count less the low tap's, as fb_count less a base registered from the window's
-  // start and the low count, both put ahead of the window. A count over 512 REF cycles stays
-  // under 2048 (FB under 341.3 MHz with the loop open), so bit 11 of the 12-bit difference is
-  // its sign.
-  logic [11:0] kv_base, kv_high_less_low;
+  // A count over 512 REF cycles stays under 2048 (FB under 341.3 MHz with the loop open), so
+  // bit 11 of the 12-bit difference of the two taps' counts is its sign.
+  logic [11:0] kv_high_less_low;
 
-  assign kv_high_less_low = fb_count - kv_base;
-
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) kv_base <= '0;
-    else        kv_base <= count_start + kv_low_count;
-  end
+  assign kv_high_less_low = count_edges - kv_low_count;
   logic [3:0]  band_kept;                    // trial bit kept while the count reaches the target
 
   // Count at or above the target: count 2^15 >= R with R = N 2^20 + F, that is count >=
   // ceil(R / 2^15). The neighbour test 2R < (C + count) 2^15 is count >= floor(R / 2^14) + 1 - C.
-  // Both bounds are registered from ratio_active and count_above, which stay put for a whole
-  // count window before they are read.
+  // ratio_active and count_above stay put for a whole count window before the bounds are read.
   logic [9:0]         reach_bound;
   logic signed [12:0] neighbour_bound;
   logic               reaches_target, neighbour_reaches, above_reaches;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      reach_bound     <= '0;
-      neighbour_bound <= '0;
-    end else begin
-      reach_bound     <= {1'b0, ratio_active[23:15]} + 10'(ratio_active[14:0] != 15'd0);
-      neighbour_bound <= 13'({3'd0, ratio_active[23:14]} + 13'd1) - 13'({1'b0, count_above});
-    end
-  end
-
+  assign reach_bound       = {1'b0, ratio_active[23:15]} + 10'(ratio_active[14:0] != 15'd0);
+  assign neighbour_bound   = 13'({3'd0, ratio_active[23:14]} + 13'd1) - 13'({1'b0, count_above});
   assign reaches_target    = count_edges >= 12'(reach_bound);
   assign above_reaches     = count_above >= 12'(reach_bound);
   assign neighbour_reaches = neighbour_bound[12] || (count_edges >= neighbour_bound[11:0]);
 
   // RANGE TEST
   // Predicted VCTRL offset 2 span (T - C) / D, with span = VDD/9, within ACCEPT x VDD/1024.
-  // In ratio units that is |R - C 2^15| <= 144 D ACCEPT. The products, differences and
-  // comparisons are registered, one stage an edge, so a decision waits RANGE_LAG edges after its
-  // last operand changed: CHECK after the Kv count, STEP_CHECK after a step's write. A LIMITS
-  // write reaches the test RANGE_LAG edges later. In RUN, kv_count equals kv_difference.
-  logic [15:0] range_product_low, range_product_high;   // D ACCEPT[3:0], D ACCEPT[7:4]
-  logic [27:0] range_limit;
-  logic [27:0] offset_active, offset_step;
-  logic [23:0] step_distance;
-  logic        active_in_range, step_in_range, step_size_ok;
+  // In ratio units that is |R - C 2^15| <= 144 D ACCEPT. The test runs in the code divider's
+  // registers, which are free in CHECK and STEP_CHECK: the offset and D ACCEPT on the first
+  // edge, the limit on the second, the comparisons on the third, and the decision RANGE_LAG
+  // edges after entry. ACCEPT is thus taken in the state's first cycle, so a LIMITS write on
+  // the entry edge still counts. In RUN, kv_count equals kv_difference.
   logic [27:0] range_centre;
-  logic [19:0] range_product;
-
-  assign range_centre  = {1'b0, band_count, 15'd0};
-  assign range_product = {4'd0, range_product_low} + {range_product_high, 4'd0};
+  logic [27:0] range_offset;                 // |R - C 2^15| of the ratio under test
+  logic [19:0] range_product;                // D ACCEPT
+  logic        in_range, step_size_ok;       // registered on the third edge
 
   function automatic logic [27:0] distance(input logic [27:0] a, input logic [27:0] b);
     return (a >= b) ? a - b : b - a;
   endfunction
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      range_product_low  <= '0;
-      range_product_high <= '0;
-      range_limit        <= '0;
-      offset_active      <= '0;
-      offset_step        <= '0;
-      step_distance      <= '0;
-      active_in_range    <= 1'b0;
-      step_in_range      <= 1'b0;
-      step_size_ok       <= 1'b0;
-    end else begin
-      range_product_low  <= 16'(kv_difference[11:0]) * 16'(accept_width[3:0]);
-      range_product_high <= 16'(kv_difference[11:0]) * 16'(accept_width[7:4]);
-      range_limit        <= ({8'd0, range_product} << 7) + ({8'd0, range_product} << 4);
-      offset_active      <= distance({4'd0, ratio_active}, range_centre);
-      offset_step        <= distance({4'd0, step_target}, range_centre);
-      step_distance      <= 24'(distance({4'd0, step_target}, {4'd0, ratio_active}));
-      active_in_range    <= offset_active <= range_limit;
-      step_in_range      <= offset_step <= range_limit;
-      step_size_ok       <= step_distance <= STEP_LIMIT;
-    end
-  end
+  assign range_centre  = {1'b0, band_count, 15'd0};
+  assign range_offset  = distance({4'd0, state_reg == CHECK ? ratio_active : step_target}, range_centre);
+  assign range_product = 20'(kv_difference[11:0]) * 20'(accept_width);
 
   assign band_kept = reaches_target ? band : (band & ~trial_bit);
 
@@ -183,8 +143,22 @@ module viglo_seq (
   assign stepping = (state_reg == DIVIDE && divide_for_step) || state_reg == APPLY
                     || state_reg == STEP_CHECK;
 
+  // CLOCK GATE
+  // In RUN the sequencer only waits for one of these terms, so its clock stops. The timer holds
+  // in RUN, where nothing reads it, and every way out of RUN clears it.
+  logic sequencer_enable, sequencer_clk;
+
+  assign sequencer_enable = state_reg != RUN || !run || restart_request || window_fault || step_request
+                            || step_accepted || step_refused_size || step_refused_range;
+
+  viglo_icg sequencer_gate (
+      .clk      (ref_clk),
+      .enable   (sequencer_enable),
+      .gated_clk(sequencer_clk)
+  );
+
   // CONTROL
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge sequencer_clk or negedge rst_n) begin
     if (!rst_n) begin
       state_reg          <= IDLE;
       timer              <= '0;
@@ -219,11 +193,15 @@ module viglo_seq (
       step_accepted      <= 1'b0;
       step_refused_size  <= 1'b0;
       step_refused_range <= 1'b0;
+      self_restart       <= 1'b0;
+      in_range           <= 1'b0;
+      step_size_ok       <= 1'b0;
     end else begin
       step_accepted      <= 1'b0;
       step_refused_size  <= 1'b0;
       step_refused_range <= 1'b0;
-      timer              <= timer + 11'd1;
+      self_restart       <= 1'b0;
+      if (state_reg != RUN) timer <= timer + 11'd1;
 
       if (!run) begin
         state_reg  <= IDLE;
@@ -361,15 +339,21 @@ module viglo_seq (
             end
           end
 
-          // The range test's registers take RANGE_LAG edges to follow the new Kv count.
           CHECK: begin
             kv_count <= kv_difference[11:0];
-            if (timer != 11'(RANGE_LAG)) begin
-              // waiting for the range test
+            if (timer == 11'd0) begin
+              divide_remainder   <= 34'(range_offset);
+              divide_denominator <= 34'(range_product);
+            end else if (timer == 11'd1) begin
+              divide_denominator <= (divide_denominator << 7) + (divide_denominator << 4);
+            end else if (timer == 11'd2) begin
+              in_range <= divide_remainder <= divide_denominator;
+            end else if (timer != 11'(RANGE_LAG)) begin
+              // waiting for the decision
             end else if (kv_difference[12] || kv_difference[11:0] < kv_floor) begin
               state_reg  <= FAIL;
               fail_cause <= CAUSE_KV;
-            end else if (!active_in_range) begin
+            end else if (!in_range) begin
               state_reg  <= FAIL;
               fail_cause <= CAUSE_RANGE;
             end else begin
@@ -442,25 +426,36 @@ module viglo_seq (
           end
 
           // IN LOCK
-          // A step's write moves to STEP_CHECK, which decides once the range test has followed it.
+          // A step's write moves to STEP_CHECK, which runs the range test and then decides.
           RUN, STEP_CHECK: begin
+            // The window fault is the only restart that the logic makes by itself. A lost FB count
+            // drops LOCKED in viglo_lock but leaves EN high, so the loop stays released.
             if (window_fault) begin
-              state_reg  <= SETTLE;
-              en         <= 1'b0;
-              pre        <= 1'b1;
-              tap        <= TAP_MIDDLE;
-              ratio_live <= 1'b0;
-              timer      <= '0;
+              state_reg    <= SETTLE;
+              en           <= 1'b0;
+              pre          <= 1'b1;
+              tap          <= TAP_MIDDLE;
+              ratio_live   <= 1'b0;
+              timer        <= '0;
+              self_restart <= 1'b1;
             end else if (state_reg == RUN) begin
               if (step_request) begin
                 state_reg <= STEP_CHECK;
                 timer     <= '0;
               end
+            end else if (timer == 11'd0) begin
+              divide_remainder   <= 34'(range_offset);
+              divide_denominator <= 34'(range_product);
+            end else if (timer == 11'd1) begin
+              divide_denominator <= (divide_denominator << 7) + (divide_denominator << 4);
+            end else if (timer == 11'd2) begin
+              in_range     <= divide_remainder <= divide_denominator;
+              step_size_ok <= 24'(distance({4'd0, step_target}, {4'd0, ratio_active})) <= STEP_LIMIT;
             end else if (timer == 11'(RANGE_LAG)) begin
               state_reg <= RUN;
               if (!step_size_ok) step_refused_size <= 1'b1;
-              if (!step_in_range) step_refused_range <= 1'b1;
-              if (step_size_ok && step_in_range) begin
+              if (!in_range) step_refused_range <= 1'b1;
+              if (step_size_ok && in_range) begin
                 state_reg          <= DIVIDE;
                 divide_for_step    <= 1'b1;
                 divide_ratio       <= step_target;

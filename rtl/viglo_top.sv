@@ -38,6 +38,7 @@ module viglo_top (
   logic signed [3:0] y;
   logic signed [9:0] mash_phase;
   logic              aligned, window_fault, count_fault, whi_sync, wlo_sync, counting;
+  logic              self_restart;
 
   // REF-DOMAIN RESET
   // Asserted with rst_n at once, released on the second REF edge after rst_n rises, so rst_n
@@ -88,7 +89,8 @@ module viglo_top (
       .step_accepted       (step_accepted),
       .step_refused_size   (step_refused_size),
       .step_refused_range  (step_refused_range),
-      .stepping            (stepping)
+      .stepping            (stepping),
+      .self_restart        (self_restart)
   );
 
   viglo_seq sequencer (
@@ -125,7 +127,8 @@ module viglo_top (
       .step_refused_size   (step_refused_size),
       .step_refused_range  (step_refused_range),
       .stepping            (stepping),
-      .counting            (counting)
+      .counting            (counting),
+      .self_restart        (self_restart)
   );
 
   viglo_mash mash (

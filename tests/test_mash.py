@@ -153,7 +153,7 @@ def test_rtl_matches_model(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
     image = tmp_path / "mash.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/viglo_mash.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/viglo_icg.sv"), str(ROOT / "rtl/viglo_mash.sv"),
                     str(ROOT / "tests/tb/viglo_mash_tb.sv")], check=True, capture_output=True)
     for first, third in ((13107, 13107), (1, mash.MODULUS - 1), (mash.MODULUS - 1, 1 << 19)):
         subprocess.run(["vvp", "-n", str(image), f"+first_code={first}", "+second_code=0",
@@ -171,7 +171,7 @@ def test_phase_output_is_the_sum_of_y_less_f(tmp_path):
     """The RTL's phase output, one edge ahead, against the full sum of y less F: within the 2/256 of
     an oscillator period that its eight-bit residues leave, through code changes and a clear."""
     image = tmp_path / "phase.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/viglo_mash.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/viglo_icg.sv"), str(ROOT / "rtl/viglo_mash.sv"),
                     str(ROOT / "tests/tb/viglo_mash_phase_tb.sv")], check=True, capture_output=True)
     ran = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True, text=True)
     match = re.search(r"PHASE checked (\d+) worst (\d+)", ran.stdout)

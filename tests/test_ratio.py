@@ -8,7 +8,7 @@ import pytest
 from viglo import mash
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl/viglo_mash.sv", ROOT / "rtl/viglo_ratio.sv", ROOT / "tests/tb/viglo_ratio_tb.sv"]
+SOURCES = [ROOT / "rtl/viglo_icg.sv", ROOT / "rtl/viglo_mash.sv", ROOT / "rtl/viglo_ratio.sv", ROOT / "tests/tb/viglo_ratio_tb.sv"]
 N = 9
 FRACTION = 13107
 EN_AT = 40           # REF edge, as in the testbench

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DOCUMENT = ROOT / "doc/integration/register_map.md"
 TESTBENCH = ROOT / "tests/tb/viglo_regs_map_tb.sv"
 SOURCES = [ROOT / "rtl" / name for name in
-           ("viglo_mash.sv", "viglo_ratio.sv", "viglo_seq.sv", "viglo_lock.sv", "viglo_regs.sv",
+           ("viglo_icg.sv", "viglo_mash.sv", "viglo_ratio.sv", "viglo_seq.sv", "viglo_lock.sv", "viglo_regs.sv",
             "viglo_top.sv")] + [TESTBENCH]
 RUN_SECONDS = 60
 WORD = 0xFFFFFFFF
@@ -54,7 +54,7 @@ R_INPUTS = {
 }
 # Sticky R flags, each set by its own event on the bare block and cleared by CLEAR.
 STICKY = [("STATUS", "ERR_RATIO"), ("STATUS", "ERR_STEP"), ("STATUS", "ERR_RANGE"), ("STATUS", "LOCK_LOST"),
-          ("STATUS", "COUNT_ERROR")]
+          ("STATUS", "COUNT_ERROR"), ("STATUS", "RESTARTED")]
 W_FIELDS = [("CONTROL", "CLEAR")]
 
 
@@ -520,6 +520,7 @@ def check_read_only_positions(fields, bench):
         ("STATUS", "ERR_STEP"): lambda: script.pulse("step_refused_size"),
         ("STATUS", "ERR_RANGE"): lambda: script.pulse("step_refused_range"),
         ("STATUS", "COUNT_ERROR"): lambda: script.pulse("count_fault"),
+        ("STATUS", "RESTARTED"): lambda: script.pulse("self_restart"),
     }
     for key in STICKY:
         field = bare.field(*key)

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl/viglo_mash.sv", ROOT / "rtl/viglo_ratio.sv", ROOT / "rtl/viglo_cosim.sv"]
+SOURCES = [ROOT / "rtl/viglo_icg.sv", ROOT / "rtl/viglo_mash.sv", ROOT / "rtl/viglo_ratio.sv", ROOT / "rtl/viglo_cosim.sv"]
 
 BRIDGE_DELAY = "20p"   # adc_bridge rise and fall delay
 EDGE_TIME = "30p"      # dac_bridge output edges

@@ -948,11 +948,14 @@ module viglo_logic_tb;
   task automatic case_window_restart();
     int lock_cycles, waited, dropped;
     logic [3:0] before_band;
+    logic [31:0] status;
     longint releases_before;
     cold_start("tt", ratio_code(8, 0), lock_cycles);
     report_state();
     before_band = band;
     releases_before = releases;
+    read_register(4'h8, status);
+    check(status[18] == 1'b0, "RESTARTED clear before the drop");
     // A drop of the ring frequency that VCTRL cannot follow inside the window.
     drift = 0.65;
     wait_open(2000, waited);
@@ -962,10 +965,19 @@ module viglo_logic_tb;
     check(waited >= 0 && releases == releases_before + 1, "released again after a new band search");
     report_state();
     check(band < before_band, $sformatf("faster band %0d after band %0d", band, before_band));
+    // The drop slips the ratio select before the window fault, so LOCKED falls with EN high and
+    // LOCK_LOST is set as well. Only RESTARTED tells that the loop was opened and searched again.
+    read_register(4'h8, status);
+    check(status[18] == 1'b1, "RESTARTED set by the window restart");
+    check(status[11] == 1'b1, "LOCK_LOST set by the slip ahead of the window fault");
     wait_locked(3000, lock_cycles);
     check(lock_cycles >= 0, "LOCKED again");
     hold_locked(300, dropped);
     check(dropped == 0, "LOCKED held");
+    write_register(4'h0, 32'h3);
+    read_register(4'h8, status);
+    check(status[18] == 1'b0, "RESTARTED cleared by CLEAR with RUN kept");
+    check(en && !pre, "loop still released after the clear");
     common_checks();
   endtask
 

@@ -39,6 +39,7 @@ module viglo_regs_map_tb;
   logic [23:0] in_active_ratio = '0;
   logic        in_step_accepted = 1'b0, in_step_refused_size = 1'b0, in_step_refused_range = 1'b0;
   logic        in_stepping = 1'b0;
+  logic        in_self_restart = 1'b0;
 
   logic        out_run, out_clk_free, out_restart_request, out_step_request;
   logic [23:0] out_target, out_step_target;
@@ -61,7 +62,7 @@ module viglo_regs_map_tb;
       .count_fault(in_count_fault), .band(in_band), .code(in_code), .kv_count(in_kv_count),
       .band_count(in_band_count), .active_ratio(in_active_ratio), .step_accepted(in_step_accepted),
       .step_refused_size(in_step_refused_size), .step_refused_range(in_step_refused_range),
-      .stepping(in_stepping));
+      .stepping(in_stepping), .self_restart(in_self_restart));
 
   // PORT LISTS
   // The test reads these names and widths from the log, so the command file indexes them.
@@ -85,6 +86,7 @@ module viglo_regs_map_tb;
     $display("INPUT 16 step_refused_size %0d", $bits(in_step_refused_size));
     $display("INPUT 17 step_refused_range %0d", $bits(in_step_refused_range));
     $display("INPUT 18 stepping %0d", $bits(in_stepping));
+    $display("INPUT 19 self_restart %0d", $bits(in_self_restart));
     $display("OUTPUT 0 run %0d", $bits(out_run));
     $display("OUTPUT 1 target %0d", $bits(out_target));
     $display("OUTPUT 2 restart_request %0d", $bits(out_restart_request));
@@ -120,6 +122,7 @@ module viglo_regs_map_tb;
       16: in_step_refused_size = value[0];
       17: in_step_refused_range = value[0];
       18: in_stepping = value[0];
+      19: in_self_restart = value[0];
       default: begin
         $display("ERROR no input %0d", index);
         $finish(1);

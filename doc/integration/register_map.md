@@ -43,7 +43,7 @@ Every register is 32 bits wide. Bits that the table does not list read 0 and ign
 | Address | Name | Bits | Width | Field | Reset | Access | Meaning |
 |---|---|---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | 1 | RUN | 0 | RW | 1 starts the sequence, 0 stops the loop and returns to IDLE |
-| | | 1 | 1 | CLEAR | 0 | W | 1 clears ERR_RATIO, ERR_STEP, ERR_RANGE, LOCK_LOST and COUNT_ERROR |
+| | | 1 | 1 | CLEAR | 0 | W | 1 clears ERR_RATIO, ERR_STEP, ERR_RANGE, LOCK_LOST, COUNT_ERROR and RESTARTED |
 | | | 2 | 1 | CLK_FREE | 0 | RW | 1 lets CLK run while the loop is not locked, for bring-up |
 | 0x1 | RATIO | 23:20 | 4 | N | 9 | RW | integer part of the target, 7 to 10 |
 | | | 19:0 | 20 | F | 0 | RW | fraction of the target |
@@ -69,6 +69,7 @@ Every register is 32 bits wide. Bits that the table does not list read 0 and ign
 | | | 15 | 1 | EN | 0 | R | the EN output, loop released |
 | | | 16 | 1 | COUNTING | 0 | R | a band or Kv count window is open |
 | | | 17 | 1 | COUNT_ERROR | 0 | R | sticky, an FB count over 256 REF cycles in the loop was off 256 by 2 or more |
+| | | 18 | 1 | RESTARTED | 0 | R | sticky, the logic opened the loop and searched the band again by itself (a window fault in RUN or STEP_CHECK) |
 | 0x9 | CALIBRATION | 3:0 | 4 | BAND | 0 | R | the BAND output |
 | | | 10:4 | 7 | CODE | 64 | R | the CODE output, pump code in use |
 | | | 23:12 | 12 | KV_COUNT | 0 | R | D, the high tap count less the low tap count over 512 REF cycles |
@@ -87,6 +88,7 @@ The reset values are those of the flip-flops. WHI and WLO follow vmon from the f
 - CLEAR wins over a flag that is set on the same edge.
 - The sequencer reads LIMITS and OVERRIDE only when it uses them. BAND_EN and BAND are read when REG_UP or SETTLE ends, KV_FLOOR when CHECK ends, CODE_EN and CODE when DIVIDE ends, and CODE_EN again for each step (with CODE_EN set a step keeps the present code). ACCEPT reaches the range test three edges after its write, so it counts for the start-up check and for a step when it is written no later than the edge that enters CHECK or STEP_CHECK, which for a step is the edge after the STEP write. A change waits for the next use.
 - LOCK_LOST is set when LOCKED falls while EN stays high (a count fault or a lost alignment). It is not set when EN falls on the same edge as LOCKED or before it, which is the case for RUN = 0, for a RATIO write and for a window restart that finds LOCKED still high.
+- RESTARTED is set on the edge after the sequencer leaves RUN or STEP_CHECK for SETTLE on a window fault, which is the only restart that the logic makes by itself. A count fault drops LOCKED but keeps EN high and the loop released, so it sets LOCK_LOST and COUNT_ERROR and not RESTARTED. A restart asked for by a RATIO write does not set it.
 
 ### Sequencer states
 
