@@ -62,10 +62,23 @@ module viglo_lock #(
     end
   end
 
+  // CROSSING CLOCK
+  // With the loop closed the count is read only on the last edge of each 256-cycle window, so the
+  // crossing and the window's start take their clock on the last four edges of a window: the
+  // Gray sample, its second flip-flop and the decoded register then hold what they would hold
+  // with a free clock. With the loop open the sequencer reads the count on any edge, and the clock
+  // runs on every edge.
+  logic [7:0] count_timer;
+  logic       crossing_on, crossing_clk;
+
+  assign crossing_on = !enable || (count_timer >= 8'(COUNT_CYCLES - 4));
+
+  viglo_icg crossing_gate (.clk(ref_clk), .enable(crossing_on), .gated_clk(crossing_clk));
+
   // GRAY CROSSING TO REF
   logic [11:0] gray_meta, gray_sync;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge crossing_clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_meta <= '0;
       gray_sync <= '0;
@@ -82,7 +95,7 @@ module viglo_lock #(
     assign fb_count_next[bit_index] = ^gray_sync[11:bit_index];
   end
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge crossing_clk or negedge rst_n) begin
     if (!rst_n) fb_count <= '0;
     else        fb_count <= fb_count_next;
   end
@@ -119,7 +132,6 @@ module viglo_lock #(
   end
 
   // COUNT CHECK
-  logic [7:0]  count_timer;
   logic [11:0] count_start;
   logic [11:0] count_edges;
 
@@ -128,21 +140,22 @@ module viglo_lock #(
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       count_timer <= '0;
-      count_start <= '0;
       count_fault <= 1'b0;
     end else begin
       count_fault <= 1'b0;
       if (!enable) begin
         count_timer <= '0;
-        count_start <= fb_count;
       end else begin
         count_timer <= count_timer + 8'd1;
-        if (count_timer == 8'(COUNT_CYCLES - 1)) begin
-          count_start <= fb_count;
+        if (count_timer == 8'(COUNT_CYCLES - 1))
           count_fault <= (count_edges > 12'(COUNT_CYCLES + 1)) || (count_edges < 12'(COUNT_CYCLES - 1));
-        end
       end
     end
+  end
+
+  always_ff @(posedge crossing_clk or negedge rst_n) begin
+    if (!rst_n)                                         count_start <= '0;
+    else if (!enable || count_timer == 8'(COUNT_CYCLES - 1)) count_start <= fb_count;
   end
 
   // WINDOW CHECK
