@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import signal
 import subprocess
@@ -15,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.logic import SOURCES as LOGIC_SOURCES  # noqa: E402
 from viglo.spice import bench_main  # noqa: E402
 
 DESIGN = "viglo"
@@ -22,11 +24,14 @@ PLATFORM = "sky130hd"
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "viglo_top.sdc"
 SESSION_SCRIPT = ROOT / "benches" / "flow_sta.tcl"
+SHADOW = ROOT / "tests" / "tb" / "viglo_routed_shadow.sv"
 PLOT = ROOT / "doc" / "plots" / "logic_layout.png"
 
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
 TYPICAL_LIBERTY = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+KIT_MODELS = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
+              "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
 
 CORES = int(os.environ.get("VIGLO_FLOW_CORES", "4"))
 FLOW_SECONDS = 45 * 60
@@ -34,7 +39,14 @@ SESSION_SECONDS = 15 * 60
 PLOT_BYTES = 300_000
 PLOT_PIXELS = 800              # wide
 PLOT_LAYERS = {(235, 4), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20)}   # outline, met1 to met5
-POWER_CLOCKS = {"ref_clk": 10.0, "fb": 10.0}   # ns
+POWER_CLOCKS = {"ref_clk": 10.0, "fb": 10.0}   # ns, FB at REF's rate in lock
+
+# ACTIVITY DUMPS: logic bench cases in lock, the routed netlist simulated beside the RTL
+DUMP_CASES = {"fractional": "fractional_700_tt", "integer": "integer_900"}
+DUMP_CYCLES = 600              # REF cycles
+DUMP_SCOPE = "viglo_routed_shadow/routed"
+DUMP_SECONDS = 300
+ANNOTATED_LEAST = 0.99         # share of the netlist's pins
 LOG_TAIL = 30                  # lines
 DERATE_EARLY = 0.95            # at most
 DERATE_LATE = 1.05             # at least
@@ -56,6 +68,12 @@ DRC_LINES = [re.compile(r"violation type: \S.*$"), re.compile(r"srcs:.*$"),
              re.compile(r"bbox = \( [-0-9.]+, [-0-9.]+ \) - \( [-0-9.]+, [-0-9.]+ \) on Layer \S+$")]
 DRC_METRIC = "detailedroute__route__drc_errors"
 CLOCK_ROW = re.compile(r"(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+([0-9.]+)$")
+ACTIVITY_ROW = re.compile(r"(vcd|saif|input|unannotated)\s+(\d+)$")
+DUMP_LINE = re.compile(r"INFO (\w+) activity dump of (\d+) REF cycles from ([0-9.]+) ns to ([0-9.]+) ns$")
+SHADOW_LINE = re.compile(r"INFO (\w+) routed netlist outputs differ from the RTL in (\d+) of (\d+) REF cycles$")
+CASE_END_LINE = re.compile(r"END (\w+) checks (\d+) failures (\d+)$")
+VCD_WARNING = re.compile(r"\[WARNING STA-145[0-3]\].*")
+POWER_PARTS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 
 
 class BenchError(RuntimeError):
@@ -207,12 +225,56 @@ def total_power_mw(lines):
     return total * 1e3
 
 
+def power_groups(lines):
+    """Total power (mW) of each report_power group and of the whole, checked to add up."""
+    if not any("(Watts)" in line for line in lines):
+        raise BenchError("power report has no unit line (Watts)")
+    groups = {}
+    for line in lines:
+        match = POWER_ROW.match(line.strip())
+        if not match:
+            continue
+        if match[1] in groups:
+            raise BenchError(f"power report has two {match[1]} rows")
+        try:
+            internal, switching, leakage, total = (float(match[index]) for index in range(2, 6))
+        except ValueError:
+            raise BenchError(f"unparsed power row {line!r}")
+        if abs(internal + switching + leakage - total) > 1e-3 * abs(total) + 1e-12:
+            raise BenchError(f"power row {line!r} does not add up")
+        groups[match[1]] = total * 1e3
+    if missing := [name for name in (*POWER_PARTS, "Total") if name not in groups]:
+        raise BenchError(f"power report has no {', '.join(missing)} row")
+    total = groups["Total"]
+    if not math.isfinite(total) or total <= 0:
+        raise BenchError(f"total power {total} mW is not a power")
+    if abs(sum(groups[name] for name in POWER_PARTS) - total) > 1e-3 * total:
+        raise BenchError(f"power groups add up to {sum(groups[name] for name in POWER_PARTS):.6f} mW, "
+                         f"the total row says {total:.6f}")
+    return groups
+
+
+def annotated_share(lines):
+    """Share of the netlist's pins that the dump annotated, from report_activity_annotation."""
+    counts = {}
+    for line in lines:
+        match = ACTIVITY_ROW.match(line.strip())
+        if not match:
+            raise BenchError(f"unparsed activity annotation line {line!r}")
+        if match[1] in counts:
+            raise BenchError(f"activity annotation has two {match[1]} rows")
+        counts[match[1]] = int(match[2])
+    if "vcd" not in counts or "unannotated" not in counts:
+        raise BenchError("activity annotation has no vcd and unannotated rows")
+    return counts["vcd"] / sum(counts.values())
+
+
 def design_area(lines):
-    """Design area (um^2) from report_design_area."""
-    areas = [float(match[1]) for line in lines if (match := AREA_LINE.match(line.strip()))]
-    if len(areas) != 1:
-        raise BenchError(f"{len(areas)} design area lines, one expected")
-    return areas[0]
+    """Design area (um^2) and utilisation (%) from report_design_area."""
+    found = [match for line in lines if (match := AREA_LINE.match(line.strip()))]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} design area lines, one expected")
+    return float(found[0][1]), float(found[0][2])
 
 
 def cell_counts(lines):
@@ -273,6 +335,29 @@ def drc_metric(text):
     return value
 
 
+def dump_window(text, name):
+    """Check a case's log with an activity dump: the case passed, the dump closed after DUMP_CYCLES REF
+    cycles, and the routed netlist's outputs matched the RTL's throughout. Returns the window (ns)."""
+    ends = [match for line in text.splitlines() if (match := CASE_END_LINE.match(line.strip()))]
+    if len(ends) != 1 or ends[0][1] != name:
+        raise BenchError(f"case {name} did not run to its end")
+    if int(ends[0][3]):
+        raise BenchError(f"case {name} failed {ends[0][3]} of {ends[0][2]} checks")
+    dumps = [match for line in text.splitlines() if (match := DUMP_LINE.match(line.strip()))]
+    if len(dumps) != 1 or dumps[0][1] != name:
+        raise BenchError(f"case {name} closed no activity dump")
+    cycles, start, end = int(dumps[0][2]), float(dumps[0][3]), float(dumps[0][4])
+    if cycles != DUMP_CYCLES or abs(end - start - cycles * POWER_CLOCKS["ref_clk"]) > 1e-3:
+        raise BenchError(f"case {name} dumped {cycles} REF cycles over {end - start:g} ns, not {DUMP_CYCLES}")
+    shadows = [match for line in text.splitlines() if (match := SHADOW_LINE.match(line.strip()))]
+    if len(shadows) != 1 or shadows[0][1] != name or int(shadows[0][3]) != cycles:
+        raise BenchError(f"case {name} has no comparison of the routed netlist over the dump")
+    if int(shadows[0][2]):
+        raise BenchError(f"case {name}: the routed netlist's outputs differ from the RTL in {shadows[0][2]} "
+                         f"of {cycles} REF cycles")
+    return end - start
+
+
 # TOOL RUNS
 
 def tail(path, lines=LOG_TAIL):
@@ -327,7 +412,52 @@ def run_flow(rundir, flow_home):
     return work
 
 
-def run_session(name, mode, liberty, work, rundir, flow_home):
+def cpu_minutes():
+    """CPU time of every child process waited for so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def routed_netlist(work, folder):
+    """The flow's final netlist with its module renamed viglo_top_routed, beside the RTL's viglo_top."""
+    text = (work / "results" / PLATFORM / DESIGN / "base" / "6_final.v").read_text()
+    header = re.compile(r"^module viglo_top\b", re.MULTILINE)
+    if len(header.findall(text)) != 1 or "viglo_top_routed" in text:
+        raise BenchError("the final netlist does not hold viglo_top exactly once")
+    path = folder / "viglo_top_routed.v"
+    path.write_text(header.sub("module viglo_top_routed", text))
+    return path
+
+
+def run_dumps(work, rundir, kit):
+    """The logic bench's lock cases on the RTL with the routed netlist beside it, each dumping the
+    netlist's switching over DUMP_CYCLES REF cycles in lock. Returns each case's dump."""
+    folder = rundir / "activity"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir()
+    image = folder / "shadow.vvp"
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "viglo_logic_tb",
+               "-s", "viglo_routed_shadow", "-o", str(image), *map(str, LOGIC_SOURCES), str(SHADOW),
+               str(routed_netlist(work, folder)), *(str(kit / path) for path in KIT_MODELS)]
+    run_logged(command, folder / "compile.log", folder, tool_environment(rundir), DUMP_SECONDS,
+               "the netlist's compilation")
+
+    def run(label):
+        name = DUMP_CASES[label]
+        vcd, log = folder / f"{name}.vcd", folder / f"{name}.log"
+        command = ["vvp", "-n", str(image), f"+case={name}", f"+vcd={vcd}", f"+vcd_cycles={DUMP_CYCLES}"]
+        run_logged(command, log, folder, tool_environment(rundir), DUMP_SECONDS, f"case {name}")
+        dump_window(log.read_text(errors="replace"), name)
+        if not vcd.is_file() or not vcd.stat().st_size:
+            raise BenchError(f"case {name} wrote no {vcd.name}")
+        return vcd
+
+    with ThreadPoolExecutor(len(DUMP_CASES)) as pool:
+        return dict(zip(DUMP_CASES, pool.map(run, DUMP_CASES)))
+
+
+def run_session(name, mode, liberty, work, rundir, flow_home, vcd=None):
     folder = rundir / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -336,6 +466,8 @@ def run_session(name, mode, liberty, work, rundir, flow_home):
     env.update(FLOW_STA_MODE=mode, FLOW_STA_LIBERTY=str(liberty), FLOW_STA_SDC=str(SDC),
                FLOW_STA_REPORTS=str(folder), FLOW_HOME=str(flow_home),
                FLOW_STA_ODB=str(work / "results" / PLATFORM / DESIGN / "base" / "6_final.odb"))
+    if vcd is not None:
+        env.update(FLOW_STA_VCD=str(vcd), FLOW_STA_VCD_SCOPE=DUMP_SCOPE)
     log = folder / "session.log"
     command = ["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(SESSION_SCRIPT)]
     run_logged(command, log, folder, env, SESSION_SECONDS, f"the {name} session")
@@ -361,6 +493,18 @@ def timing(corner, text, folder):
         if not (folder / name).stat().st_size:
             raise BenchError(f"{corner}: {name} is empty")
     return setup, hold, unconstrained_endpoints(section(text, "unconstrained"))
+
+
+def activity_power(label, text):
+    """Power groups (mW) and annotated share of one dump's session."""
+    if warning := VCD_WARNING.search(text):
+        raise BenchError(f"{label}: {warning[0]}")
+    if (periods := clock_periods(section(text, "clocks"))) != POWER_CLOCKS:
+        raise BenchError(f"{label}: power clocks are {periods}, not {POWER_CLOCKS}")
+    share = annotated_share(section(text, "activity"))
+    if share < ANNOTATED_LEAST:
+        raise BenchError(f"{label}: the dump annotated {100 * share:.2f}% of the netlist's pins")
+    return power_groups(section(text, "power")), share
 
 
 def draw_layout(work, rundir, flow_home):
@@ -422,8 +566,8 @@ def main():
     kit = Path(os.environ["PDK_ROOT"])
     liberty = {corner: kit / KIT_LIBERTY / name for corner, name in CORNERS.items()}
     liberty["typical"] = flow_home / TYPICAL_LIBERTY
-    for path in [CONFIG, SDC, SESSION_SCRIPT, *liberty.values(), flow_home / "Makefile",
-                 flow_home / "platforms" / PLATFORM / "rcx_patterns.rules"]:
+    for path in [CONFIG, SDC, SESSION_SCRIPT, SHADOW, *LOGIC_SOURCES, *liberty.values(), flow_home / "Makefile",
+                 flow_home / "platforms" / PLATFORM / "rcx_patterns.rules", *(kit / path for path in KIT_MODELS)]:
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
@@ -436,15 +580,20 @@ def main():
     rundir.mkdir(parents=True, exist_ok=True)
 
     # FLOW
-    start = time.monotonic()
+    start, cpu_start = time.monotonic(), cpu_minutes()
     work = run_flow(rundir, flow_home)
-    minutes = (time.monotonic() - start) / 60
+    minutes, flow_cpu = (time.monotonic() - start) / 60, cpu_minutes() - cpu_start
 
-    # SESSIONS: one corner each
-    jobs = [(corner, "timing", liberty[corner]) for corner in CORNERS] + [("typical", "typical", liberty["typical"])]
+    # ACTIVITY DUMPS
+    dumps = run_dumps(work, rundir, kit)
+
+    # SESSIONS: one corner each, and one a dump at the typical corner
+    jobs = [(corner, "timing", liberty[corner], None) for corner in CORNERS]
+    jobs += [("typical", "typical", liberty["typical"], None)]
+    jobs += [(label, "activity", liberty["typical"], vcd) for label, vcd in dumps.items()]
     with ThreadPoolExecutor(min(len(jobs), CORES)) as pool:
         sessions = dict(zip([job[0] for job in jobs], pool.map(
-            lambda job: run_session(*job, work, rundir, flow_home), jobs)))
+            lambda job: run_session(*job[:3], work, rundir, flow_home, vcd=job[3]), jobs)))
 
     slack, unconstrained = {}, 0
     for corner in CORNERS:
@@ -455,8 +604,8 @@ def main():
     text = sessions["typical"][0]
     if (periods := clock_periods(section(text, "clocks"))) != POWER_CLOCKS:
         raise BenchError(f"power clocks are {periods}, not {POWER_CLOCKS}")
-    power = total_power_mw(section(text, "power"))
-    area = design_area(section(text, "area"))
+    default_power = total_power_mw(section(text, "power"))
+    area, utilisation = design_area(section(text, "area"))
     cells = logic_cells(cell_counts(section(text, "cells")))
     antennas = antenna_violations(section(text, "antennas"))
 
@@ -471,19 +620,31 @@ def main():
     if drc != metric:
         raise BenchError(f"the DRC report lists {drc} violations, the route metrics {metric}")
 
+    activity = {label: activity_power(label, sessions[label][0]) for label in DUMP_CASES}
+
     if options.plot:
         draw_layout(work, rundir, flow_home)
 
-    print(f"flow ran in {minutes:.1f} minutes on {CORES} cores, in {work}")
+    # CPU times vary from run to run, so they are no figures.
+    print(f"flow ran in {minutes:.1f} minutes and {flow_cpu:.1f} CPU minutes on {CORES} cores, in {work}")
+    print(f"bench used {cpu_minutes() - cpu_start:.1f} CPU minutes in all")
     for name, value in slack_figures(slack).items():
         print(f"{name} = {value:.3f}")
     print(f"unconstrained_endpoints = {unconstrained}")
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antennas}")
     print(f"violations = {drc + antennas}")
-    print(f"power_mw = {power:.4f}")
+    for label, (groups, share) in activity.items():
+        print(f"power_{label}_mw = {groups['Total']:.4f}")
+        for part in ("Clock", "Sequential", "Combinational"):
+            print(f"power_{label}_{part.lower()}_mw = {groups[part]:.4f}")
+        print(f"annotated_{label}_percent = {100 * share:.3f}")
+    # The worse of the lock cases; the default activity of 0.1 on every input is kept for comparison.
+    print(f"power_mw = {max(groups['Total'] for groups, _ in activity.values()):.4f}")
+    print(f"power_default_activity_mw = {default_power:.4f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
+    print(f"utilisation_percent = {utilisation:.1f}")
 
 
 if __name__ == "__main__":

@@ -18,8 +18,8 @@ proc driver_loads {name} {
   return $loads
 }
 
-# One Liberty corner a session. Mode timing gives worst slack; mode typical gives power, area,
-# cell use and antennas.
+# One Liberty corner a session. Mode timing gives worst slack; mode typical gives power at a
+# default activity, area, cell use and antennas; mode activity gives power from a dump.
 set mode     $::env(FLOW_STA_MODE)
 set reports  $::env(FLOW_STA_REPORTS)
 set platform $::env(FLOW_HOME)/platforms/sky130hd
@@ -77,7 +77,7 @@ if { $mode == "timing" } {
   }
 } elseif { $mode == "typical" } {
   # POWER: REF and FB both at 100 MHz, the loop in lock at 1.0 GHz with N = 10. Every other input
-  # toggles at the default activity of 0.1 a cycle, as no simulation trace is read.
+  # toggles at the default activity of 0.1 a cycle, for comparison with the dumps.
   create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
   create_clock -name fb -period 10.0 [get_ports fb]
   set_propagated_clock [all_clocks]
@@ -96,6 +96,23 @@ if { $mode == "timing" } {
   }
   section antennas {
     check_antennas -report_file $reports/antennas.rpt
+  }
+} elseif { $mode == "activity" } {
+  # POWER FROM A DUMP of the routed netlist in lock, where FB runs at REF's rate. Its cell pins
+  # match the layout's by name. The simulation's gates have no delay, so glitches are not counted
+  # and the combinational part is a lower bound.
+  create_clock -name ref_clk -period 10.0 [get_ports ref_clk]
+  create_clock -name fb -period 10.0 [get_ports fb]
+  set_propagated_clock [all_clocks]
+  read_vcd -scope $::env(FLOW_STA_VCD_SCOPE) $::env(FLOW_STA_VCD)
+  section clocks {
+    report_clock_properties
+  }
+  section power {
+    report_power -digits 6
+  }
+  section activity {
+    report_activity_annotation
   }
 } else {
   error "unknown FLOW_STA_MODE $mode"

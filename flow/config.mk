@@ -18,10 +18,14 @@ export SDC_FILE = $(VIGLO_ROOT)/flow/viglo_top.sdc
 # The SDC is read again after the clock tree; SDC_FILE is unset by then.
 export VIGLO_SDC = $(VIGLO_ROOT)/flow/viglo_top.sdc
 
-# Adders are left to ABC, which builds them for speed; the kit's full-adder cells make ripple
-# chains at the slow corner. ABC's target is the shortest FB period.
+# Adders are left to ABC; the kit's full-adder cells make ripple chains at the slow corner.
+# ABC takes one delay target for the whole netlist and reads no SDC, so it maps for area with
+# no target, and each clock's period is left to the timing repair after floorplan, after the
+# tree and after global routing, which reads the real SDC. An empty period keeps the flow from
+# taking the first -period of the SDC, which is a Tcl variable there.
 export ADDER_MAP_FILE :=
-export ABC_CLOCK_PERIOD_IN_PS = 2930
+export ABC_AREA = 1
+export ABC_CLOCK_PERIOD_IN_PS =
 
 # Both corners repaired: slow for setup, fast for hold, each with some margin over the flow's
 # own parasitics for those that the bench extracts from the routed layout.
@@ -39,9 +43,10 @@ export POST_CTS_TCL = $(VIGLO_ROOT)/flow/post_cts.tcl
 # window bounds them (flow/viglo_top.sdc).
 export BUFFER_PORTS_ARGS = -inputs
 
-# A quarter of the core in cells: at 40% the sequencer's arithmetic congested the global route
-# and the detailed router took over 20 minutes to clear it.
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY    = 0.45
+# Half the core in cells. At 60% (density 0.75) the layout routes clean, but the REF to FB paths
+# into the ratio register miss their 4.545 ns bound by 0.36 ns at the slow corner, and the
+# router's time grows by a quarter.
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.70
 export TNS_END_PERCENT  = 100
 export OR_SEED          = 1

@@ -82,7 +82,7 @@ def test_typical_figures():
     text = case("typical.log")
     assert bench.clock_periods(bench.section(text, "clocks")) == bench.POWER_CLOCKS
     assert bench.total_power_mw(bench.section(text, "power")) == pytest.approx(13.91180)
-    assert bench.design_area(bench.section(text, "area")) == 67318
+    assert bench.design_area(bench.section(text, "area")) == (67318, 52)
     counts = bench.cell_counts(bench.section(text, "cells"))
     assert counts["Tap cell"] == 1742
     assert bench.logic_cells(counts) == 8623 - 1742
@@ -125,3 +125,69 @@ def test_garbled_drc_fails():
         bench.drc_metric('{"detailedroute__route__wirelength": 1000}')
     with pytest.raises(bench.BenchError, match="hold no"):
         bench.drc_metric("{")
+
+
+# ACTIVITY DUMPS
+
+def test_activity_session():
+    text = case("activity.log")
+    assert bench.clock_periods(bench.section(text, "clocks")) == bench.POWER_CLOCKS
+    groups = bench.power_groups(bench.section(text, "power"))
+    assert groups["Total"] == pytest.approx(8.484735)
+    assert groups["Clock"] == pytest.approx(3.788449)
+    assert groups["Sequential"] == pytest.approx(3.986554)
+    assert groups["Combinational"] == pytest.approx(0.709733)
+    assert bench.annotated_share(bench.section(text, "activity")) == pytest.approx(21887 / 21888)
+    groups, share = bench.activity_power("fractional", text)
+    assert groups["Total"] == pytest.approx(8.484735)
+    assert share > bench.ANNOTATED_LEAST
+
+
+def test_garbled_activity_session_fails():
+    text = case("activity_garbled.log")
+    with pytest.raises(bench.BenchError, match="no Clock row"):
+        bench.power_groups(bench.section(text, "power"))
+    with pytest.raises(bench.BenchError, match="unparsed activity annotation line"):
+        bench.annotated_share(bench.section(text, "activity"))
+    with pytest.raises(bench.BenchError, match="differs from SDC clock period"):
+        bench.activity_power("fractional", text)
+    with pytest.raises(bench.BenchError, match="no vcd and unannotated rows"):
+        bench.annotated_share(["unannotated 21790"])
+    with pytest.raises(bench.BenchError, match="annotated 0.45%"):
+        bench.activity_power("fractional", case("activity.log").replace("vcd         21887", "vcd            98")
+                             .replace("unannotated     1", "unannotated 21790"))
+    with pytest.raises(bench.BenchError, match="no section activity"):
+        bench.activity_power("fractional", case("typical.log"))
+
+
+def test_power_groups_must_add_up():
+    lines = bench.section(case("activity.log"), "power")
+    short = [line.replace("3.788449e-03  44.7%", "2.788449e-03  44.7%").replace("1.656079e-03", "6.560790e-04")
+             for line in lines]
+    with pytest.raises(bench.BenchError, match="groups add up to"):
+        bench.power_groups(short)
+    with pytest.raises(bench.BenchError, match="does not add up"):
+        bench.power_groups([line.replace("2.353188e-04", "3.353188e-04") for line in lines])
+    with pytest.raises(bench.BenchError, match="two Clock rows"):
+        bench.power_groups(lines + [line for line in lines if line.startswith("Clock")])
+    with pytest.raises(bench.BenchError, match="no unit line"):
+        bench.power_groups([line for line in lines if "(Watts)" not in line])
+
+
+def test_dump_window():
+    text = case("dump.log")
+    assert bench.dump_window(text, "fractional_700_tt") == pytest.approx(6000.0)
+    with pytest.raises(bench.BenchError, match="did not run to its end"):
+        bench.dump_window(text, "integer_900")
+    with pytest.raises(bench.BenchError, match="failed 1 of 10 checks"):
+        bench.dump_window(text.replace("checks 10 failures 0", "checks 10 failures 1"), "fractional_700_tt")
+    with pytest.raises(bench.BenchError, match="closed no activity dump"):
+        bench.dump_window("\n".join(line for line in text.splitlines() if "activity dump" not in line),
+                          "fractional_700_tt")
+    with pytest.raises(bench.BenchError, match="dumped 500 REF cycles"):
+        bench.dump_window(text.replace("dump of 600 REF cycles from 54490.0 ns to 60490.0",
+                                       "dump of 500 REF cycles from 54490.0 ns to 59490.0"), "fractional_700_tt")
+    with pytest.raises(bench.BenchError, match="differ from the RTL in 3 of 600"):
+        bench.dump_window(text.replace("in 0 of 600", "in 3 of 600"), "fractional_700_tt")
+    with pytest.raises(bench.BenchError, match="no comparison"):
+        bench.dump_window(text.replace("in 0 of 600", "in 0 of 500"), "fractional_700_tt")

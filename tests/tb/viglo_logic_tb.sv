@@ -1254,6 +1254,33 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  // ACTIVITY DUMP
+  // With +vcd=FILE, viglo_top's switching over a window in lock, for the flow's power analysis.
+  // The window opens on a REF edge once LOCKED has been high for 200 REF cycles and lasts
+  // +vcd_cycles REF cycles (600 unless set, as integer_900 ends about 850 after LOCKED); the case
+  // runs on as without it.
+  initial begin : activity_dump
+    string vcd_file;
+    int    dump_cycles;
+    int    locked_cycles;
+    realtime opened;
+    if ($value$plusargs("vcd=%s", vcd_file)) begin
+      if (!$value$plusargs("vcd_cycles=%d", dump_cycles)) dump_cycles = 600;
+      locked_cycles = 0;
+      while (locked_cycles < 200) begin
+        @(posedge ref_clk);
+        locked_cycles = (locked === 1'b1) ? locked_cycles + 1 : 0;
+      end
+      opened = $realtime;
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+      repeat (dump_cycles) @(posedge ref_clk);
+      $dumpoff;
+      $display("INFO %s activity dump of %0d REF cycles from %0.1f ns to %0.1f ns", case_name, dump_cycles,
+               opened, $realtime);
+    end
+  end
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
     $display("CASE %s", case_name);
