@@ -79,12 +79,12 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay $fb_period -from [get_clocks ref_clk] -to [get_clocks fb] -ignore_clock_latency
 set_max_delay $fb_period -from [get_clocks fb] -to [get_clocks ref_clk] -ignore_clock_latency
 # The ratio slots to the divider and to the ratio history: a slot is written at REF edge k-2 and
-# read at the FB edge that belongs to edge k, within 10 ns of it as the detector pairs them. Through
-# REF's tree and the select it must reach p 4.6 ns after its REF edge, so FB may lead edge k by
-# 20 - 4.6 - 1.54 = 13.86 ns, past the 10 ns at which the detector pairs FB with the edge before;
-# a 40 MHz step down to 0.7 GHz leads it by about 7 ns. The logic bench's step cases read p
-# through this bound.
-set_max_delay 4.6 -from [get_clocks ref_clk] -to [get_ports {p[*]}]
+# read at the FB edge that belongs to edge k, within 10 ns of it as the detector pairs them. With
+# the window's output delay and the uncertainty, a slot must reach p through REF's tree and the
+# select 8.0 - 1.54 - 0.1 = 6.36 ns after its REF edge, so FB may lead edge k by 20 - 6.36 - 1.54 =
+# 12.1 ns, past the 10 ns at which the detector pairs FB with the edge before; a 40 MHz step down
+# to 0.7 GHz leads it by about 7 ns. The logic bench's step cases read p through this bound.
+set_max_delay 8.0 -from [get_clocks ref_clk] -to [get_ports {p[*]}]
 # No hold relation across the crossings: the clocks have no fixed phase.
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb*]
 set_false_path -hold -from [get_clocks fb*] -to [get_clocks ref_clk]

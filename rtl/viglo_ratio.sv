@@ -136,7 +136,6 @@ module viglo_ratio (
   logic [1:0]        holdoff;
   logic              tracking;
   logic              aligned_fb;
-  logic              sync_ready;
   logic [2:0]        own_edge;     // twice the FB edge's own REF edge modulo 3, in halves
 
   // RATIO HISTORY
@@ -166,7 +165,6 @@ module viglo_ratio (
     end
   end
 
-  assign sync_ready = primed[1];
 
   // The half period of the sample and its advance on the last one, each registered from the
   // sample before it enters phase_sync, so that they reach the tracker with phase_sync.
@@ -229,32 +227,46 @@ module viglo_ratio (
     end
 
     far_edge = (offset_next == 4'sd1) || (offset_next == -4'sd2);
-    // The sampled edge's own REF edge, in halves of the frame: quarter less offset, modulo 6.
-    own_edge = modulo_six({2'b00, quarter} + 5'd6 - $unsigned(5'(offset_next)));
-    // The next edge comes three FB edges after the sampled one, so it belongs to the REF edge
-    // three after the sampled edge's (the same modulo 3), and reads the slot written two before
-    // that one: its own edge plus one, modulo 3.
-    sel_tracked = after(own_edge[2:1]);
-    fix_next = sync_ready && (sel_tracked != after(sel));
   end
 
+  // SELECT FROM THE TRACKER
+  // The offset and the half period that gave it are registered before use, so that the select's
+  // path from the samples spans two FB periods. The sampled edge's own REF edge, in halves of the
+  // frame, is that half period less the offset, modulo 6. The next edge comes four FB edges after
+  // the sampled one, so it belongs to the REF edge four after the sampled edge's, and reads the
+  // slot written two before that one: the sampled edge's own plus two, or less one, modulo 3.
+  logic [2:0] quarter_used;   // the half period that the offset was taken from
+  logic       slipped;        // slip of that offset
+
+  function automatic logic [1:0] preceding(input logic [1:0] index);
+    return (index == 2'd0) ? 2'd2 : index - 2'd1;
+  endfunction
+
+  assign own_edge    = modulo_six({2'b00, quarter_used} + 5'd6 - $unsigned(5'(offset)));
+  assign sel_tracked = preceding(own_edge[2:1]);
+  assign fix_next    = primed[2] && (sel_tracked != after(sel));
+
   // REALIGNMENT
-  // A fix moves the select on its own edge, for the next edge's read; the two samples already in
-  // the synchronizer were taken before it, so aligned stays low for two more edges.
+  // A fix moves the select on its own edge, for the next edge's read, and aligned stays low for
+  // two more edges after it, and on the edge after a slip.
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      offset     <= '0;
-      far_count  <= '0;
-      fix        <= 1'b0;
-      holdoff    <= '0;
-      aligned_fb <= 1'b0;
+      offset       <= '0;
+      quarter_used <= '0;
+      slipped      <= 1'b0;
+      far_count    <= '0;
+      fix          <= 1'b0;
+      holdoff      <= '0;
+      aligned_fb   <= 1'b0;
     end else begin
-      offset     <= offset_next;
-      far_count  <= (far_edge && tracking) ? far_count + 4'd1 : 4'd0;
-      fix        <= fix_next;
+      offset       <= offset_next;
+      quarter_used <= quarter;
+      slipped      <= slip;
+      far_count    <= (far_edge && tracking) ? far_count + 4'd1 : 4'd0;
+      fix          <= fix_next;
       if (holdoff != 2'd0)   holdoff <= holdoff - 2'd1;
       else if (fix_next)     holdoff <= 2'd2;
-      aligned_fb <= tracking && (holdoff == 2'd0) && !fix_next && !slip;
+      aligned_fb <= tracking && (holdoff == 2'd0) && !fix_next && !slipped;
     end
   end
 

@@ -14,7 +14,8 @@ FRACTION = 13107
 EN_AT = 40           # REF edge, as in the testbench
 FIRST_REF_AFTER_RESET = 2
 WINDOW_NS = 9.9      # FB wander either side of its REF edge, short of the detector's slip at 10 ns
-REALIGN_EDGES = 3    # crossing edge and the two samples in the synchronizer
+REALIGN_EDGES = 4    # crossing edge, the two samples in the synchronizer and the tracker's register
+FIRST_READING = 5    # FB edges after reset before the select takes its first reading
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +68,8 @@ def check_run(written, reads, violations, slips, unknown):
     assert not wrong, f"reads out of sequence: {wrong[:5]}"
 
     # p holds still while the divider's latches are open at every rising FB edge inside the wander
-    inside = [v for v in violations if abs(v[1]) < WINDOW_NS and not realigning(v[0], slips)]
+    inside = [v for v in violations
+              if abs(v[1]) < WINDOW_NS and v[0] > FIRST_READING and not realigning(v[0], slips)]
     assert not inside, f"p moved near an FB edge: {inside[:5]}"
 
     # aligned drops after each slip and returns
@@ -87,7 +89,7 @@ def check_run(written, reads, violations, slips, unknown):
 def test_no_slip(simulator):
     result = run(simulator, "steady", "+slip_at=0")
     assert result[3] == []
-    assert result[2] == []
+    assert [v for v in result[2] if v[0] > FIRST_READING] == []
     check_run(*result)
 
 

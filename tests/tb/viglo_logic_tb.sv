@@ -1308,11 +1308,12 @@ module viglo_logic_tb;
       else if (case_name == "ratio_restart") case_ratio_restart();
       else if (case_name == "overrides") case_overrides();
       else if (case_name == "clock_free") case_clock_free();
-      // The slot path at its bound in the constraints (the routed logic gave 3.13 ns at the slow
-      // corner) and the select path at its bound, the FB period less the window, on the ring model
-      // that leads furthest; then the fast corner's routed delays.
-      else if (case_name == "step_lead_slow") case_step_lead("ss_cold", 4.6, 3.0);
-      else if (case_name == "step_lead_fast") case_step_lead("ff", 1.13, 0.5);
+      // On the ring model that leads furthest after the step (9.0 ns, against 5.7 to 7.0 ns on
+      // the others): the slot path at its bound in the constraints, 6.36 ns (the routed logic
+      // gave 3.84 ns at the slow corner), and the select path at its bound, the FB period less
+      // the window; then the fast corner's shortest routed delays, 0.97 and 0.58 ns.
+      else if (case_name == "step_lead_slow") case_step_lead("ff", 6.36, 3.0);
+      else if (case_name == "step_lead_fast") case_step_lead("ff", 0.97, 0.58);
       else check(1'b0, "unknown case");
     $display("END %s checks %0d failures %0d", case_name, checks, failures);
     $finish(0);
