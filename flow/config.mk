@@ -35,6 +35,11 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.2
 
+# The clock trees from the kit's 4 and 8 drive clock buffers: the trees toggle on every edge in
+# lock, and the 16 drive buffers that the flow takes by default drew about a third of the logic's
+# power in the activity dumps.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+
 # Timing repair after the tree, with the SDC read again on the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(VIGLO_ROOT)/flow/post_cts.tcl

@@ -51,6 +51,10 @@ module viglo_ratio (
     return (index == 2'd2) ? 2'd0 : index + 2'd1;
   endfunction
 
+  function automatic logic [1:0] preceding(input logic [1:0] index);
+    return (index == 2'd0) ? 2'd2 : index - 2'd1;
+  endfunction
+
   assign last      = third(johnson);
   assign next_slot = after(last);
 
@@ -136,7 +140,8 @@ module viglo_ratio (
   logic [1:0]        holdoff;
   logic              tracking;
   logic              aligned_fb;
-  logic [2:0]        own_edge;     // twice the FB edge's own REF edge modulo 3, in halves
+  logic [1:0]        own, own_next;   // the sampled FB edge's own REF edge, modulo 3
+  logic [1:0]        own_step;
 
   // RATIO HISTORY
   // The phase samples are two FB edges old, so the period between them was timed by the P
@@ -207,43 +212,53 @@ module viglo_ratio (
         else                  offset_moved = (offset >= 0) ? offset - 4'sd3 : offset + 4'sd3;
     endcase
 
+    // The sampled edge's own REF edge modulo 3 advances by one an FB edge, and by one more or one
+    // less for each slip; with the pump off it is the nearest REF edge of the half period.
     slip = 1'b0;
+    own_step = 2'd1;
     if (!tracking) begin
       offset_next = quarter[0] ? -4'sd1 : 4'sd0;   // nearest REF edge
     end else if (offset_moved >= 4'sd4) begin
       offset_next = offset_moved - 4'sd4;
       slip = 1'b1;
+      own_step = 2'd0;                              // three, modulo 3
     end else if (offset_moved >= 4'sd2) begin
       offset_next = offset_moved - 4'sd2;
       slip = 1'b1;
+      own_step = 2'd2;
     end else if (offset_moved <= -4'sd5) begin
       offset_next = offset_moved + 4'sd4;
       slip = 1'b1;
+      own_step = 2'd2;                              // minus one, modulo 3
     end else if (offset_moved <= -4'sd3) begin
       offset_next = offset_moved + 4'sd2;
       slip = 1'b1;
+      own_step = 2'd0;
     end else begin
       offset_next = offset_moved;
+    end
+    if (!tracking) begin
+      case (quarter)
+        3'd0:       own_next = 2'd0;
+        3'd1, 3'd2: own_next = 2'd1;
+        3'd3, 3'd4: own_next = 2'd2;
+        default:    own_next = 2'd0;
+      endcase
+    end else begin
+      own_next = (own_step == 2'd0) ? own : (own_step == 2'd1) ? after(own) : preceding(own);
     end
 
     far_edge = (offset_next == 4'sd1) || (offset_next == -4'sd2);
   end
 
   // SELECT FROM THE TRACKER
-  // The offset and the half period that gave it are registered before use, so that the select's
-  // path from the samples spans two FB periods. The sampled edge's own REF edge, in halves of the
-  // frame, is that half period less the offset, modulo 6. The next edge comes four FB edges after
-  // the sampled one, so it belongs to the REF edge four after the sampled edge's, and reads the
-  // slot written two before that one: the sampled edge's own plus two, or less one, modulo 3.
-  logic [2:0] quarter_used;   // the half period that the offset was taken from
-  logic       slipped;        // slip of that offset
+  // The sampled edge's own REF edge is registered before use, so that the select's path from the
+  // samples spans two FB periods. The next edge comes four FB edges after the sampled one, so it
+  // belongs to the REF edge four after the sampled edge's, and reads the slot written two before
+  // that one: the sampled edge's own plus two, or less one, modulo 3.
+  logic slipped;   // slip of the registered offset
 
-  function automatic logic [1:0] preceding(input logic [1:0] index);
-    return (index == 2'd0) ? 2'd2 : index - 2'd1;
-  endfunction
-
-  assign own_edge    = modulo_six({2'b00, quarter_used} + 5'd6 - $unsigned(5'(offset)));
-  assign sel_tracked = preceding(own_edge[2:1]);
+  assign sel_tracked = preceding(own);
   assign fix_next    = primed[2] && (sel_tracked != after(sel));
 
   // REALIGNMENT
@@ -252,7 +267,7 @@ module viglo_ratio (
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
       offset       <= '0;
-      quarter_used <= '0;
+      own          <= '0;
       slipped      <= 1'b0;
       far_count    <= '0;
       fix          <= 1'b0;
@@ -260,7 +275,7 @@ module viglo_ratio (
       aligned_fb   <= 1'b0;
     end else begin
       offset       <= offset_next;
-      quarter_used <= quarter;
+      own          <= own_next;
       slipped      <= slip;
       far_count    <= (far_edge && tracking) ? far_count + 4'd1 : 4'd0;
       fix          <= fix_next;
