@@ -133,7 +133,6 @@ module viglo_ratio (
   // the detector pairs FB with the next one).
   logic [2:0]        quarter, quarter_next;   // half period in the frame, 0 to 5
   logic [2:0]        advance;                 // frame advance less two halves, modulo 6
-  logic signed [3:0] offset, offset_moved, offset_next;
   logic              slip;
   logic              far_edge;     // FB edge nearer the neighbour REF edge
   logic [3:0]        far_count;
@@ -141,7 +140,6 @@ module viglo_ratio (
   logic              tracking;
   logic              aligned_fb;
   logic [1:0]        own, own_next;   // the sampled FB edge's own REF edge, modulo 3
-  logic [1:0]        own_step;
 
   // RATIO HISTORY
   // The phase samples are two FB edges old, so the period between them was timed by the P
@@ -197,47 +195,70 @@ module viglo_ratio (
   end
   assign tracking = en_fb && primed[2] && (far_count != 4'd15);
 
-  always_comb begin
-    case (advance)
-      3'd0:    offset_moved = offset;
-      3'd1:    offset_moved = offset + 4'sd1;
-      3'd2:    offset_moved = offset + 4'sd2;
-      3'd4:    offset_moved = offset - 4'sd2;
-      3'd5:    offset_moved = offset - 4'sd1;
-      // Three halves in one FB period is ambiguous. The ratio that timed the period says which
-      // way FB went, and with P = N the reading nearer the middle of the range is taken.
-      default:
-        if (timed_above)      offset_moved = offset + 4'sd3;
-        else if (timed_below) offset_moved = offset - 4'sd3;
-        else                  offset_moved = (offset >= 0) ? offset - 4'sd3 : offset + 4'sd3;
-    endcase
+  // THE TRACKER'S RULE
+  // The move of a reading is the advance, and for an advance of three halves, which is
+  // ambiguous, the ratio that timed the period: above N the FB edge moved late, below N early, and
+  // at N the reading nearer the middle of the range is taken. Each pair of offset and move gives
+  // its next offset, whether it slipped, and how far the FB edge's own REF edge steps (modulo 3:
+  // one an FB edge, one more or one less for each slip). The rule is laid out as one AND-OR plane
+  // of one-hot offsets and moves, so that it fits the shortest FB period.
+  logic [3:0] offset_hot;        // bit i: offset i - 2
+  logic [3:0] offset_next_hot;
+  logic [7:0] move_hot;          // advance 0, 1, 2, 4, 5, then 3 above N, below N and at N
+  logic [2:0] step_hot;          // own REF edge steps by 0, 1 or 2, modulo 3
 
-    // The sampled edge's own REF edge modulo 3 advances by one an FB edge, and by one more or one
-    // less for each slip; with the pump off it is the nearest REF edge of the half period.
+  // {next offset + 2, slip, step} for offset and move index
+  function automatic logic [4:0] outcome(input int offset_value, input int move_index);
+    int target, next_value, step;
+    bit slipped_here;
+    case (move_index)
+      0:       target = offset_value;
+      1:       target = offset_value + 1;
+      2:       target = offset_value + 2;
+      3:       target = offset_value - 2;
+      4:       target = offset_value - 1;
+      5:       target = offset_value + 3;
+      6:       target = offset_value - 3;
+      default: target = (offset_value >= 0) ? offset_value - 3 : offset_value + 3;
+    endcase
+    if (target >= 4)       begin next_value = target - 4; slipped_here = 1'b1; step = 0; end
+    else if (target >= 2)  begin next_value = target - 2; slipped_here = 1'b1; step = 2; end
+    else if (target <= -5) begin next_value = target + 4; slipped_here = 1'b1; step = 2; end
+    else if (target <= -3) begin next_value = target + 2; slipped_here = 1'b1; step = 0; end
+    else                   begin next_value = target;     slipped_here = 1'b0; step = 1; end
+    return {2'(next_value + 2), slipped_here, 2'(step)};
+  endfunction
+
+  always_comb begin
+    move_hot = '0;
+    case (advance)
+      3'd0:    move_hot[0] = 1'b1;
+      3'd1:    move_hot[1] = 1'b1;
+      3'd2:    move_hot[2] = 1'b1;
+      3'd4:    move_hot[3] = 1'b1;
+      3'd5:    move_hot[4] = 1'b1;
+      default: move_hot[timed_above ? 5 : timed_below ? 6 : 7] = 1'b1;
+    endcase
+  end
+
+  always_comb begin
+    logic [4:0] result;
+    offset_next_hot = '0;
     slip = 1'b0;
-    own_step = 2'd1;
-    if (!tracking) begin
-      offset_next = quarter[0] ? -4'sd1 : 4'sd0;   // nearest REF edge
-    end else if (offset_moved >= 4'sd4) begin
-      offset_next = offset_moved - 4'sd4;
-      slip = 1'b1;
-      own_step = 2'd0;                              // three, modulo 3
-    end else if (offset_moved >= 4'sd2) begin
-      offset_next = offset_moved - 4'sd2;
-      slip = 1'b1;
-      own_step = 2'd2;
-    end else if (offset_moved <= -4'sd5) begin
-      offset_next = offset_moved + 4'sd4;
-      slip = 1'b1;
-      own_step = 2'd2;                              // minus one, modulo 3
-    end else if (offset_moved <= -4'sd3) begin
-      offset_next = offset_moved + 4'sd2;
-      slip = 1'b1;
-      own_step = 2'd0;
-    end else begin
-      offset_next = offset_moved;
+    step_hot = '0;
+    for (int offset_index = 0; offset_index < 4; offset_index++) begin
+      for (int move_index = 0; move_index < 8; move_index++) begin
+        result = outcome(offset_index - 2, move_index);
+        if (offset_hot[offset_index] && move_hot[move_index]) begin
+          offset_next_hot[result[4:3]] = 1'b1;
+          slip = slip | result[2];
+          step_hot[result[1:0]] = 1'b1;
+        end
+      end
     end
     if (!tracking) begin
+      offset_next_hot = quarter[0] ? 4'b0010 : 4'b0100;   // nearest REF edge: -1 or 0
+      slip = 1'b0;
       case (quarter)
         3'd0:       own_next = 2'd0;
         3'd1, 3'd2: own_next = 2'd1;
@@ -245,10 +266,9 @@ module viglo_ratio (
         default:    own_next = 2'd0;
       endcase
     end else begin
-      own_next = (own_step == 2'd0) ? own : (own_step == 2'd1) ? after(own) : preceding(own);
+      own_next = step_hot[0] ? own : step_hot[1] ? after(own) : preceding(own);
     end
-
-    far_edge = (offset_next == 4'sd1) || (offset_next == -4'sd2);
+    far_edge = offset_next_hot[3] || offset_next_hot[0];   // +1 or -2
   end
 
   // SELECT FROM THE TRACKER
@@ -266,7 +286,7 @@ module viglo_ratio (
   // two more edges after it, and on the edge after a slip.
   always_ff @(posedge fb or negedge rst_fb_n) begin
     if (!rst_fb_n) begin
-      offset       <= '0;
+      offset_hot   <= 4'b0100;   // 0
       own          <= '0;
       slipped      <= 1'b0;
       far_count    <= '0;
@@ -274,7 +294,7 @@ module viglo_ratio (
       holdoff      <= '0;
       aligned_fb   <= 1'b0;
     end else begin
-      offset       <= offset_next;
+      offset_hot   <= offset_next_hot;
       own          <= own_next;
       slipped      <= slip;
       far_count    <= (far_edge && tracking) ? far_count + 4'd1 : 4'd0;
