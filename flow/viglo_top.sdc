@@ -51,9 +51,11 @@ set_output_delay -clock ref_clk -min 0.0 $ref_outputs
 # DIVIDER RATIO
 # The divider's ratio latches are open from the rising edge of its mod1, one ring period before
 # the rising FB edge, to 70 ps after it (divider schematic, ratio latches); the select moves p on
-# the rising FB edge for the next one. The window is taken at 0.7 GHz, where it is longest: it
-# opens 1.43 + 0.11 ns before the FB edge.
-set p_window 1.54
+# the rising FB edge for the next one. The window opens one ring period plus 0.11 ns before the
+# FB edge: 1.25 ns at 0.88 GHz, where the FB period is shortest (above), and 1.54 ns at 0.7 GHz,
+# where it is longest but the FB period is at least 5.71 ns. The select's path to p is held to
+# the first.
+set p_window 1.25
 set_output_delay -clock fb -max $p_window [get_ports {p[*]}]
 set_output_delay -clock fb -min -0.07 [get_ports {p[*]}]
 
@@ -80,11 +82,12 @@ set_max_delay $fb_period -from [get_clocks ref_clk] -to [get_clocks fb] -ignore_
 set_max_delay $fb_period -from [get_clocks fb] -to [get_clocks ref_clk] -ignore_clock_latency
 # The ratio slots to the divider and to the ratio history: a slot is written at REF edge k-2 and
 # read at the FB edge that belongs to edge k, within 10 ns of it as the detector pairs them. With
-# the window's output delay and the uncertainty, a slot must reach p through REF's tree and the
-# select 8.0 - 1.54 - 0.1 = 6.36 ns after its REF edge, so FB may lead edge k by 20 - 6.36 - 1.54 =
-# 12.1 ns, past the 10 ns at which the detector pairs FB with the edge before; a 40 MHz step down
-# to 0.7 GHz leads it by about 7 ns. The logic bench's step cases read p through this bound.
-set_max_delay 8.0 -from [get_clocks ref_clk] -to [get_ports {p[*]}]
+# the output delay above and the uncertainty, a slot must reach p through REF's tree and the
+# select 7.71 - 1.25 - 0.1 = 6.36 ns after its REF edge. With the window at 0.7 GHz (1.54 ns),
+# where a step leads furthest, FB may then lead edge k by 20 - 6.36 - 1.54 = 12.1 ns, past the
+# 10 ns at which the detector pairs FB with the edge before; a 40 MHz step down to 0.7 GHz leads
+# it by up to 9 ns in the logic bench, whose step cases read p through this bound.
+set_max_delay 7.71 -from [get_clocks ref_clk] -to [get_ports {p[*]}]
 # No hold relation across the crossings: the clocks have no fixed phase.
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb*]
 set_false_path -hold -from [get_clocks fb*] -to [get_clocks ref_clk]
