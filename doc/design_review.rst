@@ -492,10 +492,19 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        while the two ratio slots allow 5.65 ns at the slow corner in the routed logic, so p can
        move inside the divider's latch window with LOCKED high.
      - serious
-     - Three ratio slots, each read one REF cycle later; the divider's window taken at 0.7 GHz in
-       the constraints.
-     - Open until the logic's next revision, with three slots and a logic-bench case at the
-       routed REF-to-p delay, lands. On the pending list as ratio_step_lead.
+     - Three ratio slots written in turn; the FB edge of REF edge k reads the slot written at
+       k-2, which holds still until k+1, through a tracker on a Johnson count of REF edges. The
+       divider's window is taken at 0.7 GHz (1.54 ns) and the slot path bounded at 6.36 ns, so
+       FB may lead by 12.1 ns, past the detector's own 10 ns pairing
+       (doc/failures/ratio-select-divider-window.md, doc/failures/ratio-tracker-depth.md).
+     - Logic bench cases step_lead_slow and step_lead_fast (CI run of CIRUN): 40 MHz down to
+       701.25 MHz in fractional lock, FB leading by up to 9.04 ns, the divider reading p through
+       6.36 and 3.2 ns (the constraints' bounds; the routed logic gave ROUTEDREF ns) and then the
+       fast corner's 0.97 and 0.58 ns; no p move in the window, no code other than the logic's,
+       no realignment or slip, 3.0 ns of lead margin at the bounds. ``tests/test_ratio.py`` (9
+       and 8.4 ns of lead and lag without a slip), ``tests/test_cosim.py``, the flow bench's
+       slack on the new constraints, the loop and agreement benches at tt on the new register
+       (lock 1.095 us, spur -75.36 dBc, agreement 8.41%, as before). Fixed; off the pending list.
    * - H2
      - CLK drove the tile with no gate through every loop-open sequence: band 0 during the
        regulator's start, about 25% above the target at the high Kv tap, and again after a RATIO
@@ -515,9 +524,14 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
      - A window fault in lock drops EN on the same REF edge as LOCKED, so LOCK_LOST never records
        the restart.
      - serious
-     - A sticky RESTARTED status bit.
-     - Open until the logic's next revision lands: the bit and the window_restart case's check
-       of it are not built.
+     - A sticky RESTARTED status bit (STATUS bit 18), set on the sequencer's own restart, the
+       window fault in RUN or STEP_CHECK, which is the only restart the logic makes by itself (a
+       lost count drops LOCKED with EN high and sets LOCK_LOST and COUNT_ERROR), and cleared with
+       the other flags.
+     - Logic bench case window_restart asserts RESTARTED clear before the fault, set after the
+       new release and clear after CLEAR; in that case LOCK_LOST is set too, because the drop
+       first costs the select its alignment with EN high. Register map test with the new bit
+       (CI run of CIRUN). Fixed.
    * - H4
      - The buffer's delay on raw VDD moved 10.2 ps for 20 mV at ss, -40 C, 60% of it through the
        self-bias; the regulator's path was about 5.6 ps more than Kv and the VREG ripple explain.
@@ -541,9 +555,15 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
      - The logic's 12.45 mW comes from a default activity and is mostly the clock power of 880
        flip-flops.
      - serious
-     - Power from the logic bench's activity, fewer flip-flops, clock gating.
-     - Open until the logic's next revision lands. The CI run of 413f7fc still gives 12.29 mW at
-       an input activity of 0.1.
+     - Power from activity dumps of the routed netlist, simulated beside the RTL in the logic
+       bench's cases fractional_700_tt and integer_900, by part. The range test computed on
+       demand in the code divider's registers, the bounds combinational, the lock detector's copy
+       of the MASH pipeline replaced by the MASH's own phase output, the kit's clock gate on the
+       sequencer, the register file, the idle MASH and the lock detector's count crossing, area
+       mapping with each clock's period left to the timing repair, 50% utilisation and smaller
+       clock buffers (doc/attempts/logic_power.md).
+     - Flow bench (CI run of CIRUN): POWERLINE. Goal logic_power_mw at most 1.5 mW missed after
+       three recorded attempts; on the pending list with its best figure.
    * - H6
      - The reference spur came from the last 8 REF cycles of a ten-cycle run that starts 200 ps
        off in phase, inside the settling tail of the loop's zero.

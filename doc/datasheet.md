@@ -43,6 +43,17 @@ Nets between the analog top and the logic, inside the macro:
 
 VCTRL (the loop filter voltage), VREG (the regulated ring supply) and VBUF (the regulated buffer rail) are also on the port list of `pll`. They are internal analog nodes, and the loop bench only probes them. The meaning of every register and status bit is given in the [Register map](integration/register_map.md).
 
+## Divider ratio (P)
+
+P3 to P0 carry the divider's ratio from the logic's ratio register, which holds three slots written in turn on the rising REF edges: each takes N plus the MASH output of the edge before. The FB edge that belongs to REF edge k (the one within 10 ns of it, as the PFD pairs them) latches the slot written at REF edge k-2, which holds still from that edge until edge k+1. The divider's ratio latches are open from one ring period plus 0.11 ns before the rising FB edge to 0.07 ns after it, 1.54 ns at 0.7 GHz.
+
+P moves at these times, and at no other:
+
+- After each rising FB edge, when the read select moves to the slot that the next FB edge reads: 0.58 ns after the edge at the fast corner at the earliest, and by the constraints at most 3.2 ns after it: the shortest FB period (4.545 ns, at 0.88 GHz) less the window there (1.25 ns) and 0.1 ns of uncertainty.
+- When FB leads its REF edge by more than 10 ns less the slot path, the newly selected slot is still being written: P then moves again after the REF edge that writes it, by the slot path, which the constraints bound at 6.36 ns (the routed logic gave ROUTEDREF ns at the slow corner).
+
+Both moves come at least the window before the next FB edge while FB leads its REF edge by up to 20 - 6.36 - 1.54 = 12.1 ns, and the PFD pairs FB with the edge before at 10 ns. A 40 MHz step down to 701.25 MHz, the largest step the sequencer takes, led FB by up to 9.04 ns in the logic bench (cases step_lead_slow and step_lead_fast, RTL with P delayed by the constraints' bounds and by the fast corner's routed delays, behavioural loop, CI run of CIRUN): no FB edge saw P move in its window. A STEP reaches P on the FB edge of the third REF edge after the edge that applies it.
+
 ## Operating conditions
 
 | Condition | Range |

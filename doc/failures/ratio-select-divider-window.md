@@ -37,10 +37,11 @@ the slot written at edge k-2, which holds still until edge k+1. FB may then lead
 20 ns less the slot path and the window, and the tracker pairs FB with the REF edge within 10 ns of
 it, as the detector does. The select follows a Johnson count of REF edges (six states, one bit
 changing an edge) and a copy of its parity on the falling REF edge, which name the half period of a
-three-period frame with one bit changing at each half period. The constraints keep the slot path at
-4.6 ns and take the window at 0.7 GHz (1.54 ns). The logic bench's cases step_lead_slow and
-step_lead_fast step 40 MHz down to 701.25 MHz in fractional lock with the divider reading each slot
-4.6 ns after its REF edge and the select 3.0 ns after its FB edge (the bounds), then 1.13 and 0.5 ns:
-FB led by 6.87 and 6.12 ns on the ss_cold and ff ring models (7.0 ns of margin at the bound), and no
-FB edge saw p move in its window or latched a code other than the logic's. The modulator's sequence
-reaches the divider one REF cycle later, which the lock detector's trust delay takes (seven cycles).
+three-period frame with one bit changing at each half period. The constraints bound the slot path
+at 6.36 ns and take the window at 0.7 GHz (1.54 ns) for the lead, so FB may lead by 12.1 ns. The
+logic bench's cases step_lead_slow and step_lead_fast step 40 MHz down to 701.25 MHz in fractional
+lock with the divider reading each slot 6.36 ns after its REF edge and the select 3.2 ns after its FB
+edge (the bounds), then 0.97 and 0.58 ns (the fast corner's routed delays): on the ring model that
+leads furthest FB led by 9.04 ns (3.0 ns of margin at the bounds), and no FB edge saw p move in its
+window or latched a code other than the logic's. The modulator's sequence reaches the divider one
+REF cycle later, which the lock detector's trust delay takes (seven cycles).

@@ -1,6 +1,6 @@
 # Register map
 
-The logic of VIGLO is one module, viglo_top, clocked by the 100 MHz reference (REF). It holds the MASH, the two-slot ratio register, the start-up sequencer (viglo_seq), the lock detector (viglo_lock) and the register block (viglo_regs). The only logic clocked by FB is the ratio register's read select and the FB edge counter, whose value reaches REF in Gray code through two flip-flops and is registered once more after its decoding. The order in which the sequencer drives the analog outputs, and how long each state lasts, is given in Start-up and mode-change sequences.
+The logic of VIGLO is one module, viglo_top, clocked by the 100 MHz reference (REF). It holds the MASH, the three-slot ratio register, the start-up sequencer (viglo_seq), the lock detector (viglo_lock) and the register block (viglo_regs). The only logic clocked by FB is the ratio register's read select and the FB edge counter, whose value reaches REF in Gray code through two flip-flops and is registered once more after its decoding. The order in which the sequencer drives the analog outputs, and how long each state lasts, is given in Start-up and mode-change sequences.
 
 ## Ports of viglo_top
 

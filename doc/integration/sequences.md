@@ -14,14 +14,15 @@ Times from runs come from two places. The logic bench (benches/logic.py, testben
 | BAND_CYCLES | rtl/viglo_seq.sv | 256 | band count window |
 | KV_CYCLES | rtl/viglo_seq.sv | 512 | Kv count window at each tap |
 | COUNT_LAG | rtl/viglo_seq.sv | 4 | added to the Kv settling for the FB count's crossing |
-| RANGE_LAG | rtl/viglo_seq.sv | 3 | registers of the range test, so CHECK and STEP_CHECK last RANGE_LAG + 1 cycles |
+| RANGE_LAG | rtl/viglo_seq.sv | 3 | edges of the range test, which runs on demand in the code divider's registers, so CHECK and STEP_CHECK last RANGE_LAG + 1 cycles |
 | CALIBRATION_N | rtl/viglo_seq.sv | 8 | divider ratio during calibration |
 | STEP_LIMIT | rtl/viglo_seq.sv | 419431 | largest step in ratio units (40 MHz, 0.4 x 2^20 rounded up) |
 | CODE_MIN, CODE_MAX | rtl/viglo_seq.sv | 16, 127 | accepted pump codes |
 | LOCK_CYCLES | rtl/viglo_lock.sv | 64 | trusted cycles with PHOK high that set LOCKED |
 | WINDOW_CYCLES | rtl/viglo_lock.sv | 4 | cycles of WHI or WLO that make a window fault |
 | COUNT_CYCLES | rtl/viglo_lock.sv | 256 | FB count window in the loop |
-| TRUST | rtl/viglo_lock.sv | 419430 | accumulated MASH phase under which a cycle is trusted (0.4 of an oscillator period) |
+| TRUST | rtl/viglo_lock.sv | 102 | accumulated MASH phase, in 1/256 of an oscillator period, up to which a cycle is trusted (0.4 of a period, with the 2/256 of the phase's truncation) |
+| TRUST_DELAY | rtl/viglo_lock.sv | 7 | REF cycles from the MASH's phase output to the PHOK sample of the FB edge that carries it |
 
 The pump code divider takes one quotient bit a cycle for eight bits (divide_bit from 8 down in rtl/viglo_seq.sv), then one cycle to judge the result.
 
@@ -96,7 +97,7 @@ A change within the present band is written to STEP while the loop runs (STATE 1
 | APPLY (11) | 1 | 0.01 us | N, ACTIVE and CODE change on the edge that leaves it |
 | RUN (10) | | | RATIO loads ACTIVE on the next edge |
 
-The new ratio is thus applied on the 15th REF edge after the STEP write (0.15 us), and the MASH gets its fraction on the 14th. The step is pending for those 15 cycles, so a second STEP write on any of the 15 edges after the first is refused, and one on the 16th edge is taken. REGEN, EN, PRE, TAP, BAND and CKEN do not change, P moves to the new N + y, and CODE changes on the same edge as N. Because the MASH gets its new fraction one edge ahead of N, a step to F = 0 clears it on the edge where the integer ratio starts, and y stays 0 after it. A step from integer to fractional mode is the same operation with F nonzero.
+The new ratio is thus applied on the 15th REF edge after the STEP write (0.15 us), and the MASH gets its fraction on the 14th. The ratio register writes N + y into one of its three slots on each REF edge, and the FB edge that belongs to REF edge k reads the slot written at edge k-2, so the new N reaches P on the FB edge of the third REF edge after the apply edge (the 18th after the STEP write). The MASH's first output with the new fraction follows four REF edges later, since the MASH takes four edges; a step to F = 0 clears y at once. The step is pending for those 15 cycles, so a second STEP write on any of the 15 edges after the first is refused, and one on the 16th edge is taken. REGEN, EN, PRE, TAP, BAND and CKEN do not change, P moves to the new N + y, and CODE changes on the same edge as N. Because the MASH gets its new fraction one edge ahead of N, a step to F = 0 clears it on the edge where the integer ratio starts, and y stays 0 after it. A step from integer to fractional mode is the same operation with F nonzero.
 
 LOCKED does not fall on a step, since none of its four conditions is met by a step that the loop can follow, so it does not say when the step has settled. In the logic bench it stayed high through every step that was taken (cases steps, steps_700, guard, fractional_to_integer and step_pending, RTL and behavioural loop, CI run of 1125d6e). The phase-domain model gives 1.772 us at tt, 2.559 us at ss and 1.097 us at ff for a 20 MHz step to settle within 5 degrees (model.settle_us in the README's Results, CI run of 1125d6e, a model figure and not a transistor run). A larger change within the band is made as a series of steps, each one at least the settling time after the one before it. A change across bands must go through RATIO.
 
@@ -145,7 +146,7 @@ LOCKED falls in the loop for three reasons, and only the third opens it:
 
 - An FB count over 256 REF cycles off 256 by 2 or more. The lock detector counts in 256-cycle windows from the release. On the edge after a window that failed, COUNT_ERROR is set and LOCKED falls, and LOCK_LOST and the fall of CKEN follow one edge later. EN stays high and LOCKED returns after 64 trusted cycles with PHOK high.
 - A cycle slip, after which the ratio select loses its alignment. ALIGNED falls, LOCKED falls with it, and LOCK_LOST is set and CKEN falls on the next edge. The select realigns with EN high, and LOCKED returns as above.
-- WHI or WLO for four cycles after their two flip-flops, which is a window fault. On the seventh REF edge after vmon raises WHI or WLO, EN, LOCKED and CKEN fall together and the preset closes at Vmid. The sequencer goes to SETTLE and runs the restart given under Ratio write while running, at the ratio in RATIO, which after a step is the ratio that was running. EN rises again on the 4454th edge after it fell (44.54 us). LOCK_LOST is set only if LOCKED had already fallen with EN high, for example after a slip.
+- WHI or WLO for four cycles after their two flip-flops, which is a window fault. On the seventh REF edge after vmon raises WHI or WLO, EN, LOCKED and CKEN fall together and the preset closes at Vmid. The sequencer goes to SETTLE and runs the restart given under Ratio write while running, at the ratio in RATIO, which after a step is the ratio that was running. EN rises again on the 4454th edge after it fell (44.54 us). LOCK_LOST is set only if LOCKED had already fallen with EN high, for example after a slip. RESTARTED (STATUS bit 18) is set on the edge after the fault opens the loop, so every restart that the logic makes by itself is recorded; it stays set until CLEAR.
 
 The sequencer acts on a window fault in RUN and STEP_CHECK. During a step's DIVIDE and APPLY the fault waits, and it opens the loop on the return to RUN only if WHI or WLO is still set then. LOCKED falls with the fault in any state, so in that case LOCK_LOST is set. REGEN stays high through the restart. LOCK_LOST and COUNT_ERROR stay set until CLEAR.
 
@@ -190,7 +191,7 @@ All 23 cases passed in the CI run of 1125d6e (`python3 benches/logic.py` inside 
 | kv_settling | R6 | at ss 125 C, VCTRL within 2 mV of its tap at every Kv count and the code within 1 of the model's |
 | code_floor | P4 | at ss -40 C and 1.71 V, code 25 (floor 16) and lock |
 | fractional_to_integer | R8 | 860 to 900 MHz clears the MASH and y stays 0 |
-| window_restart | D9 | a slow ring drives VCTRL past 0.78 VDD, WHI opens the loop, the search picks a faster band and the loop locks again |
+| window_restart | D9, H3 | a slow ring drives VCTRL past 0.78 VDD, WHI opens the loop, the search picks a faster band and the loop locks again; RESTARTED clear before the fault, set after the new release and clear after CLEAR |
 | out_of_band | D10 | a 1 GHz target on a slow ring ends in CAL_FAIL with the preset held |
 | calibration_causes | D6, D10 | CAL_FAIL by the Kv floor, and with a lower floor by the code |
 | bad_writes | R4, D10 | illegal ratios, a 50 MHz step and a step across bands each set their flags and leave the loop untouched |
@@ -199,6 +200,7 @@ All 23 cases passed in the CI run of 1125d6e (`python3 benches/logic.py` inside 
 | ratio_restart | | a RATIO write in lock opens the loop, repeats the search and locks again |
 | overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
 | clock_free | H2 | CLK_FREE holds CKEN high through a start, a restart and IDLE, CKEN stays low from the clearing of CLK_FREE until one edge after LOCKED, and a RATIO write and RUN = 0 drop it on the edge of EN |
+| step_lead_slow, step_lead_fast | H1 | a 40 MHz step down to 701.25 MHz in fractional lock, with the divider reading each slot and the select through the constraints' bounds (6.36 and 3.2 ns) and then through the fast corner's routed delays (0.97 and 0.58 ns): FB leads by more than the 5.65 ns that two slots allowed, P never moves in the divider's window, every FB edge latches the logic's own code, and the select neither realigns nor slips |
 
 Every case also checks CKEN after each REF edge from its first reset on. With CLK_FREE clear CKEN must be low whenever EN is low (every loop-open state, IDLE to PRESET and FAIL) and after an edge where LOCKED was low, and high once LOCKED has held over an edge with EN high. With CLK_FREE set it must be high one edge after the write. Across the cases every loop-open state was checked.
 
