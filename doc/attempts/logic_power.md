@@ -16,8 +16,9 @@ build/me/flowN, not committed), schematic of the logic, routed layout.
 | before (commit a8b4b03, flow settings of attempt 1) | 904 flip-flops, none gated | 8.42: 3.88, 3.90, 0.65 | 7.64 | 0.460 |
 | attempt 1 (commit c625d49) | on-demand range test, MASH phase for the lock detector, clock gates | 3.33: 1.45, 1.25, 0.63 | 1.89 | -2.568 |
 | attempt 1, tracker mended (commit bf1040e) | as attempt 1 | 3.38: 1.44, 1.28, 0.66 | 1.93 | -0.459 |
-| attempt 2 (commit b090b28) | clock buffers of drive 4 and 8 | ATTEMPT2 | | |
-| attempt 3 | ATTEMPT3LOGIC | ATTEMPT3 | | |
+| attempt 2 (commit b090b28) | clock buffers of drive 4 and 8 | 2.87: 0.97, 1.28, 0.62 | 1.55 | -0.602 |
+| attempt 2, tracker as one AND-OR plane (commit ea9dc87, the logic in use) | as attempt 2 | 2.93: 1.10, 1.28, 0.55 | 1.64 | 0.316 |
+| attempt 3 (commit ea9dc87 with the tree builder's delay-buffer derate at 0) | no delay buffers for latency balancing | 2.93: 1.10, 1.28, 0.55 | 1.64 | 0.316 |
 
 ## Attempt 1: fewer flip-flops on the clock in lock
 
@@ -49,12 +50,30 @@ The first run of this logic missed setup by 2.57 ns in the ratio register's trac
 
 ## Attempt 2: smaller clock buffers
 
-ATTEMPT2TEXT
+The tree builder took the kit's 16 drive clock buffers. Restricted to the 4 and 8 drive buffers
+(CTS_BUF_LIST in flow/config.mk) the clock part fell from 1.44 to 0.97 mW and the total to 2.87 mW.
+That layout missed setup by 0.60 ns in the tracker's offset path, which fits the shortest FB
+period only as a plane of one-hot terms (doc/failures/ratio-tracker-depth.md); with that, and the
+select's path held to the window at 0.88 GHz, the layout in use meets setup and hold at both
+corners and gives 2.93 mW (clock 1.10 mW): the placement differs and the tree with it.
 
 ## Attempt 3
 
-ATTEMPT3TEXT
+Five clkbuf_16 delay buffers on the ungated branch of REF's tree drew 0.19 mW in attempt 1; the
+tree builder adds them to balance that branch against the branches behind the clock gates. With
+its delay-buffer derate set to 0 (CTS_ARGS, run in a separate worktree) the tree and every figure
+came out the same to the last digit and the twelve delay buffers stayed, so the derate does not
+govern them. Not kept.
 
 ## Where the rest goes
 
-WHERETEXT
+In the layout in use, by instance in fractional lock (layout of attempt 1, the same logic but the
+tracker), the tree and the flip-flops' clock pins make about three quarters of the power, the
+MASH's three 20-bit accumulators and their adders most of the rest. About 240 flip-flops must see
+every REF or FB edge in lock: the MASH (89, whose residues toggle on most edges in fractional mode),
+the ratio register (52, 35 of them on FB for the phase tracker and the select), the lock detector
+(60: the FB counter, the synchronizers, the trust line and the lock count) and the read register
+and flags (33). At about 5 uW a flip-flop for its clock pin and its share of the tree at 100 MHz,
+that is 1.2 mW before any data toggles. The budget of 1.5 mW would need about half of them off the
+clock in lock: a MASH of fewer bits, a read register behind a gate of its own, or a lock detector
+that samples its inputs once every few cycles. None of these was tried.
