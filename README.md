@@ -37,7 +37,7 @@ mode changes are in doc/integration/sequences.md.
 
 ## Results
 
-Figures from the CI run of commit 413f7fc (`bash .ci/run` on a clean clone with an empty HOME and
+Figures from the CI run of commit e39085c (`bash .ci/run` on a clean clone with an empty HOME and
 a read-only copy of the shared documents beside it, which drew the oscillator, ran the unit tests,
 `signoff run signoff/viglo.toml` and `signoff run signoff/vco.toml`) at the three sign-off
 corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
@@ -52,10 +52,11 @@ loop started 200 ps off in phase; spur and power from a whole-loop transistor ru
 settling run's steady state, with CKEN high so the clock gate is open. The logic's rows come from
 the stock OpenROAD flow on sky130hd (flow bench), timed on the routed layout's extracted
 parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. The
-verdicts were SIGNOFF PASS for the whole IP (spec 31 of 31, goals 1 of 1, planted faults 3 of 3)
-and SIGNOFF PASS for the drawn oscillator. The whole run took 43 minutes (2590 s, exit 0) on an
-8-core machine that was running other benches beside it: the sign-off rows 2157 s, the planted
-faults 327 s, the unit tests (481) 47 s.
+verdicts were SIGNOFF OPEN for the whole IP (spec 31 of 31, goals 1 of 2, planted faults 3 of 3;
+the goal logic_power_mw is missed and on the pending list) and SIGNOFF PASS for the drawn
+oscillator. The whole run took 29 minutes (1727 s, exit 0) on this 8-core machine: the sign-off
+rows 1399 s, the planted faults 251 s, the unit tests (488) 34 s. The commits after e39085c change
+documents and the logic layout plot only.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -80,15 +81,16 @@ faults 327 s, the unit tests (481) 47 s.
 | 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.77 us | 2.56 us | 1.10 us | model | met |
 | Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 9.1 ps | 12.0 ps | model estimate | met |
 | Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.5 ps | 5.7 ps | 3.6 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.4% | 9.3% | 7.4% | model and settling run | met |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.4% | 9.1% | 7.6% | model and settling run | met |
 | Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
 | Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
-| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 24, 0 | | | RTL in Icarus around a behavioural loop | met |
+| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 26, 0 | | | RTL in Icarus around a behavioural loop | met |
 | Routing and antenna violations of the routed logic (flow.violations) | 0 | 0 | | | stock flow, routed layout | met |
-| Setup slack, slow and fast corners, 5% derate (flow.setup_slack_ns) | at least 0 ns | 0.180 ns (slow 0.180, fast 1.773) | | | stock flow, routed layout, extracted parasitics | met |
-| Hold slack, same corners (flow.hold_slack_ns) | at least 0 ns | 0.150 ns (slow 0.426, fast 0.150) | | | stock flow, routed layout, extracted parasitics | met |
-| Logic power at 100 MHz, input activity 0.1 (flow.power_mw) | stretch, no limit | 12.29 mW | | | routed netlist at the typical corner | printed; 6,264 cells, 62,180 um2 |
-| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 19.3 mW | | | loop.power_mw at tt plus flow.power_mw | met |
+| Setup slack, slow and fast corners, 5% derate (flow.setup_slack_ns) | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | | | stock flow, routed layout, extracted parasitics | met |
+| Hold slack, same corners (flow.hold_slack_ns) | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | | | stock flow, routed layout, extracted parasitics | met |
+| Logic power, the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz (flow.power_mw) | stretch, no limit | 2.93 mW: clock tree 1.10, sequential 1.28, combinational 0.55 | | | routed netlist at the typical corner, activity dumps of the routed netlist beside the RTL in the logic bench | printed; integer 1.64 mW; 11.78 mW at a default activity of 0.1; 7,223 cells, 52,029 um2 at 58% utilisation |
+| Logic power goal of this project (goal logic_power_mw) | at most 1.5 mW | 2.93 mW | | | as above | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
+| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 9.94 mW | | | loop.power_mw at tt plus flow.power_mw | met |
 
 The analog power rose from 4.12 mW (CI run of 1125d6e) to 7.01 mW at tt: about 1.8 mW is the
 buffer rail's 1 mA load, which its regulator needs in order to reject supply ripple (doc/failures/vbuf-light-load.md),
@@ -141,12 +143,16 @@ oscillator at tt (vco_tuning.png), the layout of the drawn
 oscillator (vco_layout.png, the present cell), the lock transient of the settling run at tt
 (lock_transient.png) and phase noise by source at tt (phase_noise.png, model estimate).
 
-No release run (`signoff run --release`) was made on this code.
+Release runs on the code of e39085c, in the working tree after the CI run above (the later
+commits change documents and the logic layout plot only): `signoff run signoff/vco.toml --release` ended SIGNOFF PASS
+(6 passed); `signoff run signoff/viglo.toml --release` ended "SIGNOFF FAIL viglo (not signed
+off): 3 passed; failed: goals": spec 31 of 31 (1615 s), planted faults 3 of 3, goals 1 of 2. A
+release allows nothing open, and the one failed item is the goal logic_power_mw of this project
+(2.93 mW against 1.5 mW). The whole IP is therefore not signed off.
 
-What stays open is listed in signoff/pending, which CI prints: in-loop steps over 20 MHz, which
-lead FB on its REF edge further than the ratio register's two slots allow at the slow and fast
-corners (design review L3 and H1). The design review's H3 (a restart with no trace in STATUS)
-and H5 (the logic's power from a default activity) are not built either. Two of the plan's
+What stays open is listed in signoff/pending, which CI prints: the logic's power in lock, 2.93 mW
+in fractional lock against the goal of 1.5 mW after three recorded attempts
+(doc/attempts/logic_power.md). Two of the plan's
 regulator targets stay missed under the heavier drawn ring (doc/failures/reg-heavier-ring.md):
 the drop-out (458, 492 and 518 mV at tt, ff and ff_passives_high against 450 mV) and the
 bandwidth at ff_passives_high (44.7 MHz against 50 to 75 MHz), reg bench on the present cell in
