@@ -500,7 +500,7 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
      - Logic bench cases step_lead_slow and step_lead_fast (CI run of e39085c): 40 MHz down to
        701.25 MHz in fractional lock, FB leading by up to 9.04 ns, the divider reading p through
        6.36 and 3.2 ns (the constraints' bounds; the routed logic gave 3.25 ns) and then the
-       fast corner's 0.97 and 0.58 ns; no p move in the window, no code other than the logic's,
+       fast corner's 0.94 and 0.58 ns; no p move in the window, no code other than the logic's,
        no realignment or slip, 3.0 ns of lead margin at the bounds. ``tests/test_ratio.py`` (9
        and 8.4 ns of lead and lag without a slip), ``tests/test_cosim.py``, the flow bench's
        slack on the new constraints, the loop and agreement benches at tt on the new register

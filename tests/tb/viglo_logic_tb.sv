@@ -1309,12 +1309,13 @@ module viglo_logic_tb;
       else if (case_name == "overrides") case_overrides();
       else if (case_name == "clock_free") case_clock_free();
       // On the ring model that leads furthest after the step (9.0 ns, against 5.7 to 7.0 ns on
-      // the others): the slot path at its bound in the constraints, 6.36 ns (the routed logic
-      // gave 3.84 ns at the slow corner), and the select path at its bound, 3.2 ns, the shortest
-      // FB period less the window at 0.88 GHz; then the fast corner's shortest routed delays,
-      // 0.97 and 0.58 ns.
+      // the others): the slot path at its bound in the constraints, 6.36 ns (the routed layout
+      // in use gave 3.25 ns at the slow corner), and the select path at its bound, 3.2 ns, the
+      // shortest FB period less the window at 0.88 GHz; then the fast corner's shortest routed
+      // delays, 0.94 ns from REF (layout in use) and 0.58 ns from FB (an earlier layout of the
+      // same logic; 0.62 ns in the layout in use), the shorter of the two layouts each.
       else if (case_name == "step_lead_slow") case_step_lead("ff", 6.36, 3.2);
-      else if (case_name == "step_lead_fast") case_step_lead("ff", 0.97, 0.58);
+      else if (case_name == "step_lead_fast") case_step_lead("ff", 0.94, 0.58);
       else check(1'b0, "unknown case");
     $display("END %s checks %0d failures %0d", case_name, checks, failures);
     $finish(0);

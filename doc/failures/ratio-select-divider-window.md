@@ -41,7 +41,7 @@ three-period frame with one bit changing at each half period. The constraints bo
 at 6.36 ns and take the window at 0.7 GHz (1.54 ns) for the lead, so FB may lead by 12.1 ns. The
 logic bench's cases step_lead_slow and step_lead_fast step 40 MHz down to 701.25 MHz in fractional
 lock with the divider reading each slot 6.36 ns after its REF edge and the select 3.2 ns after its FB
-edge (the bounds), then 0.97 and 0.58 ns (the fast corner's routed delays): on the ring model that
+edge (the bounds), then 0.94 and 0.58 ns (the fast corner's routed delays): on the ring model that
 leads furthest FB led by 9.04 ns (3.0 ns of margin at the bounds), and no FB edge saw p move in its
 window or latched a code other than the logic's. The modulator's sequence reaches the divider one
 REF cycle later, which the lock detector's trust delay takes (seven cycles).

@@ -99,7 +99,7 @@ A change within the present band is written to STEP while the loop runs (STATE 1
 
 The new ratio is thus applied on the 15th REF edge after the STEP write (0.15 us), and the MASH gets its fraction on the 14th. The ratio register writes N + y into one of its three slots on each REF edge, and the FB edge that belongs to REF edge k reads the slot written at edge k-2, so the new N reaches P on the FB edge of the third REF edge after the apply edge (the 18th after the STEP write). The MASH's first output with the new fraction follows four REF edges later, since the MASH takes four edges; a step to F = 0 clears y at once. The step is pending for those 15 cycles, so a second STEP write on any of the 15 edges after the first is refused, and one on the 16th edge is taken. REGEN, EN, PRE, TAP, BAND and CKEN do not change, P moves to the new N + y, and CODE changes on the same edge as N. Because the MASH gets its new fraction one edge ahead of N, a step to F = 0 clears it on the edge where the integer ratio starts, and y stays 0 after it. A step from integer to fractional mode is the same operation with F nonzero.
 
-Every step the sequencer takes is legal anywhere in the range, up to 40 MHz (STEP_LIMIT), within the present band and with the predicted VCTRL within ACCEPT. In fractional lock after a step, FB may lead the REF edge that writes its slot; a slot holds still for 20 ns less the slot's path to P and the divider's window at 0.7 GHz (1.54 ns), so a lead up to 20 - 6.36 - 1.54 = 12.1 ns is carried at the constraints' bound on that path. The largest step, 40 MHz down to 701.25 MHz, led FB by up to 9.043 ns in the logic bench (RTL, behavioural loop with the ring model at ff, CI run of e39085c): 2.997 ns of lead margin with P delayed by the constraints' bounds of 6.36 ns from REF and 3.2 ns from FB (case step_lead_slow; the routed logic gave 3.25 ns from REF at the slow corner), and 8.387 ns with the fast corner's routed delays of 0.97 and 0.58 ns (case step_lead_fast). In both no FB edge saw P move in the divider's window, there was no slip or realignment, and LOCKED stayed high.
+Every step the sequencer takes is legal anywhere in the range, up to 40 MHz (STEP_LIMIT), within the present band and with the predicted VCTRL within ACCEPT. In fractional lock after a step, FB may lead the REF edge that writes its slot; a slot holds still for 20 ns less the slot's path to P and the divider's window at 0.7 GHz (1.54 ns), so a lead up to 20 - 6.36 - 1.54 = 12.1 ns is carried at the constraints' bound on that path. The largest step, 40 MHz down to 701.25 MHz, led FB by up to 9.043 ns in the logic bench (RTL, behavioural loop with the ring model at ff, CI run of e39085c): 2.997 ns of lead margin with P delayed by the constraints' bounds of 6.36 ns from REF and 3.2 ns from FB (case step_lead_slow; the routed logic gave 3.25 ns from REF at the slow corner), and 8.417 ns with the fast corner's shortest routed delays, 0.94 ns from REF and 0.58 ns from FB (the shorter of the layout in use and an earlier layout of the same logic, which gave 0.62 ns from FB) (case step_lead_fast). In both no FB edge saw P move in the divider's window, there was no slip or realignment, and LOCKED stayed high.
 
 LOCKED does not fall on a step, since none of its four conditions is met by a step that the loop can follow, so it does not say when the step has settled. In the logic bench it stayed high through every step that was taken (cases steps, steps_700, guard, fractional_to_integer, step_pending, step_lead_slow and step_lead_fast, RTL and behavioural loop, CI run of e39085c). The phase-domain model gives 1.7725 us at tt, 2.559 us at ss and 1.098 us at ff for a 20 MHz step to settle within 5 degrees (model.settle_us in the README's Results, CI run of e39085c, a model figure and not a transistor run). A larger change within the band is made as a series of steps, each one at least the settling time after the one before it. A change across bands must go through RATIO.
 
@@ -202,7 +202,7 @@ All 26 cases passed in the CI run of e39085c (`python3 benches/logic.py` inside 
 | ratio_restart | | a RATIO write in lock opens the loop, repeats the search and locks again |
 | overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
 | clock_free | H2 | CLK_FREE holds CKEN high through a start, a restart and IDLE, CKEN stays low from the clearing of CLK_FREE until one edge after LOCKED, and a RATIO write and RUN = 0 drop it on the edge of EN |
-| step_lead_slow, step_lead_fast | H1 | a 40 MHz step down to 701.25 MHz in fractional lock, with the divider reading each slot and the select through the constraints' bounds (6.36 and 3.2 ns) and then through the fast corner's routed delays (0.97 and 0.58 ns): FB leads by more than the 5.65 ns that two slots allowed, P never moves in the divider's window, every FB edge latches the logic's own code, and the select neither realigns nor slips |
+| step_lead_slow, step_lead_fast | H1 | a 40 MHz step down to 701.25 MHz in fractional lock, with the divider reading each slot and the select through the constraints' bounds (6.36 and 3.2 ns) and then through the fast corner's routed delays (0.94 and 0.58 ns): FB leads by more than the 5.65 ns that two slots allowed, P never moves in the divider's window, every FB edge latches the logic's own code, and the select neither realigns nor slips |
 
 Every case also checks CKEN after each REF edge from its first reset on. With CLK_FREE clear CKEN must be low whenever EN is low (every loop-open state, IDLE to PRESET and FAIL) and after an edge where LOCKED was low, and high once LOCKED has held over an edge with EN high. With CLK_FREE set it must be high one edge after the write. Across the cases every loop-open state was checked.
 
