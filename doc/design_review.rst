@@ -497,7 +497,7 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        divider's window is taken at 0.7 GHz (1.54 ns) and the slot path bounded at 6.36 ns, so
        FB may lead by 12.1 ns, past the detector's own 10 ns pairing
        (doc/failures/ratio-select-divider-window.md, doc/failures/ratio-tracker-depth.md).
-     - Logic bench cases step_lead_slow and step_lead_fast (CI run of e39085c): 40 MHz down to
+     - Logic bench cases step_lead_slow and step_lead_fast (CI run of 434b890): 40 MHz down to
        701.25 MHz in fractional lock, FB leading by up to 9.04 ns, the divider reading p through
        6.36 and 3.2 ns (the constraints' bounds; the routed logic gave 3.25 ns) and then the
        fast corner's 0.94 and 0.58 ns; no p move in the window, no code other than the logic's,
@@ -531,7 +531,7 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
      - Logic bench case window_restart asserts RESTARTED clear before the fault, set after the
        new release and clear after CLEAR; in that case LOCK_LOST is set too, because the drop
        first costs the select its alignment with EN high. Register map test with the new bit
-       (CI run of e39085c). Fixed.
+       (CI run of 434b890). Fixed.
    * - H4
      - The buffer's delay on raw VDD moved 10.2 ps for 20 mV at ss, -40 C, 60% of it through the
        self-bias; the regulator's path was about 5.6 ps more than Kv and the VREG ripple explain.
@@ -562,7 +562,7 @@ with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay ope
        sequencer, the register file, the idle MASH and the lock detector's count crossing, area
        mapping with each clock's period left to the timing repair, 50% utilisation and smaller
        clock buffers (doc/attempts/logic_power.md).
-     - Flow bench (CI run of e39085c): power_mw 2.93 mW in fractional lock at 701.25 MHz (clock tree 1.10, sequential
+     - Flow bench (CI run of 434b890): power_mw 2.93 mW in fractional lock at 701.25 MHz (clock tree 1.10, sequential
        1.28, combinational 0.55 mW) and 1.64 mW in integer lock at 900 MHz, from the activity dumps,
        99.996% of nets annotated; 11.78 mW at the default activity; 7,223 cells, 52,029 um2 at 58%
        utilisation (12.45 mW, 63,393 um2 before). Setup slack 0.316 and 1.787 ns, hold 0.369 and

@@ -37,7 +37,7 @@ mode changes are in doc/integration/sequences.md.
 
 ## Results
 
-Figures from the CI run of commit e39085c (`bash .ci/run` on a clean clone with an empty HOME and
+Figures from the CI run of commit 434b890 (`bash .ci/run` on a clean clone with an empty HOME and
 a read-only copy of the shared documents beside it, which drew the oscillator, ran the unit tests,
 `signoff run signoff/viglo.toml` and `signoff run signoff/vco.toml`) at the three sign-off
 corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
@@ -54,9 +54,10 @@ the stock OpenROAD flow on sky130hd (flow bench), timed on the routed layout's e
 parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. The
 verdicts were SIGNOFF OPEN for the whole IP (spec 31 of 31, goals 1 of 2, planted faults 3 of 3;
 the goal logic_power_mw is missed and on the pending list) and SIGNOFF PASS for the drawn
-oscillator. The whole run took 29 minutes (1727 s, exit 0) on this 8-core machine: the sign-off
-rows 1399 s, the planted faults 251 s, the unit tests (488) 34 s. The commits after e39085c change
-documents and the logic layout plot only.
+oscillator. The whole run took 31 minutes (1882 s, exit 0) on this 8-core machine: the sign-off
+rows 1515 s, the planted faults 270 s, the unit tests (488) 46 s. The CI run of e39085c, whose
+code differs only in the logic bench's step_lead_fast delays, gave the same figures but that case's
+lead margin (8.387 ns) in 1727 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -143,8 +144,8 @@ oscillator at tt (vco_tuning.png), the layout of the drawn
 oscillator (vco_layout.png, the present cell), the lock transient of the settling run at tt
 (lock_transient.png) and phase noise by source at tt (phase_noise.png, model estimate).
 
-Release runs on the code of e39085c, in the working tree after the CI run above (the later
-commits change documents and the logic layout plot only): `signoff run signoff/vco.toml --release` ended SIGNOFF PASS
+Release runs on the code of e39085c (the product code of 434b890; its logic bench then ran
+step_lead_fast at 0.97 ns from REF instead of 0.94 ns): `signoff run signoff/vco.toml --release` ended SIGNOFF PASS
 (6 passed); `signoff run signoff/viglo.toml --release` ended "SIGNOFF FAIL viglo (not signed
 off): 3 passed; failed: goals": spec 31 of 31 (1615 s), planted faults 3 of 3, goals 1 of 2. A
 release allows nothing open, and the one failed item is the goal logic_power_mw of this project

@@ -4,7 +4,7 @@ VIGLO is a fractional-N clock generator for the per-tile clocks of a many-tile a
 
 The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, vmon, bref and a second reg for the buffer rail, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 22,593 um2. In the run below the cell had no DRC error, matched its schematic in LVS (100 devices, 11 ports) and gave 1,031 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,223 cells in 52,029 um2 of cell area at 58% utilisation, routed with no DRC or antenna violation.
 
-Every figure below is from the CI run of commit e39085c (`bash .ci/run` on a clean clone: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every specification row met and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator.
+Every figure below is from the CI run of commit 434b890 (`bash .ci/run` on a clean clone: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every specification row met and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator.
 
 ## Pins
 
@@ -52,7 +52,7 @@ P moves at these times, and at no other:
 - After each rising FB edge, when the read select moves to the slot that the next FB edge reads: 0.58 ns after the edge at the fast corner at the earliest, and by the constraints at most 3.2 ns after it: the shortest FB period (4.545 ns, at 0.88 GHz) less the window there (1.25 ns) and 0.1 ns of uncertainty.
 - When FB leads its REF edge by more than 10 ns less the slot path, the newly selected slot is still being written: P then moves again after the REF edge that writes it, by the slot path, which the constraints bound at 6.36 ns (the routed logic gave 3.25 ns at the slow corner).
 
-Both moves come at least the window before the next FB edge while FB leads its REF edge by up to 20 - 6.36 - 1.54 = 12.1 ns, and the PFD pairs FB with the edge before at 10 ns. A 40 MHz step down to 701.25 MHz, the largest step the sequencer takes, led FB by up to 9.04 ns in the logic bench (cases step_lead_slow and step_lead_fast, RTL with P delayed by the constraints' bounds and by the fast corner's routed delays, behavioural loop, CI run of e39085c): no FB edge saw P move in its window. A STEP reaches P on the FB edge of the third REF edge after the edge that applies it.
+Both moves come at least the window before the next FB edge while FB leads its REF edge by up to 20 - 6.36 - 1.54 = 12.1 ns, and the PFD pairs FB with the edge before at 10 ns. A 40 MHz step down to 701.25 MHz, the largest step the sequencer takes, led FB by up to 9.04 ns in the logic bench (cases step_lead_slow and step_lead_fast, RTL with P delayed by the constraints' bounds and by the fast corner's routed delays, behavioural loop, CI run of 434b890): no FB edge saw P move in its window. A STEP reaches P on the FB edge of the third REF edge after the edge that applies it.
 
 ## Operating conditions
 
@@ -110,51 +110,51 @@ In the tables below, "schematic, oscillator extracted" means an extracted oscill
 
 ## Specification rows at the corners
 
-Limits are the specification's limits, but for the gate rows, which are this project's own. Run "CI e39085c" is the CI run of commit e39085c named above. An empty cell is a corner at which the row does not run.
+Limits are the specification's limits, but for the gate rows, which are this project's own. Run "CI 434b890" is the CI run of commit 434b890 named above. An empty cell is a corner at which the row does not run.
 
 | Row (figure) | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| freq_low (vco.f_low_ghz), slowest band at the window's low end | at most 0.70 GHz | 0.2371 GHz | 0.1755 GHz | 0.3589 GHz | schematic, oscillator extracted | CI e39085c | met |
-| freq_high (vco.f_high_ghz), fastest band at the window's high end | at least 1.00 GHz | 2.0498 GHz | 1.5429 GHz | 2.7382 GHz | schematic, oscillator extracted | CI e39085c | met |
-| band_overlap (vco.overlap_pct) | at least 3% | 172.52% | 154.52% | 168.08% | schematic, oscillator extracted | CI e39085c | met |
-| band_overlap_mismatch (vco.overlap_pct), 10 mismatch samples | at least 3% | 170.59%, least of 10 | not run | not run | schematic, oscillator extracted | CI e39085c | met (samples at tt only) |
-| drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2481 GHz | 1.6721 GHz | 3.0356 GHz | extracted | CI e39085c | met |
-| temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.9 mV | 101.5 mV | 121.4 mV | schematic, oscillator extracted | CI e39085c | met (least of four conditions, each at 125 C, 1.71 V) |
-| calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI e39085c | met (least margin 60.2, 28.3 and 45.9 mV at tt, ss and ff) |
-| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps |  | 11.207 ps at -40 C, 11.034 ps at 125 C |  | schematic, oscillator extracted | CI e39085c | met |
-| cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI e39085c | met (samples at tt only) |
-| bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.4217 to 2.5683 MHz | 2.423 to 2.5708 MHz | 2.5063 to 2.5501 MHz | model (block runs schematic, oscillator extracted) | CI e39085c | met |
-| phase_margin (model.pm_deg), same points | at least 55 deg | 60.076 to 60.246 deg | 59.227 to 59.700 deg | 59.166 to 59.204 deg | model (block runs schematic, oscillator extracted) | CI e39085c | met |
-| settling (model.settle_us), 20 MHz step to 900 MHz, to 5 deg | at most 3 us | 1.7725 us | 2.559 us | 1.098 us | model (block runs schematic, oscillator extracted) | CI e39085c | met |
-| jitter_fractional (model.rj_frac_ps), 901.25 MHz, 10 kHz to 50 MHz | at most 30 ps | 10.1082 ps | 9.0763 ps | 11.9801 ps | model estimate (block runs schematic, oscillator extracted) | CI e39085c | met |
-| jitter_integer (model.rj_int_ps), 900 MHz, stretch | at most 8 ps | 4.5332 ps | 5.7047 ps | 3.5938 ps | model estimate (block runs schematic, oscillator extracted) | CI e39085c | met (stretch) |
-| model_agreement (agreement.step_error_pct), 880 to 900 MHz step | at most 20% | 8.414% | 9.104% | 7.605% | model against the settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI e39085c | met |
-| lock_typical (loop.lock_us) | at most 5 us at tt | 1.0949 us |  |  | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI e39085c | met |
-| lock_corners (loop.lock_us) | at most 5 us | 1.0949 us | 2.3149 us | 0.9349 us | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI e39085c | met |
-| spur (loop.spur_dbc), integer mode at 900 MHz, last 32 REF cycles | at most -32 dBc | -75.36 dBc | -75.20 dBc | -69.73 dBc | steady-state run of 48 REF cycles, schematic, oscillator extracted | CI e39085c | met; last 16 cycles -76.78, -76.04 and -71.92 dBc, predicted from the VREG ripple -76.74, -76.26 and -71.25 dBc |
-| power (loop.power_mw), analog blocks in lock, buffer, VBUF rail, gate and 200 fF included | at most 25 mW at tt | 7.012 mW | 6.084 mW, not judged | 8.475 mW, not judged | steady-state run, schematic, oscillator extracted | CI e39085c | met |
-| gate_pulse (gate.min_pulse_fraction), CKEN at 16 phases at the 1.0 GHz lock point, a row of this project | at least 0.4 | 0.4877 | 0.4664 | 0.4882 | schematic, oscillator extracted | CI e39085c | met |
-| gate_stop, gate_partial, gate_divck, gate_held, gate_dropped (gate bench), rows of this project | at most 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | schematic, oscillator extracted | CI e39085c | met |
+| freq_low (vco.f_low_ghz), slowest band at the window's low end | at most 0.70 GHz | 0.2371 GHz | 0.1755 GHz | 0.3589 GHz | schematic, oscillator extracted | CI 434b890 | met |
+| freq_high (vco.f_high_ghz), fastest band at the window's high end | at least 1.00 GHz | 2.0498 GHz | 1.5429 GHz | 2.7382 GHz | schematic, oscillator extracted | CI 434b890 | met |
+| band_overlap (vco.overlap_pct) | at least 3% | 172.52% | 154.52% | 168.08% | schematic, oscillator extracted | CI 434b890 | met |
+| band_overlap_mismatch (vco.overlap_pct), 10 mismatch samples | at least 3% | 170.59%, least of 10 | not run | not run | schematic, oscillator extracted | CI 434b890 | met (samples at tt only) |
+| drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2481 GHz | 1.6721 GHz | 3.0356 GHz | extracted | CI 434b890 | met |
+| temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.9 mV | 101.5 mV | 121.4 mV | schematic, oscillator extracted | CI 434b890 | met (least of four conditions, each at 125 C, 1.71 V) |
+| calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 434b890 | met (least margin 60.2, 28.3 and 45.9 mV at tt, ss and ff) |
+| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps |  | 11.207 ps at -40 C, 11.034 ps at 125 C |  | schematic, oscillator extracted | CI 434b890 | met |
+| cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI 434b890 | met (samples at tt only) |
+| bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.4217 to 2.5683 MHz | 2.423 to 2.5708 MHz | 2.5063 to 2.5501 MHz | model (block runs schematic, oscillator extracted) | CI 434b890 | met |
+| phase_margin (model.pm_deg), same points | at least 55 deg | 60.076 to 60.246 deg | 59.227 to 59.700 deg | 59.166 to 59.204 deg | model (block runs schematic, oscillator extracted) | CI 434b890 | met |
+| settling (model.settle_us), 20 MHz step to 900 MHz, to 5 deg | at most 3 us | 1.7725 us | 2.559 us | 1.098 us | model (block runs schematic, oscillator extracted) | CI 434b890 | met |
+| jitter_fractional (model.rj_frac_ps), 901.25 MHz, 10 kHz to 50 MHz | at most 30 ps | 10.1082 ps | 9.0763 ps | 11.9801 ps | model estimate (block runs schematic, oscillator extracted) | CI 434b890 | met |
+| jitter_integer (model.rj_int_ps), 900 MHz, stretch | at most 8 ps | 4.5332 ps | 5.7047 ps | 3.5938 ps | model estimate (block runs schematic, oscillator extracted) | CI 434b890 | met (stretch) |
+| model_agreement (agreement.step_error_pct), 880 to 900 MHz step | at most 20% | 8.414% | 9.104% | 7.605% | model against the settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 434b890 | met |
+| lock_typical (loop.lock_us) | at most 5 us at tt | 1.0949 us |  |  | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 434b890 | met |
+| lock_corners (loop.lock_us) | at most 5 us | 1.0949 us | 2.3149 us | 0.9349 us | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 434b890 | met |
+| spur (loop.spur_dbc), integer mode at 900 MHz, last 32 REF cycles | at most -32 dBc | -75.36 dBc | -75.20 dBc | -69.73 dBc | steady-state run of 48 REF cycles, schematic, oscillator extracted | CI 434b890 | met; last 16 cycles -76.78, -76.04 and -71.92 dBc, predicted from the VREG ripple -76.74, -76.26 and -71.25 dBc |
+| power (loop.power_mw), analog blocks in lock, buffer, VBUF rail, gate and 200 fF included | at most 25 mW at tt | 7.012 mW | 6.084 mW, not judged | 8.475 mW, not judged | steady-state run, schematic, oscillator extracted | CI 434b890 | met |
+| gate_pulse (gate.min_pulse_fraction), CKEN at 16 phases at the 1.0 GHz lock point, a row of this project | at least 0.4 | 0.4877 | 0.4664 | 0.4882 | schematic, oscillator extracted | CI 434b890 | met |
+| gate_stop, gate_partial, gate_divck, gate_held, gate_dropped (gate bench), rows of this project | at most 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | schematic, oscillator extracted | CI 434b890 | met |
 
 Lock time is measured in the settling run from preset codes and voltages with a phase error. The CLK count and the correction's sign come from ten REF cycles of the whole transistor loop started 200 ps off in phase, and spur and power from a whole-loop transistor run started at the settling run's steady state (its VCTRL, C1 node, VREG and static offset), which lasts until its spur over the last 32 and the last 16 REF cycles agree within 3 dB. The calibration of every target at every condition (band, Kv, pump code, predicted VCTRL and its margin to the accepted range) is in [Operating space](integration/operating_space.md), generated from the same CI run.
 
 ## Logic rows
 
-These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 29.6 CPU minutes in the CI run (10.4 minutes of flow on four cores). The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
+These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 31.9 CPU minutes in the CI run (11.2 minutes of flow on four cores; 29.6 CPU minutes in the CI run of e39085c), about the 30 CPU minutes that a bench may take. The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
 
 | Row (figure) | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI e39085c | met |
-| mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI e39085c | met |
-| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI e39085c | met |
-| logic_cases (logic.cases) | at least 7 | 26 | RTL in Icarus around a behavioural loop | CI e39085c | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI e39085c | met |
-| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI e39085c | met |
-| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | routed logic, extracted parasitics | CI e39085c | met |
-| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | routed logic, extracted parasitics | CI e39085c | met |
-| logic_power (flow.power_mw), the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz, stretch | no limit | 2.931 mW (clock tree 1.101, sequential 1.277, combinational 0.554); integer 1.636 mW (0.837, 0.690, 0.110); 11.784 mW at the default activity | routed netlist, typical corner, activity dumps of the routed netlist in the logic bench | CI e39085c | printed |
-| logic_power_mw (goal), flow.power_mw | at most 1.5 mW | 2.931 mW | as logic_power | CI e39085c | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
-| power_total_mw (goal), power + logic_power | at most 25 mW | 9.94 mW (7.01 + 2.93) | loop.power_mw at tt plus flow.power_mw | CI e39085c | met |
+| mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI 434b890 | met |
+| mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI 434b890 | met |
+| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI 434b890 | met |
+| logic_cases (logic.cases) | at least 7 | 26 | RTL in Icarus around a behavioural loop | CI 434b890 | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI 434b890 | met |
+| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI 434b890 | met |
+| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | routed logic, extracted parasitics | CI 434b890 | met |
+| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | routed logic, extracted parasitics | CI 434b890 | met |
+| logic_power (flow.power_mw), the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz, stretch | no limit | 2.931 mW (clock tree 1.101, sequential 1.277, combinational 0.554); integer 1.636 mW (0.837, 0.690, 0.110); 11.784 mW at the default activity | routed netlist, typical corner, activity dumps of the routed netlist in the logic bench | CI 434b890 | printed |
+| logic_power_mw (goal), flow.power_mw | at most 1.5 mW | 2.931 mW | as logic_power | CI 434b890 | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
+| power_total_mw (goal), power + logic_power | at most 25 mW | 9.94 mW (7.01 + 2.93) | loop.power_mw at tt plus flow.power_mw | CI 434b890 | met |
 
 ## Plots
 
@@ -166,7 +166,7 @@ These rows have no process corner of their own. The flow bench times the routed 
 | [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell | benches/plot_layout.py, `make layout-plot` | layout/vco.tcl of beeeac0, the cell of the CI run of 413f7fc | drawn layout as Magic writes it, rendered with KLayout |
 | [logic_layout.png](plots/logic_layout.png) | the routed logic, metal 1 to 5 | benches/flow.py, `make flow-plot` | the flow bench on the logic of ea9dc87 (the RTL, constraints and flow settings of e39085c) before the CI run, which reproduced its figures to the last digit | routed layout of the stock flow, rendered with KLayout |
 
-The plots show the cell and blocks of the CI run above: the commits between 413f7fc and e39085c changed the logic, its constraints and flow settings and documents, and no analog block, and the lock time at tt is the same to the last digit (1.0949 us).
+The plots show the cell and blocks of the CI run above: the commits between 413f7fc and 434b890 changed the logic, its constraints and flow settings and documents, and no analog block, and the lock time at tt is the same to the last digit (1.0949 us).
 
 ## Integration package
 

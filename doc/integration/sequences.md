@@ -2,7 +2,7 @@
 
 Every sequence of VIGLO is run by the sequencer (viglo_seq) on the rising edges of REF, so its durations are counts of REF cycles. At 100 MHz one cycle is 10 ns. The host only writes registers and reads STATUS, as given in Register map. The counts below were read from the RTL, and each one names the file and the constant that sets it. Where a count is N cycles, the state holds for N rising REF edges and the outputs change on the edge that leaves it.
 
-Times from runs come from two places. The logic bench (benches/logic.py, testbench tests/tb/viglo_logic_tb.sv) runs the RTL in Icarus around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon, so its times are those of the RTL around the behavioural loop model, not of transistors. Its logs are those of the CI run of e39085c. The lock time on transistors comes from the loop bench's settling run, as the Results table of the README gives it for the same CI run.
+Times from runs come from two places. The logic bench (benches/logic.py, testbench tests/tb/viglo_logic_tb.sv) runs the RTL in Icarus around a behavioural model of the oscillator, preset, PFD, pump, filter, divider and vmon, so its times are those of the RTL around the behavioural loop model, not of transistors. Its logs are those of the CI run of 434b890. The lock time on transistors comes from the loop bench's settling run, as the Results table of the README gives it for the same CI run.
 
 ## Constants
 
@@ -72,18 +72,18 @@ The cold start at 701.25 MHz (fractional, PHOK threshold 1.0 ns) at the four par
 
 | Model set | Band | Released after | LOCKED after release | RUN write to LOCKED | Source |
 |---|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 8 | 4966 cycles | 204 cycles | 5172 cycles, 51.72 us | logic bench (RTL, behavioural loop), CI run of e39085c, case fractional_700_tt |
-| ss, -40 C, 1.71 V | 1 | 4966 cycles | 270 cycles | 5238 cycles, 52.38 us | logic bench (RTL, behavioural loop), CI run of e39085c, case fractional_700_ss_cold |
-| ss, 125 C, 1.71 V | 3 | 4966 cycles | 273 cycles | 5241 cycles, 52.41 us | logic bench (RTL, behavioural loop), CI run of e39085c, case fractional_700_ss_hot |
-| ff, -40 C, 1.89 V | 15 | 4694 cycles | 392 cycles | 5088 cycles, 50.88 us | logic bench (RTL, behavioural loop), CI run of e39085c, case fractional_700_ff |
+| tt, 27 C, 1.8 V | 8 | 4966 cycles | 204 cycles | 5172 cycles, 51.72 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_tt |
+| ss, -40 C, 1.71 V | 1 | 4966 cycles | 270 cycles | 5238 cycles, 52.38 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_ss_cold |
+| ss, 125 C, 1.71 V | 3 | 4966 cycles | 273 cycles | 5241 cycles, 52.41 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_ss_hot |
+| ff, -40 C, 1.89 V | 15 | 4694 cycles | 392 cycles | 5088 cycles, 50.88 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_ff |
 
-The release counts agree with the RTL: 4966 + 1 = 4967 for the usual search, 4695 for band 15 (case fractional_700_ff), and 5240 for band 0 (5239 in the cases code_floor and kv_settling). In integer mode at 900 MHz and tt, LOCKED came 76 cycles after the release (logic bench, RTL and behavioural loop, CI run of e39085c, case integer_900).
+The release counts agree with the RTL: 4966 + 1 = 4967 for the usual search, 4695 for band 15 (case fractional_700_ff), and 5240 for band 0 (5239 in the cases code_floor and kv_settling). In integer mode at 900 MHz and tt, LOCKED came 76 cycles after the release (logic bench, RTL and behavioural loop, CI run of 434b890, case integer_900).
 
-On transistors, the loop bench's settling run gave lock times (loop.lock_us) of 1.095 us at tt (1.8 V, 27 C), 2.315 us at ss (1.71 V, 125 C) and 0.935 us at ff (1.89 V, -40 C), with a limit of 5 us (README, Results, CI run of e39085c, extracted oscillator, settling run). That run is at 900 MHz in integer mode and starts from the sequencer's preset with a 2 ns phase error at release. The pfd, cp, lf, reg and vmon are transistors in it, and the oscillator and divider are fitted at the corner from short runs of the extracted oscillator. Its lock time is the phase settling after release, not the LOCKED flag, which adds the alignment and the 64 trusted cycles. The run co-simulates the ratio register's RTL of e39085c, with its three slots.
+On transistors, the loop bench's settling run gave lock times (loop.lock_us) of 1.095 us at tt (1.8 V, 27 C), 2.315 us at ss (1.71 V, 125 C) and 0.935 us at ff (1.89 V, -40 C), with a limit of 5 us (README, Results, CI run of 434b890, extracted oscillator, settling run). That run is at 900 MHz in integer mode and starts from the sequencer's preset with a 2 ns phase error at release. The pfd, cp, lf, reg and vmon are transistors in it, and the oscillator and divider are fitted at the corner from short runs of the extracted oscillator. Its lock time is the phase settling after release, not the LOCKED flag, which adds the alignment and the 64 trusted cycles. The run co-simulates the ratio register's RTL of 434b890, with its three slots.
 
 ## Integer and fractional operation
 
-Integer mode is a ratio with F = 0. The MASH is held clear and y stays 0, so P = N, every cycle is trusted, and LOCKED only waits for 64 cycles with PHOK high. With F nonzero the MASH runs, P moves between N - 3 and N + 4, and LOCKED skips cycles whose accumulated phase is 0.4 of a period or more. The start-up sequence and its cycle counts are the same in both modes. Only the time from the release to LOCKED differs, for example 76 cycles at 900 MHz in integer mode (case integer_900) and 204 cycles at 701.25 MHz in fractional mode (case fractional_700_tt), both from the logic bench (RTL, behavioural loop) in the CI run of e39085c.
+Integer mode is a ratio with F = 0. The MASH is held clear and y stays 0, so P = N, every cycle is trusted, and LOCKED only waits for 64 cycles with PHOK high. With F nonzero the MASH runs, P moves between N - 3 and N + 4, and LOCKED skips cycles whose accumulated phase is 0.4 of a period or more. The start-up sequence and its cycle counts are the same in both modes. Only the time from the release to LOCKED differs, for example 76 cycles at 900 MHz in integer mode (case integer_900) and 204 cycles at 701.25 MHz in fractional mode (case fractional_700_tt), both from the logic bench (RTL, behavioural loop) in the CI run of 434b890.
 
 ## Frequency steps
 
@@ -99,11 +99,11 @@ A change within the present band is written to STEP while the loop runs (STATE 1
 
 The new ratio is thus applied on the 15th REF edge after the STEP write (0.15 us), and the MASH gets its fraction on the 14th. The ratio register writes N + y into one of its three slots on each REF edge, and the FB edge that belongs to REF edge k reads the slot written at edge k-2, so the new N reaches P on the FB edge of the third REF edge after the apply edge (the 18th after the STEP write). The MASH's first output with the new fraction follows four REF edges later, since the MASH takes four edges; a step to F = 0 clears y at once. The step is pending for those 15 cycles, so a second STEP write on any of the 15 edges after the first is refused, and one on the 16th edge is taken. REGEN, EN, PRE, TAP, BAND and CKEN do not change, P moves to the new N + y, and CODE changes on the same edge as N. Because the MASH gets its new fraction one edge ahead of N, a step to F = 0 clears it on the edge where the integer ratio starts, and y stays 0 after it. A step from integer to fractional mode is the same operation with F nonzero.
 
-Every step the sequencer takes is legal anywhere in the range, up to 40 MHz (STEP_LIMIT), within the present band and with the predicted VCTRL within ACCEPT. In fractional lock after a step, FB may lead the REF edge that writes its slot; a slot holds still for 20 ns less the slot's path to P and the divider's window at 0.7 GHz (1.54 ns), so a lead up to 20 - 6.36 - 1.54 = 12.1 ns is carried at the constraints' bound on that path. The largest step, 40 MHz down to 701.25 MHz, led FB by up to 9.043 ns in the logic bench (RTL, behavioural loop with the ring model at ff, CI run of e39085c): 2.997 ns of lead margin with P delayed by the constraints' bounds of 6.36 ns from REF and 3.2 ns from FB (case step_lead_slow; the routed logic gave 3.25 ns from REF at the slow corner), and 8.417 ns with the fast corner's shortest routed delays, 0.94 ns from REF and 0.58 ns from FB (the shorter of the layout in use and an earlier layout of the same logic, which gave 0.62 ns from FB) (case step_lead_fast). In both no FB edge saw P move in the divider's window, there was no slip or realignment, and LOCKED stayed high.
+Every step the sequencer takes is legal anywhere in the range, up to 40 MHz (STEP_LIMIT), within the present band and with the predicted VCTRL within ACCEPT. In fractional lock after a step, FB may lead the REF edge that writes its slot; a slot holds still for 20 ns less the slot's path to P and the divider's window at 0.7 GHz (1.54 ns), so a lead up to 20 - 6.36 - 1.54 = 12.1 ns is carried at the constraints' bound on that path. The largest step, 40 MHz down to 701.25 MHz, led FB by up to 9.043 ns in the logic bench (RTL, behavioural loop with the ring model at ff, CI run of 434b890): 2.997 ns of lead margin with P delayed by the constraints' bounds of 6.36 ns from REF and 3.2 ns from FB (case step_lead_slow; the routed logic gave 3.25 ns from REF at the slow corner), and 8.417 ns with the fast corner's shortest routed delays, 0.94 ns from REF and 0.58 ns from FB (the shorter of the layout in use and an earlier layout of the same logic, which gave 0.62 ns from FB) (case step_lead_fast). In both no FB edge saw P move in the divider's window, there was no slip or realignment, and LOCKED stayed high.
 
-LOCKED does not fall on a step, since none of its four conditions is met by a step that the loop can follow, so it does not say when the step has settled. In the logic bench it stayed high through every step that was taken (cases steps, steps_700, guard, fractional_to_integer, step_pending, step_lead_slow and step_lead_fast, RTL and behavioural loop, CI run of e39085c). The phase-domain model gives 1.7725 us at tt, 2.559 us at ss and 1.098 us at ff for a 20 MHz step to settle within 5 degrees (model.settle_us in the README's Results, CI run of e39085c, a model figure and not a transistor run). A larger change within the band is made as a series of steps, each one at least the settling time after the one before it. A change across bands must go through RATIO.
+LOCKED does not fall on a step, since none of its four conditions is met by a step that the loop can follow, so it does not say when the step has settled. In the logic bench it stayed high through every step that was taken (cases steps, steps_700, guard, fractional_to_integer, step_pending, step_lead_slow and step_lead_fast, RTL and behavioural loop, CI run of 434b890). The phase-domain model gives 1.7725 us at tt, 2.559 us at ss and 1.098 us at ff for a 20 MHz step to settle within 5 degrees (model.settle_us in the README's Results, CI run of 434b890, a model figure and not a transistor run). A larger change within the band is made as a series of steps, each one at least the settling time after the one before it. A change across bands must go through RATIO.
 
-In the logic bench (RTL, behavioural loop, CI run of e39085c) these steps were taken:
+In the logic bench (RTL, behavioural loop, CI run of 434b890) these steps were taken:
 
 - 900 to 860 MHz and 860 to 880 MHz at tt (case steps), and 740 to 700 MHz in integer mode (case steps_700). The bench checks the ratio and its code 20 cycles after each STEP write, and both were in place. LOCKED stayed high.
 - 860 MHz fractional to 900 MHz integer (case fractional_to_integer). y was 0 in all 308 integer cycles observed, and the MASH accumulators were clear.
@@ -121,13 +121,13 @@ A legal RATIO write while STATE is 2 or more (SETTLE to FAIL) restarts the calib
 
 EN rises again on the 4455th edge after the RATIO write (44.55 us), with the same changes for band 0, band 15 and the overrides as at start-up. A write in IDLE or REG_UP does not restart anything, because the search reads RATIO when REG_UP ends. A write during a step's STEP_CHECK, DIVIDE or APPLY wins over the step. LOCK_LOST is not set, because EN falls before LOCKED.
 
-The logic bench wrote 800 MHz in lock at 900 MHz (case ratio_restart, RTL and behavioural loop, CI run of e39085c). The loop was open with the preset at Vmid two cycles after the write, the search picked band 6 after band 4, and LOCKED came 127 cycles after the new release. The bench did not print the time from the write to the release.
+The logic bench wrote 800 MHz in lock at 900 MHz (case ratio_restart, RTL and behavioural loop, CI run of 434b890). The loop was open with the preset at Vmid two cycles after the write, the search picked band 6 after band 4, and LOCKED came 127 cycles after the new release. The bench did not print the time from the write to the release.
 
 ## Bad writes (ERR_RATIO)
 
 A ratio is legal when N is 7 to 10 and F is 0 at N = 10. RATIO and STEP refuse any other value on the write edge, set ERR_RATIO and keep their contents. The sequencer sees no request, so no output changes. The flag can be read from the edge after the write and stays set until CLEAR.
 
-The logic bench wrote N = 6 to RATIO and N = 11 and N = 10 with a fraction to STEP in lock at 900 MHz (case bad_writes, RTL and behavioural loop, CI run of e39085c). Each set ERR_RATIO alone, the ratio, code, band, EN and preset were unchanged, LOCKED stayed high over the next 200 cycles, and a write of CONTROL = 3 cleared the flag.
+The logic bench wrote N = 6 to RATIO and N = 11 and N = 10 with a fraction to STEP in lock at 900 MHz (case bad_writes, RTL and behavioural loop, CI run of 434b890). Each set ERR_RATIO alone, the ratio, code, band, EN and preset were unchanged, LOCKED stayed high over the next 200 cycles, and a write of CONTROL = 3 cleared the flag.
 
 ## Refused steps (ERR_STEP, ERR_RANGE)
 
@@ -140,7 +140,7 @@ A step is refused in one of these ways, and none of them changes an output:
 
 A refused step stays in STEP, except when it was refused as pending or illegal. With RUN = 0 a step is dropped with no flag, and so is a step that reaches the sequencer on the edge where a window fault opens the loop, or that is in STEP_CHECK when one does.
 
-The logic bench (RTL, behavioural loop, CI run of e39085c) refused a 50 MHz step with ERR_STEP and a step across bands to 700 MHz with ERR_STEP and ERR_RANGE (case bad_writes), and the step into the guard with ERR_RANGE (case guard). In case step_pending it wrote STEP to 880 MHz and five cycles later to 860 MHz, on the edge that ends the first step's STEP_CHECK. The second write set ERR_STEP, STEP still held 880 MHz, and ACTIVE and RATIO read 880 MHz. In every case the loop was untouched and LOCKED stayed high.
+The logic bench (RTL, behavioural loop, CI run of 434b890) refused a 50 MHz step with ERR_STEP and a step across bands to 700 MHz with ERR_STEP and ERR_RANGE (case bad_writes), and the step into the guard with ERR_RANGE (case guard). In case step_pending it wrote STEP to 880 MHz and five cycles later to 860 MHz, on the edge that ends the first step's STEP_CHECK. The second write set ERR_STEP, STEP still held 880 MHz, and ACTIVE and RATIO read 880 MHz. In every case the loop was untouched and LOCKED stayed high.
 
 ## Loss of lock (LOCK_LOST)
 
@@ -152,7 +152,7 @@ LOCKED falls in the loop for three reasons, and only the third opens it:
 
 The sequencer acts on a window fault in RUN and STEP_CHECK. During a step's DIVIDE and APPLY the fault waits, and it opens the loop on the return to RUN only if WHI or WLO is still set then. LOCKED falls with the fault in any state, so in that case LOCK_LOST is set. REGEN stays high through the restart. LOCK_LOST and COUNT_ERROR stay set until CLEAR.
 
-In the logic bench (RTL, behavioural loop, CI run of e39085c):
+In the logic bench (RTL, behavioural loop, CI run of 434b890):
 
 - Six FB edges dropped by the divider at 900 MHz set COUNT_ERROR and LOCK_LOST (case count_loss). LOCKED fell twice, first with ALIGNED low and 112 cycles later with ALIGNED and EN high and no window fault, which by the lock detector's RTL leaves the count check as the cause. It was low in 161 of the 600 cycles that followed the drop, and it came back with the loop closed.
 - A phase loss of 1.5 ns a cycle for 16 cycles at 860 MHz made one cycle slip, and LOCKED returned 148 cycles after the end of the 200-cycle window that follows the loss (case fractional_slip). With 2 ns a cycle for 10 cycles it returned after 143 cycles (case fractional_fast_slip).
@@ -171,7 +171,7 @@ The sequencer goes to FAIL from the end of CHECK with cause 2 (D negative or und
 
 The edges are counted from the RUN write. After a restart the same sequence ends 512 edges earlier counted from the RATIO write, or 513 edges earlier counted from the edge on which a window fault opened the loop. The sequencer leaves FAIL on a legal RATIO write, which clears CAL_FAIL and FAIL_CAUSE and restarts from SETTLE, or on RUN = 0. A STEP write in FAIL sets ERR_STEP.
 
-In the logic bench (RTL, behavioural loop, CI run of e39085c), a 1 GHz target on a ring 44% slow ended in CAL_FAIL with cause 1 on band 0, with the preset held at Vmid and EN never raised (case out_of_band). A ring with a quarter of the gain ended with cause 2 at a Kv count of 60 under the floor of 64. With KV_FLOOR written to 16 and RATIO written again, the same ring ended with cause 3, because the code from the count was 138.8 (case calibration_causes). The bench did not print the cycle of CAL_FAIL.
+In the logic bench (RTL, behavioural loop, CI run of 434b890), a 1 GHz target on a ring 44% slow ended in CAL_FAIL with cause 1 on band 0, with the preset held at Vmid and EN never raised (case out_of_band). A ring with a quarter of the gain ended with cause 2 at a Kv count of 60 under the floor of 64. With KV_FLOOR written to 16 and RATIO written again, the same ring ended with cause 3, because the code from the count was 138.8 (case calibration_causes). The bench did not print the cycle of CAL_FAIL.
 
 ## Stop (RUN = 0)
 
@@ -179,7 +179,7 @@ A CONTROL write with RUN = 0 stops the loop on the first edge after the write. R
 
 ## Logic bench cases
 
-All 26 cases passed in the CI run of e39085c (`python3 benches/logic.py` inside `signoff run`, 0 failed checks, 0 unknown output bits after reset). The parameter sets are those of task set_corner in the testbench: band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss 125 C, ff and ss -40 C at 1.71 V, and the PFD reset pulse from the pfd bench on the schematic. The PHOK threshold of the PFD model is 1.45 ns, except 1.0 ns in the fractional_700 cases and 1.9 ns in static_error, which bound the 1.19 to 1.48 ns that the pfd bench measured on the schematic.
+All 26 cases passed in the CI run of 434b890 (`python3 benches/logic.py` inside `signoff run`, 0 failed checks, 0 unknown output bits after reset). The parameter sets are those of task set_corner in the testbench: band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss 125 C, ff and ss -40 C at 1.71 V, and the PFD reset pulse from the pfd bench on the schematic. The PHOK threshold of the PFD model is 1.45 ns, except 1.0 ns in the fractional_700 cases and 1.9 ns in static_error, which bound the 1.19 to 1.48 ns that the pfd bench measured on the schematic.
 
 | Case | Review item | What it asserts |
 |---|---|---|
@@ -222,4 +222,4 @@ A scratch testbench, not kept, ran viglo_top of an earlier RTL (before the three
 
 The FAIL counts for band 0, the refusal of a step by its code, the count check and the timing of LOCK_LOST were not simulated, so they rest on the RTL alone.
 
-The logic bench times were read from the 26 logs of the logic bench in the CI run of e39085c. The transistor and model figures come from the README's Results table for the same CI run. The behavioural loop model itself and the ratio register's alignment time were not examined, and the records in Whole loop on transistors (an older oscillator cell) were not used.
+The logic bench times were read from the 26 logs of the logic bench in the CI run of 434b890. The transistor and model figures come from the README's Results table for the same CI run. The behavioural loop model itself and the ratio register's alignment time were not examined, and the records in Whole loop on transistors (an older oscillator cell) were not used.

@@ -8,4 +8,4 @@ The plots are generated files, committed with their generators.
 | vco_tuning.png | benches/plot_vco.py | `make plots` | vco_plot bench at tt on the code of 413f7fc, after its CI run | regulator schematic, oscillator extracted from its layout, at tt, frequency counted on CLK |
 | vco_layout.png | benches/plot_layout.py | `make layout-plot` | layout/vco.tcl of beeeac0 (the cell of the CI run of 413f7fc) | the drawn oscillator cell as Magic writes it (build/layout/vco.gds), rendered with KLayout and the kit's layer colours |
 | phase_noise.png | benches/model.py | `make phase-noise` | model bench at tt in the CI run of 413f7fc | model estimate at tt, 901.25 MHz fractional, parameters from the model bench's block runs (oscillator extracted, other blocks schematic) |
-| logic_layout.png | benches/flow.py (draw_layout) | `make flow-plot` | the flow bench on the logic of commit ea9dc87 (the RTL, constraints and flow settings of e39085c) before the CI run; the CI run of e39085c gave the same flow figures to the last digit | the logic's routed layout from the stock OpenROAD flow (6_final.gds), metal 1 to 5 in the platform's colours, rendered with KLayout |
+| logic_layout.png | benches/flow.py (draw_layout) | `make flow-plot` | the flow bench on the logic of commit ea9dc87 (the RTL, constraints and flow settings of e39085c) before the CI run; the CI run of 434b890 gave the same flow figures to the last digit | the logic's routed layout from the stock OpenROAD flow (6_final.gds), metal 1 to 5 in the platform's colours, rendered with KLayout |
