@@ -465,9 +465,57 @@ The figures are those of the flow's netlist after the clock tree (flow/config.mk
        of R1 (5.4 ns) meets. The sequencer allows 40 MHz steps, which the plan puts at up to 8.3 ns
        of lead.
      - moderate
-     - None yet: a third slot, read two REF edges after its write. The constraints bound the
-       slot path to the 20 MHz step's lead.
-     - Open, on the pending list.
+     - A third slot, read two REF edges after its write, as H1 below.
+     - Logic bench cases step_lead_slow and step_lead_fast (H1). Fixed; off the pending list.
+
+Review of the plan after the specification
+------------------------------------------
+
+This review read the plan's work after the specification (glide, spread spectrum, the
+quantization-noise cancelling pump DAC, fractional spurs) and fixed its faults in the plan. None of
+these parts is built, so no test covers them yet; the DAC is on the pending list as the
+specification's later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - A glide's ramp lag taken with too high a natural frequency: at the planned 6.5 MHz/us the
+       lag at N = 7 exceeds the least PHOK threshold, so LOCKED could not hold.
+     - serious
+     - In the plan: lag from the loop's own natural frequency; rate capped near 3.5 MHz/us.
+     - Not built (glide not built).
+   * - G2
+     - Hops to the adjacent band only, with a preset vmon cannot make: 3 to 5 hops and the clock
+       8 to 11% off between them.
+     - serious
+     - In the plan: a glide stays in one band; larger moves are a fast retune to the fastest band
+       at or below the target.
+     - Not built (glide and retune not built).
+   * - G3
+     - The DAC's gain calibrated from the detector's UP/DN order, which equals the sign of the
+       residue whatever the gain is.
+     - serious
+     - In the plan: correlate the residue with the sign of each cycle's net charge from a clocked
+       comparator on VCTRL; freeze during steps, restarts and loop-open states.
+     - Not built; on the pending list (qnc_dac).
+   * - G4
+     - A goal of rj_frac under 5 ps lies under rj_int at ss, so even a perfect DAC misses it.
+     - serious
+     - In the plan: the MASH term 20 dB lower and rj_frac within 0.5 ps of that corner's rj_int.
+     - Not built; on the pending list (qnc_dac).
+   * - G5
+     - A fractional-spur run of 8 periods of 1.25 MHz cannot separate a -50 dBc spur from the
+       MASH's own shaped noise.
+     - serious
+     - In the plan: 64 periods as a make target, only the bins at multiples of 1.25 MHz judged.
+     - Not built (fractional-spur run not built).
 
 Review of the design after the flow and the package
 ---------------------------------------------------
@@ -476,7 +524,8 @@ This review came after the logic was routed and the integration package written,
 met at tt, ss and ff but supply jitter at ss, 1.71 V and -40 C (32.5 ps). It read the netlists,
 the RTL, the constraints, the flow and supply benches and the documents of commit 3908042 and
 worked its cases by hand, then checked each finding against the files and reran the loop bench
-with longer transistor runs for H6. H1, H3 and H5 concern the logic and stay open here.
+with longer transistor runs for H6. H1, H3 and H5 concern the logic and were mended after the
+other rows, in the logic's own change.
 
 .. list-table::
    :header-rows: 1

@@ -153,7 +153,9 @@ release allows nothing open, and the one failed item is the goal logic_power_mw 
 
 What stays open is listed in signoff/pending, which CI prints: the logic's power in lock, 2.93 mW
 in fractional lock against the goal of 1.5 mW after three recorded attempts
-(doc/attempts/logic_power.md). Two of the plan's
+(doc/attempts/logic_power.md), and the specification's later work, the pump-side DAC that
+cancels the MASH quantization error (qnc_dac, not built; listed after the CI run above, whose
+printed list lacks it). Two of the plan's
 regulator targets stay missed under the heavier drawn ring (doc/failures/reg-heavier-ring.md):
 the drop-out (458, 492 and 518 mV at tt, ff and ff_passives_high against 450 mV) and the
 bandwidth at ff_passives_high (44.7 MHz against 50 to 75 MHz), reg bench on the present cell in
