@@ -113,7 +113,7 @@ def gate_run(corner, band, vctrl, period, name):
 
 def main():
     corner = corner_from_env()
-    print(f"corner {corner.name}, reg schematic, bref schematic, vco {vco_source(corner)}, "
+    print(f"corner {corner.name}, reg schematic, bufreg schematic, vco {vco_source(corner)}, "
           f"{corner.temp:g} C, VDD {corner.vdd:g} V", flush=True)
 
     # LOCK POINT FOR THE FASTEST TARGET

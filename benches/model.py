@@ -333,7 +333,7 @@ vnode1 node1 0 0
 vnode2 node2 0 0
 vnode3 node3 0 0
 {bits}
-xvco vreg vbuf bit0 bit1 bit2 bit3 vdd clk divck vdd 0 node1 node2 node3 vco_probe
+xvco vreg vbuf bit0 bit1 bit2 bit3 vdd vdd clk divck vdd 0 node1 node2 node3 vco_probe
 cclk clk 0 200f
 cdivck divck 0 20f
 hsense sense 0 vnode1 1

@@ -14,9 +14,8 @@ cref VCTRLR 0 5.4p
 xreg VCTRLR VREGR EN VDDR 0 reg
 rwire VREGR VRING 0.4
 cwire VRING 0 8f
-xbref VBREFR VBUFR VDDR 0 bref
-xregbuf VBREFR VBUFR EN VDDR 0 reg
-xvco VRING VBUFR 0 0 0 0 VDDR CLK DIVCK VDDR 0 vco
+xbufreg VBUFR EN VDDR 0 bufreg
+xvco VRING VBUFR 0 0 0 0 VDDR EN CLK DIVCK VDDR 0 vco
 cclk CLK 0 200f
 cdivck DIVCK 0 20f
 .ic v(xvco.ring1)=0

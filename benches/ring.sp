@@ -21,7 +21,7 @@ cband2 B2 0 5f
 cband3 B3 0 5f
 
 * DEVICE UNDER TEST
-xdut VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD 0 vco
+xdut VREG VBUF B0 B1 B2 B3 CKEN VDD CLK DIVCK VDD 0 vco
 
 * LOADS
 * The tile's clock load, and the divider's input on the tap.

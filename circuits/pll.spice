@@ -27,13 +27,12 @@ cvctrl VCTRL VSS 12f ; wire, 120 um pump to filter, regulator and monitor
 xcore REF FB EN REGEN PRE S0 S1 I0 I1 I2 I3 I4 I5 I6 PHOK WHI WLO VCTRL VREG VDD VSS pll_core
 
 * BUFFER RAIL
-* A second regulator supplies the oscillator's buffer and gate from a filtered
-* fraction of VDD. It starts with REGEN, as the ring's regulator does.
-xbref VBREF VBUF VDD VSS bref
-xregbuf VBREF VBUF REGEN VDD VSS reg
+* The buffer and gate have a regulator of their own. It starts with REGEN, as
+* the ring's regulator does.
+xbufreg VBUF REGEN VDD VSS bufreg
 
 * OSCILLATOR
-xvco VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD VSS vco
+xvco VREG VBUF B0 B1 B2 B3 CKEN REGEN CLK DIVCK VDD VSS vco
 
 * DIVIDER
 xdiv DIVCK P0 P1 P2 P3 FB VDD VSS div

@@ -1,4 +1,4 @@
-.subckt vco VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD VSS
+.subckt vco VREG VBUF B0 B1 B2 B3 CKEN REGEN CLK DIVCK VDD VSS
 
 * SUPPLY AT THE RING
 XDECAP VREG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=6 mult=6 ; 10 pF at the ring for its own edges; the other 30 pF of the ring decoupling is MOS in the regulator, which does not follow the MIM corner

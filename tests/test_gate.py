@@ -295,7 +295,7 @@ def test_deck_drives_cken_once_through_a_resistor():
     assert len(re.findall(r"^vcken ckendrive 0 pwl\(", text, re.MULTILINE)) == 1
     assert len(re.findall(r"^rcken ckendrive cken 1k$", text, re.MULTILINE)) == 1
     assert not re.search(r"^rcken vdd", text, re.MULTILINE)
-    assert re.search(r"^xvco vring vbuf bit0 bit1 bit2 bit3 cken clk divck vdd 0 vco$", text, re.MULTILINE)
+    assert re.search(r"^xvco vring vbuf bit0 bit1 bit2 bit3 cken en clk divck vdd 0 vco$", text, re.MULTILINE)
     assert "alter vbit0 dc=1.8" in text and "alter vbit1 dc=0.0" in text and "alter vbit2 dc=1.8" in text
     assert "vcontrol source 0 1.15000" in text
     assert "set num_threads=1" in text

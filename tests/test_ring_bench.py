@@ -11,7 +11,7 @@ DECK = Path(__file__).resolve().parents[1] / "benches" / "ring.sp"
 # resistance, a ring node for the start-up kick, and optional faults.
 DEFAULTS = {"swing": "{vdd}", "period": "0.5n", "band_pull": "1e12", "band_coupling": "1e-21"}
 STAND_IN = """\
-.subckt vco VREG VBUF B0 B1 B2 B3 CKEN CLK DIVCK VDD VSS
+.subckt vco VREG VBUF B0 B1 B2 B3 CKEN REGEN CLK DIVCK VDD VSS
 vclock clock_source VSS pulse(0 {swing} 0.1n 20p 20p {period/2-20p} {period})
 rclock clock_source CLK 10
 rdivck clock_source DIVCK 100

@@ -189,8 +189,8 @@ def test_one_supply_deck_is_unchanged():
     text = oscillator.transient_deck(CORNER, RUN, "supply", "sin(1.71 0.02 2e+07)")
     assert "vsupply vdd 0 sin(1.71 0.02 2e+07)" in text
     assert "xreg vctrl vreg en vdd 0 reg" in text
-    assert "xregbuf vbref vbuf en vdd 0 reg" in text
-    assert "xvco vring vbuf bit0 bit1 bit2 bit3 cken clk divck vdd 0 vco" in text
+    assert "xbufreg vbuf en vdd 0 bufreg" in text
+    assert "xvco vring vbuf bit0 bit1 bit2 bit3 cken en clk divck vdd 0 vco" in text
     assert "alter vbit0 dc=1.71" in text and "alter vbit1 dc=0.0" in text
 
 
@@ -202,8 +202,8 @@ def test_split_deck_gives_each_path_its_source():
     assert "renable vddenable en 10k" in text and "vsupplyenable vddenable 0 1.71" in text
     assert "xreg vctrl vreg en vddreg 0 reg" in text
     assert "vsupplybuf vddbuf 0 1.71" in text
-    assert "xbref vbref vbuf vddbuf 0 bref" in text and "xregbuf vbref vbuf en vddbuf 0 reg" in text
-    assert "xvco vring vbuf bit0 bit1 bit2 bit3 cken clk divck vddcell 0 vco" in text
+    assert "xbufreg vbuf en vddbuf 0 bufreg" in text
+    assert "xvco vring vbuf bit0 bit1 bit2 bit3 cken en clk divck vddcell 0 vco" in text
     assert "rcken vddcell cken 1k" in text
     assert "ebit0 source0 0 vddbits 0 0" in text
     # band 5: bits 0 and 2 high

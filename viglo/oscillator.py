@@ -22,7 +22,7 @@ KV_GUESS = 2.0               # Kv/f0 per volt, for estimates away from a measure
 MIDDLE_BOUNDS = [(0.6e9, 2.4e9), (0.2e9, 1.0e9)]  # Hz, bands 0 and 15 at Vmid; a point outside is run again
 CLK_LOAD = 200e-15           # F, the tile's clock load
 DIVIDER_LOAD = 20e-15        # F, divider clock input and its 50 um wire
-BUFFER_LEVEL = 0.78          # VBUF over VDD under the buffer's load, the bref cell's 0.80 less the regulator's error
+BUFFER_LEVEL = 0.78          # VBUF over VDD under the buffer's load, the bufreg cell's 0.80 less the regulator's error
 WIRE_RESISTANCE = 0.4        # ohm, 80 um of 10 um wide met3 from regulator to ring
 SIGNALS = ["clk", "vreg", "vring", "vbuf"]  # as the oscillator decks write them
 
@@ -56,7 +56,7 @@ xreg vctrl vreg en {reg_vdd} 0 reg
 rwire vreg vring {wire}
 cwire vring 0 8f
 {buffer_rail}
-xvco vring vbuf bit0 bit1 bit2 bit3 cken clk divck {cell_vdd} 0 vco
+xvco vring vbuf bit0 bit1 bit2 bit3 cken en clk divck {cell_vdd} 0 vco
 
 * CLOCK GATE open, CKEN high from a register output
 rcken {cell_vdd} cken 1k
@@ -71,9 +71,8 @@ cdivck divck 0 {divider_load}
 
 
 def buffer_rail(supply="vdd", enable="en", suffix=""):
-    """Deck lines of the buffer rail VBUF+SUFFIX: its reference and a second reg cell, as in the pll."""
-    return (f"xbref{suffix} vbref{suffix} vbuf{suffix} {supply} 0 bref\n"
-            f"xregbuf{suffix} vbref{suffix} vbuf{suffix} {enable} {supply} 0 reg\n"
+    """Deck lines of the buffer rail VBUF+SUFFIX: its own regulator, as in the pll."""
+    return (f"xbufreg{suffix} vbuf{suffix} {enable} {supply} 0 bufreg\n"
             f"cvbuf{suffix} vbuf{suffix} 0 8f")
 
 

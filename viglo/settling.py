@@ -105,7 +105,7 @@ vregulator vreg 0 dc {vreg} ac 1
 renable vdd en 10k
 {band}
 {buffer_rail}
-xvco vreg vbuf bit0 bit1 bit2 bit3 vdd clk divck vdd 0 vco
+xvco vreg vbuf bit0 bit1 bit2 bit3 vdd en clk divck vdd 0 vco
 cclk clk 0 200f
 cdivck divck 0 20f
 .control
@@ -147,7 +147,7 @@ ccontrol vctrl 0 5.4p
 {ratio}
 xreg vctrl vreg en vdd 0 reg
 {buffer_rail}
-xvco vreg vbuf bit0 bit1 bit2 bit3 vdd clk divck vdd 0 vco
+xvco vreg vbuf bit0 bit1 bit2 bit3 vdd en clk divck vdd 0 vco
 xdiv divck p0 p1 p2 p3 fb vdd 0 div
 cclk clk 0 200f
 cdivck divck 0 5f ; wire
