@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -139,3 +140,66 @@ def test_loop_bench_wires_each_code_bit_to_its_own_port(tmp_path):
     levels = {line.split()[0]: line.split()[-1] for line in deck.splitlines() if line.startswith(("vb", "vi"))}
     assert [levels[f"vb{bit}"] for bit in range(4)] == ["1.8", "0", "1.8", "0"]
     assert [levels[f"vi{bit}"] for bit in range(7)] == ["1.8", "0", "0", "1.8", "0", "1.8", "0"]
+
+
+# RUN FOLDERS WITH CAPITAL LETTERS
+CASES = Path(__file__).resolve().parent / "cases" / "cosim"
+
+
+def small_deck(lines):
+    return "\n".join([
+        "ratio register in d_cosim, run from a folder with capitals",
+        ".param vdd=1.8",
+        f"vref ref 0 pulse(0 {{vdd}} {REF_FIRST} 50p 50p 4.95n {PERIOD})",
+        f"vfb fb 0 pulse(0 {{vdd}} {REF_FIRST + FB_DELAY} 50p 50p 3n {PERIOD})",
+        "ven en 0 pwl(0 0 50n 0 50.05n {vdd})",
+        *lines,
+        *[f"cload{bit} p{bit} 0 2f" for bit in range(4)],
+        ".control",
+        "tran 10p 200n",
+        "wrdata p.txt v(p0) v(p1) v(p2) v(p3)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def test_image_runs_from_a_folder_with_capitals(tmp_path):
+    from viglo import spice
+
+    folder = tmp_path / "Viglo Run" / "Tile"
+    image = cosim.build(folder, 10, 0)
+    lines = cosim.deck_lines(image, "ref", "fb", "en", ["p0", "p1", "p2", "p3"], vdd="vdd")
+    assert f'sim_args=["{image.name}"]' in "\n".join(lines)
+    spice.run(small_deck(lines), "capitals", folder, timeout=120)
+    table = np.loadtxt(folder / "p.txt")
+    code = sum((table[:, 2 * bit + 1] > 0.9).astype(int) << bit for bit in range(4))
+    assert code[-1] == 10
+
+
+def test_image_path_with_capitals_is_refused(tmp_path):
+    image = cosim.build(tmp_path / "Images", 10, 0)
+    with pytest.raises(cosim.CosimError, match="capital"):
+        cosim.deck_lines(image, "ref", "fb", "en", ["p0", "p1", "p2", "p3"], run_folder=tmp_path)
+
+
+def test_absolute_image_path_fails_the_run(tmp_path):
+    # the form of sim_args that ngspice lowercases, planted in a deck run from a folder with capitals
+    from viglo import spice
+
+    folder = tmp_path / "Upper"
+    image = cosim.build(folder, 10, 0)
+    lines = [line.replace(f'sim_args=["{image.name}"]', f'sim_args=["{image.resolve()}"]')
+             for line in cosim.deck_lines(image, "ref", "fb", "en", ["p0", "p1", "p2", "p3"], vdd="vdd")]
+    with pytest.raises(spice.SimulationError, match="(?i)unable to open input file|mismatched"):
+        spice.run(small_deck(lines), "absolute", folder, timeout=120)
+
+
+def test_port_count_warning_fails_the_log():
+    from viglo import spice
+
+    log = (CASES / "unstarted.log").read_text()
+    errors = spice.log_errors(log)
+    assert len(errors) == 2 and all("mismatched XSPICE/co-simulator" in line for line in errors)
+    assert spice.log_errors(log.replace("Warning: mismatched", "Note: matched")) == []

@@ -1,5 +1,6 @@
 """The modulator and ratio register as an Icarus model inside ngspice (XSPICE d_cosim)."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -51,18 +52,33 @@ def build(workdir, n, f):
     return build_module(workdir, "viglo_cosim", {"N": n, "FRACTION": f}, f"viglo_cosim_n{n}_f{f}.vvp")
 
 
+def image_argument(image, run_folder=None):
+    """IMAGE as d_cosim's sim_args take it, relative to RUN_FOLDER (by default the image's own).
+
+    ngspice lowercases sim_args, so an absolute path through a folder with a capital letter is
+    not found, and the logic never starts.
+    """
+    image = Path(image).resolve()
+    folder = image.parent if run_folder is None else Path(run_folder).resolve()
+    relative = os.path.relpath(image, folder)
+    if relative != relative.lower():
+        raise CosimError(f"{relative} from {folder} holds a capital letter, which ngspice lowercases in sim_args")
+    return relative
+
+
 def _level(vdd, scale=1.0):
     if isinstance(vdd, str):
         return f"{{{vdd}*{scale:g}}}" if scale != 1.0 else f"{{{vdd}}}"
     return f"{float(vdd) * scale:g}"
 
 
-def deck_lines(image, ref, fb, en, p, reset=None, vdd="vdd", name="cosim", reset_time=2e-9):
+def deck_lines(image, ref, fb, en, p, reset=None, vdd="vdd", name="cosim", reset_time=2e-9, run_folder=None):
     """XSPICE lines that put the compiled model between analog nodes.
 
     REF, FB, EN and RESET (active low) are the analog input nodes, P the four output nodes in the
     order P0 P1 P2 P3. VDD is a number or the name of a .param. With RESET None a source holds
-    the logic in reset until RESET_TIME (s). Returns a list of deck lines.
+    the logic in reset until RESET_TIME (s). RUN_FOLDER is where ngspice will run, the image's
+    own folder unless given. Returns a list of deck lines.
     """
     image = Path(image)
     if not image.is_file():
@@ -87,7 +103,7 @@ def deck_lines(image, ref, fb, en, p, reset=None, vdd="vdd", name="cosim", reset
         f" rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY})",
         f"a{name} [{' '.join(digital)}] [{' '.join(outputs)}] {name}_logic",
         f".model {name}_logic d_cosim simulation=\"ivlng\" delay={LOGIC_DELAY}"
-        f" sim_args=[\"{image.resolve()}\"]",
+        f" sim_args=[\"{image_argument(image, run_folder)}\"]",
         f"a{name}_out [{' '.join(outputs)}] [{p[3]} {p[2]} {p[1]} {p[0]}] {name}_dac",
         f".model {name}_dac dac_bridge(out_low=0 out_high={high} out_undef={_level(vdd, 0.5)}"
         f" t_rise={EDGE_TIME} t_fall={EDGE_TIME})",

@@ -316,7 +316,7 @@ def divider_lines(setup, image, vdd, delay):
         f".model logic_in adc_bridge(in_low={half} in_high={half} rise_delay={cosim.BRIDGE_DELAY}"
         f" fall_delay={cosim.BRIDGE_DELAY})",
         "alogic [ref_d divck en_d reset_d step_d] [fb_d] logic",
-        f".model logic d_cosim simulation=\"ivlng\" delay={delay:.4e} sim_args=[\"{Path(image).resolve()}\"]",
+        f".model logic d_cosim simulation=\"ivlng\" delay={delay:.4e} sim_args=[\"{cosim.image_argument(image)}\"]",
     ])
 
 

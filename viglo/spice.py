@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -54,18 +55,30 @@ def preamble(corner, *includes):
     return "\n".join(lines) + "\n"
 
 
+# A co-simulated model that never started leaves only a warning and Icarus's complaint in the log.
 ERROR_PATTERN = re.compile(
     r"^(error|.*fatal|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
-    r"|.*could not find a valid modelname|.*unknown subckt|.*measure .* failed)",
+    r"|.*could not find a valid modelname|.*unknown subckt|.*measure .* failed"
+    r"|.*unable to open input file|.*mismatched xspice/co-simulator (input|output) counts)",
     re.IGNORECASE,
 )
+
+
+COSIM_FAILURE = re.compile(r".*(unable to open input file|mismatched xspice/co-simulator (input|output) counts)",
+                           re.IGNORECASE)
+
+
+def log_errors(log):
+    """Lines of an ngspice log that void the run."""
+    return [line.strip() for line in log.splitlines() if ERROR_PATTERN.match(line.strip())]
 
 
 def run(deck, name, workdir, timeout=1800):
     """Write DECK as NAME.sp in WORKDIR, run ngspice in batch mode on one thread, return its log.
 
     Any error line, a failed measure or a non-zero exit raises SimulationError, so a bench never
-    reads a stale or missing value.
+    reads a stale or missing value. A co-simulated model that did not start stops the run at once,
+    because ngspice then waits on it until the time-out.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -73,18 +86,39 @@ def run(deck, name, workdir, timeout=1800):
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)
+
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire)
+    timer.start()
+    lines, unstarted = [], None
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=workdir, capture_output=True, text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s") from None
-    log = result.stdout + result.stderr
+        for line in process.stdout:
+            lines.append(line)
+            if unstarted is None and COSIM_FAILURE.match(line.strip()):
+                unstarted = line.strip()
+                process.kill()
+        process.wait()
+    finally:
+        timer.cancel()
+        process.stdout.close()
+    timed_out = expired.is_set() and unstarted is None
+    log = "".join(lines)
     log_path.write_text(log)
-    bad = [line for line in log.splitlines() if ERROR_PATTERN.match(line.strip())]
-    if result.returncode != 0 or bad:
-        detail = "; ".join(bad[:5]) or f"exit code {result.returncode}"
+
+    if unstarted is not None:
+        raise SimulationError(f"{name}: the co-simulated logic did not start ({unstarted}; log in {log_path})")
+    if timed_out:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s")
+    bad = log_errors(log)
+    if process.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit code {process.returncode}"
         raise SimulationError(f"{name}: {detail} (log in {log_path})")
     return log
 
