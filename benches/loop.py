@@ -26,6 +26,9 @@ IN_LOCK_CYCLES = 10
 COUNT_CYCLES = 8             # the last REF cycles of the ten-cycle run whose CLK edges are counted
 POWER_CYCLES = 8             # the last REF cycles of a run for power
 SIGNALS = ["ref", "fb", "clk", "vctrl", "zero", "vreg", "en", "isupply"]
+# each block's supply tap in the pll, as the deck records it
+TAPS = {"pfd": "xpll.xcore.vtap_pfd", "cp": "xpll.xcore.vtap_cp", "vmon": "xpll.xcore.vtap_vmon",
+        "reg": "xpll.xcore.vtap_reg", "bufreg": "xpll.vtap_bufreg", "vco": "xpll.vtap_vco", "div": "xpll.vtap_div"}
 
 
 class LoopError(SimulationError):
@@ -58,11 +61,11 @@ cload clk 0 {clk_load}
 * reltol of 3e-3 cuts Newton iterations by a third; edge times still resolve to about 1 ps.
 * KLU took about 30% less CPU than the default solver on a 30 ns trial of this deck.
 .options method=trap reltol=3e-3 klu
-.save v(ref) v(fb) v(clk) v(vctrl) v({filter_node}) v(vreg) v(en) i(vsupply)
+.save v(ref) v(fb) v(clk) v(vctrl) v({filter_node}) v(vreg) v(en) i(vsupply) {taps}
 .control
 set num_threads=1
 tran {step} {stop} 0 {step}
-wrdata {data} v(ref) v(fb) v(clk) v(vctrl) v({filter_node}) v(vreg) v(en) i(vsupply)
+wrdata {data} v(ref) v(fb) v(clk) v(vctrl) v({filter_node}) v(vreg) v(en) i(vsupply) {taps}
 quit
 .endc
 .end
@@ -89,13 +92,14 @@ def whole_deck(corner, calibration, image, ref_delay, release, preset, initial, 
         static=static_sources(corner, calibration.band, calibration.code), cosim="\n".join(lines),
         ratio_buffers=buffers, clk_load=CLK_LOAD, filter_node=FILTER_NODE,
         initial=" ".join(f"v({node})={value:.5f}" for node, value in initial.items()),
-        step=f"{step:g}", stop=settling.seconds(stop), data=data)
+        step=f"{step:g}", stop=settling.seconds(stop), data=data,
+        taps=" ".join(f"i(v.{tap})" for tap in TAPS.values()))
 
 
 def simulate(corner, calibration, image, ref_delay, release, preset, initial, stop, name, timeout, step=STEP):
     deck = whole_deck(corner, calibration, image, ref_delay, release, preset, initial, stop, f"{name}.txt", step)
     run(deck, name, corner.workdir, timeout=timeout)
-    return read_wrdata(corner.workdir / f"{name}.txt", SIGNALS)
+    return read_wrdata(corner.workdir / f"{name}.txt", SIGNALS + [f"tap_{block}" for block in TAPS])
 
 
 def free_run(corner, calibration, image, preset, initial, stop, name, step=STEP):
@@ -167,7 +171,11 @@ def end_figures(data, ref, clk, vdd, kv):
     ripple = measure.tone_amplitude(data["time"], data["vreg"], settling.F_REF, measure.SPUR_CYCLES, stop)
     supply = np.full_like(data["time"], vdd)
     power = measure.supply_power_mw(data["time"], supply, data["isupply"], settling.F_REF, POWER_CYCLES, stop)
-    return {"windows": windows, "counts": counts, "ripple": ripple, "power": power,
+    # a tap's current flows into its block, the supply source's out of its positive terminal
+    blocks = {block: measure.supply_power_mw(data["time"], supply, -data[f"tap_{block}"], settling.F_REF,
+                                             POWER_CYCLES, stop)
+              for block in TAPS}
+    return {"windows": windows, "counts": counts, "ripple": ripple, "power": power, "blocks": blocks,
             "predicted": measure.ripple_spur_dbc(kv, ripple, settling.F_REF)}
 
 
@@ -300,6 +308,8 @@ def print_end(figures):
     report("vreg_ripple_mv", figures["ripple"] * 1e3, 4)
     report("predicted_spur_dbc", figures["predicted"], 2)
     report("power_mw", figures["power"], 3)
+    for block, power in figures.get("blocks", {}).items():
+        report(f"power_{block}_mw", power, 3)
 
 
 def check_end(figures, label):

@@ -68,7 +68,13 @@ def test_deck_starts_both_filter_capacitors_where_the_settling_run_ended(tmp_pat
                                  "v(xpll.xvco.ring1)=0.00000"])
     record = next(line for line in deck.splitlines() if line.startswith("wrdata")).split()[2:]
     names = [name[2:-1] for name in record]
-    assert names == ["ref", "fb", "clk", "vctrl", "xpll.xcore.xlf.zero", "vreg", "en", "vsupply"]
+    assert names == ["ref", "fb", "clk", "vctrl", "xpll.xcore.xlf.zero", "vreg", "en", "vsupply",
+                     *[f"v.{tap}" for tap in loop.TAPS.values()]]
+    pll = (ROOT / "circuits/pll.spice").read_text().lower()
+    for tap in loop.TAPS.values():
+        cell = ".subckt pll_core" if ".xcore." in tap else ".subckt pll "
+        body = pll.split(cell)[1].split(".ends")[0]
+        assert any(line.split()[:1] == [tap.split(".")[-1]] for line in body.splitlines())
     assert loop.SIGNALS == ["ref", "fb", "clk", "vctrl", "zero", "vreg", "en", "isupply"]
 
 
@@ -110,7 +116,7 @@ def fake_run(stop, release, ripple):
     ref = first + np.arange(-3, int((stop - first) / T_REF) + 1) * T_REF
     enable = release + 0.15e-9
     angle = 2 * np.pi * settling.F_REF * time
-    return {
+    waves = {
         "time": time, "ref": ramp_wave(time, ref, T_REF / 2), "fb": ramp_wave(time, ref + STATIC, 3e-9),
         "clk": ramp_wave(time, clock_edges(stop, ripple), 0.5 / CLOCK, rise=100e-12), "vctrl": np.full_like(time, 1.16),
         "zero": np.full_like(time, 1.16), "en": np.clip((time - enable) / 50e-12 + 0.5, 0, 1) * 1.8,
@@ -118,6 +124,10 @@ def fake_run(stop, release, ripple):
         # 3.6 mW over the last 8 REF cycles, 5.4 mW before them
         "isupply": np.where(time < stop - 8.25 * T_REF - 2e-9, -3e-3, -2e-3) - 1e-3 * np.sin(9 * angle),
     }
+    # the supply's current shared out over the seven taps, the ring regulator's tap taking half
+    for block, share in zip(("pfd", "cp", "vmon", "reg", "bufreg", "vco", "div"), (1, 1, 1, 7, 1, 2, 1)):
+        waves[f"tap_{block}"] = -waves["isupply"] * share / 14
+    return waves
 
 
 @pytest.fixture
@@ -155,6 +165,7 @@ def test_steady_run_takes_spur_ripple_and_power_from_its_end(tmp_path, loop, sim
     # 1.8 GHz/V * 20 uV / 100 MHz = 3.6e-4 rad, a sideband of 1.8e-4
     assert figures["predicted"] == pytest.approx(-74.89, abs=0.2)
     assert figures["power"] == pytest.approx(3.6, abs=1e-3)
+    assert figures["blocks"]["reg"] == pytest.approx(1.8, abs=1e-3) and sum(figures["blocks"].values()) == pytest.approx(3.6, abs=1e-3)
     assert list(figures["counts"]) == [9] * 32
     assert figures["first"] == pytest.approx(STATIC, abs=1e-12)
     assert figures["final"] == pytest.approx(STATIC, abs=1e-12)
