@@ -17,3 +17,11 @@ same probe as in the note on the rail's level, reference at 0.78 VDD, gave at ss
 The bref cell carries a 1.4 kohm res_high_po from VBUF to VSS, about 1 mA, which puts the
 regulator where it was designed to work. It costs about 1.8 mW at typical, inside the plan's 2 mW
 for the buffer and its rail.
+
+## Later
+
+The bleed and the second reg instance are gone. The rail now has a regulator of its own size, cell
+bufreg, whose pass device is 50 times its gate diode and which rejects 20 mV at 20 MHz to 0.22 to
+0.33 mV at every corner and crossing with 0.1 to 0.3 mA of load and no bleed (note on the buffer
+rail's load step). With CKEN high and band 0 at Vmid the buffer draws more than the figures
+above: 0.39, 0.54 and 0.76 mA at ss, tt and ff (schematic cell in the reg bench's ring circuit).

@@ -23,3 +23,9 @@ voltage left and the regulator follows VDD.
 
 The reference is 0.80 VDD (cell bref). Under the rail's load VBUF settles near 0.78 VDD, 1.33 V
 at 1.71 V, which is what the buffer and the gate are designed for. The reg cell is unchanged.
+
+## Later
+
+The bufreg cell keeps the 0.80 VDD ratio from a ladder of five equal units, with an input pair of
+its own sized near weak inversion. Its least drain-source margin over saturation is 192 mV at
+ss_cold, including a 90 mV VDD droop (bufreg bench).
