@@ -74,8 +74,8 @@ XFIRSTP BUF1 BUFIN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=
 XFIRSTN BUF1 BUFIN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; low threshold, gain at the trip point
 XSECONDP BUF2 BUF1 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; fan-out of two from the first stage
 XSECONDN BUF2 BUF1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fan-out of two from the first stage
-XRESTOREP CLKR BUF2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.450 as=1.450 pd=10.58 ps=10.58 ; restored clock, drives the gate, its clocks and the divider tap
-XRESTOREN CLKR BUF2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; restored clock, drives the gate, its clocks and the divider tap
+XRESTOREP CLKR BUF2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.740 as=1.740 pd=12.58 ps=12.58 ; restored clock, drives the gate, its clocks, the latch's clock and the divider tap, 6 um for CLK's swing at ss in band 0 with the clear's load
+XRESTOREN CLKR BUF2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; restored clock, drives the gate, its clocks, the latch's clock and the divider tap, 3.6 um with the pmos
 XTAPP DIVCK CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; divider input and its wire, 20 fF, never gated
 XTAPN DIVCK CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; divider input and its wire, 20 fF, never gated
 
@@ -85,12 +85,14 @@ XTAPN DIVCK CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.
 * the NAND, so the NAND's enable moves only while CLKR is low and CLK gets whole
 * pulses or none. The flip-flops run on CKF and CLKB, a copy of CLKR one
 * inverter later, because their gates on CLKR cost CLK its swing at ss in band
-* 0. The flip-flops and the latch are dynamic: the ring runs at 0.17 GHz or
-* faster whenever VBUF is up.
-XCLKBP CLKB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; complement for the transmission gates, five gate loads, the CKF inverter and 10 fF of wiring
-XCLKBN CLKB CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; complement for the transmission gates, five gate loads, the CKF inverter and 10 fF of wiring
-XCKFP CKF CLKB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; the flip-flops' own clock, so their gates stay off CLKR, four gate loads
-XCKFN CKF CLKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; the flip-flops' own clock, so their gates stay off CLKR, four gate loads
+* 0. The latch's nmos takes CLKL, a lightly loaded complement of its own,
+* because CLKB came too late for the enable to settle while CLKR is low at
+* 1.35 GHz in the drawn cell. The flip-flops and the latch are dynamic: the
+* ring runs at 0.17 GHz or faster whenever VBUF is up.
+XCLKBP CLKB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; complement for the transmission gates, four gate loads, the CKF inverter and 12 fF of wiring across the clear columns
+XCLKBN CLKB CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08 ps=4.08 ; complement for the transmission gates, four gate loads, the CKF inverter and 12 fF of wiring across the clear columns
+XCKFP CKF CLKB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; the flip-flops' own clock, so their gates stay off CLKR, four gate loads and 10 fF of wiring across the clear columns
+XCKFN CKF CLKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; the flip-flops' own clock, so their gates stay off CLKR, four gate loads and 10 fF of wiring across the clear columns
 XENINP ENB CKEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; takes CKEN from VDD levels to VBUF
 XENINN ENB CKEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; takes CKEN from VDD levels to VBUF
 XM1TN ENB CLKB MASTER1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; first flip-flop, master open while CLKR is low
@@ -109,10 +111,12 @@ XS2TN MASTER2B CKF SLAVE2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244
 XS2TP MASTER2B CLKB SLAVE2 VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; second flip-flop, slave open while CLKR is high
 XS2IP SYNC2 SLAVE2 VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; resolves a late sample within a period at ss with the drawn wiring
 XS2IN SYNC2 SLAVE2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; resolves a late sample within a period at ss with the drawn wiring
-XLTN SYNC2 CLKB LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; latch, open while CLKR is low
-XLTP SYNC2 CLKR LATCH VBUF sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; latch, open while CLKR is low
+XLCKP CLKL CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; the latch nmos's own clock, one gate and a short wire, so it rises well before CLKB
+XLCKN CLKL CLKR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; the latch nmos's own clock, closes the latch soon after CLKR rises
+XLTN SYNC2 CLKL LATCH VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; latch, open while CLKR is low
+XLTP SYNC2 CLKR LATCH VBUF sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; latch, open while CLKR is low, raises LATCH within a half period at 1.35 GHz at ss with the clear's load and the drawn wiring
 XLIP GATEEN LATCH VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; drives the NAND enable within a quarter period at ss with the drawn wiring
-XLIN GATEEN LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; drives the NAND enable within a quarter period at ss with the drawn wiring
+XLIN GATEEN LATCH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; drops the NAND enable before CLKR rises at ss with the clear's load and the drawn wiring
 XNANDPC GATEDB CLKR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock input, as strong as the inverter that follows needs
 XNANDPE GATEDB GATEEN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; holds the output high while gated, off the clock path
 XNANDNC GATEDB CLKR NANDMID VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; clock input next to the output, two in series
@@ -120,8 +124,31 @@ XNANDNE NANDMID GATEEN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725
 XGATEDP GATED GATEDB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.450 as=1.450 pd=10.58 ps=10.58 ; drives the taper's first stage, 25 fF
 XGATEDN GATED GATEDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; drives the taper's first stage, 25 fF
 
+* CLEAR FROM POWER-UP
+* The flip-flops and the latch are cleared to the state that CKEN low leaves
+* in them, and CLK is held low, while REGEN is low and until VBUF has risen to
+* 0.40 to 0.52 of VDD. The ring starts while VBUF is still low, and a latch that
+* kept its discharged node would open the NAND then. CLR is a NAND on VDD of
+* REGEN and VBUF. The NMOS clears work while VBUF is near 0 because their gates
+* swing to VDD.
+XCLRPR CLR REGEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; asserts the clear while REGEN is low, about 18 fF of track and gates
+XCLRPV CLR VBUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.290 as=0.290 pd=2.58 ps=2.58 ; holds the clear until VBUF is 0.40 VDD or more against the weak pull-down; l=0.5 keeps it under 3 nA with its gate at VBUF
+XCLRNR CLR REGEN CLRMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two in series, REGEN next to the output
+XCLRNV CLRMID VBUF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so that the pmos on VBUF sets the release well above the nmos threshold
+XCLRBP CLRB CLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; complement for the pmos clears, three gates and the channel track
+XCLRBN CLRB CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; complement for the pmos clears, three gates and the channel track
+XCLRS1 SLAVE1 CLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the first slave low, minimum to keep the node's load, low threshold as the gate's row
+XCLRM1 MASTER1 CLRB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the first master high, low threshold to pull up on a low VBUF
+XCLRS2 SLAVE2 CLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; clears the second slave low, minimum to keep the node's load, low threshold as the gate's row
+XCLRM2 MASTER2 CLRB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the second master high, low threshold to pull up on a low VBUF
+XCLRGE GATEEN CLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the NAND shut while VBUF is too low for the latch, stronger than the latch inverter's pmos there
+XCLRLT LATCH CLRB VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sets the latch high, low threshold to pull up on a low VBUF
+
 * FINAL TAPER ON VDD
-XTAPER1P TAPER1 GATED VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=2 ad=1.595 as=3.190 pd=0.58 ps=11.58 ; taper of three
+* While GATED is high the first pmos has its gate at VBUF, 0.38 to 0.42 V under
+* its source. At l=0.15 it drew 90 uA there at ff, 1.89 V, 125 C, and at l=0.2 it
+* draws 1.4 uA, because the shorter channel loses its threshold to the drain.
+XTAPER1P TAPER1 GATED VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.2 nf=2 ad=2.030 as=4.060 pd=0.58 ps=14.58 ; l=0.2 keeps it off with its gate at VBUF, w=14 restores 88% of the drive of the 11/0.15 it replaced
 XTAPER1N TAPER1 GATED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.450 as=1.450 pd=10.580 ps=10.580 ; taper of three, low threshold because its gate swings to VBUF only, which held CLK high for 0.42 of the period at ss
 XTAPER2P CLK TAPER1 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.060 as=6.090 pd=1.16 ps=15.16 ; 200 fF tile load
 XTAPER2N CLK TAPER1 VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.770 pd=0.58 ps=13.58 ; 200 fF tile load

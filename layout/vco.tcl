@@ -20,14 +20,14 @@ array set size {
     firstn    {nfet_01v8_lvt 1.3 0.15 1}
     secondp   {pfet_01v8_lvt 2.5 0.35 1}
     secondn   {nfet_01v8_lvt 1.5 0.15 1}
-    restorep  {pfet_01v8_lvt 5 0.35 1}
-    restoren  {nfet_01v8_lvt 3 0.15 1}
+    restorep  {pfet_01v8_lvt 6 0.35 1}
+    restoren  {nfet_01v8_lvt 3.6 0.15 1}
     tapp      {pfet_01v8_lvt 3 0.35 1}
     tapn      {nfet_01v8_lvt 1.5 0.15 1}
-    clkbp     {pfet_01v8_lvt 3 0.35 1}
-    clkbn     {nfet_01v8_lvt 1.5 0.15 1}
-    ckfp      {pfet_01v8_lvt 2 0.35 1}
-    ckfn      {nfet_01v8_lvt 1 0.15 1}
+    clkbp     {pfet_01v8_lvt 3.5 0.35 1}
+    clkbn     {nfet_01v8_lvt 1.75 0.15 1}
+    ckfp      {pfet_01v8_lvt 2.5 0.35 1}
+    ckfn      {nfet_01v8_lvt 1.2 0.15 1}
     eninp     {pfet_01v8_lvt 1 0.35 1}
     eninn     {nfet_01v8_lvt 0.84 0.15 1}
     m1tn      {nfet_01v8_lvt 0.84 0.15 1}
@@ -46,17 +46,31 @@ array set size {
     s2tp      {pfet_01v8_lvt 0.84 0.35 1}
     s2ip      {pfet_01v8_lvt 1 0.35 1}
     s2in      {nfet_01v8_lvt 0.84 0.15 1}
+    lckn      {nfet_01v8_lvt 0.42 0.15 1}
+    lckp      {pfet_01v8_lvt 2 0.35 1}
     ltn       {nfet_01v8_lvt 0.84 0.15 1}
-    ltp       {pfet_01v8_lvt 0.84 0.35 1}
+    ltp       {pfet_01v8_lvt 1.5 0.35 1}
     lip       {pfet_01v8_lvt 2 0.35 1}
-    lin       {nfet_01v8_lvt 1.1 0.15 1}
+    lin       {nfet_01v8_lvt 1.5 0.15 1}
     nandpc    {pfet_01v8_lvt 2.5 0.35 1}
     nandpe    {pfet_01v8_lvt 1 0.35 1}
     nandnc    {nfet_01v8_lvt 2.5 0.15 1}
     nandne    {nfet_01v8_lvt 2.5 0.15 1}
     gatedp    {pfet_01v8_lvt 5 0.35 1}
     gatedn    {nfet_01v8_lvt 2.5 0.15 1}
-    taper1p   {pfet_01v8 11 0.15 2}
+    clrs1     {nfet_01v8_lvt 0.42 0.15 1}
+    clrm1     {pfet_01v8_lvt 0.42 0.35 1}
+    clrs2     {nfet_01v8_lvt 0.42 0.15 1}
+    clrm2     {pfet_01v8_lvt 0.42 0.35 1}
+    clrge     {nfet_01v8_lvt 0.42 0.15 1}
+    clrlt     {pfet_01v8_lvt 0.42 0.35 1}
+    clrnv     {nfet_01v8 0.42 4 1}
+    clrpv     {pfet_01v8 1 0.5 1}
+    clrnr     {nfet_01v8 0.42 0.15 1}
+    clrpr     {pfet_01v8 0.42 0.15 1}
+    clrbn     {nfet_01v8 0.42 0.15 1}
+    clrbp     {pfet_01v8 0.84 0.15 1}
+    taper1p   {pfet_01v8 14 0.2 2}
     taper1n   {nfet_01v8_lvt 5 0.15 1}
     taper2p   {pfet_01v8 28 0.15 4}
     taper2n   {nfet_01v8 13 0.15 2}
@@ -329,10 +343,15 @@ proc strip_cuts {x y w side} {
 # channel's sides cn_edge and cp_edge, each given as
 # {key left right gate}. Strips leave on metal2 at strip_off either side of x, gates on
 # metal1 at gate_off, to the right for the nmos and to the left for the pmos when their
-# gates differ. Rail strips run to the VSS and VBUF taps; every other connection is
-# added to the pin list as {net x y1 y2 layer} and reaches its channel track later.
+# gates differ. Rail strips run to the VSS tap and to the pmos rail's tap, VBUF or VDD;
+# every other connection is added to the pin list as {net x y1 y2 layer} and reaches its
+# channel track later.
+proc prail {pspec} { return [expr {"VDD" in [lrange $pspec 1 2] ? "VDD" : "VBUF"}] }
+
 proc column {x nspec pspec} {
-    global cn_edge cp_edge cvss_y cvbuf_y pins gate_off strip_off
+    global cn_edge cp_edge cvss_y cvbuf_y pins
+    set rail [prail $pspec]
+    lassign [offsets [lindex $nspec 0]] gate_off strip_off
     lassign $nspec nkey nleft nright ngate
     lassign $pspec pkey pleft pright pgate
     set wn [finger_w $nkey]; set ln [length $nkey]
@@ -347,7 +366,7 @@ proc column {x nspec pspec} {
         set xn [strip $x $ln 1 $k]
         set xp [strip $x $lp 1 $k]
         set ns [strip_cuts $xn $cn_y $wn [expr {$nnet eq "VSS" ? -1 : 1}]]
-        set ps [strip_cuts $xp $cp_y $wp [expr {$pnet eq "VBUF" ? 1 : -1}]]
+        set ps [strip_cuts $xp $cp_y $wp [expr {$pnet eq $rail ? 1 : -1}]]
         set n_lo [lindex $ns 0]; set n_hi [lindex $ns end]
         set p_lo [lindex $ps 0]; set p_hi [lindex $ps end]
         rect metal2 [expr {min($xn, $xs) - 0.13}] [expr {$n_lo - 0.17}] [expr {max($xn, $xs) + 0.13}] [expr {$n_hi + 0.17}]
@@ -356,16 +375,16 @@ proc column {x nspec pspec} {
             vwire metal2 $xs $cvss_y $n_hi 0.26
             via1 $xs $cvss_y
         }
-        if {$pnet eq "VBUF"} {
+        if {$pnet eq $rail} {
             vwire metal2 $xs $p_lo $cvbuf_y 0.26
             via1 $xs $cvbuf_y
         }
-        if {$nnet ne "VSS" && $pnet ne "VBUF"} {
+        if {$nnet ne "VSS" && $pnet ne $rail} {
             if {$nnet ne $pnet} { error "column at $x: $nnet and $pnet on one strip column" }
             lappend pins [list $nnet $xs $n_lo $p_hi metal2]
         } elseif {$nnet ne "VSS"} {
             lappend pins [list $nnet $xs $n_lo $n_hi metal2]
-        } elseif {$pnet ne "VBUF"} {
+        } elseif {$pnet ne $rail} {
             lappend pins [list $pnet $xs $p_lo $p_hi metal2]
         }
     }
@@ -656,23 +675,35 @@ vtap p -0.4 [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 vtap p [expr {$width + 0.4}] [expr {$vss_tap_y - 0.25}] [expr {$frame_top_y + 0.25}]
 
 # BUFFER AND CLOCK GATE ON VBUF
-# Columns from the left: the CKEN input, the flip-flops' clock CKF, two flip-flops
-# and the latch, the clock complement, the divider tap, the inverter that drives the
-# taper, the NAND, the restoring stage and stage 2. Each holds an nmos and a pmos as
-# {key left right gate}. CKF sits left of the flip-flops, so CLKR starts at the latch.
+# Columns from the left: the clear's NAND and inverter on VDD, the CKEN input, the
+# flip-flops' clock CKF, two flip-flops with a clear column each, the latch's clock
+# CLKL, the latch and its clear column, the clock complement, the divider tap, the
+# inverter that drives the taper, the NAND, the restoring stage and stage 2. Each holds
+# an nmos and a pmos as {key left right gate}, and a gap column keeps a well or a 4 um
+# channel clear of its neighbours. CKF sits left of the flip-flops, so CLKR starts at
+# the latch's clock.
 set columns {
+    {clrnv CLRMID VSS VBUF}        {clrpv VDD CLR VBUF}
+    {gap}                          {gap}
+    {clrnr CLRMID CLR REGEN}       {clrpr VDD CLR REGEN}
+    {clrbn VSS CLRB CLR}           {clrbp VDD CLRB CLR}
+    {gap}                          {gap}
     {eninn VSS ENB CKEN}           {eninp VBUF ENB CKEN}
     {ckfn VSS CKF CLKB}            {ckfp VBUF CKF CLKB}
     {m1tn ENB MASTER1 CLKB}        {m1tp ENB MASTER1 CKF}
     {m1in VSS MASTER1B MASTER1}    {m1ip VBUF MASTER1B MASTER1}
+    {clrs1 VSS SLAVE1 CLR}         {clrm1 MASTER1 VBUF CLRB}
     {s1tn MASTER1B SLAVE1 CKF}     {s1tp MASTER1B SLAVE1 CLKB}
     {s1in VSS SYNC1 SLAVE1}        {s1ip VBUF SYNC1 SLAVE1}
     {m2tn SYNC1 MASTER2 CLKB}      {m2tp SYNC1 MASTER2 CKF}
     {m2in VSS MASTER2B MASTER2}    {m2ip VBUF MASTER2B MASTER2}
+    {clrs2 VSS SLAVE2 CLR}         {clrm2 MASTER2 VBUF CLRB}
     {s2tn MASTER2B SLAVE2 CKF}     {s2tp MASTER2B SLAVE2 CLKB}
     {s2in VSS SYNC2 SLAVE2}        {s2ip VBUF SYNC2 SLAVE2}
-    {ltn SYNC2 LATCH CLKB}         {ltp SYNC2 LATCH CLKR}
+    {lckn CLKL VSS CLKR}           {lckp CLKL VBUF CLKR}
+    {ltn SYNC2 LATCH CLKL}         {ltp SYNC2 LATCH CLKR}
     {lin VSS GATEEN LATCH}         {lip VBUF GATEEN LATCH}
+    {clrge VSS GATEEN CLR}         {clrlt LATCH VBUF CLRB}
     {clkbn VSS CLKB CLKR}          {clkbp VBUF CLKB CLKR}
     {tapn VSS DIVCK CLKR}          {tapp VBUF DIVCK CLKR}
     {gatedn VSS GATED GATEDB}      {gatedp VBUF GATED GATEDB}
@@ -683,17 +714,33 @@ set columns {
 }
 set gate_off 0.85
 set strip_off 0.32
+# Gate and strip offsets of the columns that differ. A clear column holds the nodes of
+# two neighbouring tracks, one on each side, so its strips leave further out and can
+# end on one track, and its gates move out to stay clear. The CLKL column's gate moves
+# in, so that its cut onto CLKR stays clear of the latch's.
+set column_offsets {clrs1 {1.0 0.5} clrs2 {1.0 0.5} clrge {1.0 0.5} lckn {0.6 0.32}}
+proc offsets {nkey} {
+    global column_offsets gate_off strip_off
+    if {[dict exists $column_offsets $nkey]} { return [dict get $column_offsets $nkey] }
+    return [list $gate_off $strip_off]
+}
 set column_pitch 2.4
 set track_pitch 0.8
 set buf1_pin_x -2.6
 set vbuf_x -3.6
 set ncolumns [expr {[llength $columns] / 2}]
 set column_x0 [expr {$vbuf_x - 1.6 - ($ncolumns - 1) * $column_pitch}]
-set block_x0 [expr {$column_x0 - 1.3}]
+# the first column's 4 um nmos reaches 2.3 um to its left
+set block_x0 [expr {$column_x0 - 3.0}]
 proc column_x {c} { global column_x0 column_pitch; return [expr {$column_x0 + $c * $column_pitch}] }
+proc column_of {key} { global columns; return [expr {[lsearch -index 0 $columns $key] / 2}] }
+
+# The VDD wells end half-way to the first VBUF column, 1.3 um from its well.
+set well_split_x [expr {[column_x [column_of eninn]] - $column_pitch}]
+set vbuf_tie_x [expr {[column_x [column_of eninn]] - $strip_off}]
 
 # CHANNEL PINS by x, before anything is drawn, for the track assignment
-set pin_x [dict create BUF1 [list $buf1_pin_x]]
+set pin_x [dict create BUF1 [list $buf1_pin_x] VBUF [list $vbuf_tie_x]]
 set wn_max 0
 set wp_max 0
 set c 0
@@ -701,14 +748,17 @@ foreach {nspec pspec} $columns {
     set x [column_x $c]
     lassign $nspec nkey nleft nright ngate
     lassign $pspec pkey pleft pright pgate
+    if {$nkey eq "gap"} { incr c; continue }
+    set rail [prail $pspec]
+    lassign [offsets $nkey] column_gate_off column_strip_off
     set wn_max [expr {max($wn_max, [finger_w $nkey])}]
     set wp_max [expr {max($wp_max, [finger_w $pkey])}]
     foreach k {0 1} nnet [list $nleft $nright] pnet [list $pleft $pright] {
-        set xs [expr {$x + (2 * $k - 1) * $strip_off}]
-        if {$nnet ne "VSS"} { dict lappend pin_x $nnet $xs } elseif {$pnet ne "VBUF"} { dict lappend pin_x $pnet $xs }
+        set xs [expr {$x + (2 * $k - 1) * $column_strip_off}]
+        if {$nnet ne "VSS"} { dict lappend pin_x $nnet $xs } elseif {$pnet ne $rail} { dict lappend pin_x $pnet $xs }
     }
-    dict lappend pin_x $ngate [expr {$x + $gate_off}]
-    if {$pgate ne $ngate} { dict lappend pin_x $pgate [expr {$x - $gate_off}] }
+    dict lappend pin_x $ngate [expr {$x + $column_gate_off}]
+    if {$pgate ne $ngate} { dict lappend pin_x $pgate [expr {$x - $column_gate_off}] }
     incr c
 }
 
@@ -720,21 +770,26 @@ dict for {net xs} $pin_x {
     if {$b - $a < 1.0} { set a [expr {$a - 0.5}]; set b [expr {$b + 0.5}] }
     lappend spans [list $net $a $b]
 }
-# The clocks take the outer tracks, on metal4.
+# The clocks take the outer tracks, on metal4. The clear's two static lines, which
+# span the whole synchroniser, take the tracks under CLKR, so that they do not push
+# the gate's own nets up.
 set clocks {CLKB CLKR}
+set clears {CLR CLRB}
 set ends {}
 foreach s [lsort -real -index 1 $spans] {
     lassign $s net a b
-    if {$net in $clocks} { continue }
+    if {$net in $clocks || $net in $clears} { continue }
     set t 0
     while {$t < [llength $ends] && [lindex $ends $t] + 1.0 > $a} { incr t }
     if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
     dict set track $net [list [expr {$t + 1}] $a $b]
 }
-set ntracks [expr {[llength $ends] + 2}]
+set ntracks [expr {[llength $ends] + 4}]
 foreach s $spans {
     lassign $s net a b
     if {$net eq "CLKB"} { dict set track $net [list 0 $a $b] }
+    if {$net eq "CLR"} { dict set track $net [list [expr {$ntracks - 3}] $a $b] }
+    if {$net eq "CLRB"} { dict set track $net [list [expr {$ntracks - 2}] $a $b] }
     if {$net eq "CLKR"} { dict set track $net [list [expr {$ntracks - 1}] $a $b] }
 }
 
@@ -754,10 +809,12 @@ proc track_y {net} {
 set pins {}
 set c 0
 foreach {nspec pspec} $columns {
-    column [column_x $c] $nspec $pspec
+    if {[lindex $nspec 0] ne "gap"} { column [column_x $c] $nspec $pspec }
     incr c
 }
 lappend pins [list BUF1 $buf1_pin_x $buf1_y $buf1_y metal2]
+# VBUF for the clear's gates, from the CKEN input's rail strip, whose cut is at its top
+lappend pins [list VBUF $vbuf_tie_x [expr {$cp_edge + [finger_w eninp] - 0.2}] [expr {$cp_edge + [finger_w eninp] - 0.2}] metal2]
 
 # STUBS from the pins to their tracks
 foreach pin $pins {
@@ -778,8 +835,10 @@ dict for {net t} $track {
     hwire $layer [lindex $t 1] [lindex $t 2] [track_y $net] 0.3
 }
 
-rect nwell $block_x0 [expr {$cp_edge - 1.0}] -1.9 [expr {$cvbuf_y + 0.6}]
-tap n [expr {$column_x0 - 1.0}] -2.2 $cvbuf_y
+rect nwell [expr {$block_x0 - 1.0}] [expr {$cp_edge - 1.0}] [expr {$well_split_x - 0.65}] [expr {$cvbuf_y + 0.6}]
+rect nwell [expr {$well_split_x + 0.65}] [expr {$cp_edge - 1.0}] -1.9 [expr {$cvbuf_y + 0.6}]
+tap n [expr {$block_x0 - 0.6}] [expr {$well_split_x - 0.9}] $cvbuf_y
+tap n [expr {$well_split_x + 0.9}] -2.2 $cvbuf_y
 tap p $block_x0 [expr {$vss_x + 0.3}] $vss_tap_y
 
 # first stage of column 1 to stage 2
@@ -789,7 +848,8 @@ via2 $buf1_pin_x $buf1_y
 
 set gate_column [lsearch -index 0 $columns gatedn]
 set gated_x [expr {[column_x [expr {$gate_column / 2}]] + $strip_off}]
-port_net CKEN metal3 [expr {[column_x 0] + $gate_off}] [track_y CKEN]
+port_net CKEN metal3 [expr {[column_x [column_of eninn]] + $gate_off}] [track_y CKEN]
+port_net REGEN metal3 [expr {[column_x [column_of clrnr]] + $gate_off}] [track_y REGEN]
 port_net DIVCK metal3 [expr {[column_x [expr {[lsearch -index 0 $columns tapn] / 2}]] + $strip_off}] [track_y DIVCK]
 
 # FINAL TAPER ON VDD, under the gate
@@ -816,6 +876,12 @@ set tmid_y [expr {($tn_y + $tp_y) / 2.0}]
 hwire metal3 [lindex $t1 1] [lindex $t2 0] $tmid_y 0.4
 via12 [lindex $t2 0] $tmid_y
 port_net CLK metal3 [lindex $t2 1] $tmid_y
+# VDD from the taper's well tap to the clear's well tap, down the block's left side
+set vdd_riser_x [expr {$block_x0 - 0.3}]
+via1 [expr {$t2_x - 1.45}] $tvdd_y
+hwire metal2 $vdd_riser_x [expr {$t2_x - 1.45}] $tvdd_y 0.26
+vwire metal2 $vdd_riser_x $tvdd_y $cvbuf_y 0.26
+via1 $vdd_riser_x $cvbuf_y
 
 # SUPPLY STRAPS
 # VBUF: metal4 across the top, over the first stages' wells, to the gate's well tap.

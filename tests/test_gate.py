@@ -299,3 +299,296 @@ def test_deck_drives_cken_once_through_a_resistor():
     assert "alter vbit0 dc=1.8" in text and "alter vbit1 dc=0.0" in text and "alter vbit2 dc=1.8" in text
     assert "vcontrol source 0 1.15000" in text
     assert "set num_threads=1" in text
+
+
+# FOLDING THE TWO TOGGLE CASES
+
+def test_worst_figures_take_each_figure_at_its_worse_case(clean):
+    broken = SimpleNamespace(min_pulse_fraction=0.31, stop_cycles=2, start_cycles=5, partial_pulses=2,
+                             lost_divck_edges=0, held_low=0, dropped_pulses=1)
+    worst = clock_gate.worst_figures({"normal": clean, "fast": broken})
+    assert worst == {"min_pulse_fraction": 0.31, "stop_cycles": clean.stop_cycles, "start_cycles": 5,
+                     "partial_pulses": 2, "lost_divck_edges": 0, "held_low": 0, "dropped_pulses": 1}
+    assert clock_gate.worst_figures({"normal": clean})["min_pulse_fraction"] == clean.min_pulse_fraction
+
+
+def test_worst_figures_of_a_runt_in_the_fast_case():
+    fast = figures(gated_run(runt=int(gated_run()["rises"][4] / PERIOD) + 6))
+    worst = clock_gate.worst_figures({"normal": figures(gated_run()), "fast": fast})
+    assert worst["partial_pulses"] == 1
+
+
+def test_worst_figures_refuse_no_case():
+    with pytest.raises(ValueError):
+        clock_gate.worst_figures({})
+
+
+# START-UP
+
+START_STEP = 25e-12
+RISE = 20e-9
+STARTUP_END = 2.2e-6
+
+
+def startup_run(glitch=None, cken_high=False, vbuf_late=False, ring_dead=False, vreg_early=False, ring_early=False):
+    """Waveforms of a clean start: the rails rise after REGEN, the ring starts once VREG is up."""
+    time = np.arange(0, STARTUP_END, START_STEP)
+    after = np.clip(time - RISE, 0, None)
+    en = np.where(time > RISE, VDD, 0.0)
+    vreg = 1.2 * (1 - np.exp(-after / 100e-9))
+    if vreg_early:
+        vreg = np.where(time < RISE, 0.8, vreg)
+    settle = 1.5e-6 if vbuf_late else 200e-9
+    vbuf = VBUF * (1 - np.exp(-after / settle))
+    ring = np.where(time > RISE + 300e-9, 0.6 + 0.5 * np.sin(2 * np.pi * time / PERIOD), vreg)
+    if ring_dead:
+        ring = np.where(time > 1.5e-6, 1.2, ring)
+    if ring_early:
+        vreg = np.where(time < RISE, 0.3, vreg)
+        ring = np.where(time < RISE, 0.3 * (np.sin(2 * np.pi * time / PERIOD) > 0), ring)
+    clk = np.zeros_like(time)
+    if glitch is not None:
+        clk = train(time, [glitch], [0.1e-9], [0.5 * VDD])
+    cken = np.full_like(time, 0.5 * VDD if cken_high else 0.0)
+    gated = np.where(time > RISE + 300e-9, 0.03, 0.0)
+    return {"time": time, "clk": clk, "cken": cken, "en": en, "vreg": vreg, "vbuf": vbuf, "ring": ring, "gated": gated, "gateen": gated}
+
+
+def startup_checks(run):
+    return bench.startup_checks(run, VDD, RISE, 1 / PERIOD, VBUF)
+
+
+def test_clean_start_has_no_pulse_and_meets_its_conditions():
+    figures, pulses, failures = startup_checks(startup_run())
+    assert failures == []
+    assert figures["startup_pulses"] == 0 and pulses == ()
+    assert figures["f_ring_end_ghz"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["vbuf_end"] == pytest.approx(VBUF, abs=1e-3)
+    assert figures["vbuf_settle_us"] == pytest.approx(0.2 * np.log(VBUF / 0.01), abs=0.01)
+    assert figures["ring_edges_at_rest"] == 0
+    assert figures["gated_peak_v"] == pytest.approx(0.03)
+    assert figures["vreg_ring_start_v"] == pytest.approx(1.2 * (1 - np.exp(-3)), abs=0.02)
+
+
+def test_a_tenth_of_a_nanosecond_pulse_is_counted():
+    figures, pulses, failures = startup_checks(startup_run(glitch=700e-9))
+    assert failures == []
+    assert figures["startup_pulses"] == 1
+    assert pulses[0].start == pytest.approx(700e-9, abs=0.05e-9)
+    assert pulses[0].extreme == pytest.approx(0.5 * VDD, abs=1e-3)
+
+
+@pytest.mark.parametrize("fault, words", [
+    ({"cken_high": True}, "CKEN reaches"),
+    ({"vbuf_late": True}, "VBUF moves"),
+    ({"ring_dead": True}, "the ring runs at 0.0000 GHz"),
+    ({"vreg_early": True}, "VREG reaches"),
+    ({"ring_early": True}, "cycles before REGEN rises"),
+])
+def test_start_that_misses_its_conditions_fails(fault, words):
+    _, _, failures = startup_checks(startup_run(**fault))
+    assert any(words in failure for failure in failures), failures
+
+
+def test_ring_that_never_starts_fails():
+    run = startup_run()
+    run["ring"] = run["vreg"].copy()
+    _, _, failures = startup_checks(run)
+    assert any("not seen to start" in failure for failure in failures)
+    assert any("0.0000 GHz at the end" in failure for failure in failures)
+
+
+def test_vbuf_at_another_level_fails():
+    _, _, failures = bench.startup_checks(startup_run(), VDD, RISE, 1 / PERIOD, VBUF + 0.05)
+    assert any("VBUF ends at" in failure for failure in failures)
+
+
+def test_start_too_short_for_its_windows_fails():
+    run = startup_run()
+    short = {name: values[run["time"] < RISE + 0.5e-6] for name, values in run.items()}
+    with pytest.raises(bench.SimulationError, match="too short"):
+        startup_checks(short)
+
+
+def test_excursions_known_answers():
+    time = np.arange(0, 10e-9, 10e-12)
+    value = train(time, [1e-9, 4e-9], [0.5e-9, 1e-9], [VDD, 0.15 * VDD])
+    pulses = clock_gate.excursions(time, value, 0.1 * VDD)
+    assert len(pulses) == 2
+    assert pulses[0].stop - pulses[0].start == pytest.approx(0.5e-9 + 0.8 * RAMP, abs=5e-12)
+    assert pulses[1].extreme == pytest.approx(0.15 * VDD)
+    assert clock_gate.excursions(time, value, 0.2 * VDD)[0].extreme == pytest.approx(VDD)
+    assert len(clock_gate.excursions(time, value, 0.2 * VDD)) == 1
+
+
+def test_excursions_open_and_close_at_the_ends():
+    time = np.arange(0, 5e-9, 10e-12)
+    value = np.where((time < 1e-9) | (time > 4e-9), VDD, 0.0)
+    pulses = clock_gate.excursions(time, value, 0.1 * VDD)
+    assert len(pulses) == 2
+    assert pulses[0].start == 0.0 and pulses[1].stop == pytest.approx(time[-1])
+
+
+def test_excursions_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        clock_gate.excursions([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(ValueError):
+        clock_gate.excursions([0.0, 1.0], [0.0, np.nan], 0.5)
+
+
+def test_startup_deck_raises_regen_through_a_resistor_with_cken_low():
+    corner = SimpleNamespace(vdd=VDD, header=Path("/models/header.spice"), netlist=Path("/cells/cells.spice"))
+    text = bench.startup_deck(corner, 6, 1.15, "gate_startup")
+    assert re.search(r"^venable enabledrive 0 pwl\(0\.00000e\+00 0\.0000 5\.00000e-08 0\.0000 5\.10000e-08 1\.8000\)$",
+                     text, re.MULTILINE)
+    assert re.search(r"^renable enabledrive en 1k$", text, re.MULTILINE)
+    assert not re.search(r"^renable vdd", text, re.MULTILINE)
+    assert re.search(r"^vcken ckendrive 0 0$", text, re.MULTILINE)
+    assert not re.search(r"^rcken vdd", text, re.MULTILINE)
+    assert re.search(r"^xbufreg vbuf en vdd 0 bufreg$", text, re.MULTILINE)
+    assert re.search(r"^tran 2\.5e-11 5\.05e-06 0 2\.5e-11$", text, re.MULTILINE)
+
+
+# WHOLE-PULSE RANGE
+
+def fake_range(limit=2.5e9, gain=2e9, floor=1e9):
+    """EVALUATE of a band whose frequency rises GAIN per volt from FLOOR and whose pulses break above LIMIT."""
+    calls = []
+
+    def evaluate(vctrls):
+        calls.append(list(vctrls))
+        return [clock_gate.RangePoint(vctrl=v, frequency=floor + gain * v, shortest=0.45 if floor + gain * v <= limit
+                                      else 0.3, whole=floor + gain * v <= limit) for v in vctrls]
+    return evaluate, calls
+
+
+def test_search_lands_within_its_resolution_of_the_limit():
+    evaluate, calls = fake_range()
+    best, points = clock_gate.whole_pulse_search(evaluate, [0.2, 0.5, 0.8, 1.1], 0.05e9)
+    assert best.whole and 2.45e9 <= best.frequency <= 2.5e9
+    assert len(calls[0]) == 4 and all(len(call) == 1 for call in calls[1:])
+    assert len(calls) <= 6
+    assert [point.vctrl for point in points] == sorted(point.vctrl for point in points)
+
+
+def test_search_with_every_point_whole_gives_the_highest():
+    evaluate, calls = fake_range(limit=10e9)
+    best, points = clock_gate.whole_pulse_search(evaluate, [0.2, 0.5, 1.1, 0.8], 0.05e9)
+    assert best.vctrl == 1.1 and len(calls) == 1 and len(points) == 4
+
+
+def test_search_that_starts_broken_fails():
+    evaluate, _ = fake_range(limit=1.1e9)
+    with pytest.raises(ValueError, match="not whole"):
+        clock_gate.whole_pulse_search(evaluate, [0.2, 0.5], 0.05e9)
+
+
+def clock_run(duty=0.5, swing=VDD, skip=None):
+    time = np.arange(0, 40 * PERIOD, STEP)
+    slots = np.arange(2, 38)
+    if skip is not None:
+        slots = slots[slots % skip != 0]
+    clk = train(time, (slots + 0.3) * PERIOD, np.full(slots.size, duty * PERIOD), np.full(slots.size, swing))
+    ring = 0.55 + 0.5 * np.sin(2 * np.pi * time / PERIOD)
+    return time, clk, ring
+
+
+def test_range_point_of_a_whole_clock():
+    point = clock_gate.range_point(1.3, *clock_run(), VDD, 0.0, 24)
+    assert point.whole and point.frequency == pytest.approx(1 / PERIOD, rel=1e-6)
+    assert point.shortest == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("run", [{"duty": 0.35}, {"swing": 0.8 * VDD}, {"skip": 5}])
+def test_range_point_of_a_broken_clock(run):
+    assert not clock_gate.range_point(1.3, *clock_run(**run), VDD, 0.0, 20).whole
+
+
+def test_range_point_of_a_flat_clock_takes_the_ring():
+    time, clk, ring = clock_run()
+    point = clock_gate.range_point(1.3, time, np.zeros_like(clk), ring, VDD, 0.0, 24)
+    assert not point.whole and point.frequency == pytest.approx(1 / PERIOD, rel=1e-3)
+
+
+def test_range_point_of_a_short_run_fails():
+    with pytest.raises(ValueError, match="ring cycles"):
+        clock_gate.range_point(1.3, *clock_run(), VDD, 0.0, 60)
+
+
+def test_range_vctrls_run_from_vmid_past_the_window():
+    assert bench.range_vctrls(1.8) == [1.152, 1.404, 1.602, 1.8]
+
+
+# TAPER STATIC CURRENT
+
+SCHEMATIC = """\
+.subckt vco VREG VBUF B0 B1 B2 B3 CKEN REGEN CLK DIVCK VDD VSS
+XTAPER1P TAPER1 GATED VDD VDD sky130_fd_pr__pfet_01v8{model} w=14 l=0.2 nf=2
+XTAPER1N TAPER1 GATED VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+XTAPER2P CLK TAPER1 VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4
+.ends vco
+"""
+
+EXTRACTED = """\
+.subckt vco VREG VBUF B0 B1 B2 B3 CKEN REGEN CLK DIVCK VDD VSS
+X57 VDD taper1 CLK VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15
+X94 taper1 gated VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.2
+X95 VDD gated taper1 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.2
+X147 taper1 gated VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+.ends
+"""
+
+
+@pytest.mark.parametrize("model", ["", "_hvt"])
+def test_taper_device_found_in_the_schematic(model):
+    assert bench.taper_devices(SCHEMATIC.format(model=model)) == [f"m.xvco.xtaper1p.msky130_fd_pr__pfet_01v8{model}"]
+
+
+def test_taper_fingers_found_in_the_extraction():
+    assert bench.taper_devices(".subckt reg A B\n.ends reg\n" + EXTRACTED) == [
+        "m.xvco.x94.msky130_fd_pr__pfet_01v8", "m.xvco.x95.msky130_fd_pr__pfet_01v8"]
+
+
+def test_taper_device_missing_fails():
+    with pytest.raises(bench.SimulationError, match="no pmos"):
+        bench.taper_devices(SCHEMATIC.format(model="").replace("TAPER1 GATED VDD VDD", "TAPER1 GATEDB VDD VDD"))
+    with pytest.raises(bench.SimulationError, match="no vco cell"):
+        bench.taper_devices(".subckt reg A B\n.ends reg\n")
+
+
+def taper_run(plateaus=8, level=24e-6):
+    time = np.arange(0, 20e-9, 5e-12)
+    gated = train(time, (np.arange(plateaus) * 2 + 3) * PERIOD, np.full(plateaus, PERIOD), np.full(plateaus, VBUF))
+    drain = VDD - train(time, (np.arange(plateaus) * 2 + 3.1) * PERIOD, np.full(plateaus, 0.8 * PERIOD),
+                        np.full(plateaus, VDD))
+    # switching current at every edge of the gate, the static level between them
+    current = -np.where(gated > VBUF - 0.005, level, 0.0) - 1e-3 * (np.abs(np.gradient(gated, time)) > 1e6)
+    return time, gated, np.full_like(time, VBUF), drain, current
+
+
+def test_plateau_current_leaves_the_edges_out():
+    mean, largest = clock_gate.plateau_current(*taper_run(), 2e-9, VDD)
+    assert mean == pytest.approx(24e-6, rel=1e-3)
+    assert largest == pytest.approx(24e-6, rel=1e-3)
+
+
+def test_plateau_current_needs_plateaus():
+    with pytest.raises(ValueError, match="2 plateaus"):
+        clock_gate.plateau_current(*taper_run(plateaus=2), 2e-9, VDD)
+    time, gated, rail, drain, current = taper_run()
+    current[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        clock_gate.plateau_current(time, gated, rail, drain, current, 2e-9, VDD)
+
+
+def test_header_at_changes_temperature_only(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.include models.spice\n.temp 27\n")
+    corner = bench.corner_from_env.__globals__["Corner"]("ss", 1.71, 27, header, tmp_path / "cells.spice",
+                                                         tmp_path / "Run Folder")
+    hot = bench.header_at(corner, 125, 1.89, "gate_taper")
+    assert hot.vdd == 1.89 and hot.temp == 125
+    assert hot.header.read_text() == "* ss\n.include models.spice\n.temp 125\n"
+    header.write_text("* ss\n")
+    with pytest.raises(bench.SimulationError, match="0 .temp lines"):
+        bench.header_at(corner, 125, 1.89, "gate_taper")

@@ -272,3 +272,153 @@ def gate_figures(time, clk, divck, ring, cken, vdd, divck_threshold, start, wind
         falls=tuple(float(t) for t in falls), rises=tuple(float(t) for t in rises),
         first_pulses=tuple(first_pulses), last_pulses=tuple(last_pulses),
         bad_pulses=bad_pulses, missing_divck=missing, extra_divck=extra)
+
+
+# CASES FOLDED INTO THE ROWS
+
+WORST = {                    # figure and the direction in which it gets worse
+    "min_pulse_fraction": min,
+    "stop_cycles": max,
+    "start_cycles": max,
+    "partial_pulses": max,
+    "lost_divck_edges": max,
+    "held_low": min,
+    "dropped_pulses": max,
+}
+
+
+def worst_figures(cases):
+    """Each of WORST's figures at its worst over CASES, a mapping of case name to Gating."""
+    if not cases:
+        raise ValueError("no gate case to fold")
+    return {name: sense(getattr(gating, name) for gating in cases.values()) for name, sense in WORST.items()}
+
+
+# START-UP
+
+def excursions(time, value, level):
+    """Every pulse of VALUE above LEVEL (V), from its upward crossing to the next downward one.
+
+    A run that starts or ends above the level opens or closes a pulse at its first or last sample.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape or time.size < 2:
+        raise ValueError("time and value must be 1-D of one length, two samples at least")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase strictly")
+    above = value > level
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    before, after = value[changes], value[changes + 1]
+    crossings = time[changes] + (level - before) / (after - before) * (time[changes + 1] - time[changes])
+    starts = list(crossings[~above[changes]])
+    stops = list(crossings[above[changes]])
+    if above[0]:
+        starts.insert(0, float(time[0]))
+    if above[-1]:
+        stops.append(float(time[-1]))
+    pulses = []
+    for start, stop in zip(starts, stops):
+        inside = (time >= start) & (time <= stop)
+        peak = float(np.max(value[inside])) if np.any(inside) else float(level)
+        pulses.append(Pulse(start=float(start), stop=float(stop), high=True, extreme=peak))
+    return tuple(pulses)
+
+
+# WHOLE-PULSE RANGE
+
+@dataclass(frozen=True)
+class RangePoint:
+    vctrl: float             # V
+    frequency: float         # Hz, CLK's rising edges, or the ring's where CLK gives too few
+    shortest: float          # shortest half-period over the counted cycles, of the mean period
+    whole: bool              # every pulse over the counted cycles whole, and CLK counted as fast as the ring
+
+
+def range_point(vctrl, time, clk, ring, vdd, start, min_periods):
+    """A RangePoint from one run with CKEN high: the cycles between the first and last CLK rising
+    edges after START (s) are counted, MIN_PERIODS of them at least.
+
+    The ring node gives the frequency of a point whose CLK has lost its swing, and such a point is
+    not whole. Too few ring cycles raise ValueError.
+    """
+    time = np.asarray(time, dtype=float)
+    keep = time >= start
+    if not np.any(keep) or time[-1] <= start:
+        raise ValueError(f"start {start} s lies outside the data")
+    time, clk, ring = time[keep], np.asarray(clk, dtype=float)[keep], np.asarray(ring, dtype=float)[keep]
+    ring_edges = edge_times(time, ring, 0.5 * (np.min(ring) + np.max(ring)), minimum=0)
+    if ring_edges.size < min_periods + 1:
+        raise ValueError(f"{ring_edges.size} ring cycles after {start * 1e9:.1f} ns, {min_periods + 1} needed")
+    ring_frequency = float((ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0]))
+    rising = edge_times(time, clk, 0.5 * vdd, "rising", minimum=0)
+    if rising.size < min_periods + 1:
+        return RangePoint(vctrl=float(vctrl), frequency=ring_frequency, shortest=0.0, whole=False)
+    period = float((rising[-1] - rising[0]) / (rising.size - 1))
+    counted = [pulse for pulse in clock_pulses(time, clk, vdd)
+               if pulse.start >= rising[0] and pulse.stop <= rising[-1]]
+    shortest = min(pulse.stop - pulse.start for pulse in counted) / period
+    keeps_pace = abs(period * ring_frequency - 1) < 0.5 / (rising.size - 1)
+    return RangePoint(vctrl=float(vctrl), frequency=1 / period, shortest=float(shortest),
+                      whole=bool(keeps_pace and all(whole(pulse, period, vdd) for pulse in counted)))
+
+
+def whole_pulse_search(evaluate, vctrls, resolution, halvings=6):
+    """The highest whole RangePoint and every point run, in order of VCTRL.
+
+    EVALUATE maps a list of VCTRLs (V) to their RangePoints. The coarse VCTRLS are run together,
+    then the gap between the last whole point and the first broken one above it is halved until
+    their frequencies lie within RESOLUTION (Hz), HALVINGS times at most. A lowest point that is
+    not whole raises ValueError; when every point is whole, the highest is returned.
+    """
+    vctrls = sorted(float(vctrl) for vctrl in vctrls)
+    if not vctrls or resolution <= 0:
+        raise ValueError("the search needs coarse VCTRLs and a positive resolution")
+    points = list(evaluate(vctrls))
+    if len(points) != len(vctrls):
+        raise ValueError(f"{len(points)} points for {len(vctrls)} VCTRLs")
+    if not points[0].whole:
+        raise ValueError(f"CLK pulses are not whole at {points[0].vctrl:.3f} V, "
+                         f"{points[0].frequency / 1e9:.3f} GHz, the lowest VCTRL of the search")
+    broken = next((index for index, point in enumerate(points) if not point.whole), None)
+    if broken is None:
+        return points[-1], tuple(points)
+    low, high = points[broken - 1], points[broken]
+    for _ in range(halvings):
+        if abs(high.frequency - low.frequency) <= resolution:
+            break
+        middle = list(evaluate([0.5 * (low.vctrl + high.vctrl)]))
+        if len(middle) != 1:
+            raise ValueError(f"{len(middle)} points for one VCTRL")
+        points.append(middle[0])
+        low, high = (middle[0], high) if middle[0].whole else (low, middle[0])
+    return low, tuple(sorted(points, key=lambda point: point.vctrl))
+
+
+# TAPER CURRENT
+
+def plateau_current(time, gated, rail, drain, current, start, vdd, tolerance=0.01, drain_level=0.02, minimum=3):
+    """Mean and largest magnitude (A) of CURRENT after START (s) while GATED sits within TOLERANCE (V)
+    of its RAIL and the drain has come down under DRAIN_LEVEL of VDD.
+
+    The taper's switching current and the gate's overshoot after each pulse are so left out, and
+    what remains is the current that a gate held high would draw. Fewer than MINIMUM such plateaus
+    raise ValueError.
+    """
+    time = np.asarray(time, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in (gated, rail, drain, current)]
+    if time.ndim != 1 or any(signal.shape != time.shape for signal in signals):
+        raise ValueError("time, gate, rail, drain and current must be 1-D of one length")
+    if not all(np.all(np.isfinite(signal)) for signal in signals):
+        raise ValueError("waveform holds NaN or infinity")
+    gated, rail, drain, current = signals
+    plateau = (time >= start) & (np.abs(gated - rail) <= tolerance) & (drain <= drain_level * vdd)
+    plateaus = int(np.count_nonzero(plateau[1:] & ~plateau[:-1])) + int(plateau[0])
+    if plateaus < minimum:
+        raise ValueError(f"{plateaus} plateaus of the taper's gate at its rail after {start * 1e9:.1f} ns, "
+                         f"{minimum} needed")
+    weight = np.gradient(time)[plateau]
+    magnitude = np.abs(current[plateau])
+    return float(np.sum(magnitude * weight) / np.sum(weight)), float(np.max(magnitude))

@@ -38,6 +38,22 @@ The regulator cell itself has not changed since commit ff8306e. Its ring now dra
 
 The bench prints no figure of VBUF: the VBUF regulator is in its ring circuit only as a load on the ring circuit's supply. The level of VBUF is in the Clock gate section.
 
+## Buffer rail
+
+From the `bufreg` bench on the cell of commit a4e1399, schematic: the rail's own regulator (cell bufreg) with a DC sink for the buffer's current and the rail's 8 fF of wire. The crossings ran as `signoff sim benches/crossings.toml bufreg --corner C`, the sign-off corners as `signoff sim signoff/viglo.toml bufreg --corner C`, about 20 s each. Ripple is VBUF's amplitude from a 20 mV sine on VDD, the worse of 0.1 and 0.3 mA of load. The dip is read from the level before a 0.1 to 0.3 mA step, so it includes the static shift. The start error is VBUF's distance from its final value 3 us after EN rises. The pair margin is the least drain-source voltage over saturation of either input device, through a 90 mV VDD droop as well.
+
+| Corner | Own current (at most 0.1 mA) | Ripple at 100 kHz / 1 MHz / 20 MHz / 100 MHz (20 MHz at most 0.4 mV) | Step dip (at most 20 mV) | Start error (at most 10 mV) | VBUF, over VDD | Pair margin |
+|---|---|---|---|---|---|---|
+| tt | 0.0715 mA | 9.19 / 1.15 / 0.262 / 0.075 mV | 12.97 mV | 2.74 mV | 1.435 V, 0.797 | 350 mV |
+| ss | 0.0585 mA | 8.40 / 1.06 / 0.317 / 0.092 mV | 17.83 mV | 3.56 mV | 1.360 V, 0.795 | 309 mV |
+| ff | 0.0882 mA | 10.03 / 1.30 / 0.217 / 0.062 mV | 10.02 mV | 2.14 mV | 1.509 V, 0.798 | 411 mV |
+| ss_cold | 0.0585 mA | 8.79 / 1.09 / 0.264 / 0.088 mV | 12.23 mV | 3.30 mV | 1.362 V, 0.796 | 192 mV |
+| ff_hot_low | 0.0744 mA | 9.75 / 1.28 / 0.333 / 0.078 mV | 18.47 mV | 2.59 mV | 1.362 V, 0.797 | 467 mV |
+| ss_passives_low | 0.0758 mA | 10.15 / 1.35 / 0.323 / 0.085 mV | 15.66 mV | 2.26 mV | 1.362 V, 0.797 | 316 mV |
+| ff_passives_high | 0.0675 mA | 8.27 / 1.00 / 0.234 / 0.068 mV | 11.42 mV | 3.27 mV | 1.507 V, 0.798 | 404 mV |
+
+Every figure holds its limit at every corner and crossing. The least margins are the step dip at ff_hot_low (18.5 mV) and ss (17.8 mV), and the 20 MHz ripple at the hot crossings (0.33 mV). At 100 kHz VBUF follows VDD through the reference ladder by design, since the rail is 0.80 of VDD. Disabled, VBUF sits under 7 mV and the cell draws 3 to 5 uA (the ladder), but 18 uA at ff_hot_low, where 13 uA is the pass device's leakage.
+
 ## Oscillator
 
 From the `vco` bench on the working tree after commit 3908042, oscillator with the VBUF rail and the clock gate, extracted oscillator, regulator schematic, `signoff sim -j 1 --samples 0 benches/crossings.toml vco --corner C` at each crossing. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz at the crossing's own temperature and supply. The band step is the largest step in frequency at Vmid between adjacent bands.
