@@ -4,7 +4,8 @@ bufreg bench: current, supply rejection, load step, start from EN and the pair's
 .param freq=1e6
 .param light=0.1m
 .param nominal=0.12m
-.param heavy=0.3m
+.param heavy=0.5m
+.param step_top=0.3m
 .param droop=0.09
 
 * NOMINAL LOAD
@@ -21,6 +22,8 @@ iload_nominal LOAD_NOMINAL 0 {nominal}
 * RIPPLE COPIES
 * The lightest and the heaviest buffer load, each with its own supply, which
 * carries the sine when ripple is set. EN follows the supply through 1 kohm.
+* In lock at 0.9 GHz the buffer and the gate draw 0.36 mA at tt, so the heavy
+* copy takes 0.5 mA.
 vsupply_light VDD_LIGHT 0 dc {vdd} sin({vdd} {ripple} {freq})
 ren_light VDD_LIGHT EN_LIGHT 1k
 xlight VBUF_LIGHT EN_LIGHT VDD_LIGHT 0 bufreg
@@ -42,7 +45,7 @@ ren_step VDD_STEP EN_STEP 1k
 xstep VBUF_STEP EN_STEP VDD_STEP 0 bufreg
 cwire_step VBUF_STEP 0 8f
 vsense_step VBUF_STEP LOAD_STEP 0
-iload_step LOAD_STEP 0 pwl(0 {light} 2u {light} 2.001u {heavy})
+iload_step LOAD_STEP 0 pwl(0 {light} 2u {light} 2.001u {step_top})
 
 * START FROM EN
 * VDD is up and the ladder settled. EN rises at 1 us through the logic's
@@ -113,7 +116,7 @@ if abs(vbuf_ratio-0.80) > 0.01
   echo "check failed: VBUF is not within 0.01 of 0.80 VDD"
   let ok[0] = 0
 end
-if abs(load_nominal_ma-0.12) > 1e-3 or abs(load_light_ma-0.1) > 1e-3 or abs(load_heavy_ma-0.3) > 1e-3
+if abs(load_nominal_ma-0.12) > 1e-3 or abs(load_light_ma-0.1) > 1e-3 or abs(load_heavy_ma-0.5) > 1e-3
   echo "check failed: a load current is not as set"
   let ok[0] = 0
 end
