@@ -304,12 +304,12 @@ ccontrol vctrl 0 5.4p
 {bits}
 xreg_quiet vctrl vreg_quiet en vdd 0 reg
 {rail_quiet}
-xvco_quiet vreg_quiet vbuf_quiet bit0 bit1 bit2 bit3 vdd clk_quiet divck_quiet vdd 0 quiet1 quiet2 quiet3 vco_probe
+xvco_quiet vreg_quiet vbuf_quiet bit0 bit1 bit2 bit3 vdd vdd clk_quiet divck_quiet vdd 0 quiet1 quiet2 quiet3 vco_probe
 cclk_quiet clk_quiet 0 200f
 cdivck_quiet divck_quiet 0 20f
 xreg_kicked vctrl vreg_kicked en vdd 0 reg
 {rail_kicked}
-xvco_kicked vreg_kicked vbuf_kicked bit0 bit1 bit2 bit3 vdd clk_kicked divck_kicked vdd 0 kicked1 kicked2 kicked3 vco_probe
+xvco_kicked vreg_kicked vbuf_kicked bit0 bit1 bit2 bit3 vdd vdd clk_kicked divck_kicked vdd 0 kicked1 kicked2 kicked3 vco_probe
 cclk_kicked clk_kicked 0 200f
 cdivck_kicked divck_kicked 0 20f
 ikick 0 kicked1 pwl({kicks})

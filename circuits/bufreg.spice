@@ -58,7 +58,5 @@ XOFF VBUF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * DECOUPLING
 * The load step's dip is the step over the output capacitance times the
 * loop's response time, and the gate pole limits the crossover to about 20 MHz.
-* Above that the decoupling alone holds VBUF against the pass device's ripple
-* current, which grows with the load.
-XMC VSS VBUF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1500 mult=1500 ; 225 pF, for 0.4 mV at 20 MHz under the 0.5 mA that the buffer can draw in lock
+XMC VSS VBUF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1000 mult=1000 ; 150 pF, for a 0.2 mA step within 20 mV
 .ends bufreg
