@@ -15,55 +15,54 @@ import fit_parameters  # noqa: E402
 
 FRACTIONAL_HZ = (9 + 13107 / 2 ** 20) * 100e6    # 901.25 MHz, nearest 20-bit code
 
-# FIGURES OF THE MODEL BENCH, as printed by signoff sim signoff/viglo.toml model on the working
-# tree after commit d3ac1d4 with the exact step response. They equal those of the CI run of 0d6d189
-# but for settle_us (1.7960, 2.4980 and 1.0985 us there). A range point is (band, output frequency
-# in Hz, bw_mhz, pm_deg), its frequency given in full from the parameter records.
+# FIGURES OF THE MODEL BENCH, as printed by signoff sim signoff/viglo.toml model in the CI run of
+# 8f5bff9, whose logs are the cases. A range point is (band, output frequency in Hz, bw_mhz,
+# pm_deg), its frequency given in full from the parameter records.
 FIGURES = {
     "tt": {
         "range": [
-            (8, 700003885.0644946, "2.5215", "60.135"),
-            (8, 832878678.0369396, "2.5523", "60.096"),
-            (6, 700393538.9304702, "2.4524", "60.214"),
-            (6, 936855890.2623034, "2.5440", "60.107"),
-            (4, 720424664.7495401, "2.4280", "60.239"),
-            (4, 1000489011.6566503, "2.5620", "60.084"),
-            (3, 796720273.1641116, "2.5108", "60.149"),
-            (3, 1000003363.0752597, "2.4850", "60.179"),
+            (8, 700002960.6036719, "2.5242", "60.133"),
+            (8, 833861266.5893942, "2.5509", "60.099"),
+            (6, 700384362.9407905, "2.4566", "60.210"),
+            (6, 938044597.7452167, "2.5413", "60.111"),
+            (4, 721627976.5844457, "2.4233", "60.244"),
+            (4, 1000516186.3500235, "2.5673", "60.077"),
+            (3, 798262996.8168933, "2.5083", "60.152"),
+            (3, 1000002211.320885, "2.4882", "60.175"),
         ],
-        "settle_us": "1.7720",
-        "rj_int_ps": "4.5317",
-        "rj_frac_ps": "10.0961",
+        "settle_us": "1.7725",
+        "rj_int_ps": "4.5325",
+        "rj_frac_ps": "10.1065",
     },
     "ss": {
         "range": [
-            (3, 700093767.6368321, "2.4848", "59.506"),
-            (3, 864186586.3670367, "2.5596", "59.263"),
-            (2, 700634256.7902749, "2.4282", "59.684"),
-            (2, 943206432.0688136, "2.5436", "59.316"),
-            (1, 757867571.5890898, "2.4236", "59.698"),
-            (1, 1000325884.5933872, "2.5253", "59.376"),
-            (0, 866821024.738219, "2.4642", "59.572"),
-            (0, 1000017228.7536392, "2.5051", "59.441"),
+            (4, 700107674.7327954, "2.5445", "59.313"),
+            (4, 777828389.9910334, "2.5698", "59.230"),
+            (2, 700648934.7778887, "2.4283", "59.684"),
+            (2, 944411229.8643936, "2.5407", "59.326"),
+            (1, 759234397.2880881, "2.4191", "59.712"),
+            (1, 1000325756.3747387, "2.5268", "59.371"),
+            (0, 868597847.9347432, "2.4592", "59.588"),
+            (0, 1000019322.4668698, "2.5055", "59.440"),
         ],
         "settle_us": "2.5590",
-        "rj_int_ps": "5.6978",
-        "rj_frac_ps": "9.0611",
+        "rj_int_ps": "5.7025",
+        "rj_frac_ps": "9.0659",
     },
     "ff": {
         "range": [
-            (15, 700017045.4650587, "2.5226", "59.181"),
-            (15, 900255139.1927499, "2.5317", "59.189"),
-            (13, 700084588.1436076, "2.5188", "59.177"),
-            (13, 963549981.9369705, "2.5295", "59.187"),
-            (10, 709354995.7001748, "2.5160", "59.175"),
-            (10, 1000052050.7532375, "2.5445", "59.200"),
-            (8, 796601896.908669, "2.5017", "59.161"),
-            (8, 1000000509.5019226, "2.5306", "59.188"),
+            (15, 700016967.1690798, "2.5238", "59.182"),
+            (15, 900881758.0687108, "2.5308", "59.188"),
+            (13, 700097902.4403901, "2.5202", "59.179"),
+            (13, 964428543.4690399, "2.5304", "59.188"),
+            (10, 710077193.3636358, "2.5127", "59.172"),
+            (10, 1000090185.9958103, "2.5499", "59.204"),
+            (8, 797578120.1722643, "2.5033", "59.163"),
+            (8, 1000000410.3763926, "2.5334", "59.191"),
         ],
-        "settle_us": "1.0970",
-        "rj_int_ps": "3.5942",
-        "rj_frac_ps": "11.9649",
+        "settle_us": "1.0980",
+        "rj_int_ps": "3.5954",
+        "rj_frac_ps": "11.9800",
     },
 }
 
@@ -190,10 +189,10 @@ def replaced(prefix, old, new):
     (replaced("parameter ring index 3 ", "flicker ", "flicker 1.0 "), "ring record needs the fields"),
     (replaced("parameter pump_noise ", "pump_noise", "pump_noize"), "unknown parameter record"),
     (replaced("parameter point role integer ", "code 33", "code 3.3"), "field code is not"),
-    (replaced("parameter point role integer ", "kv 1938572179.4110823", "kv 1938572179.4"), "integer point"),
-    (replaced("parameter point role fractional ", "vctrl 1.1540610167176861", "vctrl 1.15406"),
+    (replaced("parameter point role integer ", "kv 1940870984.5854096", "kv 1940870984.5"), "integer point"),
+    (replaced("parameter point role fractional ", "vctrl 1.153384357675465", "vctrl 1.15338"),
      "fractional point"),
-    (replaced("parameter point role range ", "current 1.0324525499999999e-05", "current 1.1e-05"), "icp_ua printed"),
+    (replaced("parameter point role range ", "current 1.0324527500000001e-05", "current 1.1e-05"), "icp_ua printed"),
     (replaced("parameter calibration ratio 9 ", "code 33", "code 34"), "code 34 printed"),
     (replaced("icp_ua = ", "10.3245", "1O.3245"), "figure icp_ua is not a number"),
 ])

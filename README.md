@@ -8,8 +8,9 @@ supplied by a regulator whose reference is the loop filter voltage, and a 20-bit
 the fractional ratio. The pump's unit current is a ladder voltage across a res_high_po resistor of
 the filter resistor's width, and a 7-bit pump code set from the measured oscillator gain holds the
 loop bandwidth at 2.4 to 2.6 MHz over bands, ratios and corners. The oscillator's buffer runs on a rail of
-its own from a second regulator, so supply ripple on VDD moves its delay little, and a
-glitch-free gate in the oscillator holds the tile's clock low until the loop has locked.
+its own (VBUF) from a regulator sized for it, so supply ripple on VDD moves its delay little, and a
+glitch-free gate in the oscillator, cleared from power-up, holds the tile's clock low until the
+loop has locked.
 
 ```
           +-----+  UP/DN  +----+  VCTRL  +-----+  VREG  +-----------+   CLK (gated)
@@ -19,9 +20,9 @@ glitch-free gate in the oscillator holds the tile's clock low until the loop has
      |                      |       +--> vmon ---+      | +gate     |
      |                      |          WHI/WLO   |      +-----------+
      |                      |                    |   VBUF ^   ^   | DIVCK
-     |                      |  +------+  +-----+ |        |   |   |
-     |                      |  | bref |->| reg |-|--------+   |   |
-     |                      |  +------+  +-----+ |            |   |
+     |                      |  +---------------+ |        |   |   |
+     |                      |  |    bufreg     |-|--------+   |   |
+     |                      |  +---------------+ |            |   |
      |  FB  +-----+ P[3:0] +----------------------+ B, CKEN   |   |
      +------| div |<-------| logic: MASH, ratio,  |-----------+   |
             |4..15|        | sequencer, lock,     |               |

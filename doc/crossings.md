@@ -54,6 +54,8 @@ From the `bufreg` bench on the cell of commit a4e1399, schematic: the rail's own
 
 Every figure holds its limit at every corner and crossing. The least margins are the step dip at ff_hot_low (18.5 mV) and ss (17.8 mV), and the 20 MHz ripple at the hot crossings (0.33 mV). At 100 kHz VBUF follows VDD through the reference ladder by design, since the rail is 0.80 of VDD. Disabled, VBUF sits under 7 mV and the cell draws 3 to 5 uA (the ladder), but 18 uA at ff_hot_low, where 13 uA is the pass device's leakage.
 
+In lock the buffer and the gate draw more than the bench's 0.3 mA (0.36 mA at tt at 900 MHz, from the loop bench's supply taps). With a 0.5 mA sink the rail gives 0.55 mV at ss and 0.59 mV at ff_hot_low at 20 MHz. That miss is on the pending list (note on the rail's in-lock load).
+
 ## Oscillator
 
 From the `vco` bench on the working tree after commit 3908042, oscillator with the VBUF rail and the clock gate, extracted oscillator, regulator schematic, `signoff sim -j 1 --samples 0 benches/crossings.toml vco --corner C` at each crossing. Kv/f0 is the local gain of the band that the sequencer's search picks for 0.7, 0.9 and 1.0 GHz at the crossing's own temperature and supply. The band step is the largest step in frequency at Vmid between adjacent bands.
@@ -149,10 +151,33 @@ The divider counts at the required frequency at every corner and crossing, and t
 
 On the extracted oscillator (commit d8aa046, ring three times the first cut, 2 um bank units) the bench was run again at ff, where the ring is fastest: band 0 at the window's top ran at 2.520 GHz at -40 C and 2.098 GHz at 125 C, and the divider counted every ratio at 3.276 and 2.727 GHz with no miscount. On the cell of commit b89caa2 (0.2 um pull-down) band 0 is faster again, and the bench was run at ff once more (`signoff sim -j 1 signoff/viglo.toml div --corner ff`): the fastest ring ran at 2.731 GHz at -40 C and 2.397 GHz at 125 C, and the divider counted every ratio at 3.551 and 3.116 GHz with no miscount. The crossings of the divider were not run on that cell; ff_passives_high's band 0 (2.586 GHz in the vco bench) is under ff's.
 
+On the cell of commit abc1c2e, whose divider input pmos is high-threshold for static current (note on the divider's input static current), the bench was run again at the four crossings (`signoff sim -j 1 benches/crossings.toml div --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`, extracted oscillator):
+
+| Corner | Fastest ring at -40 C | Required | Miscounts at -40 C | Correct up to | Fastest ring at 125 C | Required | Miscounts at 125 C |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 1.554 GHz | 2.021 GHz | 0 | 2.021 GHz | 1.542 GHz | 2.004 GHz | 0 |
+| ff_hot_low | 2.262 GHz | 2.941 GHz | 1 | 2.909 GHz | 2.062 GHz | 2.681 GHz | 0 |
+| ss_passives_low | 1.618 GHz | 2.104 GHz | 25 | 2.058 GHz | 1.586 GHz | 2.062 GHz | 0 |
+| ff_passives_high | 2.596 GHz | 3.375 GHz | 0 | 3.375 GHz | 2.327 GHz | 3.026 GHz | 0 |
+
+The divider misses 1.3 times the fastest ring at -40 C at ff_hot_low and ss_passives_low, by 1.4 and 2.2%. Four sizings of the input pmos were tried at ss_passives_low, and only the leaking standard device counts there. The miss is on the pending list.
+
+## Supply jitter at ss_cold
+
+From the `vco_supply` bench on commit abc1c2e (bufreg with 150 pF), `signoff sim benches/crossings.toml vco_supply --corner ss_cold`, which runs the row's -40 and 125 C at the crossing's process, supply and passives. Extracted oscillator, regulators schematic.
+
+| Temperature | Point | Band | Frequency | VREG ripple | VBUF ripple | Jitter, p-p |
+|---|---|---|---|---|---|---|
+| -40 C | lock point for 0.7 GHz | 1 | 0.699 GHz | 0.193 mV | 0.205 mV | 12.24 ps |
+| 125 C | lock point for 0.7 GHz | 4 | 0.700 GHz | 0.276 mV | 0.266 mV | 7.65 ps |
+| 125 C | low end of the accepted range | 1 | 0.759 GHz | 0.204 mV | 0.286 mV | 8.58 ps |
+
+The row's 25 ps holds with 12.8 ps to spare, and the 17.5 ps that the rail was to restore at ss holds too. A run with 225 pF on VBUF (commit d0c9221) gave 12.16 and 8.36 ps, with 0.15 to 0.18 mV on VBUF.
+
 ## Not run at the crossings
 
-The loop filter alone (its values move with the passives, which the model bench takes from its own runs at each corner), the loop bench and the model bench were not run at the crossings. On the final cell (working tree after commit beeeac0) the pump, detector, window monitor and supply benches were not run at the crossings:
+The loop filter alone, the loop bench and the model bench were not run at the crossings. On the cell of the buffer rail's own regulator and the gate's clear (commits abc1c2e to 8f5bff9):
 
-- The detector and the window monitor have not changed. The pump's codes move with the oscillator's gain only, and those that the sequencer picks are in the Calibration section.
-- DIVCK now swings to VBUF only, and the divider takes it through its own two inverters on VDD (note on the divider's clock swing). The div bench on the final cell counted every ratio at 1.3 times the fastest ring at -40 and 125 C and at the slowest ring with no miscount, at ss and ff (`signoff sim -j 2 signoff/viglo.toml div --corner ss,ff`: 2.023 and 2.007 GHz at ss, 3.561 and 3.123 GHz at ff) and at the four crossings (`signoff sim -j 4 benches/crossings.toml div --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`: 2.023 and 2.007, 2.942 and 2.682, 2.104 and 2.063, 3.375 and 3.026 GHz). The bench sets its own temperatures, so ss_cold repeats ss. It was not run at tt.
-- The ripple on VBUF and the supply jitter through the new buffer have no figure at a crossing; the supply bench ran at ss at -40 and 125 C (README, Results).
+- The regulator, pump, detector and window monitor benches were not run again at the crossings. The regulator, the pump, the detector and the window monitor have not changed, and the pump's codes move with the oscillator's gain only.
+- The oscillator bench was not run again at the crossings. The ring and the bank have not changed, and the calibration table above comes from the same short oscillator runs.
+- The gate bench ran at ss_cold only, and the supply bench at ss_cold only. The other crossings of the gate in the table above are from the cell before the clear.

@@ -2,7 +2,7 @@
 
 VIGLO is a fractional-N clock generator for the per-tile clocks of a many-tile accelerator on SKY130. It multiplies a shared 100 MHz reference to any frequency from 0.7 to 1.0 GHz in steps of about 95 Hz (100 MHz / 2^20), and must stay locked from -40 to 125 C on 1.8 V +/-5%. The loop is a type-II charge-pump PLL. A three-stage ring of low-threshold devices with a 4-bit capacitor bank (16 bands, band 0 the fastest) is supplied by a regulator whose reference is the loop filter voltage VCTRL. A 20-bit MASH 1-1-1 sets the fractional ratio, with N from 7 to 10. A start-up sequencer searches the band, measures the oscillator gain at two preset taps and sets a 7-bit pump code, which holds the loop bandwidth at 2.42 to 2.56 MHz over bands, ratios and corners in the model. A window monitor flags VCTRL outside 0.50 to 0.78 VDD, and a lock detector drives LOCKED.
 
-The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, vmon, bref and a second reg for the buffer rail, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 22,593 um2. In the run below the cell had no DRC error, matched its schematic in LVS (100 devices, 11 ports) and gave 1,031 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,223 cells in 52,029 um2 of cell area at 58% utilisation, routed with no DRC or antenna violation.
+The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, bufreg, vmon, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate with its clear, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 221.7 by 114.4 um (25,362 um2). In the run below the cell had no DRC error, matched its schematic in LVS (112 devices, 12 ports) and gave @CAP@ of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,223 cells in 52,029 um2 of cell area at 58% utilisation, routed with no DRC or antenna violation.
 
 Every figure below is from the CI run of commit 434b890 (`bash .ci/run` on a clean clone: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every specification row met and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator.
 
@@ -33,7 +33,7 @@ Nets between the analog top and the logic, inside the macro:
 | PHOK | PHOK | phok | detector | low for a REF cycle whose UP or DN pulse passed the threshold |
 | WHI, WLO | WHI, WLO | whi, wlo | window monitor | VCTRL above 0.78 VDD, below 0.50 VDD |
 | EN | EN | en | logic | enables the detector and so releases the loop |
-| REGEN | REGEN | regen | logic | regulator and pump bias on |
+| REGEN | REGEN | regen | logic | both regulators and the pump bias on; while low, and until VBUF is up, the oscillator's clock gate is held closed |
 | PRE | PRE | pre | logic | VCTRL preset closed |
 | S1, S0 | S1, S0 | tap[1:0] | logic | preset tap: 00 Vmid, 01 low Kv tap, 10 high Kv tap |
 | P3 to P0 | P3 to P0 | p[3:0] | logic | divider ratio; moves just after a rising FB edge and holds still while the divider's ratio latches are open (one ring period before the next edge to 70 ps after it) |
@@ -81,13 +81,27 @@ CLK comes from the oscillator through a glitch-free gate. While CKEN is low CLK 
 | CAL_FAIL | low |
 | CLK_FREE set | running in every state, at the trial bands and Kv taps while the loop is open: during the regulator's start band 0 at the top of its range, at the high Kv tap about 25% above the target |
 
-The cycle-level timing of CKEN against the sequencer's states is in [Start-up and mode-change sequences](integration/sequences.md). The gate's flip-flops are dynamic; when REGEN rises they start in the state left by power-up and settle within three ring periods of the ring's start, while VREG is still rising. That start was not simulated.
+The cycle-level timing of CKEN against the sequencer's states is in [Start-up and mode-change sequences](integration/sequences.md).
+
+The gate's flip-flops and latch are dynamic, so they are cleared from power-up by design. CLR, a NAND on VDD of REGEN and VBUF, forces the state that CKEN low holds and holds the NAND's enable low while REGEN is low and until VBUF reaches 0.40 to 0.52 of VDD, which is after the ring has started. The gate bench starts with both rails off and CKEN low, raises REGEN and runs 5 us: @STARTUP@
+
+CLK's pulses are whole (each half at least 0.4 of the period) up to the frequencies below, in band 0 with CKEN high and VCTRL swept up to VDD (gate bench, extracted oscillator, @RUN@). A lock never runs faster than the band for 1.0 GHz with VCTRL 0.1 V above the accepted range, which the bench also toggles CKEN at. CLK_FREE passes the trial bands' clocks while the loop is open, and during the regulator's start these can exceed the whole-pulse range, so CLK_FREE may deliver short pulses until LOCKED.
+
+| Corner | Whole pulses up to | Fastest lock (band, VCTRL) | Shortest pulse there, CKEN at 16 phases |
+|---|---|---|---|
+@WHOLE@
 
 ## Supplies
 
-The analog blocks share VDD. The ring runs on VREG from the loop's regulator, and the buffer's restoring stages, the divider tap and the clock gate run on VBUF from a second instance of the same regulator, whose reference VBREF is 0.80 of VDD from a res_high_po ladder behind a pole near 120 kHz (cell bref). A 1.4 kohm res_high_po in bref loads VBUF with about 1 mA, because the regulator rejects supply ripple only with a milliampere or more through its pass device. VBUF settles at 0.77 of VDD under that load: 1.391 V at tt, 1.318 V at ss and 1.462 V at ff in the gate bench (extracted oscillator, the CI run named above). The analog supply power in lock rose from 4.12 mW (CI run of 1125d6e, before the rail) to 7.01 mW at tt, of which about 1.8 mW is the rail's load. Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN.
+The analog blocks share VDD. The ring runs on VREG from the loop's regulator. The buffer's restoring stages, the divider tap and the clock gate run on VBUF from a regulator of their own (cell bufreg), whose reference is 0.80 of VDD from a ladder of five res_high_po units that stays on VDD, behind a filter of about 2 us. Its pass device is 50 times its gate diode, so the gate follows VDD and the pass device rejects the ripple, and 225 pF of MOS decoupling holds VBUF above the loop's crossover near 20 MHz. It draws @OWN@ of its own and needs no bleed. VBUF is @VBUF@. Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN.
 
-The logic is a separate routed macro whose supply pins come with its layout. It is meant for the tile's digital supply and does not share VDD with the analog blocks; its outputs to the analog blocks (REGEN, EN, PRE, S1 S0, B3 to B0, I6 to I0, CKEN, P3 to P0) are logic levels of that supply. The analog benches drive these inputs from static sources through 1 kohm, and the supply-jitter bench ties EN to the ring regulator's VDD through 10 kohm.
+The analog supply power in lock is @POWER@ at tt (loop bench, steady-state run, @RUN@), measured on a zero-volt tap in each block's supply inside `pll`:
+
+| Block | Power at tt | Includes |
+|---|---|---|
+@SPLIT@
+
+The logic is a separate routed macro whose supply pins come with its layout. It must run on the analog VDD: its outputs to the analog blocks (REGEN, EN, PRE, S1 S0, B3 to B0, I6 to I0, CKEN, P3 to P0) drive gates of pmos whose sources sit at VDD, with no level shifter, so a lower logic supply would leave them partly on. The analog benches drive these inputs from static sources through 1 kohm, and the supply-jitter bench ties EN to the ring regulator's VDD through 10 kohm.
 
 ## Netlists of each bench
 
@@ -95,11 +109,12 @@ The drawn oscillator is simulated from its extracted layout (capacitance only) i
 
 | Bench | Blocks | Netlists |
 |---|---|---|
-| vco, vco_temp, vco_supply, gate | reg, bref, vco | both regulators and bref schematic, oscillator extracted |
-| cp | cp, reg, bref, vco | pump, regulators and bref schematic, oscillator extracted |
+| bufreg | bufreg | schematic, with a DC sink for the buffer's load |
+| vco, vco_temp, vco_supply, gate | reg, bufreg, vco | both regulators schematic, oscillator extracted |
+| cp | cp, reg, bufreg, vco | pump and regulators schematic, oscillator extracted |
 | model | all eight | pfd, cp, lf, reg, div and vmon schematic, oscillator extracted; the figures are the phase-domain model's, with parameters from these block runs |
 | agreement | all eight | the model against a settling run of the 880 to 900 MHz step |
-| loop, calibration | reg, bref, vco | regulators schematic, oscillator extracted (band, Kv and pump code at 900 MHz) |
+| loop, calibration | reg, bufreg, vco | regulators schematic, oscillator extracted (band, Kv and pump code at 900 MHz) |
 | loop, settling run | all eight | pfd, cp, lf, reg and vmon schematic on transistors, oscillator and divider behavioural, fitted at the corner from runs of the extracted oscillator |
 | loop, ten REF cycles and steady-state run | all eight | every block on transistors, oscillator extracted, the others schematic, CKEN high; the ten cycles started 200 ps off in phase, the steady-state run at the settling run's steady state |
 | mash | none | RTL in Icarus against the bit-true model |

@@ -13,6 +13,6 @@ Above the loop's crossover near 20 MHz the decoupling alone holds VBUF against t
 
 A larger pass device lowers its gate diode's share of the current and loads the gate with more Cgd, so the gate follows VDD less well and the ripple grows.
 
-## Fix
+## Status
 
-The decoupling is 225 pF of MOS, and the bench's heavy copy carries 0.5 mA. The load step stays at 0.1 to 0.3 mA.
+Not fixed. 225 pF met 0.4 mV under 0.5 mA at every corner and crossing of the bufreg bench (0.35, 0.30 and 0.25 mV at ss, tt and ff, 0.30, 0.39, 0.38 and 0.26 mV at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high), but in the CI run of d0c9221 the gate bench's fast case at ss (band 0, VCTRL 1.274 V, 1.42 GHz) then gave five CLK edges after CKEN fell against the row's four, where the cell with 150 pF gives four. The gate's synchroniser has no margin left at that frequency on the slow die, and a change there needs the cell redrawn. The rail keeps 150 pF, the bench's heavy load stays at 0.3 mA, and the ripple under the in-lock load is on the pending list with the figures above. In place the supply bench reads VBUF's ripple at the lock point of 0.7 GHz, where the buffer draws less: 0.21 and 0.27 mV at ss_cold, -40 and 125 C, with 150 pF.
