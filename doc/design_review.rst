@@ -630,3 +630,99 @@ other rows, in the logic's own change.
        last 32 REF cycles, -76.78, -76.04 and -71.92 dBc over the last 16, against -76.74, -76.26
        and -71.25 dBc predicted from the VREG ripple. Known-answer test of the measure with a
        decaying start transient and a -70 dBc tone (tests/test_measure.py). Fixed.
+
+Review of the output path on its own rail and the logic with three slots
+------------------------------------------------------------------------
+
+This review came after the buffer moved to VBUF behind a glitch-free gate and the logic took
+three ratio slots, with every row met at tt, ss and ff and the drawn oscillator SIGNOFF PASS. It
+read the netlists, the RTL, the gate bench and the documents of commit b0768b4, ran three
+schematic decks (start-up of both rails, the rails at ff hot and cold with a load and a VDD step,
+the ring slowing under CKEN high), probed the output path's fastest whole pulses on the extracted
+cell at ss, 1.71 V, -40 C, and reran the loop bench at ff from a folder outside the checkout. J1
+and J3 concern the logic and wait for its next change, on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - J2
+     - The VBUF rail was a second instance of the ring's regulator (about 0.5 mA of OTA tail,
+       97 pF of MOS decoupling) with a 1 mA bleed, for a buffer that draws a few tenths of a
+       milliampere. It cost 2.5 to 2.8 mW, most of the rise of loop.power_mw from 4.12 to
+       7.01 mW at tt, and rejected only 22 dB at ss, 125 C (VBUF 1.57 mV for 20 mV).
+     - serious
+     - A regulator of the rail's own size, cell bufreg: a five-unit res_high_po ladder at 0.80 VDD
+       on VDD behind 2 us, an nmos pair near weak inversion on a 65 uA tail, a pass device 50
+       times its gate diode, 225 pF of MOS decoupling, no bleed. The first sizing (150 pF) met
+       0.4 mV at 0.1 to 0.3 mA, but the supply taps showed the buffer drawing 0.36 mA in lock at
+       tt, so the bench's heavy load is 0.5 mA (doc/failures/bufreg-pass-conductance.md,
+       bufreg-load-step.md, bufreg-mirror-headroom.md, bufreg-disabled-leakage.md,
+       bufreg-in-lock-load.md).
+     - bufreg bench (CI run of 8f5bff9, schematic): own current 0.072, 0.058 and 0.088 mA at tt,
+       ss and ff; ripple at 20 MHz 0.262, 0.317 and 0.217 mV; 3 us start error 2.7, 3.6 and
+       2.1 mV; step dip 13.0, 17.8 and 10.0 mV; and every figure met at the four crossings
+       (doc/crossings.md). loop.power_mw 4.669 mW at tt (7.012 before), of which the rail and its
+       load take 0.776 mW; supply_jitter 12.24 and 8.58 ps at ss, -40 and 125 C, VBUF ripple
+       0.205 and 0.286 mV in place. Under a 0.5 mA load the rail keeps 0.55 mV at ss and 0.59 mV
+       at ff_hot_low: on the pending list.
+   * - J4
+     - The gate's flip-flops and latch are dynamic, and CLK stayed low through a cold start only
+       because their nodes start discharged. REGEN rises before VBUF, and a discharged latch
+       opens the NAND.
+     - moderate
+     - The vco cell takes REGEN. CLR, a NAND on VDD of REGEN and VBUF, clears the synchroniser
+       and the latch to the state that CKEN low holds, and holds GATEEN low, until VBUF reaches
+       0.40 to 0.52 of VDD (doc/failures/vco-gate-power-up-state.md,
+       vco-gate-clear-load.md).
+     - Gate bench start-up case (CI run of 8f5bff9, extracted): both rails off, REGEN raised with
+       CKEN low, 5 us: no CLK pulse above 10% of VDD at tt, ss and ff (row gate_startup), GATEEN
+       at most 7.1 mV, GATED at most 0.10 V; ss_cold the same. Without the clear a schematic
+       start-up reached 0 pulses too, because the taper nmos threshold held CLK, while GATEEN rose
+       to 0.37 V; GATEEN's peak is printed to show the clear. Fixed.
+   * - J5
+     - The final taper's first pmos (gate at VBUF, source at VDD) conducted 51 uA at ff, 125 C,
+       1.8 V and about 76 uA at 1.89 V; the divider's input pmos 10 uA.
+     - moderate
+     - The taper's first pmos at l=0.2 (14 um, 88% of the drive of the 11/0.15 it replaced), whose
+       threshold no longer falls with the drain's voltage; the divider's input pmos
+       high-threshold, 2/0.15 (doc/failures/vco-taper-static-current.md,
+       div-input-static-current.md).
+     - Gate bench (CI run of 8f5bff9, extracted): taper_static_ua 0.61, 0.30 and 1.29 uA at
+       tt, ss and ff processes at 125 C, 1.89 V. The divider's input pmos draws 0.38 uA (op point
+       at ff, 125 C, 1.89 V). The high-threshold input cost the divider its margin at two
+       crossings (1.3 times the fastest ring missed by 1.4 and 2.2% at ff_hot_low and
+       ss_passives_low); four sizings tried, on the pending list. Fixed for the taper.
+   * - J6
+     - On the extracted cell at ss, 1.71 V, -40 C, CLK's high time fell to 0.39 of the period at
+       1.52 GHz, and at 1.7 GHz CLK dropped pulses. The datasheet did not say up to which
+       frequency CLK is whole.
+     - moderate
+     - The gate bench finds the highest frequency with whole pulses in band 0, and toggles CKEN at
+       the fastest frequency a lock can reach, the band for 1.0 GHz with VCTRL 0.1 V above the
+       accepted range. The drawn cell needed a wider restoring stage, a latch clock of its own and
+       a wider latch for that case (doc/failures/vco-gate-clear-load.md). The datasheet gives the
+       whole-pulse range at each corner and says that CLK_FREE passes the trial bands' clocks.
+     - Gate bench (CI run of 8f5bff9, extracted): whole pulses in band 0 up to 2.33, 1.54 and
+       3.16 GHz at tt, ss and ff; fast case at 1.403, 1.421 and 1.423 GHz with shortest pulses of
+       0.486, 0.4005 and 0.497 and 3, 4 and 3 edges after CKEN falls, judged by the gate rows
+       (met, with no margin at ss). Datasheet, Clock output. Fixed.
+   * - J7
+     - ngspice lowercases d_cosim's sim_args, so from a folder whose path holds a capital letter
+       Icarus did not find the image, the logic never started and P stayed 0.
+     - serious
+     - The image is passed by its path relative to the folder where ngspice runs, and a path that
+       would still hold a capital is refused. A run whose log shows "Unable to open input file" or
+       d_cosim's port-count warning is stopped at once and fails with that line, because ngspice
+       otherwise waits on the logic until its time-out.
+     - ``tests/test_cosim.py``: a co-simulated deck built and run from a folder named with
+       capitals and a space, an absolute image path planted in a deck run from a folder with
+       capitals (stopped, failing with Icarus's line), the port-count warning of a recorded log
+       (tests/cases/cosim/unstarted.log) failing the log check. ``make loop`` from a clone in
+       /tmp/VIGLO_Run/VIGLO with an empty HOME (commit abc1c2e) exited 0 with 9 CLK edges a
+       REF cycle, lock 1.0849 us, spur -75.69 dBc. Fixed.

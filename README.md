@@ -38,67 +38,63 @@ mode changes are in doc/integration/sequences.md.
 
 ## Results
 
-Figures from the CI run of commit 434b890 (`bash .ci/run` on a clean clone with an empty HOME and
+Figures from the CI run of commit 8f5bff9 (`bash .ci/run` on a clean clone with an empty HOME and
 a read-only copy of the shared documents beside it, which drew the oscillator, ran the unit tests,
 `signoff run signoff/viglo.toml` and `signoff run signoff/vco.toml`) at the three sign-off
 corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
 -40 C, low), and at -40 and 125 C on 1.71 and 1.89 V at each process where a row asks for it.
-The oscillator (ring, band bank, buffer, clock gate, dummy loads and the 10 pF of VREG decoupling
-beside the ring) is simulated from its extracted layout, capacitance only, in every bench that
-lists it; every other block, the buffer rail's regulator and its reference (bref) among them, is
-its schematic. The loop's lock time comes from the loop bench's settling run (pfd, cp, lf, reg and
-vmon on transistors, oscillator and divider fitted at the corner from short runs of the extracted
-oscillator); the CLK count and the correction's sign from ten REF cycles of the whole transistor
-loop started 200 ps off in phase; spur and power from a whole-loop transistor run started at the
-settling run's steady state, with CKEN high so the clock gate is open. The logic's rows come from
-the stock OpenROAD flow on sky130hd (flow bench), timed on the routed layout's extracted
-parasitics at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. The
-verdicts were SIGNOFF OPEN for the whole IP (spec 31 of 31, goals 1 of 2, planted faults 3 of 3;
-the goal logic_power_mw is missed and on the pending list) and SIGNOFF PASS for the drawn
-oscillator. The whole run took 31 minutes (1882 s, exit 0) on this 8-core machine: the sign-off
-rows 1515 s, the planted faults 270 s, the unit tests (488) 46 s. The CI run of e39085c, whose
-code differs only in the logic bench's step_lead_fast delays, gave the same figures but that case's
-lead margin (8.387 ns) in 1727 s.
+The oscillator (ring, band bank, buffer, clock gate with its clear, dummy loads and the 10 pF of
+VREG decoupling beside the ring) is simulated from its extracted layout, capacitance only, in every
+bench that lists it; every other block, the buffer rail's regulator (bufreg) among them, is its
+schematic. The loop's lock time comes from the loop bench's settling run; the CLK count and the
+correction's sign from ten REF cycles of the whole transistor loop; spur and power from a
+whole-loop transistor run started at the settling run's steady state, with CKEN high. The logic's
+rows come from the stock OpenROAD flow on sky130hd. The verdicts were SIGNOFF OPEN for the whole IP
+(spec 36 of 36, goals 1 of 2, planted faults 3 of 3; the goal logic_power_mw is missed and on the
+pending list) and SIGNOFF PASS for the drawn oscillator. The whole run took 41.5 minutes (2492 s,
+exit 0) on this 8-core machine: the sign-off rows 2116 s, the planted faults 287 s, the unit tests
+(526) 83 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time (loop.lock_us) | at most 5 us | 1.095 us | 2.315 us | 0.935 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc), last 32 REF cycles | at most -32 dBc | -75.36 dBc | -75.20 dBc | -69.73 dBc | extracted oscillator, steady-state transistor run of 48 REF cycles | met |
-| Same run, last 16 REF cycles, and the spur that the VREG ripple at 100 MHz predicts | | -76.78 / -76.74 dBc | -76.04 / -76.26 dBc | -71.92 / -71.25 dBc | extracted oscillator, same run | printed; the two windows agree within 3 dB at every corner |
-| Supply power in lock, buffer, VBUF rail, gate and 200 fF included (loop.power_mw) | at most 25 mW | 7.012 mW | 6.084 mW | 8.475 mW | extracted oscillator, steady-state transistor run | met (judged at tt) |
-| CLK edges a REF cycle, correction sign, first REF-to-FB offset | 9, right sign, 2 ns +/- 50 ps | 9, right, 2.000 ns | 9, right, 1.999 ns | 9, right, 2.001 ns | extracted oscillator, both runs | checked by the bench |
-| Band, Kv, pump code at 900 MHz | | 4, 1.94 GHz/V, 33 | 1, 1.93 GHz/V, 35 | 10, 1.83 GHz/V, 33 | extracted, short oscillator runs | printed |
+| Lock time (loop.lock_us) | at most 5 us | 1.085 us | 2.295 us | 0.935 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc), last 32 REF cycles | at most -32 dBc | -75.69 dBc | -72.64 dBc | -69.85 dBc | extracted oscillator, steady-state transistor run | met |
+| Same run, last 16 REF cycles, and the spur that the VREG ripple predicts | | -77.07 / -76.86 dBc | -73.73 / -73.69 dBc | -72.15 / -71.39 dBc | extracted oscillator, same run | printed |
+| Supply power in lock, buffer, VBUF rail, gate and 200 fF included (loop.power_mw) | at most 25 mW | 4.669 mW | 4.047 mW | 5.654 mW | extracted oscillator, steady-state transistor run | met (judged at tt); 7.012 mW at tt before the rail's own regulator |
+| Power split by block at tt (loop.power_*_mw, supply taps in the pll) | | reg and ring 2.459, bufreg and buffer 0.776, taper and CLK load 0.909, div 0.257, cp 0.150, pfd 0.092, vmon 0.026 mW | bufreg and buffer 0.681 mW | bufreg and buffer 0.905 mW | same run | printed |
+| CLK edges a REF cycle, correction sign | 9, right sign | 9, right | 9, right | 9, right | extracted oscillator, both runs | checked by the bench |
 | Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.176 GHz | 0.359 GHz | extracted | met |
-| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 2.050 GHz | 1.543 GHz | 2.738 GHz | extracted | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 172.5% | 154.5% | 168.1% | extracted | met; 170.6% worst of 10 mismatch samples at tt (bands at the window ends) |
-| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.248 GHz | 1.672 GHz | 3.036 GHz | extracted, `signoff run signoff/vco.toml` in the same CI run | met (drawn_high_end) |
-| Targets of 0.7 to 1.0 GHz refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met (calibration_coverage); least margin 60.2 / 28.3 / 45.9 mV, 28.3 mV at ss, -40 C, 1.71 V |
-| Headroom of the band chosen at 27 C, -40 and 125 C at 1.71 and 1.89 V (vco_temp.headroom_mv) | at least 100 mV | 111.9 mV | 101.5 mV | 121.4 mV | extracted | met (least of four cases a corner) |
-| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 11.21 ps / 11.03 ps | | extracted | met; ripple on VREG 0.19 / 0.20 mV and on VBUF 0.30 / 1.57 mV at the worse point |
-| Clock gate, CKEN at 16 phases at 1.0 GHz: shortest CLK pulse (gate.min_pulse_fraction) | at least 0.4 of the period | 0.488 | 0.466 | 0.488 | extracted | met (gate_pulse) |
-| Clock gate: CLK edges after CKEN falls, partial pulses, lost DIVCK edges, CLK held low, dropped pulses | at most 4, 0, 0, held, 0 | 3, 0, 0, held, 0 | 3, 0, 0, held, 0 | 3, 0, 0, held, 0 | extracted | met (gate_stop, gate_partial, gate_divck, gate_held, gate_dropped) |
+| Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 2.048 GHz | 1.540 GHz | 2.738 GHz | extracted | met |
+| Least band overlap (vco.overlap_pct) | at least 3% | 172.5% | 154.4% | 168.1% | extracted | met; 170.9% worst of 10 mismatch samples at tt |
+| Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.248 GHz | 1.672 GHz | 3.036 GHz | extracted | met (drawn_high_end) |
+| Targets refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met; least margin 60.4 / 28.0 / 45.9 mV (28.0 mV at ss, -40 C, 1.71 V, on the pending list against the earlier 28.3 mV) |
+| Headroom of the band chosen at 27 C (vco_temp.headroom_mv) | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | extracted | met |
+| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 12.24 ps / 8.58 ps | | extracted | met; VBUF ripple 0.205 / 0.286 mV at the worse point |
+| Buffer rail's own current beyond its load (bufreg.own_current_ma) | at most 0.1 mA | 0.072 mA | 0.058 mA | 0.088 mA | schematic | met (bufreg_current) |
+| VBUF ripple from 20 mV at 20 MHz, 0.1 and 0.3 mA (bufreg.ripple_20mhz_mv) | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | met (bufreg_ripple); 0.55 mV at ss with 0.5 mA, on the pending list |
+| VBUF 3 us after EN, and its dip under a 0.2 mA step (bufreg.start_error_mv, step_dip_mv) | at most 10 mV, 20 mV | 2.74, 12.98 mV | 3.56, 17.83 mV | 2.14, 10.02 mV | schematic | met (bufreg_start, bufreg_step) |
+| Clock gate, CKEN at 16 phases at 1.0 GHz and at the fastest lock: shortest CLK pulse (gate.min_pulse_fraction) | at least 0.4 of the period | 0.486 | 0.4005 | 0.497 | extracted | met (gate_pulse); the fast case at ss has no margin |
+| Clock gate: CLK edges after CKEN falls, partial pulses, lost DIVCK edges, CLK held low, dropped pulses | at most 4, 0, 0, held, 0 | 3, 0, 0, held, 0 | 4, 0, 0, held, 0 | 3, 0, 0, held, 0 | extracted | met |
+| Clock gate from both rails off, REGEN raised with CKEN low (gate.startup_pulses) | 0 | 0 | 0 | 0 | extracted | met (gate_startup); GATEEN peaks at 7 mV |
+| Whole CLK pulses in band 0 up to (gate.whole_pulse_ghz), and the taper's static current at 125 C, 1.89 V (gate.taper_static_ua) | printed | 2.33 GHz, 0.61 uA | 1.54 GHz, 0.30 uA | 3.16 GHz, 1.29 uA | extracted | printed; the taper drew 51 to 76 uA before |
 | Pump up/down mismatch (cp.mismatch_pct) | at most 3% | 1.93%, worst of 10 samples | | | pump schematic, codes from the extracted oscillator | met |
-| Closed-loop bandwidth, N = 7 to 10 at both ends of the accepted range (model.bw_mhz) | 2 to 3 MHz | 2.42 to 2.57 MHz | 2.42 to 2.57 MHz | 2.51 to 2.55 MHz | model, parameters from block runs (oscillator extracted) | met |
-| Phase margin, same points (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.2 to 59.7 deg | 59.2 to 59.2 deg | model | met |
+| Closed-loop bandwidth (model.bw_mhz) | 2 to 3 MHz | 2.42 to 2.57 MHz | 2.42 to 2.57 MHz | 2.50 to 2.55 MHz | model, parameters from block runs | met |
+| Phase margin (model.pm_deg) | at least 55 deg | 60.1 to 60.2 deg | 59.2 to 59.7 deg | 59.2 deg | model | met |
 | 20 MHz step settling to 5 deg (model.settle_us) | at most 3 us | 1.77 us | 2.56 us | 1.10 us | model | met |
 | Random jitter, 901.25 MHz fractional (model.rj_frac_ps) | at most 30 ps | 10.1 ps | 9.1 ps | 12.0 ps | model estimate | met |
 | Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.5 ps | 5.7 ps | 3.6 ps | model estimate | met (stretch) |
-| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.4% | 9.1% | 7.6% | model and settling run | met |
-| Modulator RTL against the bit-true model (mash.mismatches) | 0 | 0 | | | RTL in Icarus | met |
-| Modulator spectrum against the model term (mash.psd_error_db) | at most 2 dB | 0.69 dB | | | bit-true model | met |
+| Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.3% | 9.1% | 7.5% | model and settling run | met |
+| Modulator RTL against the bit-true model, and its spectrum (mash) | 0, at most 2 dB | 0, 0.69 dB | | | RTL in Icarus, bit-true model | met |
 | Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 26, 0 | | | RTL in Icarus around a behavioural loop | met |
-| Routing and antenna violations of the routed logic (flow.violations) | 0 | 0 | | | stock flow, routed layout | met |
-| Setup slack, slow and fast corners, 5% derate (flow.setup_slack_ns) | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | | | stock flow, routed layout, extracted parasitics | met |
-| Hold slack, same corners (flow.hold_slack_ns) | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | | | stock flow, routed layout, extracted parasitics | met |
-| Logic power, the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz (flow.power_mw) | stretch, no limit | 2.93 mW: clock tree 1.10, sequential 1.28, combinational 0.55 | | | routed netlist at the typical corner, activity dumps of the routed netlist beside the RTL in the logic bench | printed; integer 1.64 mW; 11.78 mW at a default activity of 0.1; 7,223 cells, 52,029 um2 at 58% utilisation |
-| Logic power goal of this project (goal logic_power_mw) | at most 1.5 mW | 2.93 mW | | | as above | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
-| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 9.94 mW | | | loop.power_mw at tt plus flow.power_mw | met |
+| Routing violations, setup and hold slack of the routed logic (flow) | 0, at least 0 ns | 0, 0.316 ns, 0.149 ns | | | stock flow, routed layout, extracted parasitics | met |
+| Logic power in lock (flow.power_mw), and the goal logic_power_mw | at most 1.5 mW (goal) | 2.93 mW | | | routed netlist, activity dumps | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
+| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 7.60 mW | | | loop.power_mw at tt plus flow.power_mw | met |
 
-The analog power rose from 4.12 mW (CI run of 1125d6e) to 7.01 mW at tt: about 1.8 mW is the
-buffer rail's 1 mA load, which its regulator needs in order to reject supply ripple (doc/failures/vbuf-light-load.md),
-and the rest the rail's second regulator, the gate and the divider's input buffer.
-The calibration table of every condition and crossing (band, code and predicted VCTRL for each
-target) and the clock gate at the crossings are in doc/crossings.md.
+`make loop` from a clone in a folder with capital letters (/tmp/VIGLO_Run/VIGLO, empty HOME, commit
+abc1c2e) exited 0 with the same lock time, spur and power at tt (1.0849 us, -75.69 dBc,
+4.669 mW), the logic image passed to d_cosim by its name in the run folder. The calibration
+table of every condition and crossing and the crossings of the buffer rail, the gate, the divider
+and the supply jitter are in doc/crossings.md.
 
 ## Integration package
 
@@ -116,13 +112,12 @@ flow on sky130hd from flow/config.mk and flow/viglo_top.sdc (`make flow`; `make 
 doc/plots/logic_layout.png); the flow's own `make lvs` fails as installed on sky130hd and is not
 used.
 
-The model module's parameters (viglo/model_parameters.py) are those fitted from the model bench on
-the working tree after commit d3ac1d4, the ring and buffer before the VBUF rail; the model bench
-of the CI run above gave bandwidth, margin, settling and jitter within 0.02 MHz, 0.02 deg, 0.001 us
-and 0.02 ps of them, and the parameter file was not regenerated.
+The model module's parameters (viglo/model_parameters.py) were regenerated by `make parameters`
+from the model bench's logs of the CI run above, with the ring, the buffer on VBUF and the gate's
+clear; tests/test_model_module.py reproduces that run's model rows from the file.
 
-The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 22,593 um2
-and 1,031 fF of extracted wiring, and LVS matched 100 devices and 11 ports (`signoff run
+The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 25,362 um2
+and 1,107 fF of extracted wiring, and LVS matched 112 devices and 12 ports (`signoff run
 signoff/vco.toml` in the same CI run). Its configuration passed the kit's KLayout deck and
 Magic's full rules with no error, LVS against circuits/vco.spice, and the planted layout fault (a
 missing cut from the ring's nmos drains to the node) failed LVS. The ring is three inverters in
@@ -131,7 +126,7 @@ three identical columns, each with its node's fifteen bank units in an interleav
 the first buffer stage or its dummy beside the node, under one substrate guard ring; the three ring
 buses are of equal length. The buffer's second and restore stages, the divider tap and the clock
 gate sit in a block of their own on VBUF wells at the upper left, with the final taper on VDD
-under it. The buffer's restoring stages run on VBUF (0.77 of VDD), every device there is
+under it. The buffer's restoring stages run on VBUF (0.80 of VDD), every device there is
 low-threshold, and the divider takes DIVCK through two inverters of its own on VDD.
 
 The whole transistor loop from release to lock on the extracted oscillator (`make loop-full
@@ -145,22 +140,19 @@ oscillator at tt (vco_tuning.png), the layout of the drawn
 oscillator (vco_layout.png, the present cell), the lock transient of the settling run at tt
 (lock_transient.png) and phase noise by source at tt (phase_noise.png, model estimate).
 
-Release runs on the code of e39085c (the product code of 434b890; its logic bench then ran
-step_lead_fast at 0.97 ns from REF instead of 0.94 ns): `signoff run signoff/vco.toml --release` ended SIGNOFF PASS
-(6 passed); `signoff run signoff/viglo.toml --release` ended "SIGNOFF FAIL viglo (not signed
-off): 3 passed; failed: goals": spec 31 of 31 (1615 s), planted faults 3 of 3, goals 1 of 2. A
-release allows nothing open, and the one failed item is the goal logic_power_mw of this project
-(2.93 mW against 1.5 mW). The whole IP is therefore not signed off.
+Release runs were last made on the code of e39085c (`signoff run signoff/viglo.toml --release`
+ended SIGNOFF FAIL on the goal logic_power_mw alone); they were not repeated on this code. The
+whole IP is not signed off.
 
-What stays open is listed in signoff/pending, which CI prints: the logic's power in lock, 2.93 mW
-in fractional lock against the goal of 1.5 mW after three recorded attempts
-(doc/attempts/logic_power.md), and the specification's later work, the pump-side DAC that
-cancels the MASH quantization error (qnc_dac, not built; listed after the CI run above, whose
-printed list lacks it). Two of the plan's
-regulator targets stay missed under the heavier drawn ring (doc/failures/reg-heavier-ring.md):
-the drop-out (458, 492 and 518 mV at tt, ff and ff_passives_high against 450 mV) and the
-bandwidth at ff_passives_high (44.7 MHz against 50 to 75 MHz), reg bench on the present cell in
-doc/crossings.md.
+What stays open is listed in signoff/pending, which CI prints: the logic's power in lock (2.93 mW
+against the goal of 1.5 mW after three recorded attempts), the specification's later work (the
+pump-side DAC, not built), the design review's J1 and J3 (the logic's REF watchdog and slip
+check), VBUF's ripple under the buffer's in-lock load (0.55 mV at ss with 0.5 mA; 225 pF met it
+but took the gate's fast case at ss to five stop cycles), the divider's miss of 1.3 times the
+fastest ring at two crossings since its input pmos became high-threshold, the calibration margin
+at ss, -40 C, 1.71 V (28.0 mV against 28.3 mV), and the gate bench at two crossings where it gives
+no figures. Two of the plan's regulator targets stay missed under the heavier drawn ring
+(doc/failures/reg-heavier-ring.md): the drop-out and the bandwidth at ff_passives_high.
 
 ## Commands
 
@@ -200,7 +192,7 @@ the sky130A kit under $PDK_ROOT.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one analog block a file (pfd, cp, lf, reg, bref, vco, div, vmon), and pll.spice, which wires them as pll_core (pfd, cp, lf, reg, vmon) and pll (with the buffer rail's bref and second reg, vco and div) |
+| circuits/ | one analog block a file (pfd, cp, lf, reg, bufreg, vco, div, vmon), and pll.spice, which wires them as pll_core (pfd, cp, lf, reg, vmon) and pll (with the buffer rail's bufreg, vco and div), with a zero-volt supply tap for each block |
 | layout/ | the Magic script that draws the oscillator cell (ring, band bank, buffer, dummy loads, VREG decoupling) |
 | rtl/ | modulator, ratio register, sequencer, lock detector, registers, the top module viglo_top, and the co-simulation wrappers (SystemVerilog) |
 | benches/ | sign-off benches (vco, vco_temp, vco_supply, gate, cp, model and agreement, loop, logic, mash, flow), the model parameters generator, design benches (pfd, div, reg, vmon, vco_plot, vco_supply_split), the loop closed on behavioural blocks, and the crossings configuration |

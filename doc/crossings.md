@@ -73,47 +73,43 @@ Against the cell of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units,
 
 ## Calibration
 
-The sequencer's rule at its own temperature and supply, from the `vco_temp` bench on the working tree after commit 3908042, oscillator with the VBUF rail and the clock gate, extracted oscillator, regulator schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from `signoff sim -j 3 signoff/viglo.toml vco_temp --corner tt,ss,ff` (the rows' own -40 and 125 C on 1.71 and 1.89 V). ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply.
+The sequencer's rule at its own temperature and supply, from the `vco_temp` bench, extracted oscillator, regulators schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from the CI run of 8f5bff9 (the rows' own -40 and 125 C on 1.71 and 1.89 V), on the cell with the gate's clear and the buffer rail's own regulator. ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply, on commit abc1c2e, whose rail differs from 8f5bff9's in nothing that moves a DC operating point.
 
 | Condition | 0.7 GHz | 0.8 GHz | 0.9 GHz | 1.0 GHz | Refused | Margin (mV) | Headroom (mV) |
 |---|---|---|---|---|---|---|---|
-| ff, -40 C, 1.71 V | 10 / 30 / 1.101 V | 7 / 29 / 1.086 V | 5 / 29 / 1.091 V | 4 / 30 / 1.102 V | 0 | 71.1 | 151.0 |
-| ff, -40 C, 1.89 V | 15 / 31 / 1.182 V | 13 / 33 / 1.213 V | 10 / 33 / 1.209 V | 8 / 33 / 1.204 V | 0 | 76.6 | 166.3 |
-| ff, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.090 V | 7 / 42 / 1.096 V | 5 / 43 / 1.100 V | 0 | 72.7 | 121.4 |
+| ff, -40 C, 1.71 V | 10 / 30 / 1.101 V | 7 / 29 / 1.086 V | 5 / 29 / 1.091 V | 4 / 30 / 1.103 V | 0 | 71.2 | 151.0 |
+| ff, -40 C, 1.89 V | 15 / 31 / 1.182 V | 13 / 33 / 1.213 V | 10 / 33 / 1.209 V | 8 / 33 / 1.204 V | 0 | 76.7 | 166.3 |
+| ff, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.091 V | 7 / 42 / 1.096 V | 5 / 43 / 1.100 V | 0 | 72.8 | 121.4 |
 | ff, 125 C, 1.89 V | 15 / 42 / 1.151 V | 14 / 47 / 1.216 V | 11 / 47 / 1.219 V | 9 / 47 / 1.228 V | 0 | 45.9 | 132.8 |
-| ss, -40 C, 1.71 V | 1 / 22 / 1.079 V | 0 / 22 / 1.073 V | 0 / 25 / 1.109 V | 0 / 27 / 1.146 V | 0 | 28.3 | 133.9 |
-| ss, -40 C, 1.89 V | 4 / 25 / 1.194 V | 3 / 26 / 1.201 V | 2 / 27 / 1.209 V | 1 / 26 / 1.198 V | 0 | 89.3 | 146.6 |
-| ss, 125 C, 1.71 V | 4 / 37 / 1.120 V | 2 / 35 / 1.090 V | 1 / 35 / 1.088 V | 0 / 35 / 1.076 V | 0 | 53.9 | 101.5 |
-| ss, 125 C, 1.89 V | 6 / 38 / 1.198 V | 4 / 37 / 1.188 V | 3 / 38 / 1.194 V | 2 / 39 / 1.204 V | 0 | 82.6 | 109.8 |
-| tt, -40 C, 1.71 V | 4 / 25 / 1.081 V | 3 / 26 / 1.091 V | 2 / 27 / 1.102 V | 1 / 27 / 1.097 V | 0 | 65.8 | 143.2 |
-| tt, -40 C, 1.89 V | 9 / 29 / 1.206 V | 7 / 30 / 1.209 V | 5 / 30 / 1.208 V | 4 / 31 / 1.217 V | 0 | 96.9 | 155.8 |
-| tt, 125 C, 1.71 V | 7 / 38 / 1.094 V | 5 / 39 / 1.104 V | 3 / 37 / 1.075 V | 2 / 38 / 1.090 V | 0 | 60.2 | 111.9 |
-| tt, 125 C, 1.89 V | 11 / 43 / 1.218 V | 8 / 41 / 1.199 V | 6 / 42 / 1.201 V | 5 / 44 / 1.232 V | 0 | 82.7 | 120.1 |
-| ff_hot_low, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.090 V | 7 / 42 / 1.096 V | 5 / 43 / 1.100 V | 0 | 72.7 | 121.4 |
-| ss_passives_low, 125 C, 1.71 V | 5 / 35 / 1.095 V | 3 / 34 / 1.083 V | 2 / 36 / 1.107 V | 1 / 37 / 1.112 V | 0 | 62.3 | 103.3 |
-| ff_passives_high, -40 C, 1.89 V | 11 / 34 / 1.214 V | 9 / 35 / 1.224 V | 7 / 34 / 1.216 V | 5 / 33 / 1.202 V | 0 | 90.4 | 162.3 |
+| ss, -40 C, 1.71 V | 1 / 22 / 1.079 V | 0 / 22 / 1.073 V | 0 / 25 / 1.109 V | 0 / 27 / 1.146 V | 0 | 28.0 | 133.8 |
+| ss, -40 C, 1.89 V | 4 / 25 / 1.194 V | 3 / 26 / 1.201 V | 2 / 27 / 1.210 V | 1 / 26 / 1.198 V | 0 | 89.4 | 146.6 |
+| ss, 125 C, 1.71 V | 4 / 37 / 1.120 V | 2 / 35 / 1.091 V | 1 / 35 / 1.089 V | 0 / 35 / 1.076 V | 0 | 53.6 | 101.5 |
+| ss, 125 C, 1.89 V | 6 / 38 / 1.198 V | 4 / 37 / 1.188 V | 3 / 38 / 1.194 V | 2 / 39 / 1.204 V | 0 | 82.8 | 109.8 |
+| tt, -40 C, 1.71 V | 4 / 25 / 1.081 V | 3 / 26 / 1.091 V | 2 / 27 / 1.103 V | 1 / 27 / 1.097 V | 0 | 65.9 | 143.2 |
+| tt, -40 C, 1.89 V | 9 / 29 / 1.206 V | 7 / 30 / 1.209 V | 5 / 30 / 1.208 V | 4 / 31 / 1.217 V | 0 | 96.8 | 155.8 |
+| tt, 125 C, 1.71 V | 7 / 38 / 1.094 V | 5 / 39 / 1.104 V | 3 / 37 / 1.075 V | 2 / 38 / 1.090 V | 0 | 60.4 | 111.8 |
+| tt, 125 C, 1.89 V | 11 / 43 / 1.218 V | 8 / 41 / 1.199 V | 6 / 42 / 1.201 V | 5 / 44 / 1.232 V | 0 | 82.5 | 120.1 |
+| ff_hot_low, 125 C, 1.71 V | 12 / 42 / 1.088 V | 9 / 42 / 1.091 V | 7 / 42 / 1.096 V | 5 / 43 / 1.100 V | 0 | 72.8 | 121.4 |
+| ss_passives_low, 125 C, 1.71 V | 5 / 35 / 1.095 V | 3 / 34 / 1.083 V | 2 / 36 / 1.107 V | 1 / 37 / 1.112 V | 0 | 62.0 | 103.2 |
+| ff_passives_high, -40 C, 1.89 V | 11 / 34 / 1.214 V | 9 / 35 / 1.224 V | 7 / 34 / 1.216 V | 5 / 33 / 1.202 V | 0 | 90.3 | 162.2 |
 
-Every target is placed at every condition, and the headroom holds the row's 100 mV at every condition. The least margin is 28.3 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0, and the least headroom 101.5 mV at ss, 125 C, 1.71 V, with 103.3 mV at ss_passives_low next. Pump codes run from 22 to 47, inside 16 to 127. On the cell of commit b89caa2 the least margin and headroom were 26.8 and 101.1 mV at the same conditions, and on the cell of commit 828e45d the same bench refused 1.0 GHz at ss, -40 C, 1.71 V (1.184 V in band 0).
-
-Commits ccc2e26 and 1742045 changed how the short oscillator runs are made, not the cell: KLU as the solver, each run's length and step bounded from the nearest VCTRL where bands 0 and 15 were counted, one wider run for a point that leaves its bounds, a band search that counts only the bands it visits, and 27 C curves on the accepted range alone.
+Every target is placed at every condition, and the headroom holds the row's 100 mV at every condition. The least margin is 28.0 mV at ss, -40 C, 1.71 V, where 1.0 GHz lands in band 0 (28.3 mV on the cell before the clear, CI run of 434b890; on the pending list), and the least headroom 101.5 mV at ss, 125 C, 1.71 V, with 103.2 mV at ss_passives_low next. Pump codes run from 22 to 47, inside 16 to 127.
 
 ## Clock gate
 
-From the `gate` bench on the working tree after commit beeeac0, the final cell: the flip-flops on their own clock CKF, the wider gate devices and the low-threshold first taper nmos. Extracted oscillator, regulator and bref schematic. The crossings ran as `signoff sim -j 4 benches/crossings.toml gate --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`, the sign-off corners as `signoff sim -j 3 signoff/viglo.toml gate --corner tt,ss,ff`. The bench locks the ring at 1.0 GHz, the fastest target, through the sequencer's rule and toggles CKEN in windows of ten periods, with each fall and each rise at 16 phases of the period. VBUF is the rail's mean over the run. The rows' limits are in the heading.
+From the `gate` bench on the cell with the gate's clear (commits abc1c2e to 8f5bff9), extracted oscillator, regulators schematic. tt, ss and ff are from the CI run of 8f5bff9, the crossings from `signoff sim benches/crossings.toml gate --corner C` on commit 8f5bff9 for ff_hot_low, ss_passives_low and ff_passives_high and on d0c9221 (225 pF on VBUF) for ss_cold, where the cell of abc1c2e (150 pF) gave 0.425 and 4 stop cycles. The bench locks the ring at 1.0 GHz through the sequencer's rule and toggles CKEN in windows of ten periods at 16 phases of each edge, then does the same at the fastest lock (the band for 1.0 GHz with VCTRL 0.1 V above the accepted range), and each figure is the worse of the two. It then starts both rails from off with CKEN low, and searches band 0 for the highest frequency with whole pulses.
 
-| Corner | Band, VCTRL | VBUF | min_pulse_fraction (at least 0.4) | stop_cycles (at most 4) | partial_pulses (0) | lost_divck_edges (0) | held_low (1) | dropped_pulses (0) |
+| Corner | Band, VCTRL | Fast case | min_pulse_fraction (at least 0.4) | stop_cycles (at most 4) | partial, lost DIVCK, held low, dropped | startup_pulses (0) | Whole pulses up to | Taper at 125 C, 1.89 V |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3, 1.155 V | 1.391 V | 0.488 | 3 | 0 | 0 | 1 | 0 |
-| ss | 0, 1.076 V | 1.318 V | 0.466 | 3 | 0 | 0 | 1 | 0 |
-| ff | 8, 1.204 V | 1.462 V | 0.488 | 3 | 0 | 0 | 1 | 0 |
-| ss_cold | 0, 1.146 V | 1.320 V | 0.455 | 3 | 0 | 0 | 1 | 0 |
-| ff_hot_low | 5, 1.100 V | 1.316 V | 0.488 | 3 | 0 | 0 | 1 | 0 |
-| ss_passives_low | 1, 1.112 V | 1.315 V | 0.469 | 3 | 0 | 0 | 1 | 0 |
-| ff_passives_high | 5, 1.202 V | 1.461 V | 0.485 | 3 | 0 | 0 | 1 | 0 |
+| tt | 3, 1.155 V | 1.403 GHz | 0.486 | 3 | 0, 0, 1, 0 | 0 | 2.33 GHz | 0.61 uA |
+| ss | 0, 1.076 V | 1.421 GHz | 0.4005 | 4 | 0, 0, 1, 0 | 0 | 1.54 GHz | 0.30 uA |
+| ff | 8, 1.204 V | 1.423 GHz | 0.497 | 3 | 0, 0, 1, 0 | 0 | 3.16 GHz | 1.29 uA |
+| ss_cold | 0, 1.146 V | 1.379 GHz | 0.424 | 4 | 0, 0, 1, 0 | 0 | 1.62 GHz | 0.29 uA |
+| ff_passives_high | 5, 1.202 V | 1.415 GHz | 0.493 | 3 | 0, 0, 1, 0 | 0 | 2.78 GHz | 1.38 uA |
+| ff_hot_low | no figures | | | | | | | |
+| ss_passives_low | no figures | | | | | | | |
 
-Every row holds at every corner and crossing. The first draw of the gate failed on the slow die (ss, ss_cold and ss_passives_low: a first pulse of 0.22 to 0.25 of the period, five pulses after CKEN fell, one low window not held), while the schematic cell passed there; the note on the drawn gate's resolution gives the cause and the fix.
-
-VBUF sits at 0.770 to 0.774 of VDD everywhere. That is under the plan's figure of about 0.82 VDD (1.40 V at 1.71 V), because the reference was lowered to 0.80 VDD to keep the reg cell's input pair in saturation (note on the buffer rail's reference level).
+Every row holds at the three corners and at ss_cold and ff_passives_high, the fast case at ss with no margin. At ff_hot_low the start-up case refused its own start: with REGEN low VREG rests at 0.30 V, as the ring regulator's pass device leaks at 125 C on the fast die, against the bench's bound of half the 0.57 V at which the ring starts (the ring stays still). At ss_passives_low the whole-pulse search met a point at 1.108 GHz, outside the 1.111 to 2.845 GHz that its run resolves, and stopped. Both are on the pending list. On the cell before the clear (commit beeeac0) every crossing met the rows of the 1.0 GHz case.
 
 ## Pump, detector and window monitor
 
