@@ -71,7 +71,7 @@ exit 0) on this 8-core machine: the sign-off rows 2116 s, the planted faults 287
 | Headroom of the band chosen at 27 C (vco_temp.headroom_mv) | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | extracted | met |
 | Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 12.24 ps / 8.58 ps | | extracted | met; VBUF ripple 0.205 / 0.286 mV at the worse point |
 | Buffer rail's own current beyond its load (bufreg.own_current_ma) | at most 0.1 mA | 0.072 mA | 0.058 mA | 0.088 mA | schematic | met (bufreg_current) |
-| VBUF ripple from 20 mV at 20 MHz, 0.1 and 0.3 mA (bufreg.ripple_20mhz_mv) | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | met (bufreg_ripple); 0.55 mV at ss with 0.5 mA, on the pending list |
+| VBUF ripple from 20 mV at 20 MHz, 0.1 and 0.3 mA (bufreg.ripple_20mhz_mv) | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | met (bufreg_ripple); 0.55 mV at ss with 0.5 mA (scratch copy of the bench, schematic), on the pending list |
 | VBUF 3 us after EN, and its dip under a 0.2 mA step (bufreg.start_error_mv, step_dip_mv) | at most 10 mV, 20 mV | 2.74, 12.98 mV | 3.56, 17.83 mV | 2.14, 10.02 mV | schematic | met (bufreg_start, bufreg_step) |
 | Clock gate, CKEN at 16 phases at 1.0 GHz and at the fastest lock: shortest CLK pulse (gate.min_pulse_fraction) | at least 0.4 of the period | 0.486 | 0.4005 | 0.497 | extracted | met (gate_pulse); the fast case at ss has no margin |
 | Clock gate: CLK edges after CKEN falls, partial pulses, lost DIVCK edges, CLK held low, dropped pulses | at most 4, 0, 0, held, 0 | 3, 0, 0, held, 0 | 4, 0, 0, held, 0 | 3, 0, 0, held, 0 | extracted | met |
