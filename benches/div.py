@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import dataclasses
 import math
 import re
 import sys
@@ -7,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import oscillator, sequencer  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env, measures, preamble, run  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_at, corner_from_env, measures, preamble, run  # noqa: E402
 
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 MARGIN = 1.3                 # the divider must count to this times the fastest ring
@@ -157,15 +156,7 @@ print power_uw delay_ps
 
 def header_at(corner, temp, name):
     """The corner at another temperature: a copy of its model header with the .temp line changed."""
-    text = Path(corner.header).read_text()
-    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
-    if count != 1:
-        raise SimulationError(f"{corner.header} holds {count} .temp lines, one expected")
-    workdir = Path(corner.workdir) / name
-    workdir.mkdir(parents=True, exist_ok=True)
-    path = workdir / "header.spice"
-    path.write_text(text)
-    return dataclasses.replace(corner, header=path, temp=temp, workdir=workdir)
+    return corner_at(corner, temp, name)
 
 
 def deck(corner, frequency, periods, check, sweep=1, toggle=1, offset=None):

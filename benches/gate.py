@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import dataclasses
 import re
 import resource
 import sys
@@ -10,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import clock_gate, oscillator, sequencer  # noqa: E402
 from viglo.measure import edge_times  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_from_env, preamble, read_wrdata, run, vco_source  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_at, corner_from_env, preamble, read_wrdata, run, vco_source  # noqa: E402
 
 TARGET = 1.0e9               # Hz, the fastest target has the shortest half period
 RATIO = TARGET / sequencer.F_REF
@@ -372,14 +371,7 @@ def range_vctrls(vdd):
 
 def header_at(corner, temp, vdd, name):
     """The corner's process at another temperature and VDD: a copy of its header with .temp changed."""
-    text = Path(corner.header).read_text()
-    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
-    if count != 1:
-        raise SimulationError(f"{corner.header} holds {count} .temp lines, one expected")
-    Path(corner.workdir).mkdir(parents=True, exist_ok=True)
-    path = Path(corner.workdir) / f"{name}_header.spice"
-    path.write_text(text)
-    return dataclasses.replace(corner, header=path, temp=temp, vdd=vdd)
+    return corner_at(corner, temp, name, vdd)
 
 
 def taper_devices(netlist):

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import threading
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,6 +48,23 @@ def vco_source(corner):
     return "extracted" if "* vco, extracted by Magic" in Path(corner.netlist).read_text() else "schematic"
 
 
+def corner_at(corner, temp, name, vdd=None):
+    """The corner's process and passives at TEMP (and VDD if given), in a run folder NAME of its own.
+
+    The model header is copied with its .temp line changed.
+    """
+    text = Path(corner.header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise SimulationError(f"{corner.header} holds {count} .temp lines, one expected")
+    workdir = Path(corner.workdir) / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / "header.spice"
+    path.write_text(text)
+    return dataclasses.replace(corner, header=path, temp=temp, vdd=corner.vdd if vdd is None else vdd,
+                               workdir=workdir)
+
+
 def preamble(corner, *includes):
     """Model header, cells and extra includes, as the first lines of a deck."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
@@ -56,16 +74,14 @@ def preamble(corner, *includes):
 
 
 # A co-simulated model that never started leaves only a warning and Icarus's complaint in the log.
+COSIM_FAILURE = re.compile(r".*(unable to open input file|mismatched xspice/co-simulator (input|output) counts)",
+                           re.IGNORECASE)
 ERROR_PATTERN = re.compile(
     r"^(error|.*fatal|.*simulation\(s\) aborted|.*timestep too small|.*singular matrix"
     r"|.*could not find a valid modelname|.*unknown subckt|.*measure .* failed"
-    r"|.*unable to open input file|.*mismatched xspice/co-simulator (input|output) counts)",
+    rf"|{COSIM_FAILURE.pattern})",
     re.IGNORECASE,
 )
-
-
-COSIM_FAILURE = re.compile(r".*(unable to open input file|mismatched xspice/co-simulator (input|output) counts)",
-                           re.IGNORECASE)
 
 
 def log_errors(log):
