@@ -71,6 +71,17 @@ The range and overlap rows hold at every crossing, and Kv/f0 stays under the pla
 
 Against the cell of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units, buffer on VDD), f_high rose by 0.2 to 0.3% at every crossing (1.550, 2.058, 1.582 and 2.586 GHz then), Kv/f0 moved by 0.01 per volt at most, and the overlap at ss_cold fell from 347.3 to 345.6%.
 
+On the cell with the gate's clear and the buffer rail's own regulator (commit d5e2bde, the cell of the CI run of 8f5bff9), `signoff sim -j 4 --samples 0 benches/crossings.toml vco --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`, extracted oscillator:
+
+| Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
+|---|---|---|---|---|
+| ss_cold | 0.087 | 1.553 | 345.8% | 3.41 / 3.12 / 2.88 |
+| ff_hot_low | 0.366 | 2.061 | 115.9% | 1.80 / 1.77 / 1.76 |
+| ss_passives_low | 0.221 | 1.585 | 163.0% | 2.16 / 2.08 / 2.04 |
+| ff_passives_high | 0.281 | 2.589 | 152.8% | 2.01 / 1.99 / 2.04 |
+
+The range and overlap rows hold at every crossing; f_high moved by under 0.1% against the cell before. The band step was not printed in this run.
+
 ## Calibration
 
 The sequencer's rule at its own temperature and supply, from the `vco_temp` bench, extracted oscillator, regulators schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from the CI run of 8f5bff9 (the rows' own -40 and 125 C on 1.71 and 1.89 V), on the cell with the gate's clear and the buffer rail's own regulator. ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply, on commit abc1c2e, whose rail differs from 8f5bff9's in nothing that moves a DC operating point.
@@ -175,5 +186,4 @@ The row's 25 ps holds with 12.8 ps to spare, and the 17.5 ps that the rail was t
 The loop filter alone, the loop bench and the model bench were not run at the crossings. On the cell of the buffer rail's own regulator and the gate's clear (commits abc1c2e to 8f5bff9):
 
 - The regulator, pump, detector and window monitor benches were not run again at the crossings. The regulator, the pump, the detector and the window monitor have not changed, and the pump's codes move with the oscillator's gain only.
-- The oscillator bench was not run again at the crossings. The ring and the bank have not changed, and the calibration table above comes from the same short oscillator runs.
 - The gate bench ran at ss_cold only, and the supply bench at ss_cold only. The other crossings of the gate in the table above are from the cell before the clear.
