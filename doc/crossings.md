@@ -71,7 +71,7 @@ The range and overlap rows hold at every crossing, and Kv/f0 stays under the pla
 
 Against the cell of commit b89caa2 (ring pull-down at 0.2 um, 3.2 um bank units, buffer on VDD), f_high rose by 0.2 to 0.3% at every crossing (1.550, 2.058, 1.582 and 2.586 GHz then), Kv/f0 moved by 0.01 per volt at most, and the overlap at ss_cold fell from 347.3 to 345.6%.
 
-On the cell with the gate's clear and the buffer rail's own regulator (commit d5e2bde, the cell of the CI run of 8f5bff9), `signoff sim -j 4 --samples 0 benches/crossings.toml vco --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`, extracted oscillator:
+On the cell with the gate's clear and the buffer rail's own regulator (commit 0a1bace, the cell of the CI run of 8f5bff9), `signoff sim -j 4 --samples 0 benches/crossings.toml vco --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high`, extracted oscillator:
 
 | Corner | f_low (GHz) | f_high (GHz) | Overlap | Kv/f0 at 0.7 / 0.9 / 1.0 GHz (per volt) |
 |---|---|---|---|---|
