@@ -339,27 +339,57 @@ def startup_case(corner, band, vctrl, frequency, vbuf_level):
         raise SimulationError(f"{name} run: {garbled}") from None
 
 
-def range_points(corner, estimate, vctrls, name):
-    """RangePoints of band 0 at VCTRLS, one batched run within RANGE_SPREAD of ESTIMATE's frequencies."""
-    runs, bounds = [], []
-    for vctrl in vctrls:
-        slowest, fastest = oscillator.around([estimate(0, vctrl)], RANGE_SPREAD)[0]
-        runs.append((vctrl, 1 / (RANGE_STEPS_PER_CYCLE * fastest), oscillator.SETTLE + (RANGE_PERIODS + 2) / slowest))
-        bounds.append((slowest, fastest))
+def range_run(corner, vctrls, bounds, name):
+    """For each of VCTRLS, a RangePoint or a SimulationError and the frequency (Hz) the run showed, if any.
+
+    One batched run, each point within its BOUNDS (Hz).
+    """
+    runs = [(vctrl, 1 / (RANGE_STEPS_PER_CYCLE * fastest), oscillator.SETTLE + (RANGE_PERIODS + 2) / slowest)
+            for vctrl, (slowest, fastest) in zip(vctrls, bounds)]
     run(range_deck(corner, runs, name), name, corner.workdir)
-    points = []
+    results = []
     for index, (vctrl, (slowest, fastest)) in enumerate(zip(vctrls, bounds)):
         data = read_wrdata(Path(corner.workdir) / f"{name}_{index}.txt", RANGE_SIGNALS)
         try:
             point = clock_gate.range_point(vctrl, data["time"], data["clk"], data["ring"], corner.vdd,
                                            oscillator.SETTLE, RANGE_PERIODS)
         except ValueError as garbled:
-            raise SimulationError(f"{name} point {index} at {vctrl:.4f} V: {garbled}") from None
+            results.append((SimulationError(f"{name} point {index} at {vctrl:.4f} V: {garbled}"), None))
+            continue
         if not slowest <= point.frequency <= fastest:
-            raise SimulationError(f"{name} point {index} at {vctrl:.4f} V runs at {point.frequency / 1e9:.3f} GHz, "
-                                  f"outside the {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz its run resolves")
-        points.append(point)
-    return points
+            results.append((SimulationError(
+                f"{name} point {index} at {vctrl:.4f} V runs at {point.frequency / 1e9:.3f} GHz, "
+                f"outside the {slowest / 1e9:.3f} to {fastest / 1e9:.3f} GHz its run resolves"), point.frequency))
+            continue
+        results.append((point, point.frequency))
+    return results
+
+
+def range_points(corner, estimate, vctrls, name):
+    """RangePoints of band 0 at VCTRLS, one batched run within RANGE_SPREAD of ESTIMATE's frequencies.
+
+    The estimate carries the ring's rise with VCTRL on past the regulator's drop-out, where the ring
+    stops speeding up. A point that leaves its bounds is run once more, NAME_retry, within the
+    oscillator's retry spread of the frequency it showed (or far wider bounds where it gave too few
+    cycles for one), and fails if it fails there too.
+    """
+    bounds = [oscillator.around([estimate(0, vctrl)], RANGE_SPREAD)[0] for vctrl in vctrls]
+    first = range_run(corner, vctrls, bounds, name)
+    results = [result for result, _ in first]
+    failed = [index for index, result in enumerate(results) if isinstance(result, SimulationError)]
+    if failed:
+        wider = []
+        for index in failed:
+            slowest, fastest = bounds[index]
+            shown = first[index][1]
+            wider.append(oscillator.around([shown], oscillator.RETRY_SPREAD)[0] if shown
+                         else (slowest / 4, fastest * oscillator.RETRY_SPREAD))
+        retried = range_run(corner, [vctrls[index] for index in failed], wider, f"{name}_retry")
+        for index, (result, _) in zip(failed, retried):
+            if isinstance(result, SimulationError):
+                raise SimulationError(f"{results[index]}; run again: {result}")
+            results[index] = result
+    return results
 
 
 def range_vctrls(vdd):

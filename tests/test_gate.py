@@ -519,6 +519,37 @@ def test_range_vctrls_run_from_vmid_past_the_window():
     assert bench.range_vctrls(1.8) == [1.152, 1.404, 1.602, 1.8]
 
 
+def test_range_point_outside_its_bounds_runs_again_about_its_count(monkeypatch):
+    calls = []
+    shown = 1.108e9
+
+    def fake_run(corner, vctrls, bounds, name):
+        calls.append((list(vctrls), list(bounds), name))
+        if name.endswith("_retry"):
+            return [(clock_gate.RangePoint(vctrl=vctrl, frequency=shown, shortest=0.45, whole=True), shown)
+                    for vctrl in vctrls]
+        return [(clock_gate.RangePoint(vctrl=1.0, frequency=1.5e9, shortest=0.45, whole=True), 1.5e9),
+                (bench.SimulationError("outside the bounds"), shown),
+                (bench.SimulationError("3 ring cycles"), None)]
+
+    monkeypatch.setattr(bench, "range_run", fake_run)
+    points = bench.range_points(None, lambda band, vctrl: 1.778e9, [1.0, 1.71, 1.9], "gate_range_1")
+    assert [point.frequency for point in points] == [1.5e9, shown, shown]
+    assert calls[1][0] == [1.71, 1.9] and calls[1][2] == "gate_range_1_retry"
+    assert calls[1][1][0] == pytest.approx((shown / 1.5, shown * 1.5))
+    slowest, fastest = calls[0][1][2]
+    assert calls[1][1][1] == pytest.approx((slowest / 4, fastest * 1.5))
+
+
+def test_range_point_that_fails_again_fails(monkeypatch):
+    def fake_run(corner, vctrls, bounds, name):
+        return [(bench.SimulationError(f"{name} outside"), 1.108e9) for _ in vctrls]
+
+    monkeypatch.setattr(bench, "range_run", fake_run)
+    with pytest.raises(bench.SimulationError, match="run again: gate_range_1_retry outside"):
+        bench.range_points(None, lambda band, vctrl: 1.778e9, [1.71], "gate_range_1")
+
+
 # TAPER STATIC CURRENT
 
 SCHEMATIC = """\
@@ -592,3 +623,4 @@ def test_header_at_changes_temperature_only(tmp_path):
     header.write_text("* ss\n")
     with pytest.raises(bench.SimulationError, match="0 .temp lines"):
         bench.header_at(corner, 125, 1.89, "gate_taper")
+
