@@ -21,6 +21,8 @@ TOGGLE_PERIODS = 240         # input periods of P alternating between 9 and 10
 STEPS_PER_PERIOD = 50
 POWER_FREQUENCY = 1e9        # Hz, with P held at 9
 POWER_STOP = 80e-9           # s
+INPUT_TEMP = 125.0           # C, where the input pmos leaks most with its gate at VBUF
+INPUT_VDD = 1.89             # V
 
 CIRCUIT = """\
 .param fin=@fin@
@@ -153,6 +155,43 @@ print power_uw delay_ps
 .end
 """
 
+INPUT_CHECK = """\
+* DIVCK held at the tap's high level, VBUF, 0.78 of VDD under the buffer's load
+vdd VDD 0 {vdd}
+vdivck DIVCK 0 {0.78*vdd}
+vratio RATIO 0 0
+xdut DIVCK RATIO RATIO RATIO RATIO FB VDD 0 div
+cfb FB 0 14f
+
+.control
+set num_threads=1
+op
+let input_ua = abs(@@device@[id])*1e6
+print input_ua
+.endc
+.end
+"""
+
+
+def input_device(netlist):
+    """ngspice name of the divider's input pmos, XINP1, found in the div cell of NETLIST."""
+    body = re.search(r"^\.subckt\s+div\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise SimulationError("no div cell in the netlist")
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0].lower() == "xinp1" and "pfet" in fields[5].lower():
+            return f"m.xdut.xinp1.m{fields[5].lower()}"
+    raise SimulationError("no pmos XINP1 in the div cell")
+
+
+def input_current(corner):
+    """Static current (A) of the input pmos with DIVCK at VBUF, at INPUT_TEMP and INPUT_VDD."""
+    hot = corner_at(corner, INPUT_TEMP, "input", INPUT_VDD)
+    device = input_device(Path(corner.netlist).read_text())
+    text = "div input pmos\n" + preamble(hot) + INPUT_CHECK.replace("@device@", device)
+    return measures(run(text, "input", hot.workdir), "input_ua")["input_ua"] * 1e-6
+
 
 def header_at(corner, temp, name):
     """The corner at another temperature: a copy of its model header with the .temp line changed."""
@@ -252,6 +291,7 @@ def main():
     log = run(deck(corner, POWER_FREQUENCY, POWER_STOP * POWER_FREQUENCY, POWER_CHECK, sweep=0, toggle=0),
               "power", corner.workdir)
     values = measures(log, "power_uw", "delay_ps")
+    print(f"div_input_static_ua = {input_current(corner) * 1e6:.3f}")
     print(f"div_errors = {errors}")
     print(f"div_power_uw = {values['power_uw']:.2f}")
     print(f"div_delay_ps = {values['delay_ps']:.2f}")

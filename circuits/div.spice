@@ -6,7 +6,7 @@
 * at ff, 125 C, and the first cell lost its state at the slowest band. Two
 * inverters on VDD give the cells a full-swing clock CK. The first one's pmos is
 * high-threshold, because a standard one still conducts with its gate at VBUF.
-XINP1 CKB DIVCK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58 ; high threshold, 0.6 uA with its gate at VBUF at ff, 1.89 V, 125 C where the standard 1.5 um device drew 12 uA, w=2 for 98% of its drive
+XINP1 CKB DIVCK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 nf=2 ad=0.435 as=0.870 pd=0.58 ps=3.58 ; high threshold, 1.2 uA with its gate at VBUF at ff, 1.89 V, 125 C where the standard 1.5 um device drew 12 uA, w=3 so CKB rises in time at 1.3 times the fastest ring at ss, 1.71 V, -40 C
 XINN1 CKB DIVCK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; low threshold, its gate swings to VBUF only
 XINP2 CK CKB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.870 as=1.740 pd=0.58 ps=6.58 ; drives the clocked stages, about 18 fF
 XINN2 CK CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58 ; drives the clocked stages, about 18 fF

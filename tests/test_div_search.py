@@ -52,3 +52,15 @@ def test_failed_run_is_not_a_count():
         raise div_bench.SimulationError(f"{name}: no FB edge")
     with pytest.raises(div_bench.SimulationError):
         div_bench.highest_correct(broken, 2.63e9)
+
+
+def test_input_device_named_from_the_cell():
+    cell = Path(__file__).resolve().parent.parent / "circuits" / "div.spice"
+    assert div_bench.input_device(cell.read_text()) == "m.xdut.xinp1.msky130_fd_pr__pfet_01v8_hvt"
+
+
+def test_input_device_missing_fails():
+    with pytest.raises(div_bench.SimulationError, match="no pmos XINP1"):
+        div_bench.input_device(".subckt div DIVCK FB VDD VSS\nXINN1 CKB DIVCK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends div\n")
+    with pytest.raises(div_bench.SimulationError, match="no div cell"):
+        div_bench.input_device(".subckt vco A B\n.ends vco\n")
