@@ -659,9 +659,10 @@ and J3 concern the logic and wait for its next change, on the pending list.
      - serious
      - A regulator of the rail's own size, cell bufreg: a five-unit res_high_po ladder at 0.80 VDD
        on VDD behind 2 us, an nmos pair near weak inversion on a 65 uA tail, a pass device 50
-       times its gate diode, 225 pF of MOS decoupling, no bleed. The first sizing (150 pF) met
-       0.4 mV at 0.1 to 0.3 mA, but the supply taps showed the buffer drawing 0.36 mA in lock at
-       tt, so the bench's heavy load is 0.5 mA (doc/failures/bufreg-pass-conductance.md,
+       times its gate diode, 150 pF of MOS decoupling, no bleed. It meets 0.4 mV at 0.1 to
+       0.3 mA, but the supply taps showed the buffer drawing 0.36 mA in lock at tt. 225 pF met
+       0.4 mV under 0.5 mA and took the gate's fast case at ss to five stop cycles, so the rail
+       keeps 150 pF (doc/failures/bufreg-pass-conductance.md,
        bufreg-load-step.md, bufreg-mirror-headroom.md, bufreg-disabled-leakage.md,
        bufreg-in-lock-load.md).
      - bufreg bench (CI run of 8f5bff9, schematic): own current 0.072, 0.058 and 0.088 mA at tt,
@@ -691,13 +692,14 @@ and J3 concern the logic and wait for its next change, on the pending list.
      - moderate
      - The taper's first pmos at l=0.2 (14 um, 88% of the drive of the 11/0.15 it replaced), whose
        threshold no longer falls with the drain's voltage; the divider's input pmos
-       high-threshold, 2/0.15 (doc/failures/vco-taper-static-current.md,
+       high-threshold, 3/0.15 in two fingers (doc/failures/vco-taper-static-current.md,
        div-input-static-current.md).
      - Gate bench (CI run of 8f5bff9, extracted): taper_static_ua 0.61, 0.30 and 1.29 uA at
-       tt, ss and ff processes at 125 C, 1.89 V. The divider's input pmos draws 0.38 uA (op point
-       at ff, 125 C, 1.89 V). The high-threshold input cost the divider its margin at two
-       crossings (1.3 times the fastest ring missed by 1.4 and 2.2% at ff_hot_low and
-       ss_passives_low); four sizings tried, on the pending list. Fixed for the taper.
+       tt, ss and ff processes at 125 C, 1.89 V. The div bench prints the input pmos's current
+       with DIVCK at 0.78 VDD at its process at 125 C, 1.89 V: div_input_static_ua 1.156 uA at ff
+       (`signoff sim signoff/viglo.toml div --corner ff`, schematic). A 2/0.15 high-threshold
+       device first cost the divider its margin at two crossings; the 3 um device counts at 1.3
+       times the fastest ring at every corner and crossing (doc/crossings.md). Fixed.
    * - J6
      - On the extracted cell at ss, 1.71 V, -40 C, CLK's high time fell to 0.39 of the period at
        1.52 GHz, and at 1.7 GHz CLK dropped pulses. The datasheet did not say up to which

@@ -97,7 +97,7 @@ At ss the fast case holds the gate rows with no margin (0.4005 against 0.4, and 
 
 ## Supplies
 
-The analog blocks share VDD. The ring runs on VREG from the loop's regulator. The buffer's restoring stages, the divider tap and the clock gate run on VBUF from a regulator of their own (cell bufreg), whose reference is 0.80 of VDD from a ladder of five res_high_po units that stays on VDD, behind a filter of about 2 us. Its pass device is 50 times its gate diode, so the gate follows VDD and the pass device rejects the ripple, and 225 pF of MOS decoupling holds VBUF above the loop's crossover near 20 MHz. It draws 0.072 mA at tt (0.058 at ss, 0.088 at ff) of its own and needs no bleed. VBUF is 1.435 V at tt, 1.360 V at ss and 1.509 V at ff with 0.12 mA (0.797, 0.795 and 0.798 of VDD), and it keeps 0.22 to 0.32 mV of a 20 mV, 20 MHz VDD ripple at 0.1 to 0.3 mA (bufreg bench, schematic, CI run of 8f5bff9). In lock the buffer and the gate draw about 0.36 mA at tt (loop bench's supply taps, same run), more than that range, and with a 0.5 mA sink the rail keeps 0.55 mV at ss and 0.59 mV at ff_hot_low (scratch copies of the bufreg bench on the cell of 8f5bff9, schematic; on the pending list). The rail's decoupling is 150 pF of MOS, about 20,000 um2 of gate. Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN.
+The analog blocks share VDD. The ring runs on VREG from the loop's regulator. The buffer's restoring stages, the divider tap and the clock gate run on VBUF from a regulator of their own (cell bufreg), whose reference is 0.80 of VDD from a ladder of five res_high_po units that stays on VDD, behind a filter of about 2 us. Its pass device is 50 times its gate diode, so the gate follows VDD and the pass device rejects the ripple, and 150 pF of MOS decoupling, about 20,000 um2 of gate, holds VBUF above the loop's crossover near 20 MHz. It draws 0.072 mA at tt (0.058 at ss, 0.088 at ff) of its own and needs no bleed. VBUF is 1.435 V at tt, 1.360 V at ss and 1.509 V at ff with 0.12 mA (0.797, 0.795 and 0.798 of VDD), and it keeps 0.22 to 0.32 mV of a 20 mV, 20 MHz VDD ripple at 0.1 to 0.3 mA (bufreg bench, schematic, CI run of 8f5bff9). In lock the buffer and the gate draw about 0.36 mA at tt (loop bench's supply taps, same run), more than that range, and with a 0.5 mA sink the rail keeps 0.55 mV at ss and 0.59 mV at ff_hot_low (scratch copies of the bufreg bench on the cell of 8f5bff9, schematic; on the pending list). Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN, and while it is low each discharges its rail through an nmos, so the ring and the gate rest at VSS and draw no leakage from the pass devices (VREG at 3.5 mV at ff, 1.71 V, 125 C in the gate bench's start-up case at the crossing ff_hot_low).
 
 The analog supply power in lock is 4.669 mW at tt (loop bench, steady-state run, CI run of 8f5bff9), measured on a zero-volt tap in each block's supply inside `pll`:
 
