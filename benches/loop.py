@@ -22,6 +22,7 @@ FILTER_NODE = "xpll.xcore.xlf.zero"
 
 IN_LOCK_ERROR = 200e-12      # s, REF ahead of its FB edge by this much more than in lock
 IN_LOCK_START = 25e-9        # s, earliest first REF edge of a transistor run from the settling run's end
+PLACEMENT_RUNS = 3           # runs with the release that place REF against its FB edge, at most
 IN_LOCK_CYCLES = 10
 COUNT_CYCLES = 8             # the last REF cycles of the ten-cycle run whose CLK edges are counted
 POWER_CYCLES = 8             # the last REF cycles of a run for power
@@ -139,14 +140,24 @@ def place_reference(corner, calibration, image, preset, initial, offset, earlies
     first = later[0] - offset
     ref_delay, release = (first - lag) % T_REF, first - lag - T_REF / 2
 
-    # correction for the release itself
-    data = simulate(corner, calibration, image, ref_delay, release, preset, initial, first + offset + 1e-9,
-                    f"{name}_release", 1800, step)
-    ref = measure.edge_times(data["time"], data["ref"], half)
-    fb = measure.edge_times(data["time"], data["fb"], half)
-    enable = measure.edge_times(data["time"], data["en"], half, minimum=1)
-    shift = measure.first_offset(ref, fb, enable[0]) - offset
-    return (ref_delay + shift) % T_REF, release + shift
+    # CORRECTION FOR THE RELEASE ITSELF
+    # The divider starts from whatever state the first REF edges leave in it, so a run with REF
+    # moved can count its first FB edge one ring period later or earlier than the free run. Each
+    # run reaches half a REF period past the FB edge sought, and a correction of more than the
+    # settling run's tolerance is run again at the corrected placement.
+    for attempt in range(PLACEMENT_RUNS):
+        run_name = f"{name}_release" if attempt == 0 else f"{name}_release_{attempt + 1}"
+        data = simulate(corner, calibration, image, ref_delay, release, preset, initial,
+                        release + T_REF + offset, run_name, 1800, step)
+        ref = measure.edge_times(data["time"], data["ref"], half)
+        fb = measure.edge_times(data["time"], data["fb"], half)
+        enable = measure.edge_times(data["time"], data["en"], half, minimum=1)
+        shift = measure.first_offset(ref, fb, enable[0]) - offset
+        ref_delay, release = (ref_delay + shift) % T_REF, release + shift
+        if abs(shift) <= settling.PHASE_TOLERANCE:
+            return ref_delay, release
+    raise LoopError(f"the placement run {name} still moved REF by {shift * 1e9:.3f} ns after "
+                    f"{PLACEMENT_RUNS} runs with the release")
 
 
 def run_edges(data, vdd):
@@ -417,6 +428,9 @@ def main():
     report("cpu_transistor_s", child_cpu() - spent, 0)
     if np.any(result["counts"] != N):
         failures.append(f"CLK edges per REF cycle {result['counts'].tolist()}, {N} expected")
+    if abs(result["asked"] - IN_LOCK_ERROR) > settling.PHASE_TOLERANCE:
+        failures.append(f"ten-cycle run: REF ahead of its lock offset by {result['asked'] * 1e12:.1f} ps, "
+                        f"{IN_LOCK_ERROR * 1e12:.0f} ps +/- {settling.PHASE_TOLERANCE * 1e12:g} ps expected")
     if not right:
         failures.append(f"VCTRL moved {result['correction'] * 1e3:.3f} mV for a phase error of "
                         f"{result['asked'] * 1e12:.0f} ps (FB late is positive)")

@@ -200,3 +200,59 @@ def test_the_judged_spur_is_the_longer_window(loop, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed == {"spur_32_dbc": "-71.23", "spur_16_dbc": "-69.88", "spur_dbc": "-71.23",
                        "vreg_ripple_mv": "0.0125", "predicted_spur_dbc": "-78.90", "power_mw": "3.900"}
+
+
+# REF PLACEMENT
+
+LAG = 0.05e-9                # s, REF source's own delay
+RING = 1 / CLOCK
+
+
+def placement_run(ref_delay, release, stop, fb_after_ref):
+    """REF from REF_DELAY, EN rising at RELEASE, FB a fixed time after each REF edge, up to STOP (s)."""
+    time = np.arange(0, stop, 10e-12) + 1e-13
+    ref = LAG + ref_delay + np.arange(0, int(stop / T_REF) + 1) * T_REF
+    enable = release + 0.15e-9
+    return {"time": time, "ref": ramp_wave(time, ref, T_REF / 2), "fb": ramp_wave(time, ref + fb_after_ref, 3e-9),
+            "en": np.clip((time - enable) / 50e-12 + 0.5, 0, 1) * 1.8}
+
+
+@pytest.fixture
+def free():
+    """A free run whose FB edges fall 5.2 ns after its REF edges."""
+    return placement_run(0.0, 1.0, 60e-9, 5.2e-9)
+
+
+def test_placement_runs_again_when_the_divider_starts_a_period_late(tmp_path, loop, monkeypatch, free):
+    runs = []
+
+    def simulate(corner, calibration, image, ref_delay, release, preset, initial, stop, name, timeout, step=None):
+        runs.append((name, ref_delay, release, stop))
+        # the first run with the release counts its first FB edge one ring period later
+        late = RING if len(runs) == 1 else 0.0
+        return placement_run(ref_delay, release, stop, 2e-9 + late)
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    ref_delay, release = loop.place_reference(corner(tmp_path), calibration(), None, False, {}, 2e-9, 25e-9,
+                                              "prerun", free)
+    assert [name for name, *_ in runs] == ["prerun_release", "prerun_release_2"]
+    first_delay, first_release = runs[0][1], runs[0][2]
+    assert runs[1][1] == pytest.approx((first_delay + RING) % T_REF, abs=2e-12)
+    assert runs[1][2] == pytest.approx(first_release + RING, abs=2e-12)
+    assert ref_delay == pytest.approx(runs[1][1], abs=2e-12)
+    assert release == pytest.approx(runs[1][2], abs=2e-12)
+    # each run reaches half a REF period past the FB edge it looks for
+    assert runs[0][3] == pytest.approx(first_release + T_REF + 2e-9)
+
+
+def test_placement_that_keeps_moving_fails(tmp_path, loop, monkeypatch, free):
+    runs = []
+
+    def simulate(corner, calibration, image, ref_delay, release, preset, initial, stop, name, timeout, step=None):
+        runs.append(name)
+        return placement_run(ref_delay, release, stop, 2e-9 + (RING if len(runs) % 2 else -RING))
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    with pytest.raises(loop.LoopError, match="still moved REF"):
+        loop.place_reference(corner(tmp_path), calibration(), None, False, {}, 2e-9, 25e-9, "prerun", free)
+    assert len(runs) == loop.PLACEMENT_RUNS

@@ -148,10 +148,11 @@ What stays open is listed in signoff/pending, which CI prints: the logic's power
 against the goal of 1.5 mW after three recorded attempts), the specification's later work (the
 pump-side DAC, not built), the design review's J1 and J3 (the logic's REF watchdog and slip
 check), VBUF's ripple under the buffer's in-lock load (0.55 mV at ss with 0.5 mA; 225 pF met it
-but took the gate's fast case at ss to five stop cycles), the divider's miss of 1.3 times the
-fastest ring at two crossings since its input pmos became high-threshold, the calibration margin
-at ss, -40 C, 1.71 V (28.0 mV against 28.3 mV), and the gate bench at two crossings where it gives
-no figures. Two of the plan's regulator targets stay missed under the heavier drawn ring
+but took the gate's fast case at ss to five stop cycles), and the calibration margin at ss,
+-40 C, 1.71 V (28.0 mV against 28.3 mV after three recorded attempts, doc/attempts/calibration_margin.md).
+The gate meets its fast case at ss with no margin (doc/failures/vco-gate-fast-case-margin.md), and
+every ring speed-up tried for the calibration margin lost it.
+Two of the plan's regulator targets stay missed under the heavier drawn ring
 (doc/failures/reg-heavier-ring.md): the drop-out and the bandwidth at ff_passives_high.
 
 ## Commands

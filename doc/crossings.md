@@ -194,6 +194,19 @@ From the `vco_supply` bench on commit abc1c2e (bufreg with 150 pF), `signoff sim
 
 The row's 25 ps holds with 12.8 ps to spare, and the 17.5 ps that the rail was to restore at ss holds too. A run with 225 pF on VBUF (commit d0c9221) gave 12.16 and 8.36 ps, with 0.15 to 0.18 mV on VBUF.
 
+The design bench `vco_supply_split` split the ss corner's worse point (125 C, 1.71 V, band 1 at the accepted range's low end, 1.015 V) by supply path, 20 mV at 20 MHz on one path at a time (`signoff sim signoff/viglo.toml vco_supply_split --corner ss` on commit ffe305e with the ring regulator's discharge device, extracted oscillator, regulators schematic, four ripple periods a path):
+
+| Path with the ripple | VREG ripple | VBUF ripple | Jitter, p-p | Part that VREG's ripple and Kv explain | Rest |
+|---|---|---|---|---|---|
+| all together (the main run) | 0.204 mV | 0.286 mV | 8.58 ps | 8.87 ps | 0.51 ps |
+| ring regulator's VDD | 0.203 mV | 0.012 mV | 9.10 ps | 8.81 ps | 0.99 ps |
+| regulators' enable | 0.000 mV | 0.003 mV | 0.28 ps | 0.01 ps | 0.01 ps |
+| buffer rail's regulator and its reference | 0.000 mV | 0.312 mV | 1.04 ps | 0.01 ps | 0.80 ps |
+| vco cell's VDD pin (final taper, CKEN) | 0.001 mV | 0.019 mV | 0.89 ps | 0.06 ps | 0.66 ps |
+| high band bits | 0.000 mV | 0.002 mV | 1.47 ps | 0.02 ps | 1.31 ps |
+
+The buffer rail's share is about 1 ps of the 8.6 ps, and the ring regulator's path carries the rest. The paths' fundamentals add to 8.62 ps p-p. The split was not run at -40 C.
+
 ## Not run at the crossings
 
 The loop filter alone, the loop bench and the model bench were not run at the crossings. On the cell of the buffer rail's own regulator and the gate's clear (commits abc1c2e to 8f5bff9):
