@@ -38,7 +38,7 @@ mode changes are in doc/integration/sequences.md.
 
 ## Results
 
-Figures from the CI run of commit 8f5bff9 (`bash .ci/run` on a clean clone with an empty HOME and
+Figures from the CI run of commit 49440a5 (`bash .ci/run` on a clean clone with an empty HOME and
 a read-only copy of the shared documents beside it, which drew the oscillator, ran the unit tests,
 `signoff run signoff/viglo.toml` and `signoff run signoff/vco.toml`) at the three sign-off
 corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
@@ -51,25 +51,25 @@ correction's sign from ten REF cycles of the whole transistor loop; spur and pow
 whole-loop transistor run started at the settling run's steady state, with CKEN high. The logic's
 rows come from the stock OpenROAD flow on sky130hd. The verdicts were SIGNOFF OPEN for the whole IP
 (spec 36 of 36, goals 1 of 2, planted faults 3 of 3; the goal logic_power_mw is missed and on the
-pending list) and SIGNOFF PASS for the drawn oscillator. The whole run took 41.5 minutes (2492 s,
-exit 0) on this 8-core machine: the sign-off rows 2116 s, the planted faults 287 s, the unit tests
-(526) 83 s.
+pending list) and SIGNOFF PASS for the drawn oscillator. The whole run took 45.1 minutes (2705 s,
+exit 0) on this 8-core machine: the sign-off rows 2238 s, the planted faults 361 s, the unit tests
+(532) 38 s.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Lock time (loop.lock_us) | at most 5 us | 1.085 us | 2.295 us | 0.935 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
-| Reference spur, integer mode at 900 MHz (loop.spur_dbc), last 32 REF cycles | at most -32 dBc | -75.69 dBc | -72.64 dBc | -69.85 dBc | extracted oscillator, steady-state transistor run | met |
-| Same run, last 16 REF cycles, and the spur that the VREG ripple predicts | | -77.07 / -76.86 dBc | -73.73 / -73.69 dBc | -72.15 / -71.39 dBc | extracted oscillator, same run | printed |
-| Supply power in lock, buffer, VBUF rail, gate and 200 fF included (loop.power_mw) | at most 25 mW | 4.669 mW | 4.047 mW | 5.654 mW | extracted oscillator, steady-state transistor run | met (judged at tt); 7.012 mW at tt before the rail's own regulator |
-| Power split by block at tt (loop.power_*_mw, supply taps in the pll) | | reg and ring 2.459, bufreg and buffer 0.776, taper and CLK load 0.909, div 0.257, cp 0.150, pfd 0.092, vmon 0.026 mW | bufreg and buffer 0.681 mW | bufreg and buffer 0.905 mW | same run | printed |
-| CLK edges a REF cycle, correction sign | 9, right sign | 9, right | 9, right | 9, right | extracted oscillator, both runs | checked by the bench |
-| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.176 GHz | 0.359 GHz | extracted | met |
+| Lock time (loop.lock_us) | at most 5 us | 1.065 us | 2.295 us | 0.935 us | extracted oscillator, settling run | met (lock_typical, lock_corners) |
+| Reference spur, integer mode at 900 MHz (loop.spur_dbc), last 32 REF cycles | at most -32 dBc | -75.58 dBc | -72.67 dBc | -69.81 dBc | extracted oscillator, steady-state transistor run | met |
+| Same run, last 16 REF cycles, and the spur that the VREG ripple predicts | | -76.96 / -76.88 dBc | -73.68 / -73.69 dBc | -72.05 / -71.40 dBc | extracted oscillator, same run | printed |
+| Supply power in lock, buffer, VBUF rail, gate and 200 fF included (loop.power_mw) | at most 25 mW | 4.672 mW | 4.050 mW | 5.657 mW | extracted oscillator, steady-state transistor run | met (judged at tt); 7.012 mW at tt before the rail's own regulator |
+| Power split by block (loop.power_*_mw, supply taps in the pll) | | reg and ring 2.459, bufreg and buffer 0.778, taper and CLK load 0.909, div 0.257, cp 0.150, pfd 0.092, vmon 0.026 mW | reg and ring 2.069, bufreg and buffer 0.684, taper 0.831, div 0.241 mW | reg and ring 3.143, bufreg and buffer 0.908, taper 0.994, div 0.278 mW | same run | printed |
+| CLK edges a REF cycle, correction sign | 9, right sign | 9, right | 9, right | 9, right | extracted oscillator, both runs | checked by the bench; the ten cycles started 200.0 / 199.9 / 199.0 ps off in phase against the asked 200 ps |
+| Lowest output frequency (vco.f_low_ghz) | at most 0.70 GHz | 0.237 GHz | 0.175 GHz | 0.359 GHz | extracted | met |
 | Highest output frequency (vco.f_high_ghz) | at least 1.00 GHz | 2.048 GHz | 1.540 GHz | 2.738 GHz | extracted | met |
-| Least band overlap (vco.overlap_pct) | at least 3% | 172.5% | 154.4% | 168.1% | extracted | met; 170.9% worst of 10 mismatch samples at tt |
+| Least band overlap (vco.overlap_pct) | at least 3% | 172.5% | 154.4% | 168.1% | extracted | met; 170.5% worst of 10 mismatch samples at tt |
 | Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.248 GHz | 1.672 GHz | 3.036 GHz | extracted | met (drawn_high_end) |
-| Targets refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met; least margin 60.4 / 28.0 / 45.9 mV (28.0 mV at ss, -40 C, 1.71 V, on the pending list against the earlier 28.3 mV) |
+| Targets refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met; least margin 60.4 / 28.0 / 45.9 mV (28.0 mV at ss, -40 C, 1.71 V, on the pending list against the earlier 28.3 mV after three recorded attempts) |
 | Headroom of the band chosen at 27 C (vco_temp.headroom_mv) | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | extracted | met |
-| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 12.24 ps / 8.58 ps | | extracted | met; VBUF ripple 0.205 / 0.286 mV at the worse point |
+| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 12.28 ps / 8.58 ps | | extracted | met; VBUF ripple 0.205 / 0.286 mV at the worse point |
 | Buffer rail's own current beyond its load (bufreg.own_current_ma) | at most 0.1 mA | 0.072 mA | 0.058 mA | 0.088 mA | schematic | met (bufreg_current) |
 | VBUF ripple from 20 mV at 20 MHz, 0.1 and 0.3 mA (bufreg.ripple_20mhz_mv) | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | met (bufreg_ripple); 0.55 mV at ss with 0.5 mA (scratch copy of the bench, schematic), on the pending list |
 | VBUF 3 us after EN, and its dip under a 0.2 mA step (bufreg.start_error_mv, step_dip_mv) | at most 10 mV, 20 mV | 2.74, 12.98 mV | 3.56, 17.83 mV | 2.14, 10.02 mV | schematic | met (bufreg_start, bufreg_step) |
@@ -113,11 +113,11 @@ doc/plots/logic_layout.png); the flow's own `make lvs` fails as installed on sky
 used.
 
 The model module's parameters (viglo/model_parameters.py) were regenerated by `make parameters`
-from the model bench's logs of the CI run above, with the ring, the buffer on VBUF and the gate's
-clear; tests/test_model_module.py reproduces that run's model rows from the file.
+from the model bench's logs of the CI run above, with the ring, the buffer on VBUF, the gate's
+clear and the regulators' discharge while disabled; tests/test_model_module.py reproduces that run's model rows from the file.
 
-The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 25,362 um2
-and 1,107 fF of extracted wiring, and LVS matched 112 devices and 12 ports (`signoff run
+The drawn oscillator (layout/vco.tcl, `make layout`, plot doc/plots/vco_layout.png) has 25,359 um2
+and 1,107 fF of extracted wiring, and LVS matched 114 devices and 12 ports (`signoff run
 signoff/vco.toml` in the same CI run). Its configuration passed the kit's KLayout deck and
 Magic's full rules with no error, LVS against circuits/vco.spice, and the planted layout fault (a
 missing cut from the ring's nmos drains to the node) failed LVS. The ring is three inverters in

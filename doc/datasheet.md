@@ -2,9 +2,9 @@
 
 VIGLO is a fractional-N clock generator for the per-tile clocks of a many-tile accelerator on SKY130. It multiplies a shared 100 MHz reference to any frequency from 0.7 to 1.0 GHz in steps of about 95 Hz (100 MHz / 2^20), and must stay locked from -40 to 125 C on 1.8 V +/-5%. The loop is a type-II charge-pump PLL. A three-stage ring of low-threshold devices with a 4-bit capacitor bank (16 bands, band 0 the fastest) is supplied by a regulator whose reference is the loop filter voltage VCTRL. A 20-bit MASH 1-1-1 sets the fractional ratio, with N from 7 to 10. A start-up sequencer searches the band, measures the oscillator gain at two preset taps and sets a 7-bit pump code, which holds the loop bandwidth at 2.42 to 2.56 MHz over bands, ratios and corners in the model. A window monitor flags VCTRL outside 0.50 to 0.78 VDD, and a lock detector drives LOCKED.
 
-The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, bufreg, vmon, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate with its clear, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 221.7 by 114.4 um (25,362 um2). In the run below the cell had no DRC error, matched its schematic in LVS (112 devices, 12 ports) and gave 1,107 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,223 cells in 52,029 um2 of cell area at 58% utilisation, routed with no DRC or antenna violation.
+The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, bufreg, vmon, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate with its clear, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 221.7 by 114.4 um (25,359 um2 by the sign-off's area figure). In the run below the cell had no DRC error, matched its schematic in LVS (114 devices, 12 ports) and gave 1,107 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,223 cells in 52,029 um2 of cell area at 58% utilisation, routed with no DRC or antenna violation.
 
-Every figure below is from the CI run of commit 8f5bff9 (`bash .ci/run` on a clean clone with an empty HOME: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every row met (spec 36 of 36) and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator.
+Every figure below is from the CI run of commit 49440a5 (`bash .ci/run` on a clean clone with an empty HOME: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every row met (spec 36 of 36) and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator.
 
 ## Pins
 
@@ -83,9 +83,9 @@ CLK comes from the oscillator through a glitch-free gate. While CKEN is low CLK 
 
 The cycle-level timing of CKEN against the sequencer's states is in [Start-up and mode-change sequences](integration/sequences.md).
 
-The gate's flip-flops and latch are dynamic, so they are cleared from power-up by design. CLR, a NAND on VDD of REGEN and VBUF, forces the state that CKEN low holds and holds the NAND's enable low while REGEN is low and until VBUF reaches 0.40 to 0.52 of VDD, which is after the ring has started. The gate bench starts with both rails off and CKEN low, raises REGEN and runs 5 us: no CLK pulse rose above 10% of VDD at tt, ss or ff, the NAND's enable (GATEEN) peaked at 6.9, 6.7 and 7.1 mV and the taper's input (GATED) at 55, 102 and 56 mV (CI run of 8f5bff9, extracted oscillator). In a schematic start-up at tt without the clear, GATEEN followed VBUF to 0.37 V, and only the taper nmos threshold kept CLK low.
+The gate's flip-flops and latch are dynamic, so they are cleared from power-up by design. CLR, a NAND on VDD of REGEN and VBUF, forces the state that CKEN low holds and holds the NAND's enable low while REGEN is low and until VBUF reaches 0.40 to 0.52 of VDD, which is after the ring has started. The gate bench starts with both rails off and CKEN low, raises REGEN and runs 5 us: no CLK pulse rose above 10% of VDD at tt, ss or ff, the NAND's enable (GATEEN) peaked at 6.9, 6.7 and 7.1 mV and the taper's input (GATED) at 55, 102 and 56 mV (CI run of 49440a5, extracted oscillator). In a schematic start-up at tt without the clear, GATEEN followed VBUF to 0.37 V, and only the taper nmos threshold kept CLK low.
 
-CLK's pulses are whole (each half at least 0.4 of the period) up to the frequencies below, in band 0 with CKEN high and VCTRL swept up to VDD (gate bench, extracted oscillator, CI run of 8f5bff9). A lock never runs faster than the band for 1.0 GHz with VCTRL 0.1 V above the accepted range, which the bench also toggles CKEN at. CLK_FREE passes the trial bands' clocks while the loop is open, and during the regulator's start these can exceed the whole-pulse range, so CLK_FREE may deliver short pulses until LOCKED.
+CLK's pulses are whole (each half at least 0.4 of the period) up to the frequencies below, in band 0 with CKEN high and VCTRL swept up to VDD (gate bench, extracted oscillator, CI run of 49440a5). A lock never runs faster than the band for 1.0 GHz with VCTRL 0.1 V above the accepted range, which the bench also toggles CKEN at. CLK_FREE passes the trial bands' clocks while the loop is open, and during the regulator's start these can exceed the whole-pulse range, so CLK_FREE may deliver short pulses until LOCKED.
 
 | Corner | Whole pulses up to | Fastest lock (band, VCTRL) | Shortest pulse there, CKEN at 16 phases |
 |---|---|---|---|
@@ -97,21 +97,21 @@ At ss the fast case holds the gate rows with no margin (0.4005 against 0.4, and 
 
 ## Supplies
 
-The analog blocks share VDD. The ring runs on VREG from the loop's regulator. The buffer's restoring stages, the divider tap and the clock gate run on VBUF from a regulator of their own (cell bufreg), whose reference is 0.80 of VDD from a ladder of five res_high_po units that stays on VDD, behind a filter of about 2 us. Its pass device is 50 times its gate diode, so the gate follows VDD and the pass device rejects the ripple, and 150 pF of MOS decoupling, about 20,000 um2 of gate, holds VBUF above the loop's crossover near 20 MHz. It draws 0.072 mA at tt (0.058 at ss, 0.088 at ff) of its own and needs no bleed. VBUF is 1.435 V at tt, 1.360 V at ss and 1.509 V at ff with 0.12 mA (0.797, 0.795 and 0.798 of VDD), and it keeps 0.22 to 0.32 mV of a 20 mV, 20 MHz VDD ripple at 0.1 to 0.3 mA (bufreg bench, schematic, CI run of 8f5bff9). In lock the buffer and the gate draw about 0.36 mA at tt (loop bench's supply taps, same run), more than that range, and with a 0.5 mA sink the rail keeps 0.55 mV at ss and 0.59 mV at ff_hot_low (scratch copies of the bufreg bench on the cell of 8f5bff9, schematic; on the pending list). Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN, and while it is low each discharges its rail through an nmos, so the ring and the gate rest at VSS and draw no leakage from the pass devices (VREG at 3.5 mV at ff, 1.71 V, 125 C in the gate bench's start-up case at the crossing ff_hot_low).
+The analog blocks share VDD. The ring runs on VREG from the loop's regulator. The buffer's restoring stages, the divider tap and the clock gate run on VBUF from a regulator of their own (cell bufreg), whose reference is 0.80 of VDD from a ladder of five res_high_po units that stays on VDD, behind a filter of about 2 us. Its pass device is 50 times its gate diode, so the gate follows VDD and the pass device rejects the ripple, and 150 pF of MOS decoupling, about 20,000 um2 of gate, holds VBUF above the loop's crossover near 20 MHz. It draws 0.072 mA at tt (0.058 at ss, 0.088 at ff) of its own and needs no bleed. VBUF is 1.435 V at tt, 1.360 V at ss and 1.509 V at ff with 0.12 mA (0.797, 0.795 and 0.798 of VDD), and it keeps 0.22 to 0.32 mV of a 20 mV, 20 MHz VDD ripple at 0.1 to 0.3 mA (bufreg bench, schematic, CI run of 49440a5). In lock the buffer and the gate draw about 0.36 mA at tt (loop bench's supply taps, same run), more than that range, and with a 0.5 mA sink the rail keeps 0.55 mV at ss and 0.59 mV at ff_hot_low (scratch copies of the bufreg bench on the cell of 8f5bff9, schematic; on the pending list). Only the final taper to the 200 fF load runs on VDD. Both regulators start with REGEN, and while it is low each discharges its rail through an nmos, so the ring and the gate rest at VSS and draw no leakage from the pass devices (VREG at 3.5 mV at ff, 1.71 V, 125 C in the gate bench's start-up case at the crossing ff_hot_low).
 
-The analog supply power in lock is 4.669 mW at tt (loop bench, steady-state run, CI run of 8f5bff9), measured on a zero-volt tap in each block's supply inside `pll`:
+The analog supply power in lock is 4.672 mW at tt (loop bench, steady-state run, CI run of 49440a5), measured on a zero-volt tap in each block's supply inside `pll`:
 
 | Block | Power at tt | Includes |
 |---|---|---|
 | reg | 2.459 mW | the ring's regulator and the ring's current through VREG |
-| bufreg | 0.776 mW | the buffer rail's regulator and the restoring stages, divider tap and gate on VBUF |
+| bufreg | 0.778 mW | the buffer rail's regulator and the restoring stages, divider tap and gate on VBUF |
 | vco | 0.909 mW | the final taper on VDD into the 200 fF load, and the gate's clear |
 | div | 0.257 mW | |
 | cp | 0.150 mW | |
 | pfd | 0.092 mW | |
 | vmon | 0.026 mW | |
 
-At ss and ff the same run gave 4.047 and 5.654 mW (bufreg 0.681 and 0.905 mW). Before the rail had a regulator of its own size, the figure at tt was 7.012 mW (CI run of 434b890).
+At ss and ff the same run gave 4.050 and 5.657 mW (bufreg 0.684 and 0.908 mW). Before the rail had a regulator of its own size, the figure at tt was 7.012 mW (CI run of 434b890).
 
 The logic is a separate routed macro whose supply pins come with its layout. It must run on the analog VDD: its outputs to the analog blocks (REGEN, EN, PRE, S1 S0, B3 to B0, I6 to I0, CKEN, P3 to P0) drive gates of pmos whose sources sit at VDD, with no level shifter, so a lower logic supply would leave them partly on. The analog benches drive these inputs from static sources through 1 kohm, and the supply-jitter bench ties EN to the ring regulator's VDD through 10 kohm.
 
@@ -137,65 +137,65 @@ In the tables below, "schematic, oscillator extracted" means an extracted oscill
 
 ## Specification rows at the corners
 
-Limits are the specification's limits, but for the gate and buffer rail rows, which are this project's own. Run "CI 8f5bff9" is the CI run of commit 8f5bff9 named above. An empty cell is a corner at which the row does not run.
+Limits are the specification's limits, but for the gate and buffer rail rows, which are this project's own. Run "CI 49440a5" is the CI run of commit 49440a5 named above. An empty cell is a corner at which the row does not run.
 
 | Row (figure) | Limit | tt | ss | ff | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| freq_low (vco.f_low_ghz), slowest band at the window's low end | at most 0.70 GHz | 0.2370 GHz | 0.1755 GHz | 0.3589 GHz | schematic, oscillator extracted | CI 8f5bff9 | met |
-| freq_high (vco.f_high_ghz), fastest band at the window's high end | at least 1.00 GHz | 2.0484 GHz | 1.5404 GHz | 2.7379 GHz | schematic, oscillator extracted | CI 8f5bff9 | met |
-| band_overlap (vco.overlap_pct) | at least 3% | 172.46% | 154.35% | 168.13% | schematic, oscillator extracted | CI 8f5bff9 | met |
-| band_overlap_mismatch (vco.overlap_pct), 10 mismatch samples | at least 3% | 170.9%, least of 10 | not run | not run | schematic, oscillator extracted | CI 8f5bff9 | met (samples at tt only) |
-| drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2481 GHz | 1.6721 GHz | 3.0356 GHz | extracted | CI 8f5bff9 | met |
-| temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | schematic, oscillator extracted | CI 8f5bff9 | met (least of four conditions, each at 125 C, 1.71 V) |
-| calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 8f5bff9 | met (least margin 60.4, 28.0 and 45.9 mV at tt, ss and ff; 28.0 mV is 0.3 mV under the earlier cell's and on the pending list) |
-| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps |  | 12.236 ps at -40 C, 8.581 ps at 125 C |  | schematic, oscillator extracted | CI 8f5bff9 | met; VBUF ripple 0.205 and 0.286 mV at the worse points |
-| cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI 8f5bff9 | met (samples at tt only) |
-| bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.4233 to 2.5673 MHz | 2.4191 to 2.5698 MHz | 2.5033 to 2.5499 MHz | model (block runs schematic, oscillator extracted) | CI 8f5bff9 | met |
-| phase_margin (model.pm_deg), same points | at least 55 deg | 60.077 to 60.244 deg | 59.230 to 59.712 deg | 59.163 to 59.204 deg | model (block runs schematic, oscillator extracted) | CI 8f5bff9 | met |
-| settling (model.settle_us), 20 MHz step to 900 MHz, to 5 deg | at most 3 us | 1.7725 us | 2.559 us | 1.098 us | model (block runs schematic, oscillator extracted) | CI 8f5bff9 | met |
-| jitter_fractional (model.rj_frac_ps), 901.25 MHz, 10 kHz to 50 MHz | at most 30 ps | 10.1065 ps | 9.0659 ps | 11.9800 ps | model estimate (block runs schematic, oscillator extracted) | CI 8f5bff9 | met |
-| jitter_integer (model.rj_int_ps), 900 MHz, stretch | at most 8 ps | 4.5325 ps | 5.7025 ps | 3.5954 ps | model estimate (block runs schematic, oscillator extracted) | CI 8f5bff9 | met (stretch) |
-| model_agreement (agreement.step_error_pct), 880 to 900 MHz step | at most 20% | 8.327% | 9.071% | 7.541% | model against the settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 8f5bff9 | met |
-| lock_typical (loop.lock_us) | at most 5 us at tt | 1.0849 us |  |  | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 8f5bff9 | met |
-| lock_corners (loop.lock_us) | at most 5 us | 1.0849 us | 2.2949 us | 0.9349 us | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 8f5bff9 | met |
-| spur (loop.spur_dbc), integer mode at 900 MHz, last 32 REF cycles | at most -32 dBc | -75.69 dBc | -72.64 dBc | -69.85 dBc | steady-state run of 48 REF cycles, schematic, oscillator extracted | CI 8f5bff9 | met; last 16 cycles -77.07, -73.73 and -72.15 dBc, predicted from the VREG ripple -76.86, -73.69 and -71.39 dBc |
-| power (loop.power_mw), analog blocks in lock, buffer, VBUF rail, gate and 200 fF included | at most 25 mW at tt | 4.669 mW | 4.047 mW, not judged | 5.654 mW, not judged | steady-state run, schematic, oscillator extracted | CI 8f5bff9 | met; split by block under Supplies |
-| gate_pulse (gate.min_pulse_fraction), CKEN at 16 phases at the 1.0 GHz lock point and at the fastest lock, a row of this project | at least 0.4 | 0.4858 | 0.4005 | 0.4965 | schematic, oscillator extracted | CI 8f5bff9 | met |
-| gate_stop, gate_partial, gate_divck, gate_held, gate_dropped (gate bench), same two cases, rows of this project | at most 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | schematic, oscillator extracted | CI 8f5bff9 | met |
-| gate_startup (gate.startup_pulses), both rails off, REGEN raised with CKEN low, a row of this project | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 8f5bff9 | met |
-| bufreg_current (bufreg.own_current_ma), a row of this project | at most 0.1 mA | 0.0715 mA | 0.0585 mA | 0.0882 mA | schematic | CI 8f5bff9 | met |
-| bufreg_ripple (bufreg.ripple_20mhz_mv), 20 mV at 20 MHz, 0.1 and 0.3 mA, a row of this project | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | CI 8f5bff9 | met; 9.2 / 1.15 / 0.075 mV at 100 kHz / 1 MHz / 100 MHz at tt |
-| bufreg_start (bufreg.start_error_mv), 3 us after EN, a row of this project | at most 10 mV | 2.74 mV | 3.56 mV | 2.14 mV | schematic | CI 8f5bff9 | met |
-| bufreg_step (bufreg.step_dip_mv), 0.1 to 0.3 mA, a row of this project | at most 20 mV | 12.98 mV | 17.83 mV | 10.02 mV | schematic | CI 8f5bff9 | met |
+| freq_low (vco.f_low_ghz), slowest band at the window's low end | at most 0.70 GHz | 0.2370 GHz | 0.1754 GHz | 0.3588 GHz | schematic, oscillator extracted | CI 49440a5 | met |
+| freq_high (vco.f_high_ghz), fastest band at the window's high end | at least 1.00 GHz | 2.0484 GHz | 1.5404 GHz | 2.7379 GHz | schematic, oscillator extracted | CI 49440a5 | met |
+| band_overlap (vco.overlap_pct) | at least 3% | 172.46% | 154.35% | 168.13% | schematic, oscillator extracted | CI 49440a5 | met |
+| band_overlap_mismatch (vco.overlap_pct), 10 mismatch samples | at least 3% | 170.49%, least of 10 | not run | not run | schematic, oscillator extracted | CI 49440a5 | met (samples at tt only) |
+| drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2481 GHz | 1.6721 GHz | 3.0356 GHz | extracted | CI 49440a5 | met |
+| temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | schematic, oscillator extracted | CI 49440a5 | met (least of four conditions, each at 125 C, 1.71 V) |
+| calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 49440a5 | met (least margin 60.4, 28.0 and 45.9 mV at tt, ss and ff; 28.0 mV is 0.3 mV under the earlier cell's and on the pending list) |
+| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps |  | 12.276 ps at -40 C, 8.577 ps at 125 C |  | schematic, oscillator extracted | CI 49440a5 | met; VBUF ripple 0.205 and 0.286 mV at the worse points |
+| cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI 49440a5 | met (samples at tt only) |
+| bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.4233 to 2.5673 MHz | 2.4191 to 2.5698 MHz | 2.5033 to 2.5499 MHz | model (block runs schematic, oscillator extracted) | CI 49440a5 | met |
+| phase_margin (model.pm_deg), same points | at least 55 deg | 60.077 to 60.244 deg | 59.229 to 59.712 deg | 59.163 to 59.204 deg | model (block runs schematic, oscillator extracted) | CI 49440a5 | met |
+| settling (model.settle_us), 20 MHz step to 900 MHz, to 5 deg | at most 3 us | 1.7725 us | 2.559 us | 1.098 us | model (block runs schematic, oscillator extracted) | CI 49440a5 | met |
+| jitter_fractional (model.rj_frac_ps), 901.25 MHz, 10 kHz to 50 MHz | at most 30 ps | 10.1065 ps | 9.0658 ps | 11.9800 ps | model estimate (block runs schematic, oscillator extracted) | CI 49440a5 | met |
+| jitter_integer (model.rj_int_ps), 900 MHz, stretch | at most 8 ps | 4.5325 ps | 5.7025 ps | 3.5954 ps | model estimate (block runs schematic, oscillator extracted) | CI 49440a5 | met (stretch) |
+| model_agreement (agreement.step_error_pct), 880 to 900 MHz step | at most 20% | 8.333% | 9.094% | 7.542% | model against the settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 49440a5 | met |
+| lock_typical (loop.lock_us) | at most 5 us at tt | 1.0649 us |  |  | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 49440a5 | met |
+| lock_corners (loop.lock_us) | at most 5 us | 1.0649 us | 2.2949 us | 0.9349 us | settling run (schematic, oscillator and divider fitted to the extracted oscillator) | CI 49440a5 | met |
+| spur (loop.spur_dbc), integer mode at 900 MHz, last 32 REF cycles | at most -32 dBc | -75.58 dBc | -72.67 dBc | -69.81 dBc | steady-state run of 48 REF cycles, schematic, oscillator extracted | CI 49440a5 | met; last 16 cycles -76.96, -73.68 and -72.05 dBc, predicted from the VREG ripple -76.88, -73.69 and -71.40 dBc |
+| power (loop.power_mw), analog blocks in lock, buffer, VBUF rail, gate and 200 fF included | at most 25 mW at tt | 4.672 mW | 4.050 mW, not judged | 5.657 mW, not judged | steady-state run, schematic, oscillator extracted | CI 49440a5 | met; split by block under Supplies |
+| gate_pulse (gate.min_pulse_fraction), CKEN at 16 phases at the 1.0 GHz lock point and at the fastest lock, a row of this project | at least 0.4 | 0.4858 | 0.4005 | 0.4965 | schematic, oscillator extracted | CI 49440a5 | met |
+| gate_stop, gate_partial, gate_divck, gate_held, gate_dropped (gate bench), same two cases, rows of this project | at most 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | 4, 0, 0, 1, 0 | 3, 0, 0, 1, 0 | schematic, oscillator extracted | CI 49440a5 | met |
+| gate_startup (gate.startup_pulses), both rails off, REGEN raised with CKEN low, a row of this project | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 49440a5 | met |
+| bufreg_current (bufreg.own_current_ma), a row of this project | at most 0.1 mA | 0.0715 mA | 0.0585 mA | 0.0882 mA | schematic | CI 49440a5 | met |
+| bufreg_ripple (bufreg.ripple_20mhz_mv), 20 mV at 20 MHz, 0.1 and 0.3 mA, a row of this project | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | CI 49440a5 | met; 9.2 / 1.15 / 0.075 mV at 100 kHz / 1 MHz / 100 MHz at tt |
+| bufreg_start (bufreg.start_error_mv), 3 us after EN, a row of this project | at most 10 mV | 2.74 mV | 3.56 mV | 2.14 mV | schematic | CI 49440a5 | met |
+| bufreg_step (bufreg.step_dip_mv), 0.1 to 0.3 mA, a row of this project | at most 20 mV | 12.98 mV | 17.83 mV | 10.02 mV | schematic | CI 49440a5 | met |
 
 Lock time is measured in the settling run from preset codes and voltages with a phase error. The CLK count and the correction's sign come from ten REF cycles of the whole transistor loop started 200 ps off in phase, and spur and power from a whole-loop transistor run started at the settling run's steady state (its VCTRL, C1 node, VREG and static offset), which lasts until its spur over the last 32 and the last 16 REF cycles agree within 3 dB. The calibration of every target at every condition (band, Kv, pump code, predicted VCTRL and its margin to the accepted range) is in [Operating space](integration/operating_space.md), generated from the same CI run.
 
 ## Logic rows
 
-These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 31.9 CPU minutes in the CI run (11.2 minutes of flow on four cores; 29.6 CPU minutes in the CI run of e39085c), about the 30 CPU minutes that a bench may take. The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
+These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 40.5 CPU minutes in the CI run (14.2 minutes and 39.9 CPU minutes of flow on four cores, beside the other benches of that run; 31.9 CPU minutes in the CI run of 8f5bff9 and 29.6 in that of e39085c), more than the 30 CPU minutes that a bench may take. The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
 
 | Row (figure) | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
-| mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI 8f5bff9 | met |
-| mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI 8f5bff9 | met |
-| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI 8f5bff9 | met |
-| logic_cases (logic.cases) | at least 7 | 26 | RTL in Icarus around a behavioural loop | CI 8f5bff9 | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI 8f5bff9 | met |
-| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI 8f5bff9 | met |
-| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | routed logic, extracted parasitics | CI 8f5bff9 | met |
-| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | routed logic, extracted parasitics | CI 8f5bff9 | met |
-| logic_power (flow.power_mw), the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz, stretch | no limit | 2.931 mW (clock tree 1.101, sequential 1.277, combinational 0.554); integer 1.636 mW (0.837, 0.690, 0.110); 11.784 mW at the default activity | routed netlist, typical corner, activity dumps of the routed netlist in the logic bench | CI 8f5bff9 | printed |
-| logic_power_mw (goal), flow.power_mw | at most 1.5 mW | 2.931 mW | as logic_power | CI 8f5bff9 | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
-| power_total_mw (goal), power + logic_power | at most 25 mW | 7.60 mW (4.67 + 2.93) | loop.power_mw at tt plus flow.power_mw | CI 8f5bff9 | met |
+| mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI 49440a5 | met |
+| mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI 49440a5 | met |
+| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI 49440a5 | met |
+| logic_cases (logic.cases) | at least 7 | 26 | RTL in Icarus around a behavioural loop | CI 49440a5 | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI 49440a5 | met |
+| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI 49440a5 | met |
+| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | routed logic, extracted parasitics | CI 49440a5 | met |
+| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | routed logic, extracted parasitics | CI 49440a5 | met |
+| logic_power (flow.power_mw), the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz, stretch | no limit | 2.931 mW (clock tree 1.101, sequential 1.277, combinational 0.554); integer 1.636 mW (0.837, 0.690, 0.110); 11.784 mW at the default activity | routed netlist, typical corner, activity dumps of the routed netlist in the logic bench | CI 49440a5 | printed |
+| logic_power_mw (goal), flow.power_mw | at most 1.5 mW | 2.931 mW | as logic_power | CI 49440a5 | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
+| power_total_mw (goal), power + logic_power | at most 25 mW | 7.60 mW (4.67 + 2.93) | loop.power_mw at tt plus flow.power_mw | CI 49440a5 | met |
 
 ## Plots
 
 | Plot | Shows | Generator | Run | Source |
 |---|---|---|---|---|
 | [vco_tuning.png](plots/vco_tuning.png) | frequency of each band against VCTRL at tt | benches/plot_vco.py, `make plots` | vco_plot bench at tt on the code of 413f7fc | schematic, oscillator extracted |
-| [lock_transient.png](plots/lock_transient.png) | lock transient at tt | benches/loop.py, `make loop` | loop bench at tt in the CI run of 8f5bff9 | settling run (schematic, oscillator and divider fitted to the extracted oscillator) |
-| [phase_noise.png](plots/phase_noise.png) | phase noise by source at tt, 901.25 MHz fractional | benches/model.py, `make phase-noise` | model bench at tt in the CI run of 8f5bff9 | model estimate, parameters from block runs (oscillator extracted, other blocks schematic) |
-| [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell | benches/plot_layout.py, `make layout-plot` | layout/vco.tcl of abc1c2e, the cell of the CI run of 8f5bff9 | drawn layout as Magic writes it, rendered with KLayout |
+| [lock_transient.png](plots/lock_transient.png) | lock transient at tt | benches/loop.py, `make loop` | loop bench at tt in the CI run of 49440a5 | settling run (schematic, oscillator and divider fitted to the extracted oscillator) |
+| [phase_noise.png](plots/phase_noise.png) | phase noise by source at tt, 901.25 MHz fractional | benches/model.py, `make phase-noise` | model bench at tt in the CI run of 49440a5 | model estimate, parameters from block runs (oscillator extracted, other blocks schematic) |
+| [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell | benches/plot_layout.py, `make layout-plot` | layout/vco.tcl of abc1c2e, the cell of the CI run of 49440a5 | drawn layout as Magic writes it, rendered with KLayout |
 | [logic_layout.png](plots/logic_layout.png) | the routed logic, metal 1 to 5 | benches/flow.py, `make flow-plot` | the flow bench on the logic of ea9dc87 (the RTL, constraints and flow settings of e39085c) before the CI run, which reproduced its figures to the last digit | routed layout of the stock flow, rendered with KLayout |
 
 The tuning curves (vco_tuning.png) are from the cell before the buffer rail's own regulator and the gate's clear; the ring and the bank have not changed since, and the bench was not run again.
