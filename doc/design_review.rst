@@ -665,11 +665,11 @@ and J3 concern the logic and wait for its next change, on the pending list.
        keeps 150 pF (doc/failures/bufreg-pass-conductance.md,
        bufreg-load-step.md, bufreg-mirror-headroom.md, bufreg-disabled-leakage.md,
        bufreg-in-lock-load.md).
-     - bufreg bench (CI run of 8f5bff9, schematic): own current 0.072, 0.058 and 0.088 mA at tt,
+     - bufreg bench (CI runs of 8f5bff9 and 49440a5, schematic, the same figures): own current 0.072, 0.058 and 0.088 mA at tt,
        ss and ff; ripple at 20 MHz 0.262, 0.317 and 0.217 mV; 3 us start error 2.7, 3.6 and
        2.1 mV; step dip 13.0, 17.8 and 10.0 mV; and every figure met at the four crossings
-       (doc/crossings.md). loop.power_mw 4.669 mW at tt (7.012 before), of which the rail and its
-       load take 0.776 mW; supply_jitter 12.24 and 8.58 ps at ss, -40 and 125 C, VBUF ripple
+       (doc/crossings.md). loop.power_mw 4.672 mW at tt in the CI run of 49440a5 (7.012 before), of which the rail and
+       its load take 0.778 mW; supply_jitter 12.28 and 8.58 ps at ss, -40 and 125 C, VBUF ripple
        0.205 and 0.286 mV in place. Under a 0.5 mA load the rail keeps 0.55 mV at ss and 0.59 mV
        at ff_hot_low: on the pending list.
    * - J4
@@ -681,7 +681,7 @@ and J3 concern the logic and wait for its next change, on the pending list.
        and the latch to the state that CKEN low holds, and holds GATEEN low, until VBUF reaches
        0.40 to 0.52 of VDD (doc/failures/vco-gate-power-up-state.md,
        vco-gate-clear-load.md).
-     - Gate bench start-up case (CI run of 8f5bff9, extracted): both rails off, REGEN raised with
+     - Gate bench start-up case (CI runs of 8f5bff9 and 49440a5, extracted, the same figures): both rails off, REGEN raised with
        CKEN low, 5 us: no CLK pulse above 10% of VDD at tt, ss and ff (row gate_startup), GATEEN
        at most 7.1 mV, GATED at most 0.10 V; ss_cold the same. Without the clear a schematic
        start-up reached 0 pulses too, because the taper nmos threshold held CLK, while GATEEN rose
@@ -694,7 +694,7 @@ and J3 concern the logic and wait for its next change, on the pending list.
        threshold no longer falls with the drain's voltage; the divider's input pmos
        high-threshold, 3/0.15 in two fingers (doc/failures/vco-taper-static-current.md,
        div-input-static-current.md).
-     - Gate bench (CI run of 8f5bff9, extracted): taper_static_ua 0.61, 0.30 and 1.29 uA at
+     - Gate bench (CI runs of 8f5bff9 and 49440a5, extracted): taper_static_ua 0.61, 0.30 and 1.29 uA at
        tt, ss and ff processes at 125 C, 1.89 V. The div bench prints the input pmos's current
        with DIVCK at 0.78 VDD at its process at 125 C, 1.89 V: div_input_static_ua 1.156 uA at ff
        (`signoff sim signoff/viglo.toml div --corner ff`, schematic). A 2/0.15 high-threshold
@@ -710,7 +710,7 @@ and J3 concern the logic and wait for its next change, on the pending list.
        accepted range. The drawn cell needed a wider restoring stage, a latch clock of its own and
        a wider latch for that case (doc/failures/vco-gate-clear-load.md). The datasheet gives the
        whole-pulse range at each corner and says that CLK_FREE passes the trial bands' clocks.
-     - Gate bench (CI run of 8f5bff9, extracted): whole pulses in band 0 up to 2.33, 1.54 and
+     - Gate bench (CI runs of 8f5bff9 and 49440a5, extracted): whole pulses in band 0 up to 2.33, 1.54 and
        3.16 GHz at tt, ss and ff; fast case at 1.403, 1.421 and 1.423 GHz with shortest pulses of
        0.486, 0.4005 and 0.497 and 3, 4 and 3 edges after CKEN falls, judged by the gate rows
        (met, with no margin at ss). Datasheet, Clock output. Fixed.
