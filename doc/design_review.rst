@@ -727,4 +727,5 @@ and J3 concern the logic and wait for its next change, on the pending list.
        capitals (stopped, failing with Icarus's line), the port-count warning of a recorded log
        (tests/cases/cosim/unstarted.log) failing the log check. ``make loop`` from a clone in
        /tmp/VIGLO_Run/VIGLO with an empty HOME (commit abc1c2e) exited 0 with 9 CLK edges a
-       REF cycle, lock 1.0849 us, spur -75.69 dBc. Fixed.
+       REF cycle, lock 1.0849 us, spur -75.69 dBc, and again from /tmp/VIGLO_Run3/VIGLO
+       (commit c41c2ce) with 9 CLK edges, lock 1.0649 us, spur -75.58 dBc. Fixed.

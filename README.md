@@ -90,9 +90,10 @@ exit 0) on this 8-core machine: the sign-off rows 2238 s, the planted faults 361
 | Logic power in lock (flow.power_mw), and the goal logic_power_mw | at most 1.5 mW (goal) | 2.93 mW | | | routed netlist, activity dumps | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
 | Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 7.60 mW | | | loop.power_mw at tt plus flow.power_mw | met |
 
-`make loop` from a clone in a folder with capital letters (/tmp/VIGLO_Run/VIGLO, empty HOME, commit
-abc1c2e) exited 0 with the same lock time, spur and power at tt (1.0849 us, -75.69 dBc,
-4.669 mW), the logic image passed to d_cosim by its name in the run folder. The calibration
+`make loop` from a clone in a folder with capital letters (/tmp/VIGLO_Run3/VIGLO, empty HOME, commit
+c41c2ce) exited 0 with the lock time, spur and power of the CI run of 49440a5 at tt (1.0649 us,
+-75.58 dBc, 4.672 mW, 9 CLK edges a REF cycle), the logic image passed to d_cosim by its name in
+the run folder. The calibration
 table of every condition and crossing and the crossings of the buffer rail, the gate, the divider
 and the supply jitter are in doc/crossings.md.
 
