@@ -53,7 +53,11 @@ rows come from the stock OpenROAD flow on sky130hd. The verdicts were SIGNOFF OP
 (spec 36 of 36, goals 1 of 2, planted faults 3 of 3; the goal logic_power_mw is missed and on the
 pending list) and SIGNOFF PASS for the drawn oscillator. The whole run took 45.1 minutes (2705 s,
 exit 0) on this 8-core machine: the sign-off rows 2238 s, the planted faults 361 s, the unit tests
-(532) 38 s.
+(532) 38 s. The CI run of commit edd480a (the same circuits and benches, later documents, model
+parameters and test cases), on a clean clone in the same way, gave every figure of the table below
+again to the last digit printed and the same verdicts; it took 45.4 minutes (exit 0): the sign-off
+rows 2285 s, the planted faults 337 s, the unit tests (532) 47 s, and the flow bench 39.0 CPU
+minutes against 40.5.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
