@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import oscillator, sequencer  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_at, corner_from_env, measures, preamble, run  # noqa: E402
+from viglo.spice import SimulationError, bench_main, corner_at, corner_from_env, measures, preamble, run, subcircuit  # noqa: E402
 
 TEMPERATURES = {"cold": -40.0, "hot": 125.0}
 MARGIN = 1.3                 # the divider must count to this times the fastest ring
@@ -175,10 +174,7 @@ print input_ua
 
 def input_device(netlist):
     """ngspice name of the divider's input pmos, XINP1, found in the div cell of NETLIST."""
-    body = re.search(r"^\.subckt\s+div\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if body is None:
-        raise SimulationError("no div cell in the netlist")
-    for line in body.group(0).splitlines():
+    for line in subcircuit(netlist, "div").splitlines():
         fields = line.split()
         if len(fields) >= 6 and fields[0].lower() == "xinp1" and "pfet" in fields[5].lower():
             return f"m.xdut.xinp1.m{fields[5].lower()}"

@@ -9,7 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viglo import clock_gate, oscillator, sequencer  # noqa: E402
 from viglo.measure import edge_times  # noqa: E402
-from viglo.spice import SimulationError, bench_main, corner_at, corner_from_env, preamble, read_wrdata, run, vco_source  # noqa: E402
+from viglo.spice import (SimulationError, bench_main, corner_at, corner_from_env, preamble, read_wrdata, run,  # noqa: E402
+                         subcircuit, vco_source)
 
 TARGET = 1.0e9               # Hz, the fastest target has the shortest half period
 RATIO = TARGET / sequencer.F_REF
@@ -375,21 +376,12 @@ def range_points(corner, estimate, vctrls, name):
     """
     bounds = [oscillator.around([estimate(0, vctrl)], RANGE_SPREAD)[0] for vctrl in vctrls]
     first = range_run(corner, vctrls, bounds, name)
-    results = [result for result, _ in first]
-    failed = [index for index, result in enumerate(results) if isinstance(result, SimulationError)]
-    if failed:
-        wider = []
-        for index in failed:
-            slowest, fastest = bounds[index]
-            shown = first[index][1]
-            wider.append(oscillator.around([shown], oscillator.RETRY_SPREAD)[0] if shown
-                         else (slowest / 4, fastest * oscillator.RETRY_SPREAD))
-        retried = range_run(corner, [vctrls[index] for index in failed], wider, f"{name}_retry")
-        for index, (result, _) in zip(failed, retried):
-            if isinstance(result, SimulationError):
-                raise SimulationError(f"{results[index]}; run again: {result}")
-            results[index] = result
-    return results
+
+    def rerun(failed, wider, retry):
+        return [result for result, _ in range_run(corner, [vctrls[index] for index in failed], wider, retry)]
+
+    return oscillator.retry_failed([result for result, _ in first], [shown for _, shown in first], bounds,
+                                   rerun, name)
 
 
 def range_vctrls(vdd):
@@ -410,11 +402,8 @@ def taper_devices(netlist):
     The schematic names it XTAPER1P and the extraction numbers its fingers, so each is found by its
     nodes: gate GATED, one end TAPER1 and the other VDD, in either order.
     """
-    body = re.search(r"^\.subckt\s+vco\s.*?^\.ends", netlist, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if body is None:
-        raise SimulationError("no vco cell in the netlist")
     devices = []
-    for line in body.group(0).splitlines():
+    for line in subcircuit(netlist, "vco").splitlines():
         fields = line.split()
         if len(fields) < 6 or not fields[0].lower().startswith("x"):
             continue

@@ -70,7 +70,7 @@ XMP VREG gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=1
 * DISCHARGE
 * The pass device's leakage at ff 125 C held VREG near 0.3 V with EN low, where
 * the ring draws as much. The ring's rail is brought to ground instead.
-XOFFV VREG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; discharges VREG when disabled, as the buffer rail's
+XOFFV VREG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; w=2 holds VREG at 3 mV when disabled at ff, 1.71 V, 125 C, where the pass device leaks
 
 * DECOUPLING
 * With the 10 pF of MIM in the vco cell, VREG carries about 77 pF. The damped

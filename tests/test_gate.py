@@ -623,4 +623,3 @@ def test_header_at_changes_temperature_only(tmp_path):
     header.write_text("* ss\n")
     with pytest.raises(bench.SimulationError, match="0 .temp lines"):
         bench.header_at(corner, 125, 1.89, "gate_taper")
-

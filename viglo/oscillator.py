@@ -268,18 +268,34 @@ def measure(corner, points, name="oscillator", bounds=None):
     points = [(band, float(vctrl)) for band, vctrl in points]
     bounds = _bounds(points, bounds)
     results, rough = _evaluate_run(corner, points, name, bounds)
+
+    def rerun(failed, wider, retry):
+        return _evaluate_run(corner, [points[index] for index in failed], retry, wider)[0]
+
+    return retry_failed(results, rough, bounds, rerun, name)
+
+
+def retry_failed(results, rough, bounds, rerun, name):
+    """RESULTS with each SimulationError in it replaced by the point's result from a second run.
+
+    ROUGH gives each failed point's rough frequency (Hz) or None, and BOUNDS each point's (slowest,
+    fastest). RERUN(indices, bounds, NAME_retry) runs the failed points again within RETRY_SPREAD of
+    their rough frequencies (or far wider bounds where there is none) and gives their results. A
+    point that fails there too raises both failures.
+    """
     failed = [index for index, result in enumerate(results) if isinstance(result, SimulationError)]
-    if failed:
-        wider = []
-        for index in failed:
-            slowest, fastest = bounds[index]
-            wider.append(around([rough[index]], RETRY_SPREAD)[0] if rough[index]
-                         else (slowest / 4, fastest * RETRY_SPREAD))
-        retried, _ = _evaluate_run(corner, [points[index] for index in failed], f"{name}_retry", wider)
-        for index, result in zip(failed, retried):
-            if isinstance(result, SimulationError):
-                raise SimulationError(f"{results[index]}; run again: {result}")
-            results[index] = result
+    if not failed:
+        return results
+    wider = []
+    for index in failed:
+        slowest, fastest = bounds[index]
+        wider.append(around([rough[index]], RETRY_SPREAD)[0] if rough[index]
+                     else (slowest / 4, fastest * RETRY_SPREAD))
+    results = list(results)
+    for index, result in zip(failed, rerun(failed, wider, f"{name}_retry")):
+        if isinstance(result, SimulationError):
+            raise SimulationError(f"{results[index]}; run again: {result}")
+        results[index] = result
     return results
 
 

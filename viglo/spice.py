@@ -65,6 +65,15 @@ def corner_at(corner, temp, name, vdd=None):
                                workdir=workdir)
 
 
+def subcircuit(netlist, name):
+    """Text of the subcircuit NAME in NETLIST, from its .subckt line to its .ends."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", netlist,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if found is None:
+        raise SimulationError(f"no {name} cell in the netlist")
+    return found.group(0)
+
+
 def preamble(corner, *includes):
     """Model header, cells and extra includes, as the first lines of a deck."""
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
