@@ -97,9 +97,8 @@ minutes against 40.5.
 `make loop` from a clone in a folder with capital letters (/tmp/VIGLO_Run3/VIGLO, empty HOME, commit
 c41c2ce) exited 0 with the lock time, spur and power of the CI run of 49440a5 at tt (1.0649 us,
 -75.58 dBc, 4.672 mW, 9 CLK edges a REF cycle), the logic image passed to d_cosim by its name in
-the run folder. The calibration
-table of every condition and crossing and the crossings of the buffer rail, the gate, the divider
-and the supply jitter are in doc/crossings.md.
+the run folder. The calibration table of every condition and crossing and the crossings of the
+buffer rail, the gate, the divider and the supply jitter are in doc/crossings.md.
 
 ## Integration package
 
