@@ -33,7 +33,9 @@ TYPICAL_LIBERTY = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_MODELS = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
               "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
 
-CORES = int(os.environ.get("VIGLO_FLOW_CORES", "4"))
+# Two threads: the same routed layout as on four (every figure alike) for about 30 CPU minutes
+# against 38, in 16 minutes against 13.
+CORES = int(os.environ.get("VIGLO_FLOW_CORES", "2"))
 FLOW_SECONDS = 45 * 60
 SESSION_SECONDS = 15 * 60
 PLOT_BYTES = 300_000
