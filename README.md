@@ -53,11 +53,13 @@ rows come from the stock OpenROAD flow on sky130hd. The verdicts were SIGNOFF OP
 (spec 36 of 36, goals 1 of 2, planted faults 3 of 3; the goal logic_power_mw is missed and on the
 pending list) and SIGNOFF PASS for the drawn oscillator. The whole run took 45.1 minutes (2705 s,
 exit 0) on this 8-core machine: the sign-off rows 2238 s, the planted faults 361 s, the unit tests
-(532) 38 s. The CI run of commit edd480a (the same circuits and benches, later documents, model
-parameters and test cases), on a clean clone in the same way, gave every figure of the table below
-again to the last digit printed and the same verdicts; it took 45.4 minutes (exit 0): the sign-off
-rows 2285 s, the planted faults 337 s, the unit tests (532) 47 s, and the flow bench 39.0 CPU
-minutes against 40.5.
+(532) 38 s. The CI runs of commits edd480a and 0606f56 (the same circuits, later documents, model
+parameters and test cases, and from 0606f56 the flow on two threads instead of four), on clean
+clones in the same way, gave every figure of the table below again to the last digit printed and
+the same verdicts. That of edd480a took 45.4 minutes (exit 0, the flow bench 39.0 CPU minutes),
+that of 0606f56 42.0 minutes (exit 0): the sign-off rows 2154 s, the planted faults 280 s, the
+unit tests (532) 37 s, and the flow bench 34.5 CPU minutes in 18.7 minutes, still over the 30 CPU
+minutes of a bench and on the pending list.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -152,12 +154,15 @@ What stays open is listed in signoff/pending, which CI prints: the logic's power
 against the goal of 1.5 mW after three recorded attempts), the specification's later work (the
 pump-side DAC, not built), the design review's J1 and J3 (the logic's REF watchdog and slip
 check), VBUF's ripple under the buffer's in-lock load (0.55 mV at ss with 0.5 mA; 225 pF met it
-but took the gate's fast case at ss to five stop cycles), and the calibration margin at ss,
--40 C, 1.71 V (28.0 mV against 28.3 mV after three recorded attempts, doc/attempts/calibration_margin.md).
+but took the gate's fast case at ss to five stop cycles), the calibration margin at ss,
+-40 C, 1.71 V (28.0 mV against 28.3 mV after three recorded attempts, doc/attempts/calibration_margin.md),
+and the flow bench's CPU time (34.5 CPU minutes against 30 after six recorded attempts,
+doc/attempts/flow_cpu_time.md).
 The gate meets its fast case at ss with no margin (doc/failures/vco-gate-fast-case-margin.md), and
 every ring speed-up tried for the calibration margin lost it.
 Two of the plan's regulator targets stay missed under the heavier drawn ring
-(doc/failures/reg-heavier-ring.md): the drop-out and the bandwidth at ff_passives_high.
+(doc/failures/reg-heavier-ring.md): the drop-out at tt, ff and ff_passives_high, and the
+bandwidth at ff_passives_high (regulator bench on commit 51446c1, doc/crossings.md).
 
 ## Commands
 
