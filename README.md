@@ -53,13 +53,14 @@ rows come from the stock OpenROAD flow on sky130hd. The verdicts were SIGNOFF OP
 (spec 36 of 36, goals 1 of 2, planted faults 3 of 3; the goal logic_power_mw is missed and on the
 pending list) and SIGNOFF PASS for the drawn oscillator. The whole run took 45.1 minutes (2705 s,
 exit 0) on this 8-core machine: the sign-off rows 2238 s, the planted faults 361 s, the unit tests
-(532) 38 s. The CI runs of commits edd480a and 0606f56 (the same circuits, later documents, model
-parameters and test cases, and from 0606f56 the flow on two threads instead of four), on clean
-clones in the same way, gave every figure of the table below again to the last digit printed and
-the same verdicts. That of edd480a took 45.4 minutes (exit 0, the flow bench 39.0 CPU minutes),
-that of 0606f56 42.0 minutes (exit 0): the sign-off rows 2154 s, the planted faults 280 s, the
-unit tests (532) 37 s, and the flow bench 34.5 CPU minutes in 18.7 minutes, still over the 30 CPU
-minutes of a bench and on the pending list.
+(532) 38 s. The CI runs of commits edd480a, 0606f56 and a50765e (the same circuits, later
+documents, model parameters and test cases, and from 0606f56 the flow on two threads instead of
+four), on clean clones in the same way, gave every figure of the table below again to the last
+digit printed and the same verdicts. That of edd480a took 45.4 minutes (exit 0, the flow bench
+39.0 CPU minutes), that of 0606f56 42.0 minutes (exit 0, the flow bench 34.5 CPU minutes in 18.7
+minutes), and that of a50765e, the last, 41.4 minutes (exit 0): the sign-off rows 2138 s, the
+planted faults 261 s, the unit tests (532) 36 s, and the flow bench 32.0 CPU minutes in 17.6
+minutes, still over the 30 CPU minutes of a bench and on the pending list.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
