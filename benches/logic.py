@@ -39,12 +39,15 @@ CASES = [
     "bad_writes",
     "step_pending",
     "count_loss",
+    "integer_1000_ss_cold",
     "ratio_restart",
     "overrides",
     "clock_free",
     "step_lead_slow",
     "step_lead_fast",
 ]
+# The cold start whose pull-in loses FB edges before LOCKED first rises, with a row of its own.
+FIRST_LOCK_CASE = "integer_1000_ss_cold"
 CASE_SECONDS = 300
 PARALLEL = 2
 
@@ -142,6 +145,7 @@ def main():
         raise BenchError("the reset case gave no count of unknown outputs")
 
     print(f"failures = {failures}")
+    print(f"first_lock_failures = {len(results[CASES.index(FIRST_LOCK_CASE)][0])}")
     print(f"cases = {len(CASES)}")
     print(f"unknown_outputs = {unknown}")
 

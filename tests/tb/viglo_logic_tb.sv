@@ -1136,6 +1136,30 @@ module viglo_logic_tb;
     common_checks();
   endtask
 
+  // The cold ring at 1.0 GHz: band 0 runs 17% slow at Vmid, so the pull-in from the preset loses
+  // FB edges against REF, and LOCKED can rise before 256 cycles have passed since the release.
+  task automatic case_integer_1000_ss_cold();
+    int lock_cycles, dropped;
+    longint edges;
+    real measured;
+    logic [31:0] status;
+    cold_start("ss_cold", ratio_code(10, 0), lock_cycles);
+    report_state();
+    check(band == 0, $sformatf("band %0d at 1.0 GHz on the cold ring", band));
+    hold_locked(2000, dropped);
+    check(dropped == 0, $sformatf("LOCKED low in %0d of 2000 cycles after it first rose", dropped));
+    read_register(4'h8, status);
+    check(!status[11] && !status[17], $sformatf("lock lost %b and count error %b", status[11], status[17]));
+    // from falling REF edge to falling REF edge, clear of the FB edges in lock
+    edges = fb_edges;
+    repeat (256) @(negedge ref_clk);
+    edges = fb_edges - edges;
+    check(edges == 256, $sformatf("%0d FB edges in 256 REF cycles", edges));
+    mean_frequency(1024, measured);
+    check(magnitude(measured - 1000e6) < 0.5e6, $sformatf("locked at %.3f MHz", measured * 1e-6));
+    common_checks();
+  endtask
+
   task automatic case_ratio_restart();
     int lock_cycles, waited, dropped;
     longint releases_before;
@@ -1305,6 +1329,7 @@ module viglo_logic_tb;
       else if (case_name == "bad_writes") case_bad_writes();
       else if (case_name == "step_pending") case_step_pending();
       else if (case_name == "count_loss") case_count_loss();
+      else if (case_name == "integer_1000_ss_cold") case_integer_1000_ss_cold();
       else if (case_name == "ratio_restart") case_ratio_restart();
       else if (case_name == "overrides") case_overrides();
       else if (case_name == "clock_free") case_clock_free();
