@@ -63,15 +63,19 @@ module viglo_lock #(
   end
 
   // CROSSING CLOCK
-  // With the loop closed the count is read only on the last edge of each 256-cycle window, so the
-  // crossing and the window's start take their clock on the last four edges of a window: the
-  // Gray sample, its second flip-flop and the decoded register then hold what they would hold
-  // with a free clock. With the loop open the sequencer reads the count on any edge, and the clock
-  // runs on every edge.
+  // Once the count windows run, the count is read only on the last edge of each 256-cycle window,
+  // so the crossing and the window's start take their clock on the last four edges of a window:
+  // the Gray sample, its second flip-flop and the decoded register then hold what they would hold
+  // with a free clock. Before that the sequencer and the window's start read the count on any
+  // edge, and the clock runs on every edge.
   logic [7:0] count_timer;
+  logic       locked_state;
+  logic       lock_seen;       // LOCKED set since EN rose
+  logic       counting_lock;   // count windows run
   logic       crossing_on, crossing_clk;
 
-  assign crossing_on = !enable || (count_timer >= 8'(COUNT_CYCLES - 4));
+  assign counting_lock = enable && lock_seen;
+  assign crossing_on = !counting_lock || (count_timer >= 8'(COUNT_CYCLES - 4));
 
   viglo_icg crossing_gate (.clk(ref_clk), .enable(crossing_on), .gated_clk(crossing_clk));
 
@@ -132,10 +136,18 @@ module viglo_lock #(
   end
 
   // COUNT CHECK
+  // The first window opens on the edge after the first LOCKED of a release, so the FB edges lost
+  // while the loop pulls in from the preset are never counted. The windows then run until EN falls,
+  // and a loss in lock is counted even when ALIGNED or the count check has dropped LOCKED first.
   logic [11:0] count_start;
   logic [11:0] count_edges;
 
   assign count_edges = fb_count - count_start;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) lock_seen <= 1'b0;
+    else        lock_seen <= enable && (lock_seen || locked_state);
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -143,7 +155,7 @@ module viglo_lock #(
       count_fault <= 1'b0;
     end else begin
       count_fault <= 1'b0;
-      if (!enable) begin
+      if (!counting_lock) begin
         count_timer <= '0;
       end else begin
         count_timer <= count_timer + 8'd1;
@@ -154,8 +166,8 @@ module viglo_lock #(
   end
 
   always_ff @(posedge crossing_clk or negedge rst_n) begin
-    if (!rst_n)                                         count_start <= '0;
-    else if (!enable || count_timer == 8'(COUNT_CYCLES - 1)) count_start <= fb_count;
+    if (!rst_n)                                                     count_start <= '0;
+    else if (!counting_lock || count_timer == 8'(COUNT_CYCLES - 1)) count_start <= fb_count;
   end
 
   // WINDOW CHECK
@@ -174,7 +186,6 @@ module viglo_lock #(
   // so it carries the sum through the y of edge k-4, which the phase gives after edge k-5. Its
   // PHOK, valid at edge k+1, reaches the count at edge k+3, hence the seven-cycle trust delay.
   logic [6:0] good_cycles;
-  logic       locked_state;
   logic       trusted;
 
   assign trusted = trusted_delay[TRUST_DELAY-1];

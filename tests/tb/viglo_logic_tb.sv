@@ -184,6 +184,7 @@ module viglo_logic_tb;
   longint  slip_fb_edge = -100;
 
   longint release_cycle = -1;
+  longint release_fb_edges = 0;
 
   // DIVIDER STATE
   real     osc_phase = 0.0;          // oscillator periods
@@ -424,6 +425,7 @@ module viglo_logic_tb;
     if (en && !en_before) begin
       releases++;
       release_cycle = ref_cycle;
+      release_fb_edges = fb_edges;
       if (pre || pre_before !== 1'b1 || tap != 2'b00) release_faults++;
       if (ref_cycle - last_preset_change < 512) release_faults++;
       if (code_change_cycle > ref_cycle - 512) release_faults++;
@@ -1140,14 +1142,19 @@ module viglo_logic_tb;
   // FB edges against REF, and LOCKED can rise before 256 cycles have passed since the release.
   task automatic case_integer_1000_ss_cold();
     int lock_cycles, dropped;
-    longint edges;
+    longint edges, lost;
     real measured;
     logic [31:0] status;
     cold_start("ss_cold", ratio_code(10, 0), lock_cycles);
     report_state();
     check(band == 0, $sformatf("band %0d at 1.0 GHz on the cold ring", band));
+    lost = (ref_cycle - release_cycle) - (fb_edges - release_fb_edges);
+    check(lost >= 2 && lock_cycles < 256, $sformatf("%0d FB edges lost in the pull-in, LOCKED %0d cycles after release",
+                                                    lost, lock_cycles));
     hold_locked(2000, dropped);
     check(dropped == 0, $sformatf("LOCKED low in %0d of 2000 cycles after it first rose", dropped));
+    mean_frequency(1024, measured);
+    check(magnitude(measured - 1000e6) < 0.5e6, $sformatf("locked at %.3f MHz", measured * 1e-6));
     read_register(4'h8, status);
     check(!status[11] && !status[17], $sformatf("lock lost %b and count error %b", status[11], status[17]));
     // from falling REF edge to falling REF edge, clear of the FB edges in lock
@@ -1155,8 +1162,6 @@ module viglo_logic_tb;
     repeat (256) @(negedge ref_clk);
     edges = fb_edges - edges;
     check(edges == 256, $sformatf("%0d FB edges in 256 REF cycles", edges));
-    mean_frequency(1024, measured);
-    check(magnitude(measured - 1000e6) < 0.5e6, $sformatf("locked at %.3f MHz", measured * 1e-6));
     common_checks();
   endtask
 
