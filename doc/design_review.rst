@@ -729,3 +729,22 @@ and J3 concern the logic and wait for its next change, on the pending list.
        /tmp/VIGLO_Run/VIGLO with an empty HOME (commit abc1c2e) exited 0 with 9 CLK edges a
        REF cycle, lock 1.0849 us, spur -75.69 dBc, and again from /tmp/VIGLO_Run3/VIGLO
        (commit c41c2ce) with 9 CLK edges, lock 1.0649 us, spur -75.58 dBc. Fixed.
+
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - K1
+     - LOCKED fell, setting LOCK_LOST, just after the first lock at ss, -40 C, 1.0 GHz: the first
+       count window held FB edges lost in the pull-in.
+     - serious
+     - Count windows open after the first LOCKED.
+     - Case integer_1000_ss_cold, row logic_first_lock. Fixed.

@@ -77,7 +77,7 @@ CLK comes from the oscillator through a glitch-free gate. While CKEN is low CLK 
 | Locked | running at the target |
 | A STEP in lock | running; LOCKED stays high through a step that the loop follows |
 | A RATIO write, RUN = 0, a window-fault restart | low from the REF edge on which EN falls until one edge after LOCKED returns |
-| Lock lost with the loop closed (a count fault, a slip) | low from one REF edge after LOCKED falls until one edge after it returns |
+| Lock lost with the loop closed (a count fault, a slip) | low from one REF edge after LOCKED falls until one edge after it returns; the count check starts after the first LOCKED of a release, so the pull-in from the preset never closes CLK |
 | CAL_FAIL | low |
 | CLK_FREE set | running in every state, at the trial bands and Kv taps while the loop is open: during the regulator's start band 0 at the top of its range, at the high Kv tap about 25% above the target |
 

@@ -68,7 +68,7 @@ Every register is 32 bits wide. Bits that the table does not list read 0 and ign
 | | | 14 | 1 | ALIGNED | 0 | R | ratio select aligned |
 | | | 15 | 1 | EN | 0 | R | the EN output, loop released |
 | | | 16 | 1 | COUNTING | 0 | R | a band or Kv count window is open |
-| | | 17 | 1 | COUNT_ERROR | 0 | R | sticky, an FB count over 256 REF cycles in the loop was off 256 by 2 or more |
+| | | 17 | 1 | COUNT_ERROR | 0 | R | sticky, an FB count over 256 REF cycles was off 256 by 2 or more; the windows run from the first LOCKED of a release until EN falls |
 | | | 18 | 1 | RESTARTED | 0 | R | sticky, the logic opened the loop and searched the band again by itself (a window fault in RUN or STEP_CHECK) |
 | 0x9 | CALIBRATION | 3:0 | 4 | BAND | 0 | R | the BAND output |
 | | | 10:4 | 7 | CODE | 64 | R | the CODE output, pump code in use |

@@ -58,7 +58,7 @@ The search takes 1088 + 273 cycles in the usual case. With band 0 (no trial reac
 
 ### Lock
 
-LOCKED rises after 64 consecutive trusted REF cycles with PHOK high, and only while EN and ALIGNED are high (LOCK_CYCLES in rtl/viglo_lock.sv). A cycle is trusted when the MASH's accumulated phase (the running sum of y less F, in oscillator periods) is under 0.4 of a period, which is every cycle in integer mode. An untrusted cycle is skipped, and a trusted one with PHOK low starts the count again. Once LOCKED is set, PHOK alone does not clear it. LOCKED falls when EN falls, when ALIGNED falls after a cycle slip, when an FB count over 256 REF cycles is off 256 by 2 or more, and when WHI or WLO stays set for four cycles.
+LOCKED rises after 64 consecutive trusted REF cycles with PHOK high, and only while EN and ALIGNED are high (LOCK_CYCLES in rtl/viglo_lock.sv). A cycle is trusted when the MASH's accumulated phase (the running sum of y less F, in oscillator periods) is under 0.4 of a period, which is every cycle in integer mode. An untrusted cycle is skipped, and a trusted one with PHOK low starts the count again. Once LOCKED is set, PHOK alone does not clear it. LOCKED falls when EN falls, when ALIGNED falls after a cycle slip, when an FB count over 256 REF cycles is off 256 by 2 or more, and when WHI or WLO stays set for four cycles. The count windows open on the edge after the first LOCKED of a release and run back to back until EN falls, so the FB edges lost while the loop pulls in from the preset are never counted.
 
 ### Clock gate (CKEN)
 
@@ -146,7 +146,7 @@ The logic bench (RTL, behavioural loop, CI run of 434b890) refused a 50 MHz step
 
 LOCKED falls in the loop for three reasons, and only the third opens it:
 
-- An FB count over 256 REF cycles off 256 by 2 or more. The lock detector counts in 256-cycle windows from the release. On the edge after a window that failed, COUNT_ERROR is set and LOCKED falls, and LOCK_LOST and the fall of CKEN follow one edge later. EN stays high and LOCKED returns after 64 trusted cycles with PHOK high.
+- An FB count over 256 REF cycles off 256 by 2 or more. The lock detector counts in 256-cycle windows from the edge after the first LOCKED of the release until EN falls, so a window holds only edges lost after the loop has locked, and a loss is still counted when ALIGNED has dropped LOCKED first. On the edge after a window that failed, COUNT_ERROR is set and LOCKED falls, and LOCK_LOST and the fall of CKEN follow one edge later. EN stays high and LOCKED returns after 64 trusted cycles with PHOK high.
 - A cycle slip, after which the ratio select loses its alignment. ALIGNED falls, LOCKED falls with it, and LOCK_LOST is set and CKEN falls on the next edge. The select realigns with EN high, and LOCKED returns as above.
 - WHI or WLO for four cycles after their two flip-flops, which is a window fault. On the seventh REF edge after vmon raises WHI or WLO, EN, LOCKED and CKEN fall together and the preset closes at Vmid. The sequencer goes to SETTLE and runs the restart given under Ratio write while running, at the ratio in RATIO, which after a step is the ratio that was running. EN rises again on the 4454th edge after it fell (44.54 us). LOCK_LOST is set only if LOCKED had already fallen with EN high, for example after a slip. RESTARTED (STATUS bit 18) is set on the edge after the fault opens the loop, so every restart that the logic makes by itself is recorded; it stays set until CLEAR.
 
@@ -199,6 +199,7 @@ All 26 cases passed in the CI run of 434b890 (`python3 benches/logic.py` inside 
 | bad_writes | R4, D10 | illegal ratios, a 50 MHz step and a step across bands each set their flags and leave the loop untouched |
 | step_pending | E1 | a second STEP write while the first is pending is refused, RATIO follows ACTIVE, a WLO restart relocks at the applied ratio |
 | count_loss | | dropped FB edges set COUNT_ERROR and LOCK_LOST, and the loop locks again |
+| integer_1000_ss_cold | | a cold start at 1.0 GHz integer at ss, -40 C on band 0, whose pull-in loses two or more FB edges with LOCKED set inside 256 cycles: LOCKED held for 2000 cycles, LOCK_LOST and COUNT_ERROR clear, 256 FB edges a window at 1.0 GHz |
 | ratio_restart | | a RATIO write in lock opens the loop, repeats the search and locks again |
 | overrides | | band and code from OVERRIDE, one band count and the two Kv counts, lock |
 | clock_free | H2 | CLK_FREE holds CKEN high through a start, a restart and IDLE, CKEN stays low from the clearing of CLK_FREE until one edge after LOCKED, and a RATIO write and RUN = 0 drop it on the edge of EN |
