@@ -86,7 +86,7 @@ The range and overlap rows hold at every crossing; f_high moved by under 0.1% ag
 
 ## Calibration
 
-The sequencer's rule at its own temperature and supply, from the `vco_temp` bench, extracted oscillator, regulators schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from the CI run of 8f5bff9 (the rows' own -40 and 125 C on 1.71 and 1.89 V), on the cell with the gate's clear and the buffer rail's own regulator. ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply, on commit abc1c2e, whose rail differs from 8f5bff9's in nothing that moves a DC operating point. On commit 51446c1 (the ring regulator's discharge device) `signoff sim -j 3 benches/crossings.toml vco_temp --corner ff_hot_low,ss_passives_low,ff_passives_high` gave the same margins and headrooms at the crossings' own conditions, placed every target at all twelve conditions of the three crossings, and its least margin there was 39.5 mV (ss_passives_low, -40 C, 1.71 V) and its least headroom 103.2 mV.
+The sequencer's rule at its own temperature and supply, from the `vco_temp` bench, extracted oscillator, regulators schematic. Each target's cell gives the band, the pump code and the predicted VCTRL. The margin is the least distance of a predicted VCTRL from the nearer end of the accepted range (1.015 to 1.174 V at 1.71 V, 1.105 to 1.314 V at 1.89 V), and the headroom is the `temp_headroom` figure of the same run. The twelve conditions of the three process corners are from the CI run of 8f5bff9 (the rows' own -40 and 125 C on 1.71 and 1.89 V), on the cell with the gate's clear and the buffer rail's own regulator. ss_cold is the ss row at -40 C and 1.71 V, whose passives are the same. The other crossings are from `signoff sim benches/crossings.toml vco_temp --corner C --at temp=T --at vdd=V` at the crossing's own temperature and supply, on commit abc1c2e, whose rail differs from 8f5bff9's in nothing that moves a DC operating point. On commit 51446c1 (the ring regulator's discharge device) `signoff sim -j 3 benches/crossings.toml vco_temp --corner ff_hot_low,ss_passives_low,ff_passives_high` gave the same margins and headrooms at the crossings' own conditions, placed every target at all twelve conditions of the three crossings, and its least margin there was 39.5 mV (ss_passives_low, -40 C, 1.71 V) and its least headroom 103.2 mV. On commit 4807661 (the lock detector's count windows from the first LOCKED, no analog change) `signoff sim -j 4 benches/crossings.toml vco_temp --corner ss_cold,ff_hot_low,ss_passives_low,ff_passives_high` placed every target at all sixteen conditions, with the same least margins (28.0 mV at ss_cold, -40 C, 1.71 V, and 39.5 mV at ss_passives_low) and least headroom (101.5 mV at ss_cold, 125 C, 1.71 V, the ss row's own condition).
 
 | Condition | 0.7 GHz | 0.8 GHz | 0.9 GHz | 1.0 GHz | Refused | Margin (mV) | Headroom (mV) |
 |---|---|---|---|---|---|---|---|

@@ -2,9 +2,9 @@
 
 VIGLO is a fractional-N clock generator for the per-tile clocks of a many-tile accelerator on SKY130. It multiplies a shared 100 MHz reference to any frequency from 0.7 to 1.0 GHz in steps of about 95 Hz (100 MHz / 2^20), and must stay locked from -40 to 125 C on 1.8 V +/-5%. The loop is a type-II charge-pump PLL. A three-stage ring of low-threshold devices with a 4-bit capacitor bank (16 bands, band 0 the fastest) is supplied by a regulator whose reference is the loop filter voltage VCTRL. A 20-bit MASH 1-1-1 sets the fractional ratio, with N from 7 to 10. A start-up sequencer searches the band, measures the oscillator gain at two preset taps and sets a 7-bit pump code, which holds the loop bandwidth at 2.42 to 2.56 MHz over bands, ratios and corners in the model. A window monitor flags VCTRL outside 0.50 to 0.78 VDD, and a lock detector drives LOCKED.
 
-The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, bufreg, vmon, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate with its clear, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 221.7 by 114.4 um (25,359 um2 by the sign-off's area figure). In the run below the cell had no DRC error, matched its schematic in LVS (114 devices, 12 ports) and gave 1,107 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,223 cells in 52,029 um2 of cell area at 58% utilisation, routed with no DRC or antenna violation.
+The macro is the analog top `pll` (circuits/pll.spice: pfd, cp, lf, reg, bufreg, vmon, vco, div) and the logic `viglo_top` (rtl/viglo_top.sv: MASH, ratio register, sequencer, lock detector, registers). Only the oscillator (ring, band bank, buffer, clock gate with its clear, dummy loads and 10 pF of VREG decoupling) is drawn, in a cell of 221.7 by 114.4 um (25,359 um2 by the sign-off's area figure). In the run below the cell had no DRC error, matched its schematic in LVS (114 devices, 12 ports) and gave 1,107 fF of extracted wiring capacitance. The other analog blocks are schematics simulated with junction areas and estimated wire loads. The logic goes through the stock OpenROAD flow on sky130hd (flow/config.mk, flow/viglo_top.sdc): 7,162 cells in 51,879 um2 of cell area at 57% utilisation (CI run of a89d289), routed with no DRC or antenna violation.
 
-Every figure below is from the CI run of commit 49440a5 (`bash .ci/run` on a clean clone with an empty HOME: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every row met (spec 36 of 36) and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator.
+Every figure below is from the CI run of commit 49440a5 (`bash .ci/run` on a clean clone with an empty HOME: layout, unit tests, then `signoff run` on the whole IP and on the drawn oscillator) unless its row names another run. That run ended SIGNOFF OPEN for the whole IP, with every row met (spec 36 of 36) and the goal logic_power_mw of this project missed (2.93 mW against 1.5 mW, on the pending list), and SIGNOFF PASS for the drawn oscillator. The CI run of commit a89d289, with the lock detector's count windows opening after the first LOCKED of a release, gave the same least and greatest value of every analog row and the same loop and gate figures at each corner, and the logic and flow figures that name it below. It ended SIGNOFF OPEN (spec 37 of 37, the goal logic_power_mw missed at 2.86 mW) and SIGNOFF PASS for the drawn oscillator.
 
 ## Pins
 
@@ -172,21 +172,22 @@ Lock time is measured in the settling run from preset codes and voltages with a 
 
 ## Logic rows
 
-These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 40.5 CPU minutes in the CI run (14.2 minutes and 39.9 CPU minutes of flow on four threads, beside the other benches of that run). It now runs the flow on two threads, which gives the same routed layout and figures; in the CI runs of 0606f56 and a50765e it took 34.5 and 32.0 CPU minutes (18.7 and 17.6 minutes, 33.9 and 31.5 CPU minutes of flow), still more than the 30 CPU minutes that a bench may take, and on the pending list (doc/attempts/flow_cpu_time.md). The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
+These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 40.5 CPU minutes in the CI run (14.2 minutes and 39.9 CPU minutes of flow on four threads, beside the other benches of that run). It now runs the flow on two threads, which gives the same routed layout and figures; in the CI runs of 0606f56 and a50765e it took 34.5 and 32.0 CPU minutes (18.7 and 17.6 minutes, 33.9 and 31.5 CPU minutes of flow), and in that of a89d289, on a host about twice as slow, 67.0 CPU minutes (36.2 minutes, 65.9 CPU minutes of flow), still more than the 30 CPU minutes that a bench may take, and on the pending list (doc/attempts/flow_cpu_time.md). The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
 
 | Row (figure) | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
 | mash_bit_true (mash.mismatches) | 0 | 0 | RTL in Icarus against the bit-true model | CI 49440a5 | met |
 | mash_spectrum (mash.psd_error_db), 1 to 40 MHz | at most 2 dB | 0.694 dB | bit-true model against the model's modulator term | CI 49440a5 | met |
-| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI 49440a5 | met |
-| logic_cases (logic.cases) | at least 7 | 26 | RTL in Icarus around a behavioural loop | CI 49440a5 | met |
-| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI 49440a5 | met |
-| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI 49440a5 | met |
-| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.316 ns (slow 0.316, fast 1.787) | routed logic, extracted parasitics | CI 49440a5 | met |
-| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.149 ns (slow 0.369, fast 0.149) | routed logic, extracted parasitics | CI 49440a5 | met |
-| logic_power (flow.power_mw), the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz, stretch | no limit | 2.931 mW (clock tree 1.101, sequential 1.277, combinational 0.554); integer 1.636 mW (0.837, 0.690, 0.110); 11.784 mW at the default activity | routed netlist, typical corner, activity dumps of the routed netlist in the logic bench | CI 49440a5 | printed |
-| logic_power_mw (goal), flow.power_mw | at most 1.5 mW | 2.931 mW | as logic_power | CI 49440a5 | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
-| power_total_mw (goal), power + logic_power | at most 25 mW | 7.60 mW (4.67 + 2.93) | loop.power_mw at tt plus flow.power_mw | CI 49440a5 | met |
+| logic_failures (logic.failures) | 0 | 0 | RTL in Icarus around a behavioural loop | CI a89d289 | met |
+| logic_cases (logic.cases) | at least 7 | 27 | RTL in Icarus around a behavioural loop | CI a89d289 | met |
+| logic_reset (logic.unknown_outputs) | 0 | 0 | RTL in Icarus | CI a89d289 | met |
+| logic_first_lock (logic.first_lock_failures), cold start at 1.0 GHz integer on the ss, -40 C ring, row of this project | 0 | 0 (5 FB edges lost in the pull-in, LOCKED 217 REF cycles after the release and held for 2000, LOCK_LOST and COUNT_ERROR clear) | RTL in Icarus around a behavioural loop | CI a89d289 | met |
+| route_violations (flow.violations) | 0 | 0 (routing DRC 0, antenna 0) | routed logic, stock flow | CI a89d289 | met |
+| setup_slack (flow.setup_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.226 ns (slow 0.226, fast 1.768) | routed logic, extracted parasitics | CI a89d289 | met |
+| hold_slack (flow.hold_slack_ns), slow and fast corners, 5% derate | at least 0 ns | 0.123 ns (slow 0.192, fast 0.123) | routed logic, extracted parasitics | CI a89d289 | met |
+| logic_power (flow.power_mw), the worse of fractional lock at 701.25 MHz and integer lock at 900 MHz, stretch | no limit | 2.858 mW (clock tree 1.002, sequential 1.282, combinational 0.573); integer 1.584 mW (0.769, 0.696, 0.118); 14.408 mW at the default activity | routed netlist, typical corner, activity dumps of the routed netlist in the logic bench | CI a89d289 | printed |
+| logic_power_mw (goal), flow.power_mw | at most 1.5 mW | 2.858 mW | as logic_power | CI a89d289 | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
+| power_total_mw (goal), power + logic_power | at most 25 mW | 7.53 mW (4.67 + 2.86) | loop.power_mw at tt plus flow.power_mw | CI a89d289 | met |
 
 ## Plots
 

@@ -4,4 +4,4 @@ The CI run of commit 6f6bbea (clean clone, empty HOME) ended SIGNOFF FAIL becaus
 
 ## Fix
 
-The gate bench's entry in signoff/viglo.toml allows 60 minutes, as vco_supply's does. The bench and its rows are unchanged.
+The gate bench's entry in signoff/viglo.toml allows 60 minutes, as vco_supply's does. The bench and its rows are unchanged. In the CI run of a89d289 on the same host the bench took 26, 21 and 26 minutes at tt, ss and ff and met every gate row with the figures of the last landed run.

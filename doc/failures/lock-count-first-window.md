@@ -9,3 +9,5 @@ A first fix held the count windows in reset whenever LOCKED was low. It passed t
 ## Fix
 
 The windows open on the edge after the first LOCKED of a release and run until EN falls, so the pull-in from the preset is never counted, while a loss in lock is counted even after ALIGNED has dropped LOCKED. Before that edge the count crossing runs on every REF edge, as it does with the loop open. In the same bench run the new case passed (LOCKED held for 2000 cycles, LOCK_LOST and COUNT_ERROR clear), count_loss set COUNT_ERROR and LOCK_LOST again, and the slip cases relocked as before. fractional_700_ff locked 312 REF cycles after the release instead of 392, because a first window that the pull-in had cut short no longer restarted the lock count.
+
+The CI run of a89d289 gave the same logic bench results: 27 cases, no failed check, logic_first_lock met.

@@ -75,7 +75,7 @@ The cold start at 701.25 MHz (fractional, PHOK threshold 1.0 ns) at the four par
 | tt, 27 C, 1.8 V | 8 | 4966 cycles | 204 cycles | 5172 cycles, 51.72 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_tt |
 | ss, -40 C, 1.71 V | 1 | 4966 cycles | 270 cycles | 5238 cycles, 52.38 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_ss_cold |
 | ss, 125 C, 1.71 V | 3 | 4966 cycles | 273 cycles | 5241 cycles, 52.41 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_ss_hot |
-| ff, -40 C, 1.89 V | 15 | 4694 cycles | 392 cycles | 5088 cycles, 50.88 us | logic bench (RTL, behavioural loop), CI run of 434b890, case fractional_700_ff |
+| ff, -40 C, 1.89 V | 15 | 4694 cycles | 312 cycles | 5008 cycles, 50.08 us | logic bench (RTL, behavioural loop), CI run of a89d289, case fractional_700_ff |
 
 The release counts agree with the RTL: 4966 + 1 = 4967 for the usual search, 4695 for band 15 (case fractional_700_ff), and 5240 for band 0 (5239 in the cases code_floor and kv_settling). In integer mode at 900 MHz and tt, LOCKED came 76 cycles after the release (logic bench, RTL and behavioural loop, CI run of 434b890, case integer_900).
 
@@ -152,12 +152,13 @@ LOCKED falls in the loop for three reasons, and only the third opens it:
 
 The sequencer acts on a window fault in RUN and STEP_CHECK. During a step's DIVIDE and APPLY the fault waits, and it opens the loop on the return to RUN only if WHI or WLO is still set then. LOCKED falls with the fault in any state, so in that case LOCK_LOST is set. REGEN stays high through the restart. LOCK_LOST and COUNT_ERROR stay set until CLEAR.
 
-In the logic bench (RTL, behavioural loop, CI run of 434b890):
+In the logic bench (RTL, behavioural loop, CI run of a89d289):
 
-- Six FB edges dropped by the divider at 900 MHz set COUNT_ERROR and LOCK_LOST (case count_loss). LOCKED fell twice, first with ALIGNED low and 112 cycles later with ALIGNED and EN high and no window fault, which by the lock detector's RTL leaves the count check as the cause. It was low in 161 of the 600 cycles that followed the drop, and it came back with the loop closed.
-- A phase loss of 1.5 ns a cycle for 16 cycles at 860 MHz made one cycle slip, and LOCKED returned 148 cycles after the end of the 200-cycle window that follows the loss (case fractional_slip). With 2 ns a cycle for 10 cycles it returned after 143 cycles (case fractional_fast_slip).
-- A ring 35% slower drove VCTRL up to WHI, and the loop opened 359 cycles after the drop. The search picked band 0 after band 6 and the loop locked again, but the bench printed no time for that (case window_restart).
-- A leak on VCTRL drove WLO, and the loop opened 65 cycles after the leak began. After the new search at 880 MHz, LOCKED came 505 cycles after the release (case step_pending).
+- Six FB edges dropped by the divider at 900 MHz set COUNT_ERROR and LOCK_LOST (case count_loss). LOCKED fell twice, first with ALIGNED low and 189 cycles later with ALIGNED and EN high and no window fault, which by the lock detector's RTL leaves the count check as the cause. It was low in 160 of the 600 cycles that followed the drop, and it came back with the loop closed.
+- A phase loss of 1.5 ns a cycle for 16 cycles at 860 MHz made one cycle slip, and LOCKED returned 93 cycles after the end of the 200-cycle window that follows the loss (case fractional_slip). With 2 ns a cycle for 10 cycles it returned after 50 cycles (case fractional_fast_slip).
+- A ring 35% slower drove VCTRL up to WHI, and the loop opened 356 cycles after the drop. The search picked band 0 after band 6 and the loop locked again, but the bench printed no time for that (case window_restart).
+- A leak on VCTRL drove WLO, and the loop opened 64 cycles after the leak began. After the new search at 880 MHz, LOCKED came 137 cycles after the release (case step_pending).
+- At ss, -40 C and 1.0 GHz integer on band 0 the pull-in lost 5 FB edges and LOCKED rose 217 cycles after the release. It then held for 2000 cycles with LOCK_LOST and COUNT_ERROR clear (case integer_1000_ss_cold).
 
 ## Calibration failure (CAL_FAIL, FAIL_CAUSE)
 
@@ -179,7 +180,7 @@ A CONTROL write with RUN = 0 stops the loop on the first edge after the write. R
 
 ## Logic bench cases
 
-All 26 cases passed in the CI run of 434b890 (`python3 benches/logic.py` inside `signoff run`, 0 failed checks, 0 unknown output bits after reset). The parameter sets are those of task set_corner in the testbench: band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss 125 C, ff and ss -40 C at 1.71 V, and the PFD reset pulse from the pfd bench on the schematic. The PHOK threshold of the PFD model is 1.45 ns, except 1.0 ns in the fractional_700 cases and 1.9 ns in static_error, which bound the 1.19 to 1.48 ns that the pfd bench measured on the schematic.
+All 27 cases passed in the CI run of a89d289 (`python3 benches/logic.py` inside `signoff run`, 0 failed checks, 0 unknown output bits after reset). The parameter sets are those of task set_corner in the testbench: band 0's frequency and Kv/f0 against VREG and the bank's step per band code, fitted to the vco bench on the schematic at tt, ss 125 C, ff and ss -40 C at 1.71 V, and the PFD reset pulse from the pfd bench on the schematic. The PHOK threshold of the PFD model is 1.45 ns, except 1.0 ns in the fractional_700 cases and 1.9 ns in static_error, which bound the 1.19 to 1.48 ns that the pfd bench measured on the schematic.
 
 | Case | Review item | What it asserts |
 |---|---|---|
@@ -221,6 +222,6 @@ A scratch testbench, not kept, ran viglo_top of an earlier RTL (before the three
 - After a RATIO write, FAIL with cause 2 came on edge 3934 and CAL_FAIL on 3935, and FAIL with cause 3 on edge 3943. After a RUN write, FAIL with cause 3 came on edge 4455 and CAL_FAIL on 4456.
 - STATE read 0 and CAL_FAIL was clear on the first edge after RUN = 0.
 
-The FAIL counts for band 0, the refusal of a step by its code, the count check and the timing of LOCK_LOST were not simulated, so they rest on the RTL alone.
+The FAIL counts for band 0, the refusal of a step by its code, the edge on which the count windows open and the timing of LOCK_LOST were not simulated to the edge, so they rest on the RTL alone.
 
-The logic bench times were read from the 26 logs of the logic bench in the CI run of 434b890. The transistor and model figures come from the README's Results table for the same CI run. The behavioural loop model itself and the ratio register's alignment time were not examined, and the records in Whole loop on transistors (an older oscillator cell) were not used.
+The logic bench times were read from the 26 logs of the logic bench in the CI run of 434b890, and from the 27 logs of the CI run of a89d289 where a paragraph names that run. The transistor and model figures come from the README's Results table for the CI run of 434b890. The behavioural loop model itself and the ratio register's alignment time were not examined, and the records in Whole loop on transistors (an older oscillator cell) were not used.
