@@ -166,8 +166,9 @@ but took the gate's fast case at ss to five stop cycles), the calibration margin
 -40 C, 1.71 V (28.0 mV against 28.3 mV after three recorded attempts, doc/attempts/calibration_margin.md),
 and the flow bench's CPU time (32.0 CPU minutes in the CI run of a50765e and 67.0 on the slower
 host of a89d289, against 30, after six recorded attempts, doc/attempts/flow_cpu_time.md). On that
-host the gate bench took 21 to 26 minutes a corner in the run of a89d289, and was stopped at 30 at
-tt and ff in that of 6f6bbea.
+host the loop bench also took 30.5 to 32.1 CPU minutes a corner and vco_supply about 32 minutes at
+ss, -40 C, and the gate bench took 21 to 26 minutes a corner in the run of a89d289 and was stopped
+at 30 at tt and ff in that of 6f6bbea.
 The gate meets its fast case at ss with no margin (doc/failures/vco-gate-fast-case-margin.md), and
 every ring speed-up tried for the calibration margin lost it.
 Two of the plan's regulator targets stay missed under the heavier drawn ring
