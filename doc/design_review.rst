@@ -748,3 +748,9 @@ Findings after the reviews
      - serious
      - Count windows open after the first LOCKED.
      - Case integer_1000_ss_cold, row logic_first_lock. Fixed.
+   * - K2
+     - Supply-jitter rows read as the IP's figure; their bench holds VCTRL on an ideal source,
+       leaving out the ripple that the window monitor and pump couple into it.
+     - moderate
+     - Rows say so; ripple as 20 mV amplitude.
+     - Documents. Fixed.

@@ -82,7 +82,7 @@ default 30 minutes at tt and ff (doc/failures/gate-bench-time-out.md).
 | Drawn block alone, fastest band, VREG at the window's top (ring.f_high_ghz, signoff/vco.toml) | at least 1.00 GHz | 2.248 GHz | 1.672 GHz | 3.036 GHz | extracted | met (drawn_high_end) |
 | Targets refused by the sequencer's rule at -40 and 125 C on 1.71 and 1.89 V (vco_temp.targets_refused) | 0 | 0 | 0 | 0 | extracted | met; least margin 60.4 / 28.0 / 45.9 mV (28.0 mV at ss, -40 C, 1.71 V, on the pending list against the earlier 28.3 mV after three recorded attempts) |
 | Headroom of the band chosen at 27 C (vco_temp.headroom_mv) | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | extracted | met |
-| Supply jitter, 20 mV at 20 MHz, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps) | at most 25 ps | | 12.28 ps / 8.58 ps | | extracted | met; VBUF ripple 0.205 / 0.286 mV at the worse point |
+| Supply jitter, 20 mV amplitude at 20 MHz on VDD, ss at 1.71 V, -40 / 125 C (vco_supply.tj_pp_ps): regulators and oscillator alone, VCTRL from an ideal source through 1 kohm and 5.4 pF | at most 25 ps | | 12.28 ps / 8.58 ps | | extracted | met; VBUF ripple 0.205 / 0.286 mV at the worse point; leaves out the ripple that the window monitor and the pump couple into VCTRL in the whole IP |
 | Buffer rail's own current beyond its load (bufreg.own_current_ma) | at most 0.1 mA | 0.072 mA | 0.058 mA | 0.088 mA | schematic | met (bufreg_current) |
 | VBUF ripple from 20 mV at 20 MHz, 0.1 and 0.3 mA (bufreg.ripple_20mhz_mv) | at most 0.4 mV | 0.262 mV | 0.317 mV | 0.217 mV | schematic | met (bufreg_ripple); 0.55 mV at ss with 0.5 mA (scratch copy of the bench, schematic), on the pending list |
 | VBUF 3 us after EN, and its dip under a 0.2 mA step (bufreg.start_error_mv, step_dip_mv) | at most 10 mV, 20 mV | 2.74, 12.98 mV | 3.56, 17.83 mV | 2.14, 10.02 mV | schematic | met (bufreg_start, bufreg_step) |

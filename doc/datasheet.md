@@ -148,7 +148,7 @@ Limits are the specification's limits, but for the gate and buffer rail rows, wh
 | drawn_high_end (ring.f_high_ghz), drawn oscillator alone, fastest band, VREG at the window's top | at least 1.00 GHz | 2.2481 GHz | 1.6721 GHz | 3.0356 GHz | extracted | CI 49440a5 | met |
 | temp_headroom (vco_temp.headroom_mv), band chosen at 27 C, at -40 and 125 C on 1.71 and 1.89 V | at least 100 mV | 111.8 mV | 101.5 mV | 121.4 mV | schematic, oscillator extracted | CI 49440a5 | met (least of four conditions, each at 125 C, 1.71 V) |
 | calibration_coverage (vco_temp.targets_refused), 0.7 to 1.0 GHz at -40 and 125 C on 1.71 and 1.89 V | 0 | 0 | 0 | 0 | schematic, oscillator extracted | CI 49440a5 | met (least margin 60.4, 28.0 and 45.9 mV at tt, ss and ff; 28.0 mV is 0.3 mV under the earlier cell's and on the pending list) |
-| supply_jitter (vco_supply.tj_pp_ps), 20 mV at 20 MHz on VDD, ss at 1.71 V | at most 25 ps |  | 12.276 ps at -40 C, 8.577 ps at 125 C |  | schematic, oscillator extracted | CI 49440a5 | met; VBUF ripple 0.205 and 0.286 mV at the worse points |
+| supply_jitter (vco_supply.tj_pp_ps), 20 mV amplitude at 20 MHz on VDD, ss at 1.71 V; regulators and oscillator alone, VCTRL from an ideal source through 1 kohm and 5.4 pF | at most 25 ps |  | 12.276 ps at -40 C, 8.577 ps at 125 C |  | schematic, oscillator extracted | CI 49440a5 | met; VBUF ripple 0.205 and 0.286 mV at the worse points; leaves out the ripple that the window monitor and the pump couple into VCTRL in the whole IP |
 | cp_mismatch (cp.mismatch_pct), 10 mismatch samples | at most 3% | 1.9341%, worst of 10 | not run | not run | schematic, oscillator extracted | CI 49440a5 | met (samples at tt only) |
 | bandwidth (model.bw_mhz), N = 7 to 10 at both ends of the accepted range | 2 to 3 MHz | 2.4233 to 2.5673 MHz | 2.4191 to 2.5698 MHz | 2.5033 to 2.5499 MHz | model (block runs schematic, oscillator extracted) | CI 49440a5 | met |
 | phase_margin (model.pm_deg), same points | at least 55 deg | 60.077 to 60.244 deg | 59.229 to 59.712 deg | 59.163 to 59.204 deg | model (block runs schematic, oscillator extracted) | CI 49440a5 | met |
