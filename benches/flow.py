@@ -33,10 +33,12 @@ TYPICAL_LIBERTY = "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_MODELS = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
               "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"]
 
-# Two threads: the same routed layout as on four (every figure alike) for about 30 CPU minutes
-# against 38, in 16 minutes against 13.
-CORES = int(os.environ.get("VIGLO_FLOW_CORES", "2"))
-FLOW_SECONDS = 45 * 60
+# Four threads: the same routed layout as on two (every figure alike). The flow starts late in a
+# sign-off run, when the other benches leave cores free, and on a slow host two threads took
+# 42 minutes there; four took 21 minutes beside one loop bench (64 against 78 CPU minutes).
+CORES = int(os.environ.get("VIGLO_FLOW_CORES", "4"))
+# Guards against a tool that hangs, well over the slowest flow seen; not a measure of the design.
+FLOW_SECONDS = 90 * 60
 SESSION_SECONDS = 15 * 60
 PLOT_BYTES = 300_000
 PLOT_PIXELS = 800              # wide

@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -416,29 +417,31 @@ def main():
           "final VCTRL, C1 and VREG, detector off:", flush=True)
     report("free_running_error_mhz", (free_frequency(free, corner.vdd) - TARGET) / 1e6, 3)
 
-    # TEN REF CYCLES WITH A PHASE ERROR
-    result = in_lock_run(corner, calibration, image, settled, free)
-    print(f"whole loop on transistors, ten REF cycles, REF {IN_LOCK_ERROR * 1e12:.0f} ps further ahead than "
-          "in lock:", flush=True)
-    print_counts(result["counts"])
-    report("phase_error_ps", result["asked"] * 1e12, 1)
-    report("correction_mv", result["correction"] * 1e3, 4)
-    right = np.sign(result["correction"]) == np.sign(result["asked"])
-    print(f"correction_sign = {1 if right else -1}", flush=True)
-    report("cpu_transistor_s", child_cpu() - spent, 0)
-    if np.any(result["counts"] != N):
-        failures.append(f"CLK edges per REF cycle {result['counts'].tolist()}, {N} expected")
-    if abs(result["asked"] - IN_LOCK_ERROR) > settling.PHASE_TOLERANCE:
-        failures.append(f"ten-cycle run: REF ahead of its lock offset by {result['asked'] * 1e12:.1f} ps, "
-                        f"{IN_LOCK_ERROR * 1e12:.0f} ps +/- {settling.PHASE_TOLERANCE * 1e12:g} ps expected")
-    if not right:
-        failures.append(f"VCTRL moved {result['correction'] * 1e3:.3f} mV for a phase error of "
-                        f"{result['asked'] * 1e12:.0f} ps (FB late is positive)")
+    # TEN REF CYCLES WITH A PHASE ERROR, and beside it the steady-state run for spur and power
+    # Both start from the settling run's end and take their REF placement from the free run, and
+    # neither needs the other, so they run side by side, one ngspice run each.
+    with ThreadPoolExecutor(1) as pool:
+        steady_job = pool.submit(steady_run, corner, calibration, image, settled, free) if settled.lock else None
+        result = in_lock_run(corner, calibration, image, settled, free)
+        print(f"whole loop on transistors, ten REF cycles, REF {IN_LOCK_ERROR * 1e12:.0f} ps further ahead than "
+              "in lock:", flush=True)
+        print_counts(result["counts"])
+        report("phase_error_ps", result["asked"] * 1e12, 1)
+        report("correction_mv", result["correction"] * 1e3, 4)
+        right = np.sign(result["correction"]) == np.sign(result["asked"])
+        print(f"correction_sign = {1 if right else -1}", flush=True)
+        if np.any(result["counts"] != N):
+            failures.append(f"CLK edges per REF cycle {result['counts'].tolist()}, {N} expected")
+        if abs(result["asked"] - IN_LOCK_ERROR) > settling.PHASE_TOLERANCE:
+            failures.append(f"ten-cycle run: REF ahead of its lock offset by {result['asked'] * 1e12:.1f} ps, "
+                            f"{IN_LOCK_ERROR * 1e12:.0f} ps +/- {settling.PHASE_TOLERANCE * 1e12:g} ps expected")
+        if not right:
+            failures.append(f"VCTRL moved {result['correction'] * 1e3:.3f} mV for a phase error of "
+                            f"{result['asked'] * 1e12:.0f} ps (FB late is positive)")
+        steady = steady_job.result() if steady_job else None
 
     # STEADY STATE: spur and power
-    if settled.lock is not None:
-        spent = child_cpu()
-        steady = steady_run(corner, calibration, image, settled, free)
+    if steady is not None:
         print("whole loop on transistors from the settling run's steady state, REF at its static offset:",
               flush=True)
         for cycles, windows in steady["spur"].attempts:
@@ -451,7 +454,6 @@ def main():
         report("steady_offset_span_ps", steady["span"] * 1e12, 1)
         print_counts(steady["counts"], "steady_clk_edges_per_ref")
         print_end(steady)
-        report("cpu_steady_s", child_cpu() - spent, 0)
         failures += check_end(steady, "steady-state run")
         if abs(steady["first"] - steady["offset"]) > settling.PHASE_TOLERANCE:
             failures.append(
@@ -459,6 +461,8 @@ def main():
                 f"{steady['offset'] * 1e12:.1f} ps +/- {settling.PHASE_TOLERANCE * 1e12:g} ps expected")
     else:
         failures.append("no steady state to start the spur and power run from")
+    # the free run, the ten-cycle runs and the steady-state runs together
+    report("cpu_whole_loop_s", child_cpu() - spent, 0)
     report("cpu_total_s", child_cpu(), 0)
 
     failures = [failure for failure in failures if failure]

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 class SimulationError(RuntimeError):
@@ -107,7 +108,11 @@ def run(deck, name, workdir, timeout=1800):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    # A bench may run two decks at once in one folder, so the file is swapped in whole, never
+    # seen half written.
+    init = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    init.write_text(SPICEINIT)
+    os.replace(init, workdir / ".spiceinit")
     deck_path = workdir / f"{name}.sp"
     log_path = workdir / f"{name}.log"
     deck_path.write_text(deck)

@@ -19,5 +19,6 @@ Each attempt ran `signoff sim signoff/viglo.toml flow --corner tt` in a clone of
 | 4. Two threads | 29.5 (bench 30.0), 16.4 minutes | the same as on four threads | yes |
 | 5. Two threads, global routing's antenna repair again with a 10% ratio margin | 30.5 | the router still met 2 antenna violations after routing | no |
 | 6. As 5 with a 20% margin | not measured, stopped after the router | the router still met 2 antenna violations after routing | no |
+| 7. Four threads again, on the slower host of the CI run of a7e7246 | 64.3 (bench 65.1), 21.1 minutes beside one loop bench | setup 0.226 ns, hold 0.123 ns, 2.858 mW, 0 violations: the same as on two threads in that CI run (78.0 CPU minutes, 42.3 minutes) | yes, for the wall time |
 
-Attempt 4 is in use (benches/flow.py). In the CI run of 0606f56 it gave a flow of 33.9 CPU minutes and a bench of 34.5, with the same routed layout and figures as four threads, 18.7 minutes beside the other benches of that run. The router's work per iteration does not fall with placement density or with a margin on the antenna ratio, so a bench under 30 CPU minutes waits for a smaller logic (the logic's power goal asks for fewer flip-flops on the clock in lock) or for a router setting that removes the met1 shorts at the pins without a larger die.
+Attempt 7 is in use (benches/flow.py). Attempt 4 gave a flow of 33.9 CPU minutes and a bench of 34.5 in the CI run of 0606f56, 18.7 minutes beside the other benches of that run, but on the slower hosts of later runs two threads took 36.2 and 42.3 minutes, and in the CI run of d0fe716 the flow bench gave no figure, most likely stopped by its 45-minute guard (doc/failures/flow-bench-time-out.md). The flow starts late in a sign-off run, when the other benches leave cores free, so four threads shorten the whole run for some more CPU. The router's work per iteration does not fall with placement density or with a margin on the antenna ratio, so a bench under 30 CPU minutes waits for a smaller logic (the logic's power goal asks for fewer flip-flops on the clock in lock) or for a router setting that removes the met1 shorts at the pins without a larger die.
