@@ -70,7 +70,13 @@ default 30 minutes at tt and ff (doc/failures/gate-bench-time-out.md). The CI ru
 a7e7246 (the same circuits, benches and limits, later documents) gave every figure of the
 table below again to the last digit printed and the same verdicts, in 102.9 minutes (exit 0):
 the sign-off rows 5236 s, the planted faults 777 s, the unit tests (532) 54 s, and the flow
-bench 79.2 CPU minutes in 42.3 minutes.
+bench 79.2 CPU minutes in 42.3 minutes. The CI run of d0fe716, on a host slower still, gave no
+figure from the flow bench and ended SIGNOFF FAIL (doc/failures/flow-bench-time-out.md). The last,
+the CI run of commit 57f41df (the flow on four threads, the loop bench's ten-cycle and steady-state
+runs side by side, the same circuits and limits), gave every figure of the table below again to
+the last digit printed and the same verdicts, in 90.3 minutes (exit 0): the sign-off rows 4501 s,
+the planted faults 738 s, the unit tests (532) 54 s, the flow bench 85.0 CPU minutes in 28.2
+minutes, and the loop bench 34 to 35 minutes a corner.
 
 | Figure (bench.figure) | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -102,11 +108,11 @@ bench 79.2 CPU minutes in 42.3 minutes.
 | Random jitter, 900 MHz integer (model.rj_int_ps) | at most 8 ps, stretch | 4.5 ps | 5.7 ps | 3.6 ps | model estimate | met (stretch) |
 | Model against transistors, 880 to 900 MHz step (agreement.step_error_pct) | at most 20% | 8.3% | 9.1% | 7.5% | model and settling run | met |
 | Modulator RTL against the bit-true model, and its spectrum (mash) | 0, at most 2 dB | 0, 0.69 dB | | | RTL in Icarus, bit-true model | met |
-| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 27, 0 | | | RTL in Icarus around a behavioural loop, CI run of a7e7246 | met |
-| Cold start at 1.0 GHz integer on the ss, -40 C ring, whose pull-in loses 5 FB edges: failed checks (logic.first_lock_failures) | 0 | 0 | | | RTL in Icarus around a behavioural loop, CI run of a7e7246 | met (logic_first_lock); LOCKED held 2000 cycles, LOCK_LOST and COUNT_ERROR clear |
-| Routing violations, setup and hold slack of the routed logic (flow) | 0, at least 0 ns | 0, 0.226 ns, 0.123 ns | | | stock flow, routed layout, extracted parasitics, CI run of a7e7246 | met |
-| Logic power in lock (flow.power_mw), and the goal logic_power_mw | at most 1.5 mW (goal) | 2.86 mW | | | routed netlist, activity dumps, CI run of a7e7246 | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
-| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 7.53 mW | | | loop.power_mw at tt plus flow.power_mw, CI run of a7e7246 | met |
+| Logic bench: failed checks, cases, unknown outputs after reset (logic) | 0, at least 7, 0 | 0, 27, 0 | | | RTL in Icarus around a behavioural loop, CI run of 57f41df | met |
+| Cold start at 1.0 GHz integer on the ss, -40 C ring, whose pull-in loses 5 FB edges: failed checks (logic.first_lock_failures) | 0 | 0 | | | RTL in Icarus around a behavioural loop, CI run of 57f41df | met (logic_first_lock); LOCKED held 2000 cycles, LOCK_LOST and COUNT_ERROR clear |
+| Routing violations, setup and hold slack of the routed logic (flow) | 0, at least 0 ns | 0, 0.226 ns, 0.123 ns | | | stock flow, routed layout, extracted parasitics, CI run of 57f41df | met |
+| Logic power in lock (flow.power_mw), and the goal logic_power_mw | at most 1.5 mW (goal) | 2.86 mW | | | routed netlist, activity dumps, CI run of 57f41df | missed, on the pending list after three attempts (doc/attempts/logic_power.md) |
+| Total power, analog in lock and logic (goal power_total_mw) | at most 25 mW | 7.53 mW | | | loop.power_mw at tt plus flow.power_mw, CI run of 57f41df | met |
 
 `make loop` from a clone in a folder with capital letters (/tmp/VIGLO_Run3/VIGLO, empty HOME, commit
 c41c2ce) exited 0 with the lock time, spur and power of the CI run of 49440a5 at tt (1.0649 us,
@@ -168,11 +174,12 @@ pump-side DAC, not built), the design review's J1 and J3 (the logic's REF watchd
 check), VBUF's ripple under the buffer's in-lock load (0.55 mV at ss with 0.5 mA; 225 pF met it
 but took the gate's fast case at ss to five stop cycles), the calibration margin at ss,
 -40 C, 1.71 V (28.0 mV against 28.3 mV after three recorded attempts, doc/attempts/calibration_margin.md),
-and the flow bench's CPU time (32.0 CPU minutes in the CI run of a50765e, 67.0 and 79.2 on the
-slower hosts of a89d289 and a7e7246, against 30, after six recorded attempts,
-doc/attempts/flow_cpu_time.md). On those hosts the loop bench also took 30.5 to 37.1 CPU minutes a
-corner and vco_supply about 32 to 34 minutes at ss, -40 C; the gate bench took 21 to 27 minutes a
-corner in the runs of a89d289 and a7e7246 and was stopped at 30 at tt and ff in that of 6f6bbea.
+and the flow bench's CPU time (32.0 CPU minutes on two threads in the CI run of a50765e, 67.0 and
+79.2 on the slower hosts of a89d289 and a7e7246, and 85.0 on four threads in that of 57f41df,
+against 30, after seven recorded attempts, doc/attempts/flow_cpu_time.md). On those hosts the loop
+bench also took 30.5 to 38.0 CPU minutes a corner and vco_supply about 32 to 34 minutes at ss,
+-40 C; the gate bench took 21 to 27 minutes a corner in the runs of a89d289, a7e7246 and 57f41df
+and was stopped at 30 at tt and ff in that of 6f6bbea.
 The gate meets its fast case at ss with no margin (doc/failures/vco-gate-fast-case-margin.md), and
 every ring speed-up tried for the calibration margin lost it.
 Two of the plan's regulator targets stay missed under the heavier drawn ring

@@ -172,7 +172,7 @@ Lock time is measured in the settling run from preset codes and voltages with a 
 
 ## Logic rows
 
-These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 40.5 CPU minutes in the CI run (14.2 minutes and 39.9 CPU minutes of flow on four threads, beside the other benches of that run). On two threads, which give the same routed layout and figures, it took 34.5 and 32.0 CPU minutes in the CI runs of 0606f56 and a50765e (18.7 and 17.6 minutes, 33.9 and 31.5 CPU minutes of flow), and on slower hosts 67.0 and 79.2 CPU minutes in those of a89d289 and a7e7246 (36.2 and 42.3 minutes). The flow starts late in a sign-off run, when the other benches leave cores free, and it now runs on four threads again: 21.1 minutes and 64.3 CPU minutes of flow beside one loop bench, with every figure as on two threads (a `signoff sim signoff/viglo.toml flow --corner tt` run on the change to four threads). Every count is over the 30 CPU minutes that a bench may take, and on the pending list (doc/attempts/flow_cpu_time.md). The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
+These rows have no process corner of their own. The flow bench times the routed logic on parasitics extracted from its layout (OpenRCX with the platform's rules), one corner a session: slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate on cells and nets, early and late; power at the typical corner tt_025C_1v80 from value change dumps of the routed netlist, simulated with the kit's cell models beside the RTL in the logic bench's cases fractional_700_tt (fractional lock at 701.25 MHz) and integer_900 (integer lock at 900 MHz), each split into clock tree, sequential and combinational parts; the figure at a default input activity of 0.1 is printed beside it, labelled. The bench took 40.5 CPU minutes in the CI run (14.2 minutes and 39.9 CPU minutes of flow on four threads, beside the other benches of that run). On two threads, which give the same routed layout and figures, it took 34.5 and 32.0 CPU minutes in the CI runs of 0606f56 and a50765e (18.7 and 17.6 minutes, 33.9 and 31.5 CPU minutes of flow), and on slower hosts 67.0 and 79.2 CPU minutes in those of a89d289 and a7e7246 (36.2 and 42.3 minutes). The flow starts late in a sign-off run, when the other benches leave cores free, and it now runs on four threads again: 21.1 minutes and 64.3 CPU minutes of flow beside one loop bench, with every figure as on two threads (a `signoff sim signoff/viglo.toml flow --corner tt` run on the change to four threads), and in the CI run of 57f41df 28.2 minutes and 84.0 CPU minutes of flow (85.0 for the bench), with the figures of this table. Every count is over the 30 CPU minutes that a bench may take, and on the pending list (doc/attempts/flow_cpu_time.md). The flow's own `make lvs` fails as installed on sky130hd and is not used. The constraints and the fastest FB they assume are in flow/viglo_top.sdc.
 
 | Row (figure) | Limit | Figure | Source | Run | Status |
 |---|---|---|---|---|---|
