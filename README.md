@@ -56,7 +56,7 @@ exit 0) on this 8-core machine: the sign-off rows 2238 s, the planted faults 361
 (532) 38 s. The CI runs of commits edd480a, 0606f56 and a50765e (the same circuits, later
 documents, model parameters and test cases, and from 0606f56 the flow on two threads instead of
 four), on clean clones in the same way, gave every figure of the table below again to the last
-digit printed and the same verdicts. That of a50765e took 41.4 minutes (exit 0). The last, the CI
+digit printed and the same verdicts. That of a50765e took 41.4 minutes (exit 0). Then the CI
 run of commit a89d289, ran the lock detector whose count windows open after the first LOCKED of a
 release, the logic bench's case integer_1000_ss_cold with its row logic_first_lock, and the gate
 bench with 60 minutes allowed. It gave the same least and greatest value of every analog row
@@ -70,7 +70,7 @@ default 30 minutes at tt and ff (doc/failures/gate-bench-time-out.md). The CI ru
 a7e7246 (the same circuits, benches and limits, later documents) gave every figure of the
 table below again to the last digit printed and the same verdicts, in 102.9 minutes (exit 0):
 the sign-off rows 5236 s, the planted faults 777 s, the unit tests (532) 54 s, and the flow
-bench 79.2 CPU minutes in 42.3 minutes. The CI run of d0fe716, on a host slower still, gave no
+bench 79.2 CPU minutes in 42.3 minutes. The CI run of d0fe716 (6656 s) gave no
 figure from the flow bench and ended SIGNOFF FAIL (doc/failures/flow-bench-time-out.md). The last,
 the CI run of commit 57f41df (the flow on four threads, the loop bench's ten-cycle and steady-state
 runs side by side, the same circuits and limits), gave every figure of the table below again to
