@@ -35,7 +35,8 @@ KIT_MODELS = ["sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v",
 
 # Four threads: the same routed layout as on two (every figure alike). The flow starts late in a
 # sign-off run, when the other benches leave cores free, and on a slow host two threads took
-# 42 minutes there; four took 21 minutes beside one loop bench (64 against 78 CPU minutes).
+# 42 minutes there; four took 21 minutes beside one loop bench and 28 in the CI run of 57f41df
+# (84 against 78 CPU minutes).
 CORES = int(os.environ.get("VIGLO_FLOW_CORES", "4"))
 # Guards against a tool that hangs, well over the slowest flow seen; not a measure of the design.
 FLOW_SECONDS = 90 * 60

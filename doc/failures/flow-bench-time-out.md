@@ -4,4 +4,4 @@ The CI run of commit d0fe716 (clean clone, empty HOME) ended SIGNOFF FAIL after 
 
 ## Fix
 
-The flow runs on four threads (benches/flow.py), which gives the same routed layout and every figure alike, and uses cores that the last benches leave free: 21.1 minutes and 64.3 CPU minutes beside one loop bench, against 42.3 minutes and 78.0 CPU minutes on two threads in the CI run of a7e7246. The flow's own guard is 90 minutes and the bench's entry allows 100, as guards against a hung tool. The loop bench runs its ten-cycle run beside its steady-state run, which start from the same state and need nothing from each other, so the other bench at the end of a sign-off run is shorter too.
+The flow runs on four threads (benches/flow.py), which gives the same routed layout and every figure alike, and uses cores that the last benches leave free: 21.1 minutes and 64.3 CPU minutes beside one loop bench, against 42.3 minutes and 78.0 CPU minutes on two threads in the CI run of a7e7246. The flow's own guard is 90 minutes and the bench's entry allows 100, as guards against a hung tool. The loop bench runs its ten-cycle run beside its steady-state run, which start from the same state and need nothing from each other, so the other bench at the end of a sign-off run is shorter too. In the CI run of 57f41df the flow took 28.2 minutes (84.0 CPU minutes), the loop bench 34 to 35 minutes a corner, and the whole run 90.3 minutes against 102.9 for that of a7e7246, with every figure as before.
